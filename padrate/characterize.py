@@ -1,0 +1,266 @@
+"""Characterisation jobs and their workers"""
+
+import hashlib
+import multiprocessing
+import os
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from . import kit, measure, ngspice
+
+DECKS = jinja2.Environment(loader=jinja2.PackageLoader("padrate", "decks"), undefined=jinja2.StrictUndefined,
+                           keep_trailing_newline=True)
+
+# Pins that swing between vss and vdd; the others swing to iovdd
+CORE_PINS = {"c2p", "c2p_en", "p2c"}
+
+# Time of the input edge's start, after the operating point settles
+EDGE_START = 0.1e-9
+
+# Longest time step of a timing run
+TIME_STEP = 5e-12
+
+# Time after the input ramp within which the output must settle
+SETTLE_WINDOW = 100e-9
+
+# Slow ramp of the pin capacitance runs
+CAPACITANCE_RAMP = 2e-9
+
+
+@dataclass(frozen=True)
+class Arc:
+    cell: str
+    related: str
+    pin: str
+    timing_type: str = "combinational"
+    timing_sense: str = "positive_unate"
+    sides: tuple = ()
+
+    @property
+    def name(self):
+        return f"{self.cell}.{self.related}.{self.pin}"
+
+
+@dataclass(frozen=True)
+class CapacitancePin:
+    cell: str
+    pin: str
+    sides: tuple = ()
+
+
+# Arcs and pins built so far
+ARCS = [
+    Arc("sg13g2_IOPadOut4mA", "c2p", "pad"),
+    Arc("sg13g2_IOPadIn", "pad", "p2c"),
+]
+CAPACITANCE_PINS = [
+    CapacitancePin("sg13g2_IOPadOut4mA", "c2p"),
+    CapacitancePin("sg13g2_IOPadIn", "pad"),
+]
+BUILT_CELLS = sorted({arc.cell for arc in ARCS})
+
+
+def swing(pin, corner):
+    return corner.vdd if pin in CORE_PINS else corner.iovdd
+
+
+def arc_named(name):
+    return next(arc for arc in ARCS if arc.name == name)
+
+
+def thresholds(header, edge):
+    """Liberty's percentages for an output edge; the input threshold follows the input's own edge."""
+    return {"output": header.output_threshold_pct_rise if edge == "rise" else header.output_threshold_pct_fall,
+            "lower": header.slew_lower_threshold_pct_rise if edge == "rise" else header.slew_lower_threshold_pct_fall,
+            "upper": header.slew_upper_threshold_pct_rise if edge == "rise" else header.slew_upper_threshold_pct_fall,
+            "derate": header.slew_derate_from_library}
+
+
+def input_rises(arc, edge):
+    return (edge == "rise") == (arc.timing_sense == "positive_unate")
+
+
+def render_timing(arc, corner, ports):
+    return DECKS.get_template("timing.sp.j2").render(
+        cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner, models=ngspice.model_lines(corner),
+        netlist=kit.netlist_path(), input_swing=swing(arc.related, corner), sides=dict(arc.sides),
+        ports=ports, pull=None)
+
+
+def render_capacitance(pin, corner, ports):
+    return DECKS.get_template("capacitance.sp.j2").render(
+        cell=pin.cell, pin=pin.pin, corner=corner, models=ngspice.model_lines(corner),
+        netlist=kit.netlist_path(), swing=swing(pin.pin, corner), sides=dict(pin.sides), ports=ports)
+
+
+def deck_hash(text):
+    return hashlib.sha256(text.encode()).hexdigest()[:12]
+
+
+# worker state, one session per process
+_worker = {}
+
+
+def _start_worker(root, corner_name, counter):
+    with counter.get_lock():
+        counter.value += 1
+        index = counter.value
+    corner = kit.corner(corner_name)
+    ports = kit.check_cells(BUILT_CELLS, corner_name=corner_name)
+    session = ngspice.Session(Path(root) / f"worker{index}", seed=index)
+    _worker.update(session=session, corner=corner, header=kit.read_header(corner_name), ports=ports, hashes={})
+
+
+def _circuit(name, text):
+    session = _worker["session"]
+    if name not in session.circuits:
+        session.load(name, text)
+        _worker["hashes"][name] = deck_hash(text)
+    session.select(name)
+    return session
+
+
+def _timing_run(arc, edge, slew, load, recipe, gmin):
+    """One transient of one point; the measured delay and transition, or the reason it failed."""
+    corner, header = _worker["corner"], _worker["header"]
+    session = _circuit(arc.name, render_timing(arc, corner, _worker["ports"][arc.cell]))
+
+    rising = input_rises(arc, edge)
+    high = swing(arc.related, corner)
+    first, last = (0.0, high) if rising else (high, 0.0)
+    ramp = slew * 1e-9 / 0.8
+    end = EDGE_START + ramp
+    session.command(f"alter @vin[pwl] = [ 0 {first} {EDGE_START:g} {first} {end:.6g} {last} ]")
+    session.command(f"alter cload c={load * 1e-12:.6g}")
+
+    out_swing = swing(arc.pin, corner)
+    settle = 0.01 * out_swing
+    stop = ngspice.Stop(arc.pin, end, above=out_swing - settle) if edge == "rise" else \
+        ngspice.Stop(arc.pin, end, below=settle)
+    run = session.transient(TIME_STEP, end + SETTLE_WINDOW, recipe, gmin, stop, vectors=(arc.related, arc.pin))
+    attempt = {"recipe": recipe, "gmin": gmin or 0.0, "status": run.status, "points": run.points, "cpu": run.cpu}
+    if run.status != "settled":
+        attempt["error"] = run.status + ": " + " | ".join(line for line in run.log if "stderr" in line)[-300:]
+        return None, attempt
+    try:
+        values = measure.timing(run.vectors["time"], run.vectors[arc.related], run.vectors[arc.pin],
+                                high, out_swing, edge == "rise", rising, _edge_thresholds(header, edge, rising))
+    except measure.MeasureError as error:
+        attempt["error"] = str(error)
+        return None, attempt
+    return {name: value * 1e9 for name, value in values.items()}, attempt
+
+
+def _edge_thresholds(header, edge, input_rising):
+    levels = thresholds(header, edge)
+    levels["input"] = header.input_threshold_pct_rise if input_rising else header.input_threshold_pct_fall
+    return levels
+
+
+def timing_point(task):
+    """Measure one table point by the recipes in order, extrapolating to zero gmin where none completes."""
+    arc = arc_named(task["arc"])
+    edge, slew, load = task["edge"], task["slew"], task["load"]
+    attempts = []
+    record = dict(task, delay=None, transition=None, method="failed", recipe="")
+
+    # default gmin, recipes in order
+    for recipe in ngspice.RECIPES:
+        values, attempt = _timing_run(arc, edge, slew, load, recipe, None)
+        attempts.append(attempt)
+        if values:
+            record.update(values, method="default", recipe=recipe)
+            break
+
+    # raised gmin pair, extrapolated to zero
+    recipes = [record["recipe"]] if record["recipe"] else list(ngspice.RECIPES)
+    for recipe in recipes:
+        low, attempt = _timing_run(arc, edge, slew, load, recipe, ngspice.GMIN_STEPS[0])
+        attempts.append(attempt)
+        if not low:
+            continue
+        high, attempt = _timing_run(arc, edge, slew, load, recipe, ngspice.GMIN_STEPS[1])
+        attempts.append(attempt)
+        if not high:
+            continue
+        extrapolated = {name: 2 * low[name] - high[name] for name in ("delay", "transition")}
+        if record["method"] == "default":
+            record.update({f"{name}_extrapolated": extrapolated[name] for name in extrapolated})
+        else:
+            record.update(extrapolated, method="zero_gmin", recipe=recipe)
+        break
+
+    record["attempts"] = repr(attempts)
+    record["cpu"] = sum(attempt["cpu"] for attempt in attempts)
+    record["deck"] = _worker["hashes"].get(arc.name, "")
+    return record
+
+
+def capacitance_point(task, ramp=CAPACITANCE_RAMP):
+    """Charge into a pin over its swing for a slow ramp, at the default gmin."""
+    pin = next(item for item in CAPACITANCE_PINS if (item.cell, item.pin) == (task["cell"], task["pin"]))
+    corner = _worker["corner"]
+    name = f"{pin.cell}.{pin.pin}.capacitance"
+    session = _circuit(name, render_capacitance(pin, corner, _worker["ports"][pin.cell]))
+
+    high = swing(pin.pin, corner)
+    first, last = (0.0, high) if task["edge"] == "rise" else (high, 0.0)
+    end = EDGE_START + ramp
+    session.command(f"alter @vin[pwl] = [ 0 {first} {EDGE_START:g} {first} {end:.6g} {last} ]")
+    record = dict(task, capacitance=None, ramp=ramp, recipe="")
+    attempts = []
+    for recipe in ngspice.RECIPES:
+        run = session.transient(TIME_STEP * 4, end + ramp / 4, recipe, None, None, vectors=("vin#branch",))
+        attempts.append({"recipe": recipe, "status": run.status, "points": run.points, "cpu": run.cpu})
+        if run.status == "ended":
+            delivered = -measure.charge(run.vectors["time"], run.vectors["vin#branch"], 0.0, end + ramp / 4)
+            record.update(capacitance=delivered / (last - first) * 1e12, recipe=recipe)
+            break
+    record["attempts"] = repr(attempts)
+    record["deck"] = _worker["hashes"].get(name, "")
+    return record
+
+
+def _run_task(task):
+    if task["kind"] == "capacitance":
+        return capacitance_point(task)
+    return timing_point(task)
+
+
+class Pool:
+    """Worker processes, each with its own ngspice session and run folder."""
+
+    def __init__(self, root, corner_name, workers=None):
+        self.workers = workers or os.cpu_count()
+        Path(root).mkdir(parents=True, exist_ok=True)
+        context = multiprocessing.get_context("spawn")
+        counter = context.Value("i", 0)
+        self.pool = context.Pool(self.workers, _start_worker, (str(root), corner_name, counter), maxtasksperchild=None)
+        self.done = 0
+
+    def run(self, tasks, total_left=0, out=sys.stdout):
+        results = []
+        started = time.time()
+        for count, record in enumerate(self.pool.imap_unordered(_run_task, tasks), 1):
+            results.append(record)
+            self.done += 1
+            left = len(tasks) - count + total_left
+            value = record.get("delay") if record["kind"] == "timing" else record.get("capacitance")
+            shown = "failed" if value is None else f"{value:.4g}"
+            print(f"[{self.done} done, {left} left, {time.time() - started:.0f} s] {_label(record)} {shown}",
+                  file=out, flush=True)
+        return results
+
+    def close(self):
+        self.pool.close()
+        self.pool.join()
+
+
+def _label(record):
+    if record["kind"] == "capacitance":
+        return f"{record['cell']} {record['pin']} {record['edge']} capacitance"
+    return f"{record['arc']} {record['edge']} slew {record['slew']:g} load {record['load']:g} ({record['role']})"

@@ -1,0 +1,23 @@
+* padrate timing {{ cell }} {{ related }} to {{ pin }} at {{ corner.name }}
+{% for line in models %}{{ line }}
+{% endfor %}.include {{ netlist }}
+.temp {{ corner.temp }}
+
+* supplies, each from its own source
+vvdd vdd 0 {{ corner.vdd }}
+vvss vss 0 0
+viovdd iovdd 0 {{ corner.iovdd }}
+viovss iovss 0 0
+
+* input ramp, replaced for each point
+vin {{ related }} 0 pwl(0 0 1n 0 1.1n {{ input_swing }})
+{% for name, volts in sides.items() %}vside_{{ name }} {{ name }} 0 {{ volts }}
+{% endfor %}
+* cell and load
+xdut {{ ports | join(' ') }} {{ cell }}
+cload {{ pin }} 0 1p
+{% if pull %}rpull {{ pin }} pullrail {{ pull.ohms }}
+vpull pullrail 0 {{ pull.volts }}
+{% endif %}
+.save v({{ related }}) v({{ pin }})
+.end

@@ -1,0 +1,218 @@
+"""ngspice sessions through libngspice"""
+
+import ctypes
+import os
+import shutil
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+# Recipes in the order they are tried
+RECIPES = {
+    "fast": "method=gear",
+    "alternate": "klu method=gear reltol=4e-3 vntol=1e-5 abstol=1e-11",
+    "loose": "method=gear reltol=1e-2",
+}
+
+# Options that a recipe may change, with ngspice's defaults
+DEFAULT_OPTIONS = "sparse method=trap reltol=1e-3 vntol=1e-6 abstol=1e-12 chgtol=1e-14 gmin=1e-12"
+
+# Raised gmin pair for the zero-gmin extrapolation
+GMIN_STEPS = (1e-8, 2e-8)
+
+# Accepted time points after which a run counts as stalled
+POINT_LIMIT = 100_000
+
+
+class NgspiceError(Exception):
+    pass
+
+
+class _VecValues(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("creal", ctypes.c_double), ("cimag", ctypes.c_double),
+                ("is_scale", ctypes.c_bool), ("is_complex", ctypes.c_bool)]
+
+
+class _VecValuesAll(ctypes.Structure):
+    _fields_ = [("veccount", ctypes.c_int), ("vecindex", ctypes.c_int),
+                ("vecsa", ctypes.POINTER(ctypes.POINTER(_VecValues)))]
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_Exit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_SendData = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(_VecValuesAll), ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+_SendInit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_Running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+@dataclass
+class Stop:
+    """Ends a run once a vector has settled past a time."""
+    vector: str
+    after: float
+    above: float | None = None
+    below: float | None = None
+
+    def met(self, now, value):
+        if now < self.after:
+            return False
+        if self.above is not None:
+            return value >= self.above
+        return value <= self.below
+
+
+@dataclass
+class Run:
+    status: str                      # settled, ended, stalled, aborted
+    points: int
+    vectors: dict = field(default_factory=dict)
+    log: list = field(default_factory=list)
+    cpu: float = 0.0
+
+
+def model_lines(corner):
+    """The lines that load the kit's device models of a corner."""
+    folder = kit.kit_root() / "libs.tech/ngspice/models"
+    diode = corner.process if corner.process in ("ss", "ff") else "tt"
+    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": "res_typ",
+                "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": f"dio_{diode}"}
+    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
+    return lines + [f".include {folder}/sg13g2_bondpad.lib"]
+
+
+class Session:
+    """One libngspice instance in this process, working in its own run folder."""
+
+    _library = None
+
+    def __init__(self, folder, seed=1):
+        if Session._library is not None:
+            raise NgspiceError("one ngspice session per process")
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", self.folder / ".spiceinit")
+        os.environ["PDK"] = kit.KIT
+        os.chdir(self.folder)
+
+        self.output = []
+        self.count = 0
+        self.stop = None
+        self.stopped = False
+        self._index = None
+        self._callbacks = [_SendChar(self._on_char), _SendStat(lambda *args: 0), _Exit(self._on_exit),
+                           _SendData(self._on_data), _SendInit(self._on_init), _Running(lambda *args: 0)]
+
+        library = ctypes.CDLL("libngspice.so")
+        library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        library.ngSpice_running.restype = ctypes.c_bool
+        library.ngSpice_Init(*self._callbacks, None)
+        Session._library = self.lib = library
+
+        # ngspice runs two threads per run unless told before anything loads
+        self.command("set num_threads=1")
+        self.command(f"setseed {int(seed)}")
+        self.circuits = {}
+
+    # library callbacks
+    def _on_char(self, text, ident, user):
+        self.output.append(text.decode(errors="replace"))
+        return 0
+
+    def _on_exit(self, status, unload, quit, ident, user):
+        self.output.append(f"ngspice exit {status}")
+        return 0
+
+    def _on_init(self, info, ident, user):
+        self._index = None
+        return 0
+
+    def _on_data(self, values, count, ident, user):
+        self.count += 1
+        stop = self.stop
+        if stop is None or self.stopped:
+            return 0
+        data = values.contents
+        if self._index is None:
+            names = [data.vecsa[i].contents.name.decode().lower() for i in range(data.veccount)]
+            wanted = stop.vector.lower()
+            self._index = (names.index("time"), names.index(wanted if wanted in names else f"v({wanted})"))
+        now = data.vecsa[self._index[0]].contents.creal
+        if stop.met(now, data.vecsa[self._index[1]].contents.creal):
+            self.stopped = True
+        return 0
+
+    # commands
+    def command(self, line):
+        if self.lib.ngSpice_Command(line.encode()) != 0:
+            raise NgspiceError(f"ngspice refused: {line}")
+
+    def threads(self):
+        """The num_threads variable as ngspice holds it."""
+        mark = len(self.output)
+        self.command("echo $num_threads")
+        return int(self.output[mark:][-1].split()[-1])
+
+    def load(self, name, deck_text):
+        """Write a deck into the run folder and load it as a circuit of this session."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck_text)
+        mark = len(self.output)
+        self.command(f"source {path.name}")
+        errors = [line for line in self.output[mark:] if "rror" in line and "stderr" in line]
+        if errors:
+            raise NgspiceError(f"{path}: " + "; ".join(errors[:3]))
+        self.circuits[name] = len(self.circuits) + 1
+        self.current = name
+
+    def select(self, name):
+        if self.current != name:
+            self.command(f"setcirc {self.circuits[name]}")
+            self.current = name
+
+    def vector(self, name):
+        pointer = self.lib.ngGet_Vec_Info(name.encode())
+        if not pointer:
+            raise NgspiceError(f"no vector {name}")
+        info = pointer.contents
+        return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+
+    def transient(self, step, stop_time, recipe, gmin=None, stop=None, vectors=(), limit=POINT_LIMIT):
+        """Run one transient and return its vectors; halted on the stop rule or the point limit."""
+        self.command(f"option {DEFAULT_OPTIONS}")
+        self.command(f"option {RECIPES[recipe]}")
+        if gmin is not None:
+            self.command(f"option gmin={gmin:g}")
+
+        self.count, self.stop, self.stopped, self._index = 0, stop, False, None
+        mark = len(self.output)
+        start = time.process_time()
+        self.command(f"bg_tran {step:.6g} {stop_time:.6g} 0 {step:.6g}")
+        time.sleep(0.002)
+        halted = None
+        while self.lib.ngSpice_running():
+            if halted is None and (self.stopped or self.count >= limit):
+                halted = "settled" if self.stopped else "stalled"
+                self.command("bg_halt")
+            time.sleep(0.0005)
+        cpu = time.process_time() - start
+
+        log = self.output[mark:]
+        if halted is None:
+            aborted = any("aborted" in line or "too small" in line or "rror" in line for line in log)
+            halted = "aborted" if aborted else ("settled" if self.stopped else "ended")
+        run = Run(halted, self.count, log=log, cpu=cpu)
+        if self.count:
+            run.vectors = {name: self.vector(name) for name in ("time", *vectors)}
+        self.stop = None
+        return run
