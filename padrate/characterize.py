@@ -27,6 +27,10 @@ TIME_STEP = 5e-12
 # Time after the input ramp within which the output must settle
 SETTLE_WINDOW = 100e-9
 
+# Share of the swing from the rail at which the output counts as settled. The kit's pad diodes abort
+# falling runs once the pad is within 1.5 to 2 percent of iovss, after the last slew threshold.
+SETTLE_SHARE = 0.05
+
 # Slow ramp of the pin capacitance runs
 CAPACITANCE_RAMP = 2e-9
 
@@ -117,10 +121,8 @@ def _start_worker(root, corner_name, counter):
 
 def _circuit(name, text):
     session = _worker["session"]
-    if name not in session.circuits:
-        session.load(name, text)
-        _worker["hashes"][name] = deck_hash(text)
-    session.select(name)
+    session.load(name, text)
+    _worker["hashes"][name] = deck_hash(text)
     return session
 
 
@@ -138,7 +140,7 @@ def _timing_run(arc, edge, slew, load, recipe, gmin):
     session.command(f"alter cload c={load * 1e-12:.6g}")
 
     out_swing = swing(arc.pin, corner)
-    settle = 0.01 * out_swing
+    settle = SETTLE_SHARE * out_swing
     stop = ngspice.Stop(arc.pin, end, above=out_swing - settle) if edge == "rise" else \
         ngspice.Stop(arc.pin, end, below=settle)
     run = session.transient(TIME_STEP, end + SETTLE_WINDOW, recipe, gmin, stop, vectors=(arc.related, arc.pin))

@@ -1,5 +1,6 @@
 """ngspice sessions through libngspice"""
 
+import collections
 import ctypes
 import os
 import shutil
@@ -25,7 +26,11 @@ DEFAULT_OPTIONS = "sparse method=trap reltol=1e-3 vntol=1e-6 abstol=1e-12 chgtol
 GMIN_STEPS = (1e-8, 2e-8)
 
 # Accepted time points after which a run counts as stalled
-POINT_LIMIT = 100_000
+POINT_LIMIT = 50_000
+
+# A stretch of accepted points whose mean step is below MIN_STEP also counts as a stall
+STALL_POINTS = 300
+MIN_STEP = 1e-13
 
 
 class NgspiceError(Exception):
@@ -108,7 +113,9 @@ class Session:
         self.output = []
         self.count = 0
         self.stop = None
-        self.stopped = False
+        self.stopped = self.stalled = False
+        self.now = 0.0
+        self.recent = collections.deque(maxlen=STALL_POINTS)
         self._index = None
         self._callbacks = [_SendChar(self._on_char), _SendStat(lambda *args: 0), _Exit(self._on_exit),
                            _SendData(self._on_data), _SendInit(self._on_init), _Running(lambda *args: 0)]
@@ -122,7 +129,7 @@ class Session:
         # ngspice runs two threads per run unless told before anything loads
         self.command("set num_threads=1")
         self.command(f"setseed {int(seed)}")
-        self.circuits = {}
+        self.current = None
 
     # library callbacks
     def _on_char(self, text, ident, user):
@@ -139,17 +146,21 @@ class Session:
 
     def _on_data(self, values, count, ident, user):
         self.count += 1
-        stop = self.stop
-        if stop is None or self.stopped:
-            return 0
         data = values.contents
         if self._index is None:
             names = [data.vecsa[i].contents.name.decode().lower() for i in range(data.veccount)]
-            wanted = stop.vector.lower()
+            wanted = self.stop.vector.lower() if self.stop else "time"
             self._index = (names.index("time"), names.index(wanted if wanted in names else f"v({wanted})"))
         now = data.vecsa[self._index[0]].contents.creal
-        if stop.met(now, data.vecsa[self._index[1]].contents.creal):
-            self.stopped = True
+
+        # count collapsed steps over the last stretch of points
+        self.recent.append(now)
+        self.now = now
+        if len(self.recent) == STALL_POINTS and now - self.recent[0] < STALL_POINTS * MIN_STEP:
+            self.stalled = True
+
+        if self.stop is not None and not self.stopped:
+            self.stopped = self.stop.met(now, data.vecsa[self._index[1]].contents.creal)
         return 0
 
     # commands
@@ -164,7 +175,12 @@ class Session:
         return int(self.output[mark:][-1].split()[-1])
 
     def load(self, name, deck_text):
-        """Write a deck into the run folder and load it as a circuit of this session."""
+        """Write a deck into the run folder and make it the session's one circuit."""
+        if self.current == name:
+            return
+        if self.current is not None:
+            self.command("remcirc")
+        self.current = None
         path = self.folder / f"{name}.sp"
         path.write_text(deck_text)
         mark = len(self.output)
@@ -172,13 +188,7 @@ class Session:
         errors = [line for line in self.output[mark:] if "rror" in line and "stderr" in line]
         if errors:
             raise NgspiceError(f"{path}: " + "; ".join(errors[:3]))
-        self.circuits[name] = len(self.circuits) + 1
         self.current = name
-
-    def select(self, name):
-        if self.current != name:
-            self.command(f"setcirc {self.circuits[name]}")
-            self.current = name
 
     def vector(self, name):
         pointer = self.lib.ngGet_Vec_Info(name.encode())
@@ -187,21 +197,24 @@ class Session:
         info = pointer.contents
         return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
 
-    def transient(self, step, stop_time, recipe, gmin=None, stop=None, vectors=(), limit=POINT_LIMIT):
+    def transient(self, step, stop_time, recipe, gmin=None, stop=None, vectors=(), limit=None):
         """Run one transient and return its vectors; halted on the stop rule or the point limit."""
         self.command(f"option {DEFAULT_OPTIONS}")
         self.command(f"option {RECIPES[recipe]}")
         if gmin is not None:
             self.command(f"option gmin={gmin:g}")
 
-        self.count, self.stop, self.stopped, self._index = 0, stop, False, None
+        limit = limit or POINT_LIMIT
+        self.count, self.stop, self.stopped, self.stalled, self._index = 0, stop, False, False, None
+        self.now = -1.0
+        self.recent.clear()
         mark = len(self.output)
         start = time.process_time()
         self.command(f"bg_tran {step:.6g} {stop_time:.6g} 0 {step:.6g}")
         time.sleep(0.002)
         halted = None
         while self.lib.ngSpice_running():
-            if halted is None and (self.stopped or self.count >= limit):
+            if halted is None and (self.stopped or self.stalled or self.count >= limit):
                 halted = "settled" if self.stopped else "stalled"
                 self.command("bg_halt")
             time.sleep(0.0005)

@@ -1,0 +1,47 @@
+"""padrate command line"""
+
+import argparse
+import sys
+
+from . import build, kit, library
+
+RELEASE_CORNERS = ["typ_1p2V_3p3V_25C"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="padrate", description="Characterise the sg13g2_io pads and write their views.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("build", help="characterise and write every view into build/")
+    run.add_argument("--sample", action="store_true", help="the fixed CI sample: 3 slews by 3 loads")
+    run.add_argument("--corner", action="append", help="a corner name (default: the release corners)")
+    run.add_argument("--workers", type=int, default=None, help="worker processes (default: the cores)")
+    run.add_argument("--root", default="build")
+
+    rewrite = commands.add_parser("write", help="rewrite the views from the stored measurements")
+    rewrite.add_argument("--corner", action="append")
+    rewrite.add_argument("--root", default="build")
+
+    arguments = parser.parse_args(argv)
+    corners = arguments.corner or RELEASE_CORNERS
+    try:
+        for name in corners:
+            kit.corner(name)
+        if arguments.command == "build":
+            for name in corners:
+                build.Characterisation(arguments.root, name, arguments.sample, arguments.workers).run()
+        for name in corners:
+            path, findings = library.write(arguments.root, name)
+            print(f"wrote {path}")
+            for entry in findings["left_out"]:
+                print(f"left out: {entry['arc']} {entry['table']}, kit median {entry['median_pct']:.1f} %")
+            for entry in findings["failed"]:
+                print(f"left out: {entry['arc']}, failed points: {'; '.join(entry['points'])}")
+    except (kit.KitError, library.LibraryError, FileNotFoundError) as error:
+        print(f"padrate: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

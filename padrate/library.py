@@ -1,0 +1,180 @@
+"""Liberty library from the measurement store"""
+
+import csv
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import build, characterize, kit, tables, views
+
+TABLE_FIELDS = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
+                "rise_transition": ("rise", "transition"), "fall_transition": ("fall", "transition")}
+
+
+class LibraryError(Exception):
+    pass
+
+
+def measured_tables(timing, grids, arc):
+    """The four tables of an arc on its final grid; a failed grid point leaves the arc out."""
+    slews, loads = grids[arc.name]
+    rows = timing[(timing["arc"] == arc.name) & (timing["role"] == "grid")]
+    found, failed = {}, []
+    for name, (edge, quantity) in TABLE_FIELDS.items():
+        values = np.full((len(slews), len(loads)), np.nan)
+        for _, row in rows[rows["edge"] == edge].iterrows():
+            i = _position(slews, row["slew"])
+            j = _position(loads, row["load"])
+            if i is None or j is None:
+                continue
+            if row[quantity] is None or not np.isfinite(row[quantity]):
+                failed.append(f"{edge} {row['slew']:g} ns {row['load']:g} pF")
+            else:
+                values[i, j] = row[quantity]
+        if np.isnan(values).any() and not failed:
+            raise LibraryError(f"{arc.name} {name}: the store lacks grid points")
+        found[name] = {"index_1": list(slews), "index_2": list(loads), "values": values.tolist()}
+    return found, sorted(set(failed))
+
+
+def _position(axis, value):
+    for index, point in enumerate(axis):
+        if abs(point - value) < 1e-9:
+            return index
+    return None
+
+
+def kit_median(header, arc, name, table):
+    """Median relative error of a table against the kit's own at the kit's grid points inside it."""
+    index_1, index_2, values = header.tables[(arc.cell, arc.pin, arc.related, arc.timing_type, name)]
+    errors = []
+    for i, slew in enumerate(index_1):
+        for j, load in enumerate(index_2):
+            inside = table["index_1"][0] <= slew <= table["index_1"][-1] and table["index_2"][0] <= load <= table["index_2"][-1]
+            if not inside:
+                continue
+            ours = tables.bilinear(table["index_1"], table["index_2"], table["values"], slew, load)
+            errors.append({"slew": slew, "load": load, "kit": values[i][j], "padrate": ours,
+                           "error_pct": abs(ours - values[i][j]) / abs(values[i][j]) * 100})
+    if not errors:
+        raise LibraryError(f"{arc.name} {name}: no kit grid point lies inside the table")
+    return float(np.median([error["error_pct"] for error in errors])), errors
+
+
+def max_capacitance(header, arc, found):
+    """Load at which the worst input slew's output transition reaches the pin's max_transition."""
+    limit = build.transition_limit(header, arc)
+    loads = []
+    for name in ("rise_transition", "fall_transition"):
+        rows = found[name]["values"]
+        loads.append(tables.crossing_load(found[name]["index_2"], rows[tables.worst_row(rows)], limit))
+    return min(loads), limit
+
+
+def capacitances(frame, cell, pin):
+    rows = frame[(frame["cell"] == cell) & (frame["pin"] == pin)]
+    values = {row["edge"]: row["capacitance"] for _, row in rows.iterrows()}
+    if set(values) != {"rise", "fall"} or any(value is None or not np.isfinite(value) for value in values.values()):
+        return None
+    return {"rise_capacitance": values["rise"], "fall_capacitance": values["fall"],
+            "capacitance": (values["rise"] + values["fall"]) / 2}
+
+
+def assemble(root, corner_name):
+    """The library dict, with every arc class that misses the kit median left out, and the findings."""
+    timing, capacitance, summary = build.load_store(root, corner_name)
+    header = kit.read_header(corner_name)
+    limit = build.kit_accuracy()["kit_median_plain_pct"]
+    grids = summary["grids"]
+    findings = {"corner": corner_name, "median": [], "left_out": [], "max_capacitance": [], "failed": []}
+    cells = {}
+
+    for arc in characterize.ARCS:
+        if arc.name not in grids:
+            continue
+        found, failed = measured_tables(timing, grids, arc)
+        if failed:
+            findings["failed"].append({"arc": arc.name, "points": failed})
+            continue
+        kept = {}
+        for name, table in found.items():
+            median, errors = kit_median(header, arc, name, table)
+            findings["median"].append({"arc": arc.name, "table": name, "median_pct": median, "points": errors})
+            if median <= limit:
+                kept[name] = table
+            else:
+                findings["left_out"].append({"arc": arc.name, "table": name, "median_pct": median})
+
+        cell = cells.setdefault(arc.cell, _cell(header, arc.cell))
+        pin = cell["pins"][arc.pin]
+        load, transition = max_capacitance(header, arc, found)
+        pin["max_capacitance"] = load
+        findings["max_capacitance"].append({"arc": arc.name, "load": load, "max_transition": transition,
+                                            "binds": "slew"})
+        pin.setdefault("timing", []).append({"related_pin": arc.related, "timing_type": arc.timing_type,
+                                             "timing_sense": arc.timing_sense, "tables": kept})
+
+    for item in characterize.CAPACITANCE_PINS:
+        if item.cell in cells:
+            values = capacitances(capacitance, item.cell, item.pin)
+            if values is None:
+                findings["failed"].append({"arc": f"{item.cell}.{item.pin}", "points": ["pin capacitance"]})
+                continue
+            cells[item.cell]["pins"][item.pin].update(values)
+
+    library = {"name": f"padrate_{corner_name}", "header": header, "cells": cells,
+               "comment": f"padrate {corner_name}: every table from padrate's own ngspice runs of the kit netlist"}
+    return library, findings
+
+
+def _cell(header, name):
+    """A cell's frame from the kit: area, supplies, pins with their functions and related supplies."""
+    pins = {}
+    for (cell, pin), attributes in header.pins.items():
+        if cell != name:
+            continue
+        pins[pin] = {key: attributes.get(key) for key in ("direction", "is_pad", "function", "three_state",
+                                                          "related_power_pin", "related_ground_pin",
+                                                          "input_voltage", "output_voltage")}
+        if attributes.get("max_transition") is not None and attributes.get("direction") != "output":
+            pins[pin]["max_transition"] = attributes["max_transition"]
+    return {"area": header.area[name], "pg_pins": header.pg_pins[name], "pins": pins}
+
+
+def write(root, corner_name):
+    """Write the corner's Liberty and its short reports from the store alone."""
+    library, findings = assemble(root, corner_name)
+    path = views.write_liberty(library, Path(root) / "lib" / f"padrate_{corner_name}.lib")
+    reports = Path(root) / "reports" / corner_name
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / "findings.json").write_text(json.dumps(findings, indent=1, default=float))
+    with open(reports / "median.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["arc", "table", "slew_ns", "load_pf", "kit_ns", "padrate_ns", "error_pct"])
+        for entry in findings["median"]:
+            for point in entry["points"]:
+                writer.writerow([entry["arc"], entry["table"], point["slew"], point["load"], f"{point['kit']:.6g}",
+                                 f"{point['padrate']:.6g}", f"{point['error_pct']:.3f}"])
+    histograms(findings, reports)
+    return path, findings
+
+
+def histograms(findings, folder):
+    """One histogram of relative error against the kit for each arc class."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plot
+
+    for entry in findings["median"]:
+        errors = [point["error_pct"] for point in entry["points"]]
+        figure, axes = plot.subplots(figsize=(5, 3.2))
+        axes.hist(errors, bins=20, color="#4c72b0")
+        axes.axvline(entry["median_pct"], color="black", linestyle="--", label=f"median {entry['median_pct']:.1f} %")
+        axes.set_xlabel("error against the kit's table (%)")
+        axes.set_ylabel("kit grid points")
+        axes.set_title(f"{entry['arc']} {entry['table']}", fontsize=9)
+        axes.legend()
+        figure.tight_layout()
+        figure.savefig(folder / f"median_{entry['arc']}_{entry['table']}.png", dpi=90)
+        plot.close(figure)

@@ -1,0 +1,99 @@
+"""NLDM tables, grids and their interpolation"""
+
+import bisect
+
+import numpy as np
+
+
+class TableError(Exception):
+    pass
+
+
+# Points added per axis by the crossing rule and by refinement
+EXTEND_LIMIT = 6
+REFINE_LIMIT = 4
+
+# Load step when an axis is extended
+EXTEND_FACTOR = 1.6
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Bilinear interpolation inside a table; a point outside it is an error, never an extrapolation."""
+    index_1 = np.asarray(index_1, dtype=float)
+    index_2 = np.asarray(index_2, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != (index_1.size, index_2.size):
+        raise TableError(f"table of shape {values.shape} does not match its indices")
+    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
+        raise TableError(f"({x:g}, {y:g}) lies outside the table")
+
+    i = min(max(bisect.bisect_right(index_1, x) - 1, 0), index_1.size - 2)
+    j = min(max(bisect.bisect_right(index_2, y) - 1, 0), index_2.size - 2)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def crossing_load(loads, transitions, limit):
+    """Load at which a row of transitions first reaches the limit, linear between grid points."""
+    loads = np.asarray(loads, dtype=float)
+    transitions = np.asarray(transitions, dtype=float)
+    if loads.size != transitions.size or loads.size < 2:
+        raise TableError("a crossing needs a row of at least two loads")
+    if transitions[0] >= limit:
+        raise TableError(f"transition {transitions[0]:.4g} ns at the first load {loads[0]:g} pF already passes {limit:g} ns")
+    above = np.nonzero(transitions >= limit)[0]
+    if above.size == 0:
+        raise TableError(f"transition never reaches {limit:g} ns up to {loads[-1]:g} pF; no grid holds the crossing")
+    k = above[0]
+    share = (limit - transitions[k - 1]) / (transitions[k] - transitions[k - 1])
+    return float(loads[k - 1] + share * (loads[k] - loads[k - 1]))
+
+
+def worst_row(transitions):
+    """Index of the input slew whose transitions are the largest."""
+    transitions = np.asarray(transitions, dtype=float)
+    return int(np.argmax(transitions.max(axis=1)))
+
+
+def extension(loads, transitions, limit):
+    """The load to add so that the row brackets the limit, or None when it already does."""
+    if transitions[0] >= limit:
+        return loads[0] / 2
+    if max(transitions) < limit:
+        return round(loads[-1] * EXTEND_FACTOR, 6)
+    return None
+
+
+def bound(value, percent, picoseconds):
+    """An arc's error bound in ns: a share of the value or a fixed time, the larger."""
+    return max(abs(value) * percent / 100, picoseconds / 1000)
+
+
+def midpoints(axis):
+    return [round((low + high) / 2, 6) for low, high in zip(axis[:-1], axis[1:])]
+
+
+def misses(axis, other, lookup, percent, picoseconds, along_first):
+    """Midpoints of an axis whose simulated values miss linear interpolation by more than half the bound.
+
+    lookup(slew, load) gives the simulated values as a dict of quantities in ns.
+    """
+    split = []
+    for low, middle, high in zip(axis[:-1], midpoints(axis), axis[1:]):
+        for fixed in other:
+            point = (lambda a: (a, fixed)) if along_first else (lambda a: (fixed, a))
+            lower, center, upper = lookup(*point(low)), lookup(*point(middle)), lookup(*point(high))
+            share = (middle - low) / (high - low)
+            worse = any(abs(lower[name] + share * (upper[name] - lower[name]) - center[name])
+                        > bound(center[name], percent, picoseconds) / 2 for name in center)
+            if worse:
+                split.append(middle)
+                break
+    return split
+
+
+def cell_centers(index_1, index_2):
+    """The point at the middle of every rectangle of a grid, the last ones included."""
+    return [(x, y) for x in midpoints(index_1) for y in midpoints(index_2)]
