@@ -31,9 +31,6 @@ SETTLE_WINDOW = 100e-9
 # falling runs once the pad is within 1.5 to 2 percent of iovss, after the last slew threshold.
 SETTLE_SHARE = 0.05
 
-# Slow ramp of the pin capacitance runs
-CAPACITANCE_RAMP = 2e-9
-
 
 @dataclass(frozen=True)
 class Arc:
@@ -54,6 +51,9 @@ class CapacitancePin:
     cell: str
     pin: str
     sides: tuple = ()
+    loads: tuple = ()
+    margin: float = 0.0
+    ramp: float = 2e-9
 
 
 # Arcs and pins built so far
@@ -61,9 +61,12 @@ ARCS = [
     Arc("sg13g2_IOPadOut4mA", "c2p", "pad"),
     Arc("sg13g2_IOPadIn", "pad", "p2c"),
 ]
+# The pad's diodes stall a run once the pad nears a rail, so a pad pin is swept between 5 and 95 percent of
+# its swing. A core input's ramp ends before the gate driver it switches reaches iovdd, where the same stall
+# comes, and its output pad is loaded so that it stays clear of its rail while the input charge is taken.
 CAPACITANCE_PINS = [
-    CapacitancePin("sg13g2_IOPadOut4mA", "c2p"),
-    CapacitancePin("sg13g2_IOPadIn", "pad"),
+    CapacitancePin("sg13g2_IOPadOut4mA", "c2p", loads=(("pad", 10e-12),), ramp=0.5e-9),
+    CapacitancePin("sg13g2_IOPadIn", "pad", margin=0.05),
 ]
 BUILT_CELLS = sorted({arc.cell for arc in ARCS})
 
@@ -98,7 +101,8 @@ def render_timing(arc, corner, ports):
 def render_capacitance(pin, corner, ports):
     return DECKS.get_template("capacitance.sp.j2").render(
         cell=pin.cell, pin=pin.pin, corner=corner, models=ngspice.model_lines(corner),
-        netlist=kit.netlist_path(), swing=swing(pin.pin, corner), sides=dict(pin.sides), ports=ports)
+        netlist=kit.netlist_path(), swing=swing(pin.pin, corner), sides=dict(pin.sides), loads=dict(pin.loads),
+        ports=ports)
 
 
 def deck_hash(text):
@@ -202,15 +206,17 @@ def timing_point(task):
     return record
 
 
-def capacitance_point(task, ramp=CAPACITANCE_RAMP):
+def capacitance_point(task, ramp=None):
     """Charge into a pin over its swing for a slow ramp, at the default gmin."""
     pin = next(item for item in CAPACITANCE_PINS if (item.cell, item.pin) == (task["cell"], task["pin"]))
     corner = _worker["corner"]
+    ramp = ramp or pin.ramp
     name = f"{pin.cell}.{pin.pin}.capacitance"
     session = _circuit(name, render_capacitance(pin, corner, _worker["ports"][pin.cell]))
 
     high = swing(pin.pin, corner)
-    first, last = (0.0, high) if task["edge"] == "rise" else (high, 0.0)
+    low, high = pin.margin * high, (1 - pin.margin) * high
+    first, last = (low, high) if task["edge"] == "rise" else (high, low)
     end = EDGE_START + ramp
     session.command(f"alter @vin[pwl] = [ 0 {first} {EDGE_START:g} {first} {end:.6g} {last} ]")
     record = dict(task, capacitance=None, ramp=ramp, recipe="")

@@ -12,8 +12,9 @@ viovss iovss 0 0
 * slow ramp on the pin, replaced for each edge
 vin {{ pin }} 0 pwl(0 0 1n 0 2n {{ swing }})
 {% for name, volts in sides.items() %}vside_{{ name }} {{ name }} 0 {{ volts }}
+{% endfor %}{% for node, farads in loads.items() %}cload_{{ node }} {{ node }} 0 {{ farads }}
 {% endfor %}
-* cell, other outputs open
+* cell
 xdut {{ ports | join(' ') }} {{ cell }}
 .save i(vin)
 .end
