@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import multiprocessing
 import os
 import re
 import resource
@@ -136,7 +135,7 @@ def run_session(arc, points, folder):
 
     # start the session and load the circuit
     cpu, wall = time.process_time(), time.perf_counter()
-    characterize._start_worker(str(folder), CORNER, multiprocessing.Value("i", 0))
+    characterize._start_worker(str(folder), CORNER, 1)
     worker = characterize._worker
     session = worker["session"]
     characterize._circuit(arc.name, characterize.render_timing(arc, worker["corner"], worker["ports"][arc.cell]))

@@ -46,6 +46,7 @@ class Characterisation:
         self.sample = sample
         self.workers = workers
         self.records = {}
+        self.failed = {}
         self.grids = {arc.name: list(base_grid(self.header, arc, sample)) for arc in arcs}
         self.accuracy = kit_accuracy()
 
@@ -85,7 +86,7 @@ class Characterisation:
             for edge in EDGES:
                 values = self.lookup(arc, edge)
                 rows = [[values(slew, load)["transition"] for load in loads] for slew in slews]
-                added = tables.extension(loads, rows[tables.worst_row(rows)], limit)
+                added = tables.extension(loads, rows, limit)
                 if added is not None:
                     break
             if added is None:
@@ -125,10 +126,15 @@ class Characterisation:
         try:
             print(f"characterising {len(self.arcs)} arcs at {self.corner_name} on {self.pool.workers} workers", flush=True)
             self.simulate([point for arc in self.arcs for point in self.grid_points(arc)], "grid")
-            for arc in self.arcs:
-                self.extend(arc)
-            for arc in self.arcs:
-                self.refine(arc)
+            for step in (self.extend, self.refine):
+                for arc in self.arcs:
+                    if arc.name in self.failed:
+                        continue
+                    try:
+                        step(arc)
+                    except tables.TableError as error:
+                        self.failed[arc.name] = str(error)
+                        print(f"{arc.name} left out: {error}", flush=True)
             capacitances = self.pool.run([{"kind": "capacitance", "cell": pin.cell, "pin": pin.pin, "edge": edge}
                                           for pin in CAPACITANCE_PINS for edge in EDGES])
         finally:
@@ -145,7 +151,8 @@ class Characterisation:
             rows.append(dict(record, role="grid" if on_grid else "probe"))
         write_table(pd.DataFrame(rows), folder / "timing.parquet")
         write_table(pd.DataFrame(capacitances), folder / "capacitance.parquet")
-        summary = {"corner": self.corner_name, "sample": self.sample, "grids": self.grids, "wall_seconds": round(seconds),
+        summary = {"corner": self.corner_name, "sample": self.sample, "grids": self.grids, "failed": self.failed,
+                   "wall_seconds": round(seconds),
                    "cpu_seconds": round(sum(record["cpu"] for record in self.records.values()))}
         text = json.dumps(summary, indent=1)
         (folder / "grids.json.tmp").write_text(text)

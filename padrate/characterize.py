@@ -1,7 +1,9 @@
 """Characterisation jobs and their workers"""
 
+import faulthandler
 import hashlib
 import multiprocessing
+import multiprocessing.connection
 import os
 import sys
 import time
@@ -113,10 +115,7 @@ def deck_hash(text):
 _worker = {}
 
 
-def _start_worker(root, corner_name, counter):
-    with counter.get_lock():
-        counter.value += 1
-        index = counter.value
+def _start_worker(root, corner_name, index):
     corner = kit.corner(corner_name)
     ports = kit.check_cells(BUILT_CELLS, corner_name=corner_name)
     session = ngspice.Session(Path(root) / f"worker{index}", seed=index)
@@ -167,6 +166,23 @@ def _edge_thresholds(header, edge, input_rising):
     return levels
 
 
+def _zero_gmin(arc, edge, slew, load, recipes, pair, attempts):
+    """Runs at a pair of raised gmin values by the first recipe that completes both, extrapolated to zero."""
+    for recipe in recipes:
+        runs = []
+        for gmin in pair:
+            values, attempt = _timing_run(arc, edge, slew, load, recipe, gmin)
+            attempts.append(attempt)
+            if not values:
+                break
+            runs.append(values)
+        if len(runs) == 2:
+            low, high = runs
+            share = pair[0] / (pair[1] - pair[0])
+            return recipe, {name: low[name] - share * (high[name] - low[name]) for name in ("delay", "transition")}
+    return None
+
+
 def timing_point(task):
     """Measure one table point by the recipes in order, extrapolating to zero gmin where none completes."""
     arc = arc_named(task["arc"])
@@ -182,22 +198,17 @@ def timing_point(task):
             record.update(values, method="default", recipe=recipe)
             break
 
-    # raised gmin pair, extrapolated to zero
+    # raised gmin pairs, extrapolated to zero
     recipes = [record["recipe"]] if record["recipe"] else list(ngspice.RECIPES)
-    for recipe in recipes:
-        low, attempt = _timing_run(arc, edge, slew, load, recipe, ngspice.GMIN_STEPS[0])
-        attempts.append(attempt)
-        if not low:
+    for pair in ngspice.GMIN_PAIRS:
+        extrapolated = _zero_gmin(arc, edge, slew, load, recipes, pair, attempts)
+        if extrapolated is None:
             continue
-        high, attempt = _timing_run(arc, edge, slew, load, recipe, ngspice.GMIN_STEPS[1])
-        attempts.append(attempt)
-        if not high:
-            continue
-        extrapolated = {name: 2 * low[name] - high[name] for name in ("delay", "transition")}
+        recipe, values = extrapolated
         if record["method"] == "default":
-            record.update({f"{name}_extrapolated": extrapolated[name] for name in extrapolated})
+            record.update({f"{name}_extrapolated": values[name] for name in values}, pair=f"{pair[0]:g}/{pair[1]:g}")
         else:
-            record.update(extrapolated, method="zero_gmin", recipe=recipe)
+            record.update(values, method="zero_gmin", recipe=recipe, pair=f"{pair[0]:g}/{pair[1]:g}")
         break
 
     record["attempts"] = repr(attempts)
@@ -239,33 +250,88 @@ def _run_task(task):
     return timing_point(task)
 
 
+def _serve(root, corner_name, index, connection):
+    """A worker's loop: one session, tasks in, records out."""
+    faulthandler.enable()
+    _start_worker(root, corner_name, index)
+    while True:
+        task = connection.recv()
+        if task is None:
+            return
+        connection.send(_run_task(task))
+
+
 class Pool:
-    """Worker processes, each with its own ngspice session and run folder."""
+    """Worker processes, each with its own ngspice session and run folder.
+
+    A worker that dies takes its point with it: the point is tried once more on a fresh worker, and is recorded
+    as failed if that one dies too.
+    """
 
     def __init__(self, root, corner_name, workers=None):
         self.workers = workers or os.cpu_count()
+        self.root, self.corner_name = str(root), corner_name
         Path(root).mkdir(parents=True, exist_ok=True)
-        context = multiprocessing.get_context("spawn")
-        counter = context.Value("i", 0)
-        self.pool = context.Pool(self.workers, _start_worker, (str(root), corner_name, counter), maxtasksperchild=None)
+        self.context = multiprocessing.get_context("spawn")
+        self.started = 0
+        self.live = [self._spawn() for _ in range(self.workers)]
         self.done = 0
 
-    def run(self, tasks, total_left=0, out=sys.stdout):
-        results = []
+    def _spawn(self):
+        self.started += 1
+        mine, theirs = self.context.Pipe()
+        process = self.context.Process(target=_serve, args=(self.root, self.corner_name, self.started, theirs),
+                                       daemon=True)
+        process.start()
+        return {"process": process, "connection": mine, "task": None}
+
+    def run(self, tasks, out=sys.stdout):
+        results, waiting, crashes = [], list(tasks), {}
         started = time.time()
-        for count, record in enumerate(self.pool.imap_unordered(_run_task, tasks), 1):
-            results.append(record)
-            self.done += 1
-            left = len(tasks) - count + total_left
-            value = record.get("delay") if record["kind"] == "timing" else record.get("capacitance")
-            shown = "failed" if value is None else f"{value:.4g}"
-            print(f"[{self.done} done, {left} left, {time.time() - started:.0f} s] {_label(record)} {shown}",
-                  file=out, flush=True)
+        while waiting or any(worker["task"] for worker in self.live):
+            for worker in self.live:
+                if worker["task"] is None and waiting:
+                    worker["task"] = waiting.pop(0)
+                    worker["connection"].send(worker["task"])
+
+            busy = [worker for worker in self.live if worker["task"] is not None]
+            ready = multiprocessing.connection.wait([worker["connection"] for worker in busy]
+                                                    + [worker["process"].sentinel for worker in busy])
+            for worker in busy:
+                task, record = worker["task"], None
+                if worker["connection"] in ready:
+                    try:
+                        record = worker["connection"].recv()
+                    except EOFError:
+                        record = None
+                if record is None and (worker["connection"] in ready or worker["process"].sentinel in ready):
+                    worker["process"].join(timeout=5)
+                    key = repr(sorted(task.items()))
+                    crashes[key] = crashes.get(key, 0) + 1
+                    self.live[self.live.index(worker)] = self._spawn()
+                    if crashes[key] < 2:
+                        waiting.insert(0, task)
+                        print(f"worker died on {_label(task)}; trying it again", file=out, flush=True)
+                        continue
+                    record = dict(task, failure=f"worker died twice (exit {worker['process'].exitcode})")
+                elif record is None:
+                    continue
+                worker["task"] = None
+                results.append(record)
+                self.done += 1
+                value = record.get("delay") if record["kind"] == "timing" else record.get("capacitance")
+                shown = "failed" if value is None else f"{value:.4g}"
+                left = len(waiting) + sum(1 for other in self.live if other["task"] is not None)
+                print(f"[{self.done} done, {left} left, {time.time() - started:.0f} s] {_label(record)} {shown}",
+                      file=out, flush=True)
         return results
 
     def close(self):
-        self.pool.close()
-        self.pool.join()
+        for worker in self.live:
+            if worker["process"].is_alive():
+                worker["connection"].send(None)
+        for worker in self.live:
+            worker["process"].join(timeout=30)
 
 
 def _label(record):

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import build, kit, library
+from . import build, kit, library, tables
 
 RELEASE_CORNERS = ["typ_1p2V_3p3V_25C"]
 
@@ -37,7 +37,7 @@ def main(argv=None):
                 print(f"left out: {entry['arc']} {entry['table']}, kit median {entry['median_pct']:.1f} %")
             for entry in findings["failed"]:
                 print(f"left out: {entry['arc']}, failed points: {'; '.join(entry['points'])}")
-    except (kit.KitError, library.LibraryError, FileNotFoundError) as error:
+    except (kit.KitError, library.LibraryError, tables.TableError, FileNotFoundError) as error:
         print(f"padrate: {error}", file=sys.stderr)
         return 1
     return 0

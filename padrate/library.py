@@ -63,12 +63,10 @@ def kit_median(header, arc, name, table):
 
 
 def max_capacitance(header, arc, found):
-    """Load at which the worst input slew's output transition reaches the pin's max_transition."""
+    """Least load at which an output transition of any input slew reaches the pin's max_transition."""
     limit = build.transition_limit(header, arc)
-    loads = []
-    for name in ("rise_transition", "fall_transition"):
-        rows = found[name]["values"]
-        loads.append(tables.crossing_load(found[name]["index_2"], rows[tables.worst_row(rows)], limit))
+    loads = [tables.least_crossing(found[name]["index_2"], found[name]["values"], limit)
+             for name in ("rise_transition", "fall_transition")]
     return min(loads), limit
 
 
@@ -92,6 +90,9 @@ def assemble(root, corner_name):
 
     for arc in characterize.ARCS:
         if arc.name not in grids:
+            continue
+        if arc.name in summary.get("failed", {}):
+            findings["failed"].append({"arc": arc.name, "points": [summary["failed"][arc.name]]})
             continue
         found, failed = measured_tables(timing, grids, arc)
         if failed:

@@ -9,18 +9,24 @@ class MeasureError(Exception):
 
 def crossing(time, voltage, level, rising, after=0.0):
     """Time of the first crossing of a level in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.size < 2 or time.size != voltage.size or not np.all(np.isfinite(voltage)):
-        raise MeasureError("waveform is empty, ragged or not finite")
-
+    time, voltage = _waveform(time, voltage)
     below = voltage < level if rising else voltage > level
-    hits = np.nonzero(below[:-1] & ~below[1:] & (time[1:] >= after))[0]
-    if hits.size == 0:
-        return None
-    i = hits[0]
-    span = voltage[i + 1] - voltage[i]
-    return float(time[i] + (level - voltage[i]) * (time[i + 1] - time[i]) / span)
+    for i in np.nonzero(below[:-1] & ~below[1:])[0]:
+        span = voltage[i + 1] - voltage[i]
+        moment = float(time[i] + (level - voltage[i]) * (time[i + 1] - time[i]) / span)
+        if moment >= after:
+            return moment
+    return None
+
+
+def _waveform(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.size != values.size:
+        raise MeasureError("waveform is empty or ragged")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("waveform is not finite")
+    return time, values
 
 
 def timing(time, source, output, input_swing, output_swing, output_rising, input_rising, thresholds):
@@ -43,9 +49,10 @@ def timing(time, source, output, input_swing, output_swing, output_rising, input
 
 def charge(time, current, start, stop):
     """Charge delivered by a current between two times, trapezoidal."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise MeasureError("too few points to integrate")
-    return float(np.trapezoid(current[inside], time[inside]))
+    time, current = _waveform(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.trapezoid(values, moments))

@@ -12,18 +12,20 @@ import numpy as np
 
 from . import kit
 
-# Recipes in the order they are tried
+# Recipes in the order they are tried. The alternate recipe keeps the default sparse solver, because switching a
+# loaded circuit to KLU and back crashes libngspice once KLU has failed a factorisation.
 RECIPES = {
     "fast": "method=gear",
-    "alternate": "klu method=gear reltol=4e-3 vntol=1e-5 abstol=1e-11",
+    "alternate": "method=gear reltol=4e-3 vntol=1e-5 abstol=1e-11",
     "loose": "method=gear reltol=1e-2",
 }
 
 # Options that a recipe may change, with ngspice's defaults
-DEFAULT_OPTIONS = "sparse method=trap reltol=1e-3 vntol=1e-6 abstol=1e-12 chgtol=1e-14 gmin=1e-12"
+DEFAULT_OPTIONS = "method=trap reltol=1e-3 vntol=1e-6 abstol=1e-12 chgtol=1e-14 gmin=1e-12"
 
-# Raised gmin pair for the zero-gmin extrapolation
-GMIN_STEPS = (1e-8, 2e-8)
+# Raised gmin pairs for the zero-gmin extrapolation, each tried where the ones before fail. Completion at raised
+# gmin is patchy on the input pad (1e-8 and 3e-8 complete where 2e-8 and 5e-9 abort), hence the later pairs.
+GMIN_PAIRS = ((1e-8, 2e-8), (5e-9, 1e-8), (1e-8, 3e-8), (1.5e-8, 3e-8))
 
 # Accepted time points after which a run counts as stalled
 POINT_LIMIT = 50_000
@@ -111,6 +113,8 @@ class Session:
         os.chdir(self.folder)
 
         self.output = []
+        self.signals = []
+        self.missing = None
         self.count = 0
         self.stop = None
         self.stopped = self.stalled = False
@@ -118,7 +122,7 @@ class Session:
         self.recent = collections.deque(maxlen=STALL_POINTS)
         self._index = None
         self._callbacks = [_SendChar(self._on_char), _SendStat(lambda *args: 0), _Exit(self._on_exit),
-                           _SendData(self._on_data), _SendInit(self._on_init), _Running(lambda *args: 0)]
+                           _SendData(self._on_data), _SendInit(self._on_init), _Running(self._on_running)]
 
         library = ctypes.CDLL("libngspice.so")
         library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
@@ -140,6 +144,10 @@ class Session:
         self.output.append(f"ngspice exit {status}")
         return 0
 
+    def _on_running(self, flag, ident, user):
+        self.signals.append(bool(flag))
+        return 0
+
     def _on_init(self, info, ident, user):
         self._index = None
         return 0
@@ -150,13 +158,17 @@ class Session:
         if self._index is None:
             names = [data.vecsa[i].contents.name.decode().lower() for i in range(data.veccount)]
             wanted = self.stop.vector.lower() if self.stop else "time"
+            if wanted not in names and f"v({wanted})" not in names:
+                self.missing = wanted
+                self.stalled = True
+                return 0
             self._index = (names.index("time"), names.index(wanted if wanted in names else f"v({wanted})"))
         now = data.vecsa[self._index[0]].contents.creal
 
         # count collapsed steps over the last stretch of points
         self.recent.append(now)
         self.now = now
-        if len(self.recent) == STALL_POINTS and now - self.recent[0] < STALL_POINTS * MIN_STEP:
+        if len(self.recent) == STALL_POINTS and now - self.recent[0] < (STALL_POINTS - 1) * MIN_STEP:
             self.stalled = True
 
         if self.stop is not None and not self.stopped:
@@ -176,7 +188,7 @@ class Session:
 
     def load(self, name, deck_text):
         """Write a deck into the run folder and make it the session's one circuit."""
-        if self.current == name:
+        if self.current == (name, deck_text):
             return
         if self.current is not None:
             self.command("remcirc")
@@ -188,7 +200,7 @@ class Session:
         errors = [line for line in self.output[mark:] if "rror" in line and "stderr" in line]
         if errors:
             raise NgspiceError(f"{path}: " + "; ".join(errors[:3]))
-        self.current = name
+        self.current = (name, deck_text)
 
     def vector(self, name):
         pointer = self.lib.ngGet_Vec_Info(name.encode())
@@ -206,14 +218,16 @@ class Session:
 
         limit = limit or POINT_LIMIT
         self.count, self.stop, self.stopped, self.stalled, self._index = 0, stop, False, False, None
+        self.missing = None
         self.now = -1.0
         self.recent.clear()
-        mark = len(self.output)
+        mark, signals = len(self.output), len(self.signals)
         start = time.process_time()
         self.command(f"bg_tran {step:.6g} {stop_time:.6g} 0 {step:.6g}")
-        time.sleep(0.002)
+
+        # wait for the thread's own end signal, since ngSpice_running is false until the thread has started
         halted = None
-        while self.lib.ngSpice_running():
+        while True not in self.signals[signals:] or self.lib.ngSpice_running():
             if halted is None and (self.stopped or self.stalled or self.count >= limit):
                 halted = "settled" if self.stopped else "stalled"
                 self.command("bg_halt")
@@ -221,6 +235,9 @@ class Session:
         cpu = time.process_time() - start
 
         log = self.output[mark:]
+        if self.missing:
+            self.command("destroy all")
+            raise NgspiceError(f"the stop rule names {self.missing}, which the circuit does not save")
         if halted is None:
             aborted = any("aborted" in line or "too small" in line or "rror" in line for line in log)
             halted = "aborted" if aborted else ("settled" if self.stopped else "ended")
@@ -228,4 +245,10 @@ class Session:
         if self.count:
             run.vectors = {name: self.vector(name) for name in ("time", *vectors)}
         self.stop = None
+
+        # A halted analysis leaves its matrix factored, and the next run would trip over it, so the circuit is
+        # set up afresh; old plots go too, to hold memory flat over thousands of runs.
+        self.command("destroy all")
+        if halted in ("settled", "stalled"):
+            self.command("reset")
         return run

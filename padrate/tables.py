@@ -24,6 +24,10 @@ def bilinear(index_1, index_2, values, x, y):
     values = np.asarray(values, dtype=float)
     if values.shape != (index_1.size, index_2.size):
         raise TableError(f"table of shape {values.shape} does not match its indices")
+    if np.any(np.diff(index_1) <= 0) or np.any(np.diff(index_2) <= 0):
+        raise TableError("table indices must rise strictly")
+    if not np.all(np.isfinite(values)):
+        raise TableError("table holds a value that is not finite")
     if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
         raise TableError(f"({x:g}, {y:g}) lies outside the table")
 
@@ -41,6 +45,8 @@ def crossing_load(loads, transitions, limit):
     transitions = np.asarray(transitions, dtype=float)
     if loads.size != transitions.size or loads.size < 2:
         raise TableError("a crossing needs a row of at least two loads")
+    if not (np.all(np.isfinite(loads)) and np.all(np.isfinite(transitions))):
+        raise TableError("row holds a value that is not finite")
     if transitions[0] >= limit:
         raise TableError(f"transition {transitions[0]:.4g} ns at the first load {loads[0]:g} pF already passes {limit:g} ns")
     above = np.nonzero(transitions >= limit)[0]
@@ -51,17 +57,25 @@ def crossing_load(loads, transitions, limit):
     return float(loads[k - 1] + share * (loads[k] - loads[k - 1]))
 
 
-def worst_row(transitions):
-    """Index of the input slew whose transitions are the largest."""
-    transitions = np.asarray(transitions, dtype=float)
-    return int(np.argmax(transitions.max(axis=1)))
+def least_crossing(loads, rows, limit):
+    """Least load, over every input slew, at which the output transition reaches the limit."""
+    found = []
+    for row in rows:
+        try:
+            found.append(crossing_load(loads, row, limit))
+        except TableError:
+            if row[0] >= limit:
+                raise
+    if not found:
+        raise TableError(f"transition never reaches {limit:g} ns up to {loads[-1]:g} pF; no grid holds the crossing")
+    return min(found)
 
 
-def extension(loads, transitions, limit):
-    """The load to add so that the row brackets the limit, or None when it already does."""
-    if transitions[0] >= limit:
-        return loads[0] / 2
-    if max(transitions) < limit:
+def extension(loads, rows, limit):
+    """The load to add so that the grid holds the least crossing, or None when it already does."""
+    if any(row[0] >= limit for row in rows):
+        return round(loads[0] / 2, 6)
+    if all(max(row) < limit for row in rows):
         return round(loads[-1] * EXTEND_FACTOR, 6)
     return None
 
