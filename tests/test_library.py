@@ -104,8 +104,6 @@ def test_max_capacitance_without_a_crossing(header):
         library.max_capacitance(header, ARC, _found(below, FALL))
 
 
-@pytest.mark.xfail(strict=True, reason="max_capacitance follows the row with the largest transition anywhere, so a "
-                                       "slew whose row crosses max_transition at a smaller load is missed")
 def test_max_capacitance_with_crossing_rows(header):
     # Slew 0.1 ns ends highest (2.5 ns) but slew 1.0 ns reaches 1.2 ns first, at 0.1 + 0.9 * 0.4 pF
     print("rise rows that cross each other")

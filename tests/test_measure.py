@@ -52,8 +52,6 @@ def test_crossing_after_a_time():
     assert measure.crossing(PULSE_TIME, PULSE_VOLTS, 0.5, rising=True, after=5.0) == pytest.approx(7.5)
 
 
-@pytest.mark.xfail(strict=True, reason="crossing tests `after` against the end of the sample interval, so it "
-                                       "returns a crossing that lies before `after` when both share one interval")
 def test_crossing_just_after_a_crossing():
     print("rise at 1.5 ns asked for after 1.6 ns")
     assert measure.crossing(PULSE_TIME, PULSE_VOLTS, 0.5, rising=True, after=1.6) == pytest.approx(7.5)
@@ -72,7 +70,6 @@ def test_garbled_waveform(time, volts):
         measure.crossing(time, volts, 0.5, rising=True)
 
 
-@pytest.mark.xfail(strict=True, reason="crossing checks only the voltages for NaN; a NaN time passes unnoticed")
 def test_nan_time():
     print("NaN in the time vector")
     with pytest.raises(measure.MeasureError):
@@ -170,8 +167,6 @@ def test_charge_of_a_ramp():
     assert measure.charge(time, time, 0.0, 4.0) == pytest.approx(8.0)
 
 
-@pytest.mark.xfail(strict=True, reason="charge integrates only over the samples inside the window, so a window "
-                                       "whose ends fall between samples loses up to one step at each end")
 def test_charge_window_between_samples():
     print("window from 2.25 to 7.25 ns on a 0.5 ns grid")
     time = np.arange(0, 10.5, 0.5)
@@ -179,21 +174,18 @@ def test_charge_window_between_samples():
     assert measure.charge(time, current, 2.25, 7.25) == pytest.approx(10.0)
 
 
-def test_charge_with_too_few_points():
-    print("window holding one sample")
+def test_charge_outside_the_waveform():
+    print("window past the last sample")
     with pytest.raises(measure.MeasureError):
-        measure.charge([0, 1, 2], [1, 1, 1], 0.5, 1.5)
+        measure.charge([0, 1, 2], [1, 1, 1], 0.5, 2.5)
 
 
-@pytest.mark.xfail(strict=True, reason="charge does not check its input: ragged vectors raise numpy's IndexError "
-                                       "rather than MeasureError")
 def test_charge_of_ragged_vectors():
     print("ragged time and current")
     with pytest.raises(measure.MeasureError):
         measure.charge([0, 1, 2], [1, 1], 0, 2)
 
 
-@pytest.mark.xfail(strict=True, reason="charge does not check its input: a NaN current gives a NaN charge")
 def test_charge_of_nan_current():
     print("NaN in the current")
     with pytest.raises(measure.MeasureError):

@@ -102,9 +102,6 @@ def test_no_collapse_well_above_min_step():
     assert not _stalled([1.01 * ngspice.MIN_STEP] * (3 * ngspice.STALL_POINTS))
 
 
-@pytest.mark.xfail(strict=True, reason="the collapse rule compares the span of STALL_POINTS points, which is "
-                                       "STALL_POINTS - 1 steps, with STALL_POINTS * MIN_STEP, so a mean step up "
-                                       "to 1/299 above MIN_STEP still counts as a stall")
 def test_no_collapse_just_above_min_step():
     print("a stretch of points at 1.001 MIN_STEP")
     assert not _stalled([1.001 * ngspice.MIN_STEP] * (ngspice.STALL_POINTS - 1))
@@ -258,16 +255,11 @@ def test_full_run_after_halted_runs(session_report):
     assert run["points"] < LIMIT
 
 
-@pytest.mark.xfail(strict=True, reason="a stop rule on a vector the circuit lacks raises inside the data callback, "
-                                       "where ctypes swallows it; the run goes on with neither stop nor stall rule")
 def test_stop_on_an_unknown_vector(session_report):
     print(f"stop on nosuch: {session_report['unknown_stop']}")
     assert session_report["unknown_stop"].startswith("raised")
 
 
-@pytest.mark.xfail(strict=True, reason="transient waits a fixed 2 ms for the background thread; libngspice reports "
-                                       "a run only once its thread has started, so a late start ends the run at once "
-                                       "with no points while it goes on in the background")
 def test_late_thread_start(tmp_path):
     report = _child("late_start", tmp_path)
     print(f"late start: {report}")

@@ -67,8 +67,6 @@ def test_bilinear_descending_index():
         tables.bilinear([4.0, 2.0, 1.0], LOADS, VALUES, 1.5, 15.0)
 
 
-@pytest.mark.xfail(strict=True, reason="bilinear does not check that an index rises strictly; "
-                                       "a repeated point divides by zero and returns NaN")
 @pytest.mark.filterwarnings("ignore:invalid value:RuntimeWarning")
 def test_bilinear_repeated_index_point():
     print("bilinear on an index with a repeated point")
@@ -76,7 +74,6 @@ def test_bilinear_repeated_index_point():
         tables.bilinear([1.0, 2.0, 2.0], LOADS, VALUES, 2.0, 15.0)
 
 
-@pytest.mark.xfail(strict=True, reason="bilinear does not check its values; a NaN corner returns NaN")
 def test_bilinear_nan_value():
     print("bilinear next to a NaN value")
     values = [row[:] for row in VALUES]
@@ -134,52 +131,56 @@ def test_crossing_of_a_garbled_row(loads, row):
         tables.crossing_load(loads, row, 0.8)
 
 
-@pytest.mark.xfail(strict=True, reason="crossing_load does not check its row; a NaN transition before the "
-                                       "crossing gives a NaN load")
 def test_crossing_of_a_row_with_nan():
     print("crossing next to a NaN transition")
     with pytest.raises(tables.TableError):
         tables.crossing_load(ROW_LOADS, [0.2, math.nan, 1.0, 1.8], 1.2)
 
 
-def test_worst_row_in_both_orders():
-    print("worst row first and last")
-    low, high = [0.2, 0.6, 1.0], [0.2, 0.6, 1.1]
-    assert tables.worst_row([low, high]) == 1
-    assert tables.worst_row([high, low]) == 0
-    assert tables.worst_row([low, [0.3, 0.7, 0.9], high]) == 2
-
-
-def test_worst_row_by_its_largest_value():
-    # The row with the larger value anywhere wins, even where the other row is larger at most loads
-    print("worst row by its largest transition")
+def test_least_crossing_in_both_orders():
+    print("least crossing over rows, in both orders")
     early, late = [0.5, 0.9, 1.0], [0.2, 0.6, 1.2]
-    assert tables.worst_row([early, late]) == 1
-    assert tables.worst_row([late, early]) == 0
+    loads = [1.0, 2.0, 3.0]
+    # early crosses 0.8 at 1.75, late at 2.333
+    assert tables.least_crossing(loads, [early, late], 0.8) == pytest.approx(1.75)
+    assert tables.least_crossing(loads, [late, early], 0.8) == pytest.approx(1.75)
+
+
+def test_least_crossing_skips_rows_that_never_reach():
+    # late alone reaches 1.1, at 2 + 0.5 / 0.6 pF
+    print("a row below the limit beside one that crosses")
+    early, late = [0.5, 0.9, 1.0], [0.2, 0.6, 1.2]
+    assert tables.least_crossing([1.0, 2.0, 3.0], [early, late], 1.1) == pytest.approx(2 + 0.5 / 0.6)
+
+
+def test_least_crossing_without_any():
+    print("no row reaches the limit")
+    with pytest.raises(tables.TableError, match="no grid holds the crossing"):
+        tables.least_crossing([1.0, 2.0, 3.0], [[0.2, 0.3, 0.4], [0.1, 0.2, 0.3]], 0.5)
 
 
 def test_extension_below_the_first_load():
     print("first transition already past the limit")
-    assert tables.extension(ROW_LOADS, ROW, 0.2) == pytest.approx(0.05)
-    assert tables.extension(ROW_LOADS, ROW, 0.1) == pytest.approx(0.05)
+    assert tables.extension(ROW_LOADS, [ROW], 0.2) == pytest.approx(0.05)
+    assert tables.extension(ROW_LOADS, [ROW], 0.1) == pytest.approx(0.05)
 
 
 def test_extension_above_the_last_load():
     print("no transition reaches the limit")
-    assert tables.extension(ROW_LOADS, ROW, 1.8 + 1e-9) == pytest.approx(2.0 * tables.EXTEND_FACTOR)
+    assert tables.extension(ROW_LOADS, [ROW], 1.8 + 1e-9) == pytest.approx(2.0 * tables.EXTEND_FACTOR)
 
 
 def test_extension_of_a_bracketing_row():
     print("rows that bracket the limit")
     for limit in (0.2 + 1e-9, 0.8, 1.0, 1.8):
-        assert tables.extension(ROW_LOADS, ROW, limit) is None
+        assert tables.extension(ROW_LOADS, [ROW], limit) is None
 
 
 def test_extension_agrees_with_crossing():
     # A row needs no extension exactly when its crossing can be found
     print("extension and crossing_load agree")
     for limit in (0.1, 0.2, 0.2 + 1e-9, 0.8, 1.8, 1.8 + 1e-9, 3.0):
-        bracketed = tables.extension(ROW_LOADS, ROW, limit) is None
+        bracketed = tables.extension(ROW_LOADS, [ROW], limit) is None
         try:
             tables.crossing_load(ROW_LOADS, ROW, limit)
             found = True
