@@ -247,6 +247,8 @@ def capacitance_point(task, ramp=None):
 def _run_task(task):
     if task["kind"] == "capacitance":
         return capacitance_point(task)
+    if task["kind"] == "survey":
+        return survey_point(task)
     return timing_point(task)
 
 
@@ -319,7 +321,7 @@ class Pool:
                 worker["task"] = None
                 results.append(record)
                 self.done += 1
-                value = record.get("delay") if record["kind"] == "timing" else record.get("capacitance")
+                value = record.get("capacitance") if record["kind"] == "capacitance" else record.get("delay")
                 shown = "failed" if value is None else f"{value:.4g}"
                 left = len(waiting) + sum(1 for other in self.live if other["task"] is not None)
                 print(f"[{self.done} done, {left} left, {time.time() - started:.0f} s] {_label(record)} {shown}",
@@ -337,4 +339,17 @@ class Pool:
 def _label(record):
     if record["kind"] == "capacitance":
         return f"{record['cell']} {record['pin']} {record['edge']} capacitance"
+    if record["kind"] == "survey":
+        return f"{record['arc']} {record['edge']} slew {record['slew']:g} load {record['load']:g} (survey)"
     return f"{record['arc']} {record['edge']} slew {record['slew']:g} load {record['load']:g} ({record['role']})"
+
+
+def survey_point(task):
+    """Every recipe at the default gmin and at every gmin pair, for the completion report."""
+    arc = arc_named(task["arc"])
+    rows = []
+    for gmin in (None, *sorted({gmin for pair in ngspice.GMIN_PAIRS for gmin in pair})):
+        for recipe in ngspice.RECIPES:
+            values, attempt = _timing_run(arc, task["edge"], task["slew"], task["load"], recipe, gmin)
+            rows.append(dict(attempt, **(values or {}), completed=values is not None))
+    return dict(task, runs=repr(rows))

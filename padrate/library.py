@@ -98,23 +98,26 @@ def assemble(root, corner_name):
         if failed:
             findings["failed"].append({"arc": arc.name, "points": failed})
             continue
-        kept = {}
+        missed = []
         for name, table in found.items():
             median, errors = kit_median(header, arc, name, table)
             findings["median"].append({"arc": arc.name, "table": name, "median_pct": median, "points": errors})
-            if median <= limit:
-                kept[name] = table
-            else:
-                findings["left_out"].append({"arc": arc.name, "table": name, "median_pct": median})
+            if median > limit:
+                missed.append({"arc": arc.name, "table": name, "median_pct": median})
 
+        # An arc with a class past the kit median is left out whole, since a timing group that lacks one of
+        # its four tables is itself a fault for OpenSTA.
         cell = cells.setdefault(arc.cell, _cell(header, arc.cell))
+        if missed:
+            findings["left_out"] += missed
+            continue
         pin = cell["pins"][arc.pin]
         load, transition = max_capacitance(header, arc, found)
         pin["max_capacitance"] = load
         findings["max_capacitance"].append({"arc": arc.name, "load": load, "max_transition": transition,
                                             "binds": "slew"})
         pin.setdefault("timing", []).append({"related_pin": arc.related, "timing_type": arc.timing_type,
-                                             "timing_sense": arc.timing_sense, "tables": kept})
+                                             "timing_sense": arc.timing_sense, "tables": found})
 
     for item in characterize.CAPACITANCE_PINS:
         if item.cell in cells:
@@ -158,7 +161,35 @@ def write(root, corner_name):
                 writer.writerow([entry["arc"], entry["table"], point["slew"], point["load"], f"{point['kit']:.6g}",
                                  f"{point['padrate']:.6g}", f"{point['error_pct']:.3f}"])
     histograms(findings, reports)
+    (reports / "kit_median.md").write_text(median_report(findings, library_summary(root, corner_name)))
     return path, findings
+
+
+def library_summary(root, corner_name):
+    _, _, summary = build.load_store(root, corner_name)
+    return summary
+
+
+def median_report(findings, summary):
+    """A short Markdown table of the kit median by arc class."""
+    limit = build.kit_accuracy()["kit_median_plain_pct"]
+    kind = "CI sample (padrate build --sample)" if summary.get("sample") else "full build (padrate build)"
+    lines = [f"# Kit median at {findings['corner']}", "",
+             f"Written by `padrate write` from the store of a {kind}, whose characterisation took "
+             f"{summary.get('cpu_seconds', 0)} CPU seconds. Each figure is the median, over the kit's grid points that "
+             f"lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is "
+             f"{limit:g} percent; an arc with a class past it is left out of the library whole.", "",
+             "| arc | table | kit points | median error (%) | in the library |", "|---|---|---|---|---|"]
+    left = {(entry["arc"], entry["table"]) for entry in findings["left_out"]}
+    out = {entry["arc"] for entry in findings["left_out"]}
+    for entry in findings["median"]:
+        verdict = "no, past the bound" if (entry["arc"], entry["table"]) in left else ("no, arc left out" if entry["arc"] in out else "yes")
+        lines.append(f"| {entry['arc']} | {entry['table']} | {len(entry['points'])} | {entry['median_pct']:.1f} | {verdict} |")
+    for entry in findings["max_capacitance"]:
+        lines.append("")
+        lines.append(f"max_capacitance of {entry['arc']}: {entry['load']:.4g} pF, the least load at which the output transition of any "
+                     f"input slew reaches {entry['max_transition']:g} ns (the slew leg; the EM leg is not built).")
+    return "\n".join(lines) + "\n"
 
 
 def histograms(findings, folder):

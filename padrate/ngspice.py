@@ -23,9 +23,10 @@ RECIPES = {
 # Options that a recipe may change, with ngspice's defaults
 DEFAULT_OPTIONS = "method=trap reltol=1e-3 vntol=1e-6 abstol=1e-12 chgtol=1e-14 gmin=1e-12"
 
-# Raised gmin pairs for the zero-gmin extrapolation, each tried where the ones before fail. Completion at raised
-# gmin is patchy on the input pad (1e-8 and 3e-8 complete where 2e-8 and 5e-9 abort), hence the later pairs.
-GMIN_PAIRS = ((1e-8, 2e-8), (5e-9, 1e-8), (1e-8, 3e-8), (1.5e-8, 3e-8))
+# Raised gmin pairs for the zero-gmin extrapolation, each tried where the ones before fail. The delay is linear in
+# gmin only below about 2e-9 S and saturates above it (the input pad's fall delay moves 4.8 ps per nS near zero and
+# 0.2 ps per nS at 2e-8), so the lowest pair that completes is used. Completion at raised gmin is patchy, hence the list.
+GMIN_PAIRS = ((1e-9, 2e-9), (2e-9, 4e-9), (5e-9, 1e-8), (1e-8, 2e-8), (1e-8, 3e-8), (1.5e-8, 3e-8))
 
 # Accepted time points after which a run counts as stalled
 POINT_LIMIT = 50_000

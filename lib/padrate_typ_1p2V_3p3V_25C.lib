@@ -1,0 +1,190 @@
+library (padrate_typ_1p2V_3p3V_25C) {
+  comment : "padrate typ_1p2V_3p3V_25C: every table from padrate's own ngspice runs of the kit netlist";
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1,pf);
+  voltage_map (vdd, 1.2);
+  voltage_map (iovdd, 3.3);
+  voltage_map (iovss, 0);
+  voltage_map (vss, 0);
+  voltage_map (GND, 0);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 90;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (sg13g2_io_typ_1p2V_3p3V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : sg13g2_io_typ_1p2V_3p3V_25C;
+  default_max_transition : 1.2;
+  input_voltage (pad) {
+    vih : 3.3;
+    vil : 0;
+    vimax : 3.3;
+    vimin : 0;
+  }
+  input_voltage (core) {
+    vih : 1.2;
+    vil : 0;
+    vimax : 1.2;
+    vimin : 0;
+  }
+  output_voltage (pad) {
+    voh : 3.3;
+    vol : 0;
+    vomax : 3.3;
+    vomin : 0;
+  }
+  output_voltage (core) {
+    voh : 1.2;
+    vol : 0;
+    vomax : 1.2;
+    vomin : 0;
+  }
+  lu_table_template (delay_template_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2, 3");
+    index_2 ("1, 2, 3");
+  }
+
+  cell (sg13g2_IOPadOut4mA) {
+    area : 14400;
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+    pin (pad) {
+      direction : output;
+      is_pad : true;
+      function : "c2p";
+      related_power_pin : iovdd;
+      related_ground_pin : iovss;
+      output_voltage : "pad";
+      max_capacitance : 1.18805;
+      timing () {
+        related_pin : "c2p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_3x3) {
+          index_1 ("0.02, 0.33, 2.5");
+          index_2 ("1, 3, 10");
+          values ( \
+            "1.31409, 2.18301, 5.19949", \
+            "1.45348, 2.3224, 5.33888", \
+            "2.51473, 3.38365, 6.40011" \
+          );
+        }
+        cell_fall (delay_template_3x3) {
+          index_1 ("0.02, 0.33, 2.5");
+          index_2 ("1, 3, 10");
+          values ( \
+            "1.14602, 1.99801, 4.97828", \
+            "1.18583, 2.0378, 5.01807", \
+            "1.2927, 2.1446, 5.12485" \
+          );
+        }
+        rise_transition (delay_template_3x3) {
+          index_1 ("0.02, 0.33, 2.5");
+          index_2 ("1, 3, 10");
+          values ( \
+            "1.03301, 2.80903, 9.06038", \
+            "1.033, 2.80903, 9.06038", \
+            "1.033, 2.80903, 9.06038" \
+          );
+        }
+        fall_transition (delay_template_3x3) {
+          index_1 ("0.02, 0.33, 2.5");
+          index_2 ("1, 3, 10");
+          values ( \
+            "0.945561, 2.58895, 8.37019", \
+            "0.945582, 2.58896, 8.37023", \
+            "0.945659, 2.58903, 8.37029" \
+          );
+        }
+      }
+    }
+    pin (c2p) {
+      direction : input;
+      is_pad : false;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      input_voltage : "core";
+      capacitance : 0.0381915;
+      rise_capacitance : 0.0396424;
+      fall_capacitance : 0.0367405;
+      max_transition : 2.5;
+    }
+  }
+
+  cell (sg13g2_IOPadIn) {
+    area : 14400;
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+    pin (p2c) {
+      direction : output;
+      is_pad : false;
+      function : "pad";
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      output_voltage : "core";
+    }
+    pin (pad) {
+      direction : input;
+      is_pad : true;
+      related_power_pin : iovdd;
+      related_ground_pin : iovss;
+      input_voltage : "pad";
+      capacitance : 0.109771;
+      rise_capacitance : 0.110154;
+      fall_capacitance : 0.109388;
+      max_transition : 3.5;
+    }
+  }
+}
