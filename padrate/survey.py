@@ -59,6 +59,10 @@ def summarise(records):
     return counts, disagreements, extrapolation
 
 
+def _gmin(value):
+    return "default" if value == 0 else f"{value:g}"
+
+
 def report(records, corner_name, seconds):
     counts, disagreements, extrapolation = summarise(records)
     lines = [f"# Recipe completion at {corner_name}", "",
@@ -69,11 +73,11 @@ def report(records, corner_name, seconds):
              f"{ngspice.MIN_STEP:g} s).", "",
              "| arc | edge | recipe | gmin (S) | completed |", "|---|---|---|---|---|"]
     for (arc, edge, recipe, gmin), (done, total) in sorted(counts.items()):
-        lines.append(f"| {arc} | {edge} | {recipe} | {'default' if gmin == 0 else f'{gmin:g}'} | {done} of {total} |")
+        lines.append(f"| {arc} | {edge} | {recipe} | {_gmin(gmin)} | {done} of {total} |")
     lines += ["", "## Points by grid corner", "", "| arc | edge | slew (ns) | load (pF) | completed runs |", "|---|---|---|---|---|"]
     for record in records:
         runs = ast.literal_eval(record["runs"])
-        done = [f"{run['recipe']}@{'default' if run['gmin'] == 0 else f'{run['gmin']:g}'}" for run in runs if run["completed"]]
+        done = [f"{run['recipe']} at {_gmin(run['gmin'])}" for run in runs if run["completed"]]
         lines.append(f"| {record['arc']} | {record['edge']} | {record['slew']:g} | {record['load']:g} | "
                      f"{', '.join(done) or 'none'} |")
     lines += ["", "## Agreement of recipes", ""]
