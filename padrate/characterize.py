@@ -323,6 +323,8 @@ class Pool:
                 self.done += 1
                 value = record.get("capacitance") if record["kind"] == "capacitance" else record.get("delay")
                 shown = "failed" if value is None else f"{value:.4g}"
+                if record["kind"] == "survey":
+                    shown = "surveyed"
                 left = len(waiting) + sum(1 for other in self.live if other["task"] is not None)
                 print(f"[{self.done} done, {left} left, {time.time() - started:.0f} s] {_label(record)} {shown}",
                       file=out, flush=True)

@@ -81,7 +81,7 @@ def run_point(job):
 
 def neighbour_recipes(store, arc, edge, slews, loads):
     rows = store[(store["arc"] == arc.name) & (store["edge"] == edge) & store["slew"].isin(slews) & store["load"].isin(loads)]
-    return set(rows["recipe"]), set(rows["method"])
+    return set(rows["recipe"]), set(rows["method"]), set(rows["pair"].dropna())
 
 
 def point_jobs(settings, corner, header, arc, edge, slew, load, ports, folder, label, recipe, gmin):
@@ -118,7 +118,9 @@ def measure_point(point):
             trials.append((recipe, gmin, result["status"]))
             if result["status"] in ("settled", "ended"):
                 return dict(result, recipe=recipe, method="default", trials=trials)
-    for pair in ngspice.GMIN_PAIRS:
+    # the neighbours' gmin pairs first, since they are the likeliest to complete
+    pairs = sorted(ngspice.GMIN_PAIRS, key=lambda pair: f"{pair[0]:g}/{pair[1]:g}" not in point["pairs"])
+    for pair in pairs:
         for recipe in order:
             low, high = (run_point(point["make"](recipe, gmin)) for gmin in pair)
             trials.append((recipe, pair, low["status"] + "/" + high["status"]))
@@ -129,6 +131,22 @@ def measure_point(point):
                 values = {name: low[name] - share * (high[name] - low[name]) for name in ("delay", "transition")}
                 return dict(values, status="settled", recipe=recipe, method="zero_gmin", trials=trials)
     return {"status": "failed", "trials": trials}
+
+
+def summary(frame, corner_name, mismatches, failures):
+    """Worst ratio by arc and table, as a short Markdown report."""
+    lines = [f"# Unseen points at {corner_name}", "",
+             "Written by the signoff bench `unseen` (`python3 -m padrate.unseen`, run by `signoff run signoff/padrate.toml`). "
+             "Each point is the centre of a grid rectangle of a written table, simulated by plain ngspice and compared with "
+             "bilinear interpolation of the table. The ratio is the error over its bound of 5 percent or 2 ps, the larger.", "",
+             "| arc | table | points | worst ratio | recipes of the bench |", "|---|---|---|---|---|"]
+    if not frame.empty:
+        for (arc, table), group in frame.groupby(["arc", "table"], sort=False):
+            recipes = ", ".join(sorted(set(group["recipe"] + " " + group["method"])))
+            lines.append(f"| {arc} | {table} | {len(group)} | {group['ratio'].max():.3f} | {recipes} |")
+    lines += ["", f"Outputs that did not settle to the value of Liberty's function: {mismatches}. "
+              f"Points that failed every recipe: {len(failures)}."]
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -160,9 +178,10 @@ def main():
                 high_slew = min(s for s in index_1 if s >= slew)
                 low_load = max(c for c in index_2 if c <= load)
                 high_load = min(c for c in index_2 if c >= load)
-                used, methods = neighbour_recipes(store, arc, edge, [low_slew, high_slew], [low_load, high_load])
+                used, methods, pairs = neighbour_recipes(store, arc, edge, [low_slew, high_slew], [low_load, high_load])
                 label = f"{arc.cell}_{arc.related}_{arc.pin}_{edge}_{i}"
                 points.append({"arc": arc, "edge": edge, "slew": slew, "load": load, "used": used, "methods": methods,
+                               "pairs": pairs,
                                "make": (lambda recipe, gmin, arc=arc, edge=edge, slew=slew, load=load, label=label:
                                         point_jobs(settings, corner, header, arc, edge, slew, load, ports[arc.cell],
                                                    folder, label, recipe, gmin))})
@@ -200,7 +219,9 @@ def main():
 
     report = Path("build/reports") / corner.name
     report.mkdir(parents=True, exist_ok=True)
-    pd.DataFrame(rows).to_csv(report / "unseen.csv", index=False)
+    frame = pd.DataFrame(rows)
+    frame.to_csv(report / "unseen.csv", index=False)
+    (report / "unseen.md").write_text(summary(frame, corner.name, mismatches, failures))
     if failures:
         print(f"unseen bench: {len(failures)} points failed every recipe", file=sys.stderr)
         return 1
