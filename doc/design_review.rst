@@ -1,0 +1,182 @@
+Design review findings
+======================
+
+padrate characterises the IHP SG13G2 I/O pads from the kit's own transistor netlists with ngspice and writes
+Liberty. This issue builds two cells at typ_1p2V_3p3V_25C. They are sg13g2_IOPadOut4mA, with its arc from c2p to pad,
+and sg13g2_IOPadIn, with its arc from pad to p2c. Electromigration, Verilog, SDF, the pad ring, the three-state cells
+and the planted faults come later. A finding whose part comes later reads "not built yet", and where
+``signoff/pending`` has a row that keeps the part open, the cell names that row so that you can follow it there.
+
+The first table holds the twelve findings of the design review of the architecture and its two lesser findings. The
+severity is the one that review gave. Where the measurements on this kit differ from the numbers in the plan, the row
+gives the project's measured figures. A test is named by file and function, and a run by the command that makes it.
+The second table holds the four cases of the second review (issue 4).
+
+Findings of the design review of the architecture
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 37 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - OpenSTA adds a three-state pad pin's own capacitance to the net. A table whose load axis already holds it
+       flags a legal load just under max_capacitance and misses report_dcalc by 12 percent.
+     - high
+     - The load axis is the net capacitance as OpenSTA counts it. Neither built cell has a three-state pad pin. The
+       Out4mA pad is output-only and carries no written capacitance, so its points are simulated with the load
+       itself. Not built yet: the subtraction of the pin's capacitance on TriOut16mA and InOut30mA.
+     - Not built yet: report_check_types at 0.98 and 1.02 times max_capacitance
+       (max_capacitance:report_check_types) and report_dcalc against own runs (checks:report_dcalc).
+   * - 2
+     - OpenSTA's write_path_spice decks of the ring fail on supply port names and missing subcircuits. They tie
+       c2p_en to 0 V so the pad never switches, carry no port load or measures, and abort at 1.43 ns.
+     - high
+     - Not built yet: the deck repair step (checks:path_spice).
+     - Not built yet: the repair on a committed fixture deck and the 10 percent path comparison.
+   * - 3
+     - The EM limit of the Out30mA pad taken from its narrowest drawn width and from one clamp finger's strap makes
+       every frequency table 15 to 25 times too low. Via rows have no width at all.
+     - high
+     - Not built yet: the limit at a cut across each path, from summed widths times each layer's density and cut
+       counts times the per-cut limit (em:activation_vectors).
+     - Not built yet: one cut of one pad against a hand count.
+   * - 4
+     - A toggle taken as a full cycle and MHz written as Liberty's toggles per ns make em_max_toggle_rate 500 times
+       too permissive and halve the EM leg of max_capacitance.
+     - medium
+     - Not built yet: a toggle is one transition, each edge vector runs at half the toggle rate, and Liberty gets
+       2 f / 1000 toggles per ns (em:liberty, max_capacitance:em).
+     - Not built yet: a hand calculation of one Liberty entry, and the planted fault faults:khz_as_mhz.
+   * - 5
+     - The p2c output reaches 1.2 ns near 0.8 pF, far past the kit's last load of 0.24 pF, and Out4mA at the slow
+       corner passes 1.2 ns at its first load. With no crossing in the grid, max_capacitance would be clamped or
+       extrapolated.
+     - high
+     - The load axis is extended, above the last load or below the first, until for both edges some input slew's
+       transition crosses max_transition inside the grid. On this kit p2c extends to about 1.3 to 1.6 pF. A grid
+       with no crossing after six added loads is an error. max_capacitance is the least crossing load over every
+       input slew, about 1.19 pF for the Out4mA pad in the committed Liberty sample. The pad to p2c arc is left out
+       of the library on its kit median, so its max_capacitance is not written.
+     - tests/test_tables.py::test_no_crossing_in_the_row, test_least_crossing_without_any,
+       test_extension_above_the_last_load and test_extension_below_the_first_load.
+       tests/test_library.py::test_max_capacitance_without_a_crossing. Not built yet: Out4mA at the slow corner
+       (corner:slow_1p08V_3p0V_125C).
+   * - 6
+     - Linear interpolation of EM frequency tables reads 7 to 27 percent high along the load axis and 1.5 to 3 times
+       high between temperatures, because the limit goes as 1/C and exponentially in 1/T.
+     - high
+     - Not built yet: simulated charges, limits evaluated from Black's equation, and written axes fine enough for 1
+       percent (em:activation_vectors, em:alf).
+     - Not built yet: frequency-limit playback at off-grid loads and temperatures (em:playback) and the reversed-axis
+       fault (faults:em_temperature_reversed).
+   * - 7
+     - Falling pad edges fail every recipe at half the grid corners, every pad run aborts 20 to 25 ns after the input
+       edge at the clamp gate diode, and Out4mA at the slow corner with 10 pF stalls under every recipe.
+     - high
+     - A timing run stops once the output is within 5 percent of its rail after the input ramp (SETTLE_SHARE), not 1
+       percent as planned, because the kit's pad diodes abort falling runs once the pad is within 1.5 to 2 percent of
+       iovss, after the last slew threshold. A run is a stall when it reaches POINT_LIMIT accepted points, or when
+       STALL_POINTS accepted points advance less than MIN_STEP each on average. That catches the step collapse seen
+       on this kit, about 0.2 fs a point at the default gmin. The alternate recipe keeps the default sparse solver
+       instead of KLU, because switching a loaded circuit to KLU and back crashed libngspice with segfaults after
+       "KLUnumeric object is NULL". Not built yet: the stop rule of EM runs.
+     - tests/test_ngspice.py::test_count_limit, test_collapse_before_the_count_limit,
+       test_collapse_just_below_min_step, test_stop_above and test_stop_below. The completion report
+       reports/completion_typ_1p2V_3p3V_25C.md, written by ``python3 -m padrate.survey``, gives each recipe's
+       completion on the grid corners of each arc and edge. Not built yet: the report at the slow and fast corners.
+   * - 8
+     - A gmin of 1e-8 S adds gmin times tt of false diffusion capacitance to every kit diode, 28 fF (17.5 percent) on
+       the TriOut16mA pad, and raises the DC iovdd current from 0.49 nA to 297 nA.
+     - medium
+     - Each point is tried at the default gmin first, and where that fails, a gmin pair is extrapolated to zero. The
+       delay is not linear in gmin on this kit. The input pad's fall delay moves about 4.8 ps per nS near zero and
+       0.2 ps per nS at 2e-8 S, so the planned pair of 1e-8 and 2e-8 S missed default-gmin runs by up to 14 ps, three
+       times a fifth of the bound. The pairs now start at 1e-9 and 2e-9 S and step up only where a pair fails
+       (GMIN_PAIRS). On the CI sample the worst error against default-gmin runs is 0.41 of a fifth of the bound.
+       Capacitance runs use the default gmin only. The IOPadIn pad is swept between 5 and 95 percent of its swing,
+       since the diodes stall near the rails, and c2p takes a 0.5 ns ramp with the pad loaded by 10 pF. The signoff
+       configuration sets no gmin.
+     - tests/test_build.py::test_zero_gmin_extrapolation_against_default_runs and
+       tests/test_build.py::test_pad_capacitance_against_a_second_ramp. Not built yet: leakage and the driver-off
+       pad capacitance of the three-state cells.
+   * - 9
+     - ``tool:`` rows on signoff's timed-out arcs items leave four of five cells OPEN with exit 0, and a stand-in
+       using padrate's own recipe would only check padrate against itself.
+     - medium
+     - Each built cell has a ``[[cell]]`` entry with ``bench = "unseen"`` in signoff/padrate.toml. The bench
+       (padrate/unseen.py) includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and runs plain ngspice at the centre
+       of every grid rectangle, so each point lies off the grid in both axes, the last intervals included. It tries
+       first the recipes that the neighbouring table points did not use. The ``tool:`` rows padrate:arcs:... in
+       signoff/pending keep the item open. An arc left out of the library has no written table for the bench to
+       check.
+     - ``signoff run signoff/padrate.toml`` in .ci/run, whose spec rows unseen_timing and unseen_function fail on a
+       miss. tests/test_tables.py::test_cell_centers for the choice of points.
+   * - 10
+     - Two output pads at 1,296 points and 18 s a point take 3.2 hours on two workers, and two stalled signoff arcs
+       sessions add 30 minutes, so CI cannot end within 60 minutes.
+     - high
+     - CI builds the sample (``padrate build --sample``), the kit's first, middle and last slews and loads, 3 by 3,
+       plus the points that the load extension and refinement add. Views are written from the measurement store
+       alone. The unseen bench stands in for signoff's arcs sessions. Not built yet: the two EM temperatures and the
+       fault copies.
+     - A run of .ci/run under ``taskset -c 0,1``, which prints its own wall time. The figure belongs to the issue's
+       closing note, not to this table.
+   * - 11
+     - ngspice 45 runs two threads per run even with OMP_NUM_THREADS=1 (194 percent CPU) and is 28 percent slower per
+       point when every core is busy.
+     - medium
+     - Each session issues ``set num_threads=1`` before it loads anything, and ``Session.threads()`` reads the value
+       back. The unseen bench's decks set it too.
+     - tests/test_ngspice.py::test_one_thread
+   * - 12
+     - The release build at the typical corner takes 3.5 to 4.4 hours on 8 cores, not under 2.
+     - medium
+     - The early stop is built, and the build stores its CPU and wall seconds beside the final grids. reports/benchmark.md
+       puts a point run in one session at 0.68 CPU s against 2.0 s for the same point by ``ngspice -b``. Not built
+       yet: the reuse of 25 C runs for EM and the full release build.
+     - Not built yet: the build's own report of points and CPU seconds on a full release build.
+   * - lesser
+     - Icarus annotates nothing from an SDF triple whose typical field is empty, and says nothing about it.
+     - lesser
+     - Not built yet: ``write_sdf -include_typ`` (views:sdf_ring).
+     - Not built yet: the SDF read back in OpenSTA and in Icarus with ``-gspecify``.
+   * - lesser
+     - OpenSTA's SDF carries no disable delays, so transitions to Z need their delay from elsewhere.
+     - lesser
+     - Not built yet: c2p_en to pad entries with six values, and the specify blocks of the Verilog model
+       (views:sdf_ring, views:verilog).
+     - Not built yet: the Icarus test that states which delay a transition to Z takes.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Case
+     - Status
+   * - 1
+     - Electromigration limits are judged for each edge alone, while a shared conductor carries the charge of every
+       path and both edges of a pad cycle.
+     - Not built yet. The em:activation_vectors row states the rule that sums every path's and both edges' charge on
+       each conductor.
+   * - 2
+     - The accuracy gates judge only the CI sample, so a full build's other points go unjudged.
+     - Still open on the checks:release_gates row. A release build must run the unseen bench, the kit median and
+       signoff on the full build.
+   * - 3
+     - The 0.05 mA allowance of the current playback can let a table of zeros pass where the path currents are small.
+     - Not built yet. The em:playback row compares charge and squared-current integral and keeps 0.05 mA for peak
+       current only, and the em:alf row asks the ALF tables to state their reference frequency.
+   * - 4
+     - OpenSTA's SDF overwrites the disable delays of the three-state pads.
+     - Not built yet. The views:sdf_ring row asks for c2p_en to pad entries with six values, so that the disable
+       tables set 0 to Z and 1 to Z.
