@@ -271,7 +271,7 @@ class Pool:
     """
 
     def __init__(self, root, corner_name, workers=None):
-        self.workers = workers or os.cpu_count()
+        self.workers = workers or len(os.sched_getaffinity(0))
         self.root, self.corner_name = str(root), corner_name
         Path(root).mkdir(parents=True, exist_ok=True)
         self.context = multiprocessing.get_context("spawn")

@@ -188,7 +188,7 @@ def main():
 
     print(f"unseen bench: {len(points)} points at {corner.name}", flush=True)
     rows, mismatches, failures = [], 0, []
-    workers = int(os.environ.get("PADRATE_BENCH_WORKERS", os.cpu_count()))
+    workers = len(os.sched_getaffinity(0))
     with concurrent.futures.ThreadPoolExecutor(workers) as threads:
         results = threads.map(measure_point, points)
         for point, result in zip(points, results):
