@@ -7,7 +7,7 @@ import multiprocessing.connection
 import os
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
