@@ -260,7 +260,11 @@ def _serve(root, corner_name, index, connection):
         task = connection.recv()
         if task is None:
             return
-        connection.send(_run_task(task))
+        try:
+            record = _run_task(task)
+        except Exception as error:
+            record = dict(task, failure=f"{type(error).__name__}: {error}")
+        connection.send(record)
 
 
 class Pool:
