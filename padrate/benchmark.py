@@ -92,7 +92,7 @@ def ramp_end(slew):
 def levels(arc, point, corner, header):
     """Input and output threshold voltages of the delay."""
     rising = characterize.input_rises(arc, point.edge)
-    thresholds = characterize._edge_thresholds(header, point.edge, rising)
+    thresholds = characterize.edge_thresholds(header, point.edge, rising)
     return (thresholds["input"] / 100 * characterize.swing(arc.related, corner),
             thresholds["output"] / 100 * characterize.swing(arc.pin, corner))
 

@@ -153,14 +153,15 @@ def _timing_run(arc, edge, slew, load, recipe, gmin):
         return None, attempt
     try:
         values = measure.timing(run.vectors["time"], run.vectors[arc.related], run.vectors[arc.pin],
-                                high, out_swing, edge == "rise", rising, _edge_thresholds(header, edge, rising))
+                                high, out_swing, edge == "rise", rising, edge_thresholds(header, edge, rising))
     except measure.MeasureError as error:
         attempt["error"] = str(error)
         return None, attempt
     return {name: value * 1e9 for name, value in values.items()}, attempt
 
 
-def _edge_thresholds(header, edge, input_rising):
+def edge_thresholds(header, edge, input_rising):
+    """Liberty's percentages for an output edge, with the input's own threshold."""
     levels = thresholds(header, edge)
     levels["input"] = header.input_threshold_pct_rise if input_rising else header.input_threshold_pct_fall
     return levels

@@ -85,7 +85,8 @@ def assemble(root, corner_name):
     header = kit.read_header(corner_name)
     limit = build.kit_accuracy()["kit_median_plain_pct"]
     grids = summary["grids"]
-    findings = {"corner": corner_name, "median": [], "left_out": [], "max_capacitance": [], "failed": []}
+    findings = {"corner": corner_name, "median": [], "left_out": [], "max_capacitance": [], "failed": [],
+                "store": {"sample": summary.get("sample"), "cpu_seconds": summary.get("cpu_seconds", 0)}}
     cells = {}
 
     for arc in characterize.ARCS:
@@ -161,22 +162,18 @@ def write(root, corner_name):
                 writer.writerow([entry["arc"], entry["table"], point["slew"], point["load"], f"{point['kit']:.6g}",
                                  f"{point['padrate']:.6g}", f"{point['error_pct']:.3f}"])
     histograms(findings, reports)
-    (reports / "kit_median.md").write_text(median_report(findings, library_summary(root, corner_name)))
+    (reports / "kit_median.md").write_text(median_report(findings))
     return path, findings
 
 
-def library_summary(root, corner_name):
-    _, _, summary = build.load_store(root, corner_name)
-    return summary
-
-
-def median_report(findings, summary):
+def median_report(findings):
     """A short Markdown table of the kit median by arc class."""
     limit = build.kit_accuracy()["kit_median_plain_pct"]
-    kind = "CI sample (padrate build --sample)" if summary.get("sample") else "full build (padrate build)"
+    store = findings["store"]
+    kind = "CI sample (padrate build --sample)" if store["sample"] else "full build (padrate build)"
     lines = [f"# Kit median at {findings['corner']}", "",
              f"Written by `padrate write` from the store of a {kind}, whose characterisation took "
-             f"{summary.get('cpu_seconds', 0)} CPU seconds. Each figure is the median, over the kit's grid points that "
+             f"{store['cpu_seconds']} CPU seconds. Each figure is the median, over the kit's grid points that "
              f"lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is "
              f"{limit:g} percent; an arc with a class past it is left out of the library whole.", "",
              "| arc | table | kit points | median error (%) | in the library |", "|---|---|---|---|---|"]

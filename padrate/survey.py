@@ -21,6 +21,9 @@ def summarise(records):
     counts = defaultdict(lambda: [0, 0])
     disagreements, extrapolation = [], []
     for record in records:
+        if "runs" not in record:
+            raise RuntimeError(f"{record['arc']} {record['edge']} {record['slew']:g} ns {record['load']:g} pF "
+                               f"was not surveyed: {record.get('failure')}")
         runs = ast.literal_eval(record["runs"])
         for run in runs:
             key = (record["arc"], record["edge"], run["recipe"], run["gmin"])

@@ -92,13 +92,11 @@ def point_jobs(settings, corner, header, arc, edge, slew, load, ports, folder, l
     first, last = (0.0, high) if input_rising else (high, 0.0)
     end = characterize.EDGE_START + slew * 1e-9 / 0.8
     settle = (1 - characterize.SETTLE_SHARE) * out_swing if rising else characterize.SETTLE_SHARE * out_swing
-    levels = characterize.thresholds(header, edge)
-    levels["input"] = header.input_threshold_pct_rise if input_rising else header.input_threshold_pct_fall
     options = RECIPES[recipe] + (f" gmin={gmin:g}" if gmin else "")
     sides = "".join(f"vside_{name} {name} 0 {volts}\n" for name, volts in arc.sides)
     return {"name": f"{label}_{recipe}_{gmin or 0:g}", "folder": str(folder), "end": end, "settle": settle,
             "rising": rising, "input_rising": input_rising, "input_swing": high, "output_swing": out_swing,
-            "thresholds": levels,
+            "thresholds": characterize.edge_thresholds(header, edge, input_rising),
             "deck": {"label": label, "header": settings["SIGNOFF_HEADER"], "netlist": settings["SIGNOFF_NETLIST"],
                      "vdd": corner.vdd, "iovdd": corner.iovdd, "related": arc.related, "first": first, "last": last,
                      "start": characterize.EDGE_START, "end": end, "sides": sides, "ports": " ".join(ports),
