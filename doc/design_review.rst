@@ -2,9 +2,9 @@ Design review findings
 ======================
 
 padrate characterises the IHP SG13G2 I/O pads from the kit's own transistor netlists with ngspice and writes
-Liberty. This issue builds two cells at typ_1p2V_3p3V_25C. They are sg13g2_IOPadOut4mA, with its arc from c2p to pad,
-and sg13g2_IOPadIn, with its arc from pad to p2c. Electromigration, Verilog, SDF, the pad ring, the three-state cells
-and the planted faults come later. A finding whose part comes later reads "not built yet", and where
+Liberty. The five pads of the first release are built at typ_1p2V_3p3V_25C, with their combinational, three-state enable
+and disable, and pad to p2c arcs. Electromigration, Verilog, SDF, the pad ring, the slow and fast corners and the
+planted faults come later. A finding whose part comes later reads "not built yet", and where
 ``signoff/pending`` has a row that keeps the part open, the cell names that row so that you can follow it there.
 
 The first table holds the twelve findings of the design review of the architecture and its two lesser findings. The
@@ -28,11 +28,17 @@ Findings of the design review of the architecture
      - OpenSTA adds a three-state pad pin's own capacitance to the net. A table whose load axis already holds it
        flags a legal load just under max_capacitance and misses report_dcalc by 12 percent.
      - high
-     - The load axis is the net capacitance as OpenSTA counts it. Neither built cell has a three-state pad pin. The
-       Out4mA pad is output-only and carries no written capacitance, so its points are simulated with the load
-       itself. Not built yet: the subtraction of the pin's capacitance on TriOut16mA and InOut30mA.
-     - Not built yet: report_check_types at 0.98 and 1.02 times max_capacitance
-       (max_capacitance:report_check_types) and report_dcalc against own runs (checks:report_dcalc).
+     - The load axis is the net capacitance as OpenSTA counts it. A table point of load C on the pad of
+       sg13g2_IOPadTriOut16mA or sg13g2_IOPadInOut30mA is simulated with an external capacitor of C less the pad's
+       written rise_capacitance (rising edges) or fall_capacitance (falling edges), measured with the driver off.
+       The Out4mA and Out30mA pads are output-only and carry no written capacitance, so their points are simulated
+       with the load itself. max_capacitance is written on the same axis.
+     - tests/test_three_state.py::test_load_axis_on_both_sides reads the sample library into OpenSTA, sets a load of
+       2 pF on the TriOut16mA pad and finds report_dcalc's load to be 2 pF plus the written pad capacitance, and
+       finds every stored point of that pad's arcs simulated with the table load less the same capacitance.
+       tests/test_build.py holds the same subtraction on every stored point. Not built yet: report_check_types at
+       0.98 and 1.02 times max_capacitance (max_capacitance:report_check_types) and report_dcalc against own runs
+       (checks:report_dcalc).
    * - 2
      - OpenSTA's write_path_spice decks of the ring fail on supply port names and missing subcircuits. They tie
        c2p_en to 0 V so the pad never switches, carry no port load or measures, and abort at 1.43 ns.
@@ -85,11 +91,17 @@ Findings of the design review of the architecture
        STALL_POINTS accepted points advance less than MIN_STEP each on average. That catches the step collapse seen
        on this kit, about 0.2 fs a point at the default gmin. The alternate recipe keeps the default sparse solver
        instead of KLU, because switching a loaded circuit to KLU and back crashed libngspice with segfaults after
-       "KLUnumeric object is NULL". Not built yet: the stop rule of EM runs.
+       "KLUnumeric object is NULL". A run that accepts no time point for HANG_CPU seconds of CPU is halted as hung,
+       since the count rules never see it (survey and build runs of the 16 and 30 mA pads were seen to spin for over
+       an hour in one time step), and a session whose hung run does not end on the halt is replaced by a fresh
+       worker. The four corners of each arc's grid run the whole ladder first, and the other points of an arc and
+       edge whose corners never completed at the default gmin start at the lowest pair that a corner completed at.
+       Not built yet: the stop rule of EM runs.
      - tests/test_ngspice.py::test_count_limit, test_collapse_before_the_count_limit,
        test_collapse_just_below_min_step, test_stop_above and test_stop_below. The completion report
        reports/completion_typ_1p2V_3p3V_25C.md, written by ``python3 -m padrate.survey``, gives each recipe's
-       completion on the grid corners of each arc and edge. Not built yet: the report at the slow and fast corners.
+       completion on the grid corners of each arc and edge, the three-state and bidirectional pads included. Not
+       built yet: the report at the slow and fast corners.
    * - 8
      - A gmin of 1e-8 S adds gmin times tt of false diffusion capacitance to every kit diode, 28 fF (17.5 percent) on
        the TriOut16mA pad, and raises the DC iovdd current from 0.49 nA to 297 nA.
@@ -103,8 +115,8 @@ Findings of the design review of the architecture
        since the diodes stall near the rails, and c2p takes a 0.5 ns ramp with the pad loaded by 10 pF. The signoff
        configuration sets no gmin.
      - tests/test_build.py::test_zero_gmin_extrapolation_against_default_runs and
-       tests/test_build.py::test_pad_capacitance_against_a_second_ramp. Not built yet: leakage and the driver-off
-       pad capacitance of the three-state cells.
+       tests/test_build.py, whose capacitance test reads the second-ramp comparison of every driver-off pad of the
+       sample from its findings. Not built yet: leakage.
    * - 9
      - ``tool:`` rows on signoff's timed-out arcs items leave four of five cells OPEN with exit 0, and a stand-in
        using padrate's own recipe would only check padrate against itself.
@@ -122,7 +134,9 @@ Findings of the design review of the architecture
        sessions add 30 minutes, so CI cannot end within 60 minutes.
      - high
      - CI builds the sample (``padrate build --sample``), the kit's first, middle and last slews and loads, 3 by 3,
-       plus the points that the load extension and refinement add. Views are written from the measurement store
+       plus the points that the load extension and refinement add, for Out4mA, IOPadIn, Out30mA and every arc of
+       TriOut16mA. InOut30mA repeats TriOut16mA's arc classes and is written with its pin capacitances only. An arc
+       whose base grid already misses the kit median is not refined. Views are written from the measurement store
        alone. The unseen bench stands in for signoff's arcs sessions. Not built yet: the two EM temperatures and the
        fault copies.
      - A run of .ci/run under ``taskset -c 0,1``, which prints its own wall time. The figure belongs to the issue's

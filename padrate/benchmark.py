@@ -136,9 +136,8 @@ def run_session(arc, points, folder):
     # start the session and load the circuit
     cpu, wall = time.process_time(), time.perf_counter()
     characterize._start_worker(str(folder), CORNER, 1)
-    worker = characterize._worker
-    session = worker["session"]
-    characterize._circuit(arc.name, characterize.render_timing(arc, worker["corner"], worker["ports"][arc.cell]))
+    worker = characterize._worker["state"]
+    session = worker.circuit(arc.name, characterize.render_timing(arc, worker.corner, worker.ports[arc.cell]))
     setup = (time.process_time() - cpu, time.perf_counter() - wall)
 
     outcomes = []
@@ -153,7 +152,7 @@ def run_session(arc, points, folder):
         if values:
             outcome = Outcome(attempt["status"], session.now * 1e9, values["delay"], cpu, wall)
         else:
-            delay = partial_delay(session, arc, point, worker["corner"], worker["header"])
+            delay = partial_delay(session, arc, point, worker.corner, worker.header)
             outcome = Outcome(attempt["status"], session.now * 1e9, delay, cpu, wall, partial=True)
         outcomes.append(outcome)
         print(f"session {number}/{len(points)} {point.label}: {outcome.status} at {outcome.end:.2f} ns, "
@@ -246,9 +245,9 @@ def run_process(arc, points, folder, session_outcomes):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    worker = characterize._worker
-    corner, header = worker["corner"], worker["header"]
-    circuit = characterize.render_timing(arc, corner, worker["ports"][arc.cell])
+    worker = characterize._worker["state"]
+    corner, header = worker.corner, worker.header
+    circuit = characterize.render_timing(arc, corner, worker.ports[arc.cell])
     launcher = Launcher(folder)
 
     # measure the fixed price of one process

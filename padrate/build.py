@@ -1,16 +1,25 @@
 """Characterisation of a corner into the measurement store"""
 
+import collections
 import json
+import math
 import time
 import tomllib
 from pathlib import Path
 
 import pandas as pd
 
-from . import characterize, kit, tables
-from .characterize import ARCS, CAPACITANCE_PINS
+from . import arcs, characterize, kit, ngspice, tables
+from .arcs import ARCS, CAPACITANCE_PINS, sample_arcs
 
 EDGES = ("rise", "fall")
+
+# Points of an arc and edge, its grid corners, that run the whole ladder before its other points may skip
+# the stages that none of them completed at
+LEARN_POINTS = 4
+
+TABLE_FIELDS = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
+                "rise_transition": ("rise", "transition"), "fall_transition": ("fall", "transition")}
 
 
 def store_folder(root, corner_name):
@@ -37,32 +46,96 @@ def transition_limit(header, arc):
 class Characterisation:
     """The points of every arc of one corner, simulated once each."""
 
-    def __init__(self, root, corner_name, sample, workers=None, arcs=ARCS):
+    def __init__(self, root, corner_name, sample, workers=None, arcs=None):
         self.root = Path(root)
         self.corner_name = corner_name
         self.header = kit.read_header(corner_name)
         kit.check_cells(characterize.BUILT_CELLS, corner_name=corner_name)
-        self.arcs = arcs
+        self.arcs = arcs or (sample_arcs() if sample else ARCS)
         self.sample = sample
         self.workers = workers
         self.records = {}
         self.failed = {}
-        self.grids = {arc.name: list(base_grid(self.header, arc, sample)) for arc in arcs}
+        self.grids = {arc.name: list(base_grid(self.header, arc, sample)) for arc in self.arcs}
         self.accuracy = kit_accuracy()
+        self.offsets = {}
 
     def key(self, arc, edge, slew, load):
         return arc.name, edge, round(slew, 6), round(load, 6)
 
     def simulate(self, points, role):
-        """Run the points that are not stored yet."""
+        self.simulate_batches([(points, role)])
+
+    def simulate_batches(self, batches):
+        """Run the points that are not stored yet, every batch in one pool run."""
         tasks = []
-        for arc, edge, slew, load in points:
-            key = self.key(arc, edge, slew, load)
-            if key not in self.records and key not in [task["key"] for task in tasks]:
-                tasks.append({"kind": "timing", "arc": arc.name, "edge": edge, "slew": key[2], "load": key[3],
-                              "role": role, "key": key})
+        for points, role in batches:
+            for arc, edge, slew, load in points:
+                key = self.key(arc, edge, slew, load)
+                if key not in self.records and key not in [task["key"] for task in tasks]:
+                    external = self.external(arc, edge, load)
+                    start, recipes = self.ladder_start(arc, edge)
+                    tasks.append({"kind": "timing", "arc": arc.name, "edge": edge, "slew": key[2], "load": key[3],
+                                  "external": external, "role": role, "key": key, "start": start,
+                                  "recipes": ",".join(recipes)})
         for record in self.pool.run(tasks):
             self.records[record.pop("key")] = record
+
+    def external(self, arc, edge, load):
+        """The capacitor that stands for a table load: the load less the pad's own capacitance, if it has one."""
+        external = round(load - self.offsets.get((arc.name, edge), 0.0), 6)
+        if external <= 0:
+            raise tables.TableError(f"{arc.name}: load {load:g} pF is below the pad's own capacitance")
+        return external
+
+    def ladder_start(self, arc, edge):
+        """The first ladder stage and recipe order for a new point of an arc and edge.
+
+        Once LEARN_POINTS points of the arc and edge are done and none completed at the default gmin, a new
+        point starts at the lowest gmin pair that any of them completed at, with the recipe that completed
+        there most often first. The falling edges of the 16 and 30 mA pads stall under every recipe below
+        5e-9 S, at about a minute a point, so this saves most of their time.
+        """
+        done = [record for key, record in self.records.items() if key[:2] == (arc.name, edge)]
+        completed = [record for record in done if record["method"] != "failed"]
+        if len(done) < LEARN_POINTS or not completed or any(record["method"] == "default" for record in completed):
+            return 0, list(ngspice.RECIPES)
+        stage = min(record["stage"] for record in completed)
+        counts = collections.Counter(record["recipe"] for record in completed if record["stage"] == stage)
+        return stage, sorted(ngspice.RECIPES, key=lambda name: -counts[name])
+
+    def grid_corners(self, arc):
+        slews, loads = self.grids[arc.name]
+        return [(arc, edge, slew, load) for edge in EDGES for slew in (slews[0], slews[-1])
+                for load in (loads[0], loads[-1])]
+
+    def side_by_side(self, step, arc_list):
+        """Run one step on every arc at once: each arc's step yields the points it needs next, and every
+        arc's request of a round goes to the pool together, so the workers stay busy."""
+        running, requests = {}, {}
+
+        def advance(arc, generator):
+            try:
+                requests[arc.name] = next(generator)
+                for _, edge, _, load in requests[arc.name][0]:
+                    self.external(arc, edge, load)
+            except StopIteration:
+                running.pop(arc.name, None)
+            except tables.TableError as error:
+                running.pop(arc.name, None)
+                requests.pop(arc.name, None)
+                self.failed[arc.name] = str(error)
+                print(f"{arc.name} left out: {error}", flush=True)
+
+        for arc in arc_list:
+            if arc.name not in self.failed:
+                running[arc.name] = (arc, step(arc))
+                advance(*running[arc.name])
+        while requests:
+            batches, requests = list(requests.values()), {}
+            self.simulate_batches(batches)
+            for arc, generator in list(running.values()):
+                advance(arc, generator)
 
     def grid_points(self, arc, slews=None, loads=None):
         slews = slews or self.grids[arc.name][0]
@@ -71,14 +144,16 @@ class Characterisation:
 
     def lookup(self, arc, edge):
         def values(slew, load):
-            record = self.records[self.key(arc, edge, slew, load)]
-            if record["delay"] is None:
+            record = self.records.get(self.key(arc, edge, slew, load)) or {}
+            if record.get("delay") is None or not math.isfinite(record["delay"]):
                 raise tables.TableError(f"{arc.name} {edge} at {slew:g} ns, {load:g} pF failed")
             return {"delay": record["delay"], "transition": record["transition"]}
         return values
 
     def extend(self, arc):
         """Add loads until every edge's worst row brackets the pin's max_transition."""
+        if arc.timing_type == arcs.DISABLE:
+            return
         limit = transition_limit(self.header, arc)
         for _ in range(tables.EXTEND_LIMIT):
             slews, loads = self.grids[arc.name]
@@ -93,18 +168,35 @@ class Characterisation:
                 return
             loads = sorted(loads + [added])
             self.grids[arc.name][1] = loads
-            self.simulate(self.grid_points(arc, loads=[added]), "grid")
+            yield self.grid_points(arc, loads=[added]), "grid"
         raise tables.TableError(f"{arc.name}: {tables.EXTEND_LIMIT} added loads still hold no max_transition crossing")
+
+    def base_median(self, arc):
+        """The worst kit median of the arc's four tables on its grid so far."""
+        slews, loads = self.grids[arc.name]
+        worst = 0.0
+        for name, (edge, quantity) in TABLE_FIELDS.items():
+            values = self.lookup(arc, edge)
+            table = {"index_1": slews, "index_2": loads,
+                     "values": [[values(slew, load)[quantity] for load in loads] for slew in slews]}
+            worst = max(worst, tables.kit_median(self.header, arc, name, table)[0])
+        return worst
 
     def refine(self, arc):
         """Split intervals whose midpoint misses interpolation, up to a fixed count per axis."""
         percent, picoseconds = self.accuracy["unseen_pct"], self.accuracy["unseen_ps"]
+
+        # an arc that already misses the kit median is left out, so its grid is not refined
+        median = self.base_median(arc)
+        if median > self.accuracy["kit_median_plain_pct"]:
+            print(f"{arc.name}: kit median {median:.1f} % on the base grid, so it is not refined", flush=True)
+            return
         added = [0, 0]
         while True:
             slews, loads = self.grids[arc.name]
             probes = [(arc, edge, slew, load) for edge in EDGES for slew in tables.midpoints(slews) for load in loads]
             probes += [(arc, edge, slew, load) for edge in EDGES for slew in slews for load in tables.midpoints(loads)]
-            self.simulate(probes, "probe")
+            yield probes, "probe"
 
             splits = [set(), set()]
             for edge in EDGES:
@@ -118,25 +210,25 @@ class Characterisation:
             added[0] += len(new_slews)
             added[1] += len(new_loads)
             self.grids[arc.name] = [sorted(slews + new_slews), sorted(loads + new_loads)]
-            self.simulate(self.grid_points(arc), "grid")
+            yield self.grid_points(arc), "grid"
 
     def run(self):
         started = time.time()
         self.pool = characterize.Pool(self.root / "runs", self.corner_name, self.workers)
         try:
             print(f"characterising {len(self.arcs)} arcs at {self.corner_name} on {self.pool.workers} workers", flush=True)
-            self.simulate([point for arc in self.arcs for point in self.grid_points(arc)], "grid")
+
+            # pin capacitances first, since a three-state pad's own capacitance comes off its table loads
+            capacitances = self.pool.run(capacitance_tasks())
+            self.offsets = load_offsets(capacitances, self.arcs)
+            for arc in self.arcs:
+                if arcs.loaded_pin(arc.cell, arc.pin) and (arc.name, "rise") not in self.offsets:
+                    self.failed[arc.name] = f"the capacitance of {arc.cell} {arc.pin} failed"
+            live = [arc for arc in self.arcs if arc.name not in self.failed]
+            self.simulate([point for arc in live for point in self.grid_corners(arc)], "grid")
+            self.simulate([point for arc in live for point in self.grid_points(arc)], "grid")
             for step in (self.extend, self.refine):
-                for arc in self.arcs:
-                    if arc.name in self.failed:
-                        continue
-                    try:
-                        step(arc)
-                    except tables.TableError as error:
-                        self.failed[arc.name] = str(error)
-                        print(f"{arc.name} left out: {error}", flush=True)
-            capacitances = self.pool.run([{"kind": "capacitance", "cell": pin.cell, "pin": pin.pin, "edge": edge}
-                                          for pin in CAPACITANCE_PINS for edge in EDGES])
+                self.side_by_side(step, self.arcs)
         finally:
             self.pool.close()
         self.save(capacitances, time.time() - started)
@@ -151,12 +243,43 @@ class Characterisation:
             rows.append(dict(record, role="grid" if on_grid else "probe"))
         write_table(pd.DataFrame(rows), folder / "timing.parquet")
         write_table(pd.DataFrame(capacitances), folder / "capacitance.parquet")
+        offsets = {f"{arc}/{edge}": value for (arc, edge), value in self.offsets.items()}
         summary = {"corner": self.corner_name, "sample": self.sample, "grids": self.grids, "failed": self.failed,
+                   "offsets": offsets, "points": len(self.records), "workers": self.pool.workers,
                    "wall_seconds": round(seconds),
                    "cpu_seconds": round(sum(record["cpu"] for record in self.records.values()))}
         text = json.dumps(summary, indent=1)
         (folder / "grids.json.tmp").write_text(text)
         (folder / "grids.json.tmp").replace(folder / "grids.json")
+
+
+def capacitance_tasks():
+    """Both edges of every pin at its ramp, and at its second ramp where it has one."""
+    tasks = []
+    for pin in CAPACITANCE_PINS:
+        for ramp in (pin.ramp, pin.second_ramp):
+            if ramp:
+                tasks += [{"kind": "capacitance", "cell": pin.cell, "pin": pin.pin, "edge": edge, "ramp": ramp}
+                          for edge in EDGES]
+    return tasks
+
+
+def load_offsets(capacitances, arc_list):
+    """The pad's own capacitance by arc and edge, which OpenSTA adds to the net of a three-state pad."""
+    offsets = {}
+    for arc in arc_list:
+        pin = arcs.loaded_pin(arc.cell, arc.pin)
+        if pin is None:
+            continue
+        for record in capacitances:
+            value = record.get("capacitance")
+            if (record["cell"], record["pin"], record["ramp"]) == (pin.cell, pin.pin, pin.ramp) \
+                    and value is not None and math.isfinite(value):
+                offsets[(arc.name, record["edge"])] = round(record["capacitance"], 6)
+        if len([edge for edge in EDGES if (arc.name, edge) in offsets]) < 2:
+            for edge in EDGES:
+                offsets.pop((arc.name, edge), None)
+    return offsets
 
 
 def write_table(frame, path):

@@ -1,114 +1,43 @@
 """Characterisation jobs and their workers"""
 
 import faulthandler
-import hashlib
 import multiprocessing
 import multiprocessing.connection
 import os
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
+from . import kit, ngspice
+from .arcs import (ARCS, BUILT_CELLS, CAPACITANCE_PINS, CORE_PINS, EDGE_START, SETTLE_SHARE, SETTLE_WINDOW,  # noqa: F401
+                   TIME_STEP, Arc, CapacitancePin, arc_named, edge_thresholds, input_rises, swing, thresholds)
+from .decks import capacitance, deck_hash, delay, disable
 
-from . import kit, measure, ngspice
+PROCEDURES = {"delay": delay, "disable": disable}
 
-DECKS = jinja2.Environment(loader=jinja2.PackageLoader("padrate", "decks"), undefined=jinja2.StrictUndefined,
-                           keep_trailing_newline=True)
-
-# Pins that swing between vss and vdd; the others swing to iovdd
-CORE_PINS = {"c2p", "c2p_en", "p2c"}
-
-# Time of the input edge's start, after the operating point settles
-EDGE_START = 0.1e-9
-
-# Longest time step of a timing run
-TIME_STEP = 5e-12
-
-# Time after the input ramp within which the output must settle
-SETTLE_WINDOW = 100e-9
-
-# Share of the swing from the rail at which the output counts as settled. The kit's pad diodes abort
-# falling runs once the pad is within 1.5 to 2 percent of iovss, after the last slew threshold.
-SETTLE_SHARE = 0.05
+# Times a point is sent again after one of its runs hung, each time without that run
+HUNG_RETRIES = 3
 
 
-@dataclass(frozen=True)
-class Arc:
-    cell: str
-    related: str
-    pin: str
-    timing_type: str = "combinational"
-    timing_sense: str = "positive_unate"
-    sides: tuple = ()
-
-    @property
-    def name(self):
-        return f"{self.cell}.{self.related}.{self.pin}"
+def run_name(recipe, gmin):
+    return f"{recipe}@{gmin or 0:g}"
 
 
-@dataclass(frozen=True)
-class CapacitancePin:
-    cell: str
-    pin: str
-    sides: tuple = ()
-    loads: tuple = ()
-    margin: float = 0.0
-    ramp: float = 2e-9
+class Worker:
+    """A worker's state: one session with the corner's header and the kit's ports."""
 
+    def __init__(self, root, corner_name, index):
+        self.corner = kit.corner(corner_name)
+        self.ports = kit.check_cells(BUILT_CELLS, corner_name=corner_name)
+        self.header = kit.read_header(corner_name)
+        self.session = ngspice.Session(Path(root) / f"worker{index}", seed=index)
+        self.hashes = {}
+        self.exclude = ()
 
-# Arcs and pins built so far
-ARCS = [
-    Arc("sg13g2_IOPadOut4mA", "c2p", "pad"),
-    Arc("sg13g2_IOPadIn", "pad", "p2c"),
-]
-# The pad's diodes stall a run once the pad nears a rail, so a pad pin is swept between 5 and 95 percent of
-# its swing. A core input's ramp ends before the gate driver it switches reaches iovdd, where the same stall
-# comes, and its output pad is loaded so that it stays clear of its rail while the input charge is taken.
-CAPACITANCE_PINS = [
-    CapacitancePin("sg13g2_IOPadOut4mA", "c2p", loads=(("pad", 10e-12),), ramp=0.5e-9),
-    CapacitancePin("sg13g2_IOPadIn", "pad", margin=0.05),
-]
-BUILT_CELLS = sorted({arc.cell for arc in ARCS})
-
-
-def swing(pin, corner):
-    return corner.vdd if pin in CORE_PINS else corner.iovdd
-
-
-def arc_named(name):
-    return next(arc for arc in ARCS if arc.name == name)
-
-
-def thresholds(header, edge):
-    """Liberty's percentages for an output edge; the input threshold follows the input's own edge."""
-    return {"output": header.output_threshold_pct_rise if edge == "rise" else header.output_threshold_pct_fall,
-            "lower": header.slew_lower_threshold_pct_rise if edge == "rise" else header.slew_lower_threshold_pct_fall,
-            "upper": header.slew_upper_threshold_pct_rise if edge == "rise" else header.slew_upper_threshold_pct_fall,
-            "derate": header.slew_derate_from_library}
-
-
-def input_rises(arc, edge):
-    return (edge == "rise") == (arc.timing_sense == "positive_unate")
-
-
-def render_timing(arc, corner, ports):
-    return DECKS.get_template("timing.sp.j2").render(
-        cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner, models=ngspice.model_lines(corner),
-        netlist=kit.netlist_path(), input_swing=swing(arc.related, corner), sides=dict(arc.sides),
-        ports=ports, pull=None)
-
-
-def render_capacitance(pin, corner, ports):
-    return DECKS.get_template("capacitance.sp.j2").render(
-        cell=pin.cell, pin=pin.pin, corner=corner, models=ngspice.model_lines(corner),
-        netlist=kit.netlist_path(), swing=swing(pin.pin, corner), sides=dict(pin.sides), loads=dict(pin.loads),
-        ports=ports)
-
-
-def deck_hash(text):
-    return hashlib.sha256(text.encode()).hexdigest()[:12]
+    def circuit(self, name, text):
+        self.session.load(name, text)
+        self.hashes[name] = deck_hash(text)
+        return self.session
 
 
 # worker state, one session per process
@@ -116,63 +45,28 @@ _worker = {}
 
 
 def _start_worker(root, corner_name, index):
-    corner = kit.corner(corner_name)
-    ports = kit.check_cells(BUILT_CELLS, corner_name=corner_name)
-    session = ngspice.Session(Path(root) / f"worker{index}", seed=index)
-    _worker.update(session=session, corner=corner, header=kit.read_header(corner_name), ports=ports, hashes={})
+    _worker["state"] = Worker(root, corner_name, index)
 
 
-def _circuit(name, text):
-    session = _worker["session"]
-    session.load(name, text)
-    _worker["hashes"][name] = deck_hash(text)
-    return session
+def render_timing(arc, corner, ports):
+    return PROCEDURES[arc.procedure].deck(arc, corner, ports)
 
 
-def _timing_run(arc, edge, slew, load, recipe, gmin):
-    """One transient of one point; the measured delay and transition, or the reason it failed."""
-    corner, header = _worker["corner"], _worker["header"]
-    session = _circuit(arc.name, render_timing(arc, corner, _worker["ports"][arc.cell]))
-
-    rising = input_rises(arc, edge)
-    high = swing(arc.related, corner)
-    first, last = (0.0, high) if rising else (high, 0.0)
-    ramp = slew * 1e-9 / 0.8
-    end = EDGE_START + ramp
-    session.command(f"alter @vin[pwl] = [ 0 {first} {EDGE_START:g} {first} {end:.6g} {last} ]")
-    session.command(f"alter cload c={load * 1e-12:.6g}")
-
-    out_swing = swing(arc.pin, corner)
-    settle = SETTLE_SHARE * out_swing
-    stop = ngspice.Stop(arc.pin, end, above=out_swing - settle) if edge == "rise" else \
-        ngspice.Stop(arc.pin, end, below=settle)
-    run = session.transient(TIME_STEP, end + SETTLE_WINDOW, recipe, gmin, stop, vectors=(arc.related, arc.pin))
-    attempt = {"recipe": recipe, "gmin": gmin or 0.0, "status": run.status, "points": run.points, "cpu": run.cpu}
-    if run.status != "settled":
-        attempt["error"] = run.status + ": " + " | ".join(line for line in run.log if "stderr" in line)[-300:]
-        return None, attempt
-    try:
-        values = measure.timing(run.vectors["time"], run.vectors[arc.related], run.vectors[arc.pin],
-                                high, out_swing, edge == "rise", rising, edge_thresholds(header, edge, rising))
-    except measure.MeasureError as error:
-        attempt["error"] = str(error)
-        return None, attempt
-    return {name: value * 1e9 for name, value in values.items()}, attempt
+def _timing_run(arc, edge, slew, load, recipe, gmin, external=None):
+    """One transient of one point by the arc's procedure; load is the table's, external the capacitor's."""
+    worker = _worker["state"]
+    if run_name(recipe, gmin) in worker.exclude:
+        return None, {"recipe": recipe, "gmin": gmin or 0.0, "status": "hung", "points": 0, "cpu": 0.0}
+    return PROCEDURES[arc.procedure].run(worker, arc, edge, slew, load if external is None else external,
+                                         recipe, gmin)
 
 
-def edge_thresholds(header, edge, input_rising):
-    """Liberty's percentages for an output edge, with the input's own threshold."""
-    levels = thresholds(header, edge)
-    levels["input"] = header.input_threshold_pct_rise if input_rising else header.input_threshold_pct_fall
-    return levels
-
-
-def _zero_gmin(arc, edge, slew, load, recipes, pair, attempts):
+def _zero_gmin(arc, edge, slew, load, recipes, pair, attempts, external=None):
     """Runs at a pair of raised gmin values by the first recipe that completes both, extrapolated to zero."""
     for recipe in recipes:
         runs = []
         for gmin in pair:
-            values, attempt = _timing_run(arc, edge, slew, load, recipe, gmin)
+            values, attempt = _timing_run(arc, edge, slew, load, recipe, gmin, external)
             attempts.append(attempt)
             if not values:
                 break
@@ -185,67 +79,68 @@ def _zero_gmin(arc, edge, slew, load, recipes, pair, attempts):
 
 
 def timing_point(task):
-    """Measure one table point by the recipes in order, extrapolating to zero gmin where none completes."""
+    """Measure one table point by the recipes in order, extrapolating to zero gmin where none completes.
+
+    The task's start names the first ladder stage (0 the default gmin, k the pair GMIN_PAIRS[k - 1]) and its
+    recipes the order in which they are tried; stages below the start are tried last.
+    """
     arc = arc_named(task["arc"])
     edge, slew, load = task["edge"], task["slew"], task["load"]
+    external = task.get("external", load)
+    start = task.get("start", 0)
+    order = task["recipes"].split(",") if task.get("recipes") else list(ngspice.RECIPES)
     attempts = []
-    record = dict(task, delay=None, transition=None, method="failed", recipe="")
+    record = dict(task, delay=None, transition=None, method="failed", recipe="", stage=None)
+
+    def at_default():
+        for recipe in order:
+            values, attempt = _timing_run(arc, edge, slew, load, recipe, None, external)
+            attempts.append(attempt)
+            if values:
+                record.update(values, method="default", recipe=recipe, stage=0)
+                return
 
     # default gmin, recipes in order
-    for recipe in ngspice.RECIPES:
-        values, attempt = _timing_run(arc, edge, slew, load, recipe, None)
-        attempts.append(attempt)
-        if values:
-            record.update(values, method="default", recipe=recipe)
-            break
+    if start == 0:
+        at_default()
 
     # raised gmin pairs, extrapolated to zero
-    recipes = [record["recipe"]] if record["recipe"] else list(ngspice.RECIPES)
-    for pair in ngspice.GMIN_PAIRS:
-        extrapolated = _zero_gmin(arc, edge, slew, load, recipes, pair, attempts)
+    recipes = [record["recipe"]] if record["recipe"] else order
+    stages = list(enumerate(ngspice.GMIN_PAIRS, 1))
+    for stage, pair in [item for item in stages if item[0] >= start] + [item for item in stages if item[0] < start]:
+        extrapolated = _zero_gmin(arc, edge, slew, load, recipes, pair, attempts, external)
         if extrapolated is None:
             continue
         recipe, values = extrapolated
         if record["method"] == "default":
             record.update({f"{name}_extrapolated": values[name] for name in values}, pair=f"{pair[0]:g}/{pair[1]:g}")
         else:
-            record.update(values, method="zero_gmin", recipe=recipe, pair=f"{pair[0]:g}/{pair[1]:g}")
+            record.update(values, method="zero_gmin", recipe=recipe, pair=f"{pair[0]:g}/{pair[1]:g}", stage=stage)
         break
+
+    # default gmin last, where the ladder started above it
+    if start > 0 and record["method"] == "failed":
+        at_default()
 
     record["attempts"] = repr(attempts)
     record["cpu"] = sum(attempt["cpu"] for attempt in attempts)
-    record["deck"] = _worker["hashes"].get(arc.name, "")
+    record["deck"] = _worker["state"].hashes.get(arc.name, "")
     return record
 
 
 def capacitance_point(task, ramp=None):
     """Charge into a pin over its swing for a slow ramp, at the default gmin."""
     pin = next(item for item in CAPACITANCE_PINS if (item.cell, item.pin) == (task["cell"], task["pin"]))
-    corner = _worker["corner"]
-    ramp = ramp or pin.ramp
-    name = f"{pin.cell}.{pin.pin}.capacitance"
-    session = _circuit(name, render_capacitance(pin, corner, _worker["ports"][pin.cell]))
-
-    high = swing(pin.pin, corner)
-    low, high = pin.margin * high, (1 - pin.margin) * high
-    first, last = (low, high) if task["edge"] == "rise" else (high, low)
-    end = EDGE_START + ramp
-    session.command(f"alter @vin[pwl] = [ 0 {first} {EDGE_START:g} {first} {end:.6g} {last} ]")
-    record = dict(task, capacitance=None, ramp=ramp, recipe="")
-    attempts = []
-    for recipe in ngspice.RECIPES:
-        run = session.transient(TIME_STEP * 4, end + ramp / 4, recipe, None, None, vectors=("vin#branch",))
-        attempts.append({"recipe": recipe, "status": run.status, "points": run.points, "cpu": run.cpu})
-        if run.status == "ended":
-            delivered = -measure.charge(run.vectors["time"], run.vectors["vin#branch"], 0.0, end + ramp / 4)
-            record.update(capacitance=delivered / (last - first) * 1e12, recipe=recipe)
-            break
-    record["attempts"] = repr(attempts)
-    record["deck"] = _worker["hashes"].get(name, "")
+    worker = _worker["state"]
+    ramp = ramp or task.get("ramp") or pin.ramp
+    value, recipe, attempts = capacitance.run(worker, pin, task["edge"], ramp)
+    record = dict(task, capacitance=value, ramp=ramp, recipe=recipe, attempts=repr(attempts))
+    record["deck"] = worker.hashes.get(f"{pin.cell}.{pin.pin}.capacitance", "")
     return record
 
 
 def _run_task(task):
+    _worker["state"].exclude = tuple(name for name in task.get("exclude", "").split(",") if name)
     if task["kind"] == "capacitance":
         return capacitance_point(task)
     if task["kind"] == "survey":
@@ -263,9 +158,16 @@ def _serve(root, corner_name, index, connection):
             return
         try:
             record = _run_task(task)
+        except ngspice.SessionHung as error:
+            record = dict(task, failure=f"SessionHung: {error}", hung=error.attempt)
         except Exception as error:
             record = dict(task, failure=f"{type(error).__name__}: {error}")
         connection.send(record)
+
+        # a hung session cannot run again, so the pool starts a fresh worker in its place
+        if "hung" in record:
+            connection.close()
+            os._exit(3)
 
 
 class Pool:
@@ -296,10 +198,18 @@ class Pool:
         results, waiting, crashes = [], list(tasks), {}
         started = time.time()
         while waiting or any(worker["task"] for worker in self.live):
-            for worker in self.live:
+            for index, worker in enumerate(self.live):
                 if worker["task"] is None and waiting:
-                    worker["task"] = waiting.pop(0)
-                    worker["connection"].send(worker["task"])
+                    task = waiting.pop(0)
+                    try:
+                        if not worker["process"].is_alive():
+                            raise BrokenPipeError
+                        worker["connection"].send(task)
+                    except (BrokenPipeError, ConnectionResetError):
+                        worker["process"].join(timeout=5)
+                        worker = self.live[index] = self._spawn()
+                        worker["connection"].send(task)
+                    worker["task"] = task
 
             busy = [worker for worker in self.live if worker["task"] is not None]
             ready = multiprocessing.connection.wait([worker["connection"] for worker in busy]
@@ -324,6 +234,16 @@ class Pool:
                 elif record is None:
                     continue
                 worker["task"] = None
+
+                # a run that hung is left out and the point goes on from a fresh worker
+                excluded = [name for name in task.get("exclude", "").split(",") if name]
+                if "hung" in record and len(excluded) < HUNG_RETRIES:
+                    worker["process"].join(timeout=5)
+                    self.live[self.live.index(worker)] = self._spawn()
+                    waiting.insert(0, dict(task, exclude=",".join([*excluded, record["hung"]])))
+                    print(f"a run hung on {_label(task)} ({record['hung']}); going on without it", file=out,
+                          flush=True)
+                    continue
                 results.append(record)
                 self.done += 1
                 value = record.get("capacitance") if record["kind"] == "capacitance" else record.get("delay")
@@ -338,7 +258,10 @@ class Pool:
     def close(self):
         for worker in self.live:
             if worker["process"].is_alive():
-                worker["connection"].send(None)
+                try:
+                    worker["connection"].send(None)
+                except (BrokenPipeError, ConnectionResetError):
+                    pass
         for worker in self.live:
             worker["process"].join(timeout=30)
 
@@ -357,6 +280,7 @@ def survey_point(task):
     rows = []
     for gmin in (None, *sorted({gmin for pair in ngspice.GMIN_PAIRS for gmin in pair})):
         for recipe in ngspice.RECIPES:
-            values, attempt = _timing_run(arc, task["edge"], task["slew"], task["load"], recipe, gmin)
+            values, attempt = _timing_run(arc, task["edge"], task["slew"], task["load"], recipe, gmin,
+                                          task.get("external"))
             rows.append(dict(attempt, **(values or {}), completed=values is not None))
     return dict(task, runs=repr(rows))

@@ -2,14 +2,15 @@
 
 import csv
 import json
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import build, characterize, kit, tables, views
+from . import arcs, build, kit, tables, views
 
-TABLE_FIELDS = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
-                "rise_transition": ("rise", "transition"), "fall_transition": ("fall", "transition")}
+TABLE_FIELDS = build.TABLE_FIELDS
+kit_median = tables.kit_median
 
 
 class LibraryError(Exception):
@@ -45,23 +46,6 @@ def _position(axis, value):
     return None
 
 
-def kit_median(header, arc, name, table):
-    """Median relative error of a table against the kit's own at the kit's grid points inside it."""
-    index_1, index_2, values = header.tables[(arc.cell, arc.pin, arc.related, arc.timing_type, name)]
-    errors = []
-    for i, slew in enumerate(index_1):
-        for j, load in enumerate(index_2):
-            inside = table["index_1"][0] <= slew <= table["index_1"][-1] and table["index_2"][0] <= load <= table["index_2"][-1]
-            if not inside:
-                continue
-            ours = tables.bilinear(table["index_1"], table["index_2"], table["values"], slew, load)
-            errors.append({"slew": slew, "load": load, "kit": values[i][j], "padrate": ours,
-                           "error_pct": abs(ours - values[i][j]) / abs(values[i][j]) * 100})
-    if not errors:
-        raise LibraryError(f"{arc.name} {name}: no kit grid point lies inside the table")
-    return float(np.median([error["error_pct"] for error in errors])), errors
-
-
 def max_capacitance(header, arc, found):
     """Least load at which an output transition of any input slew reaches the pin's max_transition."""
     limit = build.transition_limit(header, arc)
@@ -70,8 +54,8 @@ def max_capacitance(header, arc, found):
     return min(loads), limit
 
 
-def capacitances(frame, cell, pin):
-    rows = frame[(frame["cell"] == cell) & (frame["pin"] == pin)]
+def capacitances(frame, cell, pin, ramp):
+    rows = frame[(frame["cell"] == cell) & (frame["pin"] == pin) & ((frame["ramp"] - ramp).abs() < 1e-15)]
     values = {row["edge"]: row["capacitance"] for _, row in rows.iterrows()}
     if set(values) != {"rise", "fall"} or any(value is None or not np.isfinite(value) for value in values.values()):
         return None
@@ -79,17 +63,44 @@ def capacitances(frame, cell, pin):
             "capacitance": (values["rise"] + values["fall"]) / 2}
 
 
+def least_load(entries):
+    """The entry with the least max_capacitance load, over the arcs and slews of one pin."""
+    if not entries:
+        raise LibraryError("no max_capacitance entry to choose from")
+    return min(entries, key=lambda entry: entry["load"])
+
+
+def second_ramp(frame, item, limit):
+    """A pin's capacitance at its ramp against a second simulation at another ramp rate."""
+    first = capacitances(frame, item.cell, item.pin, item.ramp)
+    second = capacitances(frame, item.cell, item.pin, item.second_ramp)
+    if first is None or second is None:
+        return {"pin": f"{item.cell}.{item.pin}", "failed": True}
+    entry = {"pin": f"{item.cell}.{item.pin}", "ramp_ns": item.ramp * 1e9, "second_ramp_ns": item.second_ramp * 1e9,
+             "limit_pct": limit, "failed": False}
+    for name in ("rise_capacitance", "fall_capacitance"):
+        entry[name] = first[name]
+        entry[f"{name}_second"] = second[name]
+        entry[f"{name}_difference_pct"] = abs(first[name] - second[name]) / abs(second[name]) * 100
+    entry["passes"] = max(entry["rise_capacitance_difference_pct"], entry["fall_capacitance_difference_pct"]) <= limit
+    return entry
+
+
 def assemble(root, corner_name):
-    """The library dict, with every arc class that misses the kit median left out, and the findings."""
+    """The library dict, with every arc that misses the kit median left out, and the findings."""
     timing, capacitance, summary = build.load_store(root, corner_name)
     header = kit.read_header(corner_name)
     limit = build.kit_accuracy()["kit_median_plain_pct"]
+    with open("spec/accuracy.toml", "rb") as handle:
+        second_limit = tomllib.load(handle)["capacitance"]["second_simulation_pct"]
     grids = summary["grids"]
     findings = {"corner": corner_name, "median": [], "left_out": [], "max_capacitance": [], "failed": [],
-                "store": {"sample": summary.get("sample"), "cpu_seconds": summary.get("cpu_seconds", 0)}}
-    cells = {}
+                "capacitance": [], "offsets": summary.get("offsets", {}), "kit_tables": kit_facts(header),
+                "store": {key: summary.get(key) for key in ("sample", "cpu_seconds", "wall_seconds", "points", "workers")}}
+    findings["store"]["skipped_stages"] = int((timing["start"] > 0).sum()) if "start" in timing else 0
+    cells, candidates = {}, {}
 
-    for arc in characterize.ARCS:
+    for arc in arcs.ARCS:
         if arc.name not in grids:
             continue
         if arc.name in summary.get("failed", {}):
@@ -102,27 +113,40 @@ def assemble(root, corner_name):
         missed = []
         for name, table in found.items():
             median, errors = kit_median(header, arc, name, table)
-            findings["median"].append({"arc": arc.name, "table": name, "median_pct": median, "points": errors})
+            findings["median"].append({"arc": arc.name, "class": arc.arc_class, "table": name, "median_pct": median,
+                                       "points": errors})
             if median > limit:
                 missed.append({"arc": arc.name, "table": name, "median_pct": median})
 
-        # An arc with a class past the kit median is left out whole, since a timing group that lacks one of
+        # An arc with a table past the kit median is left out whole, since a timing group that lacks one of
         # its four tables is itself a fault for OpenSTA.
         cell = cells.setdefault(arc.cell, _cell(header, arc.cell))
         if missed:
             findings["left_out"] += missed
             continue
         pin = cell["pins"][arc.pin]
-        load, transition = max_capacitance(header, arc, found)
-        pin["max_capacitance"] = load
-        findings["max_capacitance"].append({"arc": arc.name, "load": load, "max_transition": transition,
-                                            "binds": "slew"})
+
+        # A disable arc's transition is a current's fall, not the pad's slew, so it sets no load limit
+        if arc.timing_type != arcs.DISABLE:
+            load, transition = max_capacitance(header, arc, found)
+            candidates.setdefault((arc.cell, arc.pin), []).append(
+                {"arc": arc.name, "load": load, "max_transition": transition, "binds": "slew",
+                 "kit": header.pins.get((arc.cell, arc.pin), {}).get("max_capacitance")})
         pin.setdefault("timing", []).append({"related_pin": arc.related, "timing_type": arc.timing_type,
                                              "timing_sense": arc.timing_sense, "tables": found})
 
-    for item in characterize.CAPACITANCE_PINS:
-        if item.cell in cells:
-            values = capacitances(capacitance, item.cell, item.pin)
+    for (cell, pin), entries in candidates.items():
+        least = least_load(entries)
+        cells[cell]["pins"][pin]["max_capacitance"] = least["load"]
+        findings["max_capacitance"].append(dict(least, pin=f"{cell}.{pin}",
+                                                arcs={entry["arc"]: entry["load"] for entry in entries}))
+
+    for item in arcs.CAPACITANCE_PINS:
+        if item.second_ramp:
+            findings["capacitance"].append(second_ramp(capacitance, item, second_limit))
+        if item.cell in set(capacitance["cell"]):
+            cells.setdefault(item.cell, _cell(header, item.cell))
+            values = capacitances(capacitance, item.cell, item.pin, item.ramp)
             if values is None:
                 findings["failed"].append({"arc": f"{item.cell}.{item.pin}", "points": ["pin capacitance"]})
                 continue
@@ -131,6 +155,25 @@ def assemble(root, corner_name):
     library = {"name": f"padrate_{corner_name}", "header": header, "cells": cells,
                "comment": f"padrate {corner_name}: every table from padrate's own ngspice runs of the kit netlist"}
     return library, findings
+
+
+def kit_facts(header):
+    """What the kit's own tables hold for the arcs whose tables are not slew or load dependent measurements."""
+    facts = []
+    for arc in arcs.ARCS:
+        tables_of = {name: header.tables.get((arc.cell, arc.pin, arc.related, arc.timing_type, name))
+                     for name in kit.TABLE_NAMES}
+        if None in tables_of.values():
+            continue
+        entry = {"arc": arc.name}
+        for name, (_, _, values) in tables_of.items():
+            values = np.asarray(values, dtype=float)
+            entry[name] = {"largest_step_between_rows_ns": float(np.abs(np.diff(values, axis=0)).max()),
+                           "spread_along_load_ns": float((values.max(axis=1) - values.min(axis=1)).max())}
+        entry["transition_equals_delay"] = all(
+            tables_of[f"{edge}_transition"][2] == tables_of[f"cell_{edge}"][2] for edge in ("rise", "fall"))
+        facts.append(entry)
+    return facts
 
 
 def _cell(header, name):
@@ -166,44 +209,117 @@ def write(root, corner_name):
     return path, findings
 
 
+CLASSES = ("combinational output", "enable", "disable", "pad to p2c")
+
+
+def worst_arc(entries):
+    """The entry with the greatest median of a class's table."""
+    if not entries:
+        raise LibraryError("no arc to choose from")
+    return max(entries, key=lambda entry: entry["median_pct"])
+
+
+def class_medians(findings):
+    """Median error by arc class and table, pooled over the class's arcs, with its worst arc."""
+    unknown = sorted({entry["class"] for entry in findings["median"]} - set(CLASSES))
+    if unknown:
+        raise LibraryError(f"arc class {', '.join(unknown)} is not one of {', '.join(CLASSES)}")
+    rows = []
+    for arc_class in CLASSES:
+        for name in kit.TABLE_NAMES:
+            entries = [entry for entry in findings["median"] if entry["class"] == arc_class and entry["table"] == name]
+            if not entries:
+                continue
+            errors = [point["error_pct"] for entry in entries for point in entry["points"]]
+            worst = worst_arc(entries)
+            rows.append({"class": arc_class, "table": name, "arcs": len(entries), "points": len(errors),
+                         "median_pct": float(np.median(errors)), "worst_arc": worst["arc"],
+                         "worst_median_pct": worst["median_pct"]})
+    return rows
+
+
 def median_report(findings):
-    """A short Markdown table of the kit median by arc class."""
+    """A short Markdown report of the kit median by arc class and by arc."""
     limit = build.kit_accuracy()["kit_median_plain_pct"]
     store = findings["store"]
     kind = "CI sample (padrate build --sample)" if store["sample"] else "full build (padrate build)"
     lines = [f"# Kit median at {findings['corner']}", "",
-             f"Written by `padrate write` from the store of a {kind}, whose characterisation took "
-             f"{store['cpu_seconds']} CPU seconds. Each figure is the median, over the kit's grid points that "
+             f"Written by `padrate write` from the store of a {kind}. Its characterisation ran {store['points']} "
+             f"timing points in {store['cpu_seconds']} CPU seconds and {store['wall_seconds']} s on {store['workers']} "
+             f"workers, {store['skipped_stages']} of them started above the default gmin. Each figure is the median, over the kit's grid points that "
              f"lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is "
-             f"{limit:g} percent; an arc with a class past it is left out of the library whole.", "",
-             "| arc | table | kit points | median error (%) | in the library |", "|---|---|---|---|---|"]
+             f"{limit:g} percent. An arc with a table past it is left out of the library whole.", "",
+             "## By arc class", "",
+             "| class | table | arcs | kit points | median error (%) | worst arc | its median (%) |",
+             "|---|---|---|---|---|---|---|"]
+    for row in class_medians(findings):
+        lines.append(f"| {row['class']} | {row['table']} | {row['arcs']} | {row['points']} | {row['median_pct']:.1f} | "
+                     f"{row['worst_arc']} | {row['worst_median_pct']:.1f} |")
+    lines += ["", "## By arc", "", "| arc | table | kit points | median error (%) | in the library |",
+              "|---|---|---|---|---|"]
     left = {(entry["arc"], entry["table"]) for entry in findings["left_out"]}
     out = {entry["arc"] for entry in findings["left_out"]}
     for entry in findings["median"]:
         verdict = "no, past the bound" if (entry["arc"], entry["table"]) in left else ("no, arc left out" if entry["arc"] in out else "yes")
         lines.append(f"| {entry['arc']} | {entry['table']} | {len(entry['points'])} | {entry['median_pct']:.1f} | {verdict} |")
+
+    lines += ["", "## Maximum load", "",
+              "max_capacitance is the least load, over the pin's combinational and enable arcs and every input slew, at "
+              "which the output transition reaches the pin's max_transition. This is the slew leg; the EM leg is not built.", "",
+              "| pin | max_capacitance (pF) | binding arc | max_transition (ns) | kit (pF) |", "|---|---|---|---|---|"]
     for entry in findings["max_capacitance"]:
-        lines.append("")
-        lines.append(f"max_capacitance of {entry['arc']}: {entry['load']:.4g} pF, the least load at which the output transition of any "
-                     f"input slew reaches {entry['max_transition']:g} ns (the slew leg; the EM leg is not built).")
+        kit_value = "" if entry.get("kit") is None else f"{entry['kit']:.4g}"
+        lines.append(f"| {entry['pin']} | {entry['load']:.4g} | {entry['arc']} | {entry['max_transition']:g} | {kit_value} |")
+
+    if findings["capacitance"]:
+        lines += ["", "## Pad capacitance against a second ramp", "",
+                  "| pin | ramp (ns) | rise (pF) | fall (pF) | second ramp (ns) | rise (pF) | fall (pF) | difference (%) |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for entry in findings["capacitance"]:
+            if entry["failed"]:
+                lines.append(f"| {entry['pin']} | failed | | | | | | |")
+                continue
+            worst = max(entry["rise_capacitance_difference_pct"], entry["fall_capacitance_difference_pct"])
+            lines.append(f"| {entry['pin']} | {entry['ramp_ns']:g} | {entry['rise_capacitance']:.4f} | "
+                         f"{entry['fall_capacitance']:.4f} | {entry['second_ramp_ns']:g} | "
+                         f"{entry['rise_capacitance_second']:.4f} | {entry['fall_capacitance_second']:.4f} | {worst:.2f} |")
+
+    lines += ["", "## What the kit's tables hold", "",
+              "Read from the kit's Liberty of the corner. A table whose rows barely differ does not measure the input "
+              "slew, and one whose spread along the load axis is near zero does not measure the load.", "",
+              "| arc | table | largest step between rows (ns) | spread along the load axis (ns) |", "|---|---|---|---|"]
+    for entry in findings["kit_tables"]:
+        for name in kit.TABLE_NAMES:
+            facts = entry[name]
+            lines.append(f"| {entry['arc']} | {name} | {facts['largest_step_between_rows_ns']:.3g} | "
+                         f"{facts['spread_along_load_ns']:.3g} |")
+    copies = [entry["arc"] for entry in findings["kit_tables"] if entry["transition_equals_delay"]]
+    if copies:
+        lines += ["", "The kit's transition tables equal its delay tables entry for entry on " + ", ".join(copies) + "."]
     return "\n".join(lines) + "\n"
 
 
 def histograms(findings, folder):
-    """One histogram of relative error against the kit for each arc class."""
+    """One histogram of relative error against the kit for each arc class, its tables stacked."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plot
 
-    for entry in findings["median"]:
-        errors = [point["error_pct"] for point in entry["points"]]
-        figure, axes = plot.subplots(figsize=(5, 3.2))
-        axes.hist(errors, bins=20, color="#4c72b0")
-        axes.axvline(entry["median_pct"], color="black", linestyle="--", label=f"median {entry['median_pct']:.1f} %")
+    for arc_class in CLASSES:
+        entries = [entry for entry in findings["median"] if entry["class"] == arc_class]
+        if not entries:
+            continue
+        series = [[point["error_pct"] for entry in entries if entry["table"] == name for point in entry["points"]]
+                  for name in kit.TABLE_NAMES]
+        pooled = [error for errors in series for error in errors]
+        figure, axes = plot.subplots(figsize=(5.5, 3.4))
+        axes.hist(series, bins=20, stacked=True, label=list(kit.TABLE_NAMES))
+        axes.axvline(float(np.median(pooled)), color="black", linestyle="--",
+                     label=f"median {float(np.median(pooled)):.1f} %")
         axes.set_xlabel("error against the kit's table (%)")
         axes.set_ylabel("kit grid points")
-        axes.set_title(f"{entry['arc']} {entry['table']}", fontsize=9)
-        axes.legend()
+        axes.set_title(f"{arc_class} arcs at {findings['corner']}", fontsize=9)
+        axes.legend(fontsize=7)
         figure.tight_layout()
-        figure.savefig(folder / f"median_{entry['arc']}_{entry['table']}.png", dpi=90)
+        figure.savefig(folder / f"median_{arc_class.replace(' ', '_')}.png", dpi=90)
         plot.close(figure)

@@ -47,6 +47,31 @@ def timing(time, source, output, input_swing, output_swing, output_rising, input
     return {"delay": middle - start, "transition": (last - first) / thresholds.get("derate", 1.0)}
 
 
+def release(time, source, current, input_swing, before, thresholds):
+    """Delay and transition of a driver's release, taken on the pad-pin current through a pull to the other rail.
+
+    The current is taken as a share of its value at the time before, ahead of the input edge. Delay runs from the
+    falling input's threshold to the share given by the output threshold, and the transition runs from the upper to
+    the lower slew threshold share.
+    """
+    time, current = _waveform(time, current)
+    start = crossing(time, source, thresholds["input"] / 100 * input_swing, rising=False)
+    if start is None:
+        raise MeasureError("input never crosses its threshold")
+    if not time[0] <= before <= time[-1]:
+        raise MeasureError(f"reference time {before:g} s lies outside the waveform")
+    held = float(np.interp(before, time, current))
+    if held == 0.0:
+        raise MeasureError("the pad carries no current before the edge")
+
+    share = current / held
+    middle, upper, lower = (crossing(time, share, thresholds[name] / 100, rising=False, after=before)
+                            for name in ("output", "upper", "lower"))
+    if None in (middle, upper, lower):
+        raise MeasureError("pad current does not fall through every threshold")
+    return {"delay": middle - start, "transition": (lower - upper) / thresholds.get("derate", 1.0)}
+
+
 def charge(time, current, start, stop):
     """Charge delivered by a current between two times, trapezoidal."""
     time, current = _waveform(time, current)

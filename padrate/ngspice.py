@@ -36,8 +36,25 @@ STALL_POINTS = 300
 MIN_STEP = 1e-13
 
 
+# CPU seconds that a run may spend without accepting a time point before it counts as hung. An accepted point
+# takes milliseconds, but a run that accepts none never reaches the count rules above: survey and build runs of
+# the 16 and 30 mA pads were seen to spin for over an hour in one time step.
+HANG_CPU = 60
+
+# Polls after a halt request within which a hung run must end; past them the session cannot go on
+HALT_POLLS = 20_000
+
+
 class NgspiceError(Exception):
     pass
+
+
+class SessionHung(NgspiceError):
+    """A hung run did not end on a halt request, so its session is lost."""
+
+    def __init__(self, message, attempt):
+        super().__init__(message)
+        self.attempt = attempt
 
 
 class _VecValues(ctypes.Structure):
@@ -66,13 +83,22 @@ _Running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_
 
 @dataclass
 class Stop:
-    """Ends a run once a vector has settled past a time."""
+    """Ends a run once a vector has settled past a time.
+
+    A relative stop compares the vector's magnitude as a share of its first value, the operating point's.
+    """
     vector: str
     after: float
     above: float | None = None
     below: float | None = None
+    relative: bool = False
+    reference: float | None = None
 
     def met(self, now, value):
+        if self.relative:
+            if self.reference is None:
+                self.reference = abs(value)
+            value = abs(value) / self.reference if self.reference else 0.0
         if now < self.after:
             return False
         if self.above is not None:
@@ -82,7 +108,7 @@ class Stop:
 
 @dataclass
 class Run:
-    status: str                      # settled, ended, stalled, aborted
+    status: str                      # settled, ended, stalled, hung, aborted
     points: int
     vectors: dict = field(default_factory=dict)
     log: list = field(default_factory=list)
@@ -227,11 +253,21 @@ class Session:
         self.command(f"bg_tran {step:.6g} {stop_time:.6g} 0 {step:.6g}")
 
         # wait for the thread's own end signal, since ngSpice_running is false until the thread has started
-        halted = None
+        halted, seen, quiet, polls = None, 0, start, 0
         while True not in self.signals[signals:] or self.lib.ngSpice_running():
+            if self.count != seen:
+                seen, quiet = self.count, time.process_time()
             if halted is None and (self.stopped or self.stalled or self.count >= limit):
                 halted = "settled" if self.stopped else "stalled"
                 self.command("bg_halt")
+            elif halted is None and time.process_time() - quiet > HANG_CPU:
+                halted = "hung"
+                self.command("bg_halt")
+            if halted == "hung":
+                polls += 1
+                if polls > HALT_POLLS:
+                    raise SessionHung(f"a {recipe} run at gmin {gmin or 0:g} accepted no point for {HANG_CPU} CPU s "
+                                      f"after {self.count} points and did not end on a halt", f"{recipe}@{gmin or 0:g}")
             time.sleep(0.0005)
         cpu = time.process_time() - start
 
@@ -250,6 +286,6 @@ class Session:
         # A halted analysis leaves its matrix factored, and the next run would trip over it, so the circuit is
         # set up afresh; old plots go too, to hold memory flat over thousands of runs.
         self.command("destroy all")
-        if halted in ("settled", "stalled"):
+        if halted in ("settled", "stalled", "hung"):
             self.command("reset")
         return run

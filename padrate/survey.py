@@ -1,14 +1,34 @@
 """Recipe completion survey on the grid corners"""
 
 import ast
+import concurrent.futures
+import io
+import json
+import os
 import sys
+import threading
+import time
 from collections import defaultdict
 from pathlib import Path
 
-from . import build, characterize, kit, ngspice
+from . import arcs, build, characterize, kit, ngspice
 
 # Agreement asked of two recipes that both complete
 AGREEMENT_PCT = 0.5
+
+RAISED_GMINS = sorted({gmin for pair in ngspice.GMIN_PAIRS for gmin in pair})
+
+# Records of the latest survey, kept point by point
+STORE = Path("build/runs/survey/records.json")
+
+# Header rows by which a merge finds the report's tables
+RUNS_HEADER = ("run", "command", "wall time (s)", "arcs")
+COUNTS_HEADER = ("arc", "edge", "recipe", "gmin (S)", "completed")
+POINTS_HEADER = ("arc", "edge", "slew (ns)", "load (pF)", "completed runs")
+OFFSETS_HEADER = ("arc", "edge", "pad capacitance (pF)")
+DISAGREEMENTS_HEADER = ("arc", "edge", "slew (ns)", "load (pF)", "gmin (S)", "figure", "spread (%)")
+EXTRAPOLATION_HEADER = ("arc", "comparisons", "worst (ps)", "figure", "edge", "slew (ns)", "load (pF)", "recipe",
+                        "pair (S)", "share of a fifth of the bound")
 
 
 def corners_of(header, arc):
@@ -16,90 +36,398 @@ def corners_of(header, arc):
     return [(slew, load) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])]
 
 
-def summarise(records):
-    """Completion by recipe and gmin, recipe disagreement and extrapolation error, as Markdown lines."""
-    counts = defaultdict(lambda: [0, 0])
-    disagreements, extrapolation = [], []
-    for record in records:
-        if "runs" not in record:
-            raise RuntimeError(f"{record['arc']} {record['edge']} {record['slew']:g} ns {record['load']:g} pF "
-                               f"was not surveyed: {record.get('failure')}")
-        runs = ast.literal_eval(record["runs"])
-        for run in runs:
-            key = (record["arc"], record["edge"], run["recipe"], run["gmin"])
-            counts[key][0] += run["completed"]
-            counts[key][1] += 1
+def select_arcs(names=(), cells=()):
+    """The arcs named, and every arc of the cells named; all arcs when neither is given."""
+    unknown = [name for name in names if name not in {arc.name for arc in arcs.ARCS}]
+    unknown += [cell for cell in cells if cell not in arcs.BUILT_CELLS]
+    if unknown:
+        raise SystemExit(f"not a built arc or cell: {', '.join(unknown)}")
+    if not names and not cells:
+        return list(arcs.ARCS)
+    return [arc for arc in arcs.ARCS if arc.name in names or arc.cell in cells]
 
-        # recipes that both complete at one gmin must agree
-        by_gmin = defaultdict(list)
-        for run in runs:
-            if run["completed"]:
-                by_gmin[run["gmin"]].append(run)
-        for gmin, done in by_gmin.items():
-            for name in ("delay", "transition"):
-                values = [run[name] for run in done]
-                if len(values) > 1:
-                    spread = (max(values) - min(values)) / max(abs(min(values)), abs(max(values)), 1e-6) * 100
-                    if spread > AGREEMENT_PCT:
-                        disagreements.append(f"{record['arc']} {record['edge']} {record['slew']:g} ns {record['load']:g} pF "
-                                             f"gmin {gmin:g} {name}: {spread:.2f} %")
 
-        # zero-gmin extrapolation against a default-gmin run of the same recipe
-        for recipe in ngspice.RECIPES:
-            default = next((run for run in runs if run["recipe"] == recipe and run["gmin"] == 0 and run["completed"]), None)
-            if default is None:
+def capacitance_tasks(selected):
+    """The pad capacitance runs whose values come off the loads of the selected arcs."""
+    pins = {arcs.loaded_pin(arc.cell, arc.pin) for arc in selected} - {None}
+    return [task for task in build.capacitance_tasks()
+            if any((task["cell"], task["pin"], task["ramp"]) == (pin.cell, pin.pin, pin.ramp) for pin in pins)]
+
+
+def survey_tasks(header, selected, offsets):
+    """Every grid corner and edge of the selected arcs, with the capacitor that stands for each table load."""
+    tasks = []
+    for arc in selected:
+        if arcs.loaded_pin(arc.cell, arc.pin) and (arc.name, "rise") not in offsets:
+            raise RuntimeError(f"{arc.name}: the capacitance of {arc.cell} {arc.pin} failed")
+        for edge in build.EDGES:
+            for slew, load in corners_of(header, arc):
+                external = round(load - offsets.get((arc.name, edge), 0.0), 6)
+                if external <= 0:
+                    raise RuntimeError(f"{arc.name}: load {load:g} pF is below the pad's own capacitance")
+                tasks.append({"kind": "survey", "arc": arc.name, "edge": edge, "slew": slew, "load": load,
+                              "external": external})
+    return tasks
+
+
+def runs_of(record):
+    if "runs" not in record:
+        raise RuntimeError(f"{record['arc']} {record['edge']} {record['slew']:g} ns {record['load']:g} pF "
+                           f"was not surveyed: {record.get('failure')}")
+    return ast.literal_eval(record["runs"])
+
+
+def disagreements_of(record, runs):
+    """Figures on which two recipes that complete at one gmin differ by more than AGREEMENT_PCT."""
+    by_gmin = defaultdict(list)
+    for run in runs:
+        if run["completed"]:
+            by_gmin[run["gmin"]].append(run)
+    rows = []
+    for gmin, done in sorted(by_gmin.items()):
+        for figure in ("delay", "transition"):
+            values = [run[figure] for run in done]
+            if len(values) > 1:
+                spread = (max(values) - min(values)) / max(abs(min(values)), abs(max(values)), 1e-6) * 100
+                if spread > AGREEMENT_PCT:
+                    rows.append({"arc": record["arc"], "edge": record["edge"], "slew": record["slew"],
+                                 "load": record["load"], "gmin": gmin, "figure": figure, "spread": spread})
+    return rows
+
+
+def extrapolations_of(record, runs):
+    """Each recipe's lowest completed gmin pair taken to zero, against its own default-gmin run."""
+    rows = []
+    for recipe in ngspice.RECIPES:
+        completed = {run["gmin"]: run for run in runs if run["recipe"] == recipe and run["completed"]}
+        if 0 not in completed:
+            continue
+        for low, high in ngspice.GMIN_PAIRS:
+            if low not in completed or high not in completed:
                 continue
-            for low, high in ngspice.GMIN_PAIRS:
-                pair = [next((run for run in runs if run["recipe"] == recipe and run["gmin"] == gmin and run["completed"]), None)
-                        for gmin in (low, high)]
-                if None in pair:
-                    continue
-                share = low / (high - low)
-                for name in ("delay", "transition"):
-                    estimate = pair[0][name] - share * (pair[1][name] - pair[0][name])
-                    extrapolation.append((abs(estimate - default[name]), record, recipe, (low, high), name, default[name]))
-                break
-    return counts, disagreements, extrapolation
+            share = low / (high - low)
+            for figure in ("delay", "transition"):
+                estimate = completed[low][figure] - share * (completed[high][figure] - completed[low][figure])
+                rows.append({"error": abs(estimate - completed[0][figure]), "value": completed[0][figure],
+                             "figure": figure, "edge": record["edge"], "slew": record["slew"],
+                             "load": record["load"], "recipe": recipe, "pair": f"{low:g}/{high:g}"})
+            break
+    return rows
+
+
+def from_records(records, offsets, run):
+    """The report's rows from the survey records of one run."""
+    accuracy = build.kit_accuracy()
+    points, disagreements, comparisons = [], [], defaultdict(list)
+    for record in sorted(records, key=lambda item: (item["arc"], item["edge"], item["slew"], item["load"])):
+        runs = runs_of(record)
+        points.append({"arc": record["arc"], "edge": record["edge"], "slew": record["slew"], "load": record["load"],
+                       "completed": [(item["recipe"], item["gmin"]) for item in runs if item["completed"]]})
+        disagreements += disagreements_of(record, runs)
+        comparisons[record["arc"]] += extrapolations_of(record, runs)
+
+    # worst extrapolation of each arc, as a share of a fifth of its bound
+    extrapolation = []
+    for arc, rows in sorted(comparisons.items()):
+        if not rows:
+            continue
+        for row in rows:
+            row["share"] = row["error"] / (build.tables.bound(row["value"], accuracy["unseen_pct"],
+                                                              accuracy["unseen_ps"]) / 5)
+        worst = max(rows, key=lambda row: row["share"])
+        del worst["value"]
+        extrapolation.append(dict(worst, arc=arc, comparisons=len(rows), error=worst["error"] * 1000))
+
+    return {"runs": [run], "points": points, "disagreements": disagreements, "extrapolation": extrapolation,
+            "offsets": [{"arc": arc, "edge": edge, "capacitance": value} for (arc, edge), value in sorted(offsets.items())]}
+
+
+def merge(earlier, later):
+    """The earlier report with the rows of the later run's arcs replaced by the later run's."""
+    replaced = set(later["runs"][0]["arcs"])
+    merged = {name: [row for row in rows if row["arc"] not in replaced] + later[name]
+              for name, rows in earlier.items() if name != "runs"}
+    merged["points"].sort(key=lambda row: (row["arc"], row["edge"], row["slew"], row["load"]))
+    merged["disagreements"].sort(key=lambda row: (row["arc"], row["edge"], row["slew"], row["load"], row["gmin"]))
+    merged["extrapolation"].sort(key=lambda row: row["arc"])
+    merged["offsets"].sort(key=lambda row: (row["arc"], row["edge"]))
+    runs = [dict(run, arcs=[arc for arc in run["arcs"] if arc not in replaced]) for run in earlier["runs"]]
+    merged["runs"] = [run for run in runs if run["arcs"]] + later["runs"]
+    return merged
+
+
+def markdown_tables(text):
+    """Every table of a Markdown text by its header row, each row a tuple of cell texts."""
+    tables, rows = {}, None
+    for line in text.splitlines():
+        if not line.startswith("|"):
+            rows = None
+            continue
+        cells = tuple(cell.strip() for cell in line.strip().strip("|").split("|"))
+        if rows is None:
+            rows = tables.setdefault(cells, [])
+        elif not all(set(cell) <= {"-", ":"} for cell in cells):
+            rows.append(cells)
+    return tables
+
+
+def _gmin_value(text):
+    return 0.0 if text == "default" else float(text)
+
+
+def read_report(text):
+    """The rows of a report written by report(), for merging."""
+    tables = markdown_tables(text)
+    missing = [header[0] + " ... " + header[-1] for header in (RUNS_HEADER, POINTS_HEADER) if header not in tables]
+    if missing:
+        raise ValueError(f"not a completion report: no table {', '.join(missing)}")
+    runs = [{"command": command.strip("`"), "seconds": float(seconds), "arcs": names.split(", ")}
+            for _, command, seconds, names in tables[RUNS_HEADER]]
+    points = []
+    for arc, edge, slew, load, done in tables[POINTS_HEADER]:
+        completed = [] if done == "none" else [item.split(" at ") for item in done.split(", ")]
+        points.append({"arc": arc, "edge": edge, "slew": float(slew), "load": float(load),
+                       "completed": [(recipe, _gmin_value(gmin)) for recipe, gmin in completed]})
+    offsets = [{"arc": arc, "edge": edge, "capacitance": float(value)}
+               for arc, edge, value in tables.get(OFFSETS_HEADER, [])]
+    disagreements = [{"arc": arc, "edge": edge, "slew": float(slew), "load": float(load), "gmin": _gmin_value(gmin),
+                      "figure": figure, "spread": float(spread)}
+                     for arc, edge, slew, load, gmin, figure, spread in tables.get(DISAGREEMENTS_HEADER, [])]
+    extrapolation = [{"arc": arc, "comparisons": int(count), "error": float(error), "figure": figure, "edge": edge,
+                      "slew": float(slew), "load": float(load), "recipe": recipe, "pair": pair,
+                      "share": float(share)}
+                     for arc, count, error, figure, edge, slew, load, recipe, pair, share
+                     in tables.get(EXTRAPOLATION_HEADER, [])]
+    return {"runs": runs, "points": points, "disagreements": disagreements, "extrapolation": extrapolation,
+            "offsets": offsets}
 
 
 def _gmin(value):
     return "default" if value == 0 else f"{value:g}"
 
 
-def report(records, corner_name, seconds):
-    counts, disagreements, extrapolation = summarise(records)
-    lines = [f"# Recipe completion at {corner_name}", "",
-             f"Made by `python3 -m padrate.survey --corner {corner_name}` in {seconds:.0f} s. Each of the four corners of the "
-             "kit's grid of each arc and edge was run by every recipe at the default gmin and at every raised gmin, with "
-             f"the stop rules of the build (settled at {characterize.SETTLE_SHARE:.0%} of the swing from the rail, "
-             f"{ngspice.POINT_LIMIT} accepted points, or {ngspice.STALL_POINTS} points whose mean step is under "
-             f"{ngspice.MIN_STEP:g} s).", "",
-             "| arc | edge | recipe | gmin (S) | completed |", "|---|---|---|---|---|"]
-    for (arc, edge, recipe, gmin), (done, total) in sorted(counts.items()):
-        lines.append(f"| {arc} | {edge} | {recipe} | {_gmin(gmin)} | {done} of {total} |")
-    lines += ["", "## Points by grid corner", "", "| arc | edge | slew (ns) | load (pF) | completed runs |", "|---|---|---|---|---|"]
-    for record in records:
-        runs = ast.literal_eval(record["runs"])
-        done = [f"{run['recipe']} at {_gmin(run['gmin'])}" for run in runs if run["completed"]]
-        lines.append(f"| {record['arc']} | {record['edge']} | {record['slew']:g} | {record['load']:g} | "
-                     f"{', '.join(done) or 'none'} |")
-    lines += ["", "## Agreement of recipes", ""]
-    lines.append(f"Two recipes that complete at the same gmin must agree within {AGREEMENT_PCT} percent. "
-                 + (f"{len(disagreements)} pairs do not:" if disagreements else "Every such pair does."))
-    lines += [f"- {line}" for line in disagreements]
-    lines += ["", "## Zero-gmin extrapolation against default-gmin runs", ""]
-    accuracy = build.kit_accuracy()
-    if extrapolation:
-        worst = max(extrapolation, key=lambda item: item[0] / (build.tables.bound(item[5], accuracy["unseen_pct"],
-                                                                                    accuracy["unseen_ps"]) / 5))
-        error, record, recipe, pair, name, value = worst
-        share = error / (build.tables.bound(value, accuracy["unseen_pct"], accuracy["unseen_ps"]) / 5)
-        lines.append(f"{len(extrapolation)} comparisons. The worst is {error * 1000:.2f} ps on the {name} of {record['arc']} "
-                     f"{record['edge']} at {record['slew']:g} ns, {record['load']:g} pF ({recipe}, pair {pair[0]:g}/{pair[1]:g} S), "
-                     f"{share:.2f} of a fifth of the arc bound.")
+def _words(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def lowest_pair(completed):
+    """The first gmin pair that one recipe completes at both values, as the build would take it."""
+    for pair in ngspice.GMIN_PAIRS:
+        if any((recipe, pair[0]) in completed and (recipe, pair[1]) in completed for recipe in ngspice.RECIPES):
+            return pair
+    return None
+
+
+def cell_summary(cell, points):
+    """One sentence on where a cell completes at the default gmin and where only raised gmin pairs complete."""
+    by_edge = defaultdict(list)
+    for point in points:
+        if arcs.arc_named(point["arc"]).cell == cell:
+            by_edge[(point["arc"].removeprefix(cell + "."), point["edge"])].append(point)
+    everywhere, partly, only_raised, pairs, stuck = [], [], [], [], 0
+    for (arc, edge), group in sorted(by_edge.items()):
+        label = f"{arc} {edge}"
+        rest = [point for point in group if not any(gmin == 0 for _, gmin in point["completed"])]
+        if not rest:
+            everywhere.append(label)
+            continue
+        if len(rest) < len(group):
+            partly.append(f"{len(group) - len(rest)} of {len(group)} grid corners of {label}")
+            only_raised.append(f"the other corners of {label}")
+        else:
+            only_raised.append(label)
+        for point in rest:
+            pair = lowest_pair(point["completed"])
+            if pair is None:
+                stuck += 1
+            else:
+                pairs.append(pair)
+
+    # default-gmin clause
+    if everywhere or partly:
+        parts = [f"every grid corner of {_words(everywhere)}"] if everywhere else []
+        sentence = f"On {cell} the default gmin completes on {_words(parts + partly)}"
     else:
-        lines.append("No point completed at the default gmin, so the extrapolation could not be compared here.")
-    return "\n".join(lines) + "\n"
+        sentence = f"On {cell} no grid corner completes at the default gmin"
+
+    # raised-gmin clause
+    verb = "complete" if len(only_raised) > 1 or partly else "completes"
+    if pairs:
+        order = sorted(set(pairs), key=ngspice.GMIN_PAIRS.index)
+        low, high = (f"{pair[0]:g}/{pair[1]:g}" for pair in (order[0], order[-1]))
+        span = f"being {low} S" if low == high else f"lying between {low} and {high} S"
+        sentence += f", while {_words(only_raised)} {verb} only at raised gmin pairs, the lowest completing pair {span}"
+        if stuck:
+            sentence += f", except at {stuck} grid corner{'s' if stuck > 1 else ''} where no gmin completes"
+    elif only_raised:
+        sentence += f", while {_words(only_raised)} {verb} at no gmin"
+    return sentence + "."
+
+
+def report(data, corner_name):
+    """The completion report as Markdown."""
+    lines = [f"# Recipe completion at {corner_name}", "",
+             "Each of the four corners of the kit's grid of each arc and edge was run by every recipe at the default "
+             "gmin and at every raised gmin, with the stop rules of the build. A combinational or enable run settles "
+             f"at {arcs.SETTLE_SHARE:.0%} of the swing from the rail, and a disable run once the pad current has "
+             "fallen past the lower slew threshold of its held value. Any run stalls at "
+             f"{ngspice.POINT_LIMIT} accepted points, or at {ngspice.STALL_POINTS} points whose mean step is under "
+             f"{ngspice.MIN_STEP:g} s. The delay and transition of a disable arc are those of the pad current through "
+             "the pull, and the agreement and extrapolation below judge them as they judge the others.", "",
+             "The rows of each arc come from the run that lists it, and the wall time of a resumed run adds up "
+             "its sittings.", "",
+             _row(RUNS_HEADER), _rule(RUNS_HEADER)]
+    for number, run in enumerate(data["runs"], 1):
+        lines.append(_row((number, f"`{run['command']}`", f"{run['seconds']:.0f}", ", ".join(run["arcs"]))))
+
+    # completion by recipe and gmin
+    groups = defaultdict(list)
+    for point in data["points"]:
+        groups[(point["arc"], point["edge"])].append(set(point["completed"]))
+    lines += ["", _row(COUNTS_HEADER), _rule(COUNTS_HEADER)]
+    for (arc, edge), group in sorted(groups.items()):
+        for recipe in sorted(ngspice.RECIPES):
+            for gmin in (0.0, *RAISED_GMINS):
+                done = sum((recipe, gmin) in completed for completed in group)
+                lines.append(_row((arc, edge, recipe, _gmin(gmin), f"{done} of {len(group)}")))
+
+    lines += ["", "## Points by grid corner", "", _row(POINTS_HEADER), _rule(POINTS_HEADER)]
+    for point in data["points"]:
+        done = ", ".join(f"{recipe} at {_gmin(gmin)}" for recipe, gmin in point["completed"])
+        lines.append(_row((point["arc"], point["edge"], f"{point['slew']:g}", f"{point['load']:g}", done or "none")))
+
+    lines += ["", "## Pad capacitance taken off the load", "",
+              "The load of a three-state or bidirectional pad is simulated as the table's load less the pad's own "
+              "capacitance with the driver off, measured by padrate before the timing runs as in the build."]
+    if data["offsets"]:
+        lines += ["", _row(OFFSETS_HEADER), _rule(OFFSETS_HEADER)]
+        lines += [_row((row["arc"], row["edge"], f"{row['capacitance']:g}")) for row in data["offsets"]]
+    else:
+        lines += ["", "No surveyed arc drives such a pad."]
+
+    lines += ["", "## Agreement of recipes", "",
+              f"Two recipes that complete at the same gmin must agree within {AGREEMENT_PCT} percent. "
+              + (f"{len(data['disagreements'])} pairs do not." if data["disagreements"] else "Every such pair does.")]
+    if data["disagreements"]:
+        lines += ["", _row(DISAGREEMENTS_HEADER), _rule(DISAGREEMENTS_HEADER)]
+        lines += [_row((row["arc"], row["edge"], f"{row['slew']:g}", f"{row['load']:g}", _gmin(row["gmin"]),
+                        row["figure"], f"{row['spread']:.2f}")) for row in data["disagreements"]]
+
+    lines += ["", "## Zero-gmin extrapolation against default-gmin runs", "",
+              "Each recipe's lowest completed gmin pair is extrapolated to zero and compared with the same recipe's "
+              "default-gmin run. The table gives the worst comparison of each arc, and an arc that is not listed "
+              "never completed at the default gmin."]
+    if data["extrapolation"]:
+        lines += ["", _row(EXTRAPOLATION_HEADER), _rule(EXTRAPOLATION_HEADER)]
+        lines += [_row((row["arc"], row["comparisons"], f"{row['error']:.2f}", row["figure"], row["edge"],
+                        f"{row['slew']:g}", f"{row['load']:g}", row["recipe"], row["pair"],
+                        f"{row['share']:.2f}")) for row in data["extrapolation"]]
+
+    lines += ["", "## Default and raised gmin by cell", ""]
+    for cell in sorted({arcs.arc_named(point["arc"]).cell for point in data["points"]}):
+        lines += [f"### {cell}", "", cell_summary(cell, data["points"]), ""]
+    return "\n".join(lines)
+
+
+def _row(cells):
+    return "| " + " | ".join(str(cell) for cell in cells) + " |"
+
+
+def _rule(header):
+    return "|" + "---|" * len(header)
+
+
+class Lanes:
+    """Pools of one worker each, side by side, so that every record is in hand the moment its point ends."""
+
+    def __init__(self, folder, corner_name, count):
+        self.pools = [characterize.Pool(Path(folder) / f"lane{number}", corner_name, 1) for number in range(1, count + 1)]
+
+    def run(self, tasks, keep=None):
+        """Every task on the first free lane; keep is called with each record as it arrives."""
+        waiting, records, lock = list(tasks), [], threading.Lock()
+        started = time.time()
+
+        def drain(pool):
+            while True:
+                with lock:
+                    if not waiting:
+                        return
+                    task = waiting.pop(0)
+                notices = io.StringIO()
+                record = pool.run([task], out=notices)[0]
+                with lock:
+                    records.append(record)
+                    if keep:
+                        keep(record)
+                    # pass on the pool's notices, such as a worker's death, but not its one-task progress line
+                    for line in notices.getvalue().splitlines():
+                        if not line.startswith("["):
+                            print(line, flush=True)
+                    print(f"[{len(records)} done, {len(waiting)} waiting, {time.time() - started:.0f} s] "
+                          f"{progress(record)}", flush=True)
+
+        with concurrent.futures.ThreadPoolExecutor(len(self.pools)) as executor:
+            for future in [executor.submit(drain, pool) for pool in self.pools]:
+                future.result()
+        return records
+
+    def close(self):
+        for pool in self.pools:
+            pool.close()
+
+
+def progress(record):
+    if record["kind"] == "capacitance":
+        value = record.get("capacitance")
+        return f"{record['cell']} {record['pin']} {record['edge']} capacitance " + \
+            ("failed" if value is None else f"{value:.4g} pF")
+    label = f"{record['arc']} {record['edge']} slew {record['slew']:g} load {record['load']:g}"
+    if "runs" not in record:
+        return f"{label} not surveyed: {record.get('failure')}"
+    runs = ast.literal_eval(record["runs"])
+    done = [run for run in runs if run["completed"]]
+    return f"{label} completed {len(done)} of {len(runs)} runs, {sum(run['gmin'] == 0 for run in done)} at the default gmin"
+
+
+def point_key(item):
+    return item["arc"], item["edge"], item["slew"], item["load"], item["external"]
+
+
+def read_store(path, corner_name):
+    """The surveyed points and wall time of an earlier sitting at the same corner, for resuming."""
+    if not path.exists():
+        return [], 0.0
+    stored = json.loads(path.read_text())
+    if stored["corner"] != corner_name:
+        return [], 0.0
+    return [record for record in stored["records"] if "runs" in record], stored["seconds"]
+
+
+def write_store(path, corner_name, offsets, seconds, records):
+    """Every record so far, through a temporary name so that a killed survey leaves the last whole file."""
+    text = json.dumps({"corner": corner_name, "seconds": seconds,
+                       "offsets": [[*key, value] for key, value in sorted(offsets.items())], "records": records},
+                      indent=1, default=float)
+    path.with_suffix(".tmp").write_text(text)
+    path.with_suffix(".tmp").replace(path)
+
+
+def command_of(arguments):
+    """The survey's command line, without the output path."""
+    words = ["python3 -m padrate.survey", f"--corner {arguments.corner}"]
+    if arguments.arcs:
+        words.append("--arcs " + " ".join(arguments.arcs))
+    if arguments.cells:
+        words.append("--cells " + " ".join(arguments.cells))
+    if arguments.workers:
+        words.append(f"--workers {arguments.workers}")
+    if arguments.merge:
+        words.append("--merge")
+    if arguments.resume:
+        words.append("--resume")
+    return " ".join(words)
 
 
 def main(argv=None):
@@ -107,23 +435,53 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m padrate.survey")
     parser.add_argument("--corner", default="typ_1p2V_3p3V_25C")
     parser.add_argument("--workers", type=int, default=None)
-    parser.add_argument("--out", default=None)
+    parser.add_argument("--out", default=None, help="report path, reports/completion_CORNER.md by default")
+    parser.add_argument("--arcs", nargs="+", default=[], metavar="ARC", help="survey only these arcs")
+    parser.add_argument("--cells", nargs="+", default=[], metavar="CELL", help="survey only the arcs of these cells")
+    parser.add_argument("--merge", action="store_true",
+                        help="keep the rows of the other arcs already in the report, replacing those surveyed")
+    parser.add_argument("--resume", action="store_true",
+                        help=f"keep the points that an earlier sitting stored in {STORE}, and add its wall time")
     arguments = parser.parse_args(argv)
     header = kit.read_header(arguments.corner)
-    tasks = [{"kind": "survey", "arc": arc.name, "edge": edge, "slew": slew, "load": load}
-             for arc in characterize.ARCS for edge in ("rise", "fall") for slew, load in corners_of(header, arc)]
-    pool = characterize.Pool(Path("build/runs/survey"), arguments.corner, arguments.workers)
-    import time
-    started = time.time()
-    try:
-        records = pool.run(tasks)
-    finally:
-        pool.close()
-    text = report(sorted(records, key=lambda record: (record["arc"], record["edge"], record["slew"], record["load"])),
-                  arguments.corner, time.time() - started)
+    selected = select_arcs(arguments.arcs, arguments.cells)
     path = Path(arguments.out or f"reports/completion_{arguments.corner}.md")
+
+    # read the report to merge into before any run, so that a bad one fails at once
+    earlier = read_report(path.read_text()) if arguments.merge else None
+
+    started = time.time()
+    lanes = Lanes(STORE.parent, arguments.corner, arguments.workers or len(os.sched_getaffinity(0)))
+    try:
+        print(f"surveying {len(selected)} arcs at {arguments.corner} on {len(lanes.pools)} workers", flush=True)
+        capacitances = lanes.run(capacitance_tasks(selected))
+        offsets = build.load_offsets(capacitances, selected)
+        tasks = survey_tasks(header, selected, offsets)
+
+        # take the points an earlier sitting finished with the same loads
+        stored, before = read_store(STORE, arguments.corner) if arguments.resume else ([], 0.0)
+        wanted = {point_key(task) for task in tasks}
+        records = [record for record in stored if point_key(record) in wanted]
+        before = before if records else 0.0
+        if arguments.resume:
+            print(f"kept {len(records)} surveyed points from {STORE}", flush=True)
+        kept = {point_key(record) for record in records}
+
+        def keep(record):
+            records.append(record)
+            write_store(STORE, arguments.corner, offsets, before + time.time() - started, records)
+
+        lanes.run([task for task in tasks if point_key(task) not in kept], keep)
+    finally:
+        lanes.close()
+
+    run = {"command": command_of(arguments), "seconds": before + time.time() - started,
+           "arcs": [arc.name for arc in selected]}
+    data = from_records(records, offsets, run)
+    if earlier:
+        data = merge(earlier, data)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    path.write_text(report(data, arguments.corner))
     print(f"wrote {path}")
     return 0
 

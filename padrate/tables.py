@@ -111,3 +111,20 @@ def misses(axis, other, lookup, percent, picoseconds, along_first):
 def cell_centers(index_1, index_2):
     """The point at the middle of every rectangle of a grid, the last ones included."""
     return [(x, y) for x in midpoints(index_1) for y in midpoints(index_2)]
+
+
+def kit_median(header, arc, name, table):
+    """Median relative error of a table against the kit's own at the kit's grid points inside it."""
+    index_1, index_2, values = header.tables[(arc.cell, arc.pin, arc.related, arc.timing_type, name)]
+    errors = []
+    for i, slew in enumerate(index_1):
+        for j, load in enumerate(index_2):
+            inside = table["index_1"][0] <= slew <= table["index_1"][-1] and table["index_2"][0] <= load <= table["index_2"][-1]
+            if not inside:
+                continue
+            ours = bilinear(table["index_1"], table["index_2"], table["values"], slew, load)
+            errors.append({"slew": slew, "load": load, "kit": values[i][j], "padrate": ours,
+                           "error_pct": abs(ours - values[i][j]) / abs(values[i][j]) * 100})
+    if not errors:
+        raise TableError(f"{arc.name} {name}: no kit grid point lies inside the table")
+    return float(np.median([error["error_pct"] for error in errors])), errors

@@ -2,25 +2,25 @@
 
 import ast
 import json
+import math
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import pandas as pd
 import pytest
 
-from padrate import build, characterize, kit, library, tables
+from padrate import arcs, build, characterize, kit, library, tables
 
 CORNER = "typ_1p2V_3p3V_25C"
 ROOT = Path("build")
 
 
 @pytest.fixture(scope="module")
-def built():
+def built(sample_build):
     path = ROOT / "lib" / f"padrate_{CORNER}.lib"
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run padrate build --sample first")
     findings = json.loads((ROOT / "reports" / CORNER / "findings.json").read_text())
     return kit.read_header(CORNER, path=path), findings
 
@@ -50,12 +50,16 @@ def test_left_out_arcs_stand_on_the_pending_list(built):
 def test_median_report_and_histograms(built):
     _, findings = built
     folder = ROOT / "reports" / CORNER
+    classes = sorted({entry["class"] for entry in findings["median"]})
+    print(f"median report and histograms of {', '.join(classes)}")
     assert (folder / "median.csv").stat().st_size > 0
-    for entry in findings["median"]:
-        assert (folder / f"median_{entry['arc']}_{entry['table']}.png").exists()
+    assert (folder / "kit_median.md").stat().st_size > 0
+    assert classes
+    for arc_class in classes:
+        assert (folder / f"median_{arc_class.replace(' ', '_')}.png").stat().st_size > 0
 
 
-def test_zero_gmin_extrapolation_against_default_runs():
+def test_zero_gmin_extrapolation_against_default_runs(sample_build):
     timing = pd.read_parquet(build.store_folder(ROOT, CORNER) / "timing.parquet")
     accuracy = build.kit_accuracy()
     checked = timing[(timing["method"] == "default") & timing["delay_extrapolated"].notna()]
@@ -69,13 +73,32 @@ def test_zero_gmin_extrapolation_against_default_runs():
     assert worst <= 1.0
 
 
-def test_every_written_point_has_its_recipe_and_deck():
+def test_every_written_point_has_its_recipe_and_deck(sample_build):
     timing = pd.read_parquet(build.store_folder(ROOT, CORNER) / "timing.parquet")
     done = timing[timing["method"] != "failed"]
+    print(f"recipe, deck hash and attempts of {len(done)} points")
+    assert len(done) > 0
     assert done["recipe"].isin(list(characterize.ngspice.RECIPES)).all()
     assert (done["deck"].str.len() == 12).all()
     for attempts in done["attempts"]:
         assert ast.literal_eval(attempts)
+
+
+def test_pad_capacitances_of_the_store_against_a_second_ramp(built):
+    _, findings = built
+    entries = findings["capacitance"]
+    for entry in entries:
+        if entry["failed"]:
+            print(f"{entry['pin']}: failed")
+            continue
+        print(f"{entry['pin']}: rise {entry['rise_capacitance_difference_pct']:.2f} %, fall "
+              f"{entry['fall_capacitance_difference_pct']:.2f} % off the second ramp, limit {entry['limit_pct']:g} %")
+    assert "sg13g2_IOPadTriOut16mA.pad" in [entry["pin"] for entry in entries]
+    for entry in entries:
+        assert not entry["failed"], entry["pin"]
+        assert entry["passes"], entry["pin"]
+        assert max(entry["rise_capacitance_difference_pct"], entry["fall_capacitance_difference_pct"]) \
+            <= entry["limit_pct"]
 
 
 def test_pad_capacitance_against_a_second_ramp(tmp_path):
@@ -86,6 +109,7 @@ def test_pad_capacitance_against_a_second_ramp(tmp_path):
         "task = dict(kind='capacitance', cell='sg13g2_IOPadIn', pin='pad', edge='rise')\n"
         "print(characterize.capacitance_point(task)['capacitance'], characterize.capacitance_point(task, ramp=10e-9)['capacitance'])\n"
     )
+    print("sg13g2_IOPadIn pad capacitance at a 2 and a 10 ns ramp")
     done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr[-2000:]
     first, second = map(float, done.stdout.split()[-2:])
@@ -94,3 +118,175 @@ def test_pad_capacitance_against_a_second_ramp(tmp_path):
     print(f"pad capacitance {first:.5f} pF at 2 ns, {second:.5f} pF at 10 ns")
     assert abs(first - second) / second * 100 <= limit
     assert 0.05 < first < 0.5
+
+
+def test_three_state_loads_less_the_pad(sample_build):
+    timing = pd.read_parquet(build.store_folder(ROOT, CORNER) / "timing.parquet")
+    summary = json.loads((build.store_folder(ROOT, CORNER) / "grids.json").read_text())
+    offsets = summary["offsets"]
+    loaded = [arc.name for arc in arcs.sample_arcs() if arcs.loaded_pin(arc.cell, arc.pin)]
+    print(f"external load of every point; the pad offsets of {len(loaded)} arcs")
+    for name in loaded:
+        for edge in build.EDGES:
+            assert offsets[f"{name}/{edge}"] > 0, f"{name} {edge}"
+    assert all(key.rsplit("/", 1)[0] in loaded for key in offsets)
+
+    tri = timing[timing["arc"].str.startswith("sg13g2_IOPadTriOut16mA.")]
+    assert len(tri) > 0
+    for _, row in timing.iterrows():
+        offset = offsets.get(f"{row['arc']}/{row['edge']}", 0.0)
+        assert abs(row["external"] - (row["load"] - offset)) <= 1e-6, (row["arc"], row["edge"], row["load"])
+
+
+# Pad offsets from made-up capacitances
+
+TRI = "sg13g2_IOPadTriOut16mA"
+TRI_ARCS = [arc for arc in arcs.ARCS if arc.cell == TRI]
+PAD = arcs.loaded_pin(TRI, "pad")
+
+
+def _record(cell, pin, edge, ramp, capacitance):
+    return {"kind": "capacitance", "cell": cell, "pin": pin, "edge": edge, "ramp": ramp, "capacitance": capacitance}
+
+
+def _pad_records(rise, fall, ramp=PAD.ramp):
+    return [_record(TRI, "pad", "rise", ramp, rise), _record(TRI, "pad", "fall", ramp, fall)]
+
+
+def test_capacitance_tasks():
+    tasks = build.capacitance_tasks()
+    print(f"{len(tasks)} capacitance tasks")
+    for pin in arcs.CAPACITANCE_PINS:
+        found = sorted((task["edge"], task["ramp"]) for task in tasks
+                      if (task["cell"], task["pin"]) == (pin.cell, pin.pin))
+        ramps = [pin.ramp] + ([pin.second_ramp] if pin.second_ramp else [])
+        assert found == sorted((edge, ramp) for edge in build.EDGES for ramp in ramps), (pin.cell, pin.pin)
+    assert all(task["kind"] == "capacitance" for task in tasks)
+    assert len(tasks) == 2 * len(arcs.CAPACITANCE_PINS) + 2 * sum(1 for pin in arcs.CAPACITANCE_PINS if pin.second_ramp)
+
+
+def test_capacitance_tasks_hold_the_second_three_state_cell():
+    print("sg13g2_IOPadInOut30mA capacitances run in the sample too")
+    assert {"c2p", "c2p_en", "pad"} <= {task["pin"] for task in build.capacitance_tasks()
+                                        if task["cell"] == "sg13g2_IOPadInOut30mA"}
+
+
+@pytest.mark.parametrize("second_first", [False, True], ids=["primary-first", "second-first"])
+def test_load_offsets_of_the_primary_ramp(second_first):
+    print(f"offsets from 2 ns ramp records, second ramp records {'before' if second_first else 'after'} them")
+    primary = _pad_records(0.1234567, 0.2345678)
+    second = _pad_records(0.5, 0.6, ramp=PAD.second_ramp)
+    records = second + primary if second_first else primary + second
+    offsets = build.load_offsets(records, arcs.ARCS)
+    expected = {}
+    for arc in TRI_ARCS:
+        expected[(arc.name, "rise")] = 0.123457
+        expected[(arc.name, "fall")] = 0.234568
+    assert offsets == expected
+
+
+def test_load_offsets_leave_unloaded_pins():
+    # The input pad's and the c2p pins' capacitances are no output's offset
+    print("records of pins that load no arc's output")
+    records = [_record("sg13g2_IOPadIn", "pad", edge, 2e-9, 0.2) for edge in build.EDGES]
+    records += [_record(TRI, "c2p", edge, 0.5e-9, 0.01) for edge in build.EDGES]
+    assert build.load_offsets(records, arcs.ARCS) == {}
+
+
+def test_load_offsets_of_the_given_arcs_only():
+    print("offsets of the sample arcs leave out sg13g2_IOPadInOut30mA")
+    records = _pad_records(0.1, 0.2) + [_record("sg13g2_IOPadInOut30mA", "pad", edge, 2e-9, 0.3)
+                                        for edge in build.EDGES]
+    offsets = build.load_offsets(records, arcs.sample_arcs())
+    assert {name for name, _ in offsets} == {arc.name for arc in TRI_ARCS}
+    offsets = build.load_offsets(records, arcs.ARCS)
+    assert offsets[("sg13g2_IOPadInOut30mA.c2p_en.pad.disable", "fall")] == 0.3
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1, None), (None, 0.2), (None, None)],
+                         ids=["fall-failed", "rise-failed", "both-failed"])
+def test_load_offsets_of_a_failed_edge(rise, fall):
+    print(f"pad capacitance rise {rise}, fall {fall}: no offset on either edge")
+    records = _pad_records(rise, fall) + _pad_records(0.1, 0.2, ramp=PAD.second_ramp)
+    assert build.load_offsets(records, arcs.ARCS) == {}
+
+
+def test_load_offsets_of_a_missing_edge():
+    print("pad capacitance with no fall record at the 2 ns ramp")
+    records = _pad_records(0.1, 0.2)[:1] + _pad_records(0.1, 0.2, ramp=PAD.second_ramp)
+    assert build.load_offsets(records, arcs.ARCS) == {}
+
+
+def test_load_offsets_of_a_nan_capacitance():
+    # a capacitance that is not finite counts as failed, as library.capacitances holds it
+    print("pad capacitance NaN on the fall edge")
+    assert build.load_offsets(_pad_records(0.1, math.nan), arcs.ARCS) == {}
+
+
+# External loads of made-up points
+
+class _Pool:
+    """Points whose transition is 0.1 ns per pF of table load."""
+
+    def __init__(self):
+        self.tasks = []
+
+    def run(self, tasks):
+        self.tasks += tasks
+        return [dict(task, delay=1.0, transition=0.1 * task["load"], method="default") for task in tasks]
+
+
+def _characterisation(offsets, grids=None):
+    state = build.Characterisation.__new__(build.Characterisation)
+    state.records, state.offsets, state.pool, state.grids, state.failed = {}, offsets, _Pool(), grids or {}, {}
+    state.header = SimpleNamespace(pins={}, default_max_transition=1.2)
+    return state
+
+
+def test_external_load_less_the_offset():
+    print("2 pF table load less a 0.25 pF rise offset; fall without one")
+    arc = TRI_ARCS[0]
+    state = _characterisation({(arc.name, "rise"): 0.25})
+    state.simulate([(arc, "rise", 0.02, 2.0), (arc, "fall", 0.02, 2.0)], "grid")
+    assert {task["edge"]: task["external"] for task in state.pool.tasks} == {"rise": 1.75, "fall": 2.0}
+    assert all(task["load"] == 2.0 for task in state.pool.tasks)
+
+
+@pytest.mark.parametrize("load, accepted", [(0.250001, True), (0.25, False), (0.249999, False)],
+                         ids=["just-above", "equal", "just-below"])
+def test_external_load_at_the_offset(load, accepted):
+    print(f"table load {load} pF against a 0.25 pF pad")
+    arc = TRI_ARCS[0]
+    state = _characterisation({(arc.name, "rise"): 0.25})
+    if accepted:
+        state.simulate([(arc, "rise", 0.02, load)], "grid")
+        assert state.pool.tasks[0]["external"] == pytest.approx(1e-6)
+    else:
+        with pytest.raises(tables.TableError, match="below the pad's own capacitance"):
+            state.simulate([(arc, "rise", 0.02, load)], "grid")
+
+
+# Load axis extension
+
+def test_extension_of_a_data_arc():
+    # 0.1 ns per pF stays under 1.2 ns up to 10 pF, so 16 pF is added
+    print("data arc reaching 1 ns at 10 pF gets a 16 pF load")
+    arc = TRI_ARCS[0]
+    state = _characterisation({}, {arc.name: [[0.02, 2.5], [1.0, 5.0, 10.0]]})
+    state.simulate(state.grid_points(arc), "grid")
+    state.side_by_side(state.extend, [arc])
+    assert state.failed == {}
+    assert state.grids[arc.name][1] == [1.0, 5.0, 10.0, 16.0]
+
+
+def test_no_extension_of_a_disable_arc():
+    # a disable transition is the pad current's fall, which sets no load limit
+    print("disable arc keeps its loads")
+    arc = arcs.arc_named("sg13g2_IOPadTriOut16mA.c2p_en.pad.disable")
+    state = _characterisation({}, {arc.name: [[0.02, 2.5], [1.0, 5.0, 10.0]]})
+    state.simulate(state.grid_points(arc), "grid")
+    simulated = len(state.pool.tasks)
+    state.side_by_side(state.extend, [arc])
+    assert state.failed == {}
+    assert state.grids[arc.name][1] == [1.0, 5.0, 10.0]
+    assert len(state.pool.tasks) == simulated

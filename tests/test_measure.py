@@ -190,3 +190,111 @@ def test_charge_of_nan_current():
     print("NaN in the current")
     with pytest.raises(measure.MeasureError):
         measure.charge([0, 1, 2], [1, math.nan, 1], 0, 2)
+
+
+# Driver release
+
+# Input falling 1.2 to 0 V from 1 to 2 ns, so its 50 percent point is at 1.5 ns. The pad current is held at 2 mA
+# until 2 ns, falls to half of that by 3 ns and to zero by 7 ns, so its 90, 50 and 10 percent shares come at 2.2,
+# 3 and 6.2 ns. The reference time of 0.5 ns lies ahead of the edge.
+HELD = [2.0, 2.0, 2.0, 1.0, 0.0, 0.0]
+BEFORE = 0.5
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["into-cell", "out-of-cell"])
+def test_release(sign):
+    print(f"release of a {sign * 2} mA pad current")
+    values = measure.release(TIME, INPUT_FALL, [sign * value for value in HELD], 1.2, BEFORE, KIT_THRESHOLDS)
+    assert values["delay"] == pytest.approx(1.5)
+    assert values["transition"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["into-cell", "out-of-cell"])
+def test_release_at_unequal_thresholds_and_derate(sign):
+    # Input at 25 percent (0.3 V) at 1.75 ns; 40 percent share at 3 + 0.2 * 4 = 3.8 ns; 70 percent at 2.6 ns,
+    # 20 percent at 3 + 0.6 * 4 = 5.4 ns; 2.8 ns derated by 0.7
+    print(f"release of a {sign * 2} mA pad current at 25/40/20/70 percent, derate 0.7")
+    thresholds = {"input": 25, "output": 40, "lower": 20, "upper": 70, "derate": 0.7}
+    values = measure.release(TIME, INPUT_FALL, [sign * value for value in HELD], 1.2, BEFORE, thresholds)
+    assert values["delay"] == pytest.approx(3.8 - 1.75)
+    assert values["transition"] == pytest.approx(2.8 / 0.7)
+
+
+def test_release_takes_its_share_at_the_reference_time():
+    # Held at 4 mA until 0.6 ns, then 2 mA: against the 2 mA at 1 ns the shares come as in test_release
+    print("reference taken at 1 ns, after a step in the held current")
+    time = [0, 0.6, 0.6001, 1, 2, 3, 7, 8]
+    source = [1.2, 1.2, 1.2, 1.2, 0, 0, 0, 0]
+    current = [4.0, 4.0, 2.0, 2.0, 2.0, 1.0, 0.0, 0.0]
+    values = measure.release(time, source, current, 1.2, 1.0, KIT_THRESHOLDS)
+    assert values["delay"] == pytest.approx(1.5)
+    assert values["transition"] == pytest.approx(4.0)
+
+
+def test_release_ignores_a_dip_before_the_reference_time():
+    print("current dips to zero at 0.25 ns and recovers before 0.5 ns")
+    time = [0, 0.2, 0.25, 0.3, 1, 2, 3, 7, 8]
+    source = [1.2, 1.2, 1.2, 1.2, 1.2, 0, 0, 0, 0]
+    current = [2.0, 2.0, 0.0, 2.0, 2.0, 2.0, 1.0, 0.0, 0.0]
+    values = measure.release(time, source, current, 1.2, BEFORE, KIT_THRESHOLDS)
+    assert values["delay"] == pytest.approx(1.5)
+    assert values["transition"] == pytest.approx(4.0)
+
+
+def test_release_just_past_the_lower_share():
+    # The current ends at 0.198 mA, a share of 0.099, so its 10 percent share comes just before 7 ns
+    print("current that ends at 9.9 percent of its held value")
+    values = measure.release(TIME, INPUT_FALL, [2.0, 2.0, 2.0, 1.0, 0.198, 0.198], 1.2, BEFORE, KIT_THRESHOLDS)
+    assert values["transition"] == pytest.approx(3 + 4 * 0.4 / 0.401 - 2.2)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["into-cell", "out-of-cell"])
+def test_release_short_of_the_lower_share(sign):
+    # The current stops at 0.202 mA, a share of 0.101, just above its 10 percent share
+    print(f"current of sign {sign} that stops at 10.1 percent of its held value")
+    current = [sign * value for value in (2.0, 2.0, 2.0, 1.0, 0.202, 0.202)]
+    with pytest.raises(measure.MeasureError, match="current"):
+        measure.release(TIME, INPUT_FALL, current, 1.2, BEFORE, KIT_THRESHOLDS)
+
+
+def test_release_without_current_before_the_edge():
+    print("no pad current at the reference time")
+    with pytest.raises(measure.MeasureError, match="no current"):
+        measure.release(TIME, INPUT_FALL, [0.0, 0.0, 2.0, 1.0, 0.0, 0.0], 1.2, BEFORE, KIT_THRESHOLDS)
+
+
+@pytest.mark.parametrize("source", [INPUT_RISE, [1.2] * 6, [0.0] * 6], ids=["rising", "high", "low"])
+def test_release_without_a_falling_input(source):
+    print(f"input {source} never falls through 0.6 V")
+    with pytest.raises(measure.MeasureError, match="input"):
+        measure.release(TIME, source, HELD, 1.2, BEFORE, KIT_THRESHOLDS)
+
+
+def test_release_of_a_rising_current():
+    print("pad current that rises instead of falling")
+    with pytest.raises(measure.MeasureError, match="current"):
+        measure.release(TIME, INPUT_FALL, [0.2, 0.2, 0.2, 1.0, 2.0, 2.0], 1.2, BEFORE, KIT_THRESHOLDS)
+
+
+@pytest.mark.parametrize("time, source, current", [
+    (TIME, INPUT_FALL, HELD[:5]),
+    (TIME, INPUT_FALL[:5], HELD),
+    (TIME[:5], INPUT_FALL, HELD),
+    ([], [], []),
+    (TIME, INPUT_FALL, [2.0, 2.0, math.nan, 1.0, 0.0, 0.0]),
+    (TIME, [1.2, 1.2, math.nan, 0, 0, 0], HELD),
+    ([0, 1, math.nan, 3, 7, 8], INPUT_FALL, HELD),
+    (TIME, INPUT_FALL, [2.0, 2.0, 2.0, 1.0, math.inf, 0.0]),
+], ids=["short-current", "short-source", "short-time", "empty", "nan-current", "nan-source", "nan-time",
+        "inf-current"])
+def test_release_of_a_garbled_waveform(time, source, current):
+    print(f"garbled release waveform: {len(time)} times, {len(source)} inputs, {len(current)} currents")
+    with pytest.raises(measure.MeasureError):
+        measure.release(time, source, current, 1.2, BEFORE, KIT_THRESHOLDS)
+
+
+@pytest.mark.parametrize("before", [-0.5, 8.5], ids=["ahead", "past"])
+def test_release_reference_time_outside_the_waveform(before):
+    print(f"reference time {before} ns outside the 0 to 8 ns waveform")
+    with pytest.raises(measure.MeasureError):
+        measure.release(TIME, INPUT_FALL, HELD, 1.2, before, KIT_THRESHOLDS)

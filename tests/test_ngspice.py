@@ -71,6 +71,70 @@ def test_stop_below():
     assert not stop.met(0.999e-9, 0.0)
 
 
+def test_relative_stop_takes_its_first_value():
+    # The operating point's -2 mA comes before the time, and later values count as shares of it
+    print("relative stop at 10 percent of the first value, after 1 ns")
+    stop = ngspice.Stop("vprobe#branch", 1e-9, below=0.1, relative=True)
+    assert not stop.met(0.0, -2e-3)
+    assert stop.reference == 2e-3
+    assert not stop.met(2e-9, -4e-3)
+    assert stop.reference == 2e-3
+
+
+@pytest.mark.parametrize("value, met", [
+    (-0.2e-3, True),
+    (-0.1999e-3, True),
+    (-0.2001e-3, False),
+    (0.1999e-3, True),
+    (0.2001e-3, False),
+], ids=["on", "just-past", "just-short", "sign-flipped-past", "sign-flipped-short"])
+def test_relative_stop_below(value, met):
+    print(f"{value:g} A against a first value of -2 mA: met {met}")
+    stop = ngspice.Stop("vprobe#branch", 1e-9, below=0.1, relative=True)
+    stop.met(0.0, -2e-3)
+    assert stop.met(2e-9, value) is met
+
+
+def test_relative_stop_above():
+    print("relative stop at 150 percent of a first value of 2 mA")
+    stop = ngspice.Stop("vprobe#branch", 1e-9, above=1.5, relative=True)
+    stop.met(0.0, 2e-3)
+    assert stop.met(2e-9, 3.0001e-3)
+    assert stop.met(2e-9, -3.0001e-3)
+    assert not stop.met(2e-9, 2.9999e-3)
+
+
+def test_relative_stop_before_its_time():
+    print("a current at zero before 1 ns")
+    stop = ngspice.Stop("vprobe#branch", 1e-9, below=0.1, relative=True)
+    stop.met(0.0, -2e-3)
+    assert not stop.met(0.999e-9, 0.0)
+    assert stop.met(1e-9, 0.0)
+
+
+def test_relative_stop_from_a_zero_reference():
+    # A pad that carries nothing at its operating point counts as released, and measure.release rejects the run
+    print("relative stop whose first value is zero")
+    below = ngspice.Stop("vprobe#branch", 1e-9, below=0.1, relative=True)
+    assert not below.met(0.0, 0.0)
+    assert below.reference == 0.0
+    assert not below.met(0.999e-9, 2e-3)
+    assert below.met(1e-9, 2e-3)
+
+    above = ngspice.Stop("vprobe#branch", 1e-9, above=1.5, relative=True)
+    above.met(0.0, 0.0)
+    assert not above.met(2e-9, 2e-3)
+
+
+def test_absolute_stop_keeps_no_reference():
+    print("a plain stop compares the value itself")
+    stop = ngspice.Stop("pad", 1e-9, below=0.1)
+    assert not stop.met(0.0, 2.0)
+    assert stop.reference is None
+    assert stop.met(2e-9, 0.1)
+    assert not stop.met(2e-9, 0.1001)
+
+
 # Collapse rule, fed straight into the data callback
 
 def _stalled(steps):

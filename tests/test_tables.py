@@ -1,10 +1,12 @@
 """NLDM table and grid tests"""
 
 import math
+from types import SimpleNamespace
 
 import pytest
 
 from padrate import tables
+from padrate.arcs import Arc
 
 # Bilinear interpolation
 
@@ -267,3 +269,50 @@ def test_misses_on_a_plane():
 def test_cell_centers():
     print("centres of a 3 by 3 grid")
     assert tables.cell_centers(PROBE_SLEWS, PROBE_LOADS) == [(0.2, 1.5), (0.2, 3.0), (0.5, 1.5), (0.5, 3.0)]
+
+
+# Median against the kit
+
+KIT_ARC = Arc("sg13g2_IOPadOut4mA", "c2p", "pad")
+KIT_HEADER = SimpleNamespace(tables={(KIT_ARC.cell, KIT_ARC.pin, KIT_ARC.related, KIT_ARC.timing_type, "cell_rise"):
+                                     (SLEWS, LOADS, VALUES)})
+
+
+def _scaled(slews, loads, scale):
+    # the kit's values at its own points, scaled; off-grid points get the kit's bilinear value
+    return {"index_1": slews, "index_2": loads,
+            "values": [[scale * tables.bilinear(SLEWS, LOADS, VALUES, x, y) for y in loads] for x in slews]}
+
+
+def test_kit_median_counts_the_kit_points_on_the_edge():
+    print("table from 1 to 2 ns and 10 to 20 pF holds four kit points")
+    median, errors = tables.kit_median(KIT_HEADER, KIT_ARC, "cell_rise", _scaled([1.0, 2.0], [10.0, 20.0], 1.1))
+    assert median == pytest.approx(10.0)
+    assert [(error["slew"], error["load"]) for error in errors] == [(1.0, 10.0), (1.0, 20.0), (2.0, 10.0), (2.0, 20.0)]
+
+
+def test_kit_median_just_short_of_a_kit_point():
+    print("table ending just short of the kit's 2 ns slew")
+    _, errors = tables.kit_median(KIT_HEADER, KIT_ARC, "cell_rise", _scaled([1.0, 2.0 - 1e-9], [10.0, 20.0], 1.1))
+    assert [(error["slew"], error["load"]) for error in errors] == [(1.0, 10.0), (1.0, 20.0)]
+
+
+def test_kit_median_of_unequal_errors():
+    # errors of 10 percent at the 1 ns slew and 30 percent at 2 ns; the median of the four is 20
+    print("kit median of two rows with unequal errors")
+    table = _scaled([1.0, 2.0], [10.0, 20.0], 1.1)
+    table["values"][1] = [1.3 * value for value in (3.0, 7.0)]
+    median, _ = tables.kit_median(KIT_HEADER, KIT_ARC, "cell_rise", table)
+    assert median == pytest.approx(20.0)
+
+
+def test_kit_median_without_kit_points():
+    print("table between the kit's grid points")
+    with pytest.raises(tables.TableError, match="no kit grid point"):
+        tables.kit_median(KIT_HEADER, KIT_ARC, "cell_rise", _scaled([1.1, 1.9], [11.0, 19.0], 1.0))
+
+
+def test_kit_median_of_a_table_the_kit_lacks():
+    print("cell_fall, which the made-up kit lacks")
+    with pytest.raises(KeyError):
+        tables.kit_median(KIT_HEADER, KIT_ARC, "cell_fall", _scaled([1.0, 2.0], [10.0, 20.0], 1.0))

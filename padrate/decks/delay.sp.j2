@@ -1,4 +1,4 @@
-* padrate timing {{ cell }} {{ related }} to {{ pin }} at {{ corner.name }}
+* padrate delay {{ cell }} {{ related }} to {{ pin }} at {{ corner.name }}
 {% for line in models %}{{ line }}
 {% endfor %}.include {{ netlist }}
 .temp {{ corner.temp }}
@@ -9,15 +9,17 @@ vvss vss 0 0
 viovdd iovdd 0 {{ corner.iovdd }}
 viovss iovss 0 0
 
-* input ramp, replaced for each point
+* input ramp and side inputs, set for each point
 vin {{ related }} 0 pwl(0 0 1n 0 1.1n {{ input_swing }})
-{% for name, volts in sides.items() %}vside_{{ name }} {{ name }} 0 {{ volts }}
+{% for name in sides %}vside_{{ name }} {{ name }} 0 0
 {% endfor %}
 * cell and load
 xdut {{ ports | join(' ') }} {{ cell }}
 cload {{ pin }} 0 1p
-{% if pull %}rpull {{ pin }} pullrail {{ pull.ohms }}
-vpull pullrail 0 {{ pull.volts }}
+{% if hold %}
+* weak pull that holds the released pad at its starting rail until the driver is enabled
+rhold {{ pin }} holdrail {{ hold }}
+vhold holdrail 0 0
 {% endif %}
 .save v({{ related }}) v({{ pin }})
 .end

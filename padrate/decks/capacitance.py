@@ -1,0 +1,31 @@
+"""Pin capacitance: charge into a pin over its swing for a slow ramp, at the default gmin"""
+
+from .. import arcs, kit, measure, ngspice
+from . import render
+
+
+def deck(pin, corner, ports):
+    sides = {name: arcs.level_volts(level, name, corner) for name, level in pin.sides}
+    return render("capacitance.sp.j2", cell=pin.cell, pin=pin.pin, corner=corner, models=ngspice.model_lines(corner),
+                  netlist=kit.netlist_path(), swing=arcs.swing(pin.pin, corner), sides=sides, loads=dict(pin.loads),
+                  ports=ports)
+
+
+def run(worker, pin, edge, ramp):
+    """The pin's capacitance in pF for one edge, with the recipe that gave it and every attempt."""
+    corner = worker.corner
+    session = worker.circuit(f"{pin.cell}.{pin.pin}.capacitance", deck(pin, corner, worker.ports[pin.cell]))
+
+    full = arcs.swing(pin.pin, corner)
+    low, high = pin.margin * full, (1 - pin.margin) * full
+    first, last = (low, high) if edge == "rise" else (high, low)
+    end = arcs.EDGE_START + ramp
+    session.command(f"alter @vin[pwl] = [ 0 {first} {arcs.EDGE_START:g} {first} {end:.6g} {last} ]")
+    attempts = []
+    for recipe in ngspice.RECIPES:
+        result = session.transient(arcs.TIME_STEP * 4, end + ramp / 4, recipe, None, None, vectors=("vin#branch",))
+        attempts.append({"recipe": recipe, "status": result.status, "points": result.points, "cpu": result.cpu})
+        if result.status == "ended":
+            delivered = -measure.charge(result.vectors["time"], result.vectors["vin#branch"], 0.0, end + ramp / 4)
+            return delivered / (last - first) * 1e12, recipe, attempts
+    return None, "", attempts

@@ -1,0 +1,200 @@
+"""Unseen-point bench tests"""
+
+import shutil
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from padrate import arcs, kit, ngspice, unseen
+
+CORNER = kit.Corner("typ_1p2V_3p3V_25C", "tt", 1.2, 3.3, 25)
+TRI = "sg13g2_IOPadTriOut16mA"
+
+# Liberty's thresholds of the kit, with no derating
+HEADER = SimpleNamespace(**{f"{name}_{edge}": value for edge in ("rise", "fall") for name, value in (
+    ("input_threshold_pct", 50), ("output_threshold_pct", 50), ("slew_lower_threshold_pct", 10),
+    ("slew_upper_threshold_pct", 90))}, slew_derate_from_library=1.0)
+
+# A written library that holds only the pad pin's own capacitance
+WRITTEN = SimpleNamespace(path="build/lib/padrate_typ_1p2V_3p3V_25C.lib",
+                          pins={(TRI, "pad"): {"rise_capacitance": 0.16, "fall_capacitance": 0.15}})
+
+PORTS = ["vss", "vdd", "iovss", "iovdd", "c2p", "c2p_en", "pad"]
+
+
+def settings():
+    return {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(kit.netlist_path())}
+
+
+def job(arc_name, edge, folder="/tmp", slew=0.02, external=1.0, recipe="fast", gmin=None):
+    arc = arcs.arc_named(arc_name)
+    return unseen.point_job(settings(), CORNER, HEADER, arc, edge, slew, external, PORTS, folder, "point", recipe, gmin)
+
+
+# Load axis
+
+def test_three_state_pad_load_less_its_own_capacitance():
+    print("table load 4 pF less the written pad capacitance of each edge")
+    for timing_type in ("", ".enable", ".disable"):
+        arc = arcs.arc_named(f"{TRI}.c2p_en.pad{timing_type}" if timing_type else f"{TRI}.c2p.pad")
+        assert unseen.external_load(WRITTEN, arc, "rise", 4.0) == pytest.approx(3.84)
+        assert unseen.external_load(WRITTEN, arc, "fall", 4.0) == pytest.approx(3.85)
+
+
+def test_output_only_pad_and_core_pin_take_the_table_load():
+    print("Out4mA pad and InOut30mA p2c take the table load itself")
+    for name in ("sg13g2_IOPadOut4mA.c2p.pad", "sg13g2_IOPadInOut30mA.pad.p2c"):
+        assert unseen.external_load(WRITTEN, arcs.arc_named(name), "rise", 0.5) == 0.5
+
+
+def test_missing_written_capacitance_fails():
+    print("a three-state pad without its written capacitance")
+    arc = arcs.arc_named("sg13g2_IOPadInOut30mA.c2p.pad")
+    with pytest.raises(unseen.BenchError, match="rise_capacitance"):
+        unseen.external_load(WRITTEN, arc, "rise", 4.0)
+
+
+def test_load_below_the_pad_capacitance_fails():
+    print("table load 0.1 pF under a 0.16 pF pad")
+    with pytest.raises(unseen.BenchError, match="below"):
+        unseen.external_load(WRITTEN, arcs.arc_named(f"{TRI}.c2p.pad"), "rise", 0.1)
+
+
+# Decks
+
+def test_deck_kind_by_arc():
+    for arc in arcs.ARCS:
+        print(f"{arc.name}: {unseen.deck_kind(arc)}")
+        assert unseen.deck_kind(arc) == ("disable" if arc.timing_type == arcs.DISABLE else "delay")
+
+
+def test_disable_deck_pulls_against_the_released_rail():
+    print("disable rise: pad driven low, pulled up, stop below 10 percent of the held current")
+    rise = job(f"{TRI}.c2p_en.pad.disable", "rise")["deck"]
+    assert "vprobe padload pad 0" in rise
+    assert "rpull padload pullrail 1000" in rise
+    assert "vpull pullrail 0 3.3" in rise
+    assert "vside_c2p c2p 0 0\n" in rise
+    assert "vin c2p_en 0 pwl(0 1.2 1e-10 1.2 1.25e-10 0.0)" in rise
+    assert "let floor = 0.1 * i(vprobe)[length(time) - 1]" in rise
+    assert "when i(vprobe) < $&floor" in rise
+
+    print("disable fall: pad driven high, pulled down")
+    fall = job(f"{TRI}.c2p_en.pad.disable", "fall")["deck"]
+    assert "vpull pullrail 0 0" in fall
+    assert "vside_c2p c2p 0 1.2" in fall
+    assert "when i(vprobe) > $&floor" in fall
+
+
+def test_enable_deck_holds_the_pad_at_its_starting_rail():
+    print("enable rise: c2p high, pad held low by 100 kohm")
+    deck = job(f"{TRI}.c2p_en.pad.enable", "rise")["deck"]
+    assert "rhold pad holdrail 100000" in deck
+    assert "vhold holdrail 0 0" in deck
+    assert "vside_c2p c2p 0 1.2" in deck
+    assert "vin c2p_en 0 pwl(0 0.0 1e-10 0.0 1.25e-10 1.2)" in deck
+    assert "vprobe" not in deck
+
+    print("combinational c2p edge: enabled, no hold")
+    deck = job(f"{TRI}.c2p.pad", "fall", external=3.85)["deck"]
+    assert "vside_c2p_en c2p_en 0 1.2" in deck
+    assert "cload pad 0 3.85e-12" in deck
+    assert "rhold" not in deck
+
+
+# Function rule
+
+# A pad current of 3 mA held until 1 ns, then falling linearly to a final share of its held value at 2 ns
+def current(final_share, held=3e-3):
+    time = np.linspace(0, 2e-9, 201)
+    return time, np.where(time < 1e-9, held, held * (1 - (1 - final_share) * (time - 1e-9) / 1e-9))
+
+
+@pytest.mark.parametrize("held", [3e-3, -3e-3], ids=["pulled up", "pulled down"])
+def test_released_pad_just_past_the_lower_share(held):
+    print(f"final share 9.9 and 10.1 percent of {held * 1e3:g} mA")
+    disable = job(f"{TRI}.c2p_en.pad.disable", "rise" if held > 0 else "fall")
+    assert unseen.released(disable, *current(0.099, held))
+    assert not unseen.released(disable, *current(0.101, held))
+
+
+def test_still_driven_pad_is_not_released():
+    print("pad current unchanged after the edge")
+    time = np.linspace(0, 2e-9, 201)
+    assert not unseen.released(job(f"{TRI}.c2p_en.pad.disable", "rise"), time, np.full_like(time, 3e-3))
+
+
+def test_output_just_past_its_settle_level():
+    print("enable rise settles above 95 percent of iovdd, enable fall below 5 percent")
+    time = np.linspace(0, 2e-9, 3)
+    rise, fall = job(f"{TRI}.c2p_en.pad.enable", "rise"), job(f"{TRI}.c2p_en.pad.enable", "fall")
+    assert unseen.settles(rise, time, [0, 1, 3.136])
+    assert not unseen.settles(rise, time, [0, 1, 3.134])
+    assert unseen.settles(fall, time, [3.3, 1, 0.164])
+    assert not unseen.settles(fall, time, [3.3, 1, 0.166])
+
+
+# Judging a finished run
+
+def write_data(path, time, source, output):
+    np.savetxt(path, np.column_stack([time, source, time, output]))
+
+
+def test_released_run_is_measured(tmp_path):
+    print("a release from 3 mA to 9.9 percent")
+    disable = job(f"{TRI}.c2p_en.pad.disable", "rise")
+    time, values = current(0.099)
+    enable = np.interp(time, [0, 0.1e-9, 0.125e-9, 2e-9], [1.2, 1.2, 0, 0])
+    write_data(tmp_path / "run.data", time, enable, values)
+    result = unseen.judge(disable, tmp_path / "run.data", "")
+    print(result)
+    assert unseen.outcome(result) == "measured"
+    assert result["transition"] == pytest.approx(0.8 / 0.901, rel=1e-3)
+
+
+def test_still_driven_run_to_its_stop_is_a_mismatch(tmp_path):
+    print("pad current unchanged up to the stop time")
+    disable = job(f"{TRI}.c2p_en.pad.disable", "rise")
+    time = np.linspace(0, disable["stop"], 201)
+    write_data(tmp_path / "run.data", time, np.where(time < 0.1e-9, 1.2, 0.0), np.full_like(time, 3e-3))
+    result = unseen.judge(disable, tmp_path / "run.data", "")
+    print(result)
+    assert result["status"] == "ended"
+    assert unseen.outcome(result) == "mismatch"
+
+
+def test_run_cut_short_is_a_failure(tmp_path):
+    print("pad current unchanged, run ends at 2 ns with ngspice's abort")
+    disable = job(f"{TRI}.c2p_en.pad.disable", "rise")
+    time = np.linspace(0, 2e-9, 201)
+    write_data(tmp_path / "run.data", time, np.where(time < 0.1e-9, 1.2, 0.0), np.full_like(time, 3e-3))
+    result = unseen.judge(disable, tmp_path / "run.data", "simulation(s) aborted")
+    assert result["status"] == "aborted"
+    assert unseen.outcome(result) == "failure"
+
+
+@pytest.mark.parametrize("arc_name", [f"{TRI}.c2p_en.pad.enable", f"{TRI}.c2p_en.pad.disable"])
+def test_missing_data_file_is_a_failure(tmp_path, arc_name):
+    print(f"{arc_name}: no data file")
+    result = unseen.judge(job(arc_name, "rise"), tmp_path / "absent.data", "")
+    print(result)
+    assert result["status"].startswith("no data")
+    assert unseen.outcome(result) == "failure"
+
+
+def test_one_disable_run(tmp_path, monkeypatch):
+    print("TriOut16mA disable rise at 0.02 ns and 0.84 pF by plain ngspice")
+    monkeypatch.setenv("PDK", kit.KIT)
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    (tmp_path / "header.spice").write_text("\n".join(ngspice.model_lines(CORNER) + [".temp 25"]) + "\n")
+    arc = arcs.arc_named(f"{TRI}.c2p_en.pad.disable")
+    ports = kit.check_cells([TRI], corner_name=CORNER.name)[TRI]
+    run = unseen.point_job(dict(settings(), SIGNOFF_HEADER=str(tmp_path / "header.spice")), CORNER, HEADER, arc,
+                           "rise", 0.02, 0.84, ports, tmp_path, "point", "fast", None)
+    result = unseen.run_point(run)
+    print(result)
+    assert result["status"] == "settled"
+    assert 0.5 < result["delay"] < 2.0
+    assert 0.2 < result["transition"] < 1.5

@@ -5,15 +5,22 @@ with ngspice, and writes the Liberty that OpenSTA and Yosys read. Every table va
 runs. The kit's shipped Liberty is read for its header (thresholds, units, operating conditions, max_transition) and as
 the reference that the results are compared with, never as a source of table values.
 
-This release builds two cells at the typical corner, typ_1p2V_3p3V_25C:
+This release builds the five pads of the first release at the typical corner, typ_1p2V_3p3V_25C:
 
-| cell | arc | state |
-|---|---|---|
-| sg13g2_IOPadOut4mA | c2p to pad, combinational | in the library |
-| sg13g2_IOPadIn | pad to p2c, combinational | characterised; left out of the library, see below |
+| cell | arc | timing_type | state |
+|---|---|---|---|
+| sg13g2_IOPadIn | pad to p2c | combinational | characterised; left out of the library, see below |
+| sg13g2_IOPadOut4mA | c2p to pad | combinational | in the library |
+| sg13g2_IOPadOut30mA | c2p to pad | combinational | in the library |
+| sg13g2_IOPadTriOut16mA | c2p to pad | combinational | in the library |
+| sg13g2_IOPadTriOut16mA | c2p_en to pad | three_state_enable | in the library |
+| sg13g2_IOPadTriOut16mA | c2p_en to pad | three_state_disable | characterised; left out of the library, see below |
+| sg13g2_IOPadInOut30mA | c2p to pad, c2p_en to pad | as TriOut16mA | as TriOut16mA |
+| sg13g2_IOPadInOut30mA | pad to p2c | combinational | characterised; left out of the library, see below |
 
-The other three cells of the release, the slow and fast corners, electromigration, Verilog, SDF and the datasheet
-plots are not built yet. `signoff/pending` lists each of them with its reason.
+Every pin carries its capacitance where the kit writes one, and every output pad its max_capacitance. The slow and
+fast corners, electromigration, Verilog, SDF and the datasheet plots are not built yet. `signoff/pending` lists each
+of them with its reason.
 
 ## Install
 
@@ -40,6 +47,11 @@ A build prints one line per finished point with the count left. It writes:
 | build/reports/CORNER/ | the kit median by arc class (Markdown, CSV and one histogram per class), and the findings |
 | build/runs/workerN/ | each worker's run folder with its rendered decks |
 
+The CI sample holds every arc of sg13g2_IOPadOut4mA, sg13g2_IOPadIn, sg13g2_IOPadOut30mA and sg13g2_IOPadTriOut16mA,
+one cell of each arc class, on the kit's first, middle and last slews and loads, refined where interpolation misses.
+sg13g2_IOPadInOut30mA repeats TriOut16mA's classes, so the sample writes it with its pin capacitances only, and its arcs
+are built by `padrate build`.
+
 Run padrate from the project's root, because it reads its bounds from `spec/accuracy.toml`. The number of worker
 processes defaults to the cores of the machine (`--workers N`). A kit error (a missing cell, a garbled Liberty header,
 an unknown corner) stops the build before anything is written.
@@ -48,23 +60,68 @@ an unknown corner) stops the build before anything is written.
 
     python3 -m pytest -q
 
-The tests in `tests/test_build.py` judge the build in `build/`, so run `padrate build --sample` first. Then run
-signoff:
+The tests in `tests/test_build.py` judge the CI sample in `build/`. When `build/` lacks it, the suite runs `padrate
+build --sample` first and shows its progress lines. Then run signoff:
 
     signoff run signoff/padrate.toml
 
-CI (`.ci/run`) installs padrate, builds the sample, runs the tests and signoff, and prints `signoff/pending`.
+CI (`.ci/run`) installs padrate, runs the tests (which build the sample), runs signoff, and prints
+`signoff/pending`.
 
 ## Method
 
 Each arc is simulated with a straight input ramp whose 10 to 90 percent time is the table's input slew, so the ramp's
 full length is the slew divided by 0.8. Delay runs from the input crossing its threshold to the output crossing its
-own, and each crossing is taken against its own pin's supply (vdd for c2p and p2c, iovdd for pad). The thresholds are
-the kit's (50 percent for delay, 10 and 90 percent for slew). Negative delays are written as measured.
+own, and each crossing is taken against its own pin's supply (vdd for c2p, c2p_en and p2c, iovdd for pad). The
+thresholds are the kit's (50 percent for delay, 10 and 90 percent for slew). Negative delays are written as measured.
+
+Each measurement has its deck template and the module that runs it under `padrate/decks/`:
+
+| module and deck | arcs | measured |
+|---|---|---|
+| `delay.py`, `delay.sp.j2` | combinational, three_state_enable | delay and slew of the output voltage |
+| `disable.py`, `disable.sp.j2` | three_state_disable | delay and fall time of the pad-pin current |
+| `capacitance.py`, `capacitance.sp.j2` | every input pin, and the three-state pads with the driver off | charge over swing |
+
+### Three-state arcs
+
+Side inputs are set for each edge. The c2p to pad arc of a three-state pad is taken with c2p_en high, and the pad to
+p2c arc of the bidirectional pad with c2p_en and c2p low.
+
+For an enable edge, the pad starts at the rail opposite to c2p with the driver off, and c2p_en rises (cell_rise and
+rise_transition with c2p high, cell_fall and fall_transition with c2p low). Before the edge, the pad is held at its
+starting rail by a weak pull of 100 kohm to that rail, which carries 33 uA at full swing, under 0.3 percent of the
+16 mA driver's current. At 0.02 ns and 1 pF the enable rise delay with this hold is within 0.3 ps of a second
+simulation in which the pad starts from an initial condition with no pull, 0.02 of a fifth of the arc bound
+(`tests/test_three_state.py::test_hold_against_an_initial_condition`).
+
+For a disable edge, the driver holds the pad at c2p's level against a pull of 1 kohm to the other rail, and c2p_en
+falls (cell_rise is 0 to Z with c2p low, cell_fall is 1 to Z with c2p high). A 0 V source between the pad pin and its
+load measures the current that the pad pin carries. Before the edge it is the pull's current, (iovdd less the pad's
+level) over 1 kohm, about 3.1 mA. The disable delay runs from c2p_en crossing its threshold to that current falling
+to 50 percent of its value before the edge, and the disable transition is the time the current takes to fall from 90
+to 10 percent of it. The event is the driver's turn-off, so it depends on the external load only through the pad's own
+capacitance. Once the driver is off, the pad pin still carries the share of the pull's current that charges the pad's
+own 0.16 pF, which decays with the pull's time constant. Below a load of about 1.6 pF the 10 percent point falls in
+that tail, so the transition there grows with the pull's resistance. The current halves when the driver's resistance
+reaches the pull's, so the delay moves with the pull too: 30 ps (0 to Z) and 112 ps (1 to Z) later with 2 kohm at
+0.02 ns and 1 pF (`tests/test_three_state.py`). Timing tools differ on what a disable arc means, so use these tables
+with that definition in mind.
+
+### Load axis of three-state pads
+
+The load axis is total_output_net_capacitance as OpenSTA counts it. OpenSTA adds the pad pin's own capacitance to the
+net of a three-state or bidirectional pad, and the netlist already holds that capacitance, so a table point of load C
+is simulated with an external capacitor of C less the pin's written rise_capacitance (rising edges) or
+fall_capacitance (falling edges). Output-only pads carry no written capacitance and are simulated with C itself.
+max_capacitance is written on the same axis.
+
+### Convergence
 
 ngspice runs through libngspice, one session per worker with `set num_threads=1`, and the circuit is loaded once for
-many points. A run stops once the output is within 5 percent of its rail after the input ramp. The kit's pad diodes
-make ngspice stall or abort at the default gmin on most pad edges, so each point is tried in this order:
+many points. A run stops once the output is within 5 percent of its rail after the input ramp, and a disable run once
+the pad current is below 10 percent of its value before the edge. The kit's pad diodes make ngspice stall or abort at
+the default gmin on most pad edges, so each point is tried in this order:
 
 1. The recipes fast, alternate and loose at the default gmin. The first that settles gives the value.
 2. Otherwise, pairs of raised gmin, from 1e-9 and 2e-9 S upward, each with the recipes in order, extrapolated
@@ -82,25 +139,49 @@ A run that reaches 50,000 accepted time points, or whose last 300 accepted point
 average, is a stall and is halted. `reports/completion_typ_1p2V_3p3V_25C.md` gives the completion of every recipe and
 gmin on the grid corners of each arc.
 
+The four corners of each arc's grid run the whole ladder first. Where none of them completed at the default gmin, the
+other points of that arc and edge start at the lowest gmin pair that a corner completed at, with the recipe that
+completed there most often tried first, and the stages below it are tried last. The falling edges of the 16 mA and
+30 mA pads stall under every recipe below 5e-9 S, at about a minute a point, and complete with the loose recipe at
+5e-9 and 1e-8 S, so this takes most of the build's time away without changing which pair gives their values.
+
+### Grids
+
 The base grid is the kit's own index. The load axis is extended until the output transition of some input slew
 reaches the pin's max_transition inside the grid, and intervals are split where the simulated midpoint misses linear
-interpolation by more than half the bound (5 percent or 2 ps, the larger). max_capacitance is the least load at which
-any input slew's transition reaches max_transition.
+interpolation by more than half the bound (5 percent or 2 ps, the larger). An arc whose base grid already misses the
+kit median is not refined, because it is left out. max_capacitance is the least load, over the pin's combinational
+and enable arcs and every input slew, at which the transition reaches max_transition. A disable arc sets no load
+limit, since its transition is a current's fall and not the pad's slew.
 
-Pin capacitance is the charge into the pin over its swing for a slow ramp, at the default gmin. The pad pin of
-sg13g2_IOPadIn is swept between 5 and 95 percent of iovdd, because the pad's diodes stall ngspice near either rail.
-The c2p pin uses a 0.5 ns ramp with the pad loaded by 10 pF, so the run ends before the gate driver reaches iovdd.
+### Pin capacitance
+
+Pin capacitance is the charge into the pin over its swing for a slow ramp, at the default gmin, because a raised gmin
+adds gmin times the diodes' transit time of false diffusion capacitance. The pads of sg13g2_IOPadIn,
+sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA are swept with the driver off between 5 and 95 percent of iovdd, since
+the pad's diodes stall ngspice near either rail, and each is compared with a second simulation at a 10 ns ramp. The
+c2p and c2p_en pins use a 0.5 ns ramp with the pad loaded by 10 pF, so the run ends before the gate driver reaches
+iovdd.
 
 ## Accuracy
 
-The written tables are compared with the kit's sg13g2_io tables at the kit's grid points. An arc whose median error in
-any of its four tables passes 25 percent is left out of the library whole, because OpenSTA rejects a timing group that
-lacks one of its tables, and it is listed in `signoff/pending` with its measured error. The pad to p2c arc is left out
-for this reason: its rise delay is negative on slow pad ramps, because the receiver trips near 0.6 V, while the kit's
-table is flat near 0.08 ns. The figures of the CI sample are in `reports/kit_median_typ_1p2V_3p3V_25C.md`.
+The written tables are compared with the kit's sg13g2_io tables at the kit's grid points, and the report gives the
+median error by arc class (combinational output, enable, disable, pad to p2c) and by arc, with a histogram for each
+class. An arc whose median error in any of its four tables passes 25 percent is left out of the library whole,
+because OpenSTA rejects a timing group that lacks one of its tables, and it is listed in `signoff/pending` with its
+measured error. Three kinds of arc are left out this way:
+
+| arc | misses | what the kit's table holds |
+|---|---|---|
+| pad to p2c (IOPadIn, InOut30mA) | cell_rise | rows that differ from one another by 1e-6 ns, flat near 0.08 ns, while the measured rise delay turns negative on slow pad ramps because the receiver trips near 0.6 V |
+| three_state_disable (TriOut16mA, InOut30mA) | rise_transition, fall_transition | transition tables equal to its disable delay tables entry for entry, changing by 5e-5 ns over the whole load axis |
+
+The disable delays themselves meet the kit median. The figures are in `reports/kit_median_typ_1p2V_3p3V_25C.md`
+(CI sample) and `reports/kit_median_typ_1p2V_3p3V_25C_full.md` (full build).
 
 signoff's own delay runs stall on these cells at the default gmin, so the bench `unseen` (`python3 -m
 padrate.unseen`) stands in for them. It runs plain ngspice with signoff's models and netlist at the centre of every
-grid rectangle of every written table, with a recipe other than the one that made the neighbouring table points where
-one completes, and prints the worst error over its bound (`worst_ratio`) and the count of outputs that do not settle
-to the value of Liberty's function (`function_mismatches`).
+grid rectangle of every written table, enable and disable arcs included, with a recipe other than the one that made
+the neighbouring table points where one completes. It prints the worst error over its bound (`worst_ratio`) and the
+count of outputs that do not follow Liberty's function (`function_mismatches`): an output that does not settle to the
+function's value, an enabled pad that does not settle to c2p, or a disabled pad whose current does not fall away.
