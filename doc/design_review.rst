@@ -126,9 +126,14 @@ Findings of the design review of the architecture
        of every grid rectangle, so each point lies off the grid in both axes, the last intervals included. It tries
        first the recipes that the neighbouring table points did not use. The ``tool:`` rows padrate:arcs:... in
        signoff/pending keep the item open. An arc left out of the library has no written table for the bench to
-       check.
+       check. The bench has its own deck for each procedure (the enable deck with its hold, the disable deck with its
+       probe and pull), takes the load of a three-state pad less its written capacitance, and counts a pad that does
+       not settle to c2p when enabled, or whose current does not fall away when disabled, as a function mismatch. It
+       skips the runs that the build tried on the arc and edge and that never completed there, and ends a batch run
+       after RUN_CPU seconds of CPU, since some operating points of the bidirectional pad never return.
      - ``signoff run signoff/padrate.toml`` in .ci/run, whose spec rows unseen_timing and unseen_function fail on a
-       miss. tests/test_tables.py::test_cell_centers for the choice of points.
+       miss. tests/test_tables.py::test_cell_centers for the choice of points, and tests/test_unseen.py for the load
+       offset, the deck of each arc and the function rules.
    * - 10
      - Two output pads at 1,296 points and 18 s a point take 3.2 hours on two workers, and two stalled signoff arcs
        sessions add 30 minutes, so CI cannot end within 60 minutes.

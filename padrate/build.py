@@ -60,6 +60,9 @@ class Characterisation:
         self.accuracy = kit_accuracy()
         self.offsets = {}
 
+        # runs that hung on a point of an arc and edge, left out of its later points
+        self.hung = collections.defaultdict(set)
+
     def key(self, arc, edge, slew, load):
         return arc.name, edge, round(slew, 6), round(load, 6)
 
@@ -77,9 +80,10 @@ class Characterisation:
                     start, recipes = self.ladder_start(arc, edge)
                     tasks.append({"kind": "timing", "arc": arc.name, "edge": edge, "slew": key[2], "load": key[3],
                                   "external": external, "role": role, "key": key, "start": start,
-                                  "recipes": ",".join(recipes)})
+                                  "recipes": ",".join(recipes), "exclude": ",".join(sorted(self.hung[(arc.name, edge)]))})
         for record in self.pool.run(tasks):
             self.records[record.pop("key")] = record
+            self.hung[(record["arc"], record["edge"])].update(name for name in record.get("exclude", "").split(",") if name)
 
     def external(self, arc, edge, load):
         """The capacitor that stands for a table load: the load less the pad's own capacitance, if it has one."""

@@ -219,7 +219,7 @@ class Pool:
                 if worker["connection"] in ready:
                     try:
                         record = worker["connection"].recv()
-                    except EOFError:
+                    except (EOFError, ConnectionResetError):
                         record = None
                 if record is None and (worker["connection"] in ready or worker["process"].sentinel in ready):
                     worker["process"].join(timeout=5)
@@ -236,11 +236,17 @@ class Pool:
                 worker["task"] = None
 
                 # a run that hung is left out and the point goes on from a fresh worker
-                excluded = [name for name in task.get("exclude", "").split(",") if name]
-                if "hung" in record and len(excluded) < HUNG_RETRIES:
+                # a worker whose run hung exits after its record, so it is replaced at once
+                if "hung" in record:
                     worker["process"].join(timeout=5)
                     self.live[self.live.index(worker)] = self._spawn()
-                    waiting.insert(0, dict(task, exclude=",".join([*excluded, record["hung"]])))
+                excluded = [name for name in task.get("exclude", "").split(",") if name]
+                if "hung" in record:
+                    for index, other in enumerate(waiting):
+                        if _same_edge(other, task):
+                            waiting[index] = _excluding(other, record["hung"])
+                if "hung" in record and len(excluded) < HUNG_RETRIES:
+                    waiting.insert(0, _excluding(task, record["hung"]))
                     print(f"a run hung on {_label(task)} ({record['hung']}); going on without it", file=out,
                           flush=True)
                     continue
@@ -264,6 +270,18 @@ class Pool:
                     pass
         for worker in self.live:
             worker["process"].join(timeout=30)
+
+
+def _same_edge(task, other):
+    return task.get("kind") == other.get("kind") and task.get("arc") == other.get("arc") \
+        and task.get("edge") == other.get("edge")
+
+
+def _excluding(task, run):
+    """The task with a run that hung on a point of its arc and edge left out; such a run hangs in its operating
+    point, which the other points of the arc and edge share."""
+    excluded = [name for name in task.get("exclude", "").split(",") if name]
+    return dict(task, exclude=",".join(excluded + [run] * (run not in excluded)))
 
 
 def _label(record):

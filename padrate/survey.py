@@ -273,7 +273,7 @@ def report(data, corner_name):
              f"at {arcs.SETTLE_SHARE:.0%} of the swing from the rail, and a disable run once the pad current has "
              "fallen past the lower slew threshold of its held value. Any run stalls at "
              f"{ngspice.POINT_LIMIT} accepted points, or at {ngspice.STALL_POINTS} points whose mean step is under "
-             f"{ngspice.MIN_STEP:g} s. The delay and transition of a disable arc are those of the pad current through "
+             f"{ngspice.MIN_STEP:g} s, and hangs after {ngspice.HANG_CPU} CPU seconds without an accepted point. The delay and transition of a disable arc are those of the pad current through "
              "the pull, and the agreement and extrapolation below judge them as they judge the others.", "",
              "The rows of each arc come from the run that lists it, and the wall time of a resumed run adds up "
              "its sittings.", "",
@@ -316,8 +316,8 @@ def report(data, corner_name):
 
     lines += ["", "## Zero-gmin extrapolation against default-gmin runs", "",
               "Each recipe's lowest completed gmin pair is extrapolated to zero and compared with the same recipe's "
-              "default-gmin run. The table gives the worst comparison of each arc, and an arc that is not listed "
-              "never completed at the default gmin."]
+              "default-gmin run. The table gives the worst comparison of each arc. An arc that is not listed has no "
+              "point where one recipe completed both at the default gmin and at a raised pair."]
     if data["extrapolation"]:
         lines += ["", _row(EXTRAPOLATION_HEADER), _rule(EXTRAPOLATION_HEADER)]
         lines += [_row((row["arc"], row["comparisons"], f"{row['error']:.2f}", row["figure"], row["edge"],

@@ -290,3 +290,60 @@ def test_no_extension_of_a_disable_arc():
     assert state.failed == {}
     assert state.grids[arc.name][1] == [1.0, 5.0, 10.0]
     assert len(state.pool.tasks) == simulated
+
+
+# Ladder start learned from the grid corners
+
+def _ladder_records(arc, stages):
+    """Records of one arc and edge, each completed at its (method, stage, recipe)."""
+    records = {}
+    for number, (method, stage, recipe) in enumerate(stages):
+        records[(arc.name, "fall", 0.02, float(number + 1))] = {"method": method, "stage": stage, "recipe": recipe}
+    return records
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["as-listed", "reversed"])
+def test_ladder_start_at_the_lowest_completed_pair(reverse):
+    print("corners completed at pairs 3 and 4: later points start at 3 with its most frequent recipe first")
+    arc = TRI_ARCS[0]
+    stages = [("zero_gmin", 4, "fast"), ("zero_gmin", 3, "loose"), ("zero_gmin", 3, "loose"), ("zero_gmin", 3, "alternate")]
+    state = _characterisation({})
+    state.records = _ladder_records(arc, stages[::-1] if reverse else stages)
+    start, order = state.ladder_start(arc, "fall")
+    assert start == 3
+    assert order[0] == "loose"
+    assert sorted(order) == sorted(build.ngspice.RECIPES)
+
+
+def test_ladder_start_needs_every_corner():
+    print("three of four corners done: the ladder starts at the default gmin")
+    arc = TRI_ARCS[0]
+    state = _characterisation({})
+    state.records = _ladder_records(arc, [("zero_gmin", 3, "loose")] * (build.LEARN_POINTS - 1))
+    assert state.ladder_start(arc, "fall")[0] == 0
+
+
+def test_ladder_start_after_a_default_completion():
+    print("one corner completed at the default gmin: every point tries it first")
+    arc = TRI_ARCS[0]
+    state = _characterisation({})
+    state.records = _ladder_records(arc, [("zero_gmin", 3, "loose")] * 3 + [("default", 0, "fast")])
+    assert state.ladder_start(arc, "fall") == (0, list(build.ngspice.RECIPES))
+
+
+def test_ladder_start_of_failed_corners():
+    print("every corner failed: the ladder starts at the default gmin")
+    arc = TRI_ARCS[0]
+    state = _characterisation({})
+    state.records = _ladder_records(arc, [("failed", None, "")] * 4)
+    assert state.ladder_start(arc, "fall")[0] == 0
+
+
+def test_ladder_start_keeps_edges_apart():
+    print("rise corners that never completed at the default gmin leave the fall edge at it")
+    arc = TRI_ARCS[0]
+    state = _characterisation({})
+    state.records = {(name, "rise", slew, load): record
+                     for (name, _, slew, load), record in _ladder_records(arc, [("zero_gmin", 3, "loose")] * 4).items()}
+    assert state.ladder_start(arc, "fall")[0] == 0
+    assert state.ladder_start(arc, "rise")[0] == 3

@@ -52,8 +52,7 @@ def _hang(folder):
     arc = characterize.arc_named(HUNG_ARC)
     start, cpu = time.time(), time.process_time()
     try:
-        values, attempt = characterize._timing_run(arc, *HUNG_POINT)
-        report["returned"] = attempt["status"]
+        report["returned"] = characterize._timing_run(arc, *HUNG_POINT)[1]["status"]
     except ngspice.SessionHung as error:
         report["attempt"] = error.attempt
     report.update(points=session.count, wall=time.time() - start, cpu=time.process_time() - cpu)
@@ -164,7 +163,7 @@ def worker(monkeypatch):
     (None, ()),
 ], ids=["two", "trailing-comma", "empty", "missing"])
 def test_exclude_from_task(worker, exclude, expected):
-    print(f"task exclude {exclude!r}: {expected}")
+    print(f"task {'without exclude' if exclude is None else f'exclude {exclude!r}'}: {expected}")
     task = {"kind": "timing"} if exclude is None else {"kind": "timing", "exclude": exclude}
     assert characterize._run_task(task)["seen"] == expected
 
@@ -309,7 +308,6 @@ def test_pool_after_a_worker_slow_to_close(tmp_path, monkeypatch):
         records = pool.run([_task(10.0), _task(1.0)], out=out)
     finally:
         pool.close()
-        print(out.getvalue())
     assert [record.get("delay") for record in records] == [None, 1.0]
     assert "worker died" not in out.getvalue()
 

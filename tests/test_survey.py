@@ -200,3 +200,19 @@ def test_lowest_pair_needs_one_recipe_at_both_values():
     print("a pair counts only when a single recipe completes both of its gmin values")
     assert survey.lowest_pair([("fast", 1e-9), ("loose", 2e-9), ("loose", 4e-9)]) == (2e-9, 4e-9)
     assert survey.lowest_pair([("fast", 1e-9)]) is None
+
+
+# Stored records for resuming
+
+def test_store_keeps_surveyed_points_of_its_corner(tmp_path):
+    print("a resumed survey takes back the surveyed points and the wall time of the same corner only")
+    path = tmp_path / "records.json"
+    broken = {"kind": "survey", "arc": OUT4, "edge": "fall", "slew": 0.02, "load": 1.0, "external": 1.0,
+              "failure": "SessionHung: a fast run at gmin 0 accepted no point"}
+    survey.write_store(path, "typ_1p2V_3p3V_25C", {(TRI_DATA, "rise"): 0.16}, 125.0,
+                       [record(OUT4, completed=RAISED_ONLY), broken])
+    records, seconds = survey.read_store(path, "typ_1p2V_3p3V_25C")
+    assert [survey.point_key(item) for item in records] == [(OUT4, "rise", 0.02, 1.0, 1.0)]
+    assert seconds == 125.0
+    assert survey.read_store(path, "slow_1p08V_3p0V_125C") == ([], 0.0)
+    assert survey.read_store(tmp_path / "none.json", "typ_1p2V_3p3V_25C") == ([], 0.0)
