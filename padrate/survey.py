@@ -233,7 +233,7 @@ def cell_summary(cell, points):
             everywhere.append(label)
             continue
         if len(rest) < len(group):
-            partly.append(f"{len(group) - len(rest)} of {len(group)} grid corners of {label}")
+            partly.append(f"at {len(group) - len(rest)} of {len(group)} grid corners of {label}")
             only_raised.append(f"the other corners of {label}")
         else:
             only_raised.append(label)
@@ -246,8 +246,8 @@ def cell_summary(cell, points):
 
     # default-gmin clause
     if everywhere or partly:
-        parts = [f"every grid corner of {_words(everywhere)}"] if everywhere else []
-        sentence = f"On {cell} the default gmin completes on {_words(parts + partly)}"
+        parts = [f"at every grid corner of {_words(everywhere)}"] if everywhere else []
+        sentence = f"On {cell} the default gmin completes {_words(parts + partly)}"
     else:
         sentence = f"On {cell} no grid corner completes at the default gmin"
 

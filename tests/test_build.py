@@ -1,6 +1,7 @@
 """Gates on the built sample"""
 
 import ast
+import collections
 import json
 import math
 import subprocess
@@ -239,6 +240,7 @@ class _Pool:
 def _characterisation(offsets, grids=None):
     state = build.Characterisation.__new__(build.Characterisation)
     state.records, state.offsets, state.pool, state.grids, state.failed = {}, offsets, _Pool(), grids or {}, {}
+    state.hung = collections.defaultdict(set)
     state.header = SimpleNamespace(pins={}, default_max_transition=1.2)
     return state
 

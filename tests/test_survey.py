@@ -191,7 +191,7 @@ def test_cell_summary():
     points += [{"arc": TRI_DATA, "edge": "fall", "slew": 0.02, "load": 1.0, "completed": sorted(RAISED_ONLY)},
                {"arc": TRI_DATA, "edge": "fall", "slew": 0.02, "load": 10.0, "completed": []}]
     assert survey.cell_summary("sg13g2_IOPadTriOut16mA", points) == (
-        "On sg13g2_IOPadTriOut16mA the default gmin completes on every grid corner of c2p.pad rise, while c2p.pad "
+        "On sg13g2_IOPadTriOut16mA the default gmin completes at every grid corner of c2p.pad rise, while c2p.pad "
         "fall completes only at raised gmin pairs, the lowest completing pair being 5e-09/1e-08 S, except at 1 "
         "grid corner where no gmin completes.")
 

@@ -136,7 +136,10 @@ the default gmin on most pad edges, so each point is tried in this order:
 | loose | `method=gear reltol=1e-2` |
 
 A run that reaches 50,000 accepted time points, or whose last 300 accepted points advance less than 0.1 ps each on
-average, is a stall and is halted. `reports/completion_typ_1p2V_3p3V_25C.md` gives the completion of every recipe and
+average, is a stall and is halted. Some operating points of sg13g2_IOPadInOut30mA at raised gmin never return (for
+example the fast recipe at 5e-9 S on its rising c2p edge) and accept no time point at all, so no count can end them.
+A run that accepts no point for 60 s of CPU is taken as hung. Its worker is replaced, since libngspice does not halt
+inside an operating point, and the point goes on without that run, as do the other points of its arc and edge. `reports/completion_typ_1p2V_3p3V_25C.md` gives the completion of every recipe and
 gmin on the grid corners of each arc.
 
 The four corners of each arc's grid run the whole ladder first. Where none of them completed at the default gmin, the
