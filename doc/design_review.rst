@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 padrate characterises the IHP SG13G2 I/O pads from the kit's own transistor netlists with ngspice and writes
-Liberty. The five pads of the first release are built at typ_1p2V_3p3V_25C, with their combinational, three-state enable
-and disable, and pad to p2c arcs. Electromigration, Verilog, SDF, the pad ring, the slow and fast corners and the
+Liberty. Four of the five pads of the first release are built at typ_1p2V_3p3V_25C, with their combinational, three-state
+enable and disable, and pad to p2c arcs. sg13g2_IOPadInOut30mA has its pins and capacitances, and its arcs are not
+built yet (``signoff/pending``). Electromigration, Verilog, SDF, the pad ring, the slow and fast corners and the
 planted faults come later. A finding whose part comes later reads "not built yet", and where
 ``signoff/pending`` has a row that keeps the part open, the cell names that row so that you can follow it there.
 

@@ -278,8 +278,9 @@ def _same_edge(task, other):
 
 
 def _excluding(task, run):
-    """The task with a run that hung on a point of its arc and edge left out; such a run hangs in its operating
-    point, which the other points of the arc and edge share."""
+    """The task with a run left out that hung on a point of its arc and edge. Each hang costs a minute and a worker.
+    The survey shows that a run can hang at one load and complete at another, so this may skip a run that would
+    have completed, which only moves the point on to its next recipe or pair."""
     excluded = [name for name in task.get("exclude", "").split(",") if name]
     return dict(task, exclude=",".join(excluded + [run] * (run not in excluded)))
 

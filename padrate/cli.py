@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import build, kit, library, tables
+from . import arcs, build, kit, library, tables
 
 RELEASE_CORNERS = ["typ_1p2V_3p3V_25C"]
 
@@ -17,6 +17,7 @@ def main(argv=None):
     run.add_argument("--corner", action="append", help="a corner name (default: the release corners)")
     run.add_argument("--workers", type=int, default=None, help="worker processes (default: the cores)")
     run.add_argument("--root", default="build")
+    run.add_argument("--cells", nargs="+", metavar="CELL", help="characterise only these cells (default: every built cell)")
 
     rewrite = commands.add_parser("write", help="rewrite the views from the stored measurements")
     rewrite.add_argument("--corner", action="append")
@@ -28,8 +29,15 @@ def main(argv=None):
         for name in corners:
             kit.corner(name)
         if arguments.command == "build":
+            chosen = None
+            if arguments.cells:
+                unknown = sorted(set(arguments.cells) - set(arcs.BUILT_CELLS))
+                if unknown:
+                    raise kit.KitError(f"no built cell {', '.join(unknown)}; built cells: {', '.join(arcs.BUILT_CELLS)}")
+                pool = arcs.sample_arcs() if arguments.sample else arcs.ARCS
+                chosen = [arc for arc in pool if arc.cell in arguments.cells]
             for name in corners:
-                build.Characterisation(arguments.root, name, arguments.sample, arguments.workers).run()
+                build.Characterisation(arguments.root, name, arguments.sample, arguments.workers, chosen).run()
         for name in corners:
             path, findings = library.write(arguments.root, name)
             print(f"wrote {path}")

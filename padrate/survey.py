@@ -139,7 +139,8 @@ def from_records(records, offsets, run):
         extrapolation.append(dict(worst, arc=arc, comparisons=len(rows), error=worst["error"] * 1000))
 
     return {"runs": [run], "points": points, "disagreements": disagreements, "extrapolation": extrapolation,
-            "offsets": [{"arc": arc, "edge": edge, "capacitance": value} for (arc, edge), value in sorted(offsets.items())]}
+            "offsets": [{"arc": arc, "edge": edge, "capacitance": value}
+                        for (arc, edge), value in sorted(offsets.items())]}
 
 
 def merge(earlier, later):
@@ -234,7 +235,6 @@ def cell_summary(cell, points):
             continue
         if len(rest) < len(group):
             partly.append(f"at {len(group) - len(rest)} of {len(group)} grid corners of {label}")
-            only_raised.append(f"the other corners of {label}")
         else:
             only_raised.append(label)
         for point in rest:
@@ -252,6 +252,8 @@ def cell_summary(cell, points):
         sentence = f"On {cell} no grid corner completes at the default gmin"
 
     # raised-gmin clause
+    if partly:
+        only_raised.append("the other grid corners")
     verb = "complete" if len(only_raised) > 1 or partly else "completes"
     if pairs:
         order = sorted(set(pairs), key=ngspice.GMIN_PAIRS.index)
@@ -273,7 +275,8 @@ def report(data, corner_name):
              f"at {arcs.SETTLE_SHARE:.0%} of the swing from the rail, and a disable run once the pad current has "
              "fallen past the lower slew threshold of its held value. Any run stalls at "
              f"{ngspice.POINT_LIMIT} accepted points, or at {ngspice.STALL_POINTS} points whose mean step is under "
-             f"{ngspice.MIN_STEP:g} s, and hangs after {ngspice.HANG_CPU} CPU seconds without an accepted point. The delay and transition of a disable arc are those of the pad current through "
+             f"{ngspice.MIN_STEP:g} s, and hangs after {ngspice.HANG_CPU} CPU seconds without an accepted point. "
+             "The delay and transition of a disable arc are those of the pad current through "
              "the pull, and the agreement and extrapolation below judge them as they judge the others.", "",
              "The rows of each arc come from the run that lists it, and the wall time of a resumed run adds up "
              "its sittings.", "",
@@ -342,7 +345,8 @@ class Lanes:
     """Pools of one worker each, side by side, so that every record is in hand the moment its point ends."""
 
     def __init__(self, folder, corner_name, count):
-        self.pools = [characterize.Pool(Path(folder) / f"lane{number}", corner_name, 1) for number in range(1, count + 1)]
+        self.pools = [characterize.Pool(Path(folder) / f"lane{number}", corner_name, 1)
+                      for number in range(1, count + 1)]
 
     def run(self, tasks, keep=None):
         """Every task on the first free lane; keep is called with each record as it arrives."""
@@ -358,13 +362,23 @@ class Lanes:
                 notices = io.StringIO()
                 record = pool.run([task], out=notices)[0]
                 with lock:
-                    records.append(record)
-                    if keep:
-                        keep(record)
                     # pass on the pool's notices, such as a worker's death, but not its one-task progress line
                     for line in notices.getvalue().splitlines():
                         if not line.startswith("["):
                             print(line, flush=True)
+
+                    # Send a point that hung once more than the pool retries again without the run that hung,
+                    # because the survey must try each run of a point. Each pass drops one run, so this ends.
+                    if "hung" in record and "failure" in record:
+                        excluded = [name for name in record.get("exclude", "").split(",") if name]
+                        waiting.insert(0, dict(task, exclude=",".join(excluded + [record["hung"]])))
+                        print(f"a run hung on {point_label(task)} ({record['hung']}) past the pool's retries; "
+                              "sending the point again without it", flush=True)
+                        continue
+
+                    records.append(record)
+                    if keep:
+                        keep(record)
                     print(f"[{len(records)} done, {len(waiting)} waiting, {time.time() - started:.0f} s] "
                           f"{progress(record)}", flush=True)
 
@@ -378,17 +392,22 @@ class Lanes:
             pool.close()
 
 
+def point_label(item):
+    return f"{item['arc']} {item['edge']} slew {item['slew']:g} load {item['load']:g}"
+
+
 def progress(record):
     if record["kind"] == "capacitance":
         value = record.get("capacitance")
         return f"{record['cell']} {record['pin']} {record['edge']} capacitance " + \
             ("failed" if value is None else f"{value:.4g} pF")
-    label = f"{record['arc']} {record['edge']} slew {record['slew']:g} load {record['load']:g}"
+    label = point_label(record)
     if "runs" not in record:
         return f"{label} not surveyed: {record.get('failure')}"
     runs = ast.literal_eval(record["runs"])
     done = [run for run in runs if run["completed"]]
-    return f"{label} completed {len(done)} of {len(runs)} runs, {sum(run['gmin'] == 0 for run in done)} at the default gmin"
+    default = sum(run["gmin"] == 0 for run in done)
+    return f"{label} completed {len(done)} of {len(runs)} runs, {default} at the default gmin"
 
 
 def point_key(item):

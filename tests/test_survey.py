@@ -76,7 +76,8 @@ def fake_header(names):
     tables = {}
     for name in names:
         arc = arcs.arc_named(name)
-        tables[(arc.cell, arc.pin, arc.related, arc.timing_type, "cell_rise")] = ([0.02, 0.5, 2.5], [1.0, 5.0, 10.0], None)
+        key = (arc.cell, arc.pin, arc.related, arc.timing_type, "cell_rise")
+        tables[key] = ([0.02, 0.5, 2.5], [1.0, 5.0, 10.0], None)
     return SimpleNamespace(tables=tables, path="fake.lib")
 
 
@@ -216,3 +217,33 @@ def test_store_keeps_surveyed_points_of_its_corner(tmp_path):
     assert seconds == 125.0
     assert survey.read_store(path, "slow_1p08V_3p0V_125C") == ([], 0.0)
     assert survey.read_store(tmp_path / "none.json", "typ_1p2V_3p3V_25C") == ([], 0.0)
+
+
+# Lanes
+
+class HangingPool:
+    """Stands in for a one-worker pool whose runs fast@0 and loose@1e-09 hang past the pool's retries."""
+
+    def __init__(self):
+        self.tasks = []
+
+    def run(self, tasks, out):
+        task, = tasks
+        self.tasks.append(task)
+        excluded = [name for name in task.get("exclude", "").split(",") if name]
+        for name in ("fast@0", "loose@1e-09"):
+            if name not in excluded:
+                print(f"[1 done, 0 left, 1 s] {task['arc']}", file=out)
+                return [dict(task, failure="SessionHung: accepted no point", hung=name)]
+        return [dict(task, runs=runs(completed=RAISED_ONLY))]
+
+
+def test_lanes_send_a_hung_point_again_without_its_hung_runs():
+    print("a point that hangs past the pool's retries goes again with each hung run left out")
+    lanes = survey.Lanes.__new__(survey.Lanes)
+    lanes.pools = [HangingPool()]
+    kept = []
+    task = {"kind": "survey", "arc": OUT4, "edge": "fall", "slew": 0.02, "load": 1.0, "external": 1.0}
+    records = lanes.run([task], kept.append)
+    assert [item.get("exclude") for item in lanes.pools[0].tasks] == [None, "fast@0", "fast@0,loose@1e-09"]
+    assert kept == records and len(records) == 1 and "runs" in records[0]

@@ -15,10 +15,12 @@ This release builds the five pads of the first release at the typical corner, ty
 | sg13g2_IOPadTriOut16mA | c2p to pad | combinational | in the library |
 | sg13g2_IOPadTriOut16mA | c2p_en to pad | three_state_enable | in the library |
 | sg13g2_IOPadTriOut16mA | c2p_en to pad | three_state_disable | characterised; left out of the library, see below |
-| sg13g2_IOPadInOut30mA | c2p to pad, c2p_en to pad | as TriOut16mA | as TriOut16mA |
-| sg13g2_IOPadInOut30mA | pad to p2c | combinational | characterised; left out of the library, see below |
+| sg13g2_IOPadInOut30mA | c2p to pad, c2p_en to pad, pad to p2c | as above | not built yet: pins and capacitances only, see below |
 
-Every pin carries its capacitance where the kit writes one, and every output pad its max_capacitance. The slow and
+Every pin carries its capacitance where the kit writes one, and every output pad its max_capacitance. The arcs of
+sg13g2_IOPadInOut30mA are characterised by the same code, but most of its runs stall at the default gmin and some hang
+in their operating point at raised gmin, so its points cost one to two minutes each, against seconds on the other
+pads, and its full build did not finish in the time this release had. Its arcs stand on `signoff/pending`. The slow and
 fast corners, electromigration, Verilog, SDF and the datasheet plots are not built yet. `signoff/pending` lists each
 of them with its reason.
 
@@ -51,6 +53,12 @@ The CI sample holds every arc of sg13g2_IOPadOut4mA, sg13g2_IOPadIn, sg13g2_IOPa
 one cell of each arc class, on the kit's first, middle and last slews and loads, refined where interpolation misses.
 sg13g2_IOPadInOut30mA repeats TriOut16mA's classes, so the sample writes it with its pin capacitances only, and its arcs
 are built by `padrate build`.
+
+The recipe completion survey runs every recipe at every gmin on the four corners of each arc's grid and writes
+`reports/completion_CORNER.md`. `--cells` or `--arcs` narrow it, `--merge` keeps the report's rows of the other arcs,
+and `--resume` keeps the points that an interrupted sitting stored:
+
+    python3 -m padrate.survey --cells sg13g2_IOPadTriOut16mA --merge
 
 Run padrate from the project's root, because it reads its bounds from `spec/accuracy.toml`. The number of worker
 processes defaults to the cores of the machine (`--workers N`). A kit error (a missing cell, a garbled Liberty header,
@@ -139,7 +147,9 @@ A run that reaches 50,000 accepted time points, or whose last 300 accepted point
 average, is a stall and is halted. Some operating points of sg13g2_IOPadInOut30mA at raised gmin never return (for
 example the fast recipe at 5e-9 S on its rising c2p edge) and accept no time point at all, so no count can end them.
 A run that accepts no point for 60 s of CPU is taken as hung. Its worker is replaced, since libngspice does not halt
-inside an operating point, and the point goes on without that run, as do the other points of its arc and edge. `reports/completion_typ_1p2V_3p3V_25C.md` gives the completion of every recipe and
+inside an operating point, and the point goes on without that run, as do the other points of its arc and edge. The
+survey shows that a run can hang at one load and complete at another, so this may move a point on to its next recipe
+or pair where the skipped run would have completed. `reports/completion_typ_1p2V_3p3V_25C.md` gives the completion of every recipe and
 gmin on the grid corners of each arc.
 
 The four corners of each arc's grid run the whole ladder first. Where none of them completed at the default gmin, the
@@ -176,8 +186,8 @@ measured error. Three kinds of arc are left out this way:
 
 | arc | misses | what the kit's table holds |
 |---|---|---|
-| pad to p2c (IOPadIn, InOut30mA) | cell_rise | rows that differ from one another by 1e-6 ns, flat near 0.08 ns, while the measured rise delay turns negative on slow pad ramps because the receiver trips near 0.6 V |
-| three_state_disable (TriOut16mA, InOut30mA) | rise_transition, fall_transition | transition tables equal to its disable delay tables entry for entry, changing by 5e-5 ns over the whole load axis |
+| pad to p2c (IOPadIn) | cell_rise | rows that differ from one another by 1e-6 ns, flat near 0.08 ns, while the measured rise delay turns negative on slow pad ramps because the receiver trips near 0.6 V |
+| three_state_disable (TriOut16mA) | rise_transition, fall_transition | transition tables equal to its disable delay tables entry for entry, changing by 5e-5 ns over the whole load axis |
 
 The disable delays themselves meet the kit median. The figures are in `reports/kit_median_typ_1p2V_3p3V_25C.md`
 (CI sample) and `reports/kit_median_typ_1p2V_3p3V_25C_full.md` (full build).
