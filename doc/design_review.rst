@@ -158,9 +158,14 @@ Findings of the design review of the architecture
      - The release build at the typical corner takes 3.5 to 4.4 hours on 8 cores, not under 2.
      - medium
      - The early stop is built, and the build stores its CPU and wall seconds beside the final grids. reports/benchmark.md
-       puts a point run in one session at 0.68 CPU s against 2.0 s for the same point by ``ngspice -b``. Not built
-       yet: the reuse of 25 C runs for EM and the full release build.
-     - Not built yet: the build's own report of points and CPU seconds on a full release build.
+       puts a point run in one session at 0.68 CPU s against 2.0 s for the same point by ``ngspice -b``. The grid
+       corners of each arc run the whole gmin ladder, and the arc's other points start at the lowest pair that a
+       corner completed at, which took the CI sample from 6356 to 2038 CPU s on the same grids. A build of the four
+       built cells took 1128 points, 5566 CPU s and 1026 s on 8 workers. The bidirectional pad is not in it: its
+       points take one to two minutes each, and a build with it was stopped. Not built yet: the reuse of 25 C runs
+       for EM, and a release build of all five cells (budget:release_build).
+     - reports/kit_median_typ_1p2V_3p3V_25C_full.md gives the points, CPU seconds, wall time and workers of the
+       build, read from its store by ``padrate write``.
    * - lesser
      - Icarus annotates nothing from an SDF triple whose typical field is empty, and says nothing about it.
      - lesser

@@ -349,3 +349,11 @@ def test_ladder_start_keeps_edges_apart():
                      for (name, _, slew, load), record in _ladder_records(arc, [("zero_gmin", 3, "loose")] * 4).items()}
     assert state.ladder_start(arc, "fall")[0] == 0
     assert state.ladder_start(arc, "rise")[0] == 3
+
+
+def test_build_of_an_unknown_cell_fails(tmp_path, capsys):
+    print("padrate build --cells with a cell that padrate does not build")
+    from padrate import cli
+    assert cli.main(["build", "--cells", "nokit_cell", "--root", str(tmp_path)]) == 1
+    assert "no built cell nokit_cell" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
