@@ -54,7 +54,7 @@ def enable_delays(root):
                         sides=["c2p"], hold=None, ports=worker.ports[arc.cell])
     text = text[:text.rindex(".end")] + f".ic v({arc.pin})=0\n.end\n"
     session.load("enable_without_hold", text)
-    end = decks.ramp(session, 0.0, corner.vdd, SLEW)
+    end = decks.ramp(session, 0.0, corner.vdd, SLEW * 1e-9 / 0.8)
     session.command(f"alter @vside_c2p[dc] = {corner.vdd:g}")
     session.command(f"alter cload c={EXTERNAL * 1e-12:.6g}")
     stop = ngspice.Stop(arc.pin, end, above=(1 - arcs.SETTLE_SHARE) * corner.iovdd)
@@ -91,7 +91,7 @@ def held_currents(root):
     held = {}
     for edge in ("rise", "fall"):
         session = worker.circuit(arc.name, disable.deck(arc, corner, worker.ports[arc.cell]))
-        end = decks.ramp(session, corner.vdd, 0.0, SLEW)
+        end = decks.ramp(session, corner.vdd, 0.0, SLEW * 1e-9 / 0.8)
         for name, level in arc.levels(edge).items():
             session.command(f"alter @vside_{name}[dc] = {arcs.level_volts(level, name, corner):g}")
         session.command(f"alter @vpull[dc] = {arcs.pull_rail(arc, edge, corner):g}")

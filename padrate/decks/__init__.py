@@ -4,6 +4,8 @@ import hashlib
 
 import jinja2
 
+from ..arcs import EDGE_START, level_volts
+
 ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("padrate", "decks"), undefined=jinja2.StrictUndefined,
                                  keep_trailing_newline=True)
 
@@ -16,12 +18,17 @@ def deck_hash(text):
     return hashlib.sha256(text.encode()).hexdigest()[:12]
 
 
-def ramp(session, first, last, slew):
-    """Set the input ramp of a point; its 10 to 90 percent time is the slew. Returns the ramp's end."""
-    from ..arcs import EDGE_START
-    end = EDGE_START + slew * 1e-9 / 0.8
+def ramp(session, first, last, length):
+    """Set the input ramp of a point, from first to last over length seconds. Returns the ramp's end."""
+    end = EDGE_START + length
     session.command(f"alter @vin[pwl] = [ 0 {first} {EDGE_START:g} {first} {end:.6g} {last} ]")
     return end
+
+
+def set_sides(session, arc, edge, corner):
+    """Set the side inputs of an arc's edge to their levels."""
+    for name, level in arc.levels(edge).items():
+        session.command(f"alter @vside_{name}[dc] = {level_volts(level, name, corner):g}")
 
 
 def failed(attempt, run):

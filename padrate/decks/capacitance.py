@@ -1,7 +1,7 @@
 """Pin capacitance: charge into a pin over its swing for a slow ramp, at the default gmin"""
 
 from .. import arcs, kit, measure, ngspice
-from . import render
+from . import ramp as set_ramp, render
 
 
 def deck(pin, corner, ports):
@@ -19,8 +19,7 @@ def run(worker, pin, edge, ramp):
     full = arcs.swing(pin.pin, corner)
     low, high = pin.margin * full, (1 - pin.margin) * full
     first, last = (low, high) if edge == "rise" else (high, low)
-    end = arcs.EDGE_START + ramp
-    session.command(f"alter @vin[pwl] = [ 0 {first} {arcs.EDGE_START:g} {first} {end:.6g} {last} ]")
+    end = set_ramp(session, first, last, ramp)
     attempts = []
     for recipe in ngspice.RECIPES:
         result = session.transient(arcs.TIME_STEP * 4, end + ramp / 4, recipe, None, None, vectors=("vin#branch",))

@@ -1,7 +1,7 @@
 """Delay and output slew of combinational and three-state enable arcs"""
 
 from .. import arcs, kit, measure, ngspice
-from . import failed, ramp, render
+from . import failed, ramp, render, set_sides
 
 
 def deck(arc, corner, ports):
@@ -19,9 +19,8 @@ def run(worker, arc, edge, slew, external, recipe, gmin):
     # input edge, side inputs, hold and load
     rising = arcs.input_rises(arc, edge)
     high = arcs.swing(arc.related, corner)
-    end = ramp(session, *((0.0, high) if rising else (high, 0.0)), slew)
-    for name, level in arc.levels(edge).items():
-        session.command(f"alter @vside_{name}[dc] = {arcs.level_volts(level, name, corner):g}")
+    end = ramp(session, *((0.0, high) if rising else (high, 0.0)), slew * 1e-9 / 0.8)
+    set_sides(session, arc, edge, corner)
     if arc.timing_type == arcs.ENABLE:
         session.command(f"alter @vhold[dc] = {arcs.pull_rail(arc, edge, corner):g}")
     session.command(f"alter cload c={external * 1e-12:.6g}")

@@ -1,7 +1,7 @@
 """Three-state disable: the driver's release, seen as the pad-pin current through a pull to the other rail"""
 
 from .. import arcs, kit, measure, ngspice
-from . import failed, ramp, render
+from . import failed, ramp, render, set_sides
 
 PROBE = "vprobe#branch"
 
@@ -20,9 +20,8 @@ def run(worker, arc, edge, slew, external, recipe, gmin):
 
     # falling enable, side inputs, pull rail and load
     high = arcs.swing(arc.related, corner)
-    end = ramp(session, high, 0.0, slew)
-    for name, level in arc.levels(edge).items():
-        session.command(f"alter @vside_{name}[dc] = {arcs.level_volts(level, name, corner):g}")
+    end = ramp(session, high, 0.0, slew * 1e-9 / 0.8)
+    set_sides(session, arc, edge, corner)
     session.command(f"alter @vpull[dc] = {arcs.pull_rail(arc, edge, corner):g}")
     session.command(f"alter cload c={external * 1e-12:.6g}")
 
