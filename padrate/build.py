@@ -95,17 +95,20 @@ class Characterisation:
     def ladder_start(self, arc, edge):
         """The first ladder stage and recipe order for a new point of an arc and edge.
 
-        Once LEARN_POINTS points of the arc and edge are done and none completed at the default gmin, a new
-        point starts at the lowest gmin pair that any of them completed at, with the recipe that completed
-        there most often first. The falling edges of the 16 and 30 mA pads stall under every recipe below
-        5e-9 S, at about a minute a point, so this saves most of their time.
+        Once LEARN_POINTS points of the arc and edge are done and fewer than half of them completed at the
+        default gmin, a new point starts at the lowest gmin pair that any of the others completed at, with the
+        recipe that completed there most often first. The falling edges of the 16 and 30 mA pads stall under
+        every recipe below 5e-9 S, at about a minute a point, so this saves most of their time; the enabled
+        falling edge of the bidirectional pad completed at the default gmin on one grid corner of four, after
+        75 CPU s, and stalls there on the others.
         """
         done = [record for key, record in self.records.items() if key[:2] == (arc.name, edge)]
-        completed = [record for record in done if record["method"] != "failed"]
-        if len(done) < LEARN_POINTS or not completed or any(record["method"] == "default" for record in completed):
+        raised = [record for record in done if record["method"] == "zero_gmin"]
+        default = [record for record in done if record["method"] == "default"]
+        if len(done) < LEARN_POINTS or not raised or 2 * len(default) >= len(done):
             return 0, list(ngspice.RECIPES)
-        stage = min(record["stage"] for record in completed)
-        counts = collections.Counter(record["recipe"] for record in completed if record["stage"] == stage)
+        stage = min(record["stage"] for record in raised)
+        counts = collections.Counter(record["recipe"] for record in raised if record["stage"] == stage)
         return stage, sorted(ngspice.RECIPES, key=lambda name: -counts[name])
 
     def grid_corners(self, arc):

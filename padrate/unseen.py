@@ -38,6 +38,10 @@ vvss vss 0 0
 viovdd iovdd 0 {iovdd}
 viovss iovss 0 0
 
+* p substrate at ground (sub! is the rppd bulk in the kit's subcircuits, with no global of its own)
+.global sub!
+vsub sub! 0 0
+
 * input ramp and side inputs
 vin {related} 0 pwl(0 {first} {start:g} {first} {end:.6g} {last})
 {sides}
@@ -76,6 +80,10 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 viovdd iovdd 0 {iovdd}
 viovss iovss 0 0
+
+* p substrate at ground (sub! is the rppd bulk in the kit's subcircuits, with no global of its own)
+.global sub!
+vsub sub! 0 0
 
 * falling enable and side inputs
 vin {related} 0 pwl(0 {first} {start:g} {first} {end:.6g} {last})

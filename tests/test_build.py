@@ -325,12 +325,24 @@ def test_ladder_start_needs_every_corner():
     assert state.ladder_start(arc, "fall")[0] == 0
 
 
-def test_ladder_start_after_a_default_completion():
-    print("one corner completed at the default gmin: every point tries it first")
+def test_ladder_start_after_half_default_completions():
+    print("two corners of four completed at the default gmin: every point tries it first")
     arc = TRI_ARCS[0]
     state = _characterisation({})
-    state.records = _ladder_records(arc, [("zero_gmin", 3, "loose")] * 3 + [("default", 0, "fast")])
+    state.records = _ladder_records(arc, [("zero_gmin", 3, "loose")] * 2 + [("default", 0, "fast")] * 2)
     assert state.ladder_start(arc, "fall") == (0, list(build.ngspice.RECIPES))
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["as-listed", "reversed"])
+def test_ladder_start_after_one_default_completion(reverse):
+    print("one corner of four completed at the default gmin: later points start at the lowest raised pair")
+    arc = TRI_ARCS[0]
+    stages = [("default", 0, "fast"), ("zero_gmin", 4, "fast"), ("zero_gmin", 3, "loose"), ("zero_gmin", 3, "loose")]
+    state = _characterisation({})
+    state.records = _ladder_records(arc, stages[::-1] if reverse else stages)
+    start, order = state.ladder_start(arc, "fall")
+    assert start == 3
+    assert order[0] == "loose"
 
 
 def test_ladder_start_of_failed_corners():

@@ -259,7 +259,24 @@ def _timing_runs(folder):
     return report
 
 
-CHILD_TASKS = {"session": _session_checks, "late_start": _late_start, "timing": _timing_runs}
+def _operating_points(folder):
+    """The operating point of the input pad's delay deck, as padrate writes it and with its substrate lines cut."""
+    session = ngspice.Session(folder / "session")
+    arc = characterize.arc_named(ARC)
+    ports = kit.check_cells([arc.cell], corner_name=CORNER)[arc.cell]
+    text = characterize.render_timing(arc, kit.corner(CORNER), ports)
+    cut = "\n".join(line for line in text.splitlines() if "sub!" not in line)
+    report = {}
+    for name, deck in (("written", text), ("cut", cut)):
+        session.load(name, deck)
+        mark = len(session.output)
+        session.command("op")
+        report[name] = [line for line in session.output[mark:] if "singular" in line or "failed" in line]
+    return report
+
+
+CHILD_TASKS = {"session": _session_checks, "late_start": _late_start, "timing": _timing_runs,
+               "operating_point": _operating_points}
 
 
 def _child(task, folder):
@@ -329,6 +346,14 @@ def test_late_thread_start(tmp_path):
     print(f"late start: {report}")
     assert report["status"] == "ended"
     assert report["last"] == pytest.approx(2e-9)
+
+
+def test_substrate_is_tied(tmp_path):
+    print("the input pad's operating point: a floating sub! makes it singular, the written deck ties it")
+    report = _child("operating_point", tmp_path)
+    print(f"operating point: {report}")
+    assert any("sub!" in line for line in report["cut"])
+    assert report["written"] == []
 
 
 # Delay against a second simulation

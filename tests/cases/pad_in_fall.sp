@@ -9,6 +9,10 @@ vvss vss 0 0
 viovdd iovdd 0 3.3
 viovss iovss 0 0
 
+* p substrate, the bulk of the kit's rppd resistors
+.global sub!
+vsub sub! 0 0
+
 * pad falls from 3.3 V after 0.1 ns over 0.15 ns, which is 0.12 ns from 90 to 10 percent
 vin pad 0 pwl(0 3.3 0.1n 3.3 0.25n 0)
 

@@ -6,8 +6,9 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 
 | run | command | wall time (s) | arcs |
 |---|---|---|---|
-| 1 | `python3 -m padrate.survey --corner typ_1p2V_3p3V_25C` | 73 | sg13g2_IOPadIn.pad.p2c, sg13g2_IOPadOut4mA.c2p.pad |
-| 2 | `python3 -m padrate.survey --corner typ_1p2V_3p3V_25C --cells sg13g2_IOPadOut30mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA --workers 3 --merge --resume` | 3502 | sg13g2_IOPadOut30mA.c2p.pad, sg13g2_IOPadTriOut16mA.c2p.pad, sg13g2_IOPadTriOut16mA.c2p_en.pad.enable, sg13g2_IOPadTriOut16mA.c2p_en.pad.disable, sg13g2_IOPadInOut30mA.c2p.pad, sg13g2_IOPadInOut30mA.c2p_en.pad.enable, sg13g2_IOPadInOut30mA.c2p_en.pad.disable, sg13g2_IOPadInOut30mA.pad.p2c |
+| 1 | `python3 -m padrate.survey --corner typ_1p2V_3p3V_25C` | 73 | sg13g2_IOPadOut4mA.c2p.pad |
+| 2 | `python3 -m padrate.survey --corner typ_1p2V_3p3V_25C --cells sg13g2_IOPadOut30mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA --workers 3 --merge --resume` | 3502 | sg13g2_IOPadOut30mA.c2p.pad, sg13g2_IOPadTriOut16mA.c2p.pad, sg13g2_IOPadTriOut16mA.c2p_en.pad.enable, sg13g2_IOPadTriOut16mA.c2p_en.pad.disable |
+| 3 | `python3 -m padrate.survey --corner typ_1p2V_3p3V_25C --cells sg13g2_IOPadIn sg13g2_IOPadInOut30mA --workers 8 --merge` | 700 | sg13g2_IOPadIn.pad.p2c, sg13g2_IOPadInOut30mA.c2p.pad, sg13g2_IOPadInOut30mA.c2p_en.pad.enable, sg13g2_IOPadInOut30mA.c2p_en.pad.disable, sg13g2_IOPadInOut30mA.pad.p2c |
 
 | arc | edge | recipe | gmin (S) | completed |
 |---|---|---|---|---|
@@ -31,15 +32,15 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadIn.pad.p2c | fall | fast | 3e-08 | 4 of 4 |
 | sg13g2_IOPadIn.pad.p2c | fall | loose | default | 2 of 4 |
 | sg13g2_IOPadIn.pad.p2c | fall | loose | 1e-09 | 3 of 4 |
-| sg13g2_IOPadIn.pad.p2c | fall | loose | 2e-09 | 3 of 4 |
+| sg13g2_IOPadIn.pad.p2c | fall | loose | 2e-09 | 4 of 4 |
 | sg13g2_IOPadIn.pad.p2c | fall | loose | 4e-09 | 4 of 4 |
-| sg13g2_IOPadIn.pad.p2c | fall | loose | 5e-09 | 2 of 4 |
+| sg13g2_IOPadIn.pad.p2c | fall | loose | 5e-09 | 4 of 4 |
 | sg13g2_IOPadIn.pad.p2c | fall | loose | 1e-08 | 4 of 4 |
 | sg13g2_IOPadIn.pad.p2c | fall | loose | 1.5e-08 | 4 of 4 |
-| sg13g2_IOPadIn.pad.p2c | fall | loose | 2e-08 | 1 of 4 |
+| sg13g2_IOPadIn.pad.p2c | fall | loose | 2e-08 | 4 of 4 |
 | sg13g2_IOPadIn.pad.p2c | fall | loose | 3e-08 | 4 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | alternate | default | 0 of 4 |
-| sg13g2_IOPadIn.pad.p2c | rise | alternate | 1e-09 | 0 of 4 |
+| sg13g2_IOPadIn.pad.p2c | rise | alternate | 1e-09 | 2 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | alternate | 2e-09 | 2 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | alternate | 4e-09 | 2 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | alternate | 5e-09 | 2 of 4 |
@@ -48,7 +49,7 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadIn.pad.p2c | rise | alternate | 2e-08 | 4 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | alternate | 3e-08 | 4 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | fast | default | 0 of 4 |
-| sg13g2_IOPadIn.pad.p2c | rise | fast | 1e-09 | 0 of 4 |
+| sg13g2_IOPadIn.pad.p2c | rise | fast | 1e-09 | 2 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | fast | 2e-09 | 2 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | fast | 4e-09 | 2 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | fast | 5e-09 | 2 of 4 |
@@ -57,7 +58,7 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadIn.pad.p2c | rise | fast | 2e-08 | 2 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | fast | 3e-08 | 2 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | loose | default | 0 of 4 |
-| sg13g2_IOPadIn.pad.p2c | rise | loose | 1e-09 | 0 of 4 |
+| sg13g2_IOPadIn.pad.p2c | rise | loose | 1e-09 | 2 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | loose | 2e-09 | 2 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | loose | 4e-09 | 2 of 4 |
 | sg13g2_IOPadIn.pad.p2c | rise | loose | 5e-09 | 2 of 4 |
@@ -82,7 +83,7 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadInOut30mA.c2p.pad | fall | fast | 1e-08 | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | fall | fast | 1.5e-08 | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | fall | fast | 2e-08 | 4 of 4 |
-| sg13g2_IOPadInOut30mA.c2p.pad | fall | fast | 3e-08 | 2 of 4 |
+| sg13g2_IOPadInOut30mA.c2p.pad | fall | fast | 3e-08 | 3 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | fall | loose | default | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | fall | loose | 1e-09 | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | fall | loose | 2e-09 | 0 of 4 |
@@ -91,14 +92,14 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadInOut30mA.c2p.pad | fall | loose | 1e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | fall | loose | 1.5e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | fall | loose | 2e-08 | 4 of 4 |
-| sg13g2_IOPadInOut30mA.c2p.pad | fall | loose | 3e-08 | 2 of 4 |
+| sg13g2_IOPadInOut30mA.c2p.pad | fall | loose | 3e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | alternate | default | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | alternate | 1e-09 | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | alternate | 2e-09 | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | alternate | 4e-09 | 0 of 4 |
-| sg13g2_IOPadInOut30mA.c2p.pad | rise | alternate | 5e-09 | 0 of 4 |
+| sg13g2_IOPadInOut30mA.c2p.pad | rise | alternate | 5e-09 | 1 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | alternate | 1e-08 | 2 of 4 |
-| sg13g2_IOPadInOut30mA.c2p.pad | rise | alternate | 1.5e-08 | 1 of 4 |
+| sg13g2_IOPadInOut30mA.c2p.pad | rise | alternate | 1.5e-08 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | alternate | 2e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | alternate | 3e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | fast | default | 0 of 4 |
@@ -107,9 +108,9 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | fast | 4e-09 | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | fast | 5e-09 | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | fast | 1e-08 | 0 of 4 |
-| sg13g2_IOPadInOut30mA.c2p.pad | rise | fast | 1.5e-08 | 1 of 4 |
-| sg13g2_IOPadInOut30mA.c2p.pad | rise | fast | 2e-08 | 2 of 4 |
-| sg13g2_IOPadInOut30mA.c2p.pad | rise | fast | 3e-08 | 3 of 4 |
+| sg13g2_IOPadInOut30mA.c2p.pad | rise | fast | 1.5e-08 | 2 of 4 |
+| sg13g2_IOPadInOut30mA.c2p.pad | rise | fast | 2e-08 | 0 of 4 |
+| sg13g2_IOPadInOut30mA.c2p.pad | rise | fast | 3e-08 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | loose | default | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | loose | 1e-09 | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | loose | 2e-09 | 0 of 4 |
@@ -118,7 +119,7 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | loose | 1e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | loose | 1.5e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p.pad | rise | loose | 2e-08 | 4 of 4 |
-| sg13g2_IOPadInOut30mA.c2p.pad | rise | loose | 3e-08 | 3 of 4 |
+| sg13g2_IOPadInOut30mA.c2p.pad | rise | loose | 3e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | alternate | default | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | alternate | 1e-09 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | alternate | 2e-09 | 4 of 4 |
@@ -128,16 +129,16 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | alternate | 1.5e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | alternate | 2e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | alternate | 3e-08 | 4 of 4 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | default | 2 of 4 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | default | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | 1e-09 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | 2e-09 | 4 of 4 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | 4e-09 | 2 of 4 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | 5e-09 | 2 of 4 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | 4e-09 | 4 of 4 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | 5e-09 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | 1e-08 | 4 of 4 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | 1.5e-08 | 2 of 4 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | 1.5e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | 2e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | fast | 3e-08 | 4 of 4 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | loose | default | 2 of 4 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | loose | default | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | loose | 1e-09 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | loose | 2e-09 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | loose | 4e-09 | 4 of 4 |
@@ -148,20 +149,20 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | loose | 3e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | alternate | default | 2 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | alternate | 1e-09 | 4 of 4 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | alternate | 2e-09 | 0 of 4 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | alternate | 2e-09 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | alternate | 4e-09 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | alternate | 5e-09 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | alternate | 1e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | alternate | 1.5e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | alternate | 2e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | alternate | 3e-08 | 4 of 4 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | default | 0 of 4 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | 1e-09 | 2 of 4 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | 2e-09 | 2 of 4 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | default | 2 of 4 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | 1e-09 | 4 of 4 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | 2e-09 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | 4e-09 | 4 of 4 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | 5e-09 | 2 of 4 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | 5e-09 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | 1e-08 | 4 of 4 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | 1.5e-08 | 2 of 4 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | 1.5e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | 2e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | fast | 3e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | loose | default | 2 of 4 |
@@ -222,16 +223,16 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | loose | 1e-09 | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | loose | 2e-09 | 0 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | loose | 4e-09 | 0 of 4 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | loose | 5e-09 | 2 of 4 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | loose | 5e-09 | 1 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | loose | 1e-08 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | loose | 1.5e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | loose | 2e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | loose | 3e-08 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | fall | alternate | default | 2 of 4 |
-| sg13g2_IOPadInOut30mA.pad.p2c | fall | alternate | 1e-09 | 2 of 4 |
+| sg13g2_IOPadInOut30mA.pad.p2c | fall | alternate | 1e-09 | 3 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | fall | alternate | 2e-09 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | fall | alternate | 4e-09 | 4 of 4 |
-| sg13g2_IOPadInOut30mA.pad.p2c | fall | alternate | 5e-09 | 2 of 4 |
+| sg13g2_IOPadInOut30mA.pad.p2c | fall | alternate | 5e-09 | 3 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | fall | alternate | 1e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | fall | alternate | 1.5e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | fall | alternate | 2e-08 | 4 of 4 |
@@ -255,7 +256,7 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadInOut30mA.pad.p2c | fall | loose | 2e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | fall | loose | 3e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | alternate | default | 0 of 4 |
-| sg13g2_IOPadInOut30mA.pad.p2c | rise | alternate | 1e-09 | 0 of 4 |
+| sg13g2_IOPadInOut30mA.pad.p2c | rise | alternate | 1e-09 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | alternate | 2e-09 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | alternate | 4e-09 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | alternate | 5e-09 | 2 of 4 |
@@ -264,7 +265,7 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | alternate | 2e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | alternate | 3e-08 | 4 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | fast | default | 0 of 4 |
-| sg13g2_IOPadInOut30mA.pad.p2c | rise | fast | 1e-09 | 0 of 4 |
+| sg13g2_IOPadInOut30mA.pad.p2c | rise | fast | 1e-09 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | fast | 2e-09 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | fast | 4e-09 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | fast | 5e-09 | 2 of 4 |
@@ -273,7 +274,7 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | fast | 2e-08 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | fast | 3e-08 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | loose | default | 0 of 4 |
-| sg13g2_IOPadInOut30mA.pad.p2c | rise | loose | 1e-09 | 0 of 4 |
+| sg13g2_IOPadInOut30mA.pad.p2c | rise | loose | 1e-09 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | loose | 2e-09 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | loose | 4e-09 | 2 of 4 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | loose | 5e-09 | 2 of 4 |
@@ -556,44 +557,44 @@ The rows of each arc come from the run that lists it, and the wall time of a res
 
 | arc | edge | slew (ns) | load (pF) | completed runs |
 |---|---|---|---|---|
-| sg13g2_IOPadIn.pad.p2c | fall | 0.12 | 0.024 | fast at default, alternate at default, loose at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadIn.pad.p2c | fall | 0.12 | 0.024 | fast at default, alternate at default, loose at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadIn.pad.p2c | fall | 0.12 | 0.24 | fast at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadIn.pad.p2c | fall | 3.5 | 0.024 | fast at default, alternate at default, loose at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadIn.pad.p2c | fall | 3.5 | 0.24 | fast at 2e-09, alternate at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadIn.pad.p2c | rise | 0.12 | 0.024 | fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadIn.pad.p2c | rise | 0.12 | 0.24 | fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadIn.pad.p2c | fall | 3.5 | 0.024 | fast at default, alternate at default, loose at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadIn.pad.p2c | fall | 3.5 | 0.24 | fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadIn.pad.p2c | rise | 0.12 | 0.024 | fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadIn.pad.p2c | rise | 0.12 | 0.24 | fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadIn.pad.p2c | rise | 3.5 | 0.024 | loose at 1e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadIn.pad.p2c | rise | 3.5 | 0.24 | loose at 1e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p.pad | fall | 0.02 | 1 | loose at 4e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, alternate at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p.pad | fall | 0.02 | 10 | loose at 4e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p.pad | fall | 2.5 | 1 | loose at 4e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, alternate at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p.pad | fall | 0.02 | 1 | loose at 4e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p.pad | fall | 0.02 | 10 | loose at 4e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p.pad | fall | 2.5 | 1 | loose at 4e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.c2p.pad | fall | 2.5 | 10 | loose at 4e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p.pad | rise | 0.02 | 1 | loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p.pad | rise | 0.02 | 10 | loose at 1e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p.pad | rise | 2.5 | 1 | loose at 5e-09, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p.pad | rise | 2.5 | 10 | loose at 1e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08, alternate at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | 0.02 | 1 | alternate at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, alternate at 4e-09, loose at 4e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p.pad | rise | 0.02 | 1 | alternate at 5e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p.pad | rise | 0.02 | 10 | loose at 1e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p.pad | rise | 2.5 | 1 | loose at 5e-09, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p.pad | rise | 2.5 | 10 | loose at 1e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | 0.02 | 1 | fast at default, alternate at default, loose at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | 0.02 | 10 | fast at default, alternate at default, loose at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | 2.5 | 1 | alternate at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, alternate at 4e-09, loose at 4e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | 2.5 | 1 | fast at default, alternate at default, loose at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | 2.5 | 10 | fast at default, alternate at default, loose at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | 0.02 | 1 | fast at 1e-09, alternate at 1e-09, loose at 1e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | 0.02 | 10 | alternate at default, loose at default, alternate at 1e-09, loose at 1e-09, fast at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | 2.5 | 1 | fast at 1e-09, alternate at 1e-09, loose at 1e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | 2.5 | 10 | alternate at default, loose at default, alternate at 1e-09, loose at 1e-09, fast at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | 0.02 | 1 | fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | 0.02 | 10 | fast at default, alternate at default, loose at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | 2.5 | 1 | fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | 2.5 | 10 | fast at default, alternate at default, loose at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | fall | 0.02 | 1 | loose at default, loose at 4e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | fall | 0.02 | 10 | loose at 4e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | fall | 2.5 | 1 | loose at 4e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | fall | 2.5 | 10 | loose at 4e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | 0.02 | 1 | loose at 5e-09, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | 0.02 | 10 | loose at 1.5e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | 2.5 | 1 | loose at 5e-09, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | 2.5 | 1 | loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08 |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | 2.5 | 10 | loose at 1.5e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.pad.p2c | fall | 0.12 | 0.024 | fast at default, alternate at default, loose at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.pad.p2c | fall | 0.12 | 0.24 | fast at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.pad.p2c | fall | 0.12 | 0.24 | fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.pad.p2c | fall | 3.5 | 0.024 | fast at default, alternate at default, loose at default, fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.pad.p2c | fall | 3.5 | 0.24 | fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, loose at 5e-09, fast at 1e-08, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.pad.p2c | rise | 0.12 | 0.024 | fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
-| sg13g2_IOPadInOut30mA.pad.p2c | rise | 0.12 | 0.24 | fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.pad.p2c | rise | 0.12 | 0.024 | fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
+| sg13g2_IOPadInOut30mA.pad.p2c | rise | 0.12 | 0.24 | fast at 1e-09, alternate at 1e-09, loose at 1e-09, fast at 2e-09, alternate at 2e-09, loose at 2e-09, fast at 4e-09, alternate at 4e-09, loose at 4e-09, fast at 5e-09, alternate at 5e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, fast at 1.5e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | 3.5 | 0.024 | loose at 1e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise | 3.5 | 0.24 | loose at 1e-08, loose at 1.5e-08, alternate at 2e-08, loose at 2e-08, alternate at 3e-08, loose at 3e-08 |
 | sg13g2_IOPadOut30mA.c2p.pad | fall | 0.02 | 2 | loose at 4e-09, loose at 5e-09, alternate at 1e-08, loose at 1e-08, alternate at 1.5e-08, loose at 1.5e-08, fast at 2e-08, alternate at 2e-08, loose at 2e-08, fast at 3e-08, alternate at 3e-08, loose at 3e-08 |
@@ -643,12 +644,12 @@ The load of a three-state or bidirectional pad is simulated as the table's load 
 
 | arc | edge | pad capacitance (pF) |
 |---|---|---|
-| sg13g2_IOPadInOut30mA.c2p.pad | fall | 0.233128 |
-| sg13g2_IOPadInOut30mA.c2p.pad | rise | 0.233872 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | 0.233128 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | 0.233872 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | fall | 0.233128 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | 0.233872 |
+| sg13g2_IOPadInOut30mA.c2p.pad | fall | 0.233578 |
+| sg13g2_IOPadInOut30mA.c2p.pad | rise | 0.234324 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall | 0.233578 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise | 0.234324 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | fall | 0.233578 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise | 0.234324 |
 | sg13g2_IOPadTriOut16mA.c2p.pad | fall | 0.158362 |
 | sg13g2_IOPadTriOut16mA.c2p.pad | rise | 0.1586 |
 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | fall | 0.158362 |
@@ -666,10 +667,10 @@ Each recipe's lowest completed gmin pair is extrapolated to zero and compared wi
 
 | arc | comparisons | worst (ps) | figure | edge | slew (ns) | load (pF) | recipe | pair (S) | share of a fifth of the bound |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_IOPadIn.pad.p2c | 12 | 2.11 | delay | fall | 0.12 | 0.024 | loose | 1e-09/2e-09 | 0.49 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | 24 | 1.63 | transition | rise | 0.02 | 10 | alternate | 5e-09/1e-08 | 0.40 |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | 2 | 7.98 | transition | fall | 0.02 | 1 | loose | 5e-09/1e-08 | 2.59 |
-| sg13g2_IOPadInOut30mA.pad.p2c | 12 | 1.84 | delay | fall | 0.12 | 0.024 | loose | 1e-09/2e-09 | 0.43 |
+| sg13g2_IOPadIn.pad.p2c | 12 | 1.76 | delay | fall | 0.12 | 0.024 | loose | 1e-09/2e-09 | 0.41 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.disable | 36 | 0.68 | transition | rise | 2.5 | 10 | alternate | 1e-09/2e-09 | 0.17 |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | 2 | 1.22 | transition | fall | 0.02 | 1 | loose | 5e-09/1e-08 | 0.40 |
+| sg13g2_IOPadInOut30mA.pad.p2c | 12 | 1.76 | delay | fall | 0.12 | 0.024 | loose | 1e-09/2e-09 | 0.41 |
 | sg13g2_IOPadOut30mA.c2p.pad | 12 | 0.10 | transition | rise | 0.02 | 2 | loose | 1e-09/2e-09 | 0.02 |
 | sg13g2_IOPadTriOut16mA.c2p.pad | 12 | 0.07 | delay | rise | 0.02 | 1 | alternate | 1e-09/2e-09 | 0.00 |
 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | 48 | 0.44 | transition | rise | 2.5 | 10 | fast | 1e-09/2e-09 | 0.16 |
