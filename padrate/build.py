@@ -100,7 +100,7 @@ class Characterisation:
         recipe that completed there most often first. The falling edges of the 16 and 30 mA pads stall under
         every recipe below 5e-9 S, at about a minute a point, so this saves most of their time; the enabled
         falling edge of the bidirectional pad completed at the default gmin on one grid corner of four, after
-        75 CPU s, and stalls there on the others.
+        76 CPU s in the survey, and stalls there on the others.
         """
         done = [record for key, record in self.records.items() if key[:2] == (arc.name, edge)]
         raised = [record for record in done if record["method"] == "zero_gmin"]

@@ -26,7 +26,9 @@ DEFAULT_OPTIONS = "method=trap reltol=1e-3 vntol=1e-6 abstol=1e-12 chgtol=1e-14 
 # Raised gmin pairs for the zero-gmin extrapolation, each tried where the ones before fail. The delay is linear in
 # gmin only below about 2e-9 S and saturates above it (the input pad's fall delay moves 4.8 ps per nS near zero and
 # 0.2 ps per nS at 2e-8), so the lowest pair that completes is used. Completion at raised gmin is patchy, hence the list.
-GMIN_PAIRS = ((1e-9, 2e-9), (2e-9, 4e-9), (5e-9, 1e-8), (1e-8, 2e-8), (1e-8, 3e-8), (1.5e-8, 3e-8))
+# The last pair is there for points of the bidirectional pad at 10 pF (c2p rising at 0.64 ns, enable rising at
+# 1.26 ns) where every recipe stalls below 2e-8 S.
+GMIN_PAIRS = ((1e-9, 2e-9), (2e-9, 4e-9), (5e-9, 1e-8), (1e-8, 2e-8), (1e-8, 3e-8), (1.5e-8, 3e-8), (2e-8, 3e-8))
 
 # Accepted time points after which a run counts as stalled
 POINT_LIMIT = 50_000

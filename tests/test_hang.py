@@ -13,11 +13,13 @@ from types import SimpleNamespace
 import pytest
 
 from padrate import characterize, ngspice
+from padrate.decks import delay
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "typ_1p2V_3p3V_25C"
 
-# The point whose operating point never returns at fast@5e-09
+# The point whose operating point never returns at fast@5e-09 when the substrate floats, as padrate's decks left it
+# before they tied sub! to ground; with the substrate tied it completes
 HUNG_ARC = "sg13g2_IOPadInOut30mA.c2p.pad"
 HUNG_POINT = ("rise", 2.5, 10.0, "fast", 5e-9, 9.7658)
 
@@ -47,7 +49,9 @@ def _hang(folder):
     run = session.transient(1e-12, 3e-8, "fast")
     report["steady"] = {"status": run.status, "points": run.points, "cpu": run.cpu}
 
-    # the operating point that never returns
+    # the operating point that never returns, in the written deck with its substrate lines cut
+    written = delay.deck
+    delay.deck = lambda *args: "\n".join(line for line in written(*args).splitlines() if "sub!" not in line)
     ngspice.HANG_CPU, ngspice.HALT_POLLS = HANG_CPU, HALT_POLLS
     arc = characterize.arc_named(HUNG_ARC)
     start, cpu = time.time(), time.process_time()

@@ -91,6 +91,12 @@ Each measurement has its deck template and the module that runs it under `padrat
 | `disable.py`, `disable.sp.j2` | three_state_disable | delay and fall time of the pad-pin current |
 | `capacitance.py`, `capacitance.sp.j2` | every input pin, and the three-state pads with the driver off | charge over swing |
 
+Every deck ties the p substrate to ground. The kit's netlist names the substrate `sub!` inside its subcircuits, as the
+bulk terminal of its rppd resistors (the secondary protection in the input path of sg13g2_IOPadIn and
+sg13g2_IOPadInOut30mA), and declares no global, so each instance's `sub!` would float: the operating point is then
+singular, ngspice falls back to a transient operating point, and some runs at raised gmin never return from it.
+`tests/test_ngspice.py` shows the singular operating point of the input pad's deck with the tie cut, and none with it.
+
 ### Three-state arcs
 
 Side inputs are set for each edge. The c2p to pad arc of a three-state pad is taken with c2p_en high, and the pad to
@@ -132,9 +138,9 @@ the pad current is below 10 percent of its value before the edge. The kit's pad 
 the default gmin on most pad edges, so each point is tried in this order:
 
 1. The recipes fast, alternate and loose at the default gmin. The first that settles gives the value.
-2. Otherwise, pairs of raised gmin, from 1e-9 and 2e-9 S upward, each with the recipes in order, extrapolated
-   linearly to zero gmin. The lowest pair that completes is used, because the delay is linear in gmin only below
-   about 2e-9 S.
+2. Otherwise, pairs of raised gmin, from 1e-9 and 2e-9 S up to 2e-8 and 3e-8 S, each with the recipes in order,
+   extrapolated linearly to zero gmin. The lowest pair that completes is used, because the delay is linear in gmin
+   only below about 2e-9 S.
 3. A point that fails every attempt is recorded as failed and never given a value, and its arc is left out.
 
 | recipe | options |
@@ -144,19 +150,22 @@ the default gmin on most pad edges, so each point is tried in this order:
 | loose | `method=gear reltol=1e-2` |
 
 A run that reaches 50,000 accepted time points, or whose last 300 accepted points advance less than 0.1 ps each on
-average, is a stall and is halted. Some operating points of sg13g2_IOPadInOut30mA at raised gmin never return (for
-example the fast recipe at 5e-9 S on its rising c2p edge) and accept no time point at all, so no count can end them.
-A run that accepts no point for 60 s of CPU is taken as hung. Its worker is replaced, since libngspice does not halt
+average, is a stall and is halted. With the substrate floating, some operating points of sg13g2_IOPadInOut30mA at
+raised gmin never returned (for example the fast recipe at 5e-9 S on its rising c2p edge) and accepted no time point at
+all, so no count could end them; the survey since the substrate is tied (run 3 of the completion report) found no such
+run, and the guard stays. A run that accepts no point for 60 s of CPU is taken as hung. Its worker is replaced, since libngspice does not halt
 inside an operating point, and the point goes on without that run, as do the other points of its arc and edge. The
 survey shows that a run can hang at one load and complete at another, so this may move a point on to its next recipe
 or pair where the skipped run would have completed. `reports/completion_typ_1p2V_3p3V_25C.md` gives the completion of every recipe and
 gmin on the grid corners of each arc.
 
-The four corners of each arc's grid run the whole ladder first. Where none of them completed at the default gmin, the
-other points of that arc and edge start at the lowest gmin pair that a corner completed at, with the recipe that
-completed there most often tried first, and the stages below it are tried last. The falling edges of the 16 mA and
-30 mA pads stall under every recipe below 5e-9 S, at about a minute a point, and complete with the loose recipe at
-5e-9 and 1e-8 S, so this takes most of the build's time away without changing which pair gives their values.
+The four corners of each arc's grid run the whole ladder first. Where fewer than half of them completed at the default
+gmin, the other points of that arc and edge start at the lowest gmin pair that a corner completed at, with the recipe
+that completed there most often tried first, and the stages below it are tried last. The enabled falling edge of
+sg13g2_IOPadInOut30mA completed at the default gmin on one corner of four, after 76 CPU s in run 3 of the survey, and
+stalls there on the others, so its points start at a raised pair too. The falling edges of the 16 mA and 30 mA pads
+stall under every recipe below 5e-9 S, at about a minute a point, and complete with the loose recipe at 5e-9 and 1e-8
+S, so this takes most of the build's time away without changing which pair gives their values.
 
 ### Grids
 
