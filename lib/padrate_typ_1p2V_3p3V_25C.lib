@@ -187,9 +187,9 @@ library (padrate_typ_1p2V_3p3V_25C) {
       related_power_pin : iovdd;
       related_ground_pin : iovss;
       input_voltage : "pad";
-      capacitance : 0.109771;
-      rise_capacitance : 0.110154;
-      fall_capacitance : 0.109388;
+      capacitance : 0.110221;
+      rise_capacitance : 0.110604;
+      fall_capacitance : 0.109838;
       max_transition : 3.5;
     }
   }
@@ -231,9 +231,9 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("2, 8, 14, 30");
           values ( \
-            "1.66321, 2.19459, 2.58881, 3.53786", \
-            "1.80276, 2.3341, 2.72835, 3.67741", \
-            "2.86416, 3.39558, 3.78975, 4.7388" \
+            "1.66321, 2.19462, 2.58881, 3.53786", \
+            "1.80276, 2.33413, 2.72835, 3.67741", \
+            "2.86416, 3.39561, 3.78975, 4.7388" \
           );
         }
         cell_fall (delay_template_3x4) {
@@ -249,9 +249,9 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("2, 8, 14, 30");
           values ( \
-            "0.617723, 1.32542, 1.98766, 3.80617", \
-            "0.617723, 1.32542, 1.98766, 3.80617", \
-            "0.617729, 1.32541, 1.98766, 3.80617" \
+            "0.617723, 1.32541, 1.98766, 3.80617", \
+            "0.617723, 1.32541, 1.98766, 3.80617", \
+            "0.617729, 1.32542, 1.98766, 3.80617" \
           );
         }
         fall_transition (delay_template_3x4) {
@@ -448,9 +448,9 @@ library (padrate_typ_1p2V_3p3V_25C) {
       related_ground_pin : iovss;
       input_voltage : "pad";
       output_voltage : "pad";
-      capacitance : 0.2335;
-      rise_capacitance : 0.233872;
-      fall_capacitance : 0.233128;
+      capacitance : 0.233951;
+      rise_capacitance : 0.234324;
+      fall_capacitance : 0.233578;
     }
     pin (p2c) {
       direction : output;
@@ -466,8 +466,8 @@ library (padrate_typ_1p2V_3p3V_25C) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : "core";
-      capacitance : 0.0331601;
-      rise_capacitance : 0.0331705;
+      capacitance : 0.0331603;
+      rise_capacitance : 0.0331709;
       fall_capacitance : 0.0331496;
       max_transition : 2.5;
     }
@@ -477,8 +477,8 @@ library (padrate_typ_1p2V_3p3V_25C) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : "core";
-      capacitance : 0.0271888;
-      rise_capacitance : 0.0269086;
+      capacitance : 0.0271896;
+      rise_capacitance : 0.0269102;
       fall_capacitance : 0.027469;
       max_transition : 2.5;
     }

@@ -1,6 +1,6 @@
 # Kit median at typ_1p2V_3p3V_25C
 
-Written by `padrate write` from the store of a CI sample (padrate build --sample). Its characterisation ran 244 timing points in 2038 CPU seconds and 1110 s on 2 workers, 110 of them started above the default gmin. Each figure is the median, over the kit's grid points that lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is 25 percent. An arc with a table past it is left out of the library whole.
+Written by `padrate write` from the store of a CI sample (padrate build --sample). Its characterisation ran 244 timing points in 1848 CPU seconds and 1061 s on 2 workers, 154 of them started above the default gmin. Each figure is the median, over the kit's grid points that lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is 25 percent. An arc with a table past it is left out of the library whole.
 
 ## By arc class
 
@@ -18,7 +18,7 @@ Written by `padrate write` from the store of a CI sample (padrate build --sample
 | disable | cell_fall | 1 | 42 | 1.6 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | 1.6 |
 | disable | rise_transition | 1 | 42 | 76.3 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | 76.3 |
 | disable | fall_transition | 1 | 42 | 46.5 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | 46.5 |
-| pad to p2c | cell_rise | 1 | 42 | 72.2 | sg13g2_IOPadIn.pad.p2c | 72.2 |
+| pad to p2c | cell_rise | 1 | 42 | 72.0 | sg13g2_IOPadIn.pad.p2c | 72.0 |
 | pad to p2c | cell_fall | 1 | 42 | 1.2 | sg13g2_IOPadIn.pad.p2c | 1.2 |
 | pad to p2c | rise_transition | 1 | 42 | 4.5 | sg13g2_IOPadIn.pad.p2c | 4.5 |
 | pad to p2c | fall_transition | 1 | 42 | 6.2 | sg13g2_IOPadIn.pad.p2c | 6.2 |
@@ -31,7 +31,7 @@ Written by `padrate write` from the store of a CI sample (padrate build --sample
 | sg13g2_IOPadOut4mA.c2p.pad | cell_fall | 42 | 8.0 | yes |
 | sg13g2_IOPadOut4mA.c2p.pad | rise_transition | 42 | 2.4 | yes |
 | sg13g2_IOPadOut4mA.c2p.pad | fall_transition | 42 | 2.3 | yes |
-| sg13g2_IOPadIn.pad.p2c | cell_rise | 42 | 72.2 | no, past the bound |
+| sg13g2_IOPadIn.pad.p2c | cell_rise | 42 | 72.0 | no, past the bound |
 | sg13g2_IOPadIn.pad.p2c | cell_fall | 42 | 1.2 | no, arc left out |
 | sg13g2_IOPadIn.pad.p2c | rise_transition | 42 | 4.5 | no, arc left out |
 | sg13g2_IOPadIn.pad.p2c | fall_transition | 42 | 6.2 | no, arc left out |
@@ -66,9 +66,9 @@ max_capacitance is the least load, over the pin's combinational and enable arcs 
 
 | pin | ramp (ns) | rise (pF) | fall (pF) | second ramp (ns) | rise (pF) | fall (pF) | difference (%) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_IOPadIn.pad | 2 | 0.1102 | 0.1094 | 10 | 0.1103 | 0.1103 | 0.82 |
+| sg13g2_IOPadIn.pad | 2 | 0.1106 | 0.1098 | 10 | 0.1107 | 0.1107 | 0.81 |
 | sg13g2_IOPadTriOut16mA.pad | 2 | 0.1586 | 0.1584 | 10 | 0.1587 | 0.1587 | 0.24 |
-| sg13g2_IOPadInOut30mA.pad | 2 | 0.2339 | 0.2331 | 10 | 0.2342 | 0.2342 | 0.46 |
+| sg13g2_IOPadInOut30mA.pad | 2 | 0.2343 | 0.2336 | 10 | 0.2346 | 0.2347 | 0.46 |
 
 ## What the kit's tables hold
 
