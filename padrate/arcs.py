@@ -2,6 +2,9 @@
 
 from dataclasses import dataclass
 
+# Output edges, in the order tables list them
+EDGES = ("rise", "fall")
+
 # Pins that swing between vss and vdd; the others swing to iovdd
 CORE_PINS = {"c2p", "c2p_en", "p2c"}
 

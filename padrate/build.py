@@ -1,18 +1,14 @@
 """Characterisation of a corner into the measurement store"""
 
 import collections
-import json
 import math
 import time
-import tomllib
 from pathlib import Path
 
 import pandas as pd
 
-from . import arcs, characterize, kit, ngspice, tables
-from .arcs import ARCS, CAPACITANCE_PINS, sample_arcs
-
-EDGES = ("rise", "fall")
+from . import arcs, characterize, kit, ngspice, spec, store, tables
+from .arcs import ARCS, CAPACITANCE_PINS, EDGES, sample_arcs
 
 # Points of an arc and edge, its grid corners, that run the whole ladder before its other points may skip
 # the stages that none of them completed at
@@ -22,8 +18,6 @@ TABLE_FIELDS = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
                 "rise_transition": ("rise", "transition"), "fall_transition": ("fall", "transition")}
 
 
-def store_folder(root, corner_name):
-    return Path(root) / "measurements" / corner_name
 
 
 def base_grid(header, arc, sample):
@@ -57,7 +51,7 @@ class Characterisation:
         self.records = {}
         self.failed = {}
         self.grids = {arc.name: list(base_grid(self.header, arc, sample)) for arc in self.arcs}
-        self.accuracy = kit_accuracy()
+        self.accuracy = spec.timing()
         self.offsets = {}
 
         # runs that hung on a point of an arc and edge, left out of its later points
@@ -241,23 +235,21 @@ class Characterisation:
         self.save(capacitances, time.time() - started)
 
     def save(self, capacitances, seconds):
-        folder = store_folder(self.root, self.corner_name)
+        folder = store.folder(self.root, self.corner_name)
         folder.mkdir(parents=True, exist_ok=True)
         rows = []
         for key, record in self.records.items():
             slews, loads = self.grids[key[0]]
             on_grid = key[2] in [round(s, 6) for s in slews] and key[3] in [round(c, 6) for c in loads]
             rows.append(dict(record, role="grid" if on_grid else "probe"))
-        write_table(pd.DataFrame(rows), folder / "timing.parquet")
-        write_table(pd.DataFrame(capacitances), folder / "capacitance.parquet")
+        store.write_table(pd.DataFrame(rows), folder / "timing.parquet")
+        store.write_table(pd.DataFrame(capacitances), folder / "capacitance.parquet")
         offsets = {f"{arc}/{edge}": value for (arc, edge), value in self.offsets.items()}
         summary = {"corner": self.corner_name, "sample": self.sample, "grids": self.grids, "failed": self.failed,
                    "offsets": offsets, "points": len(self.records), "workers": self.pool.workers,
                    "wall_seconds": round(seconds),
                    "cpu_seconds": round(sum(record["cpu"] for record in self.records.values()))}
-        text = json.dumps(summary, indent=1)
-        (folder / "grids.json.tmp").write_text(text)
-        (folder / "grids.json.tmp").replace(folder / "grids.json")
+        store.write_summary(summary, folder / "grids.json")
 
 
 def capacitance_tasks():
@@ -289,23 +281,6 @@ def load_offsets(capacitances, arc_list):
     return offsets
 
 
-def write_table(frame, path):
-    """Write a parquet file through a temporary name, so a failed write keeps the previous one."""
-    temporary = path.with_suffix(".tmp")
-    frame.to_parquet(temporary, index=False)
-    temporary.replace(path)
 
 
-def kit_accuracy(path="spec/accuracy.toml"):
-    """The timing bounds of the specification, read from the project's root."""
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)["timing"]
 
-
-def load_store(root, corner_name):
-    folder = store_folder(root, corner_name)
-    paths = [folder / name for name in ("timing.parquet", "capacitance.parquet", "grids.json")]
-    missing = [str(path) for path in paths if not path.exists()]
-    if missing:
-        raise FileNotFoundError(f"no stored measurements: {', '.join(missing)}; run padrate build first")
-    return pd.read_parquet(paths[0]), pd.read_parquet(paths[1]), json.loads(paths[2].read_text())

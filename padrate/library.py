@@ -2,12 +2,11 @@
 
 import csv
 import json
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import arcs, build, kit, tables, views
+from . import arcs, build, kit, spec, store, tables, views
 
 TABLE_FIELDS = build.TABLE_FIELDS
 kit_median = tables.kit_median
@@ -88,11 +87,10 @@ def second_ramp(frame, item, limit):
 
 def assemble(root, corner_name):
     """The library dict, with every arc that misses the kit median left out, and the findings."""
-    timing, capacitance, summary = build.load_store(root, corner_name)
+    timing, capacitance, summary = store.load(root, corner_name)
     header = kit.read_header(corner_name)
-    limit = build.kit_accuracy()["kit_median_plain_pct"]
-    with open("spec/accuracy.toml", "rb") as handle:
-        second_limit = tomllib.load(handle)["capacitance"]["second_simulation_pct"]
+    limit = spec.timing()["kit_median_plain_pct"]
+    second_limit = spec.capacitance()["second_simulation_pct"]
     grids = summary["grids"]
     findings = {"corner": corner_name, "median": [], "left_out": [], "max_capacitance": [], "failed": [],
                 "capacitance": [], "offsets": summary.get("offsets", {}), "kit_tables": kit_facts(header),
@@ -240,7 +238,7 @@ def class_medians(findings):
 
 def median_report(findings):
     """A short Markdown report of the kit median by arc class and by arc."""
-    limit = build.kit_accuracy()["kit_median_plain_pct"]
+    limit = spec.timing()["kit_median_plain_pct"]
     store = findings["store"]
     kind = "CI sample (padrate build --sample)" if store["sample"] else "full build (padrate build)"
     lines = [f"# Kit median at {findings['corner']}", "",

@@ -11,7 +11,7 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
-from . import arcs, build, characterize, kit, ngspice
+from . import arcs, build, characterize, kit, ngspice, spec
 
 # Agreement asked of two recipes that both complete
 AGREEMENT_PCT = 0.5
@@ -117,7 +117,7 @@ def extrapolations_of(record, runs):
 
 def from_records(records, offsets, run):
     """The report's rows from the survey records of one run."""
-    accuracy = build.kit_accuracy()
+    accuracy = spec.timing()
     points, disagreements, comparisons = [], [], defaultdict(list)
     for record in sorted(records, key=lambda item: (item["arc"], item["edge"], item["slew"], item["load"])):
         runs = runs_of(record)

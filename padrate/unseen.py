@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import arcs, build, characterize, kit, measure, ngspice, tables
+from . import arcs, characterize, kit, measure, ngspice, spec, store, tables
 
 # Recipes of the bench, the table's own tried last
 RECIPES = {name: ngspice.RECIPES[name] for name in ("loose", "alternate", "fast")}
@@ -348,7 +348,7 @@ def unseen_points(settings, corner, written, store, ports, folder):
         if not names:
             continue
         index_1, index_2, _ = written.tables[(arc.cell, arc.pin, arc.related, arc.timing_type, names[0])]
-        for edge in build.EDGES:
+        for edge in arcs.EDGES:
             for i, (slew, load) in enumerate(tables.cell_centers(index_1, index_2)):
                 external = external_load(written, arc, edge, load)
                 low_slew = max(s for s in index_1 if s <= slew)
@@ -414,11 +414,11 @@ def main():
     if not library.exists():
         raise BenchError(f"{library} is missing; run padrate build first")
     written = kit.read_header(corner.name, path=library)
-    store, _, _ = build.load_store("build", corner.name)
+    store, _, _ = store.load("build", corner.name)
     ports = kit.check_cells(arcs.BUILT_CELLS, corner_name=corner.name)
     folder = Path(settings["SIGNOFF_DIR"]) / "unseen"
     folder.mkdir(parents=True, exist_ok=True)
-    accuracy = build.kit_accuracy()
+    accuracy = spec.timing()
     points = unseen_points(settings, corner, written, store, ports, folder)
 
     # run the points, at most one ngspice per core of the affinity

@@ -13,7 +13,7 @@ from types import SimpleNamespace
 import pandas as pd
 import pytest
 
-from padrate import arcs, build, characterize, kit, library, tables
+from padrate import arcs, build, characterize, kit, library, spec, store, tables
 
 CORNER = "typ_1p2V_3p3V_25C"
 ROOT = Path("build")
@@ -29,7 +29,7 @@ def built(sample_build):
 def test_kit_median_of_written_tables(built):
     written, _ = built
     header = kit.read_header(CORNER)
-    limit = build.kit_accuracy()["kit_median_plain_pct"]
+    limit = spec.timing()["kit_median_plain_pct"]
     compared = 0
     for (cell, pin, related, timing_type, name), (index_1, index_2, values) in written.tables.items():
         arc = characterize.Arc(cell, related, pin, timing_type)
@@ -61,8 +61,8 @@ def test_median_report_and_histograms(built):
 
 
 def test_zero_gmin_extrapolation_against_default_runs(sample_build):
-    timing = pd.read_parquet(build.store_folder(ROOT, CORNER) / "timing.parquet")
-    accuracy = build.kit_accuracy()
+    timing = pd.read_parquet(store.folder(ROOT, CORNER) / "timing.parquet")
+    accuracy = spec.timing()
     checked = timing[(timing["method"] == "default") & timing["delay_extrapolated"].notna()]
     worst = 0.0
     for _, row in checked.iterrows():
@@ -75,7 +75,7 @@ def test_zero_gmin_extrapolation_against_default_runs(sample_build):
 
 
 def test_every_written_point_has_its_recipe_and_deck(sample_build):
-    timing = pd.read_parquet(build.store_folder(ROOT, CORNER) / "timing.parquet")
+    timing = pd.read_parquet(store.folder(ROOT, CORNER) / "timing.parquet")
     done = timing[timing["method"] != "failed"]
     print(f"recipe, deck hash and attempts of {len(done)} points")
     assert len(done) > 0
@@ -122,8 +122,8 @@ def test_pad_capacitance_against_a_second_ramp(tmp_path):
 
 
 def test_three_state_loads_less_the_pad(sample_build):
-    timing = pd.read_parquet(build.store_folder(ROOT, CORNER) / "timing.parquet")
-    summary = json.loads((build.store_folder(ROOT, CORNER) / "grids.json").read_text())
+    timing = pd.read_parquet(store.folder(ROOT, CORNER) / "timing.parquet")
+    summary = json.loads((store.folder(ROOT, CORNER) / "grids.json").read_text())
     offsets = summary["offsets"]
     loaded = [arc.name for arc in arcs.sample_arcs() if arcs.loaded_pin(arc.cell, arc.pin)]
     print(f"external load of every point; the pad offsets of {len(loaded)} arcs")

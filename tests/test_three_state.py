@@ -10,7 +10,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from padrate import arcs, build, kit, tables
+from padrate import arcs, kit, spec, store, tables
 
 CORNER = "typ_1p2V_3p3V_25C"
 CELL = "sg13g2_IOPadTriOut16mA"
@@ -35,7 +35,7 @@ def in_child(function, *args):
 
 
 def arc_bound(value):
-    accuracy = build.kit_accuracy()
+    accuracy = spec.timing()
     return tables.bound(value, accuracy["unseen_pct"], accuracy["unseen_ps"])
 
 
@@ -186,7 +186,7 @@ def test_load_axis_on_both_sides(sample_build, tmp_path):
         used[edge] = {float(value) for value in re.findall(r"total_output_net_capacitance = ([0-9.]+)", block)}
 
     # the store simulated each table load less the same capacitance
-    timing = pd.read_parquet(build.store_folder(sample_build, CORNER) / "timing.parquet")
+    timing = pd.read_parquet(store.folder(sample_build, CORNER) / "timing.parquet")
     rows = timing[timing["arc"].isin([arc.name for arc in arcs.ARCS if (arc.cell, arc.pin) == (CELL, "pad")])]
     offsets = {edge: rows[rows["edge"] == edge]["load"] - rows[rows["edge"] == edge]["external"]
                for edge in ("rise", "fall")}
