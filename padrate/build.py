@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import arcs, characterize, kit, ngspice, spec, store, tables
+from . import arcs, characterize, kit, ngspice, spec, store, tables, vectors
 from .arcs import ARCS, CAPACITANCE_PINS, EDGES, sample_arcs
 
 # Points of an arc and edge, its grid corners, that run the whole ladder before its other points may skip
@@ -30,6 +30,23 @@ def base_grid(header, arc, sample):
         index_1 = [index_1[0], index_1[(len(index_1) - 1) // 2], index_1[-1]]
         index_2 = [index_2[0], index_2[(len(index_2) - 1) // 2], index_2[-1]]
     return list(index_1), list(index_2)
+
+
+# Temperatures of the CI sample's electromigration events: unevenly spaced, so that a reversed axis shows
+EM_SAMPLE_TEMPS = (25.0, 85.0, 125.0)
+
+# Cells whose events the CI sample runs: its output pads
+EM_SAMPLE_CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA", "sg13g2_IOPadTriOut16mA")
+
+
+def em_grid(header, vector, sample):
+    """Slews, loads and temperatures of a vector's events: the kit's first, middle and last slews and loads of
+    the timing arc it shares, since its charge and peak current are smooth in both, over the specification's
+    temperature axis; the sample keeps the first slew and the middle load at three temperatures."""
+    slews, loads = base_grid(header, vectors.timing_arc(vector), sample=True)
+    if sample:
+        return [slews[0]], [loads[1]], list(EM_SAMPLE_TEMPS)
+    return slews, loads, [float(temp) for temp in spec.em()["axes"]["temperature_c"]]
 
 
 def transition_limit(header, arc):
@@ -56,6 +73,7 @@ class Characterisation:
 
         # runs that hung on a point of an arc and edge, left out of its later points
         self.hung = collections.defaultdict(set)
+        self.em_records = []
 
     def key(self, arc, edge, slew, load):
         return arc.name, edge, round(slew, 6), round(load, 6)
@@ -230,9 +248,28 @@ class Characterisation:
             self.simulate([point for arc in live for point in self.grid_points(arc)], "grid")
             for step in (self.extend, self.refine):
                 self.side_by_side(step, self.arcs)
+            self.em_records = self.pool.run(self.em_tasks())
         finally:
             self.pool.close()
         self.save(capacitances, time.time() - started)
+
+    def em_tasks(self):
+        """One task for each event of every vector of the characterised cells, on its grid."""
+        cells = sorted({arc.cell for arc in self.arcs})
+        if self.sample:
+            cells = [cell for cell in cells if cell in EM_SAMPLE_CELLS]
+        tasks = []
+        for vector in [vector for cell in cells for vector in vectors.cell_vectors(cell)]:
+            arc = vectors.timing_arc(vector)
+            if arc.name in self.failed:
+                continue
+            slews, loads, temps = em_grid(self.header, vector, self.sample)
+            for temp in temps:
+                for slew in slews:
+                    for load in loads:
+                        tasks.append({"kind": "em", "vector": vector.name, "slew": slew, "load": load, "temp": temp,
+                                      "external": self.external(arc, vectors.output_edge(vector), load)})
+        return tasks
 
     def save(self, capacitances, seconds):
         folder = store.folder(self.root, self.corner_name)
@@ -244,11 +281,15 @@ class Characterisation:
             rows.append(dict(record, role="grid" if on_grid else "probe"))
         store.write_table(pd.DataFrame(rows), folder / "timing.parquet")
         store.write_table(pd.DataFrame(capacitances), folder / "capacitance.parquet")
+        store.write_table(pd.DataFrame(self.em_records or [{"vector": None}]).dropna(how="all"),
+                          folder / "em.parquet")
         offsets = {f"{arc}/{edge}": value for (arc, edge), value in self.offsets.items()}
         summary = {"corner": self.corner_name, "sample": self.sample, "grids": self.grids, "failed": self.failed,
                    "offsets": offsets, "points": len(self.records), "workers": self.pool.workers,
                    "wall_seconds": round(seconds),
-                   "cpu_seconds": round(sum(record["cpu"] for record in self.records.values()))}
+                   "cpu_seconds": round(sum(record["cpu"] for record in self.records.values())),
+                   "em_points": len(self.em_records),
+                   "em_cpu_seconds": round(sum(record.get("cpu", 0.0) for record in self.em_records))}
         store.write_summary(summary, folder / "grids.json")
 
 

@@ -11,7 +11,8 @@ from pathlib import Path
 from . import kit, ngspice
 from .arcs import (ARCS, BUILT_CELLS, CAPACITANCE_PINS, CORE_PINS, EDGE_START, SETTLE_SHARE, SETTLE_WINDOW,  # noqa: F401
                    TIME_STEP, Arc, CapacitancePin, arc_named, edge_thresholds, input_rises, swing, thresholds)
-from .decks import capacitance, deck_hash, delay, disable
+from .decks import capacitance, deck_hash, delay, disable, em
+from .vectors import vector_named
 
 PROCEDURES = {"delay": delay, "disable": disable}
 
@@ -139,12 +140,75 @@ def capacitance_point(task, ramp=None):
     return record
 
 
+def _em_run(vector, slew, external, temp, recipe, gmin):
+    worker = _worker["state"]
+    if run_name(recipe, gmin) in worker.exclude:
+        return None, {"recipe": recipe, "gmin": gmin or 0.0, "status": "hung", "points": 0, "cpu": 0.0}
+    return em.run(worker, vector, slew, external, temp, recipe, gmin)
+
+
+def em_point(task):
+    """Measure one electromigration event by the recipes in order at the default gmin, else at raised gmin pairs
+    extrapolated to zero gmin, every figure alike. The task's start and recipes act as in timing_point."""
+    vector = vector_named(task["vector"])
+    slew, load, temp = task["slew"], task["load"], task["temp"]
+    external = task.get("external", load)
+    start = task.get("start", 0)
+    order = task["recipes"].split(",") if task.get("recipes") else list(ngspice.RECIPES)
+    attempts, values = [], None
+    record = dict(task, method="failed", recipe="", stage=None, pair="")
+
+    def at_default():
+        for recipe in order:
+            found, attempt = _em_run(vector, slew, external, temp, recipe, None)
+            attempts.append(attempt)
+            if found:
+                record.update(method="default", recipe=recipe, stage=0)
+                return found
+        return None
+
+    if start == 0:
+        values = at_default()
+    stages = list(enumerate(ngspice.GMIN_PAIRS, 1))
+    if values is None:
+        for stage, pair in [item for item in stages if item[0] >= start] + [item for item in stages if item[0] < start]:
+            for recipe in order:
+                runs = []
+                for gmin in pair:
+                    found, attempt = _em_run(vector, slew, external, temp, recipe, gmin)
+                    attempts.append(attempt)
+                    if not found:
+                        break
+                    runs.append(found)
+                if len(runs) == 2:
+                    low, high = runs
+                    share = pair[0] / (pair[1] - pair[0])
+                    # every charge and current figure goes to zero gmin; the window is the lower gmin's
+                    values = {name: low[name] - share * (high[name] - low[name]) if name not in em.WINDOW_FIELDS
+                              else low[name] for name in low}
+                    record.update(method="zero_gmin", recipe=recipe, stage=stage, pair=f"{pair[0]:g}/{pair[1]:g}")
+                    break
+            if values is not None:
+                break
+    if values is None and start > 0:
+        values = at_default()
+    if values is not None:
+        values.update(em.checks(values, em.sources(vector)))
+    record.update(values or {})
+    record["attempts"] = repr(attempts)
+    record["cpu"] = sum(attempt["cpu"] for attempt in attempts)
+    record["deck"] = _worker["state"].hashes.get(f"{vector.name}@{temp:g}", "")
+    return record
+
+
 def _run_task(task):
     _worker["state"].exclude = tuple(name for name in task.get("exclude", "").split(",") if name)
     if task["kind"] == "capacitance":
         return capacitance_point(task)
     if task["kind"] == "survey":
         return survey_point(task)
+    if task["kind"] == "em":
+        return em_point(task)
     return timing_point(task)
 
 
@@ -256,6 +320,9 @@ class Pool:
                 shown = "failed" if value is None else f"{value:.4g}"
                 if record["kind"] == "survey":
                     shown = "surveyed"
+                if record["kind"] == "em":
+                    shown = "failed" if record["method"] == "failed" else \
+                        f"{record['method']} {record['recipe']} {record['window_ns']:.3g} ns"
                 left = len(waiting) + sum(1 for other in self.live if other["task"] is not None)
                 print(f"[{self.done} done, {left} left, {time.time() - started:.0f} s] {_label(record)} {shown}",
                       file=out, flush=True)
@@ -286,6 +353,8 @@ def _excluding(task, run):
 
 
 def _label(record):
+    if record["kind"] == "em":
+        return f"{record['vector']} slew {record['slew']:g} load {record['load']:g} at {record['temp']:g} C"
     if record["kind"] == "capacitance":
         return f"{record['cell']} {record['pin']} {record['edge']} capacitance"
     if record["kind"] == "survey":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, build, kit, spec, store, tables, views
+from . import arcs, build, currents, kit, spec, store, tables, views
 
 TABLE_FIELDS = build.TABLE_FIELDS
 kit_median = tables.kit_median
@@ -204,6 +204,8 @@ def write(root, corner_name):
                                  f"{point['padrate']:.6g}", f"{point['error_pct']:.3f}"])
     histograms(findings, reports)
     (reports / "kit_median.md").write_text(median_report(findings))
+    _, _, summary = store.load(root, corner_name)
+    (reports / "em_currents.md").write_text(currents.report(store.load_em(root, corner_name), corner_name, summary))
     return path, findings
 
 

@@ -81,3 +81,108 @@ def charge(time, current, start, stop):
     moments = np.concatenate(([start], time[inside], [stop]))
     values = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
     return float(np.trapezoid(values, moments))
+
+
+# Electromigration events: each pin's current into the cell over one input event
+
+# Share of its own peak under which a pin's current counts as decayed at the end of an event's window
+DECAY_SHARE = 1e-3
+
+# Share of the output pin's peak by which the supply that carries the load's current may differ from the output
+# pin's current at the window's end. The output of a 30 mA pad settles within 2.5 ns on 2 pF, while its gate drive
+# and short-circuit currents take 10 ns to decay, so by then the output carries nearly nothing and a share of its
+# present current could never be met.
+CARRY_MATCH = 0.01
+
+
+def peak(current):
+    """The value of greatest magnitude, with its sign; the first of equal magnitudes."""
+    current = np.asarray(current, dtype=float)
+    if current.size == 0 or not np.all(np.isfinite(current)):
+        raise MeasureError("current is empty or not finite")
+    return float(current[np.argmax(np.abs(current))])
+
+
+def window_closed(output, final, swing, share, currents, peaks, output_pin, carrying):
+    """Whether an event's window may end: the output within share of its final rail; every pin but the output
+    and the carrying supply decayed below DECAY_SHARE of its own peak, or carrying no more than CARRY_MATCH of
+    the output's present current, as the other rail's share of the pad's own capacitance does while the pad
+    settles; and the carrying supply's current within CARRY_MATCH of the output's peak from the output's.
+    currents and peaks hold each pin's present value and greatest magnitude so far."""
+    if abs(output - final) > share * swing:
+        return False
+    for pin, value in currents.items():
+        if pin in (output_pin, carrying):
+            continue
+        if abs(value) > DECAY_SHARE * abs(peaks[pin]) and abs(value) > CARRY_MATCH * abs(currents[output_pin]):
+            return False
+    if carrying is None:
+        return abs(currents[output_pin]) <= DECAY_SHARE * abs(peaks[output_pin])
+    out, supply = abs(currents[output_pin]), abs(currents[carrying])
+    return abs(supply - out) <= CARRY_MATCH * abs(peaks[output_pin])
+
+
+def check_window(time, currents, output, final, swing, share, output_pin, carrying):
+    """Raise unless an event's waveforms end with its window closed, as the run's stop rule requires, each
+    current judged as its change from its first value."""
+    time, output = _waveform(time, output)
+    changes = {pin: _waveform(time, current)[1] - float(current[0]) for pin, current in currents.items()}
+    peaks = {pin: peak(change) for pin, change in changes.items()}
+    present = {pin: float(change[-1]) for pin, change in changes.items()}
+    if not window_closed(float(output[-1]), final, swing, share, present, peaks, output_pin, carrying):
+        raise MeasureError(f"the event's window is still open at {time[-1]:.4g} s")
+
+
+def exponential_tail(time, current):
+    """The squared-current integral beyond the window's end of a current that decays exponentially there.
+
+    The time constant comes from the last point and the latest earlier point whose magnitude is twice the last's.
+    """
+    time, current = _waveform(time, current)
+    last = abs(current[-1])
+    if last == 0.0:
+        return 0.0, 0.0
+    earlier = np.nonzero(np.abs(current[:-1]) >= 2 * last)[0]
+    if earlier.size == 0:
+        raise MeasureError("the current never stood at twice its last value, so no decay can be fitted")
+    index = earlier[-1]
+    tau = (time[-1] - time[index]) / np.log(abs(current[index]) / last)
+    if not np.isfinite(tau) or tau <= 0:
+        raise MeasureError("the current does not decay at the window's end")
+    return float(last * last * tau / 2), float(tau)
+
+
+def event(time, currents, output, final, external, output_pin, carrying):
+    """Peak, signed charge, charge as a magnitude and squared-current integral of each pin's current into the
+    cell over an event's window, in A, C and A^2 s.
+
+    The charge still to move at the window's end is added: the external load times the output's remaining distance
+    to its rail, out of the output pin and in from the carrying supply. The output's own capacitance times the same
+    distance is not added to the supply (see the README). Their squared-current integrals get the tail of an
+    exponential fitted to the window's end. The added parts are returned with each pin.
+    """
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    _waveform(time, output)
+    if output_pin not in currents or (carrying is not None and carrying not in currents):
+        raise MeasureError(f"the currents lack {output_pin if output_pin not in currents else carrying}")
+    figures = {}
+    for pin, current in currents.items():
+        t, i = _waveform(time, current)
+        figures[pin] = {"peak": peak(i), "charge": float(np.trapezoid(i, t)),
+                        "abs_charge": float(np.trapezoid(np.abs(i), t)), "sq": float(np.trapezoid(i * i, t)),
+                        "added_charge": 0.0, "added_sq": 0.0}
+
+    # an event that moves no load between rails, such as a release, has nothing still to move
+    if carrying is None:
+        return figures
+
+    # the charge still to move: out of the output pin into its load, and in from the carrying supply
+    distance = final - float(output[-1])
+    added = {output_pin: -external * distance, carrying: external * distance}
+    for pin, charge in added.items():
+        sq, _ = exponential_tail(time, currents[pin]) if charge else (0.0, 0.0)
+        item = figures[pin]
+        item.update(charge=item["charge"] + charge, abs_charge=item["abs_charge"] + abs(charge), sq=item["sq"] + sq,
+                    added_charge=charge, added_sq=sq)
+    return figures

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import kit, measure
 
 # Recipes in the order they are tried. The alternate recipe keeps the default sparse solver, because switching a
 # loaded circuit to KLU and back crashes libngspice once KLU has failed a factorisation.
@@ -108,6 +108,35 @@ class Stop:
         return value <= self.below
 
 
+class EventStop:
+    """Ends an electromigration event once its window closes (measure.window_closed), after a time.
+
+    vectors maps each pin to the ngspice vector of its current into the cell, taken with the sign of sign, and
+    output names the vector of the output's voltage. Each current is judged as its change from its first value,
+    the operating point's, so that a pin's static leakage is not taken for an event that has not decayed.
+    """
+
+    def __init__(self, after, output, final, swing, share, vectors, output_pin, carrying, sign=-1.0):
+        self.after, self.output, self.final, self.swing, self.share = after, output, final, swing, share
+        self.vectors, self.output_pin, self.carrying, self.sign = dict(vectors), output_pin, carrying, sign
+        self.peaks = {pin: 0.0 for pin in self.vectors}
+        self.start = None
+        self.names = (output, *self.vectors.values())
+
+    def met(self, now, values):
+        voltage, *currents = values
+        if self.start is None:
+            self.start = list(currents)
+        present = {pin: self.sign * (value - first) for pin, value, first in zip(self.vectors, currents, self.start)}
+        for pin, value in present.items():
+            if abs(value) > abs(self.peaks[pin]):
+                self.peaks[pin] = value
+        if now < self.after:
+            return False
+        return measure.window_closed(voltage, self.final, self.swing, self.share, present, self.peaks,
+                                     self.output_pin, self.carrying)
+
+
 @dataclass
 class Run:
     status: str                      # settled, ended, stalled, hung, aborted
@@ -186,12 +215,15 @@ class Session:
         data = values.contents
         if self._index is None:
             names = [data.vecsa[i].contents.name.decode().lower() for i in range(data.veccount)]
-            wanted = self.stop.vector.lower() if self.stop else "time"
-            if wanted not in names and f"v({wanted})" not in names:
-                self.missing = wanted
+            wanted = [name.lower() for name in getattr(self.stop, "names", None) or
+                      ((self.stop.vector,) if self.stop else ())]
+            found = [name if name in names else f"v({name})" for name in wanted]
+            absent = [name for name, item in zip(wanted, found) if item not in names]
+            if absent:
+                self.missing = absent[0]
                 self.stalled = True
                 return 0
-            self._index = (names.index("time"), names.index(wanted if wanted in names else f"v({wanted})"))
+            self._index = (names.index("time"), *[names.index(name) for name in found])
         now = data.vecsa[self._index[0]].contents.creal
 
         # count collapsed steps over the last stretch of points
@@ -201,7 +233,8 @@ class Session:
             self.stalled = True
 
         if self.stop is not None and not self.stopped:
-            self.stopped = self.stop.met(now, data.vecsa[self._index[1]].contents.creal)
+            values = [data.vecsa[index].contents.creal for index in self._index[1:]]
+            self.stopped = self.stop.met(now, values if hasattr(self.stop, "names") else values[0])
         return 0
 
     # commands

@@ -32,3 +32,11 @@ def load(root, corner_name):
     if missing:
         raise FileNotFoundError(f"no stored measurements: {', '.join(missing)}; run padrate build first")
     return pd.read_parquet(paths[0]), pd.read_parquet(paths[1]), json.loads(paths[2].read_text())
+
+
+def load_em(root, corner_name):
+    """The electromigration events of a corner's build."""
+    path = folder(root, corner_name) / "em.parquet"
+    if not path.exists():
+        raise FileNotFoundError(f"no stored electromigration events: {path}; run padrate build first")
+    return pd.read_parquet(path)

@@ -1,0 +1,154 @@
+"""Electromigration currents: each path's and pin's figures per event, and the report written from the store"""
+
+import math
+
+import pandas as pd
+
+from . import spec, vectors
+from .decks import em
+
+FIGURES = ("peak", "charge", "abs_charge", "sq", "added_charge", "added_sq")
+
+ADDED_SHARE_LIMIT = em.ADDED_SHARE_LIMIT
+
+
+class CurrentError(Exception):
+    pass
+
+
+def at_frequency(charge, abs_charge, sq, frequency):
+    """Average, absolute-average and RMS currents in A of an event that repeats at frequency in Hz."""
+    if frequency <= 0:
+        raise CurrentError(f"frequency {frequency:g} Hz is not positive")
+    if sq < 0:
+        raise CurrentError(f"squared-current integral {sq:g} is negative")
+    return frequency * charge, frequency * abs_charge, math.sqrt(frequency * sq)
+
+
+def pins_of(record):
+    return sorted({column.split(".")[0] for column in record.index if column.endswith(".peak")
+                   and not pd.isna(record[column])})
+
+
+def pin_rows(frame, frequency):
+    """One row per completed event and pin, with its figures and its currents at frequency."""
+    rows = []
+    for _, record in frame[frame["method"] != "failed"].iterrows():
+        vector = vectors.vector_named(record["vector"])
+        for pin in pins_of(record):
+            values = {name: float(record[f"{pin}.{name}"]) for name in FIGURES}
+            average, absolute, rms = at_frequency(values["charge"], values["abs_charge"], values["sq"], frequency)
+            rows.append({"vector": vector.name, "notation": vector.notation, "cell": vector.cell,
+                         "slew": record["slew"], "load": record["load"], "temp": record["temp"], "pin": pin,
+                         **values, "average": average, "abs_average": absolute, "rms": rms,
+                         "added_share": abs(values["added_charge"]) / abs(values["charge"]) if values["charge"]
+                         else 0.0})
+    return pd.DataFrame(rows)
+
+
+def path_rows(pins):
+    """The rows of each activated path, taken on the pin that carries it alone."""
+    rows = []
+    for _, row in pins.iterrows():
+        for name in vectors.vector_named(row["vector"]).paths():
+            if vectors.PATHS[name].pin == row["pin"]:
+                rows.append(dict(row, path=name))
+    return pd.DataFrame(rows)
+
+
+def vector_table(cells):
+    """Which paths each vector of a cell activates."""
+    lines = []
+    for cell in cells:
+        paths = vectors.CELL_PATHS[cell]
+        lines += [f"### {cell}", "", "| vector | " + " | ".join(paths) + " |", "|---|" + "---|" * len(paths)]
+        for vector in vectors.cell_vectors(cell):
+            active = vector.paths()
+            lines.append(f"| `{vector.notation}`{_sides(vector)} | "
+                         + " | ".join("yes" if path in active else "" for path in paths) + " |")
+        missing = vectors.unactivated(cell)
+        lines += ["", f"Paths activated by none of the vectors: {', '.join(missing) if missing else 'none'}.", ""]
+    return lines
+
+
+def _sides(vector):
+    return "".join(f", {pin} {level}" for pin, level in vector.sides)
+
+
+def _temp(value, model_range):
+    low, high = model_range
+    return f"{value:g}" + (" (extrapolated)" if not low <= value <= high else "")
+
+
+def report(frame, corner_name, summary):
+    """The short report of a corner's electromigration events."""
+    settings = spec.em()
+    reference = settings["currents"]["reference_frequency_mhz"]
+    model_range = settings["temperature"]["model_range_c"]
+    frequency = reference * 1e6
+    built = "CI sample (padrate build --sample)" if summary.get("sample") else "full build (padrate build)"
+    lines = [f"# Electromigration currents at {corner_name}", "",
+             f"Written by `padrate write` from the store of a {built}: {summary.get('em_points', 0)} events in "
+             f"{summary.get('em_cpu_seconds', 0)} CPU seconds. Each event is one input edge, simulated until its "
+             "window closes (README, Electromigration events), with every pin's current taken from its own source. "
+             f"Average, absolute-average and RMS currents are given at the reference frequency of {reference:g} MHz "
+             "(spec/em.toml), the event repeating at that frequency; the peak does not depend on it. Currents are "
+             "into the cell. Temperatures outside the device models' stated range, "
+             f"{model_range[0]:g} to {model_range[1]:g} C, are marked extrapolated.", ""]
+    cells = sorted({vectors.vector_named(name).cell for name in frame["vector"]}) if len(frame) else []
+    lines += ["## Vectors and paths", ""] + vector_table(cells)
+
+    # completion
+    lines += ["## Completion", "", "| vector | events | completed | default gmin | zero-gmin pairs (recipe, pair: count) |",
+              "|---|---|---|---|---|"]
+    for name, group in frame.groupby("vector", sort=False):
+        done = group[group["method"] != "failed"]
+        raised = done[done["method"] == "zero_gmin"].groupby(["recipe", "pair"]).size()
+        text = ", ".join(f"{recipe} {pair}: {count}" for (recipe, pair), count in raised.items()) or "none"
+        lines.append(f"| `{vectors.vector_named(name).notation}` {name} | {len(group)} | {len(done)} | "
+                     f"{int((done['method'] == 'default').sum())} | {text} |")
+    failed = frame[frame["method"] == "failed"]
+    lines += ["", f"Events that no recipe completed: {len(failed)}. None is given a value."]
+    lines += [f"- {row['vector']} slew {row['slew']:g} ns, load {row['load']:g} pF, {row['temp']:g} C"
+              for _, row in failed.iterrows()]
+
+    pins = pin_rows(frame, frequency)
+    if pins.empty:
+        return "\n".join(lines + ["", "No event completed, so no current is reported."]) + "\n"
+
+    # checks
+    done = frame[frame["method"] != "failed"]
+    worst_kcl, worst_load = done["kcl_share"].max(), done["load_share"].max()
+    worst_added = pins.loc[pins["added_share"].idxmax()]
+    lines += ["", "## Checks", "",
+              "| check | worst | bound |", "|---|---|---|",
+              f"| charges of all pins of an event added up, as a share of the largest | {worst_kcl * 100:.3f} % | 1 % |",
+              f"| output pin's charge over the window against the load times its voltage change | "
+              f"{worst_load * 100:.4f} % | 0.5 % |",
+              f"| charge added past the window's end, as a share of the pin's charge | "
+              f"{worst_added['added_share'] * 100:.2f} % ({worst_added['vector']} {worst_added['pin']}) | "
+              f"{ADDED_SHARE_LIMIT * 100:g} % |", ""]
+
+    # paths
+    paths = path_rows(pins)
+    lines += ["## Path currents", "",
+              f"Each path on the pin that carries it alone; average, absolute average and RMS at {reference:g} MHz.", "",
+              "| vector | slew (ns) | load (pF) | temperature (C) | path | pin | peak (mA) | charge (pC) | "
+              "charge as magnitude (pC) | squared-current integral (mA^2 ns) | average (mA) | absolute average (mA) | "
+              "RMS (mA) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for _, row in paths.iterrows():
+        lines.append(f"| `{row['notation']}` {row['vector']} | {row['slew']:g} | {row['load']:g} | "
+                     f"{_temp(row['temp'], model_range)} | {row['path']} | {row['pin']} | {row['peak'] * 1e3:.4g} | "
+                     f"{row['charge'] * 1e12:.4g} | {row['abs_charge'] * 1e12:.4g} | {row['sq'] * 1e15:.4g} | "
+                     f"{row['average'] * 1e3:.4g} | {row['abs_average'] * 1e3:.4g} | {row['rms'] * 1e3:.4g} |")
+
+    # pins
+    lines += ["", "## Pin currents", "", "Every pin of every event, since the limits apply to conductors.", "",
+              "| vector | slew (ns) | load (pF) | temperature (C) | pin | peak (mA) | charge (pC) | "
+              "charge as magnitude (pC) | squared-current integral (mA^2 ns) | added charge (pC) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for _, row in pins.iterrows():
+        lines.append(f"| {row['vector']} | {row['slew']:g} | {row['load']:g} | {_temp(row['temp'], model_range)} | "
+                     f"{row['pin']} | {row['peak'] * 1e3:.4g} | {row['charge'] * 1e12:.4g} | "
+                     f"{row['abs_charge'] * 1e12:.4g} | {row['sq'] * 1e15:.4g} | {row['added_charge'] * 1e12:.3g} |")
+    return "\n".join(lines) + "\n"

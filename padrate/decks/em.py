@@ -1,0 +1,131 @@
+"""Electromigration events: every pin's current over one input event, from its own source"""
+
+import numpy as np
+
+from .. import arcs, kit, measure, ngspice, vectors
+from . import failed, ramp, render
+
+# Share of its swing from the final rail within which the output must be before an event's window may close. The
+# charge still to move beyond it is added analytically (measure.event).
+WINDOW_SHARE = 0.05
+
+# Share of a pin's charge that the window's end may leave to the analytic remainder. The remainder is the load
+# times the output's distance to its rail, exact for a linear load, and the window closes with the output within
+# WINDOW_SHARE of its rail, so the output pin's added share is at most that share of its swing's charge, and the
+# carrying supply's is less, since its charge holds the short circuit and the pad's own capacitance too. A tenth
+# more allows for an output that ends beyond its rail.
+ADDED_SHARE_LIMIT = 1.1 * WINDOW_SHARE
+
+# Figures of a run that describe its window rather than the event, which are not extrapolated to zero gmin
+WINDOW_FIELDS = ("window_ns", "output_end")
+
+# Longest time after the input ramp that an event's window may take
+EVENT_WINDOW = 100e-9
+
+# A released pad is held at its starting rail by a switched pull, opened at this time, ahead of the input edge
+HOLD_OPEN = 0.5 * arcs.EDGE_START
+
+
+def sources(vector):
+    """The source of each pin's current, by pin: the four supplies, the input, the side inputs and the output's
+    probe. A pin's current into the cell is minus its source's branch current, since each source's positive node
+    is the pin."""
+    names = {"vdd": "vvdd", "vss": "vvss", "iovdd": "viovdd", "iovss": "viovss", vector.related: "vin"}
+    names.update({pin: f"vside_{pin}" for pin, _ in vector.sides})
+    names[vector.pin] = "vprobe"
+    return names
+
+
+def final_level(vector, corner):
+    """The output's rail at the end of the event: the driven rail, or the level a released pad keeps."""
+    high = arcs.swing(vector.pin, corner)
+    return high if vector.out in (vectors.RISE, "Z1", "1Z") else 0.0
+
+
+def carrying(vector):
+    """The supply that carries the load's current on an edge between rails, else None."""
+    if vector.out in ("0Z", "1Z"):
+        return None
+    rising = vector.out in (vectors.RISE, "Z1")
+    if vector.pin == "pad":
+        return "iovdd" if rising else "iovss"
+    return "vdd" if rising else "vss"
+
+
+def hold_rail(vector, corner):
+    """The rail a released pad starts at before an enable: the one opposite to where the driver takes it."""
+    return {"Z1": 0.0, "Z0": arcs.swing(vector.pin, corner)}.get(vector.out)
+
+
+def deck(vector, corner, ports, temp):
+    hold = hold_rail(vector, corner) is not None
+    return render("em.sp.j2", vector=vector.notation, cell=vector.cell, related=vector.related, pin=vector.pin,
+                  corner=corner, temp=temp, models=ngspice.model_lines(corner), netlist=kit.netlist_path(),
+                  input_swing=arcs.swing(vector.input_swing_pin(), corner), sides=[pin for pin, _ in vector.sides],
+                  hold=arcs.HOLD_OHMS if hold else None, hold_open=HOLD_OPEN, ports=ports,
+                  sources=sorted(set(sources(vector).values())))
+
+
+def run(worker, vector, slew, external, temp, recipe, gmin):
+    """One transient of one event: each pin's figures, or None and the reason in the attempt."""
+    corner = worker.corner
+    session = worker.circuit(f"{vector.name}@{temp:g}", deck(vector, corner, worker.ports[vector.cell], temp))
+
+    # input edge, side inputs, hold and load
+    high = arcs.swing(vector.input_swing_pin(), corner)
+    rising = vector.edge == vectors.RISE
+    end = ramp(session, *((0.0, high) if rising else (high, 0.0)), slew * 1e-9 / 0.8)
+    for pin, level in vector.sides:
+        session.command(f"alter @vside_{pin}[dc] = {arcs.level_volts(level, pin, corner):g}")
+    if hold_rail(vector, corner) is not None:
+        session.command(f"alter @vhold[dc] = {hold_rail(vector, corner):g}")
+    session.command(f"alter cload c={external * 1e-12:.6g}")
+
+    # stop once the event's window closes
+    branches = {pin: f"{name}#branch" for pin, name in sources(vector).items()}
+    final, swing = final_level(vector, corner), arcs.swing(vector.pin, corner)
+    stop = ngspice.EventStop(end, vector.pin, final, swing, WINDOW_SHARE, branches, vector.pin, carrying(vector))
+    result = session.transient(arcs.TIME_STEP, end + EVENT_WINDOW, recipe, gmin, stop,
+                               vectors=(vector.pin, *branches.values()))
+    attempt = {"recipe": recipe, "gmin": gmin or 0.0, "status": result.status, "points": result.points,
+               "cpu": result.cpu}
+    if result.status != "settled":
+        return failed(attempt, result)
+    try:
+        values = figures(result.vectors, branches, vector, final, external * 1e-12, corner)
+    except measure.MeasureError as error:
+        attempt["error"] = str(error)
+        return None, attempt
+    return values, attempt
+
+
+def figures(waveforms, branches, vector, final, external, corner):
+    """The event's figures by pin from the run's vectors, with its checks: the charges of all pins added up, as a
+    share of the largest, and the output pin's charge over the window against the load times its voltage change."""
+    time = waveforms["time"]
+    output = waveforms[vector.pin]
+    currents = {pin: -np.asarray(waveforms[name], dtype=float) for pin, name in branches.items()}
+    measure.check_window(time, currents, output, final, arcs.swing(vector.pin, corner), WINDOW_SHARE, vector.pin,
+                         carrying(vector))
+    by_pin = measure.event(time, currents, output, final, external, vector.pin, carrying(vector))
+    for pin, item in by_pin.items():
+        if item["charge"] and abs(item["added_charge"]) > ADDED_SHARE_LIMIT * abs(item["charge"]):
+            raise measure.MeasureError(f"{pin}: the charge added past the window's end is "
+                                       f"{abs(item['added_charge'] / item['charge']) * 100:.1f} percent of its charge")
+    values = {"window_ns": (float(time[-1]) - arcs.EDGE_START) * 1e9, "output_end": float(output[-1]),
+              "window_charge": float(np.trapezoid(currents[vector.pin], time)),
+              "moved_charge": -external * (float(output[-1]) - float(output[0]))}
+    for pin, item in by_pin.items():
+        for name, value in item.items():
+            values[f"{pin}.{name}"] = value
+    return values
+
+
+def checks(values, pins):
+    """The event's checks, from its figures after any extrapolation: the charges of all pins added up, as a share
+    of the largest, and the output pin's charge over the window against the load times its voltage change there."""
+    charges = [values[f"{pin}.charge"] for pin in pins]
+    largest = max(abs(charge) for charge in charges)
+    moved = values["moved_charge"]
+    return {"kcl_share": abs(sum(charges)) / largest if largest else float("nan"),
+            "load_share": abs(values["window_charge"] - moved) / abs(moved) if moved else float("nan")}

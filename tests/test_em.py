@@ -1,0 +1,176 @@
+"""Electromigration paths, vectors and event measurements"""
+
+import math
+
+import numpy as np
+import pytest
+
+from padrate import measure, vectors
+from padrate.arcs import BUILT_CELLS
+
+
+# Vectors and paths
+
+@pytest.mark.parametrize("cell", BUILT_CELLS)
+def test_every_path_is_activated(cell):
+    print(f"{cell}: paths {vectors.CELL_PATHS[cell]}, vectors {[v.notation for v in vectors.cell_vectors(cell)]}")
+    assert vectors.cell_vectors(cell)
+    assert vectors.unactivated(cell) == []
+
+
+def test_a_missing_vector_leaves_a_path_unactivated():
+    print("Out30mA without its rising vector: charge, its short circuit and the gate drive are activated by none")
+    remaining = [vector for vector in vectors.cell_vectors("sg13g2_IOPadOut30mA") if vector.edge != vectors.RISE]
+    assert set(vectors.unactivated("sg13g2_IOPadOut30mA", remaining)) == {"charge", "short_circuit_rise",
+                                                                           "gate_drive"}
+
+
+def test_vector_set_is_orthogonal():
+    print("no two vectors of a cell describe the same input event")
+    assert vectors.overlapping(vectors.VECTORS) == []
+
+
+def test_a_repeated_event_is_found():
+    print("a vector listed twice under another side order is the same event")
+    first = vectors.Vector("nokit_cell", "c2p_en", "01", "pad", "Z1", (("c2p", "high"), ("x", "low")))
+    second = vectors.Vector("nokit_cell", "c2p_en", "01", "pad", "Z1", (("x", "low"), ("c2p", "high")))
+    assert vectors.overlapping([first, second]) == [(first.name, second.name)]
+
+
+def test_alf_notation():
+    print("ALF's notation of an output edge and of a release")
+    rise = vectors.vector_named("sg13g2_IOPadOut30mA.01c2p")
+    release = vectors.vector_named("sg13g2_IOPadTriOut16mA.10c2p_en.c2p1")
+    assert rise.notation == "(01 c2p -> 01 pad)"
+    assert release.notation == "(10 c2p_en)"
+
+
+def test_unknown_vector():
+    with pytest.raises(KeyError):
+        vectors.vector_named("nokit_cell.01c2p")
+
+
+# Peak
+
+@pytest.mark.parametrize("values, expected", [([1e-3, -3e-3, 2e-3], -3e-3), ([2e-3, -3e-3, 1e-3], -3e-3),
+                                              ([-1e-3, 3e-3, -2e-3], 3e-3), ([-2e-3, 3e-3, -1e-3], 3e-3)])
+def test_peak_keeps_the_sign_of_the_greatest_magnitude(values, expected):
+    print(f"{values}: peak {expected}")
+    assert measure.peak(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_peak_of_a_garbled_current_fails(values):
+    with pytest.raises(measure.MeasureError):
+        measure.peak(values)
+
+
+# Window
+
+def _closed(output=3.3 - 0.019 * 3.3, vss=0.9e-6, iovdd=10e-3 + 0.09e-3, pad=10e-3):
+    currents = {"vss": vss, "iovdd": iovdd, "pad": -pad}
+    peaks = {"vss": -1e-3, "iovdd": 12e-3, "pad": -10e-3}
+    return measure.window_closed(output, 3.3, 3.3, 0.02, currents, peaks, "pad", "iovdd")
+
+
+def test_window_closes_inside_every_limit():
+    assert _closed()
+
+
+def test_window_open_just_past_the_output_share():
+    print("output 2.1 percent of its swing from the rail, against 2")
+    assert not _closed(output=3.3 - 0.021 * 3.3)
+
+
+def test_window_open_just_past_the_decay_share():
+    print("vss at 0.11 percent of its peak, against 0.1, and 1.1 percent of the pad's present 0.1 mA")
+    assert not _closed(vss=1.1e-6, pad=0.1e-3, iovdd=0.1e-3)
+    assert _closed(vss=0.9e-6, pad=0.1e-3, iovdd=0.1e-3)
+
+
+def test_window_closes_on_a_displacement_current_inside_the_carry_match():
+    print("vss at 9 percent of its peak, but 0.9 percent of the pad's present current")
+    assert _closed(vss=0.09e-3)
+
+
+def test_window_open_on_a_current_past_both_shares():
+    print("vss at 11 percent of its peak and 1.1 percent of the pad's present current")
+    assert not _closed(vss=0.11e-3)
+
+
+def test_window_open_just_past_the_carry_match():
+    print("iovdd 1.1 percent of the pad's peak off the pad's current, against 1")
+    assert not _closed(iovdd=10e-3 + 0.11e-3)
+
+
+def test_release_window_needs_the_output_decayed():
+    currents, peaks = {"vdd": 0.0, "pad": 1.1e-6}, {"vdd": 1e-3, "pad": 1e-3}
+    assert not measure.window_closed(3.3, 3.3, 3.3, 0.02, currents, peaks, "pad", None)
+    currents["pad"] = 0.9e-6
+    assert measure.window_closed(3.3, 3.3, 3.3, 0.02, currents, peaks, "pad", None)
+
+
+# An RC event: the pad charges a load C through R from 0 to V, the supply carrying the load's current and that of the
+# pad's own capacitance, so that every figure has a closed form
+
+R, C, V, OWN = 300.0, 2e-12, 3.3, 0.2e-12
+TAU = R * (C + OWN)
+
+
+def _rc_event(stop):
+    """The event starts at 0 after a quiet stretch of 100 ps, as a run starts at its operating point."""
+    time = np.concatenate((np.linspace(-100e-12, -1e-16, 100), np.linspace(0.0, stop, 20001)))
+    after = np.clip(time, 0.0, None)
+    pad = np.where(time < 0, 0.0, V * (1 - np.exp(-after / TAU)))
+    load = np.where(time < 0, 0.0, C * V / TAU * np.exp(-after / TAU))
+    currents = {"iovdd": load * (C + OWN) / C, "pad": -load, "vss": np.zeros_like(time)}
+    return time, currents, pad
+
+
+def test_rc_event_against_the_closed_form():
+    stop = -TAU * math.log(0.015)
+    time, currents, pad = _rc_event(stop)
+    print(f"RC event to 1.5 percent of the rail: tau {TAU * 1e12:.0f} ps, window {stop * 1e12:.0f} ps")
+    measure.check_window(time, currents, pad, V, V, 0.02, "pad", "iovdd")
+    figures = measure.event(time, currents, pad, V, C, "pad", "iovdd")
+    whole = C * V
+    print(f"pad charge {figures['pad']['charge'] * 1e12:.5f} pC against {-whole * 1e12:.5f} pC, added "
+          f"{figures['pad']['added_charge'] * 1e12:.5f}")
+    assert figures["pad"]["charge"] == pytest.approx(-whole, rel=1e-4, abs=0)
+    # the supply carries the pad's own capacitance's charge too, whose last 1.5 percent is not added
+    assert figures["iovdd"]["charge"] == pytest.approx(whole * (C + OWN) / C - OWN * V * 0.015, rel=1e-4, abs=0)
+    assert figures["pad"]["added_charge"] == pytest.approx(-0.015 * whole, rel=1e-3, abs=0)
+    assert figures["pad"]["peak"] == pytest.approx(-C * V / TAU, rel=1e-6, abs=0)
+
+    # the squared-current integral of the whole exponential is (C V / tau)^2 tau / 2
+    sq = (C * V / TAU) ** 2 * TAU / 2
+    print(f"pad squared-current integral {figures['pad']['sq']:.5e} against {sq:.5e} A^2 s")
+    assert figures["pad"]["sq"] == pytest.approx(sq, rel=1e-3, abs=0)
+    assert figures["vss"]["charge"] == 0.0
+
+
+def test_rc_event_cut_short_fails():
+    print("the same event cut at 10 percent of the rail: the window is still open")
+    time, currents, pad = _rc_event(-TAU * math.log(0.10))
+    with pytest.raises(measure.MeasureError, match="still open"):
+        measure.check_window(time, currents, pad, V, V, 0.02, "pad", "iovdd")
+
+
+def test_event_without_its_carrying_current_fails():
+    time, currents, pad = _rc_event(-TAU * math.log(0.015))
+    del currents["iovdd"]
+    with pytest.raises(measure.MeasureError, match="iovdd"):
+        measure.event(time, currents, pad, V, C, "pad", "iovdd")
+
+
+def test_event_with_a_garbled_current_fails():
+    time, currents, pad = _rc_event(-TAU * math.log(0.015))
+    currents["vss"] = currents["vss"][:-5]
+    with pytest.raises(measure.MeasureError):
+        measure.event(time, currents, pad, V, C, "pad", "iovdd")
+
+
+def test_tail_of_a_current_that_does_not_decay_fails():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.exponential_tail(time, np.full_like(time, 1e-3))

@@ -185,6 +185,60 @@ the pad's diodes stall ngspice near either rail, and each is compared with a sec
 c2p and c2p_en pins use a 0.5 ns ramp with the pad loaded by 10 pF, so the run ends before the gate driver reaches
 iovdd.
 
+### Electromigration events
+
+The electromigration currents follow the cell method of the ALF tutorial (slides "EM rules for cells (1 of 2)" and "(2
+of 2)"): the current paths of each output stage are listed, an orthogonal set of input events (vectors) activates
+every path, and each path's currents are measured for each event. `padrate/vectors.py` holds the paths and vectors,
+`padrate/decks/em.py` with `em.sp.j2` runs one event, and `padrate/currents.py` turns the stored figures into currents
+and the report `reports/em_currents_typ_1p2V_3p3V_25C.md`.
+
+| path | conductor | taken on |
+|---|---|---|
+| charge | iovdd pin to pad pin through the PMOS clamp | the pad pin, rising pad edges |
+| discharge | pad pin to iovss pin through the NMOS clamp | the pad pin, falling pad edges |
+| short circuit | iovdd to iovss through both clamps | iovss on a rising pad edge, iovdd on a falling one |
+| gate drive | iovdd to vss through the level shifter that pulls the PMOS clamp's gate low | vss, rising pad edges |
+| core supply | vdd pin through the level shifters' inputs and the gate decode | vdd, every event of an output stage |
+| p2c stage | vdd and vss through the input stage, to the p2c pin | the p2c pin, pad events with the driver off |
+
+The vectors are each cell's input events that move the pad or p2c: `(01 c2p -> 01 pad)` and `(10 c2p -> 10 pad)` with
+the driver enabled; on the three-state pads c2p_en 01 and 10, each with c2p high and with c2p low; and `(01 pad -> 01
+p2c)` and `(10 pad -> 10 p2c)` with the driver off. The report's table shows which paths each vector activates, and
+`tests/test_em.py` fails if a path of a cell is activated by none of its vectors or two vectors name one event.
+
+How the paths are separated: every pin's current is taken from its own source. The four supplies, the input and the
+side inputs each have one, and a 0 V source sits in series between the output pin (pad, or p2c on the input stage)
+and its load. Each path is taken on the pin that carries it alone, never as the difference of two pin charges: on a
+rising Out30mA edge iovdd carries the load's charge and the gate drive's, while the pad pin carries the load's alone
+and vss the gate drive's alone. Each pin's own figures are stored and reported too, since the limits apply to
+conductors. Currents are into the cell.
+
+An event runs until its window closes: after the input ramp, the output within 5 percent of its swing from its final
+rail (as the timing runs, since the pad's DCN diode aborts falling runs within 1.5 to 2 percent of iovss); every
+other pin's current below 0.1 percent of its own peak, or below 1 percent of the output's present current, which is
+what the other rail's share of the pad's own capacitance carries while the pad settles; and the carrying supply's
+current (iovdd on a rising pad, iovss on a falling one) within 1 percent of the output's peak from the output's. The
+last rule is a share of the peak, not of the present current, because a 30 mA pad settles within 2.5 ns on 2 pF while
+its gate drive and short-circuit currents take 10 ns to decay, so its pad current is near zero by then. The charge
+still to move is added: the external load times the output's remaining distance to its rail, out of the output pin
+and in from the carrying supply; the squared-current integral of both gets the tail of an exponential fitted to the
+window's end. The pad's own capacitance times the same distance is not added to the supply, because padrate has no
+measured capacitance of a driven pad; `signoff/pending` keeps that open. The added share is stored with every event
+and held under 5.5 percent (the window's 5 percent of the swing's charge, and a tenth more). A run whose window never
+closes fails and is never given a value.
+
+Each event is tried at the default gmin by the three recipes, then at raised gmin pairs extrapolated to zero gmin, as
+the timing points are; every charge and current figure is extrapolated alike, and the window is the lower gmin's. The
+checks are computed after the extrapolation: the charges of all pins of an event add up to zero within 1 percent of
+the largest, and the output pin's charge over the window equals the load times the output's voltage change there
+within 0.5 percent. The kit's models are never changed.
+
+The grid of a vector is the kit's first, middle and last slews and loads of the timing arc it shares, since charge and
+peak current are smooth in both, over the temperature axis of `spec/em.toml` (-40 to 150 C; points outside the device
+models' -40 to 125 C are marked extrapolated). The CI sample runs the output pads' vectors (Out4mA, Out30mA,
+TriOut16mA) at the kit's first slew and middle load, at 25, 85 and 125 C.
+
 ## Accuracy
 
 The written tables are compared with the kit's sg13g2_io tables at the kit's grid points, and the report gives the
