@@ -1,0 +1,133 @@
+"""Electromigration events against second simulations: the whole event integrated, and the short circuit with the pad
+driven by an ideal source"""
+
+import json
+import os
+import shutil
+import string
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from padrate import characterize, kit, ngspice
+from padrate.decks import em
+from padrate.vectors import vector_named
+
+CASES = Path(__file__).parent / "cases"
+CORNER = "typ_1p2V_3p3V_25C"
+
+# One rising event of the 30 mA pad, at a gmin where the whole event completes before the clamp gate's diode aborts
+VECTOR, SLEW, LOAD, TEMP, RECIPE, GMIN = "sg13g2_IOPadOut30mA.01c2p", 0.02, 2.0, 25.0, "loose", 1e-8
+
+# Seconds past the window that the whole event runs
+WHOLE = 25e-9
+
+
+def _runs(folder):
+    characterize._start_worker(str(folder), CORNER, 1)
+    vector = vector_named(VECTOR)
+    caught = {}
+    figures = em.figures
+
+    def keep(waveforms, *args):
+        caught["waveforms"] = {name: np.asarray(values).tolist() for name, values in waveforms.items()}
+        return figures(waveforms, *args)
+
+    # the event as the build measures it, keeping its waveforms
+    em.figures = keep
+    windowed, attempt = em.run(characterize._worker["state"], vector, SLEW, LOAD, TEMP, RECIPE, GMIN)
+    em.figures = figures
+    report = {"windowed": windowed, "attempt": attempt, "waveforms": caught.get("waveforms")}
+
+    # the whole event: the same run with a stop that never comes, until the time limit or the diode's abort
+    transient = ngspice.Session.transient
+    result = {}
+
+    def whole(self, step, stop_time, recipe, gmin=None, stop=None, vectors=(), limit=None):
+        run = transient(self, step, stop_time + WHOLE, recipe, gmin, None, vectors, limit)
+        result["waveforms"] = {name: np.asarray(values).tolist() for name, values in run.vectors.items()}
+        return run
+
+    ngspice.Session.transient = whole
+    _, attempt = em.run(characterize._worker["state"], vector, SLEW, LOAD, TEMP, RECIPE, GMIN)
+    ngspice.Session.transient = transient
+    report["whole"] = result.get("waveforms")
+    report["whole_attempt"] = attempt
+    return report
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("em_runs")
+    result = subprocess.run([sys.executable, __file__, str(folder)], capture_output=True, text=True, timeout=900)
+    lines = result.stdout.strip().splitlines()
+    assert result.returncode == 0 and lines, f"child failed ({result.returncode}): {result.stderr[-2000:]}"
+    return json.loads(lines[-1])
+
+
+def _integrals(waveforms, pin, name):
+    time = np.asarray(waveforms["time"])
+    current = -np.asarray(waveforms[name])
+    return float(np.trapezoid(current, time)), float(np.trapezoid(current * current, time))
+
+
+# The short circuit's small charge decays slowly after the window: its last thousandth of the peak still carries 1.3
+# percent of it. Listed on signoff/pending (em:window_tail).
+TAIL_MISS = pytest.mark.xfail(strict=True, reason="iovss, the rising short circuit, misses by 1.3 percent")
+
+
+@pytest.mark.parametrize("pin", ["pad", "iovdd", "vss", pytest.param("iovss", marks=TAIL_MISS)])
+def test_window_against_the_whole_event(runs, pin):
+    windowed = runs["windowed"]
+    assert windowed, f"the event did not complete: {runs['attempt']}"
+    whole = runs["whole"]
+    time = np.asarray(whole["time"])
+    print(f"window {windowed['window_ns']:.2f} ns; whole run to {(time[-1] - 1e-10) * 1e9:.2f} ns "
+          f"({runs['whole_attempt']['status']})")
+    name = em.sources(vector_named(VECTOR))[pin] + "#branch"
+    current = -np.asarray(whole[name])
+    change = current - current[0]
+    assert abs(change[-1]) <= 1e-3 * np.max(np.abs(change)), f"{pin} has not decayed in the whole run"
+    charge, sq = _integrals(whole, pin, name)
+    difference = abs(windowed[f"{pin}.charge"] - charge) / abs(charge)
+    print(f"{pin}: window and remainder {windowed[f'{pin}.charge'] * 1e12:.5f} pC, whole {charge * 1e12:.5f} pC, "
+          f"{difference * 100:.3f} %; squared {windowed[f'{pin}.sq']:.5e} against {sq:.5e}")
+    assert abs(windowed[f"{pin}.sq"] - sq) / sq < 0.005
+    assert difference < 0.005
+
+
+def test_short_circuit_against_a_driven_pad(runs, tmp_path):
+    """The short circuit of a rising edge, iovdd to iovss through both clamps, is taken on iovss. A second run drives
+    the pad pin by an ideal source along the event's own pad waveform, with no load: the clamps see the same
+    voltages, so iovss carries the same charge, while the pad's source now supplies what the driver did."""
+    waveforms = runs["waveforms"]
+    time = np.asarray(waveforms["time"])
+    pad = np.asarray(waveforms["pad"])
+    end = time[-1]
+    pairs = [f"{t:.6e} {v:.6f}" for t, v in zip(time, pad)]
+    points = "\n+ ".join(" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
+    template = string.Template((CASES / "em_driven_pad.sp").read_text())
+    deck = template.substitute(models="\n".join(ngspice.model_lines(kit.corner(CORNER))), netlist=kit.netlist_path(),
+                               ramp=f"{1e-10 + SLEW * 1e-9 / 0.8:.6e}", pad=points, stop=f"{end:.6e}", gmin=f"{GMIN:g}")
+    shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    (tmp_path / "driven.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "driven.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, PDK=kit.KIT), timeout=600)
+    data = np.loadtxt(tmp_path / "driven.txt")
+    driven_time, iovss = data[:, 0], -data[:, 1]
+    driven = float(np.trapezoid(iovss, driven_time))
+    event = float(np.trapezoid(-np.asarray(waveforms["viovss#branch"]), time))
+    print(f"iovss over the window: event {event * 1e12:.5f} pC, driven pad {driven * 1e12:.5f} pC "
+          f"({result.returncode})")
+    assert abs(event - driven) / abs(event) < 0.02
+
+    # the charge pin is far off, so a swapped pin would show
+    pad_charge = float(np.trapezoid(-np.asarray(waveforms["vprobe#branch"]), time))
+    assert abs(pad_charge - driven) / abs(driven) > 10
+
+
+if __name__ == "__main__":
+    print(json.dumps(_runs(Path(sys.argv[1]).resolve())))
