@@ -1,12 +1,12 @@
 Design review findings
 ======================
 
-padrate characterises the IHP SG13G2 I/O pads from the kit's own transistor netlists with ngspice and writes
-Liberty. Four of the five pads of the first release are built at typ_1p2V_3p3V_25C, with their combinational, three-state
-enable and disable, and pad to p2c arcs. sg13g2_IOPadInOut30mA has its pins and capacitances, and its arcs are not
-built yet (``signoff/pending``). Electromigration, Verilog, SDF, the pad ring, the slow and fast corners and the
-planted faults come later. A finding whose part comes later reads "not built yet", and where
-``signoff/pending`` has a row that keeps the part open, the cell names that row so that you can follow it there.
+padrate characterises the IHP SG13G2 I/O pads from the kit's own transistor netlists with ngspice and writes Liberty.
+The five pads of the first release are built at typ_1p2V_3p3V_25C, with their combinational, three-state enable and
+disable, and pad to p2c arcs; the CI sample writes sg13g2_IOPadInOut30mA with its pins and capacitances only, and the
+full build (``padrate build``) its arcs. Electromigration, Verilog, SDF, the pad ring, the slow and fast corners and
+the planted faults come later. A finding whose part comes later reads "not built yet", and where ``signoff/pending``
+has a row that keeps the part open, the cell names that row so that you can follow it there.
 
 The first table holds the twelve findings of the design review of the architecture and its two lesser findings. The
 severity is the one that review gave. Where the measurements on this kit differ from the numbers in the plan, the row
@@ -95,8 +95,12 @@ Findings of the design review of the architecture
        "KLUnumeric object is NULL". A run that accepts no time point for HANG_CPU seconds of CPU is halted as hung,
        since the count rules never see it (survey and build runs of the 16 and 30 mA pads were seen to spin for over
        an hour in one time step), and a session whose hung run does not end on the halt is replaced by a fresh
-       worker. The four corners of each arc's grid run the whole ladder first, and the other points of an arc and
-       edge whose corners never completed at the default gmin start at the lowest pair that a corner completed at.
+       worker. Every deck ties the p substrate (``sub!``, the bulk of the kit's rppd resistors, which the netlist
+       declares no global for) to ground; while it floated, the input path's operating point was singular and some
+       runs of sg13g2_IOPadInOut30mA at raised gmin hung in it (``tests/test_ngspice.py::test_substrate_is_tied``).
+       The four corners of each arc's grid run the whole ladder first, and the other points of an arc and edge
+       where fewer than half of the corners completed at the default gmin start at the lowest pair that a corner
+       completed at.
        Not built yet: the stop rule of EM runs.
      - tests/test_ngspice.py::test_count_limit, test_collapse_before_the_count_limit,
        test_collapse_just_below_min_step, test_stop_above and test_stop_below. The completion report
@@ -139,12 +143,12 @@ Findings of the design review of the architecture
      - Two output pads at 1,296 points and 18 s a point take 3.2 hours on two workers, and two stalled signoff arcs
        sessions add 30 minutes, so CI cannot end within 60 minutes.
      - high
-     - CI builds the sample (``padrate build --sample``), the kit's first, middle and last slews and loads, 3 by 3,
-       plus the points that the load extension and refinement add, for Out4mA, IOPadIn, Out30mA and every arc of
-       TriOut16mA. InOut30mA repeats TriOut16mA's arc classes and is written with its pin capacitances only. An arc
-       whose base grid already misses the kit median is not refined. Views are written from the measurement store
-       alone. The unseen bench stands in for signoff's arcs sessions. Not built yet: the two EM temperatures and the
-       fault copies.
+     - CI builds the sample (``padrate build --sample``), the kit's first, middle and last slews and loads, 3
+       by 3, plus the points that the load extension and refinement add, for Out4mA, IOPadIn, Out30mA and every
+       arc of TriOut16mA. InOut30mA repeats TriOut16mA's arc classes and the sample writes it with its pin
+       capacitances only; the full build writes its arcs. An arc whose base grid already misses the kit median
+       is not refined. Views are written from the measurement store alone. The unseen bench stands in for
+       signoff's arcs sessions. Not built yet: the two EM temperatures and the fault copies.
      - A run of .ci/run under ``taskset -c 0,1``, which prints its own wall time. The figure belongs to the issue's
        closing note, not to this table.
    * - 11

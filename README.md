@@ -15,14 +15,19 @@ This release builds the five pads of the first release at the typical corner, ty
 | sg13g2_IOPadTriOut16mA | c2p to pad | combinational | in the library |
 | sg13g2_IOPadTriOut16mA | c2p_en to pad | three_state_enable | in the library |
 | sg13g2_IOPadTriOut16mA | c2p_en to pad | three_state_disable | characterised; left out of the library, see below |
-| sg13g2_IOPadInOut30mA | c2p to pad, c2p_en to pad, pad to p2c | as above | not built yet: pins and capacitances only, see below |
+| sg13g2_IOPadInOut30mA | c2p to pad | combinational | in the library (full build) |
+| sg13g2_IOPadInOut30mA | c2p_en to pad | three_state_enable | in the library (full build) |
+| sg13g2_IOPadInOut30mA | c2p_en to pad | three_state_disable | characterised; left out of the library, see below |
+| sg13g2_IOPadInOut30mA | pad to p2c | combinational | characterised; left out of the library, see below |
 
 Every pin carries its capacitance where the kit writes one, and every output pad its max_capacitance. The arcs of
-sg13g2_IOPadInOut30mA are characterised by the same code, but most of its runs stall at the default gmin and some hang
-in their operating point at raised gmin, so its points cost one to two minutes each, against seconds on the other
-pads, and its full build did not finish in the time this release had. Its arcs stand on `signoff/pending`. The slow and
-fast corners, electromigration, Verilog, SDF and the datasheet plots are not built yet. `signoff/pending` lists each
-of them with its reason.
+sg13g2_IOPadInOut30mA are written by the full build (`padrate build`); the CI sample writes that cell with its pins
+and capacitances only, since its arcs repeat TriOut16mA's classes and its points cost 18.5 CPU s each on average
+against 3.2 on TriOut16mA in the full build. The slow and fast corners, electromigration, Verilog, SDF and the
+datasheet plots are not built yet. `signoff/pending` lists each of them with its reason.
+
+The full build of all five cells (`padrate build --workers 6`, run beside other simulations on an 8-core machine) ran
+1804 timing points in 17196 CPU s and 3213 s, with no failed point (`reports/kit_median_typ_1p2V_3p3V_25C_full.md`).
 
 ## Install
 
@@ -196,7 +201,9 @@ measured error. Three kinds of arc are left out this way:
 | arc | misses | what the kit's table holds |
 |---|---|---|
 | pad to p2c (IOPadIn) | cell_rise | rows that differ from one another by 1e-6 ns, flat near 0.08 ns, while the measured rise delay turns negative on slow pad ramps because the receiver trips near 0.6 V |
+| pad to p2c (InOut30mA) | cell_rise | the same rows as IOPadIn's, differing by 1e-6 ns, and the same receiver |
 | three_state_disable (TriOut16mA) | rise_transition, fall_transition | transition tables equal to its disable delay tables entry for entry, changing by 5e-5 ns over the whole load axis |
+| three_state_disable (InOut30mA) | rise_transition, fall_transition | transition tables equal to its disable delay tables entry for entry; the rise tables change by 5e-5 ns over the load axis |
 
 The disable delays themselves meet the kit median. The figures are in `reports/kit_median_typ_1p2V_3p3V_25C.md`
 (CI sample) and `reports/kit_median_typ_1p2V_3p3V_25C_full.md` (full build).
