@@ -385,10 +385,12 @@ def compare(point, result, written, accuracy):
     return rows
 
 
-def summary(frame, corner_name, mismatches, failures):
+def summary(frame, corner_name, mismatches, failures, sample):
     """Worst ratio by arc and table, as a short Markdown report."""
+    built = "a CI sample (padrate build --sample)" if sample else "a full build (padrate build)"
     lines = [f"# Unseen points at {corner_name}", "",
-             "Written by the signoff bench `unseen` (`python3 -m padrate.unseen`, run by `signoff run signoff/padrate.toml`). "
+             "Written by the bench `unseen` (`python3 -m padrate.unseen`), which `signoff run signoff/padrate.toml` runs "
+             f"on the build in build/. This report is of the store of {built}. "
              "Each point is the centre of a grid rectangle of a written table, simulated by plain ngspice and compared with "
              "bilinear interpolation of the table. The ratio is the error over its bound of 5 percent or 2 ps, the larger. "
              "A three-state pad's table load includes the pad's own written capacitance, so its capacitor is the table "
@@ -414,7 +416,7 @@ def main():
     if not library.exists():
         raise BenchError(f"{library} is missing; run padrate build first")
     written = kit.read_header(corner.name, path=library)
-    store, _, _ = build.load_store("build", corner.name)
+    store, _, stored = build.load_store("build", corner.name)
     ports = kit.check_cells(arcs.BUILT_CELLS, corner_name=corner.name)
     folder = Path(settings["SIGNOFF_DIR"]) / "unseen"
     folder.mkdir(parents=True, exist_ok=True)
@@ -447,7 +449,7 @@ def main():
     report.mkdir(parents=True, exist_ok=True)
     frame = pd.DataFrame(rows)
     frame.to_csv(report / "unseen.csv", index=False)
-    (report / "unseen.md").write_text(summary(frame, corner.name, mismatches, failures))
+    (report / "unseen.md").write_text(summary(frame, corner.name, mismatches, failures, stored["sample"]))
     if failures:
         print(f"unseen bench: {len(failures)} points failed every recipe", file=sys.stderr)
         return 1
