@@ -249,6 +249,8 @@ class Characterisation:
             for step in (self.extend, self.refine):
                 self.side_by_side(step, self.arcs)
             self.em_records = self.pool.run(self.em_tasks())
+            for record in self.em_records:
+                record.setdefault("method", "failed")
         finally:
             self.pool.close()
         self.save(capacitances, time.time() - started)

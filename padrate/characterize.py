@@ -321,8 +321,8 @@ class Pool:
                 if record["kind"] == "survey":
                     shown = "surveyed"
                 if record["kind"] == "em":
-                    shown = "failed" if record["method"] == "failed" else \
-                        f"{record['method']} {record['recipe']} {record['window_ns']:.3g} ns"
+                    shown = f"failed {record.get('failure', '')}".strip() if record.get("method", "failed") == "failed" \
+                        else f"{record['method']} {record['recipe']} {record['window_ns']:.3g} ns"
                 left = len(waiting) + sum(1 for other in self.live if other["task"] is not None)
                 print(f"[{self.done} done, {left} left, {time.time() - started:.0f} s] {_label(record)} {shown}",
                       file=out, flush=True)

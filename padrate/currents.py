@@ -119,13 +119,15 @@ def report(frame, corner_name, summary):
     # checks
     done = frame[frame["method"] != "failed"]
     worst_kcl, worst_load = done["kcl_share"].max(), done["load_share"].max()
-    worst_added = pins.loc[pins["added_share"].idxmax()]
+    carried = pins[[row["pin"] in (vectors.vector_named(row["vector"]).pin, em.carrying(vectors.vector_named(row["vector"])))
+                    for _, row in pins.iterrows()]]
+    worst_added = carried.loc[carried["added_share"].idxmax()]
     lines += ["", "## Checks", "",
               "| check | worst | bound |", "|---|---|---|",
               f"| charges of all pins of an event added up, as a share of the largest | {worst_kcl * 100:.3f} % | 1 % |",
               f"| output pin's charge over the window against the load times its voltage change | "
               f"{worst_load * 100:.4f} % | 0.5 % |",
-              f"| charge added past the window's end, as a share of the pin's charge | "
+              f"| charge added past the window's end on the output and carrying pins, as a share of the pin's charge | "
               f"{worst_added['added_share'] * 100:.2f} % ({worst_added['vector']} {worst_added['pin']}) | "
               f"{ADDED_SHARE_LIMIT * 100:g} % |", ""]
 

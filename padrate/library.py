@@ -241,12 +241,12 @@ def class_medians(findings):
 def median_report(findings):
     """A short Markdown report of the kit median by arc class and by arc."""
     limit = spec.timing()["kit_median_plain_pct"]
-    store = findings["store"]
-    kind = "CI sample (padrate build --sample)" if store["sample"] else "full build (padrate build)"
+    stored = findings["store"]
+    kind = "CI sample (padrate build --sample)" if stored["sample"] else "full build (padrate build)"
     lines = [f"# Kit median at {findings['corner']}", "",
-             f"Written by `padrate write` from the store of a {kind}. Its characterisation ran {store['points']} "
-             f"timing points in {store['cpu_seconds']} CPU seconds and {store['wall_seconds']} s on {store['workers']} "
-             f"workers, {store['skipped_stages']} of them started above the default gmin. Each figure is the median, over the kit's grid points that "
+             f"Written by `padrate write` from the store of a {kind}. Its characterisation ran {stored['points']} "
+             f"timing points in {stored['cpu_seconds']} CPU seconds and {stored['wall_seconds']} s on {stored['workers']} "
+             f"workers, {stored['skipped_stages']} of them started above the default gmin. Each figure is the median, over the kit's grid points that "
              f"lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is "
              f"{limit:g} percent. An arc with a table past it is left out of the library whole.", "",
              "## By arc class", "",

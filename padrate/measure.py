@@ -103,33 +103,52 @@ def peak(current):
     return float(current[np.argmax(np.abs(current))])
 
 
-def window_closed(output, final, swing, share, currents, peaks, output_pin, carrying):
+# Share of the output pin's present current up to which another pin's current counts as the displacement current of
+# the pad's own capacitance to that pin's rail, which moves with the pad until it settles. On Out4mA at 3 pF the
+# iovdd pin carries 4 percent of the falling pad's current at the window's end.
+DISPLACED_SHARE = 0.15
+
+
+def decayed(value, start, peak_value, change_peak):
+    """Whether a pin's current has decayed to its static level: within DECAY_SHARE of its peak from zero, or within
+    DECAY_SHARE of the peak of its change from its operating-point value. The static current of a pin can differ
+    between the states before and after an event (the leakage through the clamp that is off), and it can be a
+    large share of the peak of a pin that the event barely moves."""
+    return abs(value) <= DECAY_SHARE * abs(peak_value) or abs(value - start) <= DECAY_SHARE * abs(change_peak)
+
+
+def window_closed(output, final, swing, share, currents, starts, peaks, change_peaks, output_pin, carrying):
     """Whether an event's window may end: the output within share of its final rail; every pin but the output
-    and the carrying supply decayed below DECAY_SHARE of its own peak, or carrying no more than CARRY_MATCH of
-    the output's present current, as the other rail's share of the pad's own capacitance does while the pad
-    settles; and the carrying supply's current within CARRY_MATCH of the output's peak from the output's.
-    currents and peaks hold each pin's present value and greatest magnitude so far."""
+    and the carrying supply decayed to its static level, or carrying no more than DISPLACED_SHARE of the output's
+    present current, as the other rail's share of the pad's own capacitance does while the pad settles; and the
+    carrying supply's current within CARRY_MATCH of the output's peak from the output's. currents, starts, peaks
+    and change_peaks hold each pin's present and first values and its greatest magnitudes so far, of itself and
+    of its change from the first value."""
     if abs(output - final) > share * swing:
         return False
+    out = abs(currents[output_pin] - starts[output_pin])
     for pin, value in currents.items():
         if pin in (output_pin, carrying):
             continue
-        if abs(value) > DECAY_SHARE * abs(peaks[pin]) and abs(value) > CARRY_MATCH * abs(currents[output_pin]):
+        if not decayed(value, starts[pin], peaks[pin], change_peaks[pin]) and \
+                abs(value - starts[pin]) > DISPLACED_SHARE * out:
             return False
     if carrying is None:
-        return abs(currents[output_pin]) <= DECAY_SHARE * abs(peaks[output_pin])
-    out, supply = abs(currents[output_pin]), abs(currents[carrying])
-    return abs(supply - out) <= CARRY_MATCH * abs(peaks[output_pin])
+        return decayed(currents[output_pin], starts[output_pin], peaks[output_pin], change_peaks[output_pin])
+    supply = abs(currents[carrying] - starts[carrying])
+    return abs(supply - out) <= CARRY_MATCH * abs(change_peaks[output_pin])
 
 
 def check_window(time, currents, output, final, swing, share, output_pin, carrying):
-    """Raise unless an event's waveforms end with its window closed, as the run's stop rule requires, each
-    current judged as its change from its first value."""
+    """Raise unless an event's waveforms end with its window closed, as the run's stop rule requires."""
     time, output = _waveform(time, output)
-    changes = {pin: _waveform(time, current)[1] - float(current[0]) for pin, current in currents.items()}
-    peaks = {pin: peak(change) for pin, change in changes.items()}
-    present = {pin: float(change[-1]) for pin, change in changes.items()}
-    if not window_closed(float(output[-1]), final, swing, share, present, peaks, output_pin, carrying):
+    values = {pin: _waveform(time, current)[1] for pin, current in currents.items()}
+    starts = {pin: float(value[0]) for pin, value in values.items()}
+    peaks = {pin: peak(value) for pin, value in values.items()}
+    change_peaks = {pin: peak(value - starts[pin]) for pin, value in values.items()}
+    present = {pin: float(value[-1]) for pin, value in values.items()}
+    if not window_closed(float(output[-1]), final, swing, share, present, starts, peaks, change_peaks, output_pin,
+                         carrying):
         raise MeasureError(f"the event's window is still open at {time[-1]:.4g} s")
 
 
@@ -176,6 +195,22 @@ def event(time, currents, output, final, external, output_pin, carrying):
     # an event that moves no load between rails, such as a release, has nothing still to move
     if carrying is None:
         return figures
+
+    # a pin that still carries displacement current moves with the output: its remainder is the output's remainder
+    # in the ratio of the two currents at the window's end
+    distance = final - float(output[-1])
+    out_end = float(currents[output_pin][-1]) - float(currents[output_pin][0])
+    for pin, current in currents.items():
+        if pin in (output_pin, carrying) or out_end == 0.0:
+            continue
+        value = np.asarray(current, dtype=float)
+        if decayed(float(value[-1]), float(value[0]), peak(value), peak(value - value[0])):
+            continue
+        charge = (float(value[-1]) - float(value[0])) / out_end * -external * distance
+        sq, _ = exponential_tail(time, value - value[0])
+        item = figures[pin]
+        item.update(charge=item["charge"] + charge, abs_charge=item["abs_charge"] + abs(charge), sq=item["sq"] + sq,
+                    added_charge=charge, added_sq=sq)
 
     # the charge still to move: out of the output pin into its load, and in from the carrying supply
     distance = final - float(output[-1])

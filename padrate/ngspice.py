@@ -112,29 +112,32 @@ class EventStop:
     """Ends an electromigration event once its window closes (measure.window_closed), after a time.
 
     vectors maps each pin to the ngspice vector of its current into the cell, taken with the sign of sign, and
-    output names the vector of the output's voltage. Each current is judged as its change from its first value,
-    the operating point's, so that a pin's static leakage is not taken for an event that has not decayed.
+    output names the vector of the output's voltage. The first values, the operating point's, are kept so that a
+    pin's static current is not taken for an event that has not decayed.
     """
 
     def __init__(self, after, output, final, swing, share, vectors, output_pin, carrying, sign=-1.0):
         self.after, self.output, self.final, self.swing, self.share = after, output, final, swing, share
         self.vectors, self.output_pin, self.carrying, self.sign = dict(vectors), output_pin, carrying, sign
         self.peaks = {pin: 0.0 for pin in self.vectors}
-        self.start = None
+        self.change_peaks = {pin: 0.0 for pin in self.vectors}
+        self.starts = None
         self.names = (output, *self.vectors.values())
 
     def met(self, now, values):
         voltage, *currents = values
-        if self.start is None:
-            self.start = list(currents)
-        present = {pin: self.sign * (value - first) for pin, value, first in zip(self.vectors, currents, self.start)}
+        present = {pin: self.sign * value for pin, value in zip(self.vectors, currents)}
+        if self.starts is None:
+            self.starts = dict(present)
         for pin, value in present.items():
             if abs(value) > abs(self.peaks[pin]):
                 self.peaks[pin] = value
+            if abs(value - self.starts[pin]) > abs(self.change_peaks[pin]):
+                self.change_peaks[pin] = value - self.starts[pin]
         if now < self.after:
             return False
-        return measure.window_closed(voltage, self.final, self.swing, self.share, present, self.peaks,
-                                     self.output_pin, self.carrying)
+        return measure.window_closed(voltage, self.final, self.swing, self.share, present, self.starts, self.peaks,
+                                     self.change_peaks, self.output_pin, self.carrying)
 
 
 @dataclass

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from padrate import measure, vectors
+from padrate import currents, measure, vectors
 from padrate.arcs import BUILT_CELLS
 
 
@@ -67,10 +67,11 @@ def test_peak_of_a_garbled_current_fails(values):
 
 # Window
 
-def _closed(output=3.3 - 0.019 * 3.3, vss=0.9e-6, iovdd=10e-3 + 0.09e-3, pad=10e-3):
+def _closed(output=3.3 - 0.049 * 3.3, vss=0.9e-6, iovdd=10e-3 + 0.09e-3, pad=10e-3):
     currents = {"vss": vss, "iovdd": iovdd, "pad": -pad}
-    peaks = {"vss": -1e-3, "iovdd": 12e-3, "pad": -10e-3}
-    return measure.window_closed(output, 3.3, 3.3, 0.02, currents, peaks, "pad", "iovdd")
+    starts = {"vss": 0.0, "iovdd": 0.0, "pad": 0.0}
+    peaks = {"vss": -1e-3 if abs(vss) < 1e-3 else -20e-3, "iovdd": 12e-3, "pad": -10e-3}
+    return measure.window_closed(output, 3.3, 3.3, 0.05, currents, starts, peaks, dict(peaks), "pad", "iovdd")
 
 
 def test_window_closes_inside_every_limit():
@@ -78,24 +79,36 @@ def test_window_closes_inside_every_limit():
 
 
 def test_window_open_just_past_the_output_share():
-    print("output 2.1 percent of its swing from the rail, against 2")
-    assert not _closed(output=3.3 - 0.021 * 3.3)
+    print("output 5.1 percent of its swing from the rail, against 5")
+    assert not _closed(output=3.3 - 0.051 * 3.3)
 
 
 def test_window_open_just_past_the_decay_share():
-    print("vss at 0.11 percent of its peak, against 0.1, and 1.1 percent of the pad's present 0.1 mA")
-    assert not _closed(vss=1.1e-6, pad=0.1e-3, iovdd=0.1e-3)
-    assert _closed(vss=0.9e-6, pad=0.1e-3, iovdd=0.1e-3)
+    print("vss at 0.11 percent of its peak, against 0.1, and above 15 percent of the pad's present 5 uA")
+    assert not _closed(vss=1.1e-6, pad=5e-6, iovdd=5e-6)
+    assert _closed(vss=0.9e-6, pad=5e-6, iovdd=5e-6)
 
 
-def test_window_closes_on_a_displacement_current_inside_the_carry_match():
-    print("vss at 9 percent of its peak, but 0.9 percent of the pad's present current")
-    assert _closed(vss=0.09e-3)
+def test_window_closes_on_a_static_current_that_moved():
+    print("vss 0.3 uA at its operating point and 0.31 uA now, 0.01 uA off, against a 0.1 mA peak of its change; "
+          "0.42 uA is open")
+    currents = {"vss": 3.1e-7, "iovdd": 0.5e-6, "pad": -0.5e-6}
+    starts = {"vss": 3.0e-7, "iovdd": 0.0, "pad": 0.0}
+    peaks = {"vss": 1e-4, "iovdd": 12e-3, "pad": -10e-3}
+    change_peaks = {"vss": 1e-4, "iovdd": 12e-3, "pad": -10e-3}
+    assert measure.window_closed(3.2, 3.3, 3.3, 0.05, currents, starts, peaks, change_peaks, "pad", "iovdd")
+    currents["vss"] = 4.2e-7
+    assert not measure.window_closed(3.2, 3.3, 3.3, 0.05, currents, starts, peaks, change_peaks, "pad", "iovdd")
+
+
+def test_window_closes_on_a_displacement_current_inside_its_share():
+    print("vss at 7 percent of its peak, but 14 percent of the pad's present current")
+    assert _closed(vss=1.4e-3)
 
 
 def test_window_open_on_a_current_past_both_shares():
-    print("vss at 11 percent of its peak and 1.1 percent of the pad's present current")
-    assert not _closed(vss=0.11e-3)
+    print("vss at 8 percent of its peak and 16 percent of the pad's present current")
+    assert not _closed(vss=1.6e-3)
 
 
 def test_window_open_just_past_the_carry_match():
@@ -104,10 +117,11 @@ def test_window_open_just_past_the_carry_match():
 
 
 def test_release_window_needs_the_output_decayed():
-    currents, peaks = {"vdd": 0.0, "pad": 1.1e-6}, {"vdd": 1e-3, "pad": 1e-3}
-    assert not measure.window_closed(3.3, 3.3, 3.3, 0.02, currents, peaks, "pad", None)
+    currents, starts = {"vdd": 0.0, "pad": 1.1e-6}, {"vdd": 0.0, "pad": 0.0}
+    peaks = {"vdd": 1e-3, "pad": 1e-3}
+    assert not measure.window_closed(3.3, 3.3, 3.3, 0.05, currents, starts, peaks, dict(peaks), "pad", None)
     currents["pad"] = 0.9e-6
-    assert measure.window_closed(3.3, 3.3, 3.3, 0.02, currents, peaks, "pad", None)
+    assert measure.window_closed(3.3, 3.3, 3.3, 0.05, currents, starts, peaks, dict(peaks), "pad", None)
 
 
 # An RC event: the pad charges a load C through R from 0 to V, the supply carrying the load's current and that of the
@@ -131,7 +145,7 @@ def test_rc_event_against_the_closed_form():
     stop = -TAU * math.log(0.015)
     time, currents, pad = _rc_event(stop)
     print(f"RC event to 1.5 percent of the rail: tau {TAU * 1e12:.0f} ps, window {stop * 1e12:.0f} ps")
-    measure.check_window(time, currents, pad, V, V, 0.02, "pad", "iovdd")
+    measure.check_window(time, currents, pad, V, V, 0.05, "pad", "iovdd")
     figures = measure.event(time, currents, pad, V, C, "pad", "iovdd")
     whole = C * V
     print(f"pad charge {figures['pad']['charge'] * 1e12:.5f} pC against {-whole * 1e12:.5f} pC, added "
@@ -153,7 +167,7 @@ def test_rc_event_cut_short_fails():
     print("the same event cut at 10 percent of the rail: the window is still open")
     time, currents, pad = _rc_event(-TAU * math.log(0.10))
     with pytest.raises(measure.MeasureError, match="still open"):
-        measure.check_window(time, currents, pad, V, V, 0.02, "pad", "iovdd")
+        measure.check_window(time, currents, pad, V, V, 0.05, "pad", "iovdd")
 
 
 def test_event_without_its_carrying_current_fails():
@@ -174,3 +188,19 @@ def test_tail_of_a_current_that_does_not_decay_fails():
     time = np.linspace(0.0, 1e-9, 11)
     with pytest.raises(measure.MeasureError):
         measure.exponential_tail(time, np.full_like(time, 1e-3))
+
+
+# Currents at a frequency, against a hand calculation
+
+def test_currents_at_the_reference_frequency():
+    print("6.6 pC, 6.7 pC as a magnitude and 5.06e-14 A^2 s at 100 MHz: 0.66 mA, 0.67 mA and 2.249 mA RMS")
+    average, absolute, rms = currents.at_frequency(6.6e-12, 6.7e-12, 5.06e-14, 100e6)
+    assert average == pytest.approx(0.66e-3, rel=1e-9, abs=0)
+    assert absolute == pytest.approx(0.67e-3, rel=1e-9, abs=0)
+    assert rms == pytest.approx(2.2494e-3, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("frequency, sq", [(0.0, 1e-14), (-1e6, 1e-14), (1e8, -1e-20)])
+def test_currents_of_a_garbled_event_fail(frequency, sq):
+    with pytest.raises(currents.CurrentError):
+        currents.at_frequency(1e-12, 1e-12, sq, frequency)

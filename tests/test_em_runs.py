@@ -74,9 +74,9 @@ def _integrals(waveforms, pin, name):
     return float(np.trapezoid(current, time)), float(np.trapezoid(current * current, time))
 
 
-# The short circuit's small charge decays slowly after the window: its last thousandth of the peak still carries 1.3
+# The short circuit's small charge decays slowly after the window: what is left past it carries 2.4
 # percent of it. Listed on signoff/pending (em:window_tail).
-TAIL_MISS = pytest.mark.xfail(strict=True, reason="iovss, the rising short circuit, misses by 1.3 percent")
+TAIL_MISS = pytest.mark.xfail(strict=True, reason="iovss, the rising short circuit, misses by 2.4 percent")
 
 
 @pytest.mark.parametrize("pin", ["pad", "iovdd", "vss", pytest.param("iovss", marks=TAIL_MISS)])

@@ -108,8 +108,11 @@ def figures(waveforms, branches, vector, final, external, corner):
     measure.check_window(time, currents, output, final, arcs.swing(vector.pin, corner), WINDOW_SHARE, vector.pin,
                          carrying(vector))
     by_pin = measure.event(time, currents, output, final, external, vector.pin, carrying(vector))
-    for pin, item in by_pin.items():
-        if item["charge"] and abs(item["added_charge"]) > ADDED_SHARE_LIMIT * abs(item["charge"]):
+    # the output and the carrying supply hold the remainder of the load's charge; a displaced pin's remainder is at
+    # most DISPLACED_SHARE of the output's by the window's rule
+    for pin in (vector.pin, carrying(vector)):
+        item = by_pin.get(pin)
+        if item and item["charge"] and abs(item["added_charge"]) > ADDED_SHARE_LIMIT * abs(item["charge"]):
             raise measure.MeasureError(f"{pin}: the charge added past the window's end is "
                                        f"{abs(item['added_charge'] / item['charge']) * 100:.1f} percent of its charge")
     values = {"window_ns": (float(time[-1]) - arcs.EDGE_START) * 1e9, "output_end": float(output[-1]),

@@ -1,0 +1,70 @@
+"""The CI sample's electromigration events: completion, the checks of every completed event and the report"""
+
+from pathlib import Path
+
+import pandas as pd
+import pytest
+
+from padrate import store, vectors
+from padrate.decks import em
+
+CORNER = "typ_1p2V_3p3V_25C"
+OUTPUT_PADS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA", "sg13g2_IOPadTriOut16mA")
+
+
+@pytest.fixture(scope="module")
+def events(sample_build):
+    return store.load_em(sample_build, CORNER)
+
+
+def test_sample_runs_every_output_pad_vector_at_three_temperatures(events):
+    for cell in OUTPUT_PADS:
+        for vector in vectors.cell_vectors(cell):
+            temps = sorted(events.loc[events["vector"] == vector.name, "temp"])
+            print(f"{vector.name}: {temps}")
+            assert temps == [25.0, 85.0, 125.0]
+
+
+def test_kirchhoff_on_every_completed_event(events):
+    done = events[events["method"] != "failed"]
+    print(f"{len(done)} of {len(events)} events completed; worst sum {done['kcl_share'].max() * 100:.3f} percent")
+    assert len(done) > 0
+    assert (done["kcl_share"] <= 0.01).all()
+
+
+@pytest.mark.parametrize("cell", OUTPUT_PADS)
+def test_load_charge_on_a_rising_and_a_falling_event(events, cell):
+    """The pad pin's charge over the window against the load times the pad's voltage change there."""
+    for edge in (vectors.RISE, vectors.FALL):
+        name = f"{cell}.{edge}c2p" + (".c2p_en1" if cell == "sg13g2_IOPadTriOut16mA" else "")
+        done = events[(events["vector"] == name) & (events["method"] != "failed")]
+        assert not done.empty, f"no {name} event completed"
+        row = done.iloc[0]
+        print(f"{name} at {row['temp']:g} C: {row['window_charge'] * 1e12:.4f} pC against "
+              f"{row['moved_charge'] * 1e12:.4f} pC, {row['load_share'] * 100:.4f} percent")
+        assert row["load_share"] <= 0.005
+
+
+def test_added_share_of_every_completed_event(events):
+    done = events[events["method"] != "failed"]
+    for _, row in done.iterrows():
+        vector = vectors.vector_named(row["vector"])
+        for pin in (vector.pin, em.carrying(vector)):
+            if pin and row[f"{pin}.charge"]:
+                assert abs(row[f"{pin}.added_charge"]) <= em.ADDED_SHARE_LIMIT * abs(row[f"{pin}.charge"])
+
+
+def test_failed_events_stand_on_the_pending_list(events):
+    rows = Path("signoff/pending").read_text()
+    failed = events[events["method"] == "failed"]
+    for _, row in failed.iterrows():
+        key = f"em_event:{row['vector']}@{row['temp']:g}C/{CORNER}"
+        print(f"failed: {key}")
+        assert key in rows
+
+
+def test_report_of_the_sample(sample_build):
+    text = (Path(sample_build) / "reports" / CORNER / "em_currents.md").read_text()
+    for heading in ("## Vectors and paths", "## Completion", "## Checks", "## Path currents", "## Pin currents"):
+        assert heading in text
+    assert "Paths activated by none of the vectors: none." in text
