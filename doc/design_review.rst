@@ -101,7 +101,9 @@ Findings of the design review of the architecture
        The four corners of each arc's grid run the whole ladder first, and the other points of an arc and edge
        where fewer than half of the corners completed at the default gmin start at the lowest pair that a corner
        completed at.
-       Not built yet: the stop rule of EM runs.
+       An electromigration event stops when its window closes (``measure.window_closed``, README section
+       Electromigration events), tested in ``tests/test_em.py`` and against the whole event in
+       ``tests/test_em_runs.py``.
      - tests/test_ngspice.py::test_count_limit, test_collapse_before_the_count_limit,
        test_collapse_just_below_min_step, test_stop_above and test_stop_below. The completion report
        reports/completion_typ_1p2V_3p3V_25C.md, written by ``python3 -m padrate.survey``, gives each recipe's
@@ -148,7 +150,8 @@ Findings of the design review of the architecture
        arc of TriOut16mA. InOut30mA repeats TriOut16mA's arc classes and the sample writes it with its pin
        capacitances only; the full build writes its arcs. An arc whose base grid already misses the kit median
        is not refined. Views are written from the measurement store alone. The unseen bench stands in for
-       signoff's arcs sessions. Not built yet: the two EM temperatures and the fault copies.
+       signoff's arcs sessions. The sample runs its output pads' electromigration events at 25, 85 and 125 C. Not
+       built yet: the fault copies.
      - A run of .ci/run under ``taskset -c 0,1``, which prints its own wall time. The figure belongs to the issue's
        closing note, not to this table.
    * - 11

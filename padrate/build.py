@@ -248,12 +248,39 @@ class Characterisation:
             self.simulate([point for arc in live for point in self.grid_points(arc)], "grid")
             for step in (self.extend, self.refine):
                 self.side_by_side(step, self.arcs)
-            self.em_records = self.pool.run(self.em_tasks())
-            for record in self.em_records:
-                record.setdefault("method", "failed")
+            self.em_records = self.run_em(self.em_tasks())
         finally:
             self.pool.close()
         self.save(capacitances, time.time() - started)
+
+    def run_em(self, tasks):
+        """Run the events at the corner's own temperature first; the other events of each vector then start at the
+        ladder stage that it completed at there, with that recipe first and the stages below tried last, as the
+        timing points of an arc and edge learn from its grid corners. Falling events at 85 C stall under the fast
+        and alternate recipes at every pair below the one the loose recipe completes at, for minutes each."""
+        temp = float(kit.corner(self.corner_name).temp)
+        records = self.pool.run([task for task in tasks if task["temp"] == temp])
+        for record in records:
+            record.setdefault("method", "failed")
+        learned = {}
+        for vector in {record["vector"] for record in records}:
+            done = [record for record in records if record["vector"] == vector and record["method"] != "failed"]
+            if done:
+                stage = min(record["stage"] for record in done)
+                counts = collections.Counter(record["recipe"] for record in done if record["stage"] == stage)
+                learned[vector] = (stage, sorted(counts, key=lambda name: (-counts[name], name))[0])
+        rest = []
+        for task in tasks:
+            if task["temp"] != temp:
+                if task["vector"] in learned:
+                    stage, recipe = learned[task["vector"]]
+                    order = [recipe] + [name for name in ngspice.RECIPES if name != recipe]
+                    task = dict(task, start=stage, recipes=",".join(order))
+                rest.append(task)
+        later = self.pool.run(rest)
+        for record in later:
+            record.setdefault("method", "failed")
+        return records + later
 
     def em_tasks(self):
         """One task for each event of every vector of the characterised cells, on its grid."""

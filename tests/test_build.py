@@ -369,3 +369,52 @@ def test_build_of_an_unknown_cell_fails(tmp_path, capsys):
     assert cli.main(["build", "--cells", "nokit_cell", "--root", str(tmp_path)]) == 1
     assert "no built cell nokit_cell" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+# Electromigration events learn their ladder start from the corner's own temperature
+
+class _EventPool:
+    """Events at 25 C completed as listed by vector; the others recorded as sent."""
+
+    def __init__(self, completed):
+        self.completed, self.sent = completed, []
+
+    def run(self, tasks):
+        self.sent.append(tasks)
+        records = []
+        for task in tasks:
+            method, stage, recipe = self.completed.get((task["vector"], task["slew"]), ("failed", None, ""))
+            records.append(dict(task, method=method, stage=stage, recipe=recipe) if task["temp"] == 25.0
+                           else dict(task, method="failed"))
+        return records
+
+
+def _event_tasks(vector, temps=(25.0, 85.0), slews=(0.02, 2.5)):
+    return [{"kind": "em", "vector": vector, "slew": slew, "load": 3.0, "temp": temp, "external": 3.0}
+            for temp in temps for slew in slews]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["as-listed", "reversed"])
+def test_em_events_start_at_the_lowest_stage_of_the_corner_temperature(reverse):
+    print("a vector completed at 25 C at stages 4 (fast) and 3 (loose): its 85 C events start at 3, loose first")
+    completed = {("v", 0.02): ("zero_gmin", 4, "fast"), ("v", 2.5): ("zero_gmin", 3, "loose")}
+    if reverse:
+        completed = {("v", 0.02): ("zero_gmin", 3, "loose"), ("v", 2.5): ("zero_gmin", 4, "fast")}
+    state = _characterisation({})
+    state.corner_name = CORNER
+    state.pool = _EventPool(completed)
+    records = state.run_em(_event_tasks("v"))
+    first, later = state.pool.sent
+    assert [task["temp"] for task in first] == [25.0, 25.0]
+    assert all(task["start"] == 3 and task["recipes"].split(",")[0] == "loose" for task in later)
+    assert sorted(later[0]["recipes"].split(",")) == sorted(build.ngspice.RECIPES)
+    assert len(records) == 4
+
+
+def test_em_events_of_a_vector_that_failed_at_the_corner_temperature_run_the_whole_ladder():
+    print("a vector that completed nowhere at 25 C: its 85 C events start at the default gmin")
+    state = _characterisation({})
+    state.corner_name = CORNER
+    state.pool = _EventPool({})
+    state.run_em(_event_tasks("w"))
+    assert all("start" not in task for task in state.pool.sent[1])

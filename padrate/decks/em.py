@@ -19,8 +19,14 @@ ADDED_SHARE_LIMIT = 1.1 * WINDOW_SHARE
 # Figures of a run that describe its window rather than the event, which are not extrapolated to zero gmin
 WINDOW_FIELDS = ("window_ns", "output_end")
 
-# Longest time after the input ramp that an event's window may take
-EVENT_WINDOW = 100e-9
+# Longest time after the input ramp that an event's window may take. The CI sample's completed windows end within
+# 18 ns of the edge.
+EVENT_WINDOW = 50e-9
+
+# Accepted points after which an event's run counts as stalled: 10,000 points cover EVENT_WINDOW at the longest
+# step, while a run that crawls at a few femtoseconds a step would otherwise take minutes to reach the timing runs'
+# limit
+POINT_LIMIT = 15_000
 
 # A released pad is held at its starting rail by a switched pull, opened at this time, ahead of the input edge
 HOLD_OPEN = 0.5 * arcs.EDGE_START
@@ -86,7 +92,7 @@ def run(worker, vector, slew, external, temp, recipe, gmin):
     final, swing = final_level(vector, corner), arcs.swing(vector.pin, corner)
     stop = ngspice.EventStop(end, vector.pin, final, swing, WINDOW_SHARE, branches, vector.pin, carrying(vector))
     result = session.transient(arcs.TIME_STEP, end + EVENT_WINDOW, recipe, gmin, stop,
-                               vectors=(vector.pin, *branches.values()))
+                               vectors=(vector.pin, *branches.values()), limit=POINT_LIMIT)
     attempt = {"recipe": recipe, "gmin": gmin or 0.0, "status": result.status, "points": result.points,
                "cpu": result.cpu}
     if result.status != "settled":

@@ -23,8 +23,11 @@ This release builds the five pads of the first release at the typical corner, ty
 Every pin carries its capacitance where the kit writes one, and every output pad its max_capacitance. The arcs of
 sg13g2_IOPadInOut30mA are written by the full build (`padrate build`); the CI sample writes that cell with its pins
 and capacitances only, since its arcs repeat TriOut16mA's classes and its points cost 18.5 CPU s each on average
-against 3.2 on TriOut16mA in the full build. The slow and fast corners, electromigration, Verilog, SDF and the
-datasheet plots are not built yet. `signoff/pending` lists each of them with its reason.
+against 3.2 on TriOut16mA in the full build. padrate measures the electromigration currents of an output stage per
+activation vector: the CI sample runs its output pads' events at 25, 85 and 125 C
+(`reports/em_currents_typ_1p2V_3p3V_25C.md`), and the full build's electromigration grid has not been run yet; their
+limits, frequency tables and written forms, the slow and fast corners, Verilog, SDF and the datasheet plots are not
+built yet. `signoff/pending` lists each of them with its reason.
 
 The full build of all five cells (`padrate build --workers 6`, run beside other simulations on an 8-core machine) ran
 1804 timing points in 17196 CPU s and 3213 s, with no failed point (`reports/kit_median_typ_1p2V_3p3V_25C_full.md`).
@@ -49,9 +52,9 @@ A build prints one line per finished point with the count left. It writes:
 
 | path | content |
 |---|---|
-| build/measurements/CORNER/ | every point with its recipe, gmin pair, attempts and deck hash (parquet), and the final grids |
+| build/measurements/CORNER/ | every timing point and electromigration event with its recipe, gmin pair, attempts and deck hash (parquet), and the final grids |
 | build/lib/padrate_CORNER.lib | the Liberty library |
-| build/reports/CORNER/ | the kit median by arc class (Markdown, CSV and one histogram per class), and the findings |
+| build/reports/CORNER/ | the kit median by arc class (Markdown, CSV and one histogram per class), the findings, and the electromigration currents (`em_currents.md`) |
 | build/runs/workerN/ | each worker's run folder with its rendered decks |
 
 The CI sample holds every arc of sg13g2_IOPadOut4mA, sg13g2_IOPadIn, sg13g2_IOPadOut30mA and sg13g2_IOPadTriOut16mA,
@@ -221,20 +224,27 @@ conductors. Currents are into the cell.
 
 An event runs until its window closes: after the input ramp, the output within 5 percent of its swing from its final
 rail (as the timing runs, since the pad's DCN diode aborts falling runs within 1.5 to 2 percent of iovss); every
-other pin's current below 0.1 percent of its own peak, or below 1 percent of the output's present current, which is
-what the other rail's share of the pad's own capacitance carries while the pad settles; and the carrying supply's
-current (iovdd on a rising pad, iovss on a falling one) within 1 percent of the output's peak from the output's. The
-last rule is a share of the peak, not of the present current, because a 30 mA pad settles within 2.5 ns on 2 pF while
-its gate drive and short-circuit currents take 10 ns to decay, so its pad current is near zero by then. The charge
-still to move is added: the external load times the output's remaining distance to its rail, out of the output pin
-and in from the carrying supply; the squared-current integral of both gets the tail of an exponential fitted to the
-window's end. The pad's own capacitance times the same distance is not added to the supply, because padrate has no
-measured capacitance of a driven pad; `signoff/pending` keeps that open. The added share is stored with every event
-and held under 5.5 percent (the window's 5 percent of the swing's charge, and a tenth more). A run whose window never
-closes fails and is never given a value.
+other pin's current back at its static level, within 0.1 percent of its peak from zero or from its operating-point
+value (the static current of a pin differs between the states before and after an edge, through the clamp that is
+off), or no more than 15 percent of the output's present current, which is what the other rail's share of the pad's
+own capacitance carries while the pad settles (4 percent on iovdd of a falling Out4mA pad at 3 pF); and the carrying
+supply's current (iovdd on a rising pad, iovss on a falling one) within 1 percent of the output's peak from the
+output's. The last rule is a share of the peak, not of the present current, because a 30 mA pad settles within 2.5
+ns on 2 pF while its gate drive and short-circuit currents take 10 ns to decay, so its pad current is near zero by
+then. The charge still to move is added: the external load times the output's remaining distance to its rail, out of
+the output pin and in from the carrying supply, and on a pin still carrying displacement current the output's
+remainder in the ratio of the two currents at the window's end; each squared-current integral gets the tail of an
+exponential fitted to the window's end. The pad's own capacitance times the distance is not added to the carrying
+supply, because padrate has no measured capacitance of a driven pad; `signoff/pending` keeps that open. The added
+share of the output and carrying pins is stored with every event and held under 5.5 percent (the window's 5 percent
+of the swing's charge, and a tenth more). A run whose window never closes fails and is never given a value.
 
 Each event is tried at the default gmin by the three recipes, then at raised gmin pairs extrapolated to zero gmin, as
 the timing points are; every charge and current figure is extrapolated alike, and the window is the lower gmin's. The
+events at the corner's own temperature run first, and the other events of each vector start at the lowest stage that
+one of them completed at, with its recipe first and the stages below tried last: falling events at 85 C otherwise
+stall under the fast and alternate recipes at every pair below the one where the loose recipe completes, for minutes
+each. An event's run stops at 15,000 accepted points, which cover its 50 ns window at the longest step. The
 checks are computed after the extrapolation: the charges of all pins of an event add up to zero within 1 percent of
 the largest, and the output pin's charge over the window equals the load times the output's voltage change there
 within 0.5 percent. The kit's models are never changed.
