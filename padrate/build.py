@@ -257,7 +257,8 @@ class Characterisation:
         """Run the events at the corner's own temperature first; the other events of each vector then start at the
         ladder stage that it completed at there, with that recipe first and the stages below tried last, as the
         timing points of an arc and edge learn from its grid corners. Falling events at 85 C stall under the fast
-        and alternate recipes at every pair below the one the loose recipe completes at, for minutes each."""
+        and alternate recipes at every pair below the one the loose recipe completes at: 440 CPU s for the falling
+        Out30mA event at 85 C in a sample build without this rule."""
         temp = float(kit.corner(self.corner_name).temp)
         records = self.pool.run([task for task in tasks if task["temp"] == temp])
         for record in records:

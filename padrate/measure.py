@@ -90,8 +90,8 @@ DECAY_SHARE = 1e-3
 
 # Share of the output pin's peak by which the supply that carries the load's current may differ from the output
 # pin's current at the window's end. The output of a 30 mA pad settles within 2.5 ns on 2 pF, while its gate drive
-# and short-circuit currents take 10 ns to decay, so by then the output carries nearly nothing and a share of its
-# present current could never be met.
+# and short-circuit currents take 10 ns to decay (a rising Out30mA event at 0.02 ns, loose recipe at 1e-8 S), so by
+# then the output carries nearly nothing and a share of its present current could never be met.
 CARRY_MATCH = 0.01
 
 
@@ -105,7 +105,7 @@ def peak(current):
 
 # Share of the output pin's present current up to which another pin's current counts as the displacement current of
 # the pad's own capacitance to that pin's rail, which moves with the pad until it settles. On Out4mA at 3 pF the
-# iovdd pin carries 4 percent of the falling pad's current at the window's end.
+# iovdd pin carries 4 percent of the falling pad's current at the window's end (0.02 ns, alternate recipe at 1e-8 S).
 DISPLACED_SHARE = 0.15
 
 

@@ -223,31 +223,33 @@ and vss the gate drive's alone. Each pin's own figures are stored and reported t
 conductors. Currents are into the cell.
 
 An event runs until its window closes: after the input ramp, the output within 5 percent of its swing from its final
-rail (as the timing runs, since the pad's DCN diode aborts falling runs within 1.5 to 2 percent of iovss); every
-other pin's current back at its static level, within 0.1 percent of its peak from zero or from its operating-point
-value (the static current of a pin differs between the states before and after an edge, through the clamp that is
-off), or no more than 15 percent of the output's present current, which is what the other rail's share of the pad's
-own capacitance carries while the pad settles (4 percent on iovdd of a falling Out4mA pad at 3 pF); and the carrying
-supply's current (iovdd on a rising pad, iovss on a falling one) within 1 percent of the output's peak from the
-output's. The last rule is a share of the peak, not of the present current, because a 30 mA pad settles within 2.5
-ns on 2 pF while its gate drive and short-circuit currents take 10 ns to decay, so its pad current is near zero by
-then. The charge still to move is added: the external load times the output's remaining distance to its rail, out of
-the output pin and in from the carrying supply, and on a pin still carrying displacement current the output's
-remainder in the ratio of the two currents at the window's end; each squared-current integral gets the tail of an
-exponential fitted to the window's end. The pad's own capacitance times the distance is not added to the carrying
-supply, because padrate has no measured capacitance of a driven pad; `signoff/pending` keeps that open. The added
-share of the output and carrying pins is stored with every event and held under 5.5 percent (the window's 5 percent
-of the swing's charge, and a tenth more). A run whose window never closes fails and is never given a value.
+rail (as the timing runs, since the pad's DCN diode aborts falling runs within 1.5 to 2 percent of iovss); every other
+pin's current back at its static level, within 0.1 percent of its peak from zero or from its operating-point value
+(the static current of a pin differs between the states before and after an edge, through the clamp that is off), or
+no more than 15 percent of the output's present current, which is what the other rail's share of the pad's own
+capacitance carries while the pad settles (4 percent on iovdd of a falling Out4mA pad at 0.02 ns and 3 pF, in a run at
+1e-8 S with the alternate recipe); and the carrying supply's current (iovdd on a rising pad, iovss on a falling one)
+within 1 percent of the output's peak from the output's. The last rule is a share of the peak, not of the present
+current, because a 30 mA pad settles within 2.5 ns on 2 pF while its gate drive and short-circuit currents take 10 ns
+to decay, so its pad current is near zero by then (a rising Out30mA event at 0.02 ns, loose recipe at 1e-8 S, as in
+`tests/test_em_runs.py`). The charge still to move is added: the external load times the output's remaining distance
+to its rail, out of the output pin and in from the carrying supply, and on a pin still carrying displacement current
+the output's remainder in the ratio of the two currents at the window's end; each squared-current integral gets the
+tail of an exponential fitted to the window's end. The pad's own capacitance times the distance is not added to the
+carrying supply, because padrate has no measured capacitance of a driven pad; `signoff/pending` keeps that open. The
+added share of the output and carrying pins is stored with every event and held under 5.5 percent (the window's 5
+percent of the swing's charge, and a tenth more). A run whose window never closes fails and is never given a value.
 
 Each event is tried at the default gmin by the three recipes, then at raised gmin pairs extrapolated to zero gmin, as
 the timing points are; every charge and current figure is extrapolated alike, and the window is the lower gmin's. The
 events at the corner's own temperature run first, and the other events of each vector start at the lowest stage that
 one of them completed at, with its recipe first and the stages below tried last: falling events at 85 C otherwise
-stall under the fast and alternate recipes at every pair below the one where the loose recipe completes, for minutes
-each. An event's run stops at 15,000 accepted points, which cover its 50 ns window at the longest step. The
-checks are computed after the extrapolation: the charges of all pins of an event add up to zero within 1 percent of
-the largest, and the output pin's charge over the window equals the load times the output's voltage change there
-within 0.5 percent. The kit's models are never changed.
+stall under the fast and alternate recipes at every pair below the one where the loose recipe completes (in a sample
+build without this rule the falling Out30mA event at 85 C took 440 CPU s, and the sample's 30 events 3346 CPU s,
+against 1884 with it). An event's run stops at 15,000 accepted points, which cover its 50 ns window at the longest
+step. The checks are computed after the extrapolation: the charges of all pins of an event add up to zero within 1
+percent of the largest, and the output pin's charge over the window equals the load times the output's voltage change
+there within 0.5 percent. The kit's models are never changed.
 
 The grid of a vector is the kit's first, middle and last slews and loads of the timing arc it shares, since charge and
 peak current are smooth in both, over the temperature axis of `spec/em.toml` (-40 to 150 C; points outside the device
