@@ -49,6 +49,14 @@ def em_grid(header, vector, sample):
     return slews, loads, [float(temp) for temp in spec.em()["axes"]["temperature_c"]]
 
 
+def lowest_stage(completed):
+    """The lowest ladder stage of completed records, and the recipes with the one that completed there most often
+    first."""
+    stage = min(record["stage"] for record in completed)
+    counts = collections.Counter(record["recipe"] for record in completed if record["stage"] == stage)
+    return stage, sorted(ngspice.RECIPES, key=lambda name: -counts[name])
+
+
 def transition_limit(header, arc):
     pin = header.pins.get((arc.cell, arc.pin), {})
     return pin.get("max_transition") or header.default_max_transition
@@ -119,9 +127,7 @@ class Characterisation:
         default = [record for record in done if record["method"] == "default"]
         if len(done) < LEARN_POINTS or not raised or 2 * len(default) >= len(done):
             return 0, list(ngspice.RECIPES)
-        stage = min(record["stage"] for record in raised)
-        counts = collections.Counter(record["recipe"] for record in raised if record["stage"] == stage)
-        return stage, sorted(ngspice.RECIPES, key=lambda name: -counts[name])
+        return lowest_stage(raised)
 
     def grid_corners(self, arc):
         slews, loads = self.grids[arc.name]
@@ -267,15 +273,12 @@ class Characterisation:
         for vector in {record["vector"] for record in records}:
             done = [record for record in records if record["vector"] == vector and record["method"] != "failed"]
             if done:
-                stage = min(record["stage"] for record in done)
-                counts = collections.Counter(record["recipe"] for record in done if record["stage"] == stage)
-                learned[vector] = (stage, sorted(counts, key=lambda name: (-counts[name], name))[0])
+                learned[vector] = lowest_stage(done)
         rest = []
         for task in tasks:
             if task["temp"] != temp:
                 if task["vector"] in learned:
-                    stage, recipe = learned[task["vector"]]
-                    order = [recipe] + [name for name in ngspice.RECIPES if name != recipe]
+                    stage, order = learned[task["vector"]]
                     task = dict(task, start=stage, recipes=",".join(order))
                 rest.append(task)
         later = self.pool.run(rest)
@@ -311,7 +314,7 @@ class Characterisation:
             rows.append(dict(record, role="grid" if on_grid else "probe"))
         store.write_table(pd.DataFrame(rows), folder / "timing.parquet")
         store.write_table(pd.DataFrame(capacitances), folder / "capacitance.parquet")
-        store.write_table(pd.DataFrame(self.em_records or [{"vector": None}]).dropna(how="all"),
+        store.write_table(pd.DataFrame(self.em_records, columns=None if self.em_records else ["vector"]),
                           folder / "em.parquet")
         offsets = {f"{arc}/{edge}": value for (arc, edge), value in self.offsets.items()}
         summary = {"corner": self.corner_name, "sample": self.sample, "grids": self.grids, "failed": self.failed,

@@ -53,21 +53,29 @@ def render_timing(arc, corner, ports):
     return PROCEDURES[arc.procedure].deck(arc, corner, ports)
 
 
+def _left_out(recipe, gmin):
+    """The attempt of a run that hung on an earlier point of its arc and edge, which is not run again, else None."""
+    if run_name(recipe, gmin) in _worker["state"].exclude:
+        return {"recipe": recipe, "gmin": gmin or 0.0, "status": "hung", "points": 0, "cpu": 0.0}
+    return None
+
+
 def _timing_run(arc, edge, slew, load, recipe, gmin, external=None):
     """One transient of one point by the arc's procedure; load is the table's, external the capacitor's."""
-    worker = _worker["state"]
-    if run_name(recipe, gmin) in worker.exclude:
-        return None, {"recipe": recipe, "gmin": gmin or 0.0, "status": "hung", "points": 0, "cpu": 0.0}
-    return PROCEDURES[arc.procedure].run(worker, arc, edge, slew, load if external is None else external,
+    skipped = _left_out(recipe, gmin)
+    if skipped:
+        return None, skipped
+    return PROCEDURES[arc.procedure].run(_worker["state"], arc, edge, slew, load if external is None else external,
                                          recipe, gmin)
 
 
-def _zero_gmin(arc, edge, slew, load, recipes, pair, attempts, external=None):
-    """Runs at a pair of raised gmin values by the first recipe that completes both, extrapolated to zero."""
+def _zero_gmin(run, recipes, pair, attempts, keep=()):
+    """Runs at a pair of raised gmin values by the first recipe that completes both, each figure extrapolated to
+    zero gmin; the figures named in keep are the lower gmin's. run(recipe, gmin) gives (values, attempt)."""
     for recipe in recipes:
         runs = []
         for gmin in pair:
-            values, attempt = _timing_run(arc, edge, slew, load, recipe, gmin, external)
+            values, attempt = run(recipe, gmin)
             attempts.append(attempt)
             if not values:
                 break
@@ -75,8 +83,15 @@ def _zero_gmin(arc, edge, slew, load, recipes, pair, attempts, external=None):
         if len(runs) == 2:
             low, high = runs
             share = pair[0] / (pair[1] - pair[0])
-            return recipe, {name: low[name] - share * (high[name] - low[name]) for name in ("delay", "transition")}
+            return recipe, {name: low[name] if name in keep else low[name] - share * (high[name] - low[name])
+                            for name in low}
     return None
+
+
+def _stages(start):
+    """The raised gmin pairs by ladder stage, from the start on, then the stages below it."""
+    stages = list(enumerate(ngspice.GMIN_PAIRS, 1))
+    return [item for item in stages if item[0] >= start] + [item for item in stages if item[0] < start]
 
 
 def timing_point(task):
@@ -107,9 +122,9 @@ def timing_point(task):
 
     # raised gmin pairs, extrapolated to zero
     recipes = [record["recipe"]] if record["recipe"] else order
-    stages = list(enumerate(ngspice.GMIN_PAIRS, 1))
-    for stage, pair in [item for item in stages if item[0] >= start] + [item for item in stages if item[0] < start]:
-        extrapolated = _zero_gmin(arc, edge, slew, load, recipes, pair, attempts, external)
+    for stage, pair in _stages(start):
+        extrapolated = _zero_gmin(lambda recipe, gmin: _timing_run(arc, edge, slew, load, recipe, gmin, external),
+                                  recipes, pair, attempts)
         if extrapolated is None:
             continue
         recipe, values = extrapolated
@@ -141,10 +156,10 @@ def capacitance_point(task, ramp=None):
 
 
 def _em_run(vector, slew, external, temp, recipe, gmin):
-    worker = _worker["state"]
-    if run_name(recipe, gmin) in worker.exclude:
-        return None, {"recipe": recipe, "gmin": gmin or 0.0, "status": "hung", "points": 0, "cpu": 0.0}
-    return em.run(worker, vector, slew, external, temp, recipe, gmin)
+    skipped = _left_out(recipe, gmin)
+    if skipped:
+        return None, skipped
+    return em.run(_worker["state"], vector, slew, external, temp, recipe, gmin)
 
 
 def em_point(task):
@@ -169,26 +184,14 @@ def em_point(task):
 
     if start == 0:
         values = at_default()
-    stages = list(enumerate(ngspice.GMIN_PAIRS, 1))
     if values is None:
-        for stage, pair in [item for item in stages if item[0] >= start] + [item for item in stages if item[0] < start]:
-            for recipe in order:
-                runs = []
-                for gmin in pair:
-                    found, attempt = _em_run(vector, slew, external, temp, recipe, gmin)
-                    attempts.append(attempt)
-                    if not found:
-                        break
-                    runs.append(found)
-                if len(runs) == 2:
-                    low, high = runs
-                    share = pair[0] / (pair[1] - pair[0])
-                    # every charge and current figure goes to zero gmin; the window is the lower gmin's
-                    values = {name: low[name] - share * (high[name] - low[name]) if name not in em.WINDOW_FIELDS
-                              else low[name] for name in low}
-                    record.update(method="zero_gmin", recipe=recipe, stage=stage, pair=f"{pair[0]:g}/{pair[1]:g}")
-                    break
-            if values is not None:
+        # every charge and current figure goes to zero gmin; the window is the lower gmin's
+        for stage, pair in _stages(start):
+            extrapolated = _zero_gmin(lambda recipe, gmin: _em_run(vector, slew, external, temp, recipe, gmin),
+                                      order, pair, attempts, keep=em.WINDOW_FIELDS)
+            if extrapolated is not None:
+                recipe, values = extrapolated
+                record.update(method="zero_gmin", recipe=recipe, stage=stage, pair=f"{pair[0]:g}/{pair[1]:g}")
                 break
     if values is None and start > 0:
         values = at_default()

@@ -86,6 +86,12 @@ def report(frame, corner_name, summary):
     reference = settings["currents"]["reference_frequency_mhz"]
     model_range = settings["temperature"]["model_range_c"]
     frequency = reference * 1e6
+
+    # events in the order of the vector list, then by temperature, slew and load, whatever order the pool ran them in
+    order = {vector.name: index for index, vector in enumerate(vectors.VECTORS)}
+    if len(frame):
+        frame = frame.assign(order=frame["vector"].map(order)).sort_values(["order", "temp", "slew", "load"],
+                                                                          kind="stable")
     built = "CI sample (padrate build --sample)" if summary.get("sample") else "full build (padrate build)"
     lines = [f"# Electromigration currents at {corner_name}", "",
              f"Written by `padrate write` from the store of a {built}: {summary.get('em_points', 0)} events in "

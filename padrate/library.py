@@ -94,7 +94,8 @@ def assemble(root, corner_name):
     grids = summary["grids"]
     findings = {"corner": corner_name, "median": [], "left_out": [], "max_capacitance": [], "failed": [],
                 "capacitance": [], "offsets": summary.get("offsets", {}), "kit_tables": kit_facts(header),
-                "store": {key: summary.get(key) for key in ("sample", "cpu_seconds", "wall_seconds", "points", "workers")}}
+                "store": {key: summary.get(key) for key in ("sample", "cpu_seconds", "wall_seconds", "points", "workers",
+                                                            "em_points", "em_cpu_seconds")}}
     findings["store"]["skipped_stages"] = int((timing["start"] > 0).sum()) if "start" in timing else 0
     cells, candidates = {}, {}
 
@@ -204,8 +205,8 @@ def write(root, corner_name):
                                  f"{point['padrate']:.6g}", f"{point['error_pct']:.3f}"])
     histograms(findings, reports)
     (reports / "kit_median.md").write_text(median_report(findings))
-    _, _, summary = store.load(root, corner_name)
-    (reports / "em_currents.md").write_text(currents.report(store.load_em(root, corner_name), corner_name, summary))
+    (reports / "em_currents.md").write_text(currents.report(store.load_em(root, corner_name), corner_name,
+                                                            findings["store"]))
     return path, findings
 
 

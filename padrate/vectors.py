@@ -91,6 +91,10 @@ class Vector:
             active += ["discharge", "short_circuit_fall"]
         return active
 
+    def levels(self, edge=None):
+        """Side inputs, each high or low, as an arc's levels; the event fixes its own edge."""
+        return dict(self.sides)
+
     def input_swing_pin(self):
         return self.related if self.related in CORE_PINS else "pad"
 

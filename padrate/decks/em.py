@@ -3,7 +3,7 @@
 import numpy as np
 
 from .. import arcs, kit, measure, ngspice, vectors
-from . import failed, ramp, render
+from . import failed, ramp, render, set_sides
 
 # Share of its swing from the final rail within which the output must be before an event's window may close. The
 # charge still to move beyond it is added analytically (measure.event).
@@ -81,8 +81,7 @@ def run(worker, vector, slew, external, temp, recipe, gmin):
     high = arcs.swing(vector.input_swing_pin(), corner)
     rising = vector.edge == vectors.RISE
     end = ramp(session, *((0.0, high) if rising else (high, 0.0)), slew * 1e-9 / 0.8)
-    for pin, level in vector.sides:
-        session.command(f"alter @vside_{pin}[dc] = {arcs.level_volts(level, pin, corner):g}")
+    set_sides(session, vector, vector.edge, corner)
     if hold_rail(vector, corner) is not None:
         session.command(f"alter @vhold[dc] = {hold_rail(vector, corner):g}")
     session.command(f"alter cload c={external * 1e-12:.6g}")
