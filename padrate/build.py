@@ -326,6 +326,52 @@ class Characterisation:
         store.write_summary(summary, folder / "grids.json")
 
 
+def electromigration(root, corner_name, workers=None, cells=None, temps=None):
+    """Simulate the electromigration events of a stored build again, on its stored grids, pad capacitances and
+    failed arcs, and put them into its event table in place of the stored events at the same points. cells and
+    temps, a part of the specification's temperature axis, leave the other events as they are."""
+    _, _, summary = store.load(root, corner_name)
+    chosen = [arc for arc in (sample_arcs() if summary["sample"] else ARCS) if cells is None or arc.cell in cells]
+    characterisation = Characterisation(root, corner_name, summary["sample"], workers, chosen)
+    characterisation.offsets = {tuple(key.rsplit("/", 1)): value for key, value in summary["offsets"].items()}
+    characterisation.failed = dict(summary["failed"])
+    tasks = characterisation.em_tasks()
+    if temps is not None:
+        axis = {task["temp"] for task in tasks}
+        unknown = sorted(set(temps) - axis)
+        if unknown:
+            raise kit.KitError(f"no temperature {', '.join(f'{temp:g}' for temp in unknown)} C on the electromigration "
+                               f"axis {', '.join(f'{temp:g}' for temp in sorted(axis))}")
+        tasks = [task for task in tasks if task["temp"] in temps]
+    started = time.time()
+    characterisation.pool = characterize.Pool(characterisation.root / "runs", corner_name, workers)
+    try:
+        print(f"simulating {len(tasks)} electromigration events at {corner_name} on "
+              f"{characterisation.pool.workers} workers", flush=True)
+        records = characterisation.run_em(tasks)
+    finally:
+        characterisation.pool.close()
+
+    where = store.folder(root, corner_name)
+    try:
+        stored = store.load_em(root, corner_name).to_dict("records")
+    except FileNotFoundError:
+        stored = []
+    rows = merged_events(stored, records)
+    store.write_table(pd.DataFrame(rows), where / "em.parquet")
+    summary.update(em_points=len(rows), em_cpu_seconds=round(sum(record.get("cpu", 0.0) for record in rows)),
+                   em_wall_seconds=round(time.time() - started + summary.get("em_wall_seconds", 0)))
+    store.write_summary(summary, where / "grids.json")
+    return records
+
+
+def merged_events(stored, records):
+    """The stored events with those at the points of the new records replaced by them."""
+    fields = ("vector", "slew", "load", "temp")
+    new = {tuple(record[name] for name in fields) for record in records}
+    return [record for record in stored if tuple(record[name] for name in fields) not in new] + list(records)
+
+
 def capacitance_tasks():
     """Both edges of every pin at its ramp, and at its second ramp where it has one."""
     tasks = []

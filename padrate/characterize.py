@@ -11,7 +11,7 @@ from pathlib import Path
 from . import kit, ngspice
 from .arcs import (ARCS, BUILT_CELLS, CAPACITANCE_PINS, CORE_PINS, EDGE_START, SETTLE_SHARE, SETTLE_WINDOW,  # noqa: F401
                    TIME_STEP, Arc, CapacitancePin, arc_named, edge_thresholds, input_rises, swing, thresholds)
-from .decks import capacitance, deck_hash, delay, disable, em
+from .decks import capacitance, deck_hash, delay, disable, em, own_capacitance
 from .vectors import vector_named
 
 PROCEDURES = {"delay": delay, "disable": disable}
@@ -155,27 +155,38 @@ def capacitance_point(task, ramp=None):
     return record
 
 
-def _em_run(vector, slew, external, temp, recipe, gmin):
+def _em_run(vector, slew, external, temp, recipe, gmin, own):
     skipped = _left_out(recipe, gmin)
     if skipped:
         return None, skipped
-    return em.run(_worker["state"], vector, slew, external, temp, recipe, gmin)
+    return em.run(_worker["state"], vector, slew, external, temp, recipe, gmin, own)
 
 
 def em_point(task):
     """Measure one electromigration event by the recipes in order at the default gmin, else at raised gmin pairs
-    extrapolated to zero gmin, every figure alike. The task's start and recipes act as in timing_point."""
+    extrapolated to zero gmin, every figure alike. The task's start and recipes act as in timing_point. An event
+    that drives its output to a rail first measures the output's own capacitance there, at the event's
+    temperature, for the charge that the carrying supply still moves past the window's end."""
     vector = vector_named(task["vector"])
     slew, load, temp = task["slew"], task["load"], task["temp"]
     external = task.get("external", load)
     start = task.get("start", 0)
     order = task["recipes"].split(",") if task.get("recipes") else list(ngspice.RECIPES)
     attempts, values = [], None
-    record = dict(task, method="failed", recipe="", stage=None, pair="")
+    record = dict(task, method="failed", recipe="", stage=None, pair="", own_capacitance=None)
+    if em.carrying(vector) is not None:
+        try:
+            own = own_capacitance.run(_worker["state"], vector, temp, em.final_level(vector, _worker["state"].corner))
+        except ngspice.NgspiceError as error:
+            record.update(attempts=repr([{"recipe": "ac", "status": "failed", "error": str(error), "cpu": 0.0}]),
+                          cpu=0.0, deck="")
+            return record
+        record["own_capacitance"] = own
+    own = record["own_capacitance"] or 0.0
 
     def at_default():
         for recipe in order:
-            found, attempt = _em_run(vector, slew, external, temp, recipe, None)
+            found, attempt = _em_run(vector, slew, external, temp, recipe, None, own)
             attempts.append(attempt)
             if found:
                 record.update(method="default", recipe=recipe, stage=0)
@@ -187,7 +198,7 @@ def em_point(task):
     if values is None:
         # every charge and current figure goes to zero gmin; the window is the lower gmin's
         for stage, pair in _stages(start):
-            extrapolated = _zero_gmin(lambda recipe, gmin: _em_run(vector, slew, external, temp, recipe, gmin),
+            extrapolated = _zero_gmin(lambda recipe, gmin: _em_run(vector, slew, external, temp, recipe, gmin, own),
                                       order, pair, attempts, keep=em.WINDOW_FIELDS)
             if extrapolated is not None:
                 recipe, values = extrapolated

@@ -19,6 +19,14 @@ def main(argv=None):
     run.add_argument("--root", default="build")
     run.add_argument("--cells", nargs="+", metavar="CELL", help="characterise only these cells (default: every built cell)")
 
+    events = commands.add_parser("em", help="simulate the electromigration events of a stored build again and "
+                                 "rewrite its views")
+    events.add_argument("--corner", action="append")
+    events.add_argument("--root", default="build")
+    events.add_argument("--workers", type=int, default=None)
+    events.add_argument("--cells", nargs="+", metavar="CELL", help="only these cells' events")
+    events.add_argument("--temps", nargs="+", type=float, metavar="C", help="only these temperatures of the axis")
+
     rewrite = commands.add_parser("write", help="rewrite the views from the stored measurements")
     rewrite.add_argument("--corner", action="append")
     rewrite.add_argument("--root", default="build")
@@ -38,6 +46,12 @@ def main(argv=None):
                 chosen = [arc for arc in pool if arc.cell in arguments.cells]
             for name in corners:
                 build.Characterisation(arguments.root, name, arguments.sample, arguments.workers, chosen).run()
+        if arguments.command == "em":
+            unknown = sorted(set(arguments.cells or ()) - set(arcs.BUILT_CELLS))
+            if unknown:
+                raise kit.KitError(f"no built cell {', '.join(unknown)}; built cells: {', '.join(arcs.BUILT_CELLS)}")
+            for name in corners:
+                build.electromigration(arguments.root, name, arguments.workers, arguments.cells, arguments.temps)
         for name in corners:
             path, findings = library.write(arguments.root, name)
             print(f"wrote {path}")

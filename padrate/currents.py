@@ -118,6 +118,19 @@ def report(frame, corner_name, summary):
     lines += [f"- {row['vector']} slew {row['slew']:g} ns, load {row['load']:g} pF, {row['temp']:g} C"
               for _, row in failed.iterrows()]
 
+    # own capacitance of the driven output at its final rail, one small-signal run for each event
+    if "own_capacitance" in frame.columns and frame["own_capacitance"].notna().any():
+        lines += ["", "## Own capacitance of the driven output", "",
+                  "The output pin's capacitance at its final rail, with the driver holding it there, from the pin's "
+                  "small-signal admittance at the event's temperature (README, Electromigration events). The carrying "
+                  "supply takes it times the output's distance to its rail past the window's end, with the load.", "",
+                  "| vector | temperature (C) | own capacitance (pF) |", "|---|---|---|"]
+        for (name, temp), group in frame[frame["own_capacitance"].notna()].groupby(["vector", "temp"], sort=False):
+            values = group["own_capacitance"]
+            text = f"{values.iloc[0]:.4f}" if values.max() - values.min() <= 1e-9 else \
+                f"{values.min():.4f} to {values.max():.4f}"
+            lines.append(f"| `{vectors.vector_named(name).notation}` {name} | {_temp(temp, model_range)} | {text} |")
+
     pins = pin_rows(frame, frequency)
     if pins.empty:
         return "\n".join(lines + ["", "No event completed, so no current is reported."]) + "\n"

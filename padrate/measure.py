@@ -171,14 +171,14 @@ def exponential_tail(time, current):
     return float(last * last * tau / 2), float(tau)
 
 
-def event(time, currents, output, final, external, output_pin, carrying):
+def event(time, currents, output, final, external, output_pin, carrying, own=0.0):
     """Peak, signed charge, charge as a magnitude and squared-current integral of each pin's current into the
     cell over an event's window, in A, C and A^2 s.
 
     The charge still to move at the window's end is added: the external load times the output's remaining distance
-    to its rail, out of the output pin and in from the carrying supply. The output's own capacitance times the same
-    distance is not added to the supply (see the README). Their squared-current integrals get the tail of an
-    exponential fitted to the window's end. The added parts are returned with each pin.
+    to its rail out of the output pin, and the external load and the output's own capacitance (own, in F) times the
+    same distance in from the carrying supply. Their squared-current integrals get the tail of an exponential fitted
+    to the window's end. The added parts are returned with each pin.
     """
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float)
@@ -214,7 +214,7 @@ def event(time, currents, output, final, external, output_pin, carrying):
 
     # the charge still to move: out of the output pin into its load, and in from the carrying supply
     distance = final - float(output[-1])
-    added = {output_pin: -external * distance, carrying: external * distance}
+    added = {output_pin: -external * distance, carrying: (external + own) * distance}
     for pin, charge in added.items():
         sq, _ = exponential_tail(time, currents[pin]) if charge else (0.0, 0.0)
         item = figures[pin]

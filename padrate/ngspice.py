@@ -181,6 +181,7 @@ class Session:
         self.stopped = self.stalled = False
         self.now = 0.0
         self.recent = collections.deque(maxlen=STALL_POINTS)
+        self.watching = False
         self._index = None
         self._callbacks = [_SendChar(self._on_char), _SendStat(lambda *args: 0), _Exit(self._on_exit),
                            _SendData(self._on_data), _SendInit(self._on_init), _Running(self._on_running)]
@@ -214,6 +215,9 @@ class Session:
         return 0
 
     def _on_data(self, values, count, ident, user):
+        # only a transient's points are watched; a small-signal run's come with no time vector
+        if not self.watching:
+            return 0
         self.count += 1
         data = values.contents
         if self._index is None:
@@ -274,6 +278,26 @@ class Session:
         info = pointer.contents
         return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
 
+    def admittance(self, source, frequency):
+        """The small-signal branch current of a source at one frequency, at the default options: a complex number."""
+        self.command(f"option {DEFAULT_OPTIONS}")
+        self.watching = False
+        mark = len(self.output)
+        self.command(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
+        log = self.output[mark:]
+        if any("rror" in line or "aborted" in line for line in log):
+            self.command("destroy all")
+            raise NgspiceError("the small-signal run failed: " + " | ".join(line for line in log if "stderr" in line)[-300:])
+        pointer = self.lib.ngGet_Vec_Info(f"{source}#branch".encode())
+        if not pointer or not pointer.contents.v_compdata or pointer.contents.v_length != 1:
+            self.command("destroy all")
+            raise NgspiceError(f"the small-signal run gave no complex current of {source}")
+        info = pointer.contents
+        pair = ctypes.cast(info.v_compdata, ctypes.POINTER(ctypes.c_double))
+        value = complex(pair[0], pair[1])
+        self.command("destroy all")
+        return value
+
     def transient(self, step, stop_time, recipe, gmin=None, stop=None, vectors=(), limit=None):
         """Run one transient and return its vectors; halted on the stop rule or the point limit."""
         self.command(f"option {DEFAULT_OPTIONS}")
@@ -283,6 +307,7 @@ class Session:
 
         limit = limit or POINT_LIMIT
         self.count, self.stop, self.stopped, self.stalled, self._index = 0, stop, False, False, None
+        self.watching = True
         self.missing = None
         self.now = -1.0
         self.recent.clear()
@@ -316,6 +341,7 @@ class Session:
         if halted is None:
             aborted = any("aborted" in line or "too small" in line or "rror" in line for line in log)
             halted = "aborted" if aborted else ("settled" if self.stopped else "ended")
+        self.watching = False
         run = Run(halted, self.count, log=log, cpu=cpu)
         if self.count:
             run.vectors = {name: self.vector(name) for name in ("time", *vectors)}

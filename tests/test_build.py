@@ -418,3 +418,31 @@ def test_em_events_of_a_vector_that_failed_at_the_corner_temperature_run_the_who
     state.pool = _EventPool({})
     state.run_em(_event_tasks("w"))
     assert all("start" not in task for task in state.pool.sent[1])
+
+
+# Electromigration events of a stored build simulated again (padrate em)
+
+def test_em_again_replaces_the_events_at_the_same_points():
+    stored = [{"vector": "a", "slew": 0.02, "load": 3.0, "temp": 25.0, "method": "failed"},
+              {"vector": "a", "slew": 0.02, "load": 3.0, "temp": 85.0, "method": "default"}]
+    again = [{"vector": "a", "slew": 0.02, "load": 3.0, "temp": 25.0, "method": "zero_gmin"},
+             {"vector": "b", "slew": 0.02, "load": 3.0, "temp": 25.0, "method": "default"}]
+    rows = build.merged_events(stored, again)
+    assert len(rows) == 3
+    assert [row["method"] for row in rows if (row["vector"], row["temp"]) == ("a", 25.0)] == ["zero_gmin"]
+    assert [row["method"] for row in rows if (row["vector"], row["temp"]) == ("a", 85.0)] == ["default"]
+
+
+def test_em_again_at_a_temperature_off_the_axis_fails(tmp_path):
+    folder = store.folder(tmp_path, CORNER)
+    folder.mkdir(parents=True)
+    for name in ("timing.parquet", "capacitance.parquet"):
+        pd.DataFrame({"cell": []}).to_parquet(folder / name)
+    store.write_summary({"sample": True, "offsets": {}, "failed": {}}, folder / "grids.json")
+    with pytest.raises(kit.KitError, match="no temperature 30 C"):
+        build.electromigration(tmp_path, CORNER, cells=["sg13g2_IOPadOut4mA"], temps=[30.0])
+
+
+def test_em_again_without_a_stored_build_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="run padrate build first"):
+        build.electromigration(tmp_path, CORNER, temps=[25.0])

@@ -146,13 +146,14 @@ def test_rc_event_against_the_closed_form():
     time, currents, pad = _rc_event(stop)
     print(f"RC event to 1.5 percent of the rail: tau {TAU * 1e12:.0f} ps, window {stop * 1e12:.0f} ps")
     measure.check_window(time, currents, pad, V, V, 0.05, "pad", "iovdd")
-    figures = measure.event(time, currents, pad, V, C, "pad", "iovdd")
+    figures = measure.event(time, currents, pad, V, C, "pad", "iovdd", OWN)
     whole = C * V
     print(f"pad charge {figures['pad']['charge'] * 1e12:.5f} pC against {-whole * 1e12:.5f} pC, added "
           f"{figures['pad']['added_charge'] * 1e12:.5f}")
     assert figures["pad"]["charge"] == pytest.approx(-whole, rel=1e-4, abs=0)
-    # the supply carries the pad's own capacitance's charge too, whose last 1.5 percent is not added
-    assert figures["iovdd"]["charge"] == pytest.approx(whole * (C + OWN) / C - OWN * V * 0.015, rel=1e-4, abs=0)
+    # the supply carries the pad's own capacitance's charge too, its last 1.5 percent added with the load's
+    assert figures["iovdd"]["charge"] == pytest.approx((C + OWN) * V, rel=1e-4, abs=0)
+    assert figures["iovdd"]["added_charge"] == pytest.approx(0.015 * (C + OWN) * V, rel=1e-3, abs=0)
     assert figures["pad"]["added_charge"] == pytest.approx(-0.015 * whole, rel=1e-3, abs=0)
     assert figures["pad"]["peak"] == pytest.approx(-C * V / TAU, rel=1e-6, abs=0)
 
@@ -161,6 +162,14 @@ def test_rc_event_against_the_closed_form():
     print(f"pad squared-current integral {figures['pad']['sq']:.5e} against {sq:.5e} A^2 s")
     assert figures["pad"]["sq"] == pytest.approx(sq, rel=1e-3, abs=0)
     assert figures["vss"]["charge"] == 0.0
+
+
+def test_rc_event_without_the_own_capacitance_misses_its_remainder():
+    print("the same event with no own capacitance given: the supply lacks the own capacitance's last 1.5 percent")
+    time, currents, pad = _rc_event(-TAU * math.log(0.015))
+    figures = measure.event(time, currents, pad, V, C, "pad", "iovdd")
+    assert figures["iovdd"]["charge"] == pytest.approx((C + OWN) * V - 0.015 * OWN * V, rel=1e-4, abs=0)
+    assert figures["iovdd"]["charge"] != pytest.approx((C + OWN) * V, rel=1e-4, abs=0)
 
 
 def test_rc_event_cut_short_fails():

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from padrate import characterize, kit, ngspice
-from padrate.decks import em
+from padrate.decks import em, own_capacitance
 from padrate.vectors import vector_named
 
 CASES = Path(__file__).parent / "cases"
@@ -36,11 +36,13 @@ def _runs(folder):
         caught["waveforms"] = {name: np.asarray(values).tolist() for name, values in waveforms.items()}
         return figures(waveforms, *args)
 
-    # the event as the build measures it, keeping its waveforms
+    # the event as the build measures it, with the pad's own capacitance at its final rail, keeping its waveforms
+    worker = characterize._worker["state"]
+    own = own_capacitance.run(worker, vector, TEMP, em.final_level(vector, worker.corner))
     em.figures = keep
-    windowed, attempt = em.run(characterize._worker["state"], vector, SLEW, LOAD, TEMP, RECIPE, GMIN)
+    windowed, attempt = em.run(worker, vector, SLEW, LOAD, TEMP, RECIPE, GMIN, own)
     em.figures = figures
-    report = {"windowed": windowed, "attempt": attempt, "waveforms": caught.get("waveforms")}
+    report = {"windowed": windowed, "attempt": attempt, "waveforms": caught.get("waveforms"), "own": own}
 
     # the whole event: the same run with a stop that never comes, until the time limit or the diode's abort
     transient = ngspice.Session.transient
@@ -52,7 +54,7 @@ def _runs(folder):
         return run
 
     ngspice.Session.transient = whole
-    _, attempt = em.run(characterize._worker["state"], vector, SLEW, LOAD, TEMP, RECIPE, GMIN)
+    _, attempt = em.run(worker, vector, SLEW, LOAD, TEMP, RECIPE, GMIN, own)
     ngspice.Session.transient = transient
     report["whole"] = result.get("waveforms")
     report["whole_attempt"] = attempt

@@ -139,7 +139,7 @@ def test_absolute_stop_keeps_no_reference():
 
 def _stalled(steps):
     """Whether the session's data callback flags a stall for accepted points at these steps."""
-    state = SimpleNamespace(count=0, _index=None, stop=None, stopped=False, stalled=False, now=0.0,
+    state = SimpleNamespace(count=0, _index=None, stop=None, stopped=False, stalled=False, now=0.0, watching=True,
                             recent=collections.deque(maxlen=ngspice.STALL_POINTS))
     now = 0.0
     for step in [0.0] + steps:

@@ -10,10 +10,11 @@ from . import failed, ramp, render, set_sides
 WINDOW_SHARE = 0.05
 
 # Share of a pin's charge that the window's end may leave to the analytic remainder. The remainder is the load
-# times the output's distance to its rail, exact for a linear load, and the window closes with the output within
-# WINDOW_SHARE of its rail, so the output pin's added share is at most that share of its swing's charge, and the
-# carrying supply's is less, since its charge holds the short circuit and the pad's own capacitance too. A tenth
-# more allows for an output that ends beyond its rail.
+# times the output's distance to its rail, exact for a linear load, and on the carrying supply the load and the
+# output's own capacitance at its final rail (own_capacitance.py) times the same distance. The window closes with
+# the output within WINDOW_SHARE of its rail, so the output pin's added share is at most that share of its swing's
+# charge, and the carrying supply's is less, since its charge holds the short circuit too. A tenth more allows for
+# an output that ends beyond its rail.
 ADDED_SHARE_LIMIT = 1.1 * WINDOW_SHARE
 
 # Figures of a run that describe its window rather than the event, which are not extrapolated to zero gmin
@@ -72,8 +73,9 @@ def deck(vector, corner, ports, temp):
                   sources=sorted(set(sources(vector).values())))
 
 
-def run(worker, vector, slew, external, temp, recipe, gmin):
-    """One transient of one event: each pin's figures, or None and the reason in the attempt."""
+def run(worker, vector, slew, external, temp, recipe, gmin, own=0.0):
+    """One transient of one event: each pin's figures, or None and the reason in the attempt. external and own,
+    the output's own capacitance at its final rail, are in pF."""
     corner = worker.corner
     session = worker.circuit(f"{vector.name}@{temp:g}", deck(vector, corner, worker.ports[vector.cell], temp))
 
@@ -97,22 +99,21 @@ def run(worker, vector, slew, external, temp, recipe, gmin):
     if result.status != "settled":
         return failed(attempt, result)
     try:
-        values = figures(result.vectors, branches, vector, final, external * 1e-12, corner)
+        values = figures(result.vectors, branches, vector, final, external * 1e-12, corner, own * 1e-12)
     except measure.MeasureError as error:
         attempt["error"] = str(error)
         return None, attempt
     return values, attempt
 
 
-def figures(waveforms, branches, vector, final, external, corner):
-    """The event's figures by pin from the run's vectors, with its checks: the charges of all pins added up, as a
-    share of the largest, and the output pin's charge over the window against the load times its voltage change."""
+def figures(waveforms, branches, vector, final, external, corner, own=0.0):
+    """The event's figures by pin from the run's vectors, external and own in F (measure.event)."""
     time = waveforms["time"]
     output = waveforms[vector.pin]
     currents = {pin: -np.asarray(waveforms[name], dtype=float) for pin, name in branches.items()}
     measure.check_window(time, currents, output, final, arcs.swing(vector.pin, corner), WINDOW_SHARE, vector.pin,
                          carrying(vector))
-    by_pin = measure.event(time, currents, output, final, external, vector.pin, carrying(vector))
+    by_pin = measure.event(time, currents, output, final, external, vector.pin, carrying(vector), own)
     # the output and the carrying supply hold the remainder of the load's charge; a displaced pin's remainder is at
     # most DISPLACED_SHARE of the output's by the window's rule
     for pin in (vector.pin, carrying(vector)):

@@ -47,6 +47,7 @@ The sign-off command `signoff` must be on the PATH too. It is the project's sign
     padrate build              # characterise every built cell and write build/
     padrate build --sample     # the fixed CI sample: the kit's first, middle and last slews and loads
     padrate write              # rewrite the views from build/measurements without simulating
+    padrate em --temps 25      # simulate the stored build's electromigration events again, here at 25 C
 
 A build prints one line per finished point with the count left. It writes:
 
@@ -233,11 +234,16 @@ within 1 percent of the output's peak from the output's. The last rule is a shar
 current, because a 30 mA pad settles within 2.5 ns on 2 pF while its gate drive and short-circuit currents take 10 ns
 to decay, so its pad current is near zero by then (a rising Out30mA event at 0.02 ns, loose recipe at 1e-8 S, as in
 `tests/test_em_runs.py`). The charge still to move is added: the external load times the output's remaining distance
-to its rail, out of the output pin and in from the carrying supply, and on a pin still carrying displacement current
-the output's remainder in the ratio of the two currents at the window's end; each squared-current integral gets the
-tail of an exponential fitted to the window's end. The pad's own capacitance times the distance is not added to the
-carrying supply, because padrate has no measured capacitance of a driven pad; `signoff/pending` keeps that open. The
-added share of the output and carrying pins is stored with every event and held under 5.5 percent (the window's 5
+to its rail out of the output pin, that plus the output's own capacitance times the same distance in from the
+carrying supply, and on a pin still carrying displacement current the output's remainder in the ratio of the two
+currents at the window's end; each squared-current integral gets the tail of an exponential fitted to the window's
+end. The own capacitance is the driven output's at its final rail: before its runs, each event that ends on a rail
+holds the output there by a source, with the inputs at their levels after the edge, and takes the imaginary part of
+the source's small-signal current at 1 MHz over the angular frequency (`padrate/decks/own_capacitance.py` with
+`own_capacitance.sp.j2`), at the event's temperature; the driver's conductance is the real part. On the released
+three-state pads the same procedure, integrated over 5 to 95 percent of the swing, agrees with the charge that the pin
+capacitance procedure's slow ramp moves within 0.22 percent (TriOut16mA) and 0.03 percent (InOut30mA), and the driven
+30 mA pad's figure moves 0.02 percent from 1 to 10 MHz (`tests/test_own_capacitance.py`). The added share of the output and carrying pins is stored with every event and held under 5.5 percent (the window's 5
 percent of the swing's charge, and a tenth more). A run whose window never closes fails and is never given a value.
 
 Each event is tried at the default gmin by the three recipes, then at raised gmin pairs extrapolated to zero gmin, as
@@ -255,6 +261,18 @@ The grid of a vector is the kit's first, middle and last slews and loads of the 
 peak current are smooth in both, over the temperature axis of `spec/em.toml` (-40 to 150 C; points outside the device
 models' -40 to 125 C are marked extrapolated). The CI sample runs the output pads' vectors (Out4mA, Out30mA,
 TriOut16mA) at the kit's first slew and middle load, at 25, 85 and 125 C.
+
+`padrate em --root build --temps 25` simulates the events of a stored build again, on its stored grids and pad
+capacitances, at a part of the temperature axis or for some cells (`--cells`), puts them into the store in place of
+the events at the same points, and rewrites the views.
+
+Rising events at 85 and 125 C stall on every output pad of the CI sample: the time step collapses to a few
+femtoseconds within 1.2 ns of the edge (on Out4mA at 0.02 ns and 3 pF, 85 C, with the pad at 0.24 V) under every
+recipe, and also under trapezoidal integration, a transient iteration limit of 100 and 1000, and relaxed tolerances,
+each tried on that event at the default gmin. That event completes at 1e-8 S alone, and stalls at 5e-9, 1.5e-8 and
+2e-8 S, so no pair extrapolates. The kit's antenna diodes are not the cause there: with the diodes taken out of a
+diagnostic copy of the diode models, or with their transit time set to zero, the event still stalls at 2e-9 and 4e-9
+S, where the same event at 25 C completes. Those events stand on `signoff/pending` by name.
 
 ## Accuracy
 
