@@ -109,37 +109,45 @@ def peak(current):
 DISPLACED_SHARE = 0.15
 
 
-def decayed(value, start, peak_value, change_peak):
+def decayed(value, start, peak_value, change_peak, after=None):
     """Whether a pin's current has decayed to its static level: within DECAY_SHARE of its peak from zero, or within
-    DECAY_SHARE of the peak of its change from its operating-point value. The static current of a pin can differ
-    between the states before and after an event (the leakage through the clamp that is off), and it can be a
-    large share of the peak of a pin that the event barely moves."""
-    return abs(value) <= DECAY_SHARE * abs(peak_value) or abs(value - start) <= DECAY_SHARE * abs(change_peak)
+    DECAY_SHARE of the peak of its change from its operating-point value before the event or, where given, from
+    its operating-point value in the state after the event (after). The static current of a pin can differ between
+    the states before and after an event (the leakage through the clamp that is off, and at a raised gmin the
+    junctions' gmin currents, which move from one rail to the other with the pad), and it can be a large share of
+    the peak of a pin that the event barely moves."""
+    limit = DECAY_SHARE * abs(change_peak)
+    return abs(value) <= DECAY_SHARE * abs(peak_value) or abs(value - start) <= limit or \
+        (after is not None and abs(value - after) <= limit)
 
 
-def window_closed(output, final, swing, share, currents, starts, peaks, change_peaks, output_pin, carrying):
+def window_closed(output, final, swing, share, currents, starts, peaks, change_peaks, output_pin, carrying,
+                  afters=None):
     """Whether an event's window may end: the output within share of its final rail; every pin but the output
     and the carrying supply decayed to its static level, or carrying no more than DISPLACED_SHARE of the output's
     present current, as the other rail's share of the pad's own capacitance does while the pad settles; and the
     carrying supply's current within CARRY_MATCH of the output's peak from the output's. currents, starts, peaks
     and change_peaks hold each pin's present and first values and its greatest magnitudes so far, of itself and
-    of its change from the first value."""
+    of its change from the first value; afters, where given, each pin's static current in the state after the
+    event."""
     if abs(output - final) > share * swing:
         return False
+    afters = afters or {}
     out = abs(currents[output_pin] - starts[output_pin])
     for pin, value in currents.items():
         if pin in (output_pin, carrying):
             continue
-        if not decayed(value, starts[pin], peaks[pin], change_peaks[pin]) and \
+        if not decayed(value, starts[pin], peaks[pin], change_peaks[pin], afters.get(pin)) and \
                 abs(value - starts[pin]) > DISPLACED_SHARE * out:
             return False
     if carrying is None:
-        return decayed(currents[output_pin], starts[output_pin], peaks[output_pin], change_peaks[output_pin])
+        return decayed(currents[output_pin], starts[output_pin], peaks[output_pin], change_peaks[output_pin],
+                       afters.get(output_pin))
     supply = abs(currents[carrying] - starts[carrying])
     return abs(supply - out) <= CARRY_MATCH * abs(change_peaks[output_pin])
 
 
-def check_window(time, currents, output, final, swing, share, output_pin, carrying):
+def check_window(time, currents, output, final, swing, share, output_pin, carrying, afters=None):
     """Raise unless an event's waveforms end with its window closed, as the run's stop rule requires."""
     time, output = _waveform(time, output)
     values = {pin: _waveform(time, current)[1] for pin, current in currents.items()}
@@ -148,7 +156,7 @@ def check_window(time, currents, output, final, swing, share, output_pin, carryi
     change_peaks = {pin: peak(value - starts[pin]) for pin, value in values.items()}
     present = {pin: float(value[-1]) for pin, value in values.items()}
     if not window_closed(float(output[-1]), final, swing, share, present, starts, peaks, change_peaks, output_pin,
-                         carrying):
+                         carrying, afters):
         raise MeasureError(f"the event's window is still open at {time[-1]:.4g} s")
 
 
@@ -171,14 +179,15 @@ def exponential_tail(time, current):
     return float(last * last * tau / 2), float(tau)
 
 
-def event(time, currents, output, final, external, output_pin, carrying, own=0.0):
+def event(time, currents, output, final, external, output_pin, carrying, own=0.0, afters=None):
     """Peak, signed charge, charge as a magnitude and squared-current integral of each pin's current into the
     cell over an event's window, in A, C and A^2 s.
 
     The charge still to move at the window's end is added: the external load times the output's remaining distance
     to its rail out of the output pin, and the external load and the output's own capacitance (own, in F) times the
     same distance in from the carrying supply. Their squared-current integrals get the tail of an exponential fitted
-    to the window's end. The added parts are returned with each pin.
+    to the window's end. The added parts are returned with each pin. afters, where given, holds each pin's static
+    current in the state after the event (decayed).
     """
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float)
@@ -204,7 +213,7 @@ def event(time, currents, output, final, external, output_pin, carrying, own=0.0
         if pin in (output_pin, carrying) or out_end == 0.0:
             continue
         value = np.asarray(current, dtype=float)
-        if decayed(float(value[-1]), float(value[0]), peak(value), peak(value - value[0])):
+        if decayed(float(value[-1]), float(value[0]), peak(value), peak(value - value[0]), (afters or {}).get(pin)):
             continue
         charge = (float(value[-1]) - float(value[0])) / out_end * -external * distance
         sq, _ = exponential_tail(time, value - value[0])

@@ -113,11 +113,13 @@ class EventStop:
 
     vectors maps each pin to the ngspice vector of its current into the cell, taken with the sign of sign, and
     output names the vector of the output's voltage. The first values, the operating point's, are kept so that a
-    pin's static current is not taken for an event that has not decayed.
+    pin's static current is not taken for an event that has not decayed; afters, where given, holds each pin's static
+    current in the state after the event, with the same sign as the currents.
     """
 
-    def __init__(self, after, output, final, swing, share, vectors, output_pin, carrying, sign=-1.0):
+    def __init__(self, after, output, final, swing, share, vectors, output_pin, carrying, sign=-1.0, afters=None):
         self.after, self.output, self.final, self.swing, self.share = after, output, final, swing, share
+        self.afters = afters
         self.vectors, self.output_pin, self.carrying, self.sign = dict(vectors), output_pin, carrying, sign
         self.peaks = {pin: 0.0 for pin in self.vectors}
         self.change_peaks = {pin: 0.0 for pin in self.vectors}
@@ -137,7 +139,7 @@ class EventStop:
         if now < self.after:
             return False
         return measure.window_closed(voltage, self.final, self.swing, self.share, present, self.starts, self.peaks,
-                                     self.change_peaks, self.output_pin, self.carrying)
+                                     self.change_peaks, self.output_pin, self.carrying, self.afters)
 
 
 @dataclass
@@ -297,6 +299,29 @@ class Session:
         value = complex(pair[0], pair[1])
         self.command("destroy all")
         return value
+
+    def operating_point(self, recipe, gmin=None, vectors=()):
+        """The operating point's values of the named vectors, by the recipe's options and gmin."""
+        self.command(f"option {DEFAULT_OPTIONS}")
+        self.command(f"option {RECIPES[recipe]}")
+        if gmin is not None:
+            self.command(f"option gmin={gmin:g}")
+        self.watching = False
+        mark = len(self.output)
+        self.command("op")
+        log = self.output[mark:]
+        try:
+            if any("rror" in line or "aborted" in line or "failed" in line for line in log):
+                raise NgspiceError("the operating point failed: " + " | ".join(line for line in log if "stderr" in line)[-300:])
+            values = {}
+            for name in vectors:
+                value = self.vector(name)
+                if value.size != 1 or not np.isfinite(value[0]):
+                    raise NgspiceError(f"the operating point gave no value of {name}")
+                values[name] = float(value[0])
+            return values
+        finally:
+            self.command("destroy all")
 
     def transient(self, step, stop_time, recipe, gmin=None, stop=None, vectors=(), limit=None):
         """Run one transient and return its vectors; halted on the stop rule or the point limit."""

@@ -213,3 +213,16 @@ def test_currents_at_the_reference_frequency():
 def test_currents_of_a_garbled_event_fail(frequency, sq):
     with pytest.raises(currents.CurrentError):
         currents.at_frequency(1e-12, 1e-12, sq, frequency)
+
+
+def test_window_closes_on_the_static_current_of_the_state_after():
+    print("iovss 0.3 uA from zero at first, -0.3 uA in the state after, -0.31 uA now, against a 0.07 mA peak of its "
+          "change: 0.01 uA off the state after is decayed, 0.08 uA off is not")
+    currents = {"iovss": -3.1e-7, "vdd": 0.0, "p2c": 0.0}
+    starts = {"iovss": 3.0e-7, "vdd": 0.0, "p2c": 0.0}
+    peaks = {"iovss": -7e-5, "vdd": 3e-4, "p2c": -2.4e-4}
+    afters = {"iovss": -3.0e-7, "vdd": 0.0, "p2c": 0.0}
+    assert not measure.window_closed(1.2, 1.2, 1.2, 0.05, currents, starts, peaks, dict(peaks), "p2c", "vdd")
+    assert measure.window_closed(1.2, 1.2, 1.2, 0.05, currents, starts, peaks, dict(peaks), "p2c", "vdd", afters)
+    currents["iovss"] = -3.8e-7
+    assert not measure.window_closed(1.2, 1.2, 1.2, 0.05, currents, starts, peaks, dict(peaks), "p2c", "vdd", afters)

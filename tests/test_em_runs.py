@@ -58,6 +58,16 @@ def _runs(folder):
     ngspice.Session.transient = transient
     report["whole"] = result.get("waveforms")
     report["whole_attempt"] = attempt
+
+    # the state after the event, with its operating point asked for a vector that the circuit lacks
+    session = worker.session
+    try:
+        session.operating_point(RECIPE, GMIN, ["vnone#branch"])
+        report["missing"] = ""
+    except ngspice.NgspiceError as error:
+        report["missing"] = str(error) or "raised"
+    branches = em.current_vectors(vector)
+    report["afters"] = em.after_state(session, vector, branches, 1.2, False, RECIPE, GMIN)
     return report
 
 
@@ -89,7 +99,7 @@ def test_window_against_the_whole_event(runs, pin):
     time = np.asarray(whole["time"])
     print(f"window {windowed['window_ns']:.2f} ns; whole run to {(time[-1] - 1e-10) * 1e9:.2f} ns "
           f"({runs['whole_attempt']['status']})")
-    name = em.sources(vector_named(VECTOR))[pin] + "#branch"
+    name = em.current_vectors(vector_named(VECTOR))[pin]
     current = -np.asarray(whole[name])
     change = current - current[0]
     assert abs(change[-1]) <= 1e-3 * np.max(np.abs(change)), f"{pin} has not decayed in the whole run"
@@ -99,6 +109,25 @@ def test_window_against_the_whole_event(runs, pin):
           f"{difference * 100:.3f} %; squared {windowed[f'{pin}.sq']:.5e} against {sq:.5e}")
     assert abs(windowed[f"{pin}.sq"] - sq) / sq < 0.005
     assert difference < 0.005
+
+
+def test_operating_point_of_a_missing_vector_fails(runs):
+    assert runs["missing"], "the operating point gave a value for a vector that the circuit lacks"
+
+
+def test_state_after_a_rising_event_against_its_whole_run(runs):
+    """The static currents after the rising event: at the operating point with c2p high, the pad is at iovdd and
+    the load carries nothing; each supply's static current is within 0.1 percent of its peak of the end of the whole
+    run, whose last point comes 8 ns after the window."""
+    afters = runs["afters"]
+    assert afters["pad"] == 0.0
+    whole = runs["whole"]
+    for pin in ("iovdd", "iovss", "vdd", "c2p"):
+        current = -np.asarray(whole[em.current_vectors(vector_named(VECTOR))[pin]])
+        scale = np.max(np.abs(current))
+        print(f"{pin}: after-state {afters[pin] * 1e6:.4f} uA, whole run's end {current[-1] * 1e6:.4f} uA, peak "
+              f"{scale * 1e3:.3f} mA")
+        assert abs(afters[pin] - current[-1]) <= 1e-3 * scale
 
 
 def test_short_circuit_against_a_driven_pad(runs, tmp_path):
@@ -127,7 +156,7 @@ def test_short_circuit_against_a_driven_pad(runs, tmp_path):
     assert abs(event - driven) / abs(event) < 0.02
 
     # the charge pin is far off, so a swapped pin would show
-    pad_charge = float(np.trapezoid(-np.asarray(waveforms["vprobe#branch"]), time))
+    pad_charge = float(np.trapezoid(-np.asarray(waveforms["@cload[i]"]), time))
     assert abs(pad_charge - driven) / abs(driven) > 10
 
 

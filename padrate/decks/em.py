@@ -29,18 +29,27 @@ EVENT_WINDOW = 50e-9
 # limit
 POINT_LIMIT = 15_000
 
+# The output's load capacitor, whose own current is the output pin's
+LOAD = "cload"
+
 # A released pad is held at its starting rail by a switched pull, opened at this time, ahead of the input edge
 HOLD_OPEN = 0.5 * arcs.EDGE_START
 
 
 def sources(vector):
-    """The source of each pin's current, by pin: the four supplies, the input, the side inputs and the output's
-    probe. A pin's current into the cell is minus its source's branch current, since each source's positive node
-    is the pin."""
+    """The element that carries each pin's current, by pin: the sources of the four supplies, the input and the
+    side inputs, and the output's load capacitor."""
     names = {"vdd": "vvdd", "vss": "vvss", "iovdd": "viovdd", "iovss": "viovss", vector.related: "vin"}
     names.update({pin: f"vside_{pin}" for pin, _ in vector.sides})
-    names[vector.pin] = "vprobe"
+    names[vector.pin] = LOAD
     return names
+
+
+def current_vectors(vector):
+    """The ngspice vector of each pin's current, by pin. A pin's current into the cell is minus each: a source's
+    branch current flows from its positive node, the pin, through the source, and the load's current flows from
+    the output pin through the capacitor."""
+    return {pin: f"@{name}[i]" if name == LOAD else f"{name}#branch" for pin, name in sources(vector).items()}
 
 
 def final_level(vector, corner):
@@ -70,7 +79,7 @@ def deck(vector, corner, ports, temp):
                   corner=corner, temp=temp, models=ngspice.model_lines(corner), netlist=kit.netlist_path(),
                   input_swing=arcs.swing(vector.input_swing_pin(), corner), sides=[pin for pin, _ in vector.sides],
                   hold=arcs.HOLD_OHMS if hold else None, hold_open=HOLD_OPEN, ports=ports,
-                  sources=sorted(set(sources(vector).values())))
+                  sources=sorted(set(sources(vector).values()) - {LOAD}))
 
 
 def run(worker, vector, slew, external, temp, recipe, gmin, own=0.0):
@@ -78,42 +87,67 @@ def run(worker, vector, slew, external, temp, recipe, gmin, own=0.0):
     the output's own capacitance at its final rail, are in pF."""
     corner = worker.corner
     session = worker.circuit(f"{vector.name}@{temp:g}", deck(vector, corner, worker.ports[vector.cell], temp))
+    attempt = {"recipe": recipe, "gmin": gmin or 0.0, "status": "", "points": 0, "cpu": 0.0}
 
-    # input edge, side inputs, hold and load
-    high = arcs.swing(vector.input_swing_pin(), corner)
-    rising = vector.edge == vectors.RISE
-    end = ramp(session, *((0.0, high) if rising else (high, 0.0)), slew * 1e-9 / 0.8)
+    # side inputs, hold and load
     set_sides(session, vector, vector.edge, corner)
-    if hold_rail(vector, corner) is not None:
+    held = hold_rail(vector, corner) is not None
+    if held:
         session.command(f"alter @vhold[dc] = {hold_rail(vector, corner):g}")
     session.command(f"alter cload c={external * 1e-12:.6g}")
 
+    # the static currents of the state after the event, at the run's own options
+    branches = current_vectors(vector)
+    high = arcs.swing(vector.input_swing_pin(), corner)
+    rising = vector.edge == vectors.RISE
+    try:
+        afters = after_state(session, vector, branches, high if rising else 0.0, held, recipe, gmin)
+    except ngspice.NgspiceError as error:
+        attempt.update(status="failed", error=str(error))
+        return None, attempt
+
+    # input edge and hold
+    end = ramp(session, *((0.0, high) if rising else (high, 0.0)), slew * 1e-9 / 0.8)
+    if held:
+        session.command(f"alter @vholdgate[pwl] = [ 0 1 {HOLD_OPEN:g} 1 {HOLD_OPEN * 1.5:g} 0 ]")
+
     # stop once the event's window closes
-    branches = {pin: f"{name}#branch" for pin, name in sources(vector).items()}
     final, swing = final_level(vector, corner), arcs.swing(vector.pin, corner)
-    stop = ngspice.EventStop(end, vector.pin, final, swing, WINDOW_SHARE, branches, vector.pin, carrying(vector))
+    stop = ngspice.EventStop(end, vector.pin, final, swing, WINDOW_SHARE, branches, vector.pin, carrying(vector),
+                             afters=afters)
     result = session.transient(arcs.TIME_STEP, end + EVENT_WINDOW, recipe, gmin, stop,
                                vectors=(vector.pin, *branches.values()), limit=POINT_LIMIT)
-    attempt = {"recipe": recipe, "gmin": gmin or 0.0, "status": result.status, "points": result.points,
-               "cpu": result.cpu}
+    attempt.update(status=result.status, points=result.points, cpu=result.cpu)
     if result.status != "settled":
         return failed(attempt, result)
     try:
-        values = figures(result.vectors, branches, vector, final, external * 1e-12, corner, own * 1e-12)
+        values = figures(result.vectors, branches, vector, final, external * 1e-12, corner, own * 1e-12, afters)
     except measure.MeasureError as error:
         attempt["error"] = str(error)
         return None, attempt
     return values, attempt
 
 
-def figures(waveforms, branches, vector, final, external, corner, own=0.0):
-    """The event's figures by pin from the run's vectors, external and own in F (measure.event)."""
+def after_state(session, vector, branches, level, held, recipe, gmin):
+    """Each pin's static current into the cell in the state after the event: the operating point with the input
+    held at its final level and the hold open. The load capacitor carries none."""
+    session.command(f"alter @vin[pwl] = [ 0 {level:g} 1 {level:g} ]")
+    if held:
+        session.command("alter @vholdgate[pwl] = [ 0 0 1 0 ]")
+    names = [name for name in branches.values() if not name.startswith("@")]
+    values = session.operating_point(recipe, gmin, names)
+    return {pin: -values[name] if name in values else 0.0 for pin, name in branches.items()}
+
+
+def figures(waveforms, branches, vector, final, external, corner, own=0.0, afters=None):
+    """The event's figures by pin from the run's vectors, external and own in F (measure.event), afters each
+    pin's static current after the event."""
     time = waveforms["time"]
     output = waveforms[vector.pin]
     currents = {pin: -np.asarray(waveforms[name], dtype=float) for pin, name in branches.items()}
     measure.check_window(time, currents, output, final, arcs.swing(vector.pin, corner), WINDOW_SHARE, vector.pin,
-                         carrying(vector))
-    by_pin = measure.event(time, currents, output, final, external, vector.pin, carrying(vector), own)
+                         carrying(vector), afters)
+    by_pin = measure.event(time, currents, output, final, external, vector.pin, carrying(vector), own, afters)
     # the output and the carrying supply hold the remainder of the load's charge; a displaced pin's remainder is at
     # most DISPLACED_SHARE of the output's by the window's rule
     for pin in (vector.pin, carrying(vector)):

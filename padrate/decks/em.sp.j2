@@ -18,17 +18,17 @@ vsub sub! 0 0
 vin {{ related }} 0 pwl(0 0 1n 0 1.1n {{ input_swing }})
 {% for name in sides %}vside_{{ name }} {{ name }} 0 0
 {% endfor %}
-* cell, then a 0 V probe between the output pin and its load
+* cell and its load; the output pin's current is the load capacitor's own, saved as @cload[i], with no source in
+* series, which would change the circuit's matrix and stalls the input stage's runs
 xdut {{ ports | join(' ') }} {{ cell }}
-vprobe {{ pin }} {{ pin }}load 0
-cload {{ pin }}load 0 1p
+cload {{ pin }} 0 1p
 {% if hold %}
 * weak pull that holds the released pad at its starting rail, opened before the enable edge so that no current
 * of its own flows through the event
-shold {{ pin }}load holdrail holdgate 0 holdswitch
+shold {{ pin }} holdrail holdgate 0 holdswitch
 vhold holdrail 0 0
 vholdgate holdgate 0 pwl(0 1 {{ hold_open }} 1 {{ hold_open * 1.5 }} 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron={{ hold }} roff=1e15
 {% endif %}
-.save v({{ pin }}) {% for name in sources %}i({{ name }}) {% endfor %}
+.save v({{ pin }}) @cload[i] {% for name in sources %}i({{ name }}) {% endfor %}
 .end
