@@ -259,7 +259,7 @@ class Characterisation:
             self.pool.close()
         self.save(capacitances, time.time() - started)
 
-    def run_em(self, tasks):
+    def run_em(self, tasks, stored=()):
         """Run the events at the corner's own temperature first; the other events of each vector then start at the
         ladder stage that it completed at there, with that recipe first and the stages below tried last, as the
         timing points of an arc and edge learn from its grid corners. Falling events at 85 C stall under the fast
@@ -269,9 +269,13 @@ class Characterisation:
         records = self.pool.run([task for task in tasks if task["temp"] == temp])
         for record in records:
             record.setdefault("method", "failed")
+        # stored events at the corner's temperature teach a run that does not simulate them again
+        known = records + [record for record in stored if record["temp"] == temp and
+                           (record["vector"], record["slew"], record["load"]) not in
+                           {(item["vector"], item["slew"], item["load"]) for item in records}]
         learned = {}
-        for vector in {record["vector"] for record in records}:
-            done = [record for record in records if record["vector"] == vector and record["method"] != "failed"]
+        for vector in {record["vector"] for record in known}:
+            done = [record for record in known if record["vector"] == vector and record["method"] != "failed"]
             if done:
                 learned[vector] = lowest_stage(done)
         rest = []
@@ -343,20 +347,20 @@ def electromigration(root, corner_name, workers=None, cells=None, temps=None):
             raise kit.KitError(f"no temperature {', '.join(f'{temp:g}' for temp in unknown)} C on the electromigration "
                                f"axis {', '.join(f'{temp:g}' for temp in sorted(axis))}")
         tasks = [task for task in tasks if task["temp"] in temps]
+    try:
+        stored = store.load_em(root, corner_name).to_dict("records")
+    except FileNotFoundError:
+        stored = []
     started = time.time()
     characterisation.pool = characterize.Pool(characterisation.root / "runs", corner_name, workers)
     try:
         print(f"simulating {len(tasks)} electromigration events at {corner_name} on "
               f"{characterisation.pool.workers} workers", flush=True)
-        records = characterisation.run_em(tasks)
+        records = characterisation.run_em(tasks, stored)
     finally:
         characterisation.pool.close()
 
     where = store.folder(root, corner_name)
-    try:
-        stored = store.load_em(root, corner_name).to_dict("records")
-    except FileNotFoundError:
-        stored = []
     rows = merged_events(stored, records)
     store.write_table(pd.DataFrame(rows), where / "em.parquet")
     summary.update(em_points=len(rows), em_cpu_seconds=round(sum(record.get("cpu", 0.0) for record in rows)),

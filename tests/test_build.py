@@ -411,6 +411,25 @@ def test_em_events_start_at_the_lowest_stage_of_the_corner_temperature(reverse):
     assert len(records) == 4
 
 
+def test_em_events_learn_from_stored_events_at_the_corner_temperature():
+    print("no 25 C event simulated again; the stored ones completed at stages 4 (fast) and 3 (loose), so the 85 C "
+          "events start at 3, loose first")
+    stored = [{"vector": "v", "slew": 0.02, "load": 3.0, "temp": 25.0, "method": "zero_gmin", "stage": 4,
+               "recipe": "fast"},
+              {"vector": "v", "slew": 2.5, "load": 3.0, "temp": 25.0, "method": "zero_gmin", "stage": 3,
+               "recipe": "loose"},
+              {"vector": "v", "slew": 0.02, "load": 3.0, "temp": 85.0, "method": "default", "stage": 0,
+               "recipe": "fast"}]
+    state = _characterisation({})
+    state.corner_name = CORNER
+    state.pool = _EventPool({})
+    tasks = [task for task in _event_tasks("v") if task["temp"] == 85.0]
+    state.run_em(tasks, stored)
+    first, later = state.pool.sent
+    assert first == []
+    assert all(task["start"] == 3 and task["recipes"].split(",")[0] == "loose" for task in later)
+
+
 def test_em_events_of_a_vector_that_failed_at_the_corner_temperature_run_the_whole_ladder():
     print("a vector that completed nowhere at 25 C: its 85 C events start at the default gmin")
     state = _characterisation({})

@@ -216,17 +216,23 @@ the driver enabled; on the three-state pads c2p_en 01 and 10, each with c2p high
 p2c)` and `(10 pad -> 10 p2c)` with the driver off. The report's table shows which paths each vector activates, and
 `tests/test_em.py` fails if a path of a cell is activated by none of its vectors or two vectors name one event.
 
-How the paths are separated: every pin's current is taken from its own source. The four supplies, the input and the
-side inputs each have one, and a 0 V source sits in series between the output pin (pad, or p2c on the input stage)
-and its load. Each path is taken on the pin that carries it alone, never as the difference of two pin charges: on a
+How the paths are separated: every pin's current is taken from its own element. The four supplies, the input and the
+side inputs each have a source, and the output pin's current (pad, or p2c on the input stage) is its load
+capacitor's own current, which ngspice saves as `@cload[i]`. A 0 V source in series between the output pin and its
+load would carry the same current, but it changes the circuit's matrix: with it every
+rising IOPadIn event at 3.5 ns stalled 0.5 ns into its ramp under every recipe up to 3e-8 S, where the timing run of
+the same point, without it, completes with the loose recipe at 1e-8 S. Each path is taken on the pin that carries it alone, never as the difference of two pin charges: on a
 rising Out30mA edge iovdd carries the load's charge and the gate drive's, while the pad pin carries the load's alone
 and vss the gate drive's alone. Each pin's own figures are stored and reported too, since the limits apply to
 conductors. Currents are into the cell.
 
 An event runs until its window closes: after the input ramp, the output within 5 percent of its swing from its final
 rail (as the timing runs, since the pad's DCN diode aborts falling runs within 1.5 to 2 percent of iovss); every other
-pin's current back at its static level, within 0.1 percent of its peak from zero or from its operating-point value
-(the static current of a pin differs between the states before and after an edge, through the clamp that is off), or
+pin's current back at a static level, within 0.1 percent of its peak from zero, or within 0.1 percent of the peak of
+its change from its operating-point value before the edge or from the operating point of the state after it (the
+inputs at their final levels, the hold open, at the run's own recipe and gmin); the static current of a pin differs
+between the two states, through the clamp that is off and, at a raised gmin, through the junctions' gmin currents,
+which move from one rail to the other with the pad (0.3 uA at 1e-8 S, against peaks of 70 uA on the input stage), or
 no more than 15 percent of the output's present current, which is what the other rail's share of the pad's own
 capacitance carries while the pad settles (4 percent on iovdd of a falling Out4mA pad at 0.02 ns and 3 pF, in a run at
 1e-8 S with the alternate recipe); and the carrying supply's current (iovdd on a rising pad, iovss on a falling one)
