@@ -103,7 +103,9 @@ Findings of the design review of the architecture
        completed at.
        An electromigration event stops when its window closes (``measure.window_closed``, README section
        Electromigration events), tested in ``tests/test_em.py`` and against the whole event in
-       ``tests/test_em_runs.py``.
+       ``tests/test_em_runs.py``; a pin's static level there is its operating point before the edge or in the
+       state after it, at the run's own gmin. The output pin's current is its load capacitor's, since a 0 V source
+       in series with the load stalled every rising input-stage event at the slowest slew.
      - tests/test_ngspice.py::test_count_limit, test_collapse_before_the_count_limit,
        test_collapse_just_below_min_step, test_stop_above and test_stop_below. The completion report
        reports/completion_typ_1p2V_3p3V_25C.md, written by ``python3 -m padrate.survey``, gives each recipe's

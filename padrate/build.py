@@ -360,11 +360,20 @@ def electromigration(root, corner_name, workers=None, cells=None, temps=None):
     finally:
         characterisation.pool.close()
 
+    # the store as it stands now, since another run may have written it meanwhile
     where = store.folder(root, corner_name)
+    try:
+        stored = store.load_em(root, corner_name).to_dict("records")
+    except FileNotFoundError:
+        stored = []
+    _, _, summary = store.load(root, corner_name)
     rows = merged_events(stored, records)
     store.write_table(pd.DataFrame(rows), where / "em.parquet")
-    summary.update(em_points=len(rows), em_cpu_seconds=round(sum(record.get("cpu", 0.0) for record in rows)),
-                   em_wall_seconds=round(time.time() - started + summary.get("em_wall_seconds", 0)))
+    summary.update(em_points=len(rows), em_cpu_seconds=round(sum(record.get("cpu", 0.0) for record in rows)))
+    summary.setdefault("em_runs", []).append(
+        {"temps": sorted({task["temp"] for task in tasks}), "cells": sorted(cells) if cells else "all",
+         "events": len(records), "cpu_seconds": round(sum(record.get("cpu", 0.0) for record in records)),
+         "wall_seconds": round(time.time() - started), "workers": characterisation.pool.workers})
     store.write_summary(summary, where / "grids.json")
     return records
 

@@ -181,8 +181,9 @@ def em_point(task):
             record.update(attempts=repr([{"recipe": "ac", "status": "failed", "error": str(error), "cpu": 0.0}]),
                           cpu=0.0, deck="")
             return record
-        record["own_capacitance"] = own
-    own = record["own_capacitance"] or 0.0
+        record.update({"own_capacitance": own.pop("total"), **{f"own.{pin}": value for pin, value in own.items()}})
+    else:
+        own = None
 
     def at_default():
         for recipe in order:

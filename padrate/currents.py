@@ -101,6 +101,13 @@ def report(frame, corner_name, summary):
              "(spec/em.toml), the event repeating at that frequency; the peak does not depend on it. Currents are "
              "into the cell. Temperatures outside the device models' stated range, "
              f"{model_range[0]:g} to {model_range[1]:g} C, are marked extrapolated.", ""]
+    for run in summary.get("em_runs") or []:
+        lines.append(f"- `padrate em` simulated {run['events']} of these events again at "
+                     f"{', '.join(f'{temp:g}' for temp in run['temps'])} C, cells: "
+                     f"{run['cells'] if isinstance(run['cells'], str) else ', '.join(run['cells'])}, in "
+                     f"{run['cpu_seconds']} CPU seconds and {run['wall_seconds']} s on {run['workers']} workers.")
+    if summary.get("em_runs"):
+        lines.append("")
     cells = sorted({vectors.vector_named(name).cell for name in frame["vector"]}) if len(frame) else []
     lines += ["## Vectors and paths", ""] + vector_table(cells)
 

@@ -95,7 +95,7 @@ def assemble(root, corner_name):
     findings = {"corner": corner_name, "median": [], "left_out": [], "max_capacitance": [], "failed": [],
                 "capacitance": [], "offsets": summary.get("offsets", {}), "kit_tables": kit_facts(header),
                 "store": {key: summary.get(key) for key in ("sample", "cpu_seconds", "wall_seconds", "points", "workers",
-                                                            "em_points", "em_cpu_seconds")}}
+                                                            "em_points", "em_cpu_seconds", "em_runs")}}
     findings["store"]["skipped_stages"] = int((timing["start"] > 0).sum()) if "start" in timing else 0
     cells, candidates = {}, {}
 

@@ -179,15 +179,16 @@ def exponential_tail(time, current):
     return float(last * last * tau / 2), float(tau)
 
 
-def event(time, currents, output, final, external, output_pin, carrying, own=0.0, afters=None):
+def event(time, currents, output, final, external, output_pin, carrying, own=None, afters=None):
     """Peak, signed charge, charge as a magnitude and squared-current integral of each pin's current into the
     cell over an event's window, in A, C and A^2 s.
 
-    The charge still to move at the window's end is added: the external load times the output's remaining distance
-    to its rail out of the output pin, and the external load and the output's own capacitance (own, in F) times the
-    same distance in from the carrying supply. Their squared-current integrals get the tail of an exponential fitted
-    to the window's end. The added parts are returned with each pin. afters, where given, holds each pin's static
-    current in the state after the event (decayed).
+    The charge still to move at the window's end is added, the output's remaining distance to its rail times: the
+    external load, out of the output pin; the output's own capacitance to each other pin's rail (own, by pin, in
+    F), out of that pin; and the load with the own capacitance to every rail but the carrying supply's, in from
+    the carrying supply. The squared-current integrals of the output, the carrying supply and every pin not yet at
+    its static level get the tail of an exponential fitted to the window's end. The added parts are returned with
+    each pin. afters, where given, holds each pin's static current in the state after the event (decayed).
     """
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float)
@@ -205,27 +206,23 @@ def event(time, currents, output, final, external, output_pin, carrying, own=0.0
     if carrying is None:
         return figures
 
-    # a pin that still carries displacement current moves with the output: its remainder is the output's remainder
-    # in the ratio of the two currents at the window's end
+    # the charge still to move as the output covers its distance to the rail: out of the output pin into its load;
+    # out through each other pin, the output's own capacitance to that pin's rail times the distance; and in from
+    # the carrying supply, the load's charge and that of the own capacitance to every other rail, since the share to
+    # the carrying supply's own rail circulates inside the cell
+    own = own or {}
     distance = final - float(output[-1])
-    out_end = float(currents[output_pin][-1]) - float(currents[output_pin][0])
-    for pin, current in currents.items():
-        if pin in (output_pin, carrying) or out_end == 0.0:
-            continue
-        value = np.asarray(current, dtype=float)
-        if decayed(float(value[-1]), float(value[0]), peak(value), peak(value - value[0]), (afters or {}).get(pin)):
-            continue
-        charge = (float(value[-1]) - float(value[0])) / out_end * -external * distance
-        sq, _ = exponential_tail(time, value - value[0])
-        item = figures[pin]
-        item.update(charge=item["charge"] + charge, abs_charge=item["abs_charge"] + abs(charge), sq=item["sq"] + sq,
-                    added_charge=charge, added_sq=sq)
-
-    # the charge still to move: out of the output pin into its load, and in from the carrying supply
-    distance = final - float(output[-1])
-    added = {output_pin: -external * distance, carrying: (external + own) * distance}
+    added = {pin: -own.get(pin, 0.0) * distance for pin in currents if pin not in (output_pin, carrying)}
+    added[output_pin] = -external * distance
+    added[carrying] = (external + sum(own.values()) - own.get(carrying, 0.0)) * distance
     for pin, charge in added.items():
-        sq, _ = exponential_tail(time, currents[pin]) if charge else (0.0, 0.0)
+        value = np.asarray(currents[pin], dtype=float)
+        if pin in (output_pin, carrying):
+            sq = exponential_tail(time, value)[0] if charge else 0.0
+        elif decayed(float(value[-1]), float(value[0]), peak(value), peak(value - value[0]), (afters or {}).get(pin)):
+            sq = 0.0
+        else:
+            sq = exponential_tail(time, value - value[0])[0]
         item = figures[pin]
         item.update(charge=item["charge"] + charge, abs_charge=item["abs_charge"] + abs(charge), sq=item["sq"] + sq,
                     added_charge=charge, added_sq=sq)

@@ -280,25 +280,28 @@ class Session:
         info = pointer.contents
         return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
 
-    def admittance(self, source, frequency):
-        """The small-signal branch current of a source at one frequency, at the default options: a complex number."""
+    def admittances(self, sources, frequency):
+        """The small-signal branch currents of sources at one frequency, at the default options: complex numbers by
+        source."""
         self.command(f"option {DEFAULT_OPTIONS}")
         self.watching = False
         mark = len(self.output)
         self.command(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
         log = self.output[mark:]
-        if any("rror" in line or "aborted" in line for line in log):
+        try:
+            if any("rror" in line or "aborted" in line for line in log):
+                raise NgspiceError("the small-signal run failed: "
+                                   + " | ".join(line for line in log if "stderr" in line)[-300:])
+            values = {}
+            for source in sources:
+                pointer = self.lib.ngGet_Vec_Info(f"{source}#branch".encode())
+                if not pointer or not pointer.contents.v_compdata or pointer.contents.v_length != 1:
+                    raise NgspiceError(f"the small-signal run gave no complex current of {source}")
+                pair = ctypes.cast(pointer.contents.v_compdata, ctypes.POINTER(ctypes.c_double))
+                values[source] = complex(pair[0], pair[1])
+            return values
+        finally:
             self.command("destroy all")
-            raise NgspiceError("the small-signal run failed: " + " | ".join(line for line in log if "stderr" in line)[-300:])
-        pointer = self.lib.ngGet_Vec_Info(f"{source}#branch".encode())
-        if not pointer or not pointer.contents.v_compdata or pointer.contents.v_length != 1:
-            self.command("destroy all")
-            raise NgspiceError(f"the small-signal run gave no complex current of {source}")
-        info = pointer.contents
-        pair = ctypes.cast(info.v_compdata, ctypes.POINTER(ctypes.c_double))
-        value = complex(pair[0], pair[1])
-        self.command("destroy all")
-        return value
 
     def operating_point(self, recipe, gmin=None, vectors=()):
         """The operating point's values of the named vectors, by the recipe's options and gmin."""

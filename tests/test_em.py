@@ -125,9 +125,10 @@ def test_release_window_needs_the_output_decayed():
 
 
 # An RC event: the pad charges a load C through R from 0 to V, the supply carrying the load's current and that of the
-# pad's own capacitance, so that every figure has a closed form
+# pad's own capacitance OWN to vss's rail, which vss takes out, and none of its own capacitance OWN_DD to the supply's
+# own rail, so that every figure has a closed form
 
-R, C, V, OWN = 300.0, 2e-12, 3.3, 0.2e-12
+R, C, V, OWN, OWN_DD = 300.0, 2e-12, 3.3, 0.2e-12, 0.1e-12
 TAU = R * (C + OWN)
 
 
@@ -137,7 +138,7 @@ def _rc_event(stop):
     after = np.clip(time, 0.0, None)
     pad = np.where(time < 0, 0.0, V * (1 - np.exp(-after / TAU)))
     load = np.where(time < 0, 0.0, C * V / TAU * np.exp(-after / TAU))
-    currents = {"iovdd": load * (C + OWN) / C, "pad": -load, "vss": np.zeros_like(time)}
+    currents = {"iovdd": load * (C + OWN) / C, "pad": -load, "vss": -load * OWN / C}
     return time, currents, pad
 
 
@@ -146,7 +147,7 @@ def test_rc_event_against_the_closed_form():
     time, currents, pad = _rc_event(stop)
     print(f"RC event to 1.5 percent of the rail: tau {TAU * 1e12:.0f} ps, window {stop * 1e12:.0f} ps")
     measure.check_window(time, currents, pad, V, V, 0.05, "pad", "iovdd")
-    figures = measure.event(time, currents, pad, V, C, "pad", "iovdd", OWN)
+    figures = measure.event(time, currents, pad, V, C, "pad", "iovdd", {"vss": OWN, "iovdd": OWN_DD})
     whole = C * V
     print(f"pad charge {figures['pad']['charge'] * 1e12:.5f} pC against {-whole * 1e12:.5f} pC, added "
           f"{figures['pad']['added_charge'] * 1e12:.5f}")
@@ -161,15 +162,24 @@ def test_rc_event_against_the_closed_form():
     sq = (C * V / TAU) ** 2 * TAU / 2
     print(f"pad squared-current integral {figures['pad']['sq']:.5e} against {sq:.5e} A^2 s")
     assert figures["pad"]["sq"] == pytest.approx(sq, rel=1e-3, abs=0)
-    assert figures["vss"]["charge"] == 0.0
+    assert figures["vss"]["charge"] == pytest.approx(-OWN * V, rel=1e-4, abs=0)
+    assert sum(item["charge"] for item in figures.values()) == pytest.approx(0.0, abs=1e-4 * whole)
 
 
 def test_rc_event_without_the_own_capacitance_misses_its_remainder():
-    print("the same event with no own capacitance given: the supply lacks the own capacitance's last 1.5 percent")
+    print("the same event with no own capacitance given: the supply and vss lack its last 1.5 percent")
     time, currents, pad = _rc_event(-TAU * math.log(0.015))
     figures = measure.event(time, currents, pad, V, C, "pad", "iovdd")
     assert figures["iovdd"]["charge"] == pytest.approx((C + OWN) * V - 0.015 * OWN * V, rel=1e-4, abs=0)
     assert figures["iovdd"]["charge"] != pytest.approx((C + OWN) * V, rel=1e-4, abs=0)
+
+
+def test_rc_event_with_the_own_capacitance_to_the_wrong_rail_misses():
+    print("the own capacitance given to the supply's own rail instead of vss's: the supply lacks its last 1.5 percent")
+    time, currents, pad = _rc_event(-TAU * math.log(0.015))
+    figures = measure.event(time, currents, pad, V, C, "pad", "iovdd", {"iovdd": OWN + OWN_DD})
+    assert figures["iovdd"]["charge"] != pytest.approx((C + OWN) * V, rel=1e-4, abs=0)
+    assert figures["vss"]["charge"] != pytest.approx(-OWN * V, rel=1e-4, abs=0)
 
 
 def test_rc_event_cut_short_fails():

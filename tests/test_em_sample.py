@@ -54,6 +54,17 @@ def test_added_share_of_every_completed_event(events):
                 assert abs(row[f"{pin}.added_charge"]) <= em.ADDED_SHARE_LIMIT * abs(row[f"{pin}.charge"])
 
 
+def test_own_capacitance_of_every_driven_event(events):
+    """Every completed event that ends on a rail measured its output's own capacitance there: a driven pad's lies
+    between its released capacitance and a few times it (0.15 to 0.5 pF on the sample's pads)."""
+    for _, row in events[events["method"] != "failed"].iterrows():
+        vector = vectors.vector_named(row["vector"])
+        if em.carrying(vector) is None:
+            assert pd.isna(row["own_capacitance"])
+        else:
+            assert 0.05 < row["own_capacitance"] < 2.0, row["vector"]
+
+
 def test_failed_events_stand_on_the_pending_list(events):
     rows = Path("signoff/pending").read_text()
     failed = events[events["method"] == "failed"]
@@ -65,6 +76,7 @@ def test_failed_events_stand_on_the_pending_list(events):
 
 def test_report_of_the_sample(sample_build):
     text = (Path(sample_build) / "reports" / CORNER / "em_currents.md").read_text()
-    for heading in ("## Vectors and paths", "## Completion", "## Checks", "## Path currents", "## Pin currents"):
+    for heading in ("## Vectors and paths", "## Completion", "## Own capacitance of the driven output", "## Checks",
+                    "## Path currents", "## Pin currents"):
         assert heading in text
     assert "Paths activated by none of the vectors: none." in text

@@ -35,7 +35,7 @@ def _runs(folder):
         pin = next(item for item in arcs.CAPACITANCE_PINS if (item.cell, item.pin) == (cell, "pad"))
         full = arcs.swing("pad", worker.corner)
         levels = np.linspace(pin.margin * full, (1 - pin.margin) * full, LEVELS)
-        values = [own_capacitance.run(worker, vector, worker.corner.temp, level) for level in levels]
+        values = [own_capacitance.run(worker, vector, worker.corner.temp, level)["total"] for level in levels]
         ramps = [capacitance.run(worker, pin, edge, pin.ramp)[0] for edge in arcs.EDGES]
         report[cell] = {"levels": levels.tolist(), "admittance": values, "ramp": ramps}
     driven = vector_named("sg13g2_IOPadOut30mA.01c2p")
@@ -67,17 +67,29 @@ def test_admittance_against_the_ramp_charge(runs, cell):
 
 def test_driven_pad_at_two_frequencies(runs):
     print("the driven 30 mA pad at its high rail, 1 and 10 MHz: the capacitance does not depend on the frequency")
-    low, high = runs["driven"].values()
+    low, high = (item["total"] for item in runs["driven"].values())
     print(f"{low:.5f} pF, {high:.5f} pF")
     assert 0.1 < low < 2.0
     assert abs(high / low - 1) < 0.002
 
 
+def test_parts_of_the_driven_pad_capacitance(runs):
+    """The parts to each rail add up to the whole. The driven pad's junctions put theirs on the clamp rails, and the
+    clamps' gate overlaps put theirs on vss, through the level shifters that hold both gates low (0.30 of 0.48 pF
+    at 25 C)."""
+    parts = dict(next(iter(runs["driven"].values())))
+    total = parts.pop("total")
+    print(", ".join(f"{pin} {value:.4f}" for pin, value in parts.items()) + f" pF; whole {total:.4f} pF")
+    assert sum(parts.values()) == pytest.approx(total, rel=own_capacitance.SPLIT_SHARE, abs=0)
+    assert parts["iovdd"] > 0 and parts["iovss"] > 0 and parts["vss"] > 0
+    assert parts["iovdd"] + parts["iovss"] + parts["vss"] > 0.9 * total
+
+
 def test_capacitance_of_an_admittance_by_hand():
     print("1 pF at 1 MHz: the source's branch current is -j 2 pi 1e6 1e-12 A for 1 V")
     current = complex(-0.5e-3, -2 * math.pi * 1e6 * 1e-12)
-    assert own_capacitance.capacitance(current, 1e6) == pytest.approx(1e-12, rel=1e-12, abs=0)
-    assert own_capacitance.capacitance(current.conjugate(), 1e6) == pytest.approx(-1e-12, rel=1e-12, abs=0)
+    assert -own_capacitance.capacitance(current, 1e6) == pytest.approx(1e-12, rel=1e-12, abs=0)
+    assert -own_capacitance.capacitance(current.conjugate(), 1e6) == pytest.approx(-1e-12, rel=1e-12, abs=0)
 
 
 def test_capacitance_of_a_garbled_admittance_fails():

@@ -11,7 +11,7 @@ WINDOW_SHARE = 0.05
 
 # Share of a pin's charge that the window's end may leave to the analytic remainder. The remainder is the load
 # times the output's distance to its rail, exact for a linear load, and on the carrying supply the load and the
-# output's own capacitance at its final rail (own_capacitance.py) times the same distance. The window closes with
+# output's own capacitance at its final rail to the other rails (own_capacitance.py) times the same distance. The window closes with
 # the output within WINDOW_SHARE of its rail, so the output pin's added share is at most that share of its swing's
 # charge, and the carrying supply's is less, since its charge holds the short circuit too. A tenth more allows for
 # an output that ends beyond its rail.
@@ -82,9 +82,10 @@ def deck(vector, corner, ports, temp):
                   sources=sorted(set(sources(vector).values()) - {LOAD}))
 
 
-def run(worker, vector, slew, external, temp, recipe, gmin, own=0.0):
-    """One transient of one event: each pin's figures, or None and the reason in the attempt. external and own,
-    the output's own capacitance at its final rail, are in pF."""
+def run(worker, vector, slew, external, temp, recipe, gmin, own=None):
+    """One transient of one event: each pin's figures, or None and the reason in the attempt. external is in pF,
+    and own, where given, holds the parts of the output's own capacitance at its final rail by pin, in pF
+    (own_capacitance.run)."""
     corner = worker.corner
     session = worker.circuit(f"{vector.name}@{temp:g}", deck(vector, corner, worker.ports[vector.cell], temp))
     attempt = {"recipe": recipe, "gmin": gmin or 0.0, "status": "", "points": 0, "cpu": 0.0}
@@ -121,7 +122,8 @@ def run(worker, vector, slew, external, temp, recipe, gmin, own=0.0):
     if result.status != "settled":
         return failed(attempt, result)
     try:
-        values = figures(result.vectors, branches, vector, final, external * 1e-12, corner, own * 1e-12, afters)
+        parts = {pin: value * 1e-12 for pin, value in (own or {}).items() if pin != "total"}
+        values = figures(result.vectors, branches, vector, final, external * 1e-12, corner, parts, afters)
     except measure.MeasureError as error:
         attempt["error"] = str(error)
         return None, attempt
@@ -139,7 +141,7 @@ def after_state(session, vector, branches, level, held, recipe, gmin):
     return {pin: -values[name] if name in values else 0.0 for pin, name in branches.items()}
 
 
-def figures(waveforms, branches, vector, final, external, corner, own=0.0, afters=None):
+def figures(waveforms, branches, vector, final, external, corner, own=None, afters=None):
     """The event's figures by pin from the run's vectors, external and own in F (measure.event), afters each
     pin's static current after the event."""
     time = waveforms["time"]
@@ -148,8 +150,8 @@ def figures(waveforms, branches, vector, final, external, corner, own=0.0, after
     measure.check_window(time, currents, output, final, arcs.swing(vector.pin, corner), WINDOW_SHARE, vector.pin,
                          carrying(vector), afters)
     by_pin = measure.event(time, currents, output, final, external, vector.pin, carrying(vector), own, afters)
-    # the output and the carrying supply hold the remainder of the load's charge; a displaced pin's remainder is at
-    # most DISPLACED_SHARE of the output's by the window's rule
+    # the output and the carrying supply hold the remainder of the load's charge; another pin's remainder is its part
+    # of the output's own capacitance times the output's distance to its rail
     for pin in (vector.pin, carrying(vector)):
         item = by_pin.get(pin)
         if item and item["charge"] and abs(item["added_charge"]) > ADDED_SHARE_LIMIT * abs(item["charge"]):

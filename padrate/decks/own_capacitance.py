@@ -25,19 +25,39 @@ def deck(vector, corner, ports, temp):
                   inputs=inputs(vector, corner), ports=ports)
 
 
-def capacitance(admittance, frequency):
-    """The capacitance in F of a pin's admittance, given as the branch current of the source that holds it at 1 V of
-    small signal: the source's branch current flows into its positive node, the pin, so the current into the cell
-    is its negative."""
-    value = -complex(admittance).imag / (2 * math.pi * frequency)
+# Share of the output's own capacitance by which its parts, to each pin's rail and to the substrate, may miss it in
+# sum. The small-signal currents of every source obey Kirchhoff's law, so only the solver's rounding is allowed.
+SPLIT_SHARE = 1e-3
+
+
+def capacitance(current, frequency):
+    """The capacitance in F behind the small-signal branch current of a source at 1 V: the current flows from the
+    source's positive node, its pin, through the source, so a pin held by the source at 1 V of small signal draws
+    minus it into the cell through a capacitance, and a rail source takes it out of the cell through one."""
+    value = complex(current).imag / (2 * math.pi * frequency)
     if not math.isfinite(value):
-        raise ngspice.NgspiceError(f"the admittance {admittance} gives no capacitance")
+        raise ngspice.NgspiceError(f"the current {current} gives no capacitance")
     return value
 
 
+def sources(vector, corner):
+    """The source of each pin but the output, by pin, and the substrate's tie."""
+    names = {"vdd": "vvdd", "vss": "vvss", "iovdd": "viovdd", "iovss": "viovss", "sub!": "vsub"}
+    names.update({name: f"vin_{name}" for name in inputs(vector, corner)})
+    return names
+
+
 def run(worker, vector, temp, level, frequency=FREQUENCY):
-    """The pin's own capacitance in pF at the given level and temperature, at the default options."""
+    """The output's own capacitance in pF at the given level and temperature, at the default options: its whole
+    ("total") and its parts to each other pin's rail and to the substrate, by pin."""
     corner = worker.corner
     session = worker.circuit(f"{vector.name}@{temp:g}.own", deck(vector, corner, worker.ports[vector.cell], temp))
     session.command(f"alter @vpin[dc] = {level:.6g}")
-    return capacitance(session.admittance("vpin", frequency), frequency) * 1e12
+    names = sources(vector, corner)
+    currents = session.admittances(["vpin", *names.values()], frequency)
+    total = -capacitance(currents["vpin"], frequency)
+    parts = {pin: capacitance(currents[name], frequency) for pin, name in names.items()}
+    if abs(sum(parts.values()) - total) > SPLIT_SHARE * abs(total):
+        raise ngspice.NgspiceError(f"the parts of the own capacitance add up to {sum(parts.values()) * 1e12:.4g} pF, "
+                                   f"against its whole {total * 1e12:.4g} pF")
+    return {"total": total * 1e12, **{pin: value * 1e12 for pin, value in parts.items()}}

@@ -270,7 +270,9 @@ TriOut16mA) at the kit's first slew and middle load, at 25, 85 and 125 C.
 
 `padrate em --root build --temps 25` simulates the events of a stored build again, on its stored grids and pad
 capacitances, at a part of the temperature axis or for some cells (`--cells`), puts them into the store in place of
-the events at the same points, and rewrites the views.
+the events at the same points, and rewrites the views; events away from the corner's temperature learn their ladder
+start from the stored events at it when those are not simulated again. The report names each such run with its
+temperatures, events and CPU seconds.
 
 Rising events at 85 and 125 C stall on every output pad of the CI sample: the time step collapses to a few
 femtoseconds within 1.2 ns of the edge (on Out4mA at 0.02 ns and 3 pF, 85 C, with the pad at 0.24 V) under every
