@@ -239,18 +239,23 @@ capacitance carries while the pad settles (4 percent on iovdd of a falling Out4m
 within 1 percent of the output's peak from the output's. The last rule is a share of the peak, not of the present
 current, because a 30 mA pad settles within 2.5 ns on 2 pF while its gate drive and short-circuit currents take 10 ns
 to decay, so its pad current is near zero by then (a rising Out30mA event at 0.02 ns, loose recipe at 1e-8 S, as in
-`tests/test_em_runs.py`). The charge still to move is added: the external load times the output's remaining distance
-to its rail out of the output pin, that plus the output's own capacitance times the same distance in from the
-carrying supply, and on a pin still carrying displacement current the output's remainder in the ratio of the two
-currents at the window's end; each squared-current integral gets the tail of an exponential fitted to the window's
-end. The own capacitance is the driven output's at its final rail: before its runs, each event that ends on a rail
-holds the output there by a source, with the inputs at their levels after the edge, and takes the imaginary part of
-the source's small-signal current at 1 MHz over the angular frequency (`padrate/decks/own_capacitance.py` with
-`own_capacitance.sp.j2`), at the event's temperature; the driver's conductance is the real part. On the released
-three-state pads the same procedure, integrated over 5 to 95 percent of the swing, agrees with the charge that the pin
-capacitance procedure's slow ramp moves within 0.22 percent (TriOut16mA) and 0.03 percent (InOut30mA), and the driven
-30 mA pad's figure moves 0.02 percent from 1 to 10 MHz (`tests/test_own_capacitance.py`). The added share of the output and carrying pins is stored with every event and held under 5.5 percent (the window's 5
-percent of the swing's charge, and a tenth more). A run whose window never closes fails and is never given a value.
+`tests/test_em_runs.py`). The charge still to move is added, the output's remaining distance to its rail times: the
+external load, out of the output pin; the output's own capacitance to each other pin's rail, out of that pin; and the
+load with the own capacitance to every rail but the carrying supply's, in from the carrying supply (the share to its
+own rail circulates inside the cell). The squared-current integrals of the output, the carrying supply and every pin
+not yet at a static level get the tail of an exponential fitted to the window's end. The own capacitance is the
+driven output's at its final rail: before its runs, each event that ends on a rail holds the output there by a
+source, with the inputs at their levels after the edge, and reads the small-signal current of every source at 1 MHz
+(`padrate/decks/own_capacitance.py` with `own_capacitance.sp.j2`), at the event's temperature. The output's source
+gives the whole (its imaginary part over the angular frequency; the driver's conductance is the real part), and each
+supply, input and the substrate's tie the part to its rail; the parts add up to the whole within 0.1 percent. On the
+driven 30 mA pad at its high rail, 0.30 of its 0.48 pF goes to vss, through the clamps' gate overlaps and the level
+shifters that hold both gates low, 0.12 to iovdd and 0.06 to iovss. On the released three-state pads the whole,
+integrated over 5 to 95 percent of the swing, agrees with the charge that the pin capacitance procedure's slow ramp
+moves within 0.22 percent (TriOut16mA) and 0.03 percent (InOut30mA), and the driven 30 mA pad's figure moves 0.02
+percent from 1 to 10 MHz (`tests/test_own_capacitance.py`). The added share of the output and carrying pins is
+stored with every event and held under 5.5 percent (the window's 5 percent of the swing's charge, and a tenth more).
+A run whose window never closes fails and is never given a value.
 
 Each event is tried at the default gmin by the three recipes, then at raised gmin pairs extrapolated to zero gmin, as
 the timing points are; every charge and current figure is extrapolated alike, and the window is the lower gmin's. The
