@@ -209,6 +209,9 @@ def em_point(task):
         values = at_default()
     if values is not None:
         values.update(em.checks(values, em.sources(vector)))
+        reason = em.over_added_share(values, vector)
+        if reason:
+            record.update(method="failed", failure=reason)
     record.update(values or {})
     record["attempts"] = repr(attempts)
     record["cpu"] = sum(attempt["cpu"] for attempt in attempts)

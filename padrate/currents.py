@@ -87,6 +87,15 @@ def report(frame, corner_name, summary):
     model_range = settings["temperature"]["model_range_c"]
     frequency = reference * 1e6
 
+    # an event whose extrapolated figures pass the added share's bound is left out, as the build does since
+    # em.over_added_share, whichever build stored it
+    if len(frame):
+        reasons = [em.over_added_share(record, vectors.vector_named(record["vector"])) if record["method"] != "failed"
+                   else None for record in frame.to_dict("records")]
+        earlier = frame["failure"] if "failure" in frame.columns else [None] * len(frame)
+        frame = frame.assign(method=["failed" if reason else method for reason, method in zip(reasons, frame["method"])],
+                             failure=[reason or old for reason, old in zip(reasons, earlier)])
+
     # events in the order of the vector list, then by temperature, slew and load, whatever order the pool ran them in
     order = {vector.name: index for index, vector in enumerate(vectors.VECTORS)}
     if len(frame):
@@ -96,7 +105,7 @@ def report(frame, corner_name, summary):
     lines = [f"# Electromigration currents at {corner_name}", "",
              f"Written by `padrate write` from the store of a {built}: {summary.get('em_points', 0)} events in "
              f"{summary.get('em_cpu_seconds', 0)} CPU seconds. Each event is one input edge, simulated until its "
-             "window closes (README, Electromigration events), with every pin's current taken from its own source. "
+             "window closes (README, Electromigration events), with every pin's current taken from its own source, the output's from its load capacitor. "
              f"Average, absolute-average and RMS currents are given at the reference frequency of {reference:g} MHz "
              "(spec/em.toml), the event repeating at that frequency; the peak does not depend on it. Currents are "
              "into the cell. Temperatures outside the device models' stated range, "
@@ -123,6 +132,7 @@ def report(frame, corner_name, summary):
     failed = frame[frame["method"] == "failed"]
     lines += ["", f"Events that no recipe completed: {len(failed)}. None is given a value."]
     lines += [f"- {row['vector']} slew {row['slew']:g} ns, load {row['load']:g} pF, {row['temp']:g} C"
+              + (f": {row['failure']}" if isinstance(row.get("failure"), str) and "added past" in row["failure"] else "")
               for _, row in failed.iterrows()]
 
     # own capacitance of the driven output at its final rail, one small-signal run for each event

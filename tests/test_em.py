@@ -6,6 +6,8 @@ import numpy as np
 import pytest
 
 from padrate import currents, measure, vectors
+from padrate.decks import em
+from padrate.vectors import vector_named
 from padrate.arcs import BUILT_CELLS
 
 
@@ -236,3 +238,20 @@ def test_window_closes_on_the_static_current_of_the_state_after():
     assert measure.window_closed(1.2, 1.2, 1.2, 0.05, currents, starts, peaks, dict(peaks), "p2c", "vdd", afters)
     currents["iovss"] = -3.8e-7
     assert not measure.window_closed(1.2, 1.2, 1.2, 0.05, currents, starts, peaks, dict(peaks), "p2c", "vdd", afters)
+
+
+def test_added_share_past_its_bound_after_the_extrapolation():
+    vector = vector_named("sg13g2_IOPadOut4mA.01c2p")
+    limit = em.ADDED_SHARE_LIMIT
+    values = {"pad.charge": -10e-12, "pad.added_charge": -10e-12 * limit * 0.99,
+              "iovdd.charge": 11e-12, "iovdd.added_charge": 11e-12 * limit * 0.99}
+    assert em.over_added_share(values, vector) is None
+    print("pad's added charge just past the bound, then the carrying supply's")
+    assert "pad" in em.over_added_share(dict(values, **{"pad.added_charge": -10e-12 * limit * 1.01}), vector)
+    assert "iovdd" in em.over_added_share(dict(values, **{"iovdd.added_charge": 11e-12 * limit * 1.01}), vector)
+
+
+def test_added_share_of_a_release_has_no_carrying_pin():
+    vector = vector_named("sg13g2_IOPadTriOut16mA.10c2p_en.c2p1")
+    assert em.carrying(vector) is None
+    assert em.over_added_share({"pad.charge": 1e-13, "pad.added_charge": 0.0}, vector) is None

@@ -166,6 +166,20 @@ def figures(waveforms, branches, vector, final, external, corner, own=None, afte
     return values
 
 
+def over_added_share(values, vector):
+    """The reason an event's figures, after any extrapolation, hold more added charge on the output or the carrying
+    pin than ADDED_SHARE_LIMIT of the pin's charge, else None. Each run is held under it (figures), but the zero-gmin
+    extrapolation of two runs inside the bound can pass it."""
+    for pin in (vector.pin, carrying(vector)):
+        if pin is None:
+            continue
+        charge, added = values.get(f"{pin}.charge"), values.get(f"{pin}.added_charge")
+        if charge and added is not None and abs(added) > ADDED_SHARE_LIMIT * abs(charge):
+            return (f"{pin}: the charge added past the window's end is {abs(added / charge) * 100:.2f} percent of its "
+                    f"charge after the extrapolation, against {ADDED_SHARE_LIMIT * 100:g}")
+    return None
+
+
 def checks(values, pins):
     """The event's checks, from its figures after any extrapolation: the charges of all pins added up, as a share
     of the largest, and the output pin's charge over the window against the load times its voltage change there."""

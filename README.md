@@ -25,9 +25,10 @@ sg13g2_IOPadInOut30mA are written by the full build (`padrate build`); the CI sa
 and capacitances only, since its arcs repeat TriOut16mA's classes and its points cost 18.5 CPU s each on average
 against 3.2 on TriOut16mA in the full build. padrate measures the electromigration currents of an output stage per
 activation vector: the CI sample runs its output pads' events at 25, 85 and 125 C
-(`reports/em_currents_typ_1p2V_3p3V_25C.md`), and the full build's electromigration grid has not been run yet; their
-limits, frequency tables and written forms, the slow and fast corners, Verilog, SDF and the datasheet plots are not
-built yet. `signoff/pending` lists each of them with its reason.
+(`reports/em_currents_typ_1p2V_3p3V_25C.md`), and the events of all five cells ran on the full build's store at 25 and
+85 C (`reports/em_currents_typ_1p2V_3p3V_25C_full.md`), while -40, 0, 105, 125 and 150 C of the axis have not run
+yet; their limits, frequency tables and written forms, the slow and fast corners, Verilog, SDF and the datasheet plots
+are not built yet. `signoff/pending` lists each of them with its reason.
 
 The full build of all five cells (`padrate build --workers 6`, run beside other simulations on an 8-core machine) ran
 1804 timing points in 17196 CPU s and 3213 s, with no failed point (`reports/kit_median_typ_1p2V_3p3V_25C_full.md`).
@@ -278,6 +279,21 @@ capacitances, at a part of the temperature axis or for some cells (`--cells`), p
 the events at the same points, and rewrites the views; events away from the corner's temperature learn their ladder
 start from the stored events at it when those are not simulated again. The report names each such run with its
 temperatures, events and CPU seconds.
+
+The full build's events ran this way on the store of the full timing build, one temperature at a time: `padrate em
+--temps 25` (180 events, 7613 CPU s, 2146 s on 4 workers) and `--temps 85` (180 events, 16901 CPU s, 2330 s on 8
+workers); a run at 125 C was stopped unfinished after 16 minutes for want of time. 256 of the 360 events completed
+(`reports/em_currents_typ_1p2V_3p3V_25C_full.md`); the worst charge sum of an event is 0.407 percent of its largest pin
+charge and the worst load check 0.110 percent. Three events whose runs each held the added charge under its bound passed
+it after the extrapolation to zero gmin (5.67 and 6.39 percent on Out4mA's pad at 85 C, 5.90 on IOPadIn's p2c at 25 C);
+the build now fails such an event and the report leaves it out. At 85 C events of every cell fail at some points: rising
+pad events stall as described below, falling pad events on the smallest load stall or abort at the pad's DCN diode at
+every gmin, and rising pad-input events at the slowest slew stall. At every temperature, events that take the pad
+towards iovss through the receiver (IOPadIn's pad 10, InOut30mA's pad 10 and its c2p_en 01 with c2p low) abort at the
+diode of the receiver's secondary protection once the pad nears iovss, later the higher the gmin (on IOPadIn at 0.12 ns
+and 0.024 pF: 9.6 ns after the edge at 3e-8 S, 29.9 ns at 1e-7 S), before their windows close; the same event of
+TriOut16mA, which has no receiver, completes at 25 C. Each vector with a failed event stands on `signoff/pending` with
+its count.
 
 Rising events at 85 and 125 C stall on every output pad of the CI sample: the time step collapses to a few
 femtoseconds within 1.2 ns of the edge (on Out4mA at 0.02 ns and 3 pF, 85 C, with the pad at 0.24 V) under every
