@@ -1,6 +1,6 @@
 # Electromigration currents at typ_1p2V_3p3V_25C
 
-Written by `padrate write` from the store of a CI sample (padrate build --sample): 30 events in 1753 CPU seconds. Each event is one input edge, simulated until its window closes (README, Electromigration events), with every pin's current taken from its own source. Average, absolute-average and RMS currents are given at the reference frequency of 100 MHz (spec/em.toml), the event repeating at that frequency; the peak does not depend on it. Currents are into the cell. Temperatures outside the device models' stated range, -40 to 125 C, are marked extrapolated.
+Written by `padrate write` from the store of a CI sample (padrate build --sample): 30 events in 1753 CPU seconds. Each event is one input edge, simulated until its window closes (README, Electromigration events), with every pin's current taken from its own source, the output's from its load capacitor. Average, absolute-average and RMS currents are given at the reference frequency of 100 MHz (spec/em.toml), the event repeating at that frequency; the peak does not depend on it. Currents are into the cell. Temperatures outside the device models' stated range, -40 to 125 C, are marked extrapolated.
 
 ## Vectors and paths
 
