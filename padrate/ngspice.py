@@ -1,6 +1,7 @@
 """ngspice sessions through libngspice"""
 
 import collections
+import contextlib
 import ctypes
 import os
 import shutil
@@ -280,18 +281,27 @@ class Session:
         info = pointer.contents
         return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
 
+    @contextlib.contextmanager
+    def _analysis(self, line, options, what):
+        """Run one analysis that reports no time points, raise if its log names an error, and clear its plot once
+        the caller has read it."""
+        for option in options:
+            self.command(f"option {option}")
+        self.watching = False
+        mark = len(self.output)
+        self.command(line)
+        log = self.output[mark:]
+        try:
+            if any("rror" in line or "aborted" in line or "failed" in line for line in log):
+                raise NgspiceError(f"{what} failed: " + " | ".join(line for line in log if "stderr" in line)[-300:])
+            yield
+        finally:
+            self.command("destroy all")
+
     def admittances(self, sources, frequency):
         """The small-signal branch currents of sources at one frequency, at the default options: complex numbers by
         source."""
-        self.command(f"option {DEFAULT_OPTIONS}")
-        self.watching = False
-        mark = len(self.output)
-        self.command(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
-        log = self.output[mark:]
-        try:
-            if any("rror" in line or "aborted" in line for line in log):
-                raise NgspiceError("the small-signal run failed: "
-                                   + " | ".join(line for line in log if "stderr" in line)[-300:])
+        with self._analysis(f"ac lin 1 {frequency:.6g} {frequency:.6g}", [DEFAULT_OPTIONS], "the small-signal run"):
             values = {}
             for source in sources:
                 pointer = self.lib.ngGet_Vec_Info(f"{source}#branch".encode())
@@ -300,22 +310,11 @@ class Session:
                 pair = ctypes.cast(pointer.contents.v_compdata, ctypes.POINTER(ctypes.c_double))
                 values[source] = complex(pair[0], pair[1])
             return values
-        finally:
-            self.command("destroy all")
 
     def operating_point(self, recipe, gmin=None, vectors=()):
         """The operating point's values of the named vectors, by the recipe's options and gmin."""
-        self.command(f"option {DEFAULT_OPTIONS}")
-        self.command(f"option {RECIPES[recipe]}")
-        if gmin is not None:
-            self.command(f"option gmin={gmin:g}")
-        self.watching = False
-        mark = len(self.output)
-        self.command("op")
-        log = self.output[mark:]
-        try:
-            if any("rror" in line or "aborted" in line or "failed" in line for line in log):
-                raise NgspiceError("the operating point failed: " + " | ".join(line for line in log if "stderr" in line)[-300:])
+        options = [DEFAULT_OPTIONS, RECIPES[recipe]] + ([f"gmin={gmin:g}"] if gmin is not None else [])
+        with self._analysis("op", options, "the operating point"):
             values = {}
             for name in vectors:
                 value = self.vector(name)
@@ -323,8 +322,6 @@ class Session:
                     raise NgspiceError(f"the operating point gave no value of {name}")
                 values[name] = float(value[0])
             return values
-        finally:
-            self.command("destroy all")
 
     def transient(self, step, stop_time, recipe, gmin=None, stop=None, vectors=(), limit=None):
         """Run one transient and return its vectors; halted on the stop rule or the point limit."""

@@ -1,6 +1,7 @@
 """Shared test fixtures"""
 
 import contextlib
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -28,3 +29,12 @@ def sample_build(request):
         if done.returncode != 0:
             pytest.exit(f"padrate build --sample exited with {done.returncode}", returncode=1)
     return PROJECT / "build"
+
+
+def child_report(script, folder, timeout=900):
+    """The JSON report on the last line of a test script run as its own process, which holds its own ngspice
+    session, with the folder as its argument."""
+    result = subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True, timeout=timeout)
+    lines = result.stdout.strip().splitlines()
+    assert result.returncode == 0 and lines, f"child failed ({result.returncode}): {result.stderr[-2000:]}"
+    return json.loads(lines[-1])

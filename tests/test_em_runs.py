@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import child_report
 from padrate import characterize, kit, ngspice
 from padrate.decks import em, own_capacitance
 from padrate.vectors import vector_named
@@ -73,11 +74,7 @@ def _runs(folder):
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("em_runs")
-    result = subprocess.run([sys.executable, __file__, str(folder)], capture_output=True, text=True, timeout=900)
-    lines = result.stdout.strip().splitlines()
-    assert result.returncode == 0 and lines, f"child failed ({result.returncode}): {result.stderr[-2000:]}"
-    return json.loads(lines[-1])
+    return child_report(__file__, tmp_path_factory.mktemp("em_runs"))
 
 
 def _integrals(waveforms, pin, name):

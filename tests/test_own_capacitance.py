@@ -4,13 +4,13 @@ pins (the pin capacitance procedure)"""
 
 import json
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import child_report
 from padrate import arcs, characterize, ngspice
 from padrate.decks import capacitance, em, own_capacitance
 from padrate.vectors import vector_named
@@ -47,11 +47,7 @@ def _runs(folder):
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("own_capacitance")
-    result = subprocess.run([sys.executable, __file__, str(folder)], capture_output=True, text=True, timeout=900)
-    lines = result.stdout.strip().splitlines()
-    assert result.returncode == 0 and lines, f"child failed ({result.returncode}): {result.stderr[-2000:]}"
-    return json.loads(lines[-1])
+    return child_report(__file__, tmp_path_factory.mktemp("own_capacitance"))
 
 
 @pytest.mark.parametrize("cell", sorted(RELEASED))

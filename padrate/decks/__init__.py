@@ -10,6 +10,10 @@ ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("padrate", "decks")
                                  keep_trailing_newline=True)
 
 
+# The source of each supply pin in every deck that measures pin currents, by pin
+SUPPLY_SOURCES = {"vdd": "vvdd", "vss": "vvss", "iovdd": "viovdd", "iovss": "viovss"}
+
+
 def render(template, **values):
     return ENVIRONMENT.get_template(template).render(**values)
 

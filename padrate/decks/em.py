@@ -3,7 +3,7 @@
 import numpy as np
 
 from .. import arcs, kit, measure, ngspice, vectors
-from . import failed, ramp, render, set_sides
+from . import SUPPLY_SOURCES, failed, ramp, render, set_sides
 
 # Share of its swing from the final rail within which the output must be before an event's window may close. The
 # charge still to move beyond it is added analytically (measure.event).
@@ -11,10 +11,10 @@ WINDOW_SHARE = 0.05
 
 # Share of a pin's charge that the window's end may leave to the analytic remainder. The remainder is the load
 # times the output's distance to its rail, exact for a linear load, and on the carrying supply the load and the
-# output's own capacitance at its final rail to the other rails (own_capacitance.py) times the same distance. The window closes with
-# the output within WINDOW_SHARE of its rail, so the output pin's added share is at most that share of its swing's
-# charge, and the carrying supply's is less, since its charge holds the short circuit too. A tenth more allows for
-# an output that ends beyond its rail.
+# output's own capacitance at its final rail to the other rails (own_capacitance.py) times the same distance. The
+# window closes with the output within WINDOW_SHARE of its rail, so the output pin's added share is at most that
+# share of its swing's charge, and the carrying supply's is less, since its charge holds the short circuit too. A
+# tenth more allows for an output that ends beyond its rail.
 ADDED_SHARE_LIMIT = 1.1 * WINDOW_SHARE
 
 # Figures of a run that describe its window rather than the event, which are not extrapolated to zero gmin
@@ -39,7 +39,7 @@ HOLD_OPEN = 0.5 * arcs.EDGE_START
 def sources(vector):
     """The element that carries each pin's current, by pin: the sources of the four supplies, the input and the
     side inputs, and the output's load capacitor."""
-    names = {"vdd": "vvdd", "vss": "vvss", "iovdd": "viovdd", "iovss": "viovss", vector.related: "vin"}
+    names = dict(SUPPLY_SOURCES, **{vector.related: "vin"})
     names.update({pin: f"vside_{pin}" for pin, _ in vector.sides})
     names[vector.pin] = LOAD
     return names
@@ -150,33 +150,31 @@ def figures(waveforms, branches, vector, final, external, corner, own=None, afte
     measure.check_window(time, currents, output, final, arcs.swing(vector.pin, corner), WINDOW_SHARE, vector.pin,
                          carrying(vector), afters)
     by_pin = measure.event(time, currents, output, final, external, vector.pin, carrying(vector), own, afters)
-    # the output and the carrying supply hold the remainder of the load's charge; another pin's remainder is its part
-    # of the output's own capacitance times the output's distance to its rail
-    for pin in (vector.pin, carrying(vector)):
-        item = by_pin.get(pin)
-        if item and item["charge"] and abs(item["added_charge"]) > ADDED_SHARE_LIMIT * abs(item["charge"]):
-            raise measure.MeasureError(f"{pin}: the charge added past the window's end is "
-                                       f"{abs(item['added_charge'] / item['charge']) * 100:.1f} percent of its charge")
     values = {"window_ns": (float(time[-1]) - arcs.EDGE_START) * 1e9, "output_end": float(output[-1]),
               "window_charge": float(np.trapezoid(currents[vector.pin], time)),
               "moved_charge": -external * (float(output[-1]) - float(output[0]))}
     for pin, item in by_pin.items():
         for name, value in item.items():
             values[f"{pin}.{name}"] = value
+    # the output and the carrying supply hold the remainder of the load's charge; another pin's remainder is its part
+    # of the output's own capacitance times the output's distance to its rail
+    reason = over_added_share(values, vector)
+    if reason:
+        raise measure.MeasureError(reason)
     return values
 
 
 def over_added_share(values, vector):
-    """The reason an event's figures, after any extrapolation, hold more added charge on the output or the carrying
-    pin than ADDED_SHARE_LIMIT of the pin's charge, else None. Each run is held under it (figures), but the zero-gmin
-    extrapolation of two runs inside the bound can pass it."""
+    """The reason an event's figures hold more added charge on the output or the carrying pin than
+    ADDED_SHARE_LIMIT of the pin's charge, else None: each run's (figures), and again after the zero-gmin
+    extrapolation, which can pass the bound with two runs inside it."""
     for pin in (vector.pin, carrying(vector)):
         if pin is None:
             continue
         charge, added = values.get(f"{pin}.charge"), values.get(f"{pin}.added_charge")
         if charge and added is not None and abs(added) > ADDED_SHARE_LIMIT * abs(charge):
             return (f"{pin}: the charge added past the window's end is {abs(added / charge) * 100:.2f} percent of its "
-                    f"charge after the extrapolation, against {ADDED_SHARE_LIMIT * 100:g}")
+                    f"charge, against {ADDED_SHARE_LIMIT * 100:g}")
     return None
 
 

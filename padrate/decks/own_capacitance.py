@@ -4,7 +4,7 @@ cell's inputs at their levels after the event, so that the driver holds the pin 
 import math
 
 from .. import arcs, kit, ngspice, vectors
-from . import render
+from . import SUPPLY_SOURCES, render
 
 # Frequency of the small-signal admittance. The driver's conductance is the real part and the pin's capacitance
 # the imaginary part over the angular frequency, as long as the frequency lies far below the poles of the driver
@@ -42,7 +42,7 @@ def capacitance(current, frequency):
 
 def sources(vector, corner):
     """The source of each pin but the output, by pin, and the substrate's tie."""
-    names = {"vdd": "vvdd", "vss": "vvss", "iovdd": "viovdd", "iovss": "viovss", "sub!": "vsub"}
+    names = dict(SUPPLY_SOURCES, **{"sub!": "vsub"})
     names.update({name: f"vin_{name}" for name in inputs(vector, corner)})
     return names
 

@@ -90,9 +90,9 @@ Paths activated by none of the vectors: none.
 Events that no recipe completed: 104. None is given a value.
 - sg13g2_IOPadOut4mA.01c2p slew 0.02 ns, load 3 pF, 85 C
 - sg13g2_IOPadOut4mA.01c2p slew 0.02 ns, load 10 pF, 85 C
-- sg13g2_IOPadOut4mA.01c2p slew 0.33 ns, load 3 pF, 85 C: pad: the charge added past the window's end is 5.67 percent of its charge after the extrapolation, against 5.5
+- sg13g2_IOPadOut4mA.01c2p slew 0.33 ns, load 3 pF, 85 C: pad: the charge added past the window's end is 5.67 percent of its charge, against 5.5
 - sg13g2_IOPadOut4mA.01c2p slew 0.33 ns, load 10 pF, 85 C
-- sg13g2_IOPadOut4mA.01c2p slew 2.5 ns, load 3 pF, 85 C: pad: the charge added past the window's end is 6.39 percent of its charge after the extrapolation, against 5.5
+- sg13g2_IOPadOut4mA.01c2p slew 2.5 ns, load 3 pF, 85 C: pad: the charge added past the window's end is 6.39 percent of its charge, against 5.5
 - sg13g2_IOPadOut4mA.01c2p slew 2.5 ns, load 10 pF, 85 C
 - sg13g2_IOPadIn.01pad slew 3.5 ns, load 0.024 pF, 85 C
 - sg13g2_IOPadIn.01pad slew 3.5 ns, load 0.096 pF, 85 C
@@ -101,7 +101,7 @@ Events that no recipe completed: 104. None is given a value.
 - sg13g2_IOPadIn.10pad slew 0.12 ns, load 0.096 pF, 25 C
 - sg13g2_IOPadIn.10pad slew 0.6 ns, load 0.024 pF, 25 C
 - sg13g2_IOPadIn.10pad slew 0.6 ns, load 0.096 pF, 25 C
-- sg13g2_IOPadIn.10pad slew 0.6 ns, load 0.24 pF, 25 C: p2c: the charge added past the window's end is 5.90 percent of its charge after the extrapolation, against 5.5
+- sg13g2_IOPadIn.10pad slew 0.6 ns, load 0.24 pF, 25 C: p2c: the charge added past the window's end is 5.90 percent of its charge, against 5.5
 - sg13g2_IOPadIn.10pad slew 3.5 ns, load 0.024 pF, 25 C
 - sg13g2_IOPadIn.10pad slew 3.5 ns, load 0.096 pF, 25 C
 - sg13g2_IOPadIn.10pad slew 0.12 ns, load 0.024 pF, 85 C
