@@ -105,7 +105,8 @@ def report(frame, corner_name, summary):
     lines = [f"# Electromigration currents at {corner_name}", "",
              f"Written by `padrate write` from the store of a {built}: {summary.get('em_points', 0)} events in "
              f"{summary.get('em_cpu_seconds', 0)} CPU seconds. Each event is one input edge, simulated until its "
-             "window closes (README, Electromigration events), with every pin's current taken from its own source, the output's from its load capacitor. "
+             "window closes (README, Electromigration events), with every pin's current taken from its own source, "
+             "the output's from its load capacitor. "
              f"Average, absolute-average and RMS currents are given at the reference frequency of {reference:g} MHz "
              "(spec/em.toml), the event repeating at that frequency; the peak does not depend on it. Currents are "
              "into the cell. Temperatures outside the device models' stated range, "
@@ -130,7 +131,8 @@ def report(frame, corner_name, summary):
         lines.append(f"| `{vectors.vector_named(name).notation}` {name} | {len(group)} | {len(done)} | "
                      f"{int((done['method'] == 'default').sum())} | {text} |")
     failed = frame[frame["method"] == "failed"]
-    lines += ["", f"Events that no recipe completed: {len(failed)}. None is given a value."]
+    lines += ["", f"Events left out: {len(failed)}, since no recipe closed their windows or, where said, their added "
+              "charge passed its bound. None is given a value."]
     lines += [f"- {row['vector']} slew {row['slew']:g} ns, load {row['load']:g} pF, {row['temp']:g} C"
               + (f": {row['failure']}" if isinstance(row.get("failure"), str) and "added past" in row["failure"] else "")
               for _, row in failed.iterrows()]
@@ -139,8 +141,9 @@ def report(frame, corner_name, summary):
     if "own_capacitance" in frame.columns and frame["own_capacitance"].notna().any():
         lines += ["", "## Own capacitance of the driven output", "",
                   "The output pin's capacitance at its final rail, with the driver holding it there, from the pin's "
-                  "small-signal admittance at the event's temperature (README, Electromigration events). The carrying "
-                  "supply takes it times the output's distance to its rail past the window's end, with the load.", "",
+                  "small-signal admittance at the event's temperature (README, Electromigration events). Past the "
+                  "window's end each pin takes its part to that pin's rail times the output's distance to its rail, and "
+                  "the carrying supply the load and the parts to every other rail.", "",
                   "| vector | temperature (C) | own capacitance (pF) |", "|---|---|---|"]
         for (name, temp), group in frame[frame["own_capacitance"].notna()].groupby(["vector", "temp"], sort=False):
             values = group["own_capacitance"]

@@ -50,7 +50,7 @@ Paths activated by none of the vectors: none.
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 3 | 3 | 0 | fast 1e-09/2e-09: 3 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 3 | 3 | 0 | fast 1e-09/2e-09: 3 |
 
-Events that no recipe completed: 8. None is given a value.
+Events left out: 8, since no recipe closed their windows or, where said, their added charge passed its bound. None is given a value.
 - sg13g2_IOPadOut4mA.01c2p slew 0.02 ns, load 3 pF, 85 C
 - sg13g2_IOPadOut4mA.01c2p slew 0.02 ns, load 3 pF, 125 C
 - sg13g2_IOPadOut30mA.01c2p slew 0.02 ns, load 14 pF, 85 C
@@ -62,7 +62,7 @@ Events that no recipe completed: 8. None is given a value.
 
 ## Own capacitance of the driven output
 
-The output pin's capacitance at its final rail, with the driver holding it there, from the pin's small-signal admittance at the event's temperature (README, Electromigration events). The carrying supply takes it times the output's distance to its rail past the window's end, with the load.
+The output pin's capacitance at its final rail, with the driver holding it there, from the pin's small-signal admittance at the event's temperature (README, Electromigration events). Past the window's end each pin takes its part to that pin's rail times the output's distance to its rail, and the carrying supply the load and the parts to every other rail.
 
 | vector | temperature (C) | own capacitance (pF) |
 |---|---|---|

@@ -87,7 +87,7 @@ Paths activated by none of the vectors: none.
 | `(01 pad -> 01 p2c)` sg13g2_IOPadInOut30mA.01pad.c2p_en0.c2p0 | 18 | 14 | 0 | fast 1e-09/2e-09: 3, loose 1.5e-08/3e-08: 2, loose 1e-08/2e-08: 6, loose 5e-09/1e-08: 3 |
 | `(10 pad -> 10 p2c)` sg13g2_IOPadInOut30mA.10pad.c2p_en0.c2p0 | 18 | 0 | 0 | none |
 
-Events that no recipe completed: 104. None is given a value.
+Events left out: 104, since no recipe closed their windows or, where said, their added charge passed its bound. None is given a value.
 - sg13g2_IOPadOut4mA.01c2p slew 0.02 ns, load 3 pF, 85 C
 - sg13g2_IOPadOut4mA.01c2p slew 0.02 ns, load 10 pF, 85 C
 - sg13g2_IOPadOut4mA.01c2p slew 0.33 ns, load 3 pF, 85 C: pad: the charge added past the window's end is 5.67 percent of its charge, against 5.5
@@ -195,7 +195,7 @@ Events that no recipe completed: 104. None is given a value.
 
 ## Own capacitance of the driven output
 
-The output pin's capacitance at its final rail, with the driver holding it there, from the pin's small-signal admittance at the event's temperature (README, Electromigration events). The carrying supply takes it times the output's distance to its rail past the window's end, with the load.
+The output pin's capacitance at its final rail, with the driver holding it there, from the pin's small-signal admittance at the event's temperature (README, Electromigration events). Past the window's end each pin takes its part to that pin's rail times the output's distance to its rail, and the carrying supply the load and the parts to every other rail.
 
 | vector | temperature (C) | own capacitance (pF) |
 |---|---|---|
