@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import arcs, characterize, kit, ngspice, spec, store, tables, vectors
+from . import arcs, characterize, kit, models, ngspice, spec, store, tables, vectors
 from .arcs import ARCS, CAPACITANCE_PINS, EDGES, sample_arcs
 
 # Points of an arc and edge, its grid corners, that run the whole ladder before its other points may skip
@@ -65,8 +65,9 @@ def transition_limit(header, arc):
 class Characterisation:
     """The points of every arc of one corner, simulated once each."""
 
-    def __init__(self, root, corner_name, sample, workers=None, arcs=None):
+    def __init__(self, root, corner_name, sample, workers=None, arcs=None, diodes=models.CORRECTED):
         self.root = Path(root)
+        self.diodes = diodes
         self.corner_name = corner_name
         self.header = kit.read_header(corner_name)
         kit.check_cells(characterize.BUILT_CELLS, corner_name=corner_name)
@@ -86,11 +87,12 @@ class Characterisation:
     def key(self, arc, edge, slew, load):
         return arc.name, edge, round(slew, 6), round(load, 6)
 
-    def simulate(self, points, role):
-        self.simulate_batches([(points, role)])
+    def simulate(self, points, role, checks=False):
+        self.simulate_batches([(points, role)], checks)
 
-    def simulate_batches(self, batches):
-        """Run the points that are not stored yet, every batch in one pool run."""
+    def simulate_batches(self, batches, checks=False):
+        """Run the points that are not stored yet, every batch in one pool run; with checks, each point is run again
+        by a second recipe and, where it completes at the default gmin, by the ladder (characterize.check_point)."""
         tasks = []
         for points, role in batches:
             for arc, edge, slew, load in points:
@@ -100,7 +102,8 @@ class Characterisation:
                     start, recipes = self.ladder_start(arc, edge)
                     tasks.append({"kind": "timing", "arc": arc.name, "edge": edge, "slew": key[2], "load": key[3],
                                   "external": external, "role": role, "key": key, "start": start,
-                                  "recipes": ",".join(recipes), "exclude": ",".join(sorted(self.hung[(arc.name, edge)]))})
+                                  "recipes": ",".join(recipes), "exclude": ",".join(sorted(self.hung[(arc.name, edge)])),
+                                  "checks": checks})
         for record in self.pool.run(tasks):
             self.records[record.pop("key")] = record
             self.hung[(record["arc"], record["edge"])].update(name for name in record.get("exclude", "").split(",") if name)
@@ -239,7 +242,7 @@ class Characterisation:
 
     def run(self):
         started = time.time()
-        self.pool = characterize.Pool(self.root / "runs", self.corner_name, self.workers)
+        self.pool = characterize.Pool(self.root / "runs", self.corner_name, self.workers, self.diodes)
         try:
             print(f"characterising {len(self.arcs)} arcs at {self.corner_name} on {self.pool.workers} workers", flush=True)
 
@@ -250,7 +253,7 @@ class Characterisation:
                 if arcs.loaded_pin(arc.cell, arc.pin) and (arc.name, "rise") not in self.offsets:
                     self.failed[arc.name] = f"the capacitance of {arc.cell} {arc.pin} failed"
             live = [arc for arc in self.arcs if arc.name not in self.failed]
-            self.simulate([point for arc in live for point in self.grid_corners(arc)], "grid")
+            self.simulate([point for arc in live for point in self.grid_corners(arc)], "grid", checks=True)
             self.simulate([point for arc in live for point in self.grid_points(arc)], "grid")
             for step in (self.extend, self.refine):
                 self.side_by_side(step, self.arcs)
@@ -321,7 +324,8 @@ class Characterisation:
         store.write_table(pd.DataFrame(self.em_records, columns=None if self.em_records else ["vector"]),
                           folder / "em.parquet")
         offsets = {f"{arc}/{edge}": value for (arc, edge), value in self.offsets.items()}
-        summary = {"corner": self.corner_name, "sample": self.sample, "grids": self.grids, "failed": self.failed,
+        summary = {"corner": self.corner_name, "sample": self.sample, "diodes": self.diodes, "grids": self.grids,
+                   "failed": self.failed,
                    "offsets": offsets, "points": len(self.records), "workers": self.pool.workers,
                    "wall_seconds": round(seconds),
                    "cpu_seconds": round(sum(record["cpu"] for record in self.records.values())),
@@ -330,13 +334,18 @@ class Characterisation:
         store.write_summary(summary, folder / "grids.json")
 
 
-def electromigration(root, corner_name, workers=None, cells=None, temps=None):
+def electromigration(root, corner_name, workers=None, cells=None, temps=None, diodes=models.CORRECTED):
     """Simulate the electromigration events of a stored build again, on its stored grids, pad capacitances and
     failed arcs, and put them into its event table in place of the stored events at the same points. cells and
-    temps, a part of the specification's temperature axis, leave the other events as they are."""
+    temps, a part of the specification's temperature axis, leave the other events as they are. The store's points
+    must have been simulated with the same diode models."""
     _, _, summary = store.load(root, corner_name)
+    if summary.get("diodes") != diodes:
+        path = store.folder(root, corner_name) / "grids.json"
+        raise store.StoreError(f"{path}: the store was simulated with the {summary.get('diodes') or 'unrecorded'} "
+                               f"diode models, this run with the {diodes} ones")
     chosen = [arc for arc in (sample_arcs() if summary["sample"] else ARCS) if cells is None or arc.cell in cells]
-    characterisation = Characterisation(root, corner_name, summary["sample"], workers, chosen)
+    characterisation = Characterisation(root, corner_name, summary["sample"], workers, chosen, diodes)
     characterisation.offsets = {tuple(key.rsplit("/", 1)): value for key, value in summary["offsets"].items()}
     characterisation.failed = dict(summary["failed"])
     tasks = characterisation.em_tasks()
@@ -352,7 +361,7 @@ def electromigration(root, corner_name, workers=None, cells=None, temps=None):
     except FileNotFoundError:
         stored = []
     started = time.time()
-    characterisation.pool = characterize.Pool(characterisation.root / "runs", corner_name, workers)
+    characterisation.pool = characterize.Pool(characterisation.root / "runs", corner_name, workers, diodes)
     try:
         print(f"simulating {len(tasks)} electromigration events at {corner_name} on "
               f"{characterisation.pool.workers} workers", flush=True)

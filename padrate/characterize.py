@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, ngspice
+from . import kit, models, ngspice
 from .arcs import (ARCS, BUILT_CELLS, CAPACITANCE_PINS, CORE_PINS, EDGE_START, SETTLE_SHARE, SETTLE_WINDOW,  # noqa: F401
                    TIME_STEP, Arc, CapacitancePin, arc_named, edge_thresholds, input_rises, swing, thresholds)
 from .decks import capacitance, deck_hash, delay, disable, em, own_capacitance
@@ -27,11 +27,13 @@ def run_name(recipe, gmin):
 class Worker:
     """A worker's state: one session with the corner's header and the kit's ports."""
 
-    def __init__(self, root, corner_name, index):
+    def __init__(self, root, corner_name, index, diodes=models.CORRECTED):
         self.corner = kit.corner(corner_name)
         self.ports = kit.check_cells(BUILT_CELLS, corner_name=corner_name)
         self.header = kit.read_header(corner_name)
-        self.session = ngspice.Session(Path(root) / f"worker{index}", seed=index)
+        self.diodes = diodes
+        self.models = models.lines(self.corner, diodes, root)
+        self.session = ngspice.Session(Path(root) / f"worker{index}", seed=index, diodes=diodes)
         self.hashes = {}
         self.exclude = ()
 
@@ -45,12 +47,12 @@ class Worker:
 _worker = {}
 
 
-def _start_worker(root, corner_name, index):
-    _worker["state"] = Worker(root, corner_name, index)
+def _start_worker(root, corner_name, index, diodes=models.CORRECTED):
+    _worker["state"] = Worker(root, corner_name, index, diodes)
 
 
-def render_timing(arc, corner, ports):
-    return PROCEDURES[arc.procedure].deck(arc, corner, ports)
+def render_timing(arc, corner, ports, model_lines):
+    return PROCEDURES[arc.procedure].deck(arc, corner, ports, model_lines)
 
 
 def _left_out(recipe, gmin):
@@ -94,11 +96,18 @@ def _stages(start):
     return [item for item in stages if item[0] >= start] + [item for item in stages if item[0] < start]
 
 
+# Share by which two recipes that complete one point may differ in delay or transition before the point fails
+AGREEMENT = 5e-3
+
+
 def timing_point(task):
     """Measure one table point by the recipes in order, extrapolating to zero gmin where none completes.
 
     The task's start names the first ladder stage (0 the default gmin, k the pair GMIN_PAIRS[k - 1]) and its
-    recipes the order in which they are tried; stages below the start are tried last.
+    recipes the order in which they are tried; stages below the start are tried last, unless only is set, which
+    tries the start alone. A point with checks set is run again at its stage by the next recipe, and fails if both
+    complete and differ by more than AGREEMENT; where it completes at the default gmin, it is also extrapolated from
+    the lowest pair that completes, for the check of the ladder against default runs.
     """
     arc = arc_named(task["arc"])
     edge, slew, load = task["edge"], task["slew"], task["load"]
@@ -108,40 +117,78 @@ def timing_point(task):
     attempts = []
     record = dict(task, delay=None, transition=None, method="failed", recipe="", stage=None)
 
+    def run(recipe, gmin):
+        return _timing_run(arc, edge, slew, load, recipe, gmin, external)
+
     def at_default():
         for recipe in order:
-            values, attempt = _timing_run(arc, edge, slew, load, recipe, None, external)
+            values, attempt = run(recipe, None)
             attempts.append(attempt)
             if values:
                 record.update(values, method="default", recipe=recipe, stage=0)
                 return
+
+    def at_pairs(stages, recipes):
+        for stage, pair in stages:
+            extrapolated = _zero_gmin(run, recipes, pair, attempts)
+            if extrapolated is not None:
+                return stage, pair, *extrapolated
+        return None
 
     # default gmin, recipes in order
     if start == 0:
         at_default()
 
     # raised gmin pairs, extrapolated to zero
-    recipes = [record["recipe"]] if record["recipe"] else order
-    for stage, pair in _stages(start):
-        extrapolated = _zero_gmin(lambda recipe, gmin: _timing_run(arc, edge, slew, load, recipe, gmin, external),
-                                  recipes, pair, attempts)
-        if extrapolated is None:
-            continue
-        recipe, values = extrapolated
-        if record["method"] == "default":
-            record.update({f"{name}_extrapolated": values[name] for name in values}, pair=f"{pair[0]:g}/{pair[1]:g}")
-        else:
+    if record["method"] == "failed" and not (task.get("only") and start == 0):
+        stages = [(start, ngspice.GMIN_PAIRS[start - 1])] if task.get("only") else _stages(start)
+        found = at_pairs(stages, order)
+        if found:
+            stage, pair, recipe, values = found
             record.update(values, method="zero_gmin", recipe=recipe, pair=f"{pair[0]:g}/{pair[1]:g}", stage=stage)
-        break
 
     # default gmin last, where the ladder started above it
-    if start > 0 and record["method"] == "failed":
+    if start > 0 and record["method"] == "failed" and not task.get("only"):
         at_default()
+
+    if task.get("checks") and record["method"] != "failed":
+        check_point(record, run, attempts)
 
     record["attempts"] = repr(attempts)
     record["cpu"] = sum(attempt["cpu"] for attempt in attempts)
     record["deck"] = _worker["state"].hashes.get(arc.name, "")
     return record
+
+
+def check_point(record, run, attempts):
+    """Run a completed point again by the next recipe at its stage, and at a default-gmin point the ladder too."""
+    recipes = list(ngspice.RECIPES)
+    second = recipes[(recipes.index(record["recipe"]) + 1) % len(recipes)]
+    if record["method"] == "default":
+        values, attempt = run(second, None)
+        attempts.append(attempt)
+        found = _zero_gmin(run, [record["recipe"]], ngspice.GMIN_PAIRS[0], attempts)
+        for stage, pair in _stages(2):
+            if found is not None:
+                break
+            found = _zero_gmin(run, [record["recipe"]], pair, attempts)
+        if found is not None:
+            record.update({f"{name}_extrapolated": value for name, value in found[1].items()})
+    else:
+        pair = ngspice.GMIN_PAIRS[record["stage"] - 1]
+        found = _zero_gmin(run, [second], pair, attempts)
+        values = found[1] if found else None
+    record["second_recipe"] = second
+    if values:
+        record.update({f"{name}_second": values[name] for name in ("delay", "transition")})
+        spread = max(abs(values[name] - record[name]) / max(abs(values[name]), abs(record[name]), 1e-6)
+                     for name in ("delay", "transition"))
+        record["recipe_spread"] = spread
+        if spread > AGREEMENT:
+            record.update({f"{name}_first": record[name] for name in ("delay", "transition")}, delay=None,
+                          transition=None, method="failed",
+                          failure=f"the {record['recipe']} and {second} recipes differ by {spread * 100:.2f} percent, "
+                                  f"against {AGREEMENT * 100:g}")
 
 
 def capacitance_point(task, ramp=None):
@@ -230,10 +277,10 @@ def _run_task(task):
     return timing_point(task)
 
 
-def _serve(root, corner_name, index, connection):
+def _serve(root, corner_name, index, connection, diodes):
     """A worker's loop: one session, tasks in, records out."""
     faulthandler.enable()
-    _start_worker(root, corner_name, index)
+    _start_worker(root, corner_name, index, diodes)
     while True:
         task = connection.recv()
         if task is None:
@@ -242,8 +289,11 @@ def _serve(root, corner_name, index, connection):
             record = _run_task(task)
         except ngspice.SessionHung as error:
             record = dict(task, failure=f"SessionHung: {error}", hung=error.attempt)
+        except models.ModelError as error:
+            record = dict(task, fatal=str(error))
         except Exception as error:
             record = dict(task, failure=f"{type(error).__name__}: {error}")
+        record["diodes"] = diodes
         connection.send(record)
 
         # a hung session cannot run again, so the pool starts a fresh worker in its place
@@ -259,10 +309,13 @@ class Pool:
     as failed if that one dies too.
     """
 
-    def __init__(self, root, corner_name, workers=None):
+    def __init__(self, root, corner_name, workers=None, diodes=models.CORRECTED):
         self.workers = workers or len(os.sched_getaffinity(0))
-        self.root, self.corner_name = str(root), corner_name
+        self.root, self.corner_name, self.diodes = str(root), corner_name, diodes
         Path(root).mkdir(parents=True, exist_ok=True)
+
+        # the corrected copy is made here, so that a diode file the rule does not match stops the run at once
+        models.diode_file(diodes, root)
         self.context = multiprocessing.get_context("spawn")
         self.started = 0
         self.live = [self._spawn() for _ in range(self.workers)]
@@ -271,8 +324,8 @@ class Pool:
     def _spawn(self):
         self.started += 1
         mine, theirs = self.context.Pipe()
-        process = self.context.Process(target=_serve, args=(self.root, self.corner_name, self.started, theirs),
-                                       daemon=True)
+        process = self.context.Process(target=_serve, daemon=True,
+                                       args=(self.root, self.corner_name, self.started, theirs, self.diodes))
         process.start()
         return {"process": process, "connection": mine, "task": None}
 
@@ -316,6 +369,8 @@ class Pool:
                 elif record is None:
                     continue
                 worker["task"] = None
+                if "fatal" in record:
+                    raise models.ModelError(record["fatal"])
 
                 # a run that hung is left out and the point goes on from a fresh worker
                 # a worker whose run hung exits after its record, so it is replaced at once
@@ -332,6 +387,7 @@ class Pool:
                     print(f"a run hung on {_label(task)} ({record['hung']}); going on without it", file=out,
                           flush=True)
                     continue
+                record.setdefault("diodes", self.diodes)
                 results.append(record)
                 self.done += 1
                 value = record.get("capacitance") if record["kind"] == "capacitance" else record.get("delay")

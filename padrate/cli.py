@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import arcs, build, kit, library, tables
+from . import arcs, build, kit, library, models, store, tables
 
 RELEASE_CORNERS = ["typ_1p2V_3p3V_25C"]
 
@@ -18,6 +18,8 @@ def main(argv=None):
     run.add_argument("--workers", type=int, default=None, help="worker processes (default: the cores)")
     run.add_argument("--root", default="build")
     run.add_argument("--cells", nargs="+", metavar="CELL", help="characterise only these cells (default: every built cell)")
+    run.add_argument("--kit-models", action="store_true",
+                     help="simulate with the kit's own diode models, without the transit-time correction")
 
     events = commands.add_parser("em", help="simulate the electromigration events of a stored build again and "
                                  "rewrite its views")
@@ -26,6 +28,8 @@ def main(argv=None):
     events.add_argument("--workers", type=int, default=None)
     events.add_argument("--cells", nargs="+", metavar="CELL", help="only these cells' events")
     events.add_argument("--temps", nargs="+", type=float, metavar="C", help="only these temperatures of the axis")
+    events.add_argument("--kit-models", action="store_true",
+                        help="simulate with the kit's own diode models, as the store was")
 
     rewrite = commands.add_parser("write", help="rewrite the views from the stored measurements")
     rewrite.add_argument("--corner", action="append")
@@ -45,13 +49,15 @@ def main(argv=None):
                 pool = arcs.sample_arcs() if arguments.sample else arcs.ARCS
                 chosen = [arc for arc in pool if arc.cell in arguments.cells]
             for name in corners:
-                build.Characterisation(arguments.root, name, arguments.sample, arguments.workers, chosen).run()
+                build.Characterisation(arguments.root, name, arguments.sample, arguments.workers, chosen,
+                                       diodes(arguments)).run()
         if arguments.command == "em":
             unknown = sorted(set(arguments.cells or ()) - set(arcs.BUILT_CELLS))
             if unknown:
                 raise kit.KitError(f"no built cell {', '.join(unknown)}; built cells: {', '.join(arcs.BUILT_CELLS)}")
             for name in corners:
-                build.electromigration(arguments.root, name, arguments.workers, arguments.cells, arguments.temps)
+                build.electromigration(arguments.root, name, arguments.workers, arguments.cells, arguments.temps,
+                                       diodes(arguments))
         for name in corners:
             path, findings = library.write(arguments.root, name)
             print(f"wrote {path}")
@@ -59,10 +65,15 @@ def main(argv=None):
                 print(f"left out: {entry['arc']} {entry['table']}, kit median {entry['median_pct']:.1f} %")
             for entry in findings["failed"]:
                 print(f"left out: {entry['arc']}, failed points: {'; '.join(entry['points'])}")
-    except (kit.KitError, library.LibraryError, tables.TableError, FileNotFoundError) as error:
+    except (kit.KitError, library.LibraryError, tables.TableError, models.ModelError, store.StoreError,
+            FileNotFoundError) as error:
         print(f"padrate: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def diodes(arguments):
+    return models.KIT if arguments.kit_models else models.CORRECTED
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure
+from . import kit, measure, models
 
 # Recipes in the order they are tried. The alternate recipe keeps the default sparse solver, because switching a
 # loaded circuit to KLU and back crashes libngspice once KLU has failed a factorisation.
@@ -152,26 +152,19 @@ class Run:
     cpu: float = 0.0
 
 
-def model_lines(corner):
-    """The lines that load the kit's device models of a corner."""
-    folder = kit.kit_root() / "libs.tech/ngspice/models"
-    diode = corner.process if corner.process in ("ss", "ff") else "tt"
-    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": "res_typ",
-                "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": f"dio_{diode}"}
-    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
-    return lines + [f".include {folder}/sg13g2_bondpad.lib"]
-
-
 class Session:
     """One libngspice instance in this process, working in its own run folder."""
 
     _library = None
 
-    def __init__(self, folder, seed=1):
+    def __init__(self, folder, seed=1, diodes=models.CORRECTED):
+        if diodes not in models.SIDES:
+            raise models.ModelError(f"no diode models named {diodes}; choose {' or '.join(models.SIDES)}")
         if Session._library is not None:
             raise NgspiceError("one ngspice session per process")
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.diodes = diodes
         shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", self.folder / ".spiceinit")
         os.environ["PDK"] = kit.KIT
         os.chdir(self.folder)
@@ -272,7 +265,22 @@ class Session:
         errors = [line for line in self.output[mark:] if "rror" in line and "stderr" in line]
         if errors:
             raise NgspiceError(f"{path}: " + "; ".join(errors[:3]))
+        if "cornerdio.lib" in deck_text.lower():
+            self.diode_transit_times(path)
         self.current = (name, deck_text)
+
+    def diode_transit_times(self, path=None):
+        """Read dantenna's tt back from the loaded circuit and stop unless it is the session's side."""
+        mark = len(self.output)
+        for line in models.SHOWMOD:
+            self.command(line)
+        log = [line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line
+               for line in self.output[mark:]]
+        try:
+            return models.check_side(models.read_back(log), self.diodes)
+        except models.ModelError as error:
+            self.command("remcirc")
+            raise models.ModelError(f"{path or 'the circuit'}: {error}") from None
 
     def vector(self, name):
         pointer = self.lib.ngGet_Vec_Info(name.encode())

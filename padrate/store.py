@@ -5,6 +5,12 @@ from pathlib import Path
 
 import pandas as pd
 
+from . import models
+
+
+class StoreError(Exception):
+    """A stored table is garbled, or its points lack their diode models or mix both sides."""
+
 
 def folder(root, corner_name):
     return Path(root) / "measurements" / corner_name
@@ -24,6 +30,53 @@ def write_summary(summary, path):
     temporary.replace(path)
 
 
+def read_table(path):
+    """A stored table, or one line naming the file that cannot be read."""
+    try:
+        return pd.read_parquet(path)
+    except FileNotFoundError:
+        raise
+    except Exception as error:
+        raise StoreError(f"{path}: not a readable measurement table ({type(error).__name__})") from None
+
+
+def read_summary(path):
+    try:
+        summary = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise StoreError(f"{path}: not a readable summary ({error.msg} at line {error.lineno})") from None
+    if not isinstance(summary, dict):
+        raise StoreError(f"{path}: not a readable summary")
+    return summary
+
+
+def diodes_of(frame, path):
+    """The one side of diode models that every point of a table was simulated with; an empty table has none."""
+    if frame.empty:
+        return None
+    if "diodes" not in frame:
+        raise StoreError(f"{path}: the points record no diode models; simulate them again")
+    sides = set(frame["diodes"].fillna("").astype(str))
+    unknown = sides - set(models.SIDES)
+    if unknown:
+        raise StoreError(f"{path}: points with no or unknown diode models ({', '.join(sorted(unknown)) or 'empty'})")
+    if len(sides) > 1:
+        raise StoreError(f"{path}: points of both diode models ({', '.join(sorted(sides))}); simulate them again")
+    return sides.pop()
+
+
+def same_diodes(summary, path, tables):
+    """Stop unless every table holds the summary's side of diode models."""
+    side = summary.get("diodes")
+    if side not in models.SIDES:
+        raise StoreError(f"{path}: the build records no diode models; simulate it again")
+    for table_path, frame in tables:
+        found = diodes_of(frame, table_path)
+        if found not in (None, side):
+            raise StoreError(f"{table_path}: points of the {found} diode models in a build of the {side} ones")
+    return side
+
+
 def load(root, corner_name):
     """The timing and capacitance tables and the summary of a corner's build."""
     where = folder(root, corner_name)
@@ -31,12 +84,17 @@ def load(root, corner_name):
     missing = [str(path) for path in paths if not path.exists()]
     if missing:
         raise FileNotFoundError(f"no stored measurements: {', '.join(missing)}; run padrate build first")
-    return pd.read_parquet(paths[0]), pd.read_parquet(paths[1]), json.loads(paths[2].read_text())
+    timing, capacitance, summary = read_table(paths[0]), read_table(paths[1]), read_summary(paths[2])
+    same_diodes(summary, paths[2], [(paths[0], timing), (paths[1], capacitance)])
+    return timing, capacitance, summary
 
 
 def load_em(root, corner_name):
-    """The electromigration events of a corner's build."""
+    """The electromigration events of a corner's build, simulated with the diode models of its timing points."""
     path = folder(root, corner_name) / "em.parquet"
     if not path.exists():
         raise FileNotFoundError(f"no stored electromigration events: {path}; run padrate build first")
-    return pd.read_parquet(path)
+    events = read_table(path)
+    summary_path = folder(root, corner_name) / "grids.json"
+    same_diodes(read_summary(summary_path), summary_path, [(path, events)])
+    return events

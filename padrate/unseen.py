@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import arcs, characterize, kit, measure, ngspice, spec, store, tables
+from . import arcs, characterize, kit, measure, models, ngspice, spec, store, tables
 
 # Recipes of the bench, the table's own tried last
 RECIPES = {name: ngspice.RECIPES[name] for name in ("loose", "alternate", "fast")}
@@ -53,6 +53,8 @@ cload {pin} 0 {load:.6g}
 .control
 set num_threads=1
 save v({related}) v({pin})
+showmod #darea : tt
+showmod #dperim : tt
 stop after {limit}
 stop when time > {end:.6g} when v({pin}) {relation} {settle:.6g}
 tran {step:g} {stop:.6g} 0 {step:g}
@@ -101,6 +103,8 @@ vpull pullrail 0 {rail:g}
 .control
 set num_threads=1
 save v({related}) i(vprobe)
+showmod #darea : tt
+showmod #dperim : tt
 stop when time > {before:g}
 tran {step:g} {stop:.6g} 0 {step:g}
 let floor = {share:g} * i(vprobe)[length(time) - 1]
@@ -127,6 +131,14 @@ def environment():
     if missing:
         raise BenchError(f"the bench runs under signoff; {', '.join(missing)} not set")
     return {name: os.environ[name] for name in names}
+
+
+def own_header(settings, corner, side, folder):
+    """signoff's header with its diode section replaced by the side's, written into folder."""
+    text = Path(settings["SIGNOFF_HEADER"]).read_text()
+    path = Path(folder) / "header.spice"
+    path.write_text(models.replace_diodes(text, corner, side, folder))
+    return path.resolve()
 
 
 def deck_kind(arc):
@@ -187,7 +199,8 @@ def point_job(settings, corner, header, arc, edge, slew, external, ports, folder
         values.update(hold=hold, relation=">" if rising else "<", settle=settle)
 
     name = f"{label}_{recipe}_{gmin or 0:g}"
-    return {"name": name, "folder": str(folder), "kind": kind, "deck": DECKS[kind].format(data=f"{name}.data", **values),
+    return {"name": name, "folder": str(folder), "kind": kind, "diodes": settings["diodes"],
+            "deck": DECKS[kind].format(data=f"{name}.data", **values),
             "end": end, "stop": stop, "settle": settle, "rising": edge == "rise", "input_rising": input_rising,
             "input_swing": input_swing, "output_swing": output_swing, "thresholds": levels}
 
@@ -266,6 +279,10 @@ def run_point(job):
                           preexec_fn=_cpu_limit)
     log = done.stdout + done.stderr
     (folder / f"{job['name']}.log").write_text(log)
+    try:
+        models.check_side(models.read_back(log.splitlines()), job["diodes"])
+    except models.ModelError as error:
+        raise BenchError(f"{deck}: {error}") from None
     return judge(job, data, log)
 
 
@@ -420,6 +437,10 @@ def main():
     ports = kit.check_cells(arcs.BUILT_CELLS, corner_name=corner.name)
     folder = Path(settings["SIGNOFF_DIR"]) / "unseen"
     folder.mkdir(parents=True, exist_ok=True)
+
+    # judge the written model: signoff's header with its diode section replaced by the one the store was built with
+    header = own_header(settings, corner, stored["diodes"], folder)
+    settings = dict(settings, diodes=stored["diodes"], SIGNOFF_HEADER=str(header))
     accuracy = spec.timing()
     points = unseen_points(settings, corner, written, timing, ports, folder)
 
@@ -468,6 +489,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, FileNotFoundError, kit.KitError) as error:
+    except (BenchError, FileNotFoundError, kit.KitError, models.ModelError, store.StoreError) as error:
         print(f"unseen bench: {error}", file=sys.stderr)
         sys.exit(1)

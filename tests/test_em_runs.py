@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from conftest import child_report
-from padrate import characterize, kit, ngspice
+from padrate import characterize, kit, models, ngspice
 from padrate.decks import em, own_capacitance
 from padrate.vectors import vector_named
 
@@ -138,7 +138,8 @@ def test_short_circuit_against_a_driven_pad(runs, tmp_path):
     pairs = [f"{t:.6e} {v:.6f}" for t, v in zip(time, pad)]
     points = "\n+ ".join(" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
     template = string.Template((CASES / "em_driven_pad.sp").read_text())
-    deck = template.substitute(models="\n".join(ngspice.model_lines(kit.corner(CORNER))), netlist=kit.netlist_path(),
+    lines = models.lines(kit.corner(CORNER), models.CORRECTED, tmp_path)
+    deck = template.substitute(models="\n".join(lines), netlist=kit.netlist_path(),
                                ramp=f"{1e-10 + SLEW * 1e-9 / 0.8:.6e}", pad=points, stop=f"{end:.6e}", gmin=f"{GMIN:g}")
     shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
     (tmp_path / "driven.sp").write_text(deck)

@@ -15,7 +15,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from padrate import characterize, kit, ngspice
+from padrate import characterize, kit, models, ngspice
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "typ_1p2V_3p3V_25C"
@@ -35,16 +35,19 @@ TOLERANCE_PCT = 1.0
 def test_model_lines_of_the_typical_corner():
     print("typical corner model sections")
     folder = kit.kit_root() / "libs.tech/ngspice/models"
-    lines = ngspice.model_lines(kit.corner(CORNER))
+    lines = models.lines(kit.corner(CORNER), models.KIT)
     assert f".lib {folder}/cornerMOSlv.lib mos_tt" in lines
     assert f".lib {folder}/cornerMOShv.lib mos_tt" in lines
     assert f".lib {folder}/cornerDIO.lib dio_tt" in lines
 
 
+@pytest.mark.parametrize("side", models.SIDES)
 @pytest.mark.parametrize("name", list(kit.CORNERS))
-def test_model_sections_exist(name):
-    print(f"{name} model files and sections in the kit")
-    for line in ngspice.model_lines(kit.corner(name)):
+def test_model_sections_exist(name, side, tmp_path):
+    print(f"{name} model files and sections, {side} diodes")
+    for line in models.lines(kit.corner(name), side, tmp_path):
+        if line.startswith("*"):
+            continue
         words = line.split()
         path = Path(words[1])
         assert path.is_file(), line
@@ -264,7 +267,7 @@ def _operating_points(folder):
     session = ngspice.Session(folder / "session")
     arc = characterize.arc_named(ARC)
     ports = kit.check_cells([arc.cell], corner_name=CORNER)[arc.cell]
-    text = characterize.render_timing(arc, kit.corner(CORNER), ports)
+    text = characterize.render_timing(arc, kit.corner(CORNER), ports, models.lines(kit.corner(CORNER), root=folder))
     cut = "\n".join(line for line in text.splitlines() if "sub!" not in line)
     report = {}
     for name, deck in (("written", text), ("cut", cut)):
@@ -368,7 +371,8 @@ def test_delay_against_batch_run(tmp_path):
     folder.mkdir()
     shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     template = string.Template((CASES / "pad_in_fall.sp").read_text())
-    deck = template.substitute(models="\n".join(ngspice.model_lines(kit.corner(CORNER))), netlist=kit.netlist_path())
+    lines = models.lines(kit.corner(CORNER), models.CORRECTED, folder)
+    deck = template.substitute(models="\n".join(lines), netlist=kit.netlist_path())
     (folder / "pad_in_fall.sp").write_text(deck)
 
     # run it in batch mode

@@ -50,7 +50,7 @@ def enable_delays(root):
 
     # the same deck without the pull; .ic holds the pad at 0 V for the operating point only
     text = decks.render("delay.sp.j2", cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner,
-                        models=ngspice.model_lines(corner), netlist=kit.netlist_path(), input_swing=corner.vdd,
+                        models=worker.models, netlist=kit.netlist_path(), input_swing=corner.vdd,
                         sides=["c2p"], hold=None, ports=worker.ports[arc.cell])
     text = text[:text.rindex(".end")] + f".ic v({arc.pin})=0\n.end\n"
     session.load("enable_without_hold", text)

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from padrate import arcs, kit, ngspice, unseen
+from padrate import arcs, kit, models, unseen
 
 CORNER = kit.Corner("typ_1p2V_3p3V_25C", "tt", 1.2, 3.3, 25)
 TRI = "sg13g2_IOPadTriOut16mA"
@@ -24,7 +24,7 @@ PORTS = ["vss", "vdd", "iovss", "iovdd", "c2p", "c2p_en", "pad"]
 
 
 def settings():
-    return {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(kit.netlist_path())}
+    return {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(kit.netlist_path()), "diodes": models.CORRECTED}
 
 
 def job(arc_name, edge, folder="/tmp", slew=0.02, external=1.0, recipe="fast", gmin=None):
@@ -188,10 +188,11 @@ def test_one_disable_run(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", kit.KIT)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    (tmp_path / "header.spice").write_text("\n".join(ngspice.model_lines(CORNER) + [".temp 25"]) + "\n")
+    (tmp_path / "kit.spice").write_text("\n".join(models.lines(CORNER, models.KIT) + [".temp 25"]) + "\n")
+    header = unseen.own_header({"SIGNOFF_HEADER": str(tmp_path / "kit.spice")}, CORNER, models.CORRECTED, tmp_path)
     arc = arcs.arc_named(f"{TRI}.c2p_en.pad.disable")
     ports = kit.check_cells([TRI], corner_name=CORNER.name)[TRI]
-    run = unseen.point_job(dict(settings(), SIGNOFF_HEADER=str(tmp_path / "header.spice")), CORNER, HEADER, arc,
+    run = unseen.point_job(dict(settings(), SIGNOFF_HEADER=str(header)), CORNER, HEADER, arc,
                            "rise", 0.02, 0.84, ports, tmp_path, "point", "fast", None)
     result = unseen.run_point(run)
     print(result)

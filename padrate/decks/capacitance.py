@@ -4,9 +4,9 @@ from .. import arcs, kit, measure, ngspice
 from . import ramp as set_ramp, render
 
 
-def deck(pin, corner, ports):
+def deck(pin, corner, ports, models):
     sides = {name: arcs.level_volts(level, name, corner) for name, level in pin.sides}
-    return render("capacitance.sp.j2", cell=pin.cell, pin=pin.pin, corner=corner, models=ngspice.model_lines(corner),
+    return render("capacitance.sp.j2", cell=pin.cell, pin=pin.pin, corner=corner, models=models,
                   netlist=kit.netlist_path(), swing=arcs.swing(pin.pin, corner), sides=sides, loads=dict(pin.loads),
                   ports=ports)
 
@@ -14,7 +14,8 @@ def deck(pin, corner, ports):
 def run(worker, pin, edge, ramp):
     """The pin's capacitance in pF for one edge, with the recipe that gave it and every attempt."""
     corner = worker.corner
-    session = worker.circuit(f"{pin.cell}.{pin.pin}.capacitance", deck(pin, corner, worker.ports[pin.cell]))
+    session = worker.circuit(f"{pin.cell}.{pin.pin}.capacitance",
+                             deck(pin, corner, worker.ports[pin.cell], worker.models))
 
     full = arcs.swing(pin.pin, corner)
     low, high = pin.margin * full, (1 - pin.margin) * full

@@ -73,10 +73,10 @@ def hold_rail(vector, corner):
     return {"Z1": 0.0, "Z0": arcs.swing(vector.pin, corner)}.get(vector.out)
 
 
-def deck(vector, corner, ports, temp):
+def deck(vector, corner, ports, temp, models):
     hold = hold_rail(vector, corner) is not None
     return render("em.sp.j2", vector=vector.notation, cell=vector.cell, related=vector.related, pin=vector.pin,
-                  corner=corner, temp=temp, models=ngspice.model_lines(corner), netlist=kit.netlist_path(),
+                  corner=corner, temp=temp, models=models, netlist=kit.netlist_path(),
                   input_swing=arcs.swing(vector.input_swing_pin(), corner), sides=[pin for pin, _ in vector.sides],
                   hold=arcs.HOLD_OHMS if hold else None, hold_open=HOLD_OPEN, ports=ports,
                   sources=sorted(set(sources(vector).values()) - {LOAD}))
@@ -87,7 +87,8 @@ def run(worker, vector, slew, external, temp, recipe, gmin, own=None):
     and own, where given, holds the parts of the output's own capacitance at its final rail by pin, in pF
     (own_capacitance.run)."""
     corner = worker.corner
-    session = worker.circuit(f"{vector.name}@{temp:g}", deck(vector, corner, worker.ports[vector.cell], temp))
+    session = worker.circuit(f"{vector.name}@{temp:g}",
+                             deck(vector, corner, worker.ports[vector.cell], temp, worker.models))
     attempt = {"recipe": recipe, "gmin": gmin or 0.0, "status": "", "points": 0, "cpu": 0.0}
 
     # side inputs, hold and load

@@ -19,9 +19,9 @@ def inputs(vector, corner):
     return levels
 
 
-def deck(vector, corner, ports, temp):
+def deck(vector, corner, ports, temp, models):
     return render("own_capacitance.sp.j2", vector=vector.notation, cell=vector.cell, pin=vector.pin, corner=corner,
-                  temp=temp, models=ngspice.model_lines(corner), netlist=kit.netlist_path(),
+                  temp=temp, models=models, netlist=kit.netlist_path(),
                   inputs=inputs(vector, corner), ports=ports)
 
 
@@ -51,7 +51,8 @@ def run(worker, vector, temp, level, frequency=FREQUENCY):
     """The output's own capacitance in pF at the given level and temperature, at the default options: its whole
     ("total") and its parts to each other pin's rail and to the substrate, by pin."""
     corner = worker.corner
-    session = worker.circuit(f"{vector.name}@{temp:g}.own", deck(vector, corner, worker.ports[vector.cell], temp))
+    session = worker.circuit(f"{vector.name}@{temp:g}.own",
+                             deck(vector, corner, worker.ports[vector.cell], temp, worker.models))
     session.command(f"alter @vpin[dc] = {level:.6g}")
     names = sources(vector, corner)
     currents = session.admittances(["vpin", *names.values()], frequency)
