@@ -214,3 +214,70 @@ Cases of the second review
      - OpenSTA's SDF overwrites the disable delays of the three-state pads.
      - Not built yet. The views:sdf_ring row asks for c2p_en to pad entries with six values, so that the disable
        tables set 0 to Z and 1 to Z.
+
+Findings of the review of the diode model correction
+----------------------------------------------------
+
+The kit's dantenna diode carries a transit time of 700.9 ns on its area and perimeter models, and with it ngspice's
+time step collapses on hot rising pad edges, on the input stage's falling pad edges and at the slow corner. padrate
+therefore runs dantenna's area and perimeter diodes with tt = 0, held to the kit's own models by an accuracy gate. A
+review of that change reported four faults and a lesser one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 35 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - A corrected diode file added after the kit's diode section is ignored, since ngspice 45 keeps the first
+       definition of a model and warns only of the subcircuit, so ``showmod`` still reads tt = 7.009e-7. A corrected
+       file found by name on ngspice's sourcepath would apply to every run, the kit side of the gate included.
+     - high
+     - The corrected copy (``padrate/models.py``) replaces the corner's diode section in every deck and in the unseen
+       bench's copy of signoff's header. Its section file names every included file by absolute path, because the
+       kit's ``.spiceinit`` puts the kit's models folder on the sourcepath, where a relative include is found before
+       the including file's own folder (a copy with relative includes read tt = 7.009e-7 back). Every session and
+       every bench run reads darea's and dperim's tt back with ``showmod`` and stops unless it reads its own side.
+     - tests/test_models.py::test_each_side_reads_its_own_transit_time loads the corrected copy, the kit's file,
+       and a corrected copy added after the kit's section, which reads 7.009e-7 and stops.
+       tests/test_models.py::test_sections_file_includes_by_absolute_path and
+       test_deck_of_each_corner_loads_the_corrected_file hold the paths.
+   * - 2
+     - The playback bench would load the kit's models through signoff's header, and at 100 C a rising Out4mA event
+       aborts with them, so the playback gate and the reversed-temperature fault could not run.
+     - high
+     - Every bench judges the written model and loads the diode section of the side its store was built with in place
+       of the header's (``unseen.own_header``). Only the gate loads the kit's models.
+     - tests/test_unseen.py::test_one_disable_run runs a bench deck through the replaced header; each bench run reads
+       tt back from its log. Not built yet: the playback bench (em:playback).
+   * - 3
+     - The gate's electromigration events named vectors that the kit's models never complete (the pad-falling
+       events of the input stage), so "where those complete" would have been a silent skip.
+     - medium
+     - The gate's events are a fixed list (``signoff/model_correction_points.toml``) written by ``python3 -m
+       padrate.correction --probe`` from runs of the kit's models. A vector with no event that the kit completes is
+       compared over the window that both runs reach, and the report says so. An arc or vector with no point stands
+       in the list as not judged, with its reason, and never counts as agreeing.
+     - The gate's report (``reports/model_correction_typ_1p2V_3p3V_25C.md``) and
+       tests/test_correction.py::test_kit_point_that_does_not_complete_never_agrees.
+   * - 4
+     - The gate's kit reference had no error bound: extrapolations from 1e-8 and 2e-8 S missed default-gmin runs by
+       up to 14 ps, more than the gate allows.
+     - medium
+     - The gate's timing points stand on the list only where the kit's value comes from the default gmin or the pair
+       1e-9 and 2e-9 S. The build runs every grid corner again by a second recipe and fails it where the two differ by
+       more than 0.5 percent, and where it completes at the default gmin also extrapolates it from the lowest pair
+       that completes (``characterize.check_point``).
+     - tests/test_build.py::test_zero_gmin_extrapolation_against_default_runs and
+       test_two_recipes_agree_on_the_grid_corners on the CI sample; the probe's reference checks in the head of the
+       fixed list.
+   * - 5
+     - The user guide said that the tt = 0 copy still stalls rising Out4mA events at 85 C at 2e-9 and 4e-9 S, which
+       plain decks of that event contradict.
+     - low
+     - The event was run again with the project's own deck, and the guide now says what that run gave.
+     - The CI sample's event sg13g2_IOPadOut4mA.01c2p at 85 C (reports/em_currents_typ_1p2V_3p3V_25C.md).

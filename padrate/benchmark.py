@@ -1,7 +1,10 @@
-"""Session against process-per-point benchmark"""
+"""Session, process and diode model benchmarks"""
 
 import argparse
+import ast
+import collections
 import json
+import math
 import os
 import re
 import resource
@@ -12,7 +15,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterize, kit, measure, ngspice
+from . import build, characterize, kit, measure, models, ngspice, vectors
 
 ARC = "sg13g2_IOPadOut4mA.c2p.pad"
 CORNER = "typ_1p2V_3p3V_25C"
@@ -137,7 +140,8 @@ def run_session(arc, points, folder):
     cpu, wall = time.process_time(), time.perf_counter()
     characterize._start_worker(str(folder), CORNER, 1)
     worker = characterize._worker["state"]
-    session = worker.circuit(arc.name, characterize.render_timing(arc, worker.corner, worker.ports[arc.cell]))
+    session = worker.circuit(arc.name, characterize.render_timing(arc, worker.corner, worker.ports[arc.cell],
+                                                                 worker.models))
     setup = (time.process_time() - cpu, time.perf_counter() - wall)
 
     outcomes = []
@@ -247,7 +251,7 @@ def run_process(arc, points, folder, session_outcomes):
     shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     worker = characterize._worker["state"]
     corner, header = worker.corner, worker.header
-    circuit = characterize.render_timing(arc, corner, worker.ports[arc.cell])
+    circuit = characterize.render_timing(arc, corner, worker.ports[arc.cell], worker.models)
     launcher = Launcher(folder)
 
     # measure the fixed price of one process
@@ -273,16 +277,157 @@ def run_process(arc, points, folder, session_outcomes):
     return outcomes, startup, memory
 
 
+# Kit and corrected diode models
+
+# Arcs whose points both sides run. The 30 mA pad's falling edges stalled under the kit's models.
+MODEL_ARCS = ("sg13g2_IOPadOut4mA.c2p.pad", "sg13g2_IOPadOut30mA.c2p.pad")
+
+# Events in the order that --events takes them. The rising ones at 85 C stall under the kit's models.
+EVENTS = (("sg13g2_IOPadOut4mA.01c2p", 85.0), ("sg13g2_IOPadOut30mA.01c2p", 85.0),
+          ("sg13g2_IOPadOut4mA.10c2p", 25.0), ("sg13g2_IOPadOut30mA.10c2p", 25.0),
+          ("sg13g2_IOPadOut4mA.01c2p", 25.0), ("sg13g2_IOPadOut30mA.01c2p", 25.0),
+          ("sg13g2_IOPadOut4mA.10c2p", 85.0), ("sg13g2_IOPadOut30mA.10c2p", 85.0))
+
+MODELS_FOLDER = Path("build/runs/benchmark-models")
+SIDES = (models.KIT, models.CORRECTED)
+
+# Difference between the two sides' delay or pad charge that the report marks, in percent
+MODEL_TOLERANCE = 1.0
+
+
+def model_tasks(count, events, header):
+    """The tasks that both sides run, each by the build's whole method from the default gmin, events first."""
+    recipes = ",".join(ngspice.RECIPES)
+    tasks = []
+
+    # events at the kit's first slew and middle load
+    for name, temp in EVENTS[:events]:
+        slews, loads, _ = build.em_grid(header, vectors.vector_named(name), sample=True)
+        tasks.append({"kind": "em", "vector": name, "slew": slews[0], "load": loads[0], "temp": temp,
+                      "external": loads[0], "start": 0, "recipes": recipes, "exclude": ""})
+
+    # timing points of each arc, both edges
+    for name in MODEL_ARCS:
+        for point in pick_points(count, characterize.arc_named(name), header):
+            tasks.append({"kind": "timing", "arc": name, "edge": point.edge, "slew": point.slew, "load": point.load,
+                          "external": point.load, "role": "benchmark", "start": 0, "recipes": recipes,
+                          "exclude": "", "checks": False})
+    return [dict(task, number=number) for number, task in enumerate(tasks)]
+
+
+def _metered(run):
+    """The worker's task function, adding to each record the worker's CPU from task to record and the session's
+    ngspice version. It makes the records of failures that _serve would make, so they carry the CPU too."""
+    version = {}
+
+    def metered(task):
+        start = time.process_time()
+        try:
+            record = run(task)
+        except ngspice.SessionHung as error:
+            record = dict(task, failure=f"SessionHung: {error}", hung=error.attempt)
+        except models.ModelError:
+            raise
+        except Exception as error:
+            record = dict(task, failure=f"{type(error).__name__}: {error}")
+        record["task_cpu"] = time.process_time() - start
+        if "failure" not in record:
+            version.setdefault("ngspice", library_version(characterize._worker["state"].session))
+        record["ngspice"] = version.get("ngspice")
+        return record
+    return metered
+
+
+def _serve_metered(root, corner_name, index, connection, diodes):
+    characterize._run_task = _metered(characterize._run_task)
+    characterize._serve(root, corner_name, index, connection, diodes)
+
+
+class _Booked:
+    """A worker's pipe that books each send of a task and the CPU of each record that comes back. The pool sends a
+    task again after a hung run or a dead worker and keeps only the last record, so the earlier tries are counted
+    here."""
+
+    def __init__(self, connection, ledger):
+        self.connection, self.ledger = connection, ledger
+
+    def fileno(self):
+        return self.connection.fileno()
+
+    def send(self, task):
+        if task is not None:
+            self.ledger[task["number"]]["sent"] += 1
+        self.connection.send(task)
+
+    def recv(self):
+        record = self.connection.recv()
+        self.ledger[record["number"]]["cpu"].append(record.get("task_cpu"))
+        return record
+
+
+class MeteredPool(characterize.Pool):
+    """The build's pool, with the CPU of every task booked by its workers."""
+
+    def __init__(self, *arguments, **options):
+        self.ledger = collections.defaultdict(lambda: {"sent": 0, "cpu": []})
+        super().__init__(*arguments, **options)
+
+    def _spawn(self):
+        self.started += 1
+        mine, theirs = self.context.Pipe()
+        process = self.context.Process(target=_serve_metered, daemon=True,
+                                       args=(self.root, self.corner_name, self.started, theirs, self.diodes))
+        process.start()
+        return {"process": process, "connection": _Booked(mine, self.ledger), "task": None}
+
+    def task_cpu(self, number):
+        """CPU s of a task over all its tries, or None where a worker died with it."""
+        entry = self.ledger[number]
+        if entry["sent"] != len(entry["cpu"]):
+            return None
+        return measured_sum(entry["cpu"])
+
+
+@dataclass
+class Side:
+    name: str
+    records: list
+    wall: float
+    load: float
+
+
+def run_side(side, tasks, root, workers):
+    load = os.getloadavg()[0]
+    started = time.perf_counter()
+    pool = MeteredPool(root / side, CORNER, workers, side)
+    try:
+        records = pool.run(tasks)
+    finally:
+        pool.close()
+    wall = time.perf_counter() - started
+
+    # check that every task came back once, from the side's models
+    if sorted(record["number"] for record in records) != [task["number"] for task in tasks]:
+        raise RuntimeError(f"the {side} pool returned {len(records)} records for {len(tasks)} tasks")
+    for record in records:
+        if record.get("diodes") != side:
+            raise models.ModelError(f"{characterize._label(record)} ran with the {record.get('diodes')} diode models "
+                                    f"in the {side} pool")
+        record["task_cpu"] = pool.task_cpu(record["number"])
+    return Side(side, sorted(records, key=lambda record: record["number"]), wall, load)
+
+
 # Report
 
 def _number(value, digits):
     return "none" if value is None else f"{value:.{digits}g}"
 
 
-def difference(session_delay, batch_delay):
-    if session_delay is None or batch_delay is None:
+def difference(reference, value):
+    """value against reference in percent, or None where either is missing."""
+    if reference is None or value is None or reference == 0:
         return None
-    return (batch_delay - session_delay) / session_delay * 100
+    return (value - reference) / reference * 100
 
 
 def _percent(value):
@@ -299,7 +444,106 @@ def mean(values):
     return sum(values) / len(values)
 
 
-def write_report(path, command, points, session, process, setup, startup, memory, versions, load):
+def measured_sum(values):
+    """The sum of figures, or None where there are none or any is missing."""
+    values = list(values)
+    if not values or any(value is None or not math.isfinite(value) for value in values):
+        return None
+    return sum(values)
+
+
+def measured_mean(values):
+    values = list(values)
+    total = measured_sum(values)
+    return None if total is None else total / len(values)
+
+
+def completed(record):
+    return record.get("method") in ("default", "zero_gmin")
+
+
+def figure(record, name, scale=1.0):
+    """A completed record's figure, scaled, else None."""
+    value = record.get(name)
+    if not completed(record) or value is None or not math.isfinite(value):
+        return None
+    return value * scale
+
+
+def figure_text(record, name, scale=1.0, digits=5):
+    if not completed(record):
+        return "failed"
+    value = figure(record, name, scale)
+    return "missing" if value is None else f"{value:.{digits}g}"
+
+
+def seconds_text(value):
+    return "missing" if value is None else f"{value:.2f}"
+
+
+def method_text(record):
+    if record.get("method") == "default":
+        return f"default, {record['recipe']}"
+    if record.get("method") == "zero_gmin":
+        return f"{record['pair']} S, {record['recipe']}"
+    return "failed"
+
+
+def marked(value):
+    if value is None:
+        return "no comparison"
+    text = _percent(value)
+    return f"**{text}**" if abs(value) > MODEL_TOLERANCE else text
+
+
+def summarise(records):
+    """CPU and completion of one side's timing points or events."""
+    records = list(records)
+    methods = collections.Counter(record["method"] if completed(record) else "failed" for record in records)
+    pairs = collections.Counter(record["pair"] for record in records if record.get("method") == "zero_gmin")
+    order = sorted(pairs, key=lambda pair: tuple(float(value) for value in pair.split("/")))
+    return {"count": len(records),
+            "mean_cpu": measured_mean(record.get("task_cpu") for record in records),
+            "total_cpu": measured_sum(record.get("task_cpu") for record in records),
+            "mean_run_cpu": measured_mean(record.get("cpu") for record in records),
+            "total_run_cpu": measured_sum(record.get("cpu") for record in records),
+            "default": methods["default"], "ladder": methods["zero_gmin"], "failed": methods["failed"],
+            "pairs": {pair: pairs[pair] for pair in order}}
+
+
+def output_charge(record):
+    return f"{vectors.vector_named(record['vector']).pin}.charge"
+
+
+def timing_row(kit_record, corrected_record):
+    value = difference(figure(kit_record, "delay"), figure(corrected_record, "delay"))
+    return (f"| {kit_record['arc'].split('.')[0]} | {kit_record['edge']} | {kit_record['slew']:g} | "
+            f"{kit_record['load']:g} | {method_text(kit_record)} | {method_text(corrected_record)} | "
+            f"{seconds_text(kit_record.get('task_cpu'))} | {seconds_text(corrected_record.get('task_cpu'))} | "
+            f"{figure_text(kit_record, 'delay')} | {figure_text(corrected_record, 'delay')} | {marked(value)} |")
+
+
+def event_row(kit_record, corrected_record):
+    name = output_charge(kit_record)
+    value = difference(figure(kit_record, name, 1e12), figure(corrected_record, name, 1e12))
+    return (f"| {kit_record['vector']} | {kit_record['temp']:g} | {kit_record['slew']:g} | {kit_record['load']:g} | "
+            f"{method_text(kit_record)} | {method_text(corrected_record)} | "
+            f"{seconds_text(kit_record.get('task_cpu'))} | {seconds_text(corrected_record.get('task_cpu'))} | "
+            f"{figure_text(kit_record, name, 1e12, 6)} | {figure_text(corrected_record, name, 1e12, 6)} | "
+            f"{marked(value)} |")
+
+
+def version_text(found):
+    """One version where every source agrees, else each with its source."""
+    known = {source: version for source, version in found.items() if version}
+    if not known:
+        return "an ngspice of unknown version"
+    if len(set(known.values())) == 1:
+        return next(iter(known.values()))
+    return ", ".join(f"{version} ({source})" for source, version in known.items())
+
+
+def session_section(points, session, process, setup, startup, memory):
     count = len(points)
     session_cpu, session_wall = mean(item.cpu for item in session), mean(item.wall for item in session)
     shared_cpu, shared_wall = session_cpu + setup[0] / count, session_wall + setup[1] / count
@@ -311,20 +555,16 @@ def write_report(path, command, points, session, process, setup, startup, memory
     missing = sum(value is None for value in differences)
     largest = max((abs(value) for value in differences if value is not None), default=None)
     aborted = sum(item.status == "aborted" for item in process)
-    version = versions[0] if versions[0] == versions[1] else f"{versions[0]} (library), {versions[1]} (binary)"
 
     lines = [
-        "# Session and process-per-point benchmark",
+        "## Session and process per point",
         "",
-        f"This report compares two ways of running the same {count} timing points of sg13g2_IOPadOut4mA "
-        f"(arc c2p to pad, both edges, corner {CORNER}, recipe {RECIPE} at gmin {GMIN:g}). "
+        f"This part compares two ways of running the same {count} timing points of sg13g2_IOPadOut4mA "
+        f"(arc c2p to pad, both edges, corner {CORNER}, recipe {RECIPE} at gmin {GMIN:g}, corrected diode models). "
         "The session way runs every point in one libngspice session that loads the circuit once. "
-        "The process-per-point way runs a complete deck through `ngspice -b` for each point. "
-        f"You get these figures with `{command}`; they were made with {version}, one thread per run, "
-        f"on {os.cpu_count()} cores with a load average of {load:.1f} at the start. "
-        "Other jobs on the machine move the times by a few tens of percent from run to run.",
+        "The process-per-point way runs a complete deck through `ngspice -b` for each point.",
         "",
-        "## Cost per point",
+        "### Cost per point",
         "",
         "| Way | Mean CPU s | Mean wall s | Mean simulated ns |",
         "|---|---:|---:|---:|",
@@ -346,7 +586,7 @@ def write_report(path, command, points, session, process, setup, startup, memory
         f"ngspice aborted {aborted} of the {count} batch runs with a time step too small, after the delay's "
         "crossings; the batch deck measures the delay in its control block, so these runs still give it.",
         "",
-        "## Memory",
+        "### Memory",
         "",
         f"The session process peaked at {memory['session']:.0f} MB RSS and the largest batch child at "
         f"{memory['child']:.0f} MB, against the project's limit of 2 GB per worker. "
@@ -354,21 +594,21 @@ def write_report(path, command, points, session, process, setup, startup, memory
         "its parent's peak RSS when the child starts a new program; started from the session process, "
         "every ngspice would have shown the session's figure.",
         "",
-        "## Points",
+        "### Points",
         "",
         "| Edge | Slew ns | Load pF | Session run | Batch run | Session CPU s | Batch CPU s | "
         "Session wall s | Batch wall s | Session delay ns | Batch delay ns | Difference % |",
         "|---|---:|---:|---|---|---:|---:|---:|---:|---:|---:|---:|",
     ]
     for point, left, right, value in zip(points, session, process, differences):
-        marked = "" if value is None else _percent(value)
+        shown = "" if value is None else _percent(value)
         if value is not None and abs(value) > DELAY_TOLERANCE:
-            marked = f"**{marked}**"
+            shown = f"**{shown}**"
         lines.append(
             f"| {point.edge} | {point.slew:g} | {point.load:g} | {left.status} at {left.end:.2f} ns | "
             f"{right.status} at {right.end:.2f} ns | {left.cpu:.3f} | {right.cpu:.3f} | {left.wall:.3f} | "
             f"{right.wall:.3f} | {_number(left.delay, 5)}{' *' if left.partial else ''} | "
-            f"{_number(right.delay, 5)} | {marked} |")
+            f"{_number(right.delay, 5)} | {shown} |")
 
     # summarise the delay check
     lines += [""]
@@ -379,38 +619,249 @@ def write_report(path, command, points, session, process, setup, startup, memory
     summary += f", and {missing} could not be compared." if missing else "."
     if largest is not None:
         summary += f" The largest difference is {largest:.2g} %."
-    lines.append(summary)
+    lines += [summary, ""]
+    return lines
+
+
+def models_section(kit_side, corrected_side, point_count, workers):
+    sides = (kit_side, corrected_side)
+    timing = [[record for record in side.records if record["kind"] == "timing"] for side in sides]
+    events = [[record for record in side.records if record["kind"] == "em"] for side in sides]
+    timing_summaries = [summarise(records) for records in timing]
+    event_summaries = [summarise(records) for records in events]
+    event_names = sorted({record["vector"] for record in events[0]})
+
+    lines = [
+        "## Kit and corrected diode models",
+        "",
+        "This part runs the same timing points and electromigration events twice, once with the kit's own diode "
+        "models and once with the corrected ones, in which dantenna's area and perimeter diodes (darea and dperim) "
+        "have tt = 0 in place of 700.9 ns. Every point and event runs the build's whole method from the default gmin: "
+        "the recipes fast, alternate and loose at the default gmin, then the raised gmin pairs extrapolated to zero "
+        f"gmin. The timing points are {point_count} of each of {' and '.join(MODEL_ARCS)}, half of them per edge, "
+        "spread over the kit's grid. "
+        + (f"The events are {len(events[0])} of {', '.join(event_names)} at the kit's first slew and middle load. "
+           if events[0] else "No electromigration event was run. ")
+        + f"Each side runs in a pool of its own with {workers} workers, the kit's side first.",
+        "",
+        "The CPU of a point or event is that of its worker process from the task to its record, which includes "
+        "deck loads, operating points and, for an event, the run of the output's own capacitance. "
+        "The run CPU is that of the transients alone, which is the figure the build stores. "
+        "A task that is sent again after a hung run has the CPU of all its tries.",
+        "",
+        "### Cost and completion",
+        "",
+        "| Figure | Kit | Corrected |",
+        "|---|---:|---:|",
+    ]
+
+    def row(label, values):
+        lines.append(f"| {label} | {' | '.join(values)} |")
+
+    def block(noun, summaries):
+        row(f"{noun.capitalize()}s", [str(summary["count"]) for summary in summaries])
+        row(f"Mean CPU s per {noun}", [seconds_text(summary["mean_cpu"]) for summary in summaries])
+        row(f"Total CPU s of the {noun}s", [seconds_text(summary["total_cpu"]) for summary in summaries])
+        row(f"Mean run CPU s per {noun}", [seconds_text(summary["mean_run_cpu"]) for summary in summaries])
+        row(f"Total run CPU s of the {noun}s", [seconds_text(summary["total_run_cpu"]) for summary in summaries])
+        row("Completed at the default gmin", [str(summary["default"]) for summary in summaries])
+        row("Completed on the gmin ladder", [str(summary["ladder"]) for summary in summaries])
+        row("Failed", [str(summary["failed"]) for summary in summaries])
+
+    block("timing point", timing_summaries)
+    if events[0]:
+        block("event", event_summaries)
+    row("Pool wall s", [f"{side.wall:.0f}" for side in sides])
+    row("Load average at the pool's start", [f"{side.load:.1f}" for side in sides])
+
+    lines += ["", ratio_text(timing_summaries, "timing points") + " "
+              + (ratio_text(event_summaries, "events") if events[0] else "")]
+
+    # CPU by arc and edge
+    lines += ["", "### CPU by arc and edge", "",
+              "| Cell | Edge | Points | Kit mean CPU s | Corrected mean CPU s | Ratio, kit to corrected |",
+              "|---|---|---:|---:|---:|---:|"]
+    for name in MODEL_ARCS:
+        for edge in ("rise", "fall"):
+            groups = [[record for record in records if (record["arc"], record["edge"]) == (name, edge)]
+                      for records in timing]
+            kit_mean, corrected_mean = (measured_mean(record.get("task_cpu") for record in group) for group in groups)
+            ratio = "missing" if kit_mean is None or not corrected_mean else f"{kit_mean / corrected_mean:.1f}"
+            lines.append(f"| {name.split('.')[0]} | {edge} | {len(groups[0])} | {seconds_text(kit_mean)} | "
+                         f"{seconds_text(corrected_mean)} | {ratio} |")
+
+    # ladder pairs by side
+    ladder = []
+    for side, point_summary, event_summary in zip(sides, timing_summaries, event_summaries):
+        for noun, summary in (("timing points", point_summary), ("events", event_summary)):
+            ladder += [(side.name, noun, pair, count) for pair, count in summary["pairs"].items()]
+    lines += ["", "### Gmin ladder", ""]
+    if ladder:
+        lines += ["The points and events that completed on the ladder used these pairs, the lowest that completed.",
+                  "", "| Diode models | Of | Pair S | Count |", "|---|---|---|---:|"]
+        lines += [f"| {side} | {noun} | {pair} | {count} |" for side, noun, pair, count in ladder]
+    else:
+        lines.append("No point or event completed on the ladder.")
+
+    # timing points side by side
+    lines += ["", "### Timing points", "",
+              "| Cell | Edge | Slew ns | Load pF | Kit method | Corrected method | Kit CPU s | Corrected CPU s | "
+              "Kit delay ns | Corrected delay ns | Difference % |",
+              "|---|---|---:|---:|---|---|---:|---:|---:|---:|---:|"]
+    lines += [timing_row(*pair) for pair in zip(*timing)]
+    lines += ["", comparison_text(timing, "delay", "points")]
+
+    # events side by side
+    if events[0]:
+        lines += ["", "### Electromigration events", "",
+                  "| Vector | Temp C | Slew ns | Load pF | Kit method | Corrected method | Kit CPU s | "
+                  "Corrected CPU s | Kit pad charge pC | Corrected pad charge pC | Difference % |",
+                  "|---|---:|---:|---:|---|---|---:|---:|---:|---:|---:|"]
+        lines += [event_row(*pair) for pair in zip(*events)]
+        lines += ["", comparison_text(events, None, "events")]
+    lines += failure_lines(sides)
+    return lines
+
+
+def ratio_text(summaries, noun):
+    kit_total, corrected_total = (summary["total_cpu"] for summary in summaries)
+    if kit_total is None or not corrected_total:
+        return f"The ratio of CPU on the {noun} is missing, since a CPU figure is missing."
+    return f"On the {noun} the kit's models took {kit_total / corrected_total:.1f} times the CPU of the corrected ones."
+
+
+def comparison_text(pairs, name, noun):
+    """How many pairs differ past the tolerance, how many could not be compared, and the largest difference.
+    The difference is the corrected side's against the kit's."""
+    differences = []
+    for kit_record, corrected_record in zip(*pairs):
+        field = name or output_charge(kit_record)
+        differences.append(difference(figure(kit_record, field), figure(corrected_record, field)))
+    over = sum(value is not None and abs(value) > MODEL_TOLERANCE for value in differences)
+    missing = sum(value is None for value in differences)
+    what = "delay" if name else "pad charge"
+    text = (f"The difference is the corrected side's {what} against the kit's. {over} of the {len(differences)} "
+            f"{noun} differ by more than {MODEL_TOLERANCE:g} % (shown in bold)")
+    text += f", and {missing} could not be compared, since a side failed." if missing else "."
+    largest = max((abs(value) for value in differences if value is not None), default=None)
+    if largest is not None:
+        text += f" The largest difference is {largest:.2g} %."
+    return text
+
+
+def run_statuses(record):
+    """The count of a record's runs by how each ended, such as "12 stalled, 3 aborted", or None where the record
+    holds no runs."""
+    try:
+        attempts = ast.literal_eval(record.get("attempts", ""))
+    except (ValueError, SyntaxError):
+        return None
+    counts = collections.Counter(attempt.get("status") or "failed" for attempt in attempts)
+    return ", ".join(f"{count} {status}" for status, count in counts.most_common()) or None
+
+
+def failure_lines(sides):
+    """The reason of each failed point or event, by side."""
+    lines = []
+    for side in sides:
+        for record in side.records:
+            if not completed(record):
+                reason = record.get("failure") or "no recipe completed at the default gmin or on any gmin pair"
+                statuses = run_statuses(record)
+                if statuses:
+                    reason += f" (runs: {statuses})"
+                lines.append(f"| {side.name} | {characterize._label(record)} | {reason} |")
+    if not lines:
+        return []
+    return ["", "### Failures", "", "| Diode models | Point or event | Reason |", "|---|---|---|", *lines]
+
+
+def write_report(path, command, versions, load, seconds, sections, left_out):
+    lines = [
+        "# Benchmarks",
+        "",
+        "padrate runs its points in libngspice sessions, one per worker process, each of which loads a circuit "
+        "once for many points. These benchmarks measure what that way costs against one ngspice process per point, "
+        "and what the kit's own diode models cost against the corrected ones that the build uses. "
+        f"You get these figures with `{command}`, which took {seconds:.0f} s of wall time; they were made with "
+        f"{version_text(versions)}, one thread per run, on {os.cpu_count()} cores with a load average of {load:.1f} "
+        "at the start. Other jobs on the machine move the times by a few tens of percent from run to run."
+        + (f" This run left out the {left_out} part." if left_out else ""),
+        "",
+    ]
+    for section in sections:
+        lines += section
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines).rstrip("\n") + "\n")
 
 
-def main(argv=None):
+def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--points", type=int, default=20, help="timing points, half of them per edge")
+    parser.add_argument("--part", choices=("session", "models", "both"), default="both",
+                        help="session against process per point, kit against corrected diode models, or both")
+    parser.add_argument("--points", type=int, default=20, help="timing points of each arc, half of them per edge")
+    parser.add_argument("--events", type=int, default=4,
+                        help=f"electromigration events of the models part, at most {len(EVENTS)}")
+    parser.add_argument("--workers", type=int, default=2, help="worker processes of each side's pool")
     parser.add_argument("--out", type=Path, default=Path("reports/benchmark.md"), help="Markdown report")
     arguments = parser.parse_args(argv)
     if arguments.points < 2:
         parser.error("--points must be at least 2")
+    if not 0 <= arguments.events <= len(EVENTS):
+        parser.error(f"--events must be between 0 and {len(EVENTS)}")
+    if arguments.workers < 1:
+        parser.error("--workers must be at least 1")
+    return arguments
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
     command = " ".join(["python3 -m padrate.benchmark", *(sys.argv[1:] if argv is None else argv)])
+    started = time.perf_counter()
 
     # resolve paths before the session changes folder
     out = arguments.out.resolve()
     session_folder, process_folder = SESSION_FOLDER.resolve(), PROCESS_FOLDER.resolve()
+    models_folder = MODELS_FOLDER.resolve()
 
     load = os.getloadavg()[0]
-    arc = characterize.arc_named(ARC)
-    points = pick_points(arguments.points, arc, kit.read_header(CORNER))
+    header = kit.read_header(CORNER)
+    sections, versions = [], {}
 
-    print(f"session way, {len(points)} points in one session", flush=True)
-    session, setup, session_memory, library = run_session(arc, points, session_folder)
-    print(f"process-per-point way, {len(points)} batch runs", flush=True)
-    process, startup, memory = run_process(arc, points, process_folder, session)
-    memory["session"] = session_memory
+    if arguments.part in ("session", "both"):
+        arc = characterize.arc_named(ARC)
+        points = pick_points(arguments.points, arc, header)
+        print(f"session way, {len(points)} points in one session", flush=True)
+        session, setup, session_memory, library = run_session(arc, points, session_folder)
+        print(f"process-per-point way, {len(points)} batch runs", flush=True)
+        process, startup, memory = run_process(arc, points, process_folder, session)
+        memory["session"] = session_memory
+        versions.update({"library": library, "binary": binary_version()})
+        sections.append(session_section(points, session, process, setup, startup, memory))
+        print(f"session {mean(item.cpu for item in session):.3f} CPU s per point, "
+              f"process {mean(item.cpu for item in process):.3f} CPU s per point; "
+              f"peak RSS {memory['session']:.0f} MB session, {memory['child']:.0f} MB largest child", flush=True)
 
-    write_report(out, command, points, session, process, setup, startup, memory, (library, binary_version()), load)
-    print(f"session {mean(item.cpu for item in session):.3f} CPU s per point, "
-          f"process {mean(item.cpu for item in process):.3f} CPU s per point; "
-          f"peak RSS {memory['session']:.0f} MB session, {memory['child']:.0f} MB largest child", flush=True)
+    if arguments.part in ("models", "both"):
+        tasks = model_tasks(arguments.points, arguments.events, header)
+        shutil.rmtree(models_folder, ignore_errors=True)
+        sides = []
+        for side in SIDES:
+            print(f"{side} diode models, {len(tasks)} tasks on {arguments.workers} workers", flush=True)
+            sides.append(run_side(side, tasks, models_folder, arguments.workers))
+            versions.update({f"{side} workers": record.get("ngspice") for record in sides[-1].records
+                             if record.get("ngspice")})
+            for kind, noun in (("timing", "point"), ("em", "event")):
+                summary = summarise(record for record in sides[-1].records if record["kind"] == kind)
+                if summary["count"]:
+                    print(f"{side}: {summary['count']} {noun}s, {seconds_text(summary['mean_cpu'])} CPU s per {noun}, "
+                          f"{summary['default']} at the default gmin, {summary['ladder']} on the ladder, "
+                          f"{summary['failed']} failed", flush=True)
+        sections.append(models_section(*sides, arguments.points, arguments.workers))
+
+    left_out = {"session": "kit and corrected diode models", "models": "session and process per point"}
+    write_report(out, command, versions, load, time.perf_counter() - started, sections,
+                 left_out.get(arguments.part))
     print(f"wrote {arguments.out}", flush=True)
 
 

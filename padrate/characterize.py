@@ -211,7 +211,7 @@ def _em_run(vector, slew, external, temp, recipe, gmin, own):
 
 def em_point(task):
     """Measure one electromigration event by the recipes in order at the default gmin, else at raised gmin pairs
-    extrapolated to zero gmin, every figure alike. The task's start and recipes act as in timing_point. An event
+    extrapolated to zero gmin, every figure alike. The task's start, recipes and only act as in timing_point. An event
     that drives its output to a rail first measures the output's own capacitance there, at the event's
     temperature, for the charge that the carrying supply still moves past the window's end."""
     vector = vector_named(task["vector"])
@@ -243,16 +243,17 @@ def em_point(task):
 
     if start == 0:
         values = at_default()
-    if values is None:
+    if values is None and not (task.get("only") and start == 0):
         # every charge and current figure goes to zero gmin; the window is the lower gmin's
-        for stage, pair in _stages(start):
+        stages = [(start, ngspice.GMIN_PAIRS[start - 1])] if task.get("only") else _stages(start)
+        for stage, pair in stages:
             extrapolated = _zero_gmin(lambda recipe, gmin: _em_run(vector, slew, external, temp, recipe, gmin, own),
                                       order, pair, attempts, keep=em.WINDOW_FIELDS)
             if extrapolated is not None:
                 recipe, values = extrapolated
                 record.update(method="zero_gmin", recipe=recipe, stage=stage, pair=f"{pair[0]:g}/{pair[1]:g}")
                 break
-    if values is None and start > 0:
+    if values is None and start > 0 and not task.get("only"):
         values = at_default()
     if values is not None:
         values.update(em.checks(values, em.sources(vector)))
@@ -266,6 +267,22 @@ def em_point(task):
     return record
 
 
+def reach_point(task):
+    """An event's pin currents over the part of its window that one run at the default gmin reaches, by the task's
+    first recipe, for events that the kit's models never complete; the currents are into the cell."""
+    vector = vector_named(task["vector"])
+    recipe = task["recipes"].split(",")[0]
+    result, attempt, branches, _ = em.simulate(_worker["state"], vector, task["slew"], task.get("external", task["load"]),
+                                               task["temp"], recipe, None)
+    record = dict(task, status=attempt["status"], attempts=repr([attempt]), cpu=attempt["cpu"], method=attempt["status"],
+                  recipe=recipe)
+    if result is not None and result.vectors:
+        record["waveforms"] = {"time": result.vectors["time"].tolist(),
+                               "currents": {pin: (-result.vectors[name]).tolist() for pin, name in branches.items()}}
+        record["reached_ns"] = (float(result.vectors["time"][-1]) - EDGE_START) * 1e9
+    return record
+
+
 def _run_task(task):
     _worker["state"].exclude = tuple(name for name in task.get("exclude", "").split(",") if name)
     if task["kind"] == "capacitance":
@@ -274,6 +291,8 @@ def _run_task(task):
         return survey_point(task)
     if task["kind"] == "em":
         return em_point(task)
+    if task["kind"] == "reach":
+        return reach_point(task)
     return timing_point(task)
 
 
@@ -394,7 +413,9 @@ class Pool:
                 shown = "failed" if value is None else f"{value:.4g}"
                 if record["kind"] == "survey":
                     shown = "surveyed"
-                if record["kind"] == "em":
+                if record["kind"] == "reach":
+                    shown = f"{record['status']} after {record.get('reached_ns', 0.0):.3g} ns"
+                elif record["kind"] == "em":
                     shown = f"failed {record.get('failure', '')}".strip() if record.get("method", "failed") == "failed" \
                         else f"{record['method']} {record['recipe']} {record['window_ns']:.3g} ns"
                 left = len(waiting) + sum(1 for other in self.live if other["task"] is not None)
@@ -427,7 +448,7 @@ def _excluding(task, run):
 
 
 def _label(record):
-    if record["kind"] == "em":
+    if record["kind"] in ("em", "reach"):
         return f"{record['vector']} slew {record['slew']:g} load {record['load']:g} at {record['temp']:g} C"
     if record["kind"] == "capacitance":
         return f"{record['cell']} {record['pin']} {record['edge']} capacitance"

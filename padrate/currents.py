@@ -4,7 +4,7 @@ import math
 
 import pandas as pd
 
-from . import spec, vectors
+from . import models, spec, vectors
 from .decks import em
 
 FIGURES = ("peak", "charge", "abs_charge", "sq", "added_charge", "added_sq")
@@ -105,8 +105,8 @@ def report(frame, corner_name, summary):
     lines = [f"# Electromigration currents at {corner_name}", "",
              f"Written by `padrate write` from the store of a {built}: {summary.get('em_points', 0)} events in "
              f"{summary.get('em_cpu_seconds', 0)} CPU seconds. Each event is one input edge, simulated until its "
-             "window closes (README, Electromigration events), with every pin's current taken from its own source, "
-             "the output's from its load capacitor. "
+             "window closes (doc/method.md, Electromigration events), with every pin's current taken from its own "
+             f"source, the output's from its load capacitor, with {models.DESCRIPTIONS[summary['diodes']]}. "
              f"Average, absolute-average and RMS currents are given at the reference frequency of {reference:g} MHz "
              "(spec/em.toml), the event repeating at that frequency; the peak does not depend on it. Currents are "
              "into the cell. Temperatures outside the device models' stated range, "

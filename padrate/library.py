@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, build, currents, kit, spec, store, tables, views
+from . import arcs, build, currents, kit, models, spec, store, tables, views
 
 TABLE_FIELDS = build.TABLE_FIELDS
 kit_median = tables.kit_median
@@ -94,8 +94,8 @@ def assemble(root, corner_name):
     grids = summary["grids"]
     findings = {"corner": corner_name, "median": [], "left_out": [], "max_capacitance": [], "failed": [],
                 "capacitance": [], "offsets": summary.get("offsets", {}), "kit_tables": kit_facts(header),
-                "store": {key: summary.get(key) for key in ("sample", "cpu_seconds", "wall_seconds", "points", "workers",
-                                                            "em_points", "em_cpu_seconds", "em_runs")}}
+                "store": {key: summary.get(key) for key in ("sample", "diodes", "cpu_seconds", "wall_seconds", "points",
+                                                            "workers", "em_points", "em_cpu_seconds", "em_runs")}}
     findings["store"]["skipped_stages"] = int((timing["start"] > 0).sum()) if "start" in timing else 0
     cells, candidates = {}, {}
 
@@ -152,8 +152,21 @@ def assemble(root, corner_name):
             cells[item.cell]["pins"][item.pin].update(values)
 
     library = {"name": f"padrate_{corner_name}", "header": header, "cells": cells,
-               "comment": f"padrate {corner_name}: every table from padrate's own ngspice runs of the kit netlist"}
+               "comment": f"padrate {corner_name}: every table from padrate's own ngspice runs of the kit netlist, "
+                          + diode_note(summary["diodes"])}
     return library, findings
+
+
+def diode_note(side):
+    """What the library's comment says of the diode models its points were simulated with."""
+    if side == models.KIT:
+        return "with the kit's own device models, dantenna's tt included"
+    bounds = spec.section("accuracy", "model_correction")
+    return ("with the kit's device models but dantenna's area and perimeter diodes at tt = 0 in place of 700.9 ns, "
+            "which collapses ngspice's time step on hot pad edges, falling input pad edges and the slow corner; the "
+            "model_correction gate holds the "
+            f"correction to the kit's models within {bounds['timing_pct']:g} percent or {bounds['timing_ps']:g} ps "
+            "on delays and slews at the typical corner")
 
 
 def kit_facts(header):
@@ -247,7 +260,8 @@ def median_report(findings):
     lines = [f"# Kit median at {findings['corner']}", "",
              f"Written by `padrate write` from the store of a {kind}. Its characterisation ran {stored['points']} "
              f"timing points in {stored['cpu_seconds']} CPU seconds and {stored['wall_seconds']} s on {stored['workers']} "
-             f"workers, {stored['skipped_stages']} of them started above the default gmin. Each figure is the median, over the kit's grid points that "
+             f"workers, {stored['skipped_stages']} of them started above the default gmin, with "
+             f"{models.DESCRIPTIONS[stored['diodes']]}. Each figure is the median, over the kit's grid points that "
              f"lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is "
              f"{limit:g} percent. An arc with a table past it is left out of the library whole.", "",
              "## By arc class", "",

@@ -10,6 +10,10 @@ from . import kit
 CORRECTED, KIT = "corrected", "kit"
 SIDES = (CORRECTED, KIT)
 
+# The diode models of each side, as the reports name them
+DESCRIPTIONS = {CORRECTED: "dantenna's area and perimeter diodes at tt = 0 (doc/method.md, Diode models)",
+                KIT: "the kit's own diode models"}
+
 # dantenna's transit time as each side must read it back
 TRANSIT_TIME = {CORRECTED: 0.0, KIT: 7.009e-7}
 

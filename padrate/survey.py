@@ -8,18 +8,19 @@ import os
 import sys
 import threading
 import time
-from collections import defaultdict
+from collections import Counter, defaultdict
 from pathlib import Path
 
-from . import arcs, build, characterize, kit, ngspice, spec
+from . import arcs, build, characterize, kit, models, ngspice, spec, store
 
 # Agreement asked of two recipes that both complete
 AGREEMENT_PCT = 0.5
 
 RAISED_GMINS = sorted({gmin for pair in ngspice.GMIN_PAIRS for gmin in pair})
 
-# Records of the latest survey, kept point by point
-STORE = Path("build/runs/survey/records.json")
+# Records of the latest survey of each side of diode models, kept point by point
+RECORDS = {models.CORRECTED: Path("build/runs/survey/records.json"),
+           models.KIT: Path("build/runs/survey/records_kit.json")}
 
 # Header rows by which a merge finds the report's tables
 RUNS_HEADER = ("run", "command", "wall time (s)", "arcs")
@@ -29,6 +30,28 @@ OFFSETS_HEADER = ("arc", "edge", "pad capacitance (pF)")
 DISAGREEMENTS_HEADER = ("arc", "edge", "slew (ns)", "load (pF)", "gmin (S)", "figure", "spread (%)")
 EXTRAPOLATION_HEADER = ("arc", "comparisons", "worst (ps)", "figure", "edge", "slew (ns)", "load (pF)", "recipe",
                         "pair (S)", "share of a fifth of the bound")
+STORES_HEADER = ("store", "diode models", "build", "timing points")
+LADDER_HEADER = ("store", "arc", "edge", "points", "default gmin", "ladder", "ladder pairs (S)", "failed")
+
+# How a build made a timing point, as its store records it
+METHODS = ("default", "zero_gmin", "failed")
+PAIR_NAMES = [f"{low:g}/{high:g}" for low, high in ngspice.GMIN_PAIRS]
+
+
+class SurveyError(Exception):
+    """A report to merge into or a store to count that the survey cannot use."""
+
+
+def side_statement(side):
+    return f"Every run loaded the kit's device models of the corner with {models.DESCRIPTIONS[side]}."
+
+
+def side_of(text):
+    """The diode models that a report's first paragraph says its runs loaded, or None where it names none."""
+    paragraphs = [block.strip() for block in text.split("\n\n") if block.strip()]
+    first = next((block for block in paragraphs if not block.startswith("#")), "")
+    found = [side for side in models.SIDES if side_statement(side) in first]
+    return found[0] if len(found) == 1 else None
 
 
 def corners_of(header, arc):
@@ -115,8 +138,11 @@ def extrapolations_of(record, runs):
     return rows
 
 
-def from_records(records, offsets, run):
-    """The report's rows from the survey records of one run."""
+def from_records(records, offsets, run, diodes=models.CORRECTED, counted=()):
+    """The report's rows from the survey records of one run, with the ladder counts of the stores it was given."""
+    other = sorted({record.get("diodes") or "unrecorded" for record in records} - {diodes})
+    if other:
+        raise SurveyError(f"survey records of the {', '.join(other)} diode models in a survey of the {diodes} ones")
     accuracy = spec.timing()
     points, disagreements, comparisons = [], [], defaultdict(list)
     for record in sorted(records, key=lambda item: (item["arc"], item["edge"], item["slew"], item["load"])):
@@ -138,16 +164,61 @@ def from_records(records, offsets, run):
         del worst["value"]
         extrapolation.append(dict(worst, arc=arc, comparisons=len(rows), error=worst["error"] * 1000))
 
-    return {"runs": [run], "points": points, "disagreements": disagreements, "extrapolation": extrapolation,
+    return {"runs": [run], "diodes": diodes, "points": points, "disagreements": disagreements,
+            "extrapolation": extrapolation,
             "offsets": [{"arc": arc, "edge": edge, "capacitance": value}
-                        for (arc, edge), value in sorted(offsets.items())]}
+                        for (arc, edge), value in sorted(offsets.items())],
+            "stores": [entry for entry, _ in counted], "ladder": [row for _, rows in counted for row in rows]}
+
+
+def ladder_counts(root, corner_name, diodes):
+    """The timing points of a stored build by arc and edge, counted by how the build made them."""
+    name = str(root)
+    try:
+        timing, _, summary = store.load(root, corner_name)
+    except (FileNotFoundError, store.StoreError) as error:
+        raise SurveyError(f"--store {name}: {error}") from None
+    if summary.get("diodes") != diodes:
+        raise SurveyError(f"--store {name}: a build of the {summary.get('diodes') or 'unrecorded'} diode models, "
+                          f"while this survey runs the {diodes} ones")
+    if not isinstance(summary.get("sample"), bool):
+        raise SurveyError(f"--store {name}: the summary does not record whether it is a CI sample or a full build")
+    missing = [column for column in ("arc", "edge", "method", "delay") if column not in timing]
+    if len(timing) and missing:
+        raise SurveyError(f"--store {name}: the timing table has no column {', '.join(missing)}")
+
+    # Count a point without a method as failed only when it holds no delay either, as a worker that died twice
+    # leaves it. A point with a delay and no method is garbled.
+    rows = []
+    for (arc, edge), group in (timing.groupby(["arc", "edge"], sort=True) if len(timing) else []):
+        methods = group["method"].where(group["method"].notna() | group["delay"].notna(), "failed").astype(str)
+        unknown = sorted(set(methods) - set(METHODS))
+        if unknown:
+            raise SurveyError(f"--store {name}: {arc} {edge} has points of no known method ({', '.join(unknown)})")
+        ladder = group[methods == "zero_gmin"]
+        pairs = Counter(ladder["pair"].astype(str) if "pair" in ladder else ["none"] * len(ladder))
+        strange = sorted(set(pairs) - set(PAIR_NAMES))
+        if strange:
+            raise SurveyError(f"--store {name}: {arc} {edge} has ladder points of no known gmin pair "
+                              f"({', '.join(strange)})")
+        rows.append({"store": name, "arc": arc, "edge": edge, "points": len(group),
+                     "default": int((methods == "default").sum()), "ladder": len(ladder),
+                     "pairs": sorted(pairs.items(), key=lambda item: PAIR_NAMES.index(item[0])),
+                     "failed": int((methods == "failed").sum())})
+    entry = {"store": name, "diodes": diodes, "sample": summary["sample"], "points": len(timing)}
+    return entry, rows
 
 
 def merge(earlier, later):
-    """The earlier report with the rows of the later run's arcs replaced by the later run's."""
+    """The earlier report with the rows of the later run's arcs replaced by the later run's. The ladder counts are
+    the later run's alone, because they come from the stores named in its command."""
+    if earlier["diodes"] != later["diodes"]:
+        raise SurveyError(f"a report of the {earlier['diodes'] or 'unstated'} diode models cannot take the rows of a "
+                          f"survey of the {later['diodes']} ones")
     replaced = set(later["runs"][0]["arcs"])
-    merged = {name: [row for row in rows if row["arc"] not in replaced] + later[name]
-              for name, rows in earlier.items() if name != "runs"}
+    merged = {name: [row for row in earlier[name] if row["arc"] not in replaced] + later[name]
+              for name in ("points", "disagreements", "extrapolation", "offsets")}
+    merged.update(diodes=later["diodes"], stores=later["stores"], ladder=later["ladder"])
     merged["points"].sort(key=lambda row: (row["arc"], row["edge"], row["slew"], row["load"]))
     merged["disagreements"].sort(key=lambda row: (row["arc"], row["edge"], row["slew"], row["load"], row["gmin"]))
     merged["extrapolation"].sort(key=lambda row: row["arc"])
@@ -199,8 +270,40 @@ def read_report(text):
                       "share": float(share)}
                      for arc, count, error, figure, edge, slew, load, recipe, pair, share
                      in tables.get(EXTRAPOLATION_HEADER, [])]
-    return {"runs": runs, "points": points, "disagreements": disagreements, "extrapolation": extrapolation,
-            "offsets": offsets}
+    stores = [{"store": root, "diodes": diodes, "sample": kind == "CI sample", "points": int(count)}
+              for root, diodes, kind, count in tables.get(STORES_HEADER, [])]
+    ladder = [{"store": root, "arc": arc, "edge": edge, "points": int(count), "default": int(default),
+               "ladder": int(raised), "pairs": _read_pairs(pairs), "failed": int(failed)}
+              for root, arc, edge, count, default, raised, pairs, failed in tables.get(LADDER_HEADER, [])]
+    return {"runs": runs, "diodes": side_of(text), "points": points, "disagreements": disagreements,
+            "extrapolation": extrapolation, "offsets": offsets, "stores": stores, "ladder": ladder}
+
+
+def _read_pairs(text):
+    if text == "none":
+        return []
+    return [(pair, int(count)) for count, pair in (item.split(" at ") for item in text.split(", "))]
+
+
+def _pairs(pairs):
+    return ", ".join(f"{count} at {pair}" for pair, count in pairs) or "none"
+
+
+def merge_target(path, diodes):
+    """The rows of the report to merge into, which must state that its runs loaded the same diode models."""
+    if not path.exists():
+        raise SurveyError(f"{path}: no report to merge into")
+    try:
+        earlier = read_report(path.read_text())
+    except ValueError as error:
+        raise SurveyError(f"{path}: {error}") from None
+    if earlier["diodes"] is None:
+        raise SurveyError(f"{path}: the report does not state which diode models its runs loaded, so a survey of the "
+                          f"{diodes} ones cannot merge into it")
+    if earlier["diodes"] != diodes:
+        raise SurveyError(f"{path}: its runs loaded the {earlier['diodes']} diode models, so a survey of the {diodes} "
+                          "ones cannot merge into it")
+    return earlier
 
 
 def _gmin(value):
@@ -271,7 +374,8 @@ def report(data, corner_name):
     """The completion report as Markdown."""
     lines = [f"# Recipe completion at {corner_name}", "",
              "Each of the four corners of the kit's grid of each arc and edge was run by every recipe at the default "
-             "gmin and at every raised gmin, with the stop rules of the build. A combinational or enable run settles "
+             f"gmin and at every raised gmin, with the stop rules of the build. {side_statement(data['diodes'])} "
+             "A combinational or enable run settles "
              f"at {arcs.SETTLE_SHARE:.0%} of the swing from the rail, and a disable run once the pad current has "
              "fallen past the lower slew threshold of its held value. Any run stalls at "
              f"{ngspice.POINT_LIMIT} accepted points, or at {ngspice.STALL_POINTS} points whose mean step is under "
@@ -330,7 +434,24 @@ def report(data, corner_name):
     lines += ["", "## Default and raised gmin by cell", ""]
     for cell in sorted({arcs.arc_named(point["arc"]).cell for point in data["points"]}):
         lines += [f"### {cell}", "", cell_summary(cell, data["points"]), ""]
-    return "\n".join(lines)
+
+    lines += ["## How often a point still needs the ladder", "",
+              "A build runs each timing point at the default gmin first and goes up the ladder of raised gmin pairs, "
+              "extrapolated to zero gmin, only where no recipe completes there (doc/method.md, Convergence). The "
+              "tables count the timing points of each store given to the run that wrote this report, grid and probe "
+              "points alike, by how its build made them. The ladder points are split by the pair that completed, "
+              "and a failed point holds no value."]
+    if data["stores"]:
+        lines += ["", _row(STORES_HEADER), _rule(STORES_HEADER)]
+        lines += [_row((entry["store"], entry["diodes"], "CI sample" if entry["sample"] else "full build",
+                        entry["points"])) for entry in data["stores"]]
+        lines += ["", _row(LADDER_HEADER), _rule(LADDER_HEADER)]
+        lines += [_row((row["store"], row["arc"], row["edge"], row["points"], row["default"], row["ladder"],
+                        _pairs(row["pairs"]), row["failed"])) for row in data["ladder"]]
+    else:
+        lines += ["", "No store was given to that run, so no point is counted here. You can count the points of a "
+                  "build by giving its root with `--store ROOT`."]
+    return "\n".join(lines) + "\n"
 
 
 def _row(cells):
@@ -344,8 +465,8 @@ def _rule(header):
 class Lanes:
     """Pools of one worker each, side by side, so that every record is in hand the moment its point ends."""
 
-    def __init__(self, folder, corner_name, count):
-        self.pools = [characterize.Pool(Path(folder) / f"lane{number}", corner_name, 1)
+    def __init__(self, folder, corner_name, count, diodes=models.CORRECTED):
+        self.pools = [characterize.Pool(Path(folder) / f"lane{number}", corner_name, 1, diodes)
                       for number in range(1, count + 1)]
 
     def run(self, tasks, keep=None):
@@ -414,17 +535,19 @@ def point_key(item):
     return item["arc"], item["edge"], item["slew"], item["load"], item["external"]
 
 
-def read_store(path, corner_name):
-    """The surveyed points and wall time of an earlier sitting at the same corner, for resuming."""
+def read_records(path, corner_name, diodes):
+    """The surveyed points and wall time of an earlier sitting at the same corner with the same diode models, for
+    resuming."""
     if not path.exists():
         return [], 0.0
     stored = json.loads(path.read_text())
     if stored["corner"] != corner_name:
         return [], 0.0
-    return [record for record in stored["records"] if "runs" in record], stored["seconds"]
+    kept = [record for record in stored["records"] if "runs" in record and record.get("diodes") == diodes]
+    return kept, stored["seconds"]
 
 
-def write_store(path, corner_name, offsets, seconds, records):
+def write_records(path, corner_name, offsets, seconds, records):
     """Every record so far, through a temporary name so that a killed survey leaves the last whole file."""
     text = json.dumps({"corner": corner_name, "seconds": seconds,
                        "offsets": [[*key, value] for key, value in sorted(offsets.items())], "records": records},
@@ -442,6 +565,9 @@ def command_of(arguments):
         words.append("--cells " + " ".join(arguments.cells))
     if arguments.workers:
         words.append(f"--workers {arguments.workers}")
+    if arguments.kit_models:
+        words.append("--kit-models")
+    words += [f"--store {root}" for root in arguments.store]
     if arguments.merge:
         words.append("--merge")
     if arguments.resume:
@@ -460,35 +586,48 @@ def main(argv=None):
     parser.add_argument("--merge", action="store_true",
                         help="keep the rows of the other arcs already in the report, replacing those surveyed")
     parser.add_argument("--resume", action="store_true",
-                        help=f"keep the points that an earlier sitting stored in {STORE}, and add its wall time")
+                        help="keep the points that an earlier sitting of the same diode models stored under "
+                             f"{RECORDS[models.CORRECTED].parent}, and add its wall time")
+    parser.add_argument("--kit-models", action="store_true",
+                        help="run the kit's own diode models, without the transit-time correction")
+    parser.add_argument("--store", action="append", default=[], metavar="ROOT",
+                        help="count how the timing points of the build under ROOT were made; repeatable")
     arguments = parser.parse_args(argv)
-    header = kit.read_header(arguments.corner)
+    diodes = models.KIT if arguments.kit_models else models.CORRECTED
     selected = select_arcs(arguments.arcs, arguments.cells)
-    path = Path(arguments.out or f"reports/completion_{arguments.corner}.md")
+    suffix = "_kit" if diodes == models.KIT else ""
+    path = Path(arguments.out or f"reports/completion_{arguments.corner}{suffix}.md")
+    records_path = RECORDS[diodes]
 
-    # read the report to merge into before any run, so that a bad one fails at once
-    earlier = read_report(path.read_text()) if arguments.merge else None
+    # read the report to merge into and count the stores before any run, so that a bad one fails at once
+    try:
+        earlier = merge_target(path, diodes) if arguments.merge else None
+        counted = [ladder_counts(root, arguments.corner, diodes) for root in arguments.store]
+    except SurveyError as error:
+        raise SystemExit(f"padrate.survey: {error}") from None
+    header = kit.read_header(arguments.corner)
 
     started = time.time()
-    lanes = Lanes(STORE.parent, arguments.corner, arguments.workers or len(os.sched_getaffinity(0)))
+    lanes = Lanes(records_path.parent, arguments.corner, arguments.workers or len(os.sched_getaffinity(0)), diodes)
     try:
-        print(f"surveying {len(selected)} arcs at {arguments.corner} on {len(lanes.pools)} workers", flush=True)
+        print(f"surveying {len(selected)} arcs at {arguments.corner} on {len(lanes.pools)} workers with the "
+              f"{diodes} diode models", flush=True)
         capacitances = lanes.run(capacitance_tasks(selected))
         offsets = build.load_offsets(capacitances, selected)
         tasks = survey_tasks(header, selected, offsets)
 
         # take the points an earlier sitting finished with the same loads
-        stored, before = read_store(STORE, arguments.corner) if arguments.resume else ([], 0.0)
+        stored, before = read_records(records_path, arguments.corner, diodes) if arguments.resume else ([], 0.0)
         wanted = {point_key(task) for task in tasks}
         records = [record for record in stored if point_key(record) in wanted]
         before = before if records else 0.0
         if arguments.resume:
-            print(f"kept {len(records)} surveyed points from {STORE}", flush=True)
+            print(f"kept {len(records)} surveyed points from {records_path}", flush=True)
         kept = {point_key(record) for record in records}
 
         def keep(record):
             records.append(record)
-            write_store(STORE, arguments.corner, offsets, before + time.time() - started, records)
+            write_records(records_path, arguments.corner, offsets, before + time.time() - started, records)
 
         lanes.run([task for task in tasks if point_key(task) not in kept], keep)
     finally:
@@ -496,7 +635,7 @@ def main(argv=None):
 
     run = {"command": command_of(arguments), "seconds": before + time.time() - started,
            "arcs": [arc.name for arc in selected]}
-    data = from_records(records, offsets, run)
+    data = from_records(records, offsets, run, diodes, counted)
     if earlier:
         data = merge(earlier, data)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -74,6 +74,27 @@ def test_zero_gmin_extrapolation_against_default_runs(sample_build):
     assert worst <= 1.0
 
 
+def test_two_recipes_agree_on_the_grid_corners(sample_build):
+    timing = pd.read_parquet(store.folder(ROOT, CORNER) / "timing.parquet")
+    assert "recipe_spread" in timing, "no point was run by a second recipe"
+    checked = timing[timing["recipe_spread"].notna()]
+    corners = timing[timing["checks"].fillna(False).astype(bool)]
+    worst = checked["recipe_spread"].max() * 100 if len(checked) else float("nan")
+    print(f"{len(checked)} of {len(corners)} grid corners completed by a second recipe, worst spread {worst:.3f} %")
+    assert len(checked) > 0
+    assert worst <= characterize.AGREEMENT * 100
+    assert (timing.loc[timing["recipe_spread"] > characterize.AGREEMENT, "method"] == "failed").all()
+
+
+def test_every_written_point_records_its_diode_models(sample_build):
+    timing, capacitance, summary = store.load(ROOT, CORNER)
+    events = store.load_em(ROOT, CORNER)
+    print(f"diode models of the sample: {summary['diodes']}")
+    assert summary["diodes"] == "corrected"
+    for frame in (timing, capacitance, events):
+        assert set(frame["diodes"]) == {"corrected"}
+
+
 def test_every_written_point_has_its_recipe_and_deck(sample_build):
     timing = pd.read_parquet(store.folder(ROOT, CORNER) / "timing.parquet")
     done = timing[timing["method"] != "failed"]
@@ -457,9 +478,20 @@ def test_em_again_at_a_temperature_off_the_axis_fails(tmp_path):
     folder.mkdir(parents=True)
     for name in ("timing.parquet", "capacitance.parquet"):
         pd.DataFrame({"cell": []}).to_parquet(folder / name)
-    store.write_summary({"sample": True, "offsets": {}, "failed": {}}, folder / "grids.json")
+    store.write_summary({"sample": True, "diodes": "corrected", "offsets": {}, "failed": {}}, folder / "grids.json")
     with pytest.raises(kit.KitError, match="no temperature 30 C"):
         build.electromigration(tmp_path, CORNER, cells=["sg13g2_IOPadOut4mA"], temps=[30.0])
+
+
+def test_em_again_with_the_other_diode_models_fails(tmp_path):
+    print("events of the kit's models into a store of the corrected ones")
+    folder = store.folder(tmp_path, CORNER)
+    folder.mkdir(parents=True)
+    for name in ("timing.parquet", "capacitance.parquet"):
+        pd.DataFrame({"cell": []}).to_parquet(folder / name)
+    store.write_summary({"sample": True, "diodes": "corrected", "offsets": {}, "failed": {}}, folder / "grids.json")
+    with pytest.raises(store.StoreError, match="corrected diode models, this run with the kit ones"):
+        build.electromigration(tmp_path, CORNER, temps=[25.0], diodes="kit")
 
 
 def test_em_again_without_a_stored_build_fails(tmp_path):

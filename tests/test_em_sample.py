@@ -74,6 +74,14 @@ def test_failed_events_stand_on_the_pending_list(events):
         assert key in rows
 
 
+def test_completed_events_leave_the_pending_list(events):
+    rows = [line.split()[0] for line in Path("signoff/pending").read_text().splitlines() if line.startswith("em_event:")]
+    failed = {f"em_event:{row['vector']}@{row['temp']:g}C/{CORNER}" for _, row in
+              events[events["method"] == "failed"].iterrows()}
+    print(f"em_event rows: {rows}")
+    assert set(rows) <= failed
+
+
 def test_report_of_the_sample(sample_build):
     text = (Path(sample_build) / "reports" / CORNER / "em_currents.md").read_text()
     for heading in ("## Vectors and paths", "## Completion", "## Own capacitance of the driven output", "## Checks",

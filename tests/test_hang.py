@@ -12,7 +12,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from padrate import characterize, ngspice
+from padrate import characterize, models, ngspice
 from padrate.decks import delay
 
 CASES = Path(__file__).parent / "cases"
@@ -39,7 +39,8 @@ SLOW_CLOSE = 0.5
 # Hang guard on a real hang, in a child process, since the stuck ngspice thread outlives the run
 
 def _hang(folder):
-    characterize._start_worker(str(folder), CORNER, 1)
+    # the hang was seen with the kit's own diode models, so the child loads those
+    characterize._start_worker(str(folder), CORNER, 1, models.KIT)
     session = characterize._worker["state"].session
     report = {}
 
@@ -192,7 +193,7 @@ def test_task_without_kind_refused(worker):
 
 # Pool, with characterize._serve driven by a scripted procedure in place of ngspice
 
-def _serve_scripted(root, corner_name, index, connection):
+def _serve_scripted(root, corner_name, index, connection, diodes):
     """The pool's worker loop, whose runs hang where the root's hangs file lists them."""
     root = Path(root)
     hangs = set((root / "hangs").read_text().splitlines())
@@ -209,7 +210,7 @@ def _serve_scripted(root, corner_name, index, connection):
     characterize._start_worker = lambda *arguments: characterize._worker.update(
         state=SimpleNamespace(exclude=(), hashes={}))
     characterize.PROCEDURES["delay"] = SimpleNamespace(run=run)
-    characterize._serve(str(root), corner_name, index, connection)
+    characterize._serve(str(root), corner_name, index, connection, diodes)
 
 
 class _SlowClose:
@@ -226,8 +227,8 @@ class _SlowClose:
         self.connection.close()
 
 
-def _serve_slow_to_close(root, corner_name, index, connection):
-    _serve_scripted(root, corner_name, index, _SlowClose(connection))
+def _serve_slow_to_close(root, corner_name, index, connection, diodes):
+    _serve_scripted(root, corner_name, index, _SlowClose(connection), diodes)
 
 
 def _task(load):

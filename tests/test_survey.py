@@ -1,10 +1,14 @@
 """Completion survey tests"""
 
+import json
 from types import SimpleNamespace
 
+import pandas as pd
 import pytest
 
-from padrate import arcs, ngspice, survey
+from padrate import arcs, models, ngspice, store, survey
+
+CORNER = "typ_1p2V_3p3V_25C"
 
 OUT4 = "sg13g2_IOPadOut4mA.c2p.pad"
 PAD_IN = "sg13g2_IOPadIn.pad.p2c"
@@ -26,19 +30,19 @@ def runs(completed, delay=1.0, transition=2.0, spread=None):
     return repr(rows)
 
 
-def record(arc, edge="rise", slew=0.02, load=1.0, **options):
+def record(arc, edge="rise", slew=0.02, load=1.0, diodes=models.CORRECTED, **options):
     return {"kind": "survey", "arc": arc, "edge": edge, "slew": slew, "load": load, "external": load,
-            "runs": runs(**options)}
+            "diodes": diodes, "runs": runs(**options)}
 
 
 RAISED_ONLY = {(recipe, gmin) for recipe in ngspice.RECIPES for gmin in (5e-9, 1e-8)}
 EVERYWHERE = {(recipe, gmin) for recipe in ngspice.RECIPES for gmin in (0.0, *survey.RAISED_GMINS)}
 
 
-def data_of(arc_names, seconds, records, offsets=None):
+def data_of(arc_names, seconds, records, offsets=None, diodes=models.CORRECTED, counted=()):
     run = {"command": f"python3 -m padrate.survey --arcs {' '.join(arc_names)}", "seconds": seconds,
            "arcs": list(arc_names)}
-    return survey.from_records(records, offsets or {}, run)
+    return survey.from_records(records, offsets or {}, run, diodes, counted)
 
 
 # Arc selection
@@ -111,7 +115,7 @@ def test_survey_tasks_load_below_pad_capacitance_fail():
 def test_record_without_runs_fails():
     print("a point that raised in its worker has no runs and stops the report")
     broken = {"kind": "survey", "arc": OUT4, "edge": "fall", "slew": 0.02, "load": 1.0,
-              "failure": "worker died twice (exit -11)"}
+              "diodes": models.CORRECTED, "failure": "worker died twice (exit -11)"}
     with pytest.raises(RuntimeError, match="was not surveyed: worker died twice"):
         data_of([OUT4], 10, [record(OUT4, completed=RAISED_ONLY), broken])
 
@@ -210,13 +214,22 @@ def test_store_keeps_surveyed_points_of_its_corner(tmp_path):
     path = tmp_path / "records.json"
     broken = {"kind": "survey", "arc": OUT4, "edge": "fall", "slew": 0.02, "load": 1.0, "external": 1.0,
               "failure": "SessionHung: a fast run at gmin 0 accepted no point"}
-    survey.write_store(path, "typ_1p2V_3p3V_25C", {(TRI_DATA, "rise"): 0.16}, 125.0,
-                       [record(OUT4, completed=RAISED_ONLY), broken])
-    records, seconds = survey.read_store(path, "typ_1p2V_3p3V_25C")
+    survey.write_records(path, "typ_1p2V_3p3V_25C", {(TRI_DATA, "rise"): 0.16}, 125.0,
+                         [record(OUT4, completed=RAISED_ONLY), broken])
+    records, seconds = survey.read_records(path, "typ_1p2V_3p3V_25C", models.CORRECTED)
     assert [survey.point_key(item) for item in records] == [(OUT4, "rise", 0.02, 1.0, 1.0)]
     assert seconds == 125.0
-    assert survey.read_store(path, "slow_1p08V_3p0V_125C") == ([], 0.0)
-    assert survey.read_store(tmp_path / "none.json", "typ_1p2V_3p3V_25C") == ([], 0.0)
+    assert survey.read_records(path, "slow_1p08V_3p0V_125C", models.CORRECTED) == ([], 0.0)
+    assert survey.read_records(tmp_path / "none.json", "typ_1p2V_3p3V_25C", models.CORRECTED) == ([], 0.0)
+
+
+def test_store_keeps_points_of_its_diode_models_only(tmp_path):
+    print("a survey of the kit's diode models resumes none of the corrected survey's points")
+    path = tmp_path / "records.json"
+    survey.write_records(path, CORNER, {}, 60.0, [record(OUT4, completed=RAISED_ONLY),
+                                                  record(OUT4, load=10.0, diodes=models.KIT, completed=RAISED_ONLY)])
+    assert [item["load"] for item in survey.read_records(path, CORNER, models.KIT)[0]] == [10.0]
+    assert [item["load"] for item in survey.read_records(path, CORNER, models.CORRECTED)[0]] == [1.0]
 
 
 # Lanes
@@ -247,3 +260,155 @@ def test_lanes_send_a_hung_point_again_without_its_hung_runs():
     records = lanes.run([task], kept.append)
     assert [item.get("exclude") for item in lanes.pools[0].tasks] == [None, "fast@0", "fast@0,loose@1e-09"]
     assert kept == records and len(records) == 1 and "runs" in records[0]
+
+
+# Diode models of a report
+
+def test_report_states_its_diode_models():
+    print("the first paragraph names the diode models of its runs, and reads back as that side")
+    for side in models.SIDES:
+        data = data_of([OUT4], 73, [record(OUT4, diodes=side, completed=RAISED_ONLY)], diodes=side)
+        text = survey.report(data, CORNER)
+        first = text.split("\n\n")[1]
+        print(f"  {side}: {models.DESCRIPTIONS[side]}")
+        assert f"with {models.DESCRIPTIONS[side]}." in first
+        assert survey.side_of(text) == side
+        assert survey.read_report(text)["diodes"] == side
+
+
+def test_report_without_statement_has_no_side():
+    print("a report whose first paragraph names no diode models reads back with none")
+    text = survey.report(data_of([OUT4], 73, [record(OUT4, completed=RAISED_ONLY)]), CORNER)
+    assert survey.side_of(text.replace(survey.side_statement(models.CORRECTED) + " ", "")) is None
+
+
+def test_records_of_the_other_side_fail():
+    print("a kit-model record in a survey of the corrected models stops the report")
+    with pytest.raises(survey.SurveyError, match="kit diode models"):
+        data_of([OUT4], 10, [record(OUT4, diodes=models.KIT, completed=RAISED_ONLY)])
+
+
+def one_line(error):
+    text = str(error.value.code if isinstance(error.value, SystemExit) else error.value)
+    print(f"  {text}")
+    assert text and "\n" not in text
+    return text
+
+
+def test_merge_into_other_side_fails(tmp_path):
+    print("a merge into a report of the other diode models, or of none stated, stops with one line before any run")
+    corrected = tmp_path / "completion.md"
+    corrected.write_text(survey.report(data_of([OUT4], 73, [record(OUT4, completed=RAISED_ONLY)]), CORNER))
+    with pytest.raises(SystemExit) as error:
+        survey.main(["--kit-models", "--merge", "--arcs", OUT4, "--out", str(corrected)])
+    assert "loaded the corrected diode models" in one_line(error)
+
+    kit_side = tmp_path / "completion_kit.md"
+    kit_side.write_text(survey.report(data_of([OUT4], 73, [record(OUT4, diodes=models.KIT, completed=RAISED_ONLY)],
+                                              diodes=models.KIT), CORNER))
+    with pytest.raises(SystemExit) as error:
+        survey.main(["--merge", "--arcs", OUT4, "--out", str(kit_side)])
+    assert "loaded the kit diode models" in one_line(error)
+
+    unstated = tmp_path / "completion_old.md"
+    unstated.write_text(corrected.read_text().replace(survey.side_statement(models.CORRECTED) + " ", ""))
+    for arguments in ([], ["--kit-models"]):
+        with pytest.raises(SystemExit) as error:
+            survey.main([*arguments, "--merge", "--arcs", OUT4, "--out", str(unstated)])
+        assert "does not state which diode models" in one_line(error)
+
+
+def test_merge_of_rows_of_the_other_side_fails():
+    print("merging the rows of a kit-model survey into a corrected report stops")
+    earlier = data_of([OUT4], 73, [record(OUT4, completed=RAISED_ONLY)])
+    later = data_of([PAD_IN], 20, [record(PAD_IN, diodes=models.KIT, completed=EVERYWHERE)], diodes=models.KIT)
+    with pytest.raises(survey.SurveyError, match="cannot take the rows"):
+        survey.merge(earlier, later)
+
+
+# Ladder counts of stored builds
+
+def point(arc, edge, method, pair="", load=1.0):
+    stage = 0 if method == "default" else survey.PAIR_NAMES.index(pair) + 1 if pair in survey.PAIR_NAMES else None
+    return {"arc": arc, "edge": edge, "slew": 0.02, "load": load, "method": method, "pair": pair, "stage": stage,
+            "delay": None if method in ("failed", None) else 0.5}
+
+
+def made_store(root, points, diodes=models.CORRECTED, sample=True):
+    where = store.folder(root, CORNER)
+    where.mkdir(parents=True)
+    store.write_table(pd.DataFrame([dict(item, diodes=diodes) for item in points]), where / "timing.parquet")
+    store.write_table(pd.DataFrame([{"cell": "sg13g2_IOPadIn", "pin": "pad", "capacitance": 0.2, "diodes": diodes}]),
+                      where / "capacitance.parquet")
+    store.write_summary({"corner": CORNER, "diodes": diodes, "sample": sample}, where / "grids.json")
+    return root
+
+
+LADDER_POINTS = ([point(OUT4, "fall", "default", load=load) for load in (1.0, 3.0, 10.0)]
+                 + [point(OUT4, "fall", "zero_gmin", "5e-09/1e-08", load=4.0),
+                    point(OUT4, "fall", "zero_gmin", "1e-09/2e-09", load=5.0),
+                    point(OUT4, "fall", "zero_gmin", "1e-09/2e-09", load=6.0),
+                    point(OUT4, "fall", "failed", load=7.0)]
+                 + [point(OUT4, "rise", "default", load=load) for load in (1.0, 10.0)]
+                 + [point(PAD_IN, "rise", None)])
+
+
+def test_ladder_counts_of_a_store(tmp_path):
+    print("points by arc and edge: default gmin, ladder pairs lowest first, and failed points")
+    entry, rows = survey.ladder_counts(made_store(tmp_path / "sample", LADDER_POINTS), CORNER, models.CORRECTED)
+    assert entry == {"store": str(tmp_path / "sample"), "diodes": models.CORRECTED, "sample": True, "points": 10}
+    counts = {(row["arc"], row["edge"]): (row["points"], row["default"], row["ladder"], row["pairs"], row["failed"])
+              for row in rows}
+    for key, value in counts.items():
+        print(f"  {key[0]} {key[1]}: {value}")
+    assert counts == {(OUT4, "fall"): (7, 3, 3, [("1e-09/2e-09", 2), ("5e-09/1e-08", 1)], 1),
+                      (OUT4, "rise"): (2, 2, 0, [], 0),
+                      (PAD_IN, "rise"): (1, 0, 0, [], 1)}
+
+
+def test_ladder_counts_in_the_report(tmp_path):
+    print("the report names each store by the path given, its side and kind, and reads back")
+    counted = [survey.ladder_counts(made_store(tmp_path / "sample", LADDER_POINTS), CORNER, models.CORRECTED),
+               survey.ladder_counts(made_store(tmp_path / "full", LADDER_POINTS[:3], sample=False), CORNER,
+                                    models.CORRECTED)]
+    text = survey.report(data_of([OUT4], 73, [record(OUT4, completed=RAISED_ONLY)], counted=counted), CORNER)
+    assert f"| {tmp_path / 'sample'} | corrected | CI sample | 10 |" in text
+    assert f"| {tmp_path / 'full'} | corrected | full build | 3 |" in text
+    assert f"| {tmp_path / 'sample'} | {OUT4} | fall | 7 | 3 | 3 | 2 at 1e-09/2e-09, 1 at 5e-09/1e-08 | 1 |" in text
+    assert f"| {tmp_path / 'full'} | {OUT4} | fall | 3 | 3 | 0 | none | 0 |" in text
+    assert survey.report(survey.read_report(text), CORNER) == text
+
+    bare = survey.report(data_of([OUT4], 73, [record(OUT4, completed=RAISED_ONLY)]), CORNER)
+    assert "No store was given" in bare
+
+
+def test_store_of_the_other_side_is_refused(tmp_path):
+    print("a store of the kit's diode models is refused by a survey of the corrected ones")
+    root = made_store(tmp_path / "kit", LADDER_POINTS, diodes=models.KIT)
+    with pytest.raises(survey.SurveyError) as error:
+        survey.ladder_counts(root, CORNER, models.CORRECTED)
+    assert "a build of the kit diode models" in one_line(error)
+
+
+def test_missing_or_garbled_store_fails(tmp_path):
+    print("a missing store, an unreadable table or summary, an unknown kind, method or pair each stop with one line")
+    with pytest.raises(SystemExit) as error:
+        survey.main(["--arcs", OUT4, "--store", str(tmp_path / "none")])
+    assert one_line(error).startswith(f"padrate.survey: --store {tmp_path / 'none'}: no stored measurements")
+
+    garbled_table = made_store(tmp_path / "table", LADDER_POINTS)
+    (store.folder(garbled_table, CORNER) / "timing.parquet").write_bytes(b"PAR1 not a table")
+    garbled_summary = made_store(tmp_path / "summary", LADDER_POINTS)
+    (store.folder(garbled_summary, CORNER) / "grids.json").write_text('{"diodes": "corrected", ')
+    unknown_kind = made_store(tmp_path / "kind", LADDER_POINTS)
+    summary_path = store.folder(unknown_kind, CORNER) / "grids.json"
+    summary_path.write_text(json.dumps({"corner": CORNER, "diodes": models.CORRECTED}))
+    unknown_method = made_store(tmp_path / "method", [point(OUT4, "rise", "gmin_stepping")])
+    unknown_pair = made_store(tmp_path / "pair", [point(OUT4, "rise", "zero_gmin", "3e-09/6e-09")])
+    cases = ((garbled_table, "not a readable measurement table"), (garbled_summary, "not a readable summary"),
+             (unknown_kind, "CI sample or a full build"), (unknown_method, "no known method"),
+             (unknown_pair, "no known gmin pair"))
+    for root, words in cases:
+        with pytest.raises(survey.SurveyError) as error:
+            survey.ladder_counts(root, CORNER, models.CORRECTED)
+        assert words in one_line(error)

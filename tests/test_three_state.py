@@ -90,7 +90,7 @@ def held_currents(root):
     arc = arcs.arc_named(DISABLE)
     held = {}
     for edge in ("rise", "fall"):
-        session = worker.circuit(arc.name, disable.deck(arc, corner, worker.ports[arc.cell]))
+        session = worker.circuit(arc.name, disable.deck(arc, corner, worker.ports[arc.cell], worker.models))
         end = decks.ramp(session, corner.vdd, 0.0, SLEW * 1e-9 / 0.8)
         for name, level in arc.levels(edge).items():
             session.command(f"alter @vside_{name}[dc] = {arcs.level_volts(level, name, corner):g}")

@@ -86,6 +86,24 @@ def run(worker, vector, slew, external, temp, recipe, gmin, own=None):
     """One transient of one event: each pin's figures, or None and the reason in the attempt. external is in pF,
     and own, where given, holds the parts of the output's own capacitance at its final rail by pin, in pF
     (own_capacitance.run)."""
+    result, attempt, branches, afters = simulate(worker, vector, slew, external, temp, recipe, gmin)
+    if result is None:
+        return None, attempt
+    if result.status != "settled":
+        return failed(attempt, result)
+    try:
+        parts = {pin: value * 1e-12 for pin, value in (own or {}).items() if pin != "total"}
+        values = figures(result.vectors, branches, vector, final_level(vector, worker.corner), external * 1e-12,
+                         worker.corner, parts, afters)
+    except measure.MeasureError as error:
+        attempt["error"] = str(error)
+        return None, attempt
+    return values, attempt
+
+
+def simulate(worker, vector, slew, external, temp, recipe, gmin):
+    """The transient of one event up to its window's close, with the ngspice vector of each pin's current and each
+    pin's static current after the event; a run whose after state fails gives None in place of the transient."""
     corner = worker.corner
     session = worker.circuit(f"{vector.name}@{temp:g}",
                              deck(vector, corner, worker.ports[vector.cell], temp, worker.models))
@@ -106,7 +124,7 @@ def run(worker, vector, slew, external, temp, recipe, gmin, own=None):
         afters = after_state(session, vector, branches, high if rising else 0.0, held, recipe, gmin)
     except ngspice.NgspiceError as error:
         attempt.update(status="failed", error=str(error))
-        return None, attempt
+        return None, attempt, branches, None
 
     # input edge and hold
     end = ramp(session, *((0.0, high) if rising else (high, 0.0)), slew * 1e-9 / 0.8)
@@ -120,15 +138,7 @@ def run(worker, vector, slew, external, temp, recipe, gmin, own=None):
     result = session.transient(arcs.TIME_STEP, end + EVENT_WINDOW, recipe, gmin, stop,
                                vectors=(vector.pin, *branches.values()), limit=POINT_LIMIT)
     attempt.update(status=result.status, points=result.points, cpu=result.cpu)
-    if result.status != "settled":
-        return failed(attempt, result)
-    try:
-        parts = {pin: value * 1e-12 for pin, value in (own or {}).items() if pin != "total"}
-        values = figures(result.vectors, branches, vector, final, external * 1e-12, corner, parts, afters)
-    except measure.MeasureError as error:
-        attempt["error"] = str(error)
-        return None, attempt
-    return values, attempt
+    return result, attempt, branches, afters
 
 
 def after_state(session, vector, branches, level, held, recipe, gmin):

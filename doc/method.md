@@ -1,0 +1,294 @@
+# How padrate measures
+
+
+Each arc is simulated with a straight input ramp whose 10 to 90 percent time is the table's input slew, so the ramp's
+full length is the slew divided by 0.8. Delay runs from the input crossing its threshold to the output crossing its
+own, and each crossing is taken against its own pin's supply (vdd for c2p, c2p_en and p2c, iovdd for pad). The
+thresholds are the kit's (50 percent for delay, 10 and 90 percent for slew). Negative delays are written as measured.
+
+Each measurement has its deck template and the module that runs it under `padrate/decks/`:
+
+| module and deck | arcs | measured |
+|---|---|---|
+| `delay.py`, `delay.sp.j2` | combinational, three_state_enable | delay and slew of the output voltage |
+| `disable.py`, `disable.sp.j2` | three_state_disable | delay and fall time of the pad-pin current |
+| `capacitance.py`, `capacitance.sp.j2` | every input pin, and the three-state pads with the driver off | charge over swing |
+
+Every deck ties the p substrate to ground. The kit's netlist names the substrate `sub!` inside its subcircuits, as the
+bulk terminal of its rppd resistors (the secondary protection in the input path of sg13g2_IOPadIn and
+sg13g2_IOPadInOut30mA), and declares no global, so each instance's `sub!` would float: the operating point is then
+singular, ngspice falls back to a transient operating point, and some runs at raised gmin never return from it.
+`tests/test_ngspice.py` shows the singular operating point of the input pad's deck with the tie cut, and none with it.
+
+## Three-state arcs
+
+Side inputs are set for each edge. The c2p to pad arc of a three-state pad is taken with c2p_en high, and the pad to
+p2c arc of the bidirectional pad with c2p_en and c2p low.
+
+For an enable edge, the pad starts at the rail opposite to c2p with the driver off, and c2p_en rises (cell_rise and
+rise_transition with c2p high, cell_fall and fall_transition with c2p low). Before the edge, the pad is held at its
+starting rail by a weak pull of 100 kohm to that rail, which carries 33 uA at full swing, under 0.3 percent of the
+16 mA driver's current. At 0.02 ns and 1 pF the enable rise delay with this hold is within 0.3 ps of a second
+simulation in which the pad starts from an initial condition with no pull, 0.02 of a fifth of the arc bound
+(`tests/test_three_state.py::test_hold_against_an_initial_condition`).
+
+For a disable edge, the driver holds the pad at c2p's level against a pull of 1 kohm to the other rail, and c2p_en
+falls (cell_rise is 0 to Z with c2p low, cell_fall is 1 to Z with c2p high). A 0 V source between the pad pin and its
+load measures the current that the pad pin carries. Before the edge it is the pull's current, (iovdd less the pad's
+level) over 1 kohm, about 3.1 mA. The disable delay runs from c2p_en crossing its threshold to that current falling
+to 50 percent of its value before the edge, and the disable transition is the time the current takes to fall from 90
+to 10 percent of it. The event is the driver's turn-off, so it depends on the external load only through the pad's own
+capacitance. Once the driver is off, the pad pin still carries the share of the pull's current that charges the pad's
+own 0.16 pF, which decays with the pull's time constant. Below a load of about 1.6 pF the 10 percent point falls in
+that tail, so the transition there grows with the pull's resistance. The current halves when the driver's resistance
+reaches the pull's, so the delay moves with the pull too: 30 ps (0 to Z) and 112 ps (1 to Z) later with 2 kohm at
+0.02 ns and 1 pF (`tests/test_three_state.py`). Timing tools differ on what a disable arc means, so use these tables
+with that definition in mind.
+
+## Load axis of three-state pads
+
+The load axis is total_output_net_capacitance as OpenSTA counts it. OpenSTA adds the pad pin's own capacitance to the
+net of a three-state or bidirectional pad, and the netlist already holds that capacitance, so a table point of load C
+is simulated with an external capacitor of C less the pin's written rise_capacitance (rising edges) or
+fall_capacitance (falling edges). Output-only pads carry no written capacitance and are simulated with C itself.
+max_capacitance is written on the same axis.
+
+## Diode models
+
+padrate loads the kit's device models of the corner with one correction. The kit's antenna and ESD diode dantenna
+carries a transit time tt = 700.9 ns on its area and perimeter models (darea and dperim), while its partner dpantenna
+carries 1 ps, and its model card says that it is made for reverse bias. In ngspice 45 its breakdown parameters (ibv =
+3.458e-7 A, not scaled by area at level 1, and nbv = 48.9) give a negative computed breakdown voltage, so the breakdown
+formula covers the whole reverse range and hands over to the forward formula at -3 n Vt with a step in current. The
+diffusion charge tt x cd steps with it, and on the clamp gate diode that charge can only flow through 714 kohm of series
+resistance, so for time steps shorter than about 1 ns the discretised equations have no solution and the time step
+collapses. With the kit's models, rising pad edges at 85 and 125 C, the input stage's falling pad edges at every
+temperature and every Out30mA run at the slow corner stall under every recipe and gmin pair.
+`doc/dantenna_transit_time.md` reproduces the step and the stall with plain ngspice.
+
+So dantenna's area and perimeter diodes run with tt = 0. In reverse bias, the range the model is made for, that removes
+a diffusion charge of at most about 1e-15 C per diode together with its step, and nothing in the pads forward-biases
+these diodes in any measured event. `padrate/models.py` makes the correction at run time on a copy of the kit's
+`diodes.lib` under `build/runs/models/`, by a rule that must match exactly the darea and dperim model cards, each with
+one numeric tt; no card, one card, a third card or a garbled tt stops the run with the text found. The copy of
+`cornerDIO.lib` beside it names every included file by absolute path, because the kit's `.spiceinit` puts the kit's
+models folder on ngspice's sourcepath, where a relative include is found before the including file's own folder. The
+corrected section replaces the kit's in every deck. It is never added after the kit's, because ngspice 45 keeps the
+first definition of a model and ignores a second one with only a warning. The first comment of every deck names the
+diode file it loads, and every session reads darea's and dperim's tt back with `showmod` after loading a deck and
+stops unless it reads its own side (0 corrected, 7.009e-7 kit). Every stored point records its side, and `padrate
+write` stops on a store whose points lack the field or mix both sides. `padrate build --kit-models` runs the kit's
+unmodified models.
+
+The benches judge the written model, so the unseen bench loads the diode section of the side its store was built with
+in place of the one in signoff's header, and reads tt back from every run's log. signoff's own runs keep the kit's
+models, because its `[spice]` settings can only add a file after the kit's section, which ngspice ignores.
+
+The bench `model_correction` (`python3 -m padrate.correction`) is the one check that loads the kit's unmodified
+models. It holds the correction to them within `[model_correction]` of `spec/accuracy.toml` on a fixed list of points
+at the typical corner, `signoff/model_correction_points.toml`, which `python3 -m padrate.correction --probe` writes from
+runs of the kit's models:
+
+| kind | points | kit side | corrected side |
+|---|---|---|---|
+| timing | the grid corners of every arc of the CI sample whose kit value comes from the default gmin or the lowest gmin pair (1e-9 and 2e-9 S), both edges | that stage and recipe alone | the build's method, with the kit's recipe first |
+| electromigration | one event of every vector of every cell at 25 C that the kit's models complete | the stage and recipe it completed at | the build's method |
+| electromigration, no kit event | the vectors whose events the kit completes nowhere | one run at the default gmin to where it stops | one run, cut at the same time |
+
+Extrapolations from 1e-8 and 2e-8 S missed default-gmin runs by up to 14 ps, more than the gate allows, so the timing
+points are held to the two lowest stages. Delays and slews must agree within 1 percent or 0.5 ps, the larger, and each
+pin's peak, charge and squared-current integral within 1 percent of the kit's figure or of the event's largest kit
+figure of the same kind, the larger. A point that the kit's models do not complete counts as a failure of the gate,
+never as agreement, and an arc or vector with no point stands in the list as not judged, with its reason. The bench
+prints `timing_worst_ratio`, `em_worst_ratio`, `kit_incomplete` and `corrected_incomplete`, held by binding spec rows,
+and writes `build/reports/CORNER/model_correction.md`.
+
+## Convergence
+
+ngspice runs through libngspice, one session per worker with `set num_threads=1`, and the circuit is loaded once for
+many points. A run stops once the output is within 5 percent of its rail after the input ramp, and a disable run once
+the pad current is below 10 percent of its value before the edge. Each point is tried in this order:
+
+1. The recipes fast, alternate and loose at the default gmin. The first that settles gives the value.
+2. Otherwise, pairs of raised gmin, from 1e-9 and 2e-9 S up to 2e-8 and 3e-8 S, each with the recipes in order,
+   extrapolated linearly to zero gmin. The lowest pair that completes is used, because the delay is linear in gmin
+   only below about 2e-9 S.
+3. A point that fails every attempt is recorded as failed and never given a value, and its arc is left out.
+
+| recipe | options |
+|---|---|
+| fast | `method=gear` |
+| alternate | `method=gear reltol=4e-3 vntol=1e-5 abstol=1e-11` |
+| loose | `method=gear reltol=1e-2` |
+
+With the corrected diodes every timing point of the CI sample completes at the default gmin with the fast recipe, so
+the ladder stays as a fallback. Two checks hold it. The four corners of each arc's grid are run again by the next
+recipe at their stage, and a corner fails where the two recipes differ by more than 0.5 percent in delay or slew. A
+corner that completes at the default gmin is also extrapolated from the lowest gmin pair that completes, and the worst
+error of those extrapolations against the default-gmin values must lie under a fifth of the arc bound
+(`tests/test_build.py`).
+
+A run that reaches 50,000 accepted time points, or whose last 300 accepted points advance less than 0.1 ps each on
+average, is a stall and is halted. A run that accepts no point for 60 s of CPU is taken as hung. Its worker is
+replaced, since libngspice does not halt inside an operating point, and the point goes on without that run, as do the
+other points of its arc and edge. `reports/completion_typ_1p2V_3p3V_25C.md` gives the completion of every recipe and
+gmin on the grid corners of each arc.
+
+The four corners of each arc's grid run first. Where fewer than half of them completed at the default gmin, the other
+points of that arc and edge start at the lowest gmin pair that a corner completed at, with the recipe that completed
+there most often tried first, and the stages below it are tried last.
+
+## Grids
+
+The base grid is the kit's own index. The load axis is extended until the output transition of some input slew
+reaches the pin's max_transition inside the grid, and intervals are split where the simulated midpoint misses linear
+interpolation by more than half the bound (5 percent or 2 ps, the larger). An arc whose base grid already misses the
+kit median is not refined, because it is left out. max_capacitance is the least load, over the pin's combinational
+and enable arcs and every input slew, at which the transition reaches max_transition. A disable arc sets no load
+limit, since its transition is a current's fall and not the pad's slew.
+
+## Pin capacitance
+
+Pin capacitance is the charge into the pin over its swing for a slow ramp, at the default gmin, because a raised gmin
+adds gmin times the diodes' transit time of false diffusion capacitance. The pads of sg13g2_IOPadIn,
+sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA are swept with the driver off between 5 and 95 percent of iovdd, since
+the pad's diodes stall ngspice near either rail, and each is compared with a second simulation at a 10 ns ramp. The
+c2p and c2p_en pins use a 0.5 ns ramp with the pad loaded by 10 pF, so the run ends before the gate driver reaches
+iovdd.
+
+## Electromigration events
+
+The electromigration currents follow the cell method of the ALF tutorial (slides "EM rules for cells (1 of 2)" and "(2
+of 2)"): the current paths of each output stage are listed, an orthogonal set of input events (vectors) activates
+every path, and each path's currents are measured for each event. `padrate/vectors.py` holds the paths and vectors,
+`padrate/decks/em.py` with `em.sp.j2` runs one event, and `padrate/currents.py` turns the stored figures into currents
+and the report `reports/em_currents_typ_1p2V_3p3V_25C.md`.
+
+| path | conductor | taken on |
+|---|---|---|
+| charge | iovdd pin to pad pin through the PMOS clamp | the pad pin, rising pad edges |
+| discharge | pad pin to iovss pin through the NMOS clamp | the pad pin, falling pad edges |
+| short circuit | iovdd to iovss through both clamps | iovss on a rising pad edge, iovdd on a falling one |
+| gate drive | iovdd to vss through the level shifter that pulls the PMOS clamp's gate low | vss, rising pad edges |
+| core supply | vdd pin through the level shifters' inputs and the gate decode | vdd, every event of an output stage |
+| p2c stage | vdd and vss through the input stage, to the p2c pin | the p2c pin, pad events with the driver off |
+
+The vectors are each cell's input events that move the pad or p2c: `(01 c2p -> 01 pad)` and `(10 c2p -> 10 pad)` with
+the driver enabled; on the three-state pads c2p_en 01 and 10, each with c2p high and with c2p low; and `(01 pad -> 01
+p2c)` and `(10 pad -> 10 p2c)` with the driver off. The report's table shows which paths each vector activates, and
+`tests/test_em.py` fails if a path of a cell is activated by none of its vectors or two vectors name one event.
+
+How the paths are separated: every pin's current is taken from its own element. The four supplies, the input and the
+side inputs each have a source, and the output pin's current (pad, or p2c on the input stage) is its load
+capacitor's own current, which ngspice saves as `@cload[i]`. A 0 V source in series between the output pin and its
+load would carry the same current, but it changes the circuit's matrix: with it every
+rising IOPadIn event at 3.5 ns stalled 0.5 ns into its ramp under every recipe up to 3e-8 S, where the timing run of
+the same point, without it, completes with the loose recipe at 1e-8 S. Each path is taken on the pin that carries it alone, never as the difference of two pin charges: on a
+rising Out30mA edge iovdd carries the load's charge and the gate drive's, while the pad pin carries the load's alone
+and vss the gate drive's alone. Each pin's own figures are stored and reported too, since the limits apply to
+conductors. Currents are into the cell.
+
+An event runs until its window closes: after the input ramp, the output within 5 percent of its swing from its final
+rail (as the timing runs, since the pad's DCN diode aborts falling runs within 1.5 to 2 percent of iovss); every other
+pin's current back at a static level, within 0.1 percent of its peak from zero, or within 0.1 percent of the peak of
+its change from its operating-point value before the edge or from the operating point of the state after it (the
+inputs at their final levels, the hold open, at the run's own recipe and gmin); the static current of a pin differs
+between the two states, through the clamp that is off and, at a raised gmin, through the junctions' gmin currents,
+which move from one rail to the other with the pad (0.3 uA at 1e-8 S, against peaks of 70 uA on the input stage), or
+no more than 15 percent of the output's present current, which is what the other rail's share of the pad's own
+capacitance carries while the pad settles (4 percent on iovdd of a falling Out4mA pad at 0.02 ns and 3 pF, in a run at
+1e-8 S with the alternate recipe); and the carrying supply's current (iovdd on a rising pad, iovss on a falling one)
+within 1 percent of the output's peak from the output's. The last rule is a share of the peak, not of the present
+current, because a 30 mA pad settles within 2.5 ns on 2 pF while its gate drive and short-circuit currents take 10 ns
+to decay, so its pad current is near zero by then (a rising Out30mA event at 0.02 ns, loose recipe at 1e-8 S, as in
+`tests/test_em_runs.py`). The charge still to move is added, the output's remaining distance to its rail times: the
+external load, out of the output pin; the output's own capacitance to each other pin's rail, out of that pin; and the
+load with the own capacitance to every rail but the carrying supply's, in from the carrying supply (the share to its
+own rail circulates inside the cell). The squared-current integrals of the output, the carrying supply and every pin
+not yet at a static level get the tail of an exponential fitted to the window's end. The own capacitance is the
+driven output's at its final rail: before its runs, each event that ends on a rail holds the output there by a
+source, with the inputs at their levels after the edge, and reads the small-signal current of every source at 1 MHz
+(`padrate/decks/own_capacitance.py` with `own_capacitance.sp.j2`), at the event's temperature. The output's source
+gives the whole (its imaginary part over the angular frequency; the driver's conductance is the real part), and each
+supply, input and the substrate's tie the part to its rail; the parts add up to the whole within 0.1 percent. On the
+driven 30 mA pad at its high rail, 0.30 of its 0.48 pF goes to vss, through the clamps' gate overlaps and the level
+shifters that hold both gates low, 0.12 to iovdd and 0.06 to iovss. On the released three-state pads the whole,
+integrated over 5 to 95 percent of the swing, agrees with the charge that the pin capacitance procedure's slow ramp
+moves within 0.22 percent (TriOut16mA) and 0.03 percent (InOut30mA), and the driven 30 mA pad's figure moves 0.02
+percent from 1 to 10 MHz (`tests/test_own_capacitance.py`). The added share of the output and carrying pins is
+stored with every event and held under 5.5 percent (the window's 5 percent of the swing's charge, and a tenth more).
+A run whose window never closes fails and is never given a value.
+
+Each event is tried at the default gmin by the three recipes, then at raised gmin pairs extrapolated to zero gmin, as
+the timing points are; every charge and current figure is extrapolated alike, and the window is the lower gmin's. The
+events at the corner's own temperature run first, and the other events of each vector start at the lowest stage that
+one of them completed at, with its recipe first and the stages below tried last: falling events at 85 C otherwise
+stall under the fast and alternate recipes at every pair below the one where the loose recipe completes (in a sample
+build without this rule the falling Out30mA event at 85 C took 440 CPU s, and the sample's 30 events 3346 CPU s,
+against 1884 with it). An event's run stops at 15,000 accepted points, which cover its 50 ns window at the longest
+step. The checks are computed after the extrapolation: the charges of all pins of an event add up to zero within 1
+percent of the largest, and the output pin's charge over the window equals the load times the output's voltage change
+there within 0.5 percent.
+
+The grid of a vector is the kit's first, middle and last slews and loads of the timing arc it shares, since charge and
+peak current are smooth in both, over the temperature axis of `spec/em.toml` (-40 to 150 C; points outside the device
+models' -40 to 125 C are marked extrapolated). The CI sample runs the output pads' vectors (Out4mA, Out30mA,
+TriOut16mA) at the kit's first slew and middle load, at 25, 85 and 125 C.
+
+`padrate em --root build --temps 25` simulates the events of a stored build again, on its stored grids and pad
+capacitances, at a part of the temperature axis or for some cells (`--cells`), puts them into the store in place of
+the events at the same points, and rewrites the views; events away from the corner's temperature learn their ladder
+start from the stored events at it when those are not simulated again. The report names each such run with its
+temperatures, events and CPU seconds.
+
+The full build's events ran this way on the store of the full timing build, one temperature at a time: `padrate em
+--temps 25` (180 events, 7613 CPU s, 2146 s on 4 workers) and `--temps 85` (180 events, 16901 CPU s, 2330 s on 8
+workers); a run at 125 C was stopped unfinished after 16 minutes for want of time. 256 of the 360 events completed
+(`reports/em_currents_typ_1p2V_3p3V_25C_full.md`); the worst charge sum of an event is 0.407 percent of its largest pin
+charge and the worst load check 0.110 percent. Three events whose runs each held the added charge under its bound passed
+it after the extrapolation to zero gmin (5.67 and 6.39 percent on Out4mA's pad at 85 C, 5.90 on IOPadIn's p2c at 25 C);
+the build now fails such an event and the report leaves it out. At 85 C events of every cell fail at some points: rising
+pad events stall as described below, falling pad events on the smallest load stall or abort at the pad's DCN diode at
+every gmin, and rising pad-input events at the slowest slew stall. At every temperature, events that take the pad
+towards iovss through the receiver (IOPadIn's pad 10, InOut30mA's pad 10 and its c2p_en 01 with c2p low) abort at the
+diode of the receiver's secondary protection once the pad nears iovss, later the higher the gmin (on IOPadIn at 0.12 ns
+and 0.024 pF: 9.6 ns after the edge at 3e-8 S, 29.9 ns at 1e-7 S), before their windows close; the same event of
+TriOut16mA, which has no receiver, completes at 25 C. Each vector with a failed event stands on `signoff/pending` with
+its count.
+
+With the kit's diode models, rising events at 85 and 125 C stalled on every output pad of the CI sample: the time
+step collapsed to a few femtoseconds within 1.2 ns of the edge (on Out4mA at 0.02 ns and 3 pF, 85 C, with the pad at
+0.24 V) under every recipe. An earlier version of this guide said that a diagnostic copy with dantenna's tt at zero
+still stalled that event at 2e-9 and 4e-9 S. The project's own event deck with the corrected models contradicts it:
+the event completes at the default gmin, at 2e-9 S and at 4e-9 S, each in about 1 CPU s with 1063 accepted points, and
+its pad charge is 9.9 pC, the load's 3 pF times 3.3 V (a session of `padrate.decks.em.run` at the three gmin values).
+
+## Accuracy
+
+The written tables are compared with the kit's sg13g2_io tables at the kit's grid points, and the report gives the
+median error by arc class (combinational output, enable, disable, pad to p2c) and by arc, with a histogram for each
+class. An arc whose median error in any of its four tables passes 25 percent is left out of the library whole,
+because OpenSTA rejects a timing group that lacks one of its tables, and it is listed in `signoff/pending` with its
+measured error. Three kinds of arc are left out this way:
+
+| arc | misses | what the kit's table holds |
+|---|---|---|
+| pad to p2c (IOPadIn) | cell_rise | rows that differ from one another by 1e-6 ns, flat near 0.08 ns, while the measured rise delay turns negative on slow pad ramps because the receiver trips near 0.6 V |
+| pad to p2c (InOut30mA) | cell_rise | the same rows as IOPadIn's, differing by 1e-6 ns, and the same receiver |
+| three_state_disable (TriOut16mA) | rise_transition, fall_transition | transition tables equal to its disable delay tables entry for entry, changing by 5e-5 ns over the whole load axis |
+| three_state_disable (InOut30mA) | rise_transition, fall_transition | transition tables equal to its disable delay tables entry for entry; the rise tables change by 5e-5 ns over the load axis |
+
+The disable delays themselves meet the kit median. The figures are in `reports/kit_median_typ_1p2V_3p3V_25C.md`
+(CI sample) and `reports/kit_median_typ_1p2V_3p3V_25C_full.md` (full build).
+
+signoff's own delay runs stall on these cells at the default gmin, so the bench `unseen` (`python3 -m
+padrate.unseen`) stands in for them. It runs plain ngspice with signoff's models and netlist at the centre of every
+grid rectangle of every written table, enable and disable arcs included, with a recipe other than the one that made
+the neighbouring table points where one completes. It prints the worst error over its bound (`worst_ratio`) and the
+count of outputs that do not follow Liberty's function (`function_mismatches`): an output that does not settle to the
+function's value, an enabled pad that does not settle to c2p, or a disabled pad whose current does not fall away.
+signoff runs it on the CI sample (`reports/unseen_typ_1p2V_3p3V_25C.md`). On the store of the full build it ran at 360
+points of every written arc, sg13g2_IOPadInOut30mA's included, outside signoff, with the header and netlist files of a
+signoff run and the corner's SIGNOFF_ settings in the environment (`reports/unseen_typ_1p2V_3p3V_25C_full.md`): worst
+ratio 0.330 (Out30mA rise_transition), 0.271 on the bidirectional pad's c2p arc and 0.223 on its enable arc, no
+function mismatch, no failed point.
