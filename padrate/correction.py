@@ -221,12 +221,23 @@ def judge(points, kit_records, corrected_records, accuracy):
         except GateError as error:
             rows.append(dict(row, status="unjudged", reason=str(error)))
             continue
-        ratios = em_ratios(found, reference, accuracy["em_pct"])
+        # the gate holds each path's figures; every pin's are compared too, for the report
+        gated = path_pins(entry["vector"])
+        ratios = em_ratios({key: value for key, value in found.items() if key[0] in gated},
+                           {key: value for key, value in reference.items() if key[0] in gated}, accuracy["em_pct"])
         (pin, kind), ratio = worst(ratios)
+        pins = em_ratios(found, reference, accuracy["em_pct"])
+        (other, other_kind), other_ratio = worst(pins)
         rows.append(dict(row, status="judged", ratio=ratio, figure=f"{pin}.{kind}", kit_value=reference[(pin, kind)],
-                         corrected_value=found[(pin, kind)], window=window,
+                         corrected_value=found[(pin, kind)], window=window, pin_ratio=other_ratio,
+                         pin_figure=f"{other}.{other_kind}",
                          corrected=f"{corrected.get('method', 'default')}, {corrected.get('recipe', entry['recipe'])}"))
     return rows
+
+
+def path_pins(name):
+    """The pins that carry the paths a vector activates."""
+    return {vectors.PATHS[path].pin for path in vectors.vector_named(name).paths()}
 
 
 def report(rows, points, corner_name, seconds):
@@ -237,9 +248,10 @@ def report(rows, points, corner_name, seconds):
              "signoff/padrate.toml` runs. Each point of the fixed list (signoff/model_correction_points.toml) is "
              "simulated with the kit's own diode models, at the ladder stage and recipe that the list names, and with "
              "dantenna's area and perimeter diodes at tt = 0 by the build's method. Delays and slews must agree within "
-             f"{bounds['timing_pct']:g} percent or {bounds['timing_ps']:g} ps, the larger. Each pin's peak, charge "
-             f"and squared-current integral must agree within {bounds['em_pct']:g} percent of the kit's figure or of "
-             "the event's largest kit figure of the same kind, the larger. The ratio is the error over its bound. "
+             f"{bounds['timing_pct']:g} percent or {bounds['timing_ps']:g} ps, the larger. The peak, charge and "
+             f"squared-current integral of each path must agree within {bounds['em_pct']:g} percent of the kit's "
+             "figure or of the event's largest kit path figure of the same kind, the larger. The ratio is the error "
+             "over its bound. "
              f"The gate took {seconds:.0f} s.", "",
              "| kind | item | slew (ns) | load (pF) | kit run | corrected run | status | worst figure | kit | corrected "
              "| ratio |", "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -250,6 +262,15 @@ def report(rows, points, corner_name, seconds):
             values = (row.get("reason", ""), "", "", "")
         lines.append(f"| {row['kind']} | {row['item']} | {row['slew']:g} | {row['load']:g} | {row['kit']} | "
                      f"{row.get('corrected', '')} | {row['status']} | " + " | ".join(values) + " |")
+    events = [row for row in rows if "pin_ratio" in row]
+    if events:
+        lines += ["", "The gate holds the figures of the paths that each vector activates, each on the pin that "
+                  "carries it alone. Every pin of each event is compared the same way below, with the event's largest "
+                  "figure of a kind taken over all its pins; these ratios are reported and gate nothing. An input "
+                  "pin's current charges the pad's own capacitance, where the kit's value comes from a gmin pair and "
+                  "carries the gmin times tt diffusion capacitance that the extrapolation removes only in part.", "",
+                  "| item | worst pin figure | ratio |", "|---|---|---|"]
+        lines += [f"| {row['item']} | {row['pin_figure']} | {row['pin_ratio']:.3f} |" for row in events]
     windows = [row for row in rows if row.get("window", "whole event") != "whole event"]
     if windows:
         lines += ["", "The kit's models complete no event of these vectors, so each is compared over the window that "
@@ -281,6 +302,7 @@ def gate(workers=None):
                 [em_task(entry, side) for entry in points["em"]]
         records[side] = run_side(side, tasks, folder, corner_name, workers)
     rows = judge(points, records[models.KIT], records[models.CORRECTED], accuracy)
+    points = dict(points, unjudged=points.get("unjudged", []) + unlisted(points))
 
     # write the report
     out = Path("build/reports") / corner_name
@@ -295,10 +317,25 @@ def gate(workers=None):
         if not judged:
             raise GateError(f"no {kind} point was judged")
         print(f"{kind}_worst_ratio = {max(judged):.4f}")
+    print(f"em_pin_worst_ratio = {max(row['pin_ratio'] for row in rows if 'pin_ratio' in row):.4f}")
     print(f"kit_incomplete = {sum(row['status'] == 'kit incomplete' for row in rows)}")
     print(f"corrected_incomplete = {sum(row['status'] == 'corrected incomplete' for row in rows)}")
     print(f"unjudged = {sum(row['status'] == 'unjudged' for row in rows) + len(points.get('unjudged', []))}")
     return 0
+
+
+def unlisted(points):
+    """Entries for each edge of a CI sample arc and each vector that the list holds no point of."""
+    timing = {(entry["arc"], entry["edge"]) for entry in points["timing"]}
+    events = {entry["vector"] for entry in points["em"]}
+    named = {entry["item"] for entry in points.get("unjudged", [])}
+    found = [{"item": f"{arc.name} {edge}", "reason": "no grid corner of this edge completes with the kit's models at "
+              "the default gmin or the lowest gmin pair (python3 -m padrate.correction --probe)"}
+             for arc in arcs.sample_arcs() for edge in EDGES
+             if (arc.name, edge) not in timing and arc.name not in named]
+    found += [{"item": vector.name, "reason": "no event on the list"} for cell in arcs.BUILT_CELLS
+              for vector in vectors.cell_vectors(cell) if vector.name not in events]
+    return found
 
 
 # The probe that writes the fixed list

@@ -129,6 +129,19 @@ def test_judged_rows():
     assert rows[1]["status"] == "judged" and rows[1]["ratio"] == pytest.approx(0.5)
 
 
+def test_gate_holds_paths_and_reports_other_pins():
+    print("a rising Out4mA event off by 2 percent of its largest charge on its input pin alone, which carries no path")
+    off = _em()
+    off["c2p.charge"] += 0.02 * 10e-12
+    (row,) = correction.judge(dict(_points(), timing=[]), [_em()], [off], BOUNDS)
+    assert correction.path_pins(VECTOR) == {"pad", "iovss", "vss", "vdd"}
+    assert row["ratio"] == pytest.approx(0.0)
+    assert row["pin_figure"] == "c2p.charge" and row["pin_ratio"] > 1
+    off["iovss.charge"] += 0.02 * 10e-12
+    (row,) = correction.judge(dict(_points(), timing=[]), [_em()], [off], BOUNDS)
+    assert row["figure"] == "iovss.charge" and row["ratio"] > 1
+
+
 # The fixed list
 
 def test_garbled_lists_fail(tmp_path):
@@ -157,3 +170,12 @@ def test_garbled_lists_fail(tmp_path):
     path.write_text(good + event.replace('window = "whole"', 'window = "half"'))
     with pytest.raises(correction.GateError, match="window"):
         correction.read_points(path)
+
+
+def test_unlisted_edges_and_vectors_are_named():
+    print("an arc edge and the vectors that the list holds no point of")
+    points = _points()
+    names = [entry["item"] for entry in correction.unlisted(points)]
+    assert f"{ARC} fall" in names
+    assert f"{ARC} rise" not in names
+    assert VECTOR not in names and "sg13g2_IOPadOut4mA.10c2p" in names
