@@ -1,5 +1,5 @@
 library (padrate_typ_1p2V_3p3V_25C) {
-  comment : "padrate typ_1p2V_3p3V_25C: every table from padrate's own ngspice runs of the kit netlist";
+  comment : "padrate typ_1p2V_3p3V_25C: every table from padrate's own ngspice runs of the kit netlist, with the kit's device models but dantenna's area and perimeter diodes at tt = 0 in place of 700.9 ns, which collapses ngspice's time step on hot pad edges, falling input pad edges and the slow corner; the model_correction gate holds the correction to the kit's models within 1 percent or 0.5 ps on delays and slews at the typical corner";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -96,7 +96,7 @@ library (padrate_typ_1p2V_3p3V_25C) {
       related_power_pin : iovdd;
       related_ground_pin : iovss;
       output_voltage : "pad";
-      max_capacitance : 1.18805;
+      max_capacitance : 1.18822;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;
@@ -105,36 +105,36 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("1, 3, 10");
           values ( \
-            "1.31409, 2.18301, 5.19949", \
-            "1.45348, 2.3224, 5.33888", \
-            "2.51473, 3.38365, 6.40011" \
+            "1.31403, 2.1829, 5.19882", \
+            "1.45341, 2.32228, 5.3382", \
+            "2.51466, 3.38353, 6.39945" \
           );
         }
         cell_fall (delay_template_3x3) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("1, 3, 10");
           values ( \
-            "1.14602, 1.99801, 4.97828", \
-            "1.18583, 2.0378, 5.01807", \
-            "1.2927, 2.1446, 5.12485" \
+            "1.1425, 1.99211, 4.97006", \
+            "1.18234, 2.03192, 5.00986", \
+            "1.28923, 2.13874, 5.11662" \
           );
         }
         rise_transition (delay_template_3x3) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("1, 3, 10");
           values ( \
-            "1.03301, 2.80903, 9.06038", \
-            "1.033, 2.80903, 9.06038", \
-            "1.033, 2.80903, 9.06038" \
+            "1.03285, 2.80891, 9.06078", \
+            "1.03285, 2.80891, 9.06078", \
+            "1.03285, 2.80891, 9.06078" \
           );
         }
         fall_transition (delay_template_3x3) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("1, 3, 10");
           values ( \
-            "0.945561, 2.58895, 8.37019", \
-            "0.945582, 2.58896, 8.37023", \
-            "0.945659, 2.58903, 8.37029" \
+            "0.941816, 2.58345, 8.36786", \
+            "0.941837, 2.58346, 8.36786", \
+            "0.941927, 2.58346, 8.36786" \
           );
         }
       }
@@ -187,9 +187,9 @@ library (padrate_typ_1p2V_3p3V_25C) {
       related_power_pin : iovdd;
       related_ground_pin : iovss;
       input_voltage : "pad";
-      capacitance : 0.110221;
-      rise_capacitance : 0.110604;
-      fall_capacitance : 0.109838;
+      capacitance : 0.109966;
+      rise_capacitance : 0.110351;
+      fall_capacitance : 0.109581;
       max_transition : 3.5;
     }
   }
@@ -222,7 +222,7 @@ library (padrate_typ_1p2V_3p3V_25C) {
       related_power_pin : iovdd;
       related_ground_pin : iovss;
       output_voltage : "pad";
-      max_capacitance : 5.0058;
+      max_capacitance : 5.03083;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;
@@ -231,36 +231,36 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("2, 8, 14, 30");
           values ( \
-            "1.66321, 2.19462, 2.58881, 3.53786", \
-            "1.80276, 2.33413, 2.72835, 3.67741", \
-            "2.86416, 3.39561, 3.78975, 4.7388" \
+            "1.66319, 2.19457, 2.58878, 3.5378", \
+            "1.80273, 2.33411, 2.72832, 3.67734", \
+            "2.86413, 3.3955, 3.78971, 4.73874" \
           );
         }
         cell_fall (delay_template_3x4) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("2, 8, 14, 30");
           values ( \
-            "1.47357, 1.87357, 2.20901, 3.0489", \
-            "1.51402, 1.91402, 2.24946, 3.08926", \
-            "1.62203, 2.02229, 2.35757, 3.19706" \
+            "1.47061, 1.86995, 2.20483, 3.04308", \
+            "1.51115, 1.91049, 2.24536, 3.08354", \
+            "1.61938, 2.01872, 2.35366, 3.19167" \
           );
         }
         rise_transition (delay_template_3x4) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("2, 8, 14, 30");
           values ( \
-            "0.617723, 1.32541, 1.98766, 3.80617", \
-            "0.617723, 1.32541, 1.98766, 3.80617", \
-            "0.617729, 1.32542, 1.98766, 3.80617" \
+            "0.617734, 1.32543, 1.98765, 3.80618", \
+            "0.617734, 1.32542, 1.98765, 3.80619", \
+            "0.61774, 1.32543, 1.98766, 3.80619" \
           );
         }
         fall_transition (delay_template_3x4) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("2, 8, 14, 30");
           values ( \
-            "0.967826, 1.42774, 1.96252, 3.57284", \
-            "0.968544, 1.42827, 1.96295, 3.57312", \
-            "0.969659, 1.42945, 1.96365, 3.57335" \
+            "0.966793, 1.4253, 1.95904, 3.56848", \
+            "0.967519, 1.42584, 1.95946, 3.56876", \
+            "0.968642, 1.42665, 1.96018, 3.5692" \
           );
         }
       }
@@ -307,9 +307,9 @@ library (padrate_typ_1p2V_3p3V_25C) {
       related_power_pin : iovdd;
       related_ground_pin : iovss;
       output_voltage : "pad";
-      capacitance : 0.158481;
-      rise_capacitance : 0.1586;
-      fall_capacitance : 0.158362;
+      capacitance : 0.15831;
+      rise_capacitance : 0.15843;
+      fall_capacitance : 0.158191;
       max_capacitance : 4.5795;
       timing () {
         related_pin : "c2p";
@@ -319,36 +319,36 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("1, 3, 10");
           values ( \
-            "1.35166, 1.65101, 2.43949", \
-            "1.40764, 1.70678, 2.49521", \
-            "1.5025, 1.80196, 2.59047" \
+            "1.35168, 1.651, 2.43947", \
+            "1.40766, 1.70677, 2.49519", \
+            "1.50252, 1.80195, 2.59045" \
           );
         }
         cell_fall (delay_template_3x3) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("1, 3, 10");
           values ( \
-            "1.1821, 1.41778, 2.12712", \
-            "1.25982, 1.49552, 2.20283", \
-            "1.53896, 1.77473, 2.48353" \
+            "1.18006, 1.41542, 2.12273", \
+            "1.25785, 1.49316, 2.19844", \
+            "1.53694, 1.77229, 2.47913" \
           );
         }
         rise_transition (delay_template_3x3) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("1, 3, 10");
           values ( \
-            "0.434632, 0.85536, 2.34393", \
-            "0.434215, 0.855272, 2.34393", \
-            "0.434877, 0.85541, 2.34394" \
+            "0.434659, 0.855375, 2.34394", \
+            "0.434243, 0.855286, 2.34394", \
+            "0.434904, 0.855416, 2.34394" \
           );
         }
         fall_transition (delay_template_3x3) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("1, 3, 10");
           values ( \
-            "0.523235, 0.840031, 2.1713", \
-            "0.533982, 0.848056, 2.17521", \
-            "0.525578, 0.841947, 2.17209" \
+            "0.521876, 0.837994, 2.1671", \
+            "0.532812, 0.846006, 2.17101", \
+            "0.524332, 0.839819, 2.16798" \
           );
         }
       }
@@ -360,36 +360,36 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("1, 3, 10");
           values ( \
-            "1.33957, 1.63989, 2.42735", \
-            "1.39512, 1.69544, 2.4829", \
-            "1.49218, 1.7925, 2.57965" \
+            "1.3396, 1.63991, 2.42736", \
+            "1.39515, 1.69546, 2.48291", \
+            "1.49221, 1.79252, 2.57997" \
           );
         }
         cell_fall (delay_template_3x3) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("1, 3, 10");
           values ( \
-            "1.02025, 1.27455, 2.03483", \
-            "1.06867, 1.32296, 2.08325", \
-            "1.14269, 1.39696, 2.15722" \
+            "1.01899, 1.27264, 2.03052", \
+            "1.06741, 1.32106, 2.07894", \
+            "1.1414, 1.39505, 2.15292" \
           );
         }
         rise_transition (delay_template_3x3) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("1, 3, 10");
           values ( \
-            "0.448622, 0.864553, 2.35118", \
-            "0.448637, 0.864544, 2.35118", \
-            "0.448626, 0.864553, 2.35114" \
+            "0.448639, 0.864553, 2.35118", \
+            "0.448653, 0.864544, 2.35118", \
+            "0.448642, 0.864553, 2.35118" \
           );
         }
         fall_transition (delay_template_3x3) {
           index_1 ("0.02, 0.33, 2.5");
           index_2 ("1, 3, 10");
           values ( \
-            "0.328279, 0.718805, 2.12722", \
-            "0.32826, 0.718807, 2.12722", \
-            "0.32827, 0.718783, 2.1272" \
+            "0.32672, 0.716515, 2.12258", \
+            "0.326725, 0.716512, 2.12258", \
+            "0.326705, 0.716502, 2.12257" \
           );
         }
       }
@@ -448,9 +448,9 @@ library (padrate_typ_1p2V_3p3V_25C) {
       related_ground_pin : iovss;
       input_voltage : "pad";
       output_voltage : "pad";
-      capacitance : 0.233951;
-      rise_capacitance : 0.234324;
-      fall_capacitance : 0.233578;
+      capacitance : 0.233696;
+      rise_capacitance : 0.23407;
+      fall_capacitance : 0.233321;
     }
     pin (p2c) {
       direction : output;

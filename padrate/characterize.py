@@ -27,8 +27,9 @@ def run_name(recipe, gmin):
 class Worker:
     """A worker's state: one session with the corner's header and the kit's ports."""
 
-    def __init__(self, root, corner_name, index, diodes=models.CORRECTED):
+    def __init__(self, root, corner_name, index, diodes=models.CORRECTED, netlist=None):
         self.corner = kit.corner(corner_name)
+        self.netlist = netlist or kit.netlist_path()
         self.ports = kit.check_cells(BUILT_CELLS, corner_name=corner_name)
         self.header = kit.read_header(corner_name)
         self.diodes = diodes
@@ -47,8 +48,8 @@ class Worker:
 _worker = {}
 
 
-def _start_worker(root, corner_name, index, diodes=models.CORRECTED):
-    _worker["state"] = Worker(root, corner_name, index, diodes)
+def _start_worker(root, corner_name, index, diodes=models.CORRECTED, netlist=None):
+    _worker["state"] = Worker(root, corner_name, index, diodes, netlist)
 
 
 def render_timing(arc, corner, ports, model_lines):
@@ -296,10 +297,10 @@ def _run_task(task):
     return timing_point(task)
 
 
-def _serve(root, corner_name, index, connection, diodes):
+def _serve(root, corner_name, index, connection, diodes, netlist=None):
     """A worker's loop: one session, tasks in, records out."""
     faulthandler.enable()
-    _start_worker(root, corner_name, index, diodes)
+    _start_worker(root, corner_name, index, diodes, netlist)
     while True:
         task = connection.recv()
         if task is None:
@@ -328,9 +329,9 @@ class Pool:
     as failed if that one dies too.
     """
 
-    def __init__(self, root, corner_name, workers=None, diodes=models.CORRECTED):
+    def __init__(self, root, corner_name, workers=None, diodes=models.CORRECTED, netlist=None):
         self.workers = workers or len(os.sched_getaffinity(0))
-        self.root, self.corner_name, self.diodes = str(root), corner_name, diodes
+        self.root, self.corner_name, self.diodes, self.netlist = str(root), corner_name, diodes, netlist
         Path(root).mkdir(parents=True, exist_ok=True)
 
         # the corrected copy is made here, so that a diode file the rule does not match stops the run at once
@@ -343,8 +344,8 @@ class Pool:
     def _spawn(self):
         self.started += 1
         mine, theirs = self.context.Pipe()
-        process = self.context.Process(target=_serve, daemon=True,
-                                       args=(self.root, self.corner_name, self.started, theirs, self.diodes))
+        process = self.context.Process(target=_serve, daemon=True, args=(self.root, self.corner_name, self.started,
+                                                                         theirs, self.diodes, self.netlist))
         process.start()
         return {"process": process, "connection": mine, "task": None}
 

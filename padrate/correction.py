@@ -155,8 +155,8 @@ def em_task(entry, side):
     return dict(task, start=0, recipes=",".join(order))
 
 
-def run_side(side, tasks, folder, corner_name, workers):
-    pool = characterize.Pool(Path(folder) / side, corner_name, workers, side)
+def run_side(side, tasks, folder, corner_name, workers, netlist):
+    pool = characterize.Pool(Path(folder) / side, corner_name, workers, side, netlist)
     try:
         print(f"model correction gate: {len(tasks)} runs with the {side} diode models on {pool.workers} workers",
               flush=True)
@@ -282,12 +282,13 @@ def report(rows, points, corner_name, seconds):
 
 
 def gate(workers=None):
-    settings = {name: os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER")}
+    settings = {name: os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER",
+                                                         "SIGNOFF_NETLIST")}
     missing = [name for name, value in settings.items() if not value]
     if missing:
         raise GateError(f"the bench runs under signoff; {', '.join(missing)} not set")
     corner_name = settings["SIGNOFF_CORNER"]
-    kit.corner(corner_name)
+    same_models(Path(settings["SIGNOFF_HEADER"]).read_text(), kit.corner(corner_name))
     points = read_points()
     if points.get("corner") != corner_name:
         raise GateError(f"{POINTS} holds points of {points.get('corner')}, not of {corner_name}")
@@ -300,7 +301,7 @@ def gate(workers=None):
     for side in (models.KIT, models.CORRECTED):
         tasks = [timing_task(entry, side) for entry in points["timing"]] + \
                 [em_task(entry, side) for entry in points["em"]]
-        records[side] = run_side(side, tasks, folder, corner_name, workers)
+        records[side] = run_side(side, tasks, folder, corner_name, workers, Path(settings["SIGNOFF_NETLIST"]).resolve())
     rows = judge(points, records[models.KIT], records[models.CORRECTED], accuracy)
     points = dict(points, unjudged=points.get("unjudged", []) + unlisted(points))
 
@@ -322,6 +323,14 @@ def gate(workers=None):
     print(f"corrected_incomplete = {sum(row['status'] == 'corrected incomplete' for row in rows)}")
     print(f"unjudged = {sum(row['status'] == 'unjudged' for row in rows) + len(points.get('unjudged', []))}")
     return 0
+
+
+def same_models(header, corner):
+    """Stop unless signoff's header loads exactly the kit's model sections that the kit side of the gate loads."""
+    loads = [line.strip() for line in header.splitlines() if line.strip().lower().startswith((".lib", ".include"))]
+    own = [line for line in models.lines(corner, models.KIT) if not line.startswith("*")]
+    if loads != own:
+        raise GateError(f"signoff's header loads {loads}, not the kit's model sections {own}")
 
 
 def unlisted(points):

@@ -299,7 +299,9 @@ def neighbour_recipes(store, arc, edge, slews, loads):
     slews, loads = [round(value, 6) for value in slews], [round(value, 6) for value in loads]
     rows = store[(store["arc"] == arc.name) & (store["edge"] == edge) & store["slew"].round(6).isin(slews)
                  & store["load"].round(6).isin(loads)]
-    return set(rows["recipe"]), set(rows["method"]), set(rows["pair"].dropna())
+    # a store whose every point completed at the default gmin holds no pair column
+    pairs = set(rows["pair"].dropna()) if "pair" in rows else set()
+    return set(rows["recipe"]), set(rows["method"]), pairs
 
 
 def never_completed(store):

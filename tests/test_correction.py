@@ -179,3 +179,15 @@ def test_unlisted_edges_and_vectors_are_named():
     assert f"{ARC} fall" in names
     assert f"{ARC} rise" not in names
     assert VECTOR not in names and "sg13g2_IOPadOut4mA.10c2p" in names
+
+
+def test_header_of_other_models_fails():
+    print("signoff's header against the kit side's model lines, as written and with a section changed")
+    from padrate import kit, models
+    corner = kit.corner("typ_1p2V_3p3V_25C")
+    header = "\n".join(["* typ"] + models.lines(corner, models.KIT)[1:] + [".temp 25"])
+    correction.same_models(header, corner)
+    with pytest.raises(correction.GateError, match="not the kit's"):
+        correction.same_models(header.replace("mos_tt", "mos_ss"), corner)
+    with pytest.raises(correction.GateError, match="not the kit's"):
+        correction.same_models(header.replace("dio_tt", "dio_tt\n.lib /elsewhere/cornerDIO.lib dio_tt"), corner)

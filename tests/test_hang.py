@@ -193,7 +193,7 @@ def test_task_without_kind_refused(worker):
 
 # Pool, with characterize._serve driven by a scripted procedure in place of ngspice
 
-def _serve_scripted(root, corner_name, index, connection, diodes):
+def _serve_scripted(root, corner_name, index, connection, *sides):
     """The pool's worker loop, whose runs hang where the root's hangs file lists them."""
     root = Path(root)
     hangs = set((root / "hangs").read_text().splitlines())
@@ -210,7 +210,7 @@ def _serve_scripted(root, corner_name, index, connection, diodes):
     characterize._start_worker = lambda *arguments: characterize._worker.update(
         state=SimpleNamespace(exclude=(), hashes={}))
     characterize.PROCEDURES["delay"] = SimpleNamespace(run=run)
-    characterize._serve(str(root), corner_name, index, connection, diodes)
+    characterize._serve(str(root), corner_name, index, connection, *sides)
 
 
 class _SlowClose:
@@ -227,8 +227,8 @@ class _SlowClose:
         self.connection.close()
 
 
-def _serve_slow_to_close(root, corner_name, index, connection, diodes):
-    _serve_scripted(root, corner_name, index, _SlowClose(connection), diodes)
+def _serve_slow_to_close(root, corner_name, index, connection, *sides):
+    _serve_scripted(root, corner_name, index, _SlowClose(connection), *sides)
 
 
 def _task(load):

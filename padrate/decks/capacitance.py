@@ -4,10 +4,10 @@ from .. import arcs, kit, measure, ngspice
 from . import ramp as set_ramp, render
 
 
-def deck(pin, corner, ports, models):
+def deck(pin, corner, ports, models, netlist=None):
     sides = {name: arcs.level_volts(level, name, corner) for name, level in pin.sides}
     return render("capacitance.sp.j2", cell=pin.cell, pin=pin.pin, corner=corner, models=models,
-                  netlist=kit.netlist_path(), swing=arcs.swing(pin.pin, corner), sides=sides, loads=dict(pin.loads),
+                  netlist=netlist or kit.netlist_path(), swing=arcs.swing(pin.pin, corner), sides=sides, loads=dict(pin.loads),
                   ports=ports)
 
 
@@ -15,7 +15,7 @@ def run(worker, pin, edge, ramp):
     """The pin's capacitance in pF for one edge, with the recipe that gave it and every attempt."""
     corner = worker.corner
     session = worker.circuit(f"{pin.cell}.{pin.pin}.capacitance",
-                             deck(pin, corner, worker.ports[pin.cell], worker.models))
+                             deck(pin, corner, worker.ports[pin.cell], worker.models, worker.netlist))
 
     full = arcs.swing(pin.pin, corner)
     low, high = pin.margin * full, (1 - pin.margin) * full

@@ -4,9 +4,9 @@ from .. import arcs, kit, measure, ngspice
 from . import failed, ramp, render, set_sides
 
 
-def deck(arc, corner, ports, models):
+def deck(arc, corner, ports, models, netlist=None):
     return render("delay.sp.j2", cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner,
-                  models=models, netlist=kit.netlist_path(),
+                  models=models, netlist=netlist or kit.netlist_path(),
                   input_swing=arcs.swing(arc.related, corner), sides=sorted(arc.levels("rise")),
                   hold=arcs.HOLD_OHMS if arc.timing_type == arcs.ENABLE else None, ports=ports)
 
@@ -14,7 +14,8 @@ def deck(arc, corner, ports, models):
 def run(worker, arc, edge, slew, external, recipe, gmin):
     """One transient of one point: delay and transition in ns, or None and the reason in the attempt."""
     corner, header = worker.corner, worker.header
-    session = worker.circuit(arc.name, deck(arc, corner, worker.ports[arc.cell], worker.models))
+    session = worker.circuit(arc.name, deck(arc, corner, worker.ports[arc.cell], worker.models,
+                                            worker.netlist))
 
     # input edge, side inputs, hold and load
     rising = arcs.input_rises(arc, edge)

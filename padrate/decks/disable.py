@@ -6,9 +6,9 @@ from . import failed, ramp, render, set_sides
 PROBE = "vprobe#branch"
 
 
-def deck(arc, corner, ports, models):
+def deck(arc, corner, ports, models, netlist=None):
     return render("disable.sp.j2", cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner,
-                  models=models, netlist=kit.netlist_path(),
+                  models=models, netlist=netlist or kit.netlist_path(),
                   input_swing=arcs.swing(arc.related, corner), sides=sorted(arc.levels("rise")),
                   pull=arcs.PULL_OHMS, ports=ports)
 
@@ -16,7 +16,8 @@ def deck(arc, corner, ports, models):
 def run(worker, arc, edge, slew, external, recipe, gmin):
     """One transient of one point: delay and transition in ns, or None and the reason in the attempt."""
     corner, header = worker.corner, worker.header
-    session = worker.circuit(arc.name, deck(arc, corner, worker.ports[arc.cell], worker.models))
+    session = worker.circuit(arc.name, deck(arc, corner, worker.ports[arc.cell], worker.models,
+                                            worker.netlist))
 
     # falling enable, side inputs, pull rail and load
     high = arcs.swing(arc.related, corner)

@@ -73,10 +73,10 @@ def hold_rail(vector, corner):
     return {"Z1": 0.0, "Z0": arcs.swing(vector.pin, corner)}.get(vector.out)
 
 
-def deck(vector, corner, ports, temp, models):
+def deck(vector, corner, ports, temp, models, netlist=None):
     hold = hold_rail(vector, corner) is not None
     return render("em.sp.j2", vector=vector.notation, cell=vector.cell, related=vector.related, pin=vector.pin,
-                  corner=corner, temp=temp, models=models, netlist=kit.netlist_path(),
+                  corner=corner, temp=temp, models=models, netlist=netlist or kit.netlist_path(),
                   input_swing=arcs.swing(vector.input_swing_pin(), corner), sides=[pin for pin, _ in vector.sides],
                   hold=arcs.HOLD_OHMS if hold else None, hold_open=HOLD_OPEN, ports=ports,
                   sources=sorted(set(sources(vector).values()) - {LOAD}))
@@ -106,7 +106,7 @@ def simulate(worker, vector, slew, external, temp, recipe, gmin):
     pin's static current after the event; a run whose after state fails gives None in place of the transient."""
     corner = worker.corner
     session = worker.circuit(f"{vector.name}@{temp:g}",
-                             deck(vector, corner, worker.ports[vector.cell], temp, worker.models))
+                             deck(vector, corner, worker.ports[vector.cell], temp, worker.models, worker.netlist))
     attempt = {"recipe": recipe, "gmin": gmin or 0.0, "status": "", "points": 0, "cpu": 0.0}
 
     # side inputs, hold and load

@@ -19,9 +19,9 @@ def inputs(vector, corner):
     return levels
 
 
-def deck(vector, corner, ports, temp, models):
+def deck(vector, corner, ports, temp, models, netlist=None):
     return render("own_capacitance.sp.j2", vector=vector.notation, cell=vector.cell, pin=vector.pin, corner=corner,
-                  temp=temp, models=models, netlist=kit.netlist_path(),
+                  temp=temp, models=models, netlist=netlist or kit.netlist_path(),
                   inputs=inputs(vector, corner), ports=ports)
 
 
@@ -52,7 +52,7 @@ def run(worker, vector, temp, level, frequency=FREQUENCY):
     ("total") and its parts to each other pin's rail and to the substrate, by pin."""
     corner = worker.corner
     session = worker.circuit(f"{vector.name}@{temp:g}.own",
-                             deck(vector, corner, worker.ports[vector.cell], temp, worker.models))
+                             deck(vector, corner, worker.ports[vector.cell], temp, worker.models, worker.netlist))
     session.command(f"alter @vpin[dc] = {level:.6g}")
     names = sources(vector, corner)
     currents = session.admittances(["vpin", *names.values()], frequency)

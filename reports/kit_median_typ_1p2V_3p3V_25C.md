@@ -1,52 +1,52 @@
 # Kit median at typ_1p2V_3p3V_25C
 
-Written by `padrate write` from the store of a CI sample (padrate build --sample). Its characterisation ran 244 timing points in 1848 CPU seconds and 1061 s on 2 workers, 154 of them started above the default gmin. Each figure is the median, over the kit's grid points that lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is 25 percent. An arc with a table past it is left out of the library whole.
+Written by `padrate write` from the store of a CI sample (padrate build --sample). Its characterisation ran 244 timing points in 548 CPU seconds and 924 s on 2 workers, 0 of them started above the default gmin, with dantenna's area and perimeter diodes at tt = 0 (doc/method.md, Diode models). Each figure is the median, over the kit's grid points that lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is 25 percent. An arc with a table past it is left out of the library whole.
 
 ## By arc class
 
 | class | table | arcs | kit points | median error (%) | worst arc | its median (%) |
 |---|---|---|---|---|---|---|
 | combinational output | cell_rise | 3 | 126 | 7.4 | sg13g2_IOPadTriOut16mA.c2p.pad | 10.7 |
-| combinational output | cell_fall | 3 | 126 | 9.5 | sg13g2_IOPadTriOut16mA.c2p.pad | 12.0 |
+| combinational output | cell_fall | 3 | 126 | 9.7 | sg13g2_IOPadTriOut16mA.c2p.pad | 12.2 |
 | combinational output | rise_transition | 3 | 126 | 4.2 | sg13g2_IOPadTriOut16mA.c2p.pad | 8.4 |
-| combinational output | fall_transition | 3 | 126 | 3.1 | sg13g2_IOPadTriOut16mA.c2p.pad | 6.9 |
+| combinational output | fall_transition | 3 | 126 | 3.3 | sg13g2_IOPadTriOut16mA.c2p.pad | 7.1 |
 | enable | cell_rise | 1 | 42 | 11.9 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 11.9 |
-| enable | cell_fall | 1 | 42 | 15.5 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 15.5 |
+| enable | cell_fall | 1 | 42 | 15.6 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 15.6 |
 | enable | rise_transition | 1 | 42 | 6.2 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 6.2 |
-| enable | fall_transition | 1 | 42 | 8.1 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 8.1 |
+| enable | fall_transition | 1 | 42 | 8.4 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 8.4 |
 | disable | cell_rise | 1 | 42 | 13.7 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | 13.7 |
 | disable | cell_fall | 1 | 42 | 1.6 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | 1.6 |
 | disable | rise_transition | 1 | 42 | 76.3 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | 76.3 |
 | disable | fall_transition | 1 | 42 | 46.5 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | 46.5 |
-| pad to p2c | cell_rise | 1 | 42 | 72.0 | sg13g2_IOPadIn.pad.p2c | 72.0 |
+| pad to p2c | cell_rise | 1 | 42 | 72.6 | sg13g2_IOPadIn.pad.p2c | 72.6 |
 | pad to p2c | cell_fall | 1 | 42 | 1.2 | sg13g2_IOPadIn.pad.p2c | 1.2 |
 | pad to p2c | rise_transition | 1 | 42 | 4.5 | sg13g2_IOPadIn.pad.p2c | 4.5 |
-| pad to p2c | fall_transition | 1 | 42 | 6.2 | sg13g2_IOPadIn.pad.p2c | 6.2 |
+| pad to p2c | fall_transition | 1 | 42 | 6.1 | sg13g2_IOPadIn.pad.p2c | 6.1 |
 
 ## By arc
 
 | arc | table | kit points | median error (%) | in the library |
 |---|---|---|---|---|
 | sg13g2_IOPadOut4mA.c2p.pad | cell_rise | 42 | 5.7 | yes |
-| sg13g2_IOPadOut4mA.c2p.pad | cell_fall | 42 | 8.0 | yes |
+| sg13g2_IOPadOut4mA.c2p.pad | cell_fall | 42 | 8.3 | yes |
 | sg13g2_IOPadOut4mA.c2p.pad | rise_transition | 42 | 2.4 | yes |
-| sg13g2_IOPadOut4mA.c2p.pad | fall_transition | 42 | 2.3 | yes |
-| sg13g2_IOPadIn.pad.p2c | cell_rise | 42 | 72.0 | no, past the bound |
+| sg13g2_IOPadOut4mA.c2p.pad | fall_transition | 42 | 2.4 | yes |
+| sg13g2_IOPadIn.pad.p2c | cell_rise | 42 | 72.6 | no, past the bound |
 | sg13g2_IOPadIn.pad.p2c | cell_fall | 42 | 1.2 | no, arc left out |
 | sg13g2_IOPadIn.pad.p2c | rise_transition | 42 | 4.5 | no, arc left out |
-| sg13g2_IOPadIn.pad.p2c | fall_transition | 42 | 6.2 | no, arc left out |
+| sg13g2_IOPadIn.pad.p2c | fall_transition | 42 | 6.1 | no, arc left out |
 | sg13g2_IOPadOut30mA.c2p.pad | cell_rise | 42 | 6.3 | yes |
-| sg13g2_IOPadOut30mA.c2p.pad | cell_fall | 42 | 8.1 | yes |
+| sg13g2_IOPadOut30mA.c2p.pad | cell_fall | 42 | 8.3 | yes |
 | sg13g2_IOPadOut30mA.c2p.pad | rise_transition | 42 | 3.9 | yes |
-| sg13g2_IOPadOut30mA.c2p.pad | fall_transition | 42 | 2.5 | yes |
+| sg13g2_IOPadOut30mA.c2p.pad | fall_transition | 42 | 2.7 | yes |
 | sg13g2_IOPadTriOut16mA.c2p.pad | cell_rise | 42 | 10.7 | yes |
-| sg13g2_IOPadTriOut16mA.c2p.pad | cell_fall | 42 | 12.0 | yes |
+| sg13g2_IOPadTriOut16mA.c2p.pad | cell_fall | 42 | 12.2 | yes |
 | sg13g2_IOPadTriOut16mA.c2p.pad | rise_transition | 42 | 8.4 | yes |
-| sg13g2_IOPadTriOut16mA.c2p.pad | fall_transition | 42 | 6.9 | yes |
+| sg13g2_IOPadTriOut16mA.c2p.pad | fall_transition | 42 | 7.1 | yes |
 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | cell_rise | 42 | 11.9 | yes |
-| sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | cell_fall | 42 | 15.5 | yes |
+| sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | cell_fall | 42 | 15.6 | yes |
 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | rise_transition | 42 | 6.2 | yes |
-| sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | fall_transition | 42 | 8.1 | yes |
+| sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | fall_transition | 42 | 8.4 | yes |
 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | cell_rise | 42 | 13.7 | no, arc left out |
 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | cell_fall | 42 | 1.6 | no, arc left out |
 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | rise_transition | 42 | 76.3 | no, past the bound |
@@ -59,16 +59,16 @@ max_capacitance is the least load, over the pin's combinational and enable arcs 
 | pin | max_capacitance (pF) | binding arc | max_transition (ns) | kit (pF) |
 |---|---|---|---|---|
 | sg13g2_IOPadOut4mA.pad | 1.188 | sg13g2_IOPadOut4mA.c2p.pad | 1.2 | 1.111 |
-| sg13g2_IOPadOut30mA.pad | 5.006 | sg13g2_IOPadOut30mA.c2p.pad | 1.2 | 4.532 |
-| sg13g2_IOPadTriOut16mA.pad | 4.579 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 1.2 | 4.214 |
+| sg13g2_IOPadOut30mA.pad | 5.031 | sg13g2_IOPadOut30mA.c2p.pad | 1.2 | 4.532 |
+| sg13g2_IOPadTriOut16mA.pad | 4.58 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 1.2 | 4.214 |
 
 ## Pad capacitance against a second ramp
 
 | pin | ramp (ns) | rise (pF) | fall (pF) | second ramp (ns) | rise (pF) | fall (pF) | difference (%) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_IOPadIn.pad | 2 | 0.1106 | 0.1098 | 10 | 0.1107 | 0.1107 | 0.81 |
-| sg13g2_IOPadTriOut16mA.pad | 2 | 0.1586 | 0.1584 | 10 | 0.1587 | 0.1587 | 0.24 |
-| sg13g2_IOPadInOut30mA.pad | 2 | 0.2343 | 0.2336 | 10 | 0.2346 | 0.2347 | 0.46 |
+| sg13g2_IOPadIn.pad | 2 | 0.1104 | 0.1096 | 10 | 0.1105 | 0.1105 | 0.81 |
+| sg13g2_IOPadTriOut16mA.pad | 2 | 0.1584 | 0.1582 | 10 | 0.1586 | 0.1586 | 0.24 |
+| sg13g2_IOPadInOut30mA.pad | 2 | 0.2341 | 0.2333 | 10 | 0.2344 | 0.2344 | 0.46 |
 
 ## What the kit's tables hold
 
