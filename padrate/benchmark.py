@@ -583,7 +583,7 @@ def session_section(points, session, process, setup, startup, memory):
         "`_timing_run`. The batch runs go to a fixed stop time, the end of the input ramp plus "
         f"{characterize.SETTLE_WINDOW * 1e9:g} ns ({min(stops):.1f} to {max(stops):.1f} ns here), "
         "which is the ceiling the session is given; a batch run ends earlier only when ngspice aborts it. "
-        (f"ngspice aborted {aborted} of the {count} batch runs with a time step too small, after the delay's "
+        + (f"ngspice aborted {aborted} of the {count} batch runs with a time step too small, after the delay's "
          "crossings; the batch deck measures the delay in its control block, so these runs still give it."
          if aborted else f"No batch run aborted, so all {count} ran to their stop time."),
         "",

@@ -186,3 +186,16 @@ def test_models_section_renders_both_sides():
     assert "| sg13g2_IOPadOut30mA | fall | 0 | missing | missing | missing |" in text
     assert "the kit's models took 11.0 times the CPU" in text
     assert "| failed | default, loose | 90.00 | 3.00 | failed | -3.3 | no comparison |" in text
+
+
+def test_session_section_with_and_without_aborted_runs():
+    print("the session section of two points, with no batch run aborted and with one")
+    points = [benchmark.Point("rise", 0.02, 1.0), benchmark.Point("fall", 0.02, 1.0)]
+    session = [benchmark.Outcome("settled", 2.3, 1.3, 0.5, 0.5), benchmark.Outcome("settled", 2.0, 1.1, 0.4, 0.4)]
+    ended = [benchmark.Outcome("ended", 100.1, 1.3, 9.0, 9.0), benchmark.Outcome("ended", 100.1, 1.1, 9.0, 9.0)]
+    memory = {"session": 160.0, "child": 20.0}
+    text = "\n".join(benchmark.session_section(points, session, ended, (0.7, 0.7), (0.4, 0.5), memory))
+    assert "No batch run aborted, so all 2 ran to their stop time." in text
+    aborted = [ended[0], benchmark.Outcome("aborted", 5.0, 1.1, 1.0, 1.0)]
+    text = "\n".join(benchmark.session_section(points, session, aborted, (0.7, 0.7), (0.4, 0.5), memory))
+    assert "ngspice aborted 1 of the 2 batch runs" in text

@@ -9,29 +9,51 @@ This release builds the five pads of the first release at the typical corner, ty
 
 | cell | arc | timing_type | state |
 |---|---|---|---|
-| sg13g2_IOPadIn | pad to p2c | combinational | characterised; left out of the library, see below |
+| sg13g2_IOPadIn | pad to p2c | combinational | characterised; left out of the library (Accuracy) |
 | sg13g2_IOPadOut4mA | c2p to pad | combinational | in the library |
 | sg13g2_IOPadOut30mA | c2p to pad | combinational | in the library |
 | sg13g2_IOPadTriOut16mA | c2p to pad | combinational | in the library |
 | sg13g2_IOPadTriOut16mA | c2p_en to pad | three_state_enable | in the library |
-| sg13g2_IOPadTriOut16mA | c2p_en to pad | three_state_disable | characterised; left out of the library, see below |
+| sg13g2_IOPadTriOut16mA | c2p_en to pad | three_state_disable | characterised; left out of the library (Accuracy) |
 | sg13g2_IOPadInOut30mA | c2p to pad | combinational | in the library (full build) |
 | sg13g2_IOPadInOut30mA | c2p_en to pad | three_state_enable | in the library (full build) |
-| sg13g2_IOPadInOut30mA | c2p_en to pad | three_state_disable | characterised; left out of the library, see below |
-| sg13g2_IOPadInOut30mA | pad to p2c | combinational | characterised; left out of the library, see below |
+| sg13g2_IOPadInOut30mA | c2p_en to pad | three_state_disable | characterised; left out of the library (Accuracy) |
+| sg13g2_IOPadInOut30mA | pad to p2c | combinational | characterised; left out of the library (Accuracy) |
 
-Every pin carries its capacitance where the kit writes one, and every output pad its max_capacitance. The arcs of
-sg13g2_IOPadInOut30mA are written by the full build (`padrate build`); the CI sample writes that cell with its pins
-and capacitances only, since its arcs repeat TriOut16mA's classes and its points cost 18.5 CPU s each on average
-against 3.2 on TriOut16mA in the full build. padrate measures the electromigration currents of an output stage per
-activation vector: the CI sample runs its output pads' events at 25, 85 and 125 C
-(`reports/em_currents_typ_1p2V_3p3V_25C.md`), and the events of all five cells ran on the full build's store at 25 and
-85 C (`reports/em_currents_typ_1p2V_3p3V_25C_full.md`), while -40, 0, 105, 125 and 150 C of the axis have not run
-yet; their limits, frequency tables and written forms, the slow and fast corners, Verilog, SDF and the datasheet plots
-are not built yet. `signoff/pending` lists each of them with its reason.
+Every pin carries its capacitance where the kit writes one, and every output pad its max_capacitance. padrate also
+measures the electromigration currents of every cell per activation vector over the temperature axis of
+`spec/em.toml`. Their current limits, frequency tables and written forms (ALF, Liberty electromigration groups), the
+slow and fast corners, Verilog, SDF and the datasheet plots are not built yet. `signoff/pending` lists each of them
+with its reason.
 
-The full build of all five cells (`padrate build --workers 6`, run beside other simulations on an 8-core machine) ran
-1804 timing points in 17196 CPU s and 3213 s, with no failed point (`reports/kit_median_typ_1p2V_3p3V_25C_full.md`).
+## The diode correction
+
+padrate runs the kit's device models with one correction: dantenna's area and perimeter diodes get tt = 0 in place of
+700.9 ns. With the kit's value, ngspice 45's time step collapses on hot rising pad edges, on the input stage's falling
+pad edges and at the slow corner, under every recipe and gmin (`doc/dantenna_transit_time.md` reproduces it with plain
+ngspice). The correction is made on a copy of the kit's diode files under `build/runs/models/`, every deck names the
+diode file it loads in its first comment, every session reads tt back with `showmod` and stops unless it reads its own
+side, and every stored point records which diode models made it. `padrate build --kit-models` runs the kit's
+unmodified models.
+
+Its measured effect, on the CI sample (`padrate build --sample` at commit 0891a17 with the kit's models, and now), on
+the benchmark (`python3 -m padrate.benchmark`, `reports/benchmark.md`) and by the gate (the signoff bench
+`model_correction`, `reports/model_correction_typ_1p2V_3p3V_25C.md`):
+
+| figure | kit's models | corrected |
+|---|---|---|
+| CI sample: timing points, CPU s | 244 points, 1848 CPU s, 154 of them started above the default gmin | 244 points, 548 CPU s, every one at the default gmin |
+| CI sample: electromigration events completed, CPU s of their transients | 22 of 30, 1753 CPU s | 30 of 30, 61 CPU s |
+| benchmark: CPU s per timing point by the build's whole method (40 points of Out4mA and Out30mA) | 60.3 | 1.86 |
+| benchmark: CPU s per electromigration event (4 events) | 113, 2 failed | 3.0 |
+| gate: worst delay or slew against the kit's, over 1 percent or 0.5 ps (23 points) | | 0.35 of the bound |
+| gate: worst path peak, charge or squared-current integral against the kit's, over 1 percent (20 events) | | 0.56 of the bound |
+
+The CPU figures were measured on an 8-core machine with other simulations running, so they are high by a few tens of
+percent.
+
+The bench `model_correction` is the one check that loads the kit's unmodified models. It runs in `signoff run` and
+fails CI on a miss. `doc/method.md` (Diode models) gives the method and its limits.
 
 ## Install
 
@@ -50,29 +72,42 @@ The sign-off command `signoff` must be on the PATH too. It is the project's sign
     padrate write              # rewrite the views from build/measurements without simulating
     padrate em --temps 25      # simulate the stored build's electromigration events again, here at 25 C
 
-A build prints one line per finished point with the count left. It writes:
+Run padrate from the project's root, because it reads its bounds from `spec/accuracy.toml`. The number of worker
+processes defaults to the cores of the machine (`--workers N`). A build prints one line per finished point with the
+count left. A kit error (a missing cell, a garbled Liberty header, an unknown corner), a diode file that the
+correction's rule does not match, or a store that mixes both diode models stops the run before anything is written.
 
 | path | content |
 |---|---|
-| build/measurements/CORNER/ | every timing point and electromigration event with its recipe, gmin pair, attempts and deck hash (parquet), and the final grids |
+| build/measurements/CORNER/ | every timing point and electromigration event with its recipe, gmin pair, attempts, diode models and deck hash (parquet), and the final grids |
 | build/lib/padrate_CORNER.lib | the Liberty library |
-| build/reports/CORNER/ | the kit median by arc class (Markdown, CSV and one histogram per class), the findings, and the electromigration currents (`em_currents.md`) |
-| build/runs/workerN/ | each worker's run folder with its rendered decks |
+| build/reports/CORNER/ | the kit median by arc class (Markdown, CSV and one histogram per class), the findings, the electromigration currents, and the reports of the signoff benches |
+| build/runs/ | each worker's run folder with its rendered decks, and the corrected diode files (`models/`) |
 
 The CI sample holds every arc of sg13g2_IOPadOut4mA, sg13g2_IOPadIn, sg13g2_IOPadOut30mA and sg13g2_IOPadTriOut16mA,
-one cell of each arc class, on the kit's first, middle and last slews and loads, refined where interpolation misses.
-sg13g2_IOPadInOut30mA repeats TriOut16mA's classes, so the sample writes it with its pin capacitances only, and its arcs
-are built by `padrate build`.
+one cell of each arc class, on the kit's first, middle and last slews and loads, refined where interpolation misses,
+and the electromigration events of its output pads at the first slew and middle load at 25, 85 and 125 C.
+sg13g2_IOPadInOut30mA repeats TriOut16mA's classes, so the sample writes it with its pin capacitances only.
 
-The recipe completion survey runs every recipe at every gmin on the four corners of each arc's grid and writes
-`reports/completion_CORNER.md`. `--cells` or `--arcs` narrow it, `--merge` keeps the report's rows of the other arcs,
-and `--resume` keeps the points that an interrupted sitting stored:
+Three more tools:
 
-    python3 -m padrate.survey --cells sg13g2_IOPadTriOut16mA --merge
+    python3 -m padrate.survey               # every recipe at every gmin on each arc's grid corners
+    python3 -m padrate.benchmark            # session against process per point, kit's diodes against corrected
+    python3 -m padrate.correction --probe   # write the gate's fixed list from runs of the kit's models
 
-Run padrate from the project's root, because it reads its bounds from `spec/accuracy.toml`. The number of worker
-processes defaults to the cores of the machine (`--workers N`). A kit error (a missing cell, a garbled Liberty header,
-an unknown corner) stops the build before anything is written.
+## Results
+
+| report | content |
+|---|---|
+| `reports/kit_median_typ_1p2V_3p3V_25C.md`, `..._full.md` | median error against the kit's tables by arc class, CI sample and full build |
+| `reports/unseen_typ_1p2V_3p3V_25C.md`, `..._full.md` | delays and slews at points that no table saw, against plain ngspice |
+| `reports/em_currents_typ_1p2V_3p3V_25C.md`, `..._full.md` | electromigration currents per vector, path and pin |
+| `reports/model_correction_typ_1p2V_3p3V_25C.md` | the diode correction against the kit's models |
+| `reports/completion_typ_1p2V_3p3V_25C.md`, `..._kit.md` | completion of every recipe and gmin, corrected and kit diode models |
+| `reports/benchmark.md` | CPU per point and per event |
+
+`lib/padrate_typ_1p2V_3p3V_25C.lib` is the CI sample's Liberty, written by `padrate build --sample`. The method and
+its measured reasons are in `doc/method.md`, the design review's findings in `doc/design_review.rst`.
 
 ## Test
 

@@ -281,8 +281,9 @@ measured error. Three kinds of arc are left out this way:
 The disable delays themselves meet the kit median. The figures are in `reports/kit_median_typ_1p2V_3p3V_25C.md`
 (CI sample) and `reports/kit_median_typ_1p2V_3p3V_25C_full.md` (full build).
 
-signoff's own delay runs stall on these cells at the default gmin, so the bench `unseen` (`python3 -m
-padrate.unseen`) stands in for them. It runs plain ngspice with signoff's models and netlist at the centre of every
+signoff's own delay runs load the kit's diode models and stall on these cells at the default gmin, so the bench
+`unseen` (`python3 -m padrate.unseen`) stands in for them. It runs plain ngspice with signoff's netlist and signoff's
+header, whose diode section it replaces by the one the store was built with, at the centre of every
 grid rectangle of every written table, enable and disable arcs included, with a recipe other than the one that made
 the neighbouring table points where one completes. It prints the worst error over its bound (`worst_ratio`) and the
 count of outputs that do not follow Liberty's function (`function_mismatches`): an output that does not settle to the
