@@ -168,11 +168,10 @@ def check_point(record, run, attempts):
     if record["method"] == "default":
         values, attempt = run(second, None)
         attempts.append(attempt)
-        found = _zero_gmin(run, [record["recipe"]], ngspice.GMIN_PAIRS[0], attempts)
-        for stage, pair in _stages(2):
+        for pair in ngspice.GMIN_PAIRS:
+            found = _zero_gmin(run, [record["recipe"]], pair, attempts)
             if found is not None:
                 break
-            found = _zero_gmin(run, [record["recipe"]], pair, attempts)
         if found is not None:
             record.update({f"{name}_extrapolated": value for name, value in found[1].items()})
     else:

@@ -229,5 +229,11 @@ def test_truncated_store_file_stops_write(name, tmp_path, capsys):
     assert str(path) in _write(tmp_path, capsys)
 
 
+def test_unknown_side_fails(tmp_path):
+    print("diode models of an unknown side")
+    with pytest.raises(models.ModelError, match="no diode models named nokit"):
+        models.lines(kit.corner(CORNER), "nokit", tmp_path)
+
+
 if __name__ == "__main__":
     print(json.dumps(_sessions(Path(sys.argv[1]).resolve())))
