@@ -59,12 +59,13 @@ padrate loads the kit's device models of the corner with one correction. The kit
 carries a transit time tt = 700.9 ns on its area and perimeter models (darea and dperim), while its partner dpantenna
 carries 1 ps, and its model card says that it is made for reverse bias. In ngspice 45 its breakdown parameters (ibv =
 3.458e-7 A, not scaled by area at level 1, and nbv = 48.9) give a negative computed breakdown voltage, so the breakdown
-formula covers the whole reverse range and hands over to the forward formula at -3 n Vt with a step in current. The
-diffusion charge tt x cd steps with it, and on the clamp gate diode that charge can only flow through 714 kohm of series
-resistance, so for time steps shorter than about 1 ns the discretised equations have no solution and the time step
-collapses. With the kit's models, rising pad edges at 85 and 125 C, the input stage's falling pad edges at every
-temperature and every Out30mA run at the slow corner stall under every recipe and gmin pair.
-`doc/dantenna_transit_time.md` reproduces the step and the stall with plain ngspice.
+formula covers the whole reverse range and hands over to the forward formula at -3 n Vt with a step in current (a
+factor of 152 at 25 C and 612 at 85 C). The diffusion charge steps with it, and a junction that has to cross the step
+stalls the transient. On a rising Out4mA edge at 85 C into 3 pF, the darea junctions of the pad's DCN diode stop at -3 n
+Vt and the time step falls below 1e-15 s, so the run reaches 2.29 ns in about 200 CPU s, where the same deck with tt = 0
+finishes 10 ns in 2 CPU s (`doc/dantenna_transit_time.md`, which reproduces the step and the stall with plain ngspice).
+With the kit's models, rising pad edges at 85 and 125 C, the input stage's falling pad edges at every temperature and
+every Out30mA run at the slow corner stall under every recipe and gmin pair.
 
 So dantenna's area and perimeter diodes run with tt = 0. In reverse bias, the range the model is made for, that removes
 a diffusion charge of at most about 1e-15 C per diode together with its step, and nothing in the pads forward-biases
@@ -74,7 +75,7 @@ one numeric tt; no card, one card, a third card or a garbled tt stops the run wi
 `cornerDIO.lib` beside it names every included file by absolute path, because the kit's `.spiceinit` puts the kit's
 models folder on ngspice's sourcepath, where a relative include is found before the including file's own folder. The
 corrected section replaces the kit's in every deck. It is never added after the kit's, because ngspice 45 keeps the
-first definition of a model and ignores a second one with only a warning. The first comment of every deck names the
+first definition of a model and ignores a later one, in the note's run without any warning. The first comment of every deck names the
 diode file it loads, and every session reads darea's and dperim's tt back with `showmod` after loading a deck and
 stops unless it reads its own side (0 corrected, 7.009e-7 kit). Every stored point records its side, and `padrate
 write` stops on a store whose points lack the field or mix both sides. `padrate build --kit-models` runs the kit's
