@@ -80,8 +80,9 @@ def _temp(value, model_range):
     return f"{value:g}" + (" (extrapolated)" if not low <= value <= high else "")
 
 
-def report(frame, corner_name, summary):
-    """The short report of a corner's electromigration events."""
+def report(frame, corner_name, summary, tables_at=None):
+    """The short report of a corner's electromigration events; the path and pin tables list the events at the
+    temperatures of tables_at, every event where it is None."""
     settings = spec.em()
     reference = settings["currents"]["reference_frequency_mhz"]
     model_range = settings["temperature"]["model_range_c"]
@@ -141,7 +142,7 @@ def report(frame, corner_name, summary):
     if "own_capacitance" in frame.columns and frame["own_capacitance"].notna().any():
         lines += ["", "## Own capacitance of the driven output", "",
                   "The output pin's capacitance at its final rail, with the driver holding it there, from the pin's "
-                  "small-signal admittance at the event's temperature (README, Electromigration events). Past the "
+                  "small-signal admittance at the event's temperature (doc/method.md, Electromigration events). Past the "
                   "window's end each pin takes its part to that pin's rail times the output's distance to its rail, and "
                   "the carrying supply the load and the parts to every other rail.", "",
                   "| vector | temperature (C) | own capacitance (pF) |", "|---|---|---|"]
@@ -171,6 +172,10 @@ def report(frame, corner_name, summary):
               f"{ADDED_SHARE_LIMIT * 100:g} % |", ""]
 
     # paths
+    if tables_at is not None:
+        pins = pins[pins["temp"].isin(tables_at)]
+        lines += [f"The path and pin tables below list the events at {', '.join(f'{temp:g}' for temp in tables_at)} "
+                  f"C; `padrate write` lists every event in build/reports/{corner_name}/em_currents.md.", ""]
     paths = path_rows(pins)
     lines += ["## Path currents", "",
               f"Each path on the pin that carries it alone; average, absolute average and RMS at {reference:g} MHz.", "",

@@ -218,8 +218,13 @@ def write(root, corner_name):
                                  f"{point['padrate']:.6g}", f"{point['error_pct']:.3f}"])
     histograms(findings, reports)
     (reports / "kit_median.md").write_text(median_report(findings))
-    (reports / "em_currents.md").write_text(currents.report(store.load_em(root, corner_name), corner_name,
-                                                            findings["store"]))
+    events = store.load_em(root, corner_name)
+    (reports / "em_currents.md").write_text(currents.report(events, corner_name, findings["store"]))
+
+    # a full build's events fill a megabyte, so a short copy lists the currents at the corner's temperature alone
+    if not findings["store"]["sample"]:
+        (reports / "em_currents_short.md").write_text(
+            currents.report(events, corner_name, findings["store"], tables_at=[kit.corner(corner_name).temp]))
     return path, findings
 
 

@@ -580,7 +580,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m padrate.survey")
     parser.add_argument("--corner", default="typ_1p2V_3p3V_25C")
     parser.add_argument("--workers", type=int, default=None)
-    parser.add_argument("--out", default=None, help="report path, reports/completion_CORNER.md by default")
+    parser.add_argument("--out", default=None, help="report path, reports/completion_CORNER.md by default and "
+                        "reports/completion_CORNER_kit.md with --kit-models")
     parser.add_argument("--arcs", nargs="+", default=[], metavar="ARC", help="survey only these arcs")
     parser.add_argument("--cells", nargs="+", default=[], metavar="CELL", help="survey only the arcs of these cells")
     parser.add_argument("--merge", action="store_true",

@@ -88,3 +88,15 @@ def test_report_of_the_sample(sample_build):
                     "## Path currents", "## Pin currents"):
         assert heading in text
     assert "Paths activated by none of the vectors: none." in text
+
+
+def test_short_report_lists_one_temperature(events):
+    print("the report's path and pin tables at 25 C alone, against every temperature")
+    from padrate import currents
+    summary = {"sample": True, "diodes": "corrected", "em_points": len(events), "em_cpu_seconds": 0}
+    whole = currents.report(events, CORNER, summary)
+    short = currents.report(events, CORNER, summary, tables_at=[25.0])
+    tables = short[short.index("## Path currents"):]
+    assert "| 85 |" not in tables and "| 125 |" not in tables and "| 25 |" in tables
+    assert "| 85 |" in whole[whole.index("## Path currents"):]
+    assert short[:short.index("## Path currents")].count("\n- ") == whole[:whole.index("## Path currents")].count("\n- ")

@@ -91,9 +91,12 @@ sg13g2_IOPadInOut30mA repeats TriOut16mA's classes, so the sample writes it with
 
 Three more tools:
 
-    python3 -m padrate.survey               # every recipe at every gmin on each arc's grid corners
+    python3 -m padrate.survey --store build # every recipe at every gmin on each arc's grid corners
     python3 -m padrate.benchmark            # session against process per point, kit's diodes against corrected
     python3 -m padrate.correction --probe   # write the gate's fixed list from runs of the kit's models
+
+The survey counts how often the points of each store given by `--store` still needed the gmin ladder, and
+`--kit-models` runs it, like the build, with the kit's own diode models (report `completion_CORNER_kit.md`).
 
 ## Results
 

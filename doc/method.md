@@ -242,20 +242,17 @@ the events at the same points, and rewrites the views; events away from the corn
 start from the stored events at it when those are not simulated again. The report names each such run with its
 temperatures, events and CPU seconds.
 
-The full build's events ran this way on the store of the full timing build, one temperature at a time: `padrate em
---temps 25` (180 events, 7613 CPU s, 2146 s on 4 workers) and `--temps 85` (180 events, 16901 CPU s, 2330 s on 8
-workers); a run at 125 C was stopped unfinished after 16 minutes for want of time. 256 of the 360 events completed
-(`reports/em_currents_typ_1p2V_3p3V_25C_full.md`); the worst charge sum of an event is 0.407 percent of its largest pin
-charge and the worst load check 0.110 percent. Three events whose runs each held the added charge under its bound passed
-it after the extrapolation to zero gmin (5.67 and 6.39 percent on Out4mA's pad at 85 C, 5.90 on IOPadIn's p2c at 25 C);
-the build now fails such an event and the report leaves it out. At 85 C events of every cell fail at some points: rising
-pad events stall as described below, falling pad events on the smallest load stall or abort at the pad's DCN diode at
-every gmin, and rising pad-input events at the slowest slew stall. At every temperature, events that take the pad
-towards iovss through the receiver (IOPadIn's pad 10, InOut30mA's pad 10 and its c2p_en 01 with c2p low) abort at the
-diode of the receiver's secondary protection once the pad nears iovss, later the higher the gmin (on IOPadIn at 0.12 ns
-and 0.024 pF: 9.6 ns after the edge at 3e-8 S, 29.9 ns at 1e-7 S), before their windows close; the same event of
-TriOut16mA, which has no receiver, completes at 25 C. Each vector with a failed event stands on `signoff/pending` with
-its count.
+The full build (`padrate build --workers 6`, with the diode correction) ran every vector of the five cells at the
+kit's first, middle and last slews and loads and at all seven temperatures of the axis: 1260 events in 2813 CPU s of
+transients, of which 1240 completed (`reports/em_currents_typ_1p2V_3p3V_25C_full.md`). 988 completed at the default
+gmin. The 252 releases of the three-state and bidirectional pads (c2p_en falling) completed at the pair 1e-9 and 2e-9
+S, because the operating point of their state after the event, with the pad released, fails at the default gmin
+(dynamic gmin stepping fails). The worst charge sum of an event is 0.419 percent of its largest pin charge and the worst
+load check 0.080 percent. The 20 events that fail are the falling pad events of sg13g2_IOPadInOut30mA's receiver at its
+largest p2c load of 0.24 pF: their windows close, but vss, which carries p2c's falling edge, leaves 6.1 to 6.9 percent
+of its charge to the remainder past the window's end, against the bound of 5.5, so they stand on `signoff/pending`.
+Before the correction the same events aborted at the diode of the receiver's secondary protection once the pad neared
+iovss, at every gmin, and 104 of the 360 events at 25 and 85 C had no value.
 
 With the kit's diode models, rising events at 85 and 125 C stalled on every output pad of the CI sample: the time
 step collapsed to a few femtoseconds within 1.2 ns of the edge (on Out4mA at 0.02 ns and 3 pF, 85 C, with the pad at

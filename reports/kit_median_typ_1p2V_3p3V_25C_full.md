@@ -1,24 +1,24 @@
 # Kit median at typ_1p2V_3p3V_25C
 
-Written by `padrate write` from the store of a full build (padrate build). Its characterisation ran 1804 timing points in 17196 CPU seconds and 3213 s on 6 workers, 1311 of them started above the default gmin. Each figure is the median, over the kit's grid points that lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is 25 percent. An arc with a table past it is left out of the library whole.
+Written by `padrate write` from the store of a full build (padrate build). Its characterisation ran 1804 timing points in 3211 CPU seconds and 9147 s on 6 workers, 0 of them started above the default gmin, with dantenna's area and perimeter diodes at tt = 0 (doc/method.md, Diode models). Each figure is the median, over the kit's grid points that lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is 25 percent. An arc with a table past it is left out of the library whole.
 
 ## By arc class
 
 | class | table | arcs | kit points | median error (%) | worst arc | its median (%) |
 |---|---|---|---|---|---|---|
 | combinational output | cell_rise | 4 | 168 | 7.8 | sg13g2_IOPadTriOut16mA.c2p.pad | 10.2 |
-| combinational output | cell_fall | 4 | 168 | 9.6 | sg13g2_IOPadTriOut16mA.c2p.pad | 11.5 |
-| combinational output | rise_transition | 4 | 168 | 5.8 | sg13g2_IOPadInOut30mA.c2p.pad | 9.1 |
-| combinational output | fall_transition | 4 | 168 | 3.7 | sg13g2_IOPadTriOut16mA.c2p.pad | 7.5 |
+| combinational output | cell_fall | 4 | 168 | 9.7 | sg13g2_IOPadTriOut16mA.c2p.pad | 11.6 |
+| combinational output | rise_transition | 4 | 168 | 5.8 | sg13g2_IOPadInOut30mA.c2p.pad | 9.3 |
+| combinational output | fall_transition | 4 | 168 | 3.9 | sg13g2_IOPadTriOut16mA.c2p.pad | 7.7 |
 | enable | cell_rise | 2 | 84 | 10.5 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 11.3 |
-| enable | cell_fall | 2 | 84 | 13.4 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 14.8 |
-| enable | rise_transition | 2 | 84 | 5.9 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 6.4 |
-| enable | fall_transition | 2 | 84 | 9.2 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | 10.2 |
+| enable | cell_fall | 2 | 84 | 13.5 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 14.9 |
+| enable | rise_transition | 2 | 84 | 6.0 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 6.4 |
+| enable | fall_transition | 2 | 84 | 9.5 | sg13g2_IOPadInOut30mA.c2p_en.pad.enable | 10.4 |
 | disable | cell_rise | 2 | 84 | 9.3 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | 13.1 |
 | disable | cell_fall | 2 | 84 | 8.2 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | 17.7 |
 | disable | rise_transition | 2 | 84 | 72.3 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | 76.7 |
-| disable | fall_transition | 2 | 84 | 44.4 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | 47.1 |
-| pad to p2c | cell_rise | 2 | 84 | 67.0 | sg13g2_IOPadInOut30mA.pad.p2c | 67.0 |
+| disable | fall_transition | 2 | 84 | 44.4 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | 47.2 |
+| pad to p2c | cell_rise | 2 | 84 | 67.6 | sg13g2_IOPadInOut30mA.pad.p2c | 67.6 |
 | pad to p2c | cell_fall | 2 | 84 | 1.3 | sg13g2_IOPadIn.pad.p2c | 1.5 |
 | pad to p2c | rise_transition | 2 | 84 | 4.6 | sg13g2_IOPadIn.pad.p2c | 4.6 |
 | pad to p2c | fall_transition | 2 | 84 | 6.3 | sg13g2_IOPadIn.pad.p2c | 6.5 |
@@ -28,42 +28,42 @@ Written by `padrate write` from the store of a full build (padrate build). Its c
 | arc | table | kit points | median error (%) | in the library |
 |---|---|---|---|---|
 | sg13g2_IOPadOut4mA.c2p.pad | cell_rise | 42 | 5.7 | yes |
-| sg13g2_IOPadOut4mA.c2p.pad | cell_fall | 42 | 7.9 | yes |
+| sg13g2_IOPadOut4mA.c2p.pad | cell_fall | 42 | 8.2 | yes |
 | sg13g2_IOPadOut4mA.c2p.pad | rise_transition | 42 | 2.4 | yes |
-| sg13g2_IOPadOut4mA.c2p.pad | fall_transition | 42 | 2.3 | yes |
-| sg13g2_IOPadIn.pad.p2c | cell_rise | 42 | 67.0 | no, past the bound |
+| sg13g2_IOPadOut4mA.c2p.pad | fall_transition | 42 | 2.5 | yes |
+| sg13g2_IOPadIn.pad.p2c | cell_rise | 42 | 67.6 | no, past the bound |
 | sg13g2_IOPadIn.pad.p2c | cell_fall | 42 | 1.5 | no, arc left out |
 | sg13g2_IOPadIn.pad.p2c | rise_transition | 42 | 4.6 | no, arc left out |
 | sg13g2_IOPadIn.pad.p2c | fall_transition | 42 | 6.5 | no, arc left out |
 | sg13g2_IOPadOut30mA.c2p.pad | cell_rise | 42 | 6.1 | yes |
-| sg13g2_IOPadOut30mA.c2p.pad | cell_fall | 42 | 8.0 | yes |
+| sg13g2_IOPadOut30mA.c2p.pad | cell_fall | 42 | 8.2 | yes |
 | sg13g2_IOPadOut30mA.c2p.pad | rise_transition | 42 | 4.0 | yes |
-| sg13g2_IOPadOut30mA.c2p.pad | fall_transition | 42 | 2.8 | yes |
+| sg13g2_IOPadOut30mA.c2p.pad | fall_transition | 42 | 3.0 | yes |
 | sg13g2_IOPadTriOut16mA.c2p.pad | cell_rise | 42 | 10.2 | yes |
-| sg13g2_IOPadTriOut16mA.c2p.pad | cell_fall | 42 | 11.5 | yes |
+| sg13g2_IOPadTriOut16mA.c2p.pad | cell_fall | 42 | 11.6 | yes |
 | sg13g2_IOPadTriOut16mA.c2p.pad | rise_transition | 42 | 8.7 | yes |
-| sg13g2_IOPadTriOut16mA.c2p.pad | fall_transition | 42 | 7.5 | yes |
+| sg13g2_IOPadTriOut16mA.c2p.pad | fall_transition | 42 | 7.7 | yes |
 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | cell_rise | 42 | 11.3 | yes |
-| sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | cell_fall | 42 | 14.8 | yes |
+| sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | cell_fall | 42 | 14.9 | yes |
 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | rise_transition | 42 | 6.4 | yes |
-| sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | fall_transition | 42 | 8.3 | yes |
+| sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | fall_transition | 42 | 8.6 | yes |
 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | cell_rise | 42 | 13.1 | no, arc left out |
 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | cell_fall | 42 | 2.0 | no, arc left out |
 | sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | rise_transition | 42 | 76.7 | no, past the bound |
-| sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | fall_transition | 42 | 47.1 | no, past the bound |
+| sg13g2_IOPadTriOut16mA.c2p_en.pad.disable | fall_transition | 42 | 47.2 | no, past the bound |
 | sg13g2_IOPadInOut30mA.c2p.pad | cell_rise | 42 | 8.9 | yes |
-| sg13g2_IOPadInOut30mA.c2p.pad | cell_fall | 42 | 9.8 | yes |
-| sg13g2_IOPadInOut30mA.c2p.pad | rise_transition | 42 | 9.1 | yes |
-| sg13g2_IOPadInOut30mA.c2p.pad | fall_transition | 42 | 5.4 | yes |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | cell_rise | 42 | 9.6 | yes |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | cell_fall | 42 | 12.8 | yes |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise_transition | 42 | 5.5 | yes |
-| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | fall_transition | 42 | 10.2 | yes |
+| sg13g2_IOPadInOut30mA.c2p.pad | cell_fall | 42 | 10.0 | yes |
+| sg13g2_IOPadInOut30mA.c2p.pad | rise_transition | 42 | 9.3 | yes |
+| sg13g2_IOPadInOut30mA.c2p.pad | fall_transition | 42 | 5.7 | yes |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | cell_rise | 42 | 9.7 | yes |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | cell_fall | 42 | 12.9 | yes |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | rise_transition | 42 | 5.6 | yes |
+| sg13g2_IOPadInOut30mA.c2p_en.pad.enable | fall_transition | 42 | 10.4 | yes |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | cell_rise | 42 | 5.3 | no, arc left out |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | cell_fall | 42 | 17.7 | no, arc left out |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | rise_transition | 42 | 69.8 | no, past the bound |
 | sg13g2_IOPadInOut30mA.c2p_en.pad.disable | fall_transition | 42 | 38.2 | no, past the bound |
-| sg13g2_IOPadInOut30mA.pad.p2c | cell_rise | 42 | 67.0 | no, past the bound |
+| sg13g2_IOPadInOut30mA.pad.p2c | cell_rise | 42 | 67.6 | no, past the bound |
 | sg13g2_IOPadInOut30mA.pad.p2c | cell_fall | 42 | 1.1 | no, arc left out |
 | sg13g2_IOPadInOut30mA.pad.p2c | rise_transition | 42 | 4.5 | no, arc left out |
 | sg13g2_IOPadInOut30mA.pad.p2c | fall_transition | 42 | 6.1 | no, arc left out |
@@ -75,17 +75,17 @@ max_capacitance is the least load, over the pin's combinational and enable arcs 
 | pin | max_capacitance (pF) | binding arc | max_transition (ns) | kit (pF) |
 |---|---|---|---|---|
 | sg13g2_IOPadOut4mA.pad | 1.189 | sg13g2_IOPadOut4mA.c2p.pad | 1.2 | 1.111 |
-| sg13g2_IOPadOut30mA.pad | 5.096 | sg13g2_IOPadOut30mA.c2p.pad | 1.2 | 4.532 |
+| sg13g2_IOPadOut30mA.pad | 5.125 | sg13g2_IOPadOut30mA.c2p.pad | 1.2 | 4.532 |
 | sg13g2_IOPadTriOut16mA.pad | 4.615 | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable | 1.2 | 4.214 |
-| sg13g2_IOPadInOut30mA.pad | 5.644 | sg13g2_IOPadInOut30mA.c2p.pad | 1.2 | 4.835 |
+| sg13g2_IOPadInOut30mA.pad | 5.678 | sg13g2_IOPadInOut30mA.c2p.pad | 1.2 | 4.835 |
 
 ## Pad capacitance against a second ramp
 
 | pin | ramp (ns) | rise (pF) | fall (pF) | second ramp (ns) | rise (pF) | fall (pF) | difference (%) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_IOPadIn.pad | 2 | 0.1106 | 0.1098 | 10 | 0.1107 | 0.1107 | 0.81 |
-| sg13g2_IOPadTriOut16mA.pad | 2 | 0.1586 | 0.1584 | 10 | 0.1587 | 0.1587 | 0.24 |
-| sg13g2_IOPadInOut30mA.pad | 2 | 0.2343 | 0.2336 | 10 | 0.2346 | 0.2347 | 0.46 |
+| sg13g2_IOPadIn.pad | 2 | 0.1104 | 0.1096 | 10 | 0.1105 | 0.1105 | 0.81 |
+| sg13g2_IOPadTriOut16mA.pad | 2 | 0.1584 | 0.1582 | 10 | 0.1586 | 0.1586 | 0.24 |
+| sg13g2_IOPadInOut30mA.pad | 2 | 0.2341 | 0.2333 | 10 | 0.2344 | 0.2344 | 0.46 |
 
 ## What the kit's tables hold
 
