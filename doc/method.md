@@ -286,8 +286,8 @@ grid rectangle of every written table, enable and disable arcs included, with a 
 the neighbouring table points where one completes. It prints the worst error over its bound (`worst_ratio`) and the
 count of outputs that do not follow Liberty's function (`function_mismatches`): an output that does not settle to the
 function's value, an enabled pad that does not settle to c2p, or a disabled pad whose current does not fall away.
-signoff runs it on the CI sample (`reports/unseen_typ_1p2V_3p3V_25C.md`). On the store of the full build it ran at 360
-points of every written arc, sg13g2_IOPadInOut30mA's included, outside signoff, with the header and netlist files of a
-signoff run and the corner's SIGNOFF_ settings in the environment (`reports/unseen_typ_1p2V_3p3V_25C_full.md`): worst
-ratio 0.330 (Out30mA rise_transition), 0.271 on the bidirectional pad's c2p arc and 0.223 on its enable arc, no
-function mismatch, no failed point.
+signoff runs it on the CI sample (`reports/unseen_typ_1p2V_3p3V_25C.md`). On the store of the full build with the
+diode correction it ran at 360 points of every written arc, sg13g2_IOPadInOut30mA's included, outside signoff, with the
+header and netlist files of a signoff run, the kit's `.spiceinit` in its run folder and the corner's SIGNOFF_ settings in
+the environment (`reports/unseen_typ_1p2V_3p3V_25C_full.md`): worst ratio 0.331 (Out30mA rise_transition at 0.95 ns
+and 4 pF), 0.290 on the bidirectional pad's c2p arc and 0.207 on its enable arc, no function mismatch, no failed point.
