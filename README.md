@@ -36,8 +36,8 @@ diode file it loads in its first comment, every session reads tt back with `show
 side, and every stored point records which diode models made it. `padrate build --kit-models` runs the kit's
 unmodified models.
 
-Its measured effect, on the CI sample (`padrate build --sample` at commit 0891a17 with the kit's models, and now), on
-the benchmark (`python3 -m padrate.benchmark`, `reports/benchmark.md`) and by the gate (the signoff bench
+Its measured effect, on the CI sample and the full build (`padrate build --sample` and `padrate build`, at commit
+0891a17 with the kit's models, and now), on the benchmark (`python3 -m padrate.benchmark`, `reports/benchmark.md`) and by the gate (the signoff bench
 `model_correction`, `reports/model_correction_typ_1p2V_3p3V_25C.md`):
 
 | figure | kit's models | corrected |
@@ -46,6 +46,8 @@ the benchmark (`python3 -m padrate.benchmark`, `reports/benchmark.md`) and by th
 | CI sample: electromigration events completed, CPU s of their transients | 22 of 30, 1753 CPU s | 30 of 30, 61 CPU s |
 | benchmark: CPU s per timing point by the build's whole method (40 points of Out4mA and Out30mA) | 60.3 | 1.86 |
 | benchmark: CPU s per electromigration event (4 events) | 113, 2 failed | 3.0 |
+| full build: timing points, CPU s | 1804 points, 17196 CPU s | 1804 points, 3211 CPU s, every one at the default gmin |
+| full build: electromigration events completed, CPU s of their transients | 256 of 360 at 25 and 85 C, 24514 CPU s | 1240 of 1260 at all seven temperatures, 2813 CPU s |
 | gate: worst delay or slew against the kit's, over 1 percent or 0.5 ps (23 points) | | 0.35 of the bound |
 | gate: worst path peak, charge or squared-current integral against the kit's, over 1 percent (20 events) | | 0.56 of the bound |
 
