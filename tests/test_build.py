@@ -473,23 +473,24 @@ def test_em_again_replaces_the_events_at_the_same_points():
     assert [row["method"] for row in rows if (row["vector"], row["temp"]) == ("a", 85.0)] == ["default"]
 
 
-def test_em_again_at_a_temperature_off_the_axis_fails(tmp_path):
-    folder = store.folder(tmp_path, CORNER)
+def _empty_store(root):
+    """A stored sample build of the corrected diode models with no points."""
+    folder = store.folder(root, CORNER)
     folder.mkdir(parents=True)
     for name in ("timing.parquet", "capacitance.parquet"):
         pd.DataFrame({"cell": []}).to_parquet(folder / name)
     store.write_summary({"sample": True, "diodes": "corrected", "offsets": {}, "failed": {}}, folder / "grids.json")
+
+
+def test_em_again_at_a_temperature_off_the_axis_fails(tmp_path):
+    _empty_store(tmp_path)
     with pytest.raises(kit.KitError, match="no temperature 30 C"):
         build.electromigration(tmp_path, CORNER, cells=["sg13g2_IOPadOut4mA"], temps=[30.0])
 
 
 def test_em_again_with_the_other_diode_models_fails(tmp_path):
     print("events of the kit's models into a store of the corrected ones")
-    folder = store.folder(tmp_path, CORNER)
-    folder.mkdir(parents=True)
-    for name in ("timing.parquet", "capacitance.parquet"):
-        pd.DataFrame({"cell": []}).to_parquet(folder / name)
-    store.write_summary({"sample": True, "diodes": "corrected", "offsets": {}, "failed": {}}, folder / "grids.json")
+    _empty_store(tmp_path)
     with pytest.raises(store.StoreError, match="corrected diode models, this run with the kit ones"):
         build.electromigration(tmp_path, CORNER, temps=[25.0], diodes="kit")
 
