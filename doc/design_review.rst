@@ -259,8 +259,10 @@ review of that change reported four faults and a lesser one.
        events of the input stage), so "where those complete" would have been a silent skip.
      - medium
      - The gate's events are a fixed list (``signoff/model_correction_points.toml``) written by ``python3 -m
-       padrate.correction --probe`` from runs of the kit's models. A vector with no event that the kit completes is
-       compared over the window that both runs reach, and the report says so. An arc or vector with no point stands
+       padrate.correction --probe`` from runs of the kit's models. The input stage's falling pad events, and any
+       vector with no event that the kit completes, are compared over the window that both runs reach, and the report
+       says so: the kit's runs of sg13g2_IOPadIn's falling event closed their windows with 5.40 to 6.44 percent of
+       vss's charge left to the remainder by the session's history, against a bound of 5.5. An arc or vector with no point stands
        in the list as not judged, with its reason, and never counts as agreeing.
      - The gate's report (``reports/model_correction_typ_1p2V_3p3V_25C.md``) and
        tests/test_correction.py::test_kit_point_that_does_not_complete_never_agrees.

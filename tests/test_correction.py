@@ -191,3 +191,11 @@ def test_header_of_other_models_fails():
         correction.same_models(header.replace("mos_tt", "mos_ss"), corner)
     with pytest.raises(correction.GateError, match="not the kit's"):
         correction.same_models(header.replace("dio_tt", "dio_tt\n.lib /elsewhere/cornerDIO.lib dio_tt"), corner)
+
+
+def test_reached_vectors_are_the_input_stages_falling_pad_events():
+    print("the vectors compared over the reached window")
+    from padrate import vectors
+    for name in correction.REACHED:
+        vector = vectors.vector_named(name)
+        assert (vector.related, vector.edge, vector.pin) == ("pad", vectors.FALL, "p2c")

@@ -94,12 +94,19 @@ runs of the kit's models:
 |---|---|---|---|
 | timing | the grid corners of every arc of the CI sample whose kit value comes from the default gmin or the lowest gmin pair (1e-9 and 2e-9 S), both edges | that stage and recipe alone | the build's method, with the kit's recipe first |
 | electromigration | one event of every vector of every cell at 25 C that the kit's models complete | the stage and recipe it completed at | the build's method |
-| electromigration, no kit event | the vectors whose events the kit completes nowhere | one run at the default gmin to where it stops | one run, cut at the same time |
+| electromigration, no kit event | the input stage's falling pad events, and any vector whose events the kit completes nowhere | one run at the default gmin to where it stops | one run, cut at the same time |
 
 Extrapolations from 1e-8 and 2e-8 S missed default-gmin runs by up to 14 ps, more than the gate allows, so the timing
-points are held to the two lowest stages. Delays and slews must agree within 1 percent or 0.5 ps, the larger, and each
-pin's peak, charge and squared-current integral within 1 percent of the kit's figure or of the event's largest kit
-figure of the same kind, the larger. A point that the kit's models do not complete counts as a failure of the gate,
+points are held to the two lowest stages. The input stage's falling pad events are compared over the window that both
+runs reach, whatever the kit completes: its runs of them end at the receiver's secondary-protection diode, or close
+their windows by the session's history (sg13g2_IOPadIn's at 0.12 ns and 0.24 pF left 5.40, 5.51 and 6.44 percent of
+vss's charge to the remainder in three sessions, against the 5.5 that fails an event, and failed one CI run of the
+gate). Delays and slews must agree within 1 percent or 0.5 ps, the larger, and the peak,
+charge and squared-current integral of each path that the event activates, on the pin that carries it alone, within 1
+percent of the kit's figure or of the event's largest kit path figure of the same kind, the larger. Every pin of each
+event is compared the same way in the report, where it gates nothing: on sg13g2_IOPadIn's rising pad event the input
+pin's squared-current integral differs by 1.1 percent, where the kit's value comes from the pair 1e-9 and 2e-9 S and
+moves 1.5 percent to the next pair while the corrected one moves 1e-7 (a listed miss, model_correction:input_pin). A point that the kit's models do not complete counts as a failure of the gate,
 never as agreement, and an arc or vector with no point stands in the list as not judged, with its reason. The bench
 prints `timing_worst_ratio`, `em_worst_ratio`, `kit_incomplete` and `corrected_incomplete`, held by binding spec rows,
 and writes `build/reports/CORNER/model_correction.md`.

@@ -1,6 +1,6 @@
 # Diode correction against the kit's models at typ_1p2V_3p3V_25C
 
-Written by the bench `model_correction` (`python3 -m padrate.correction`), which `signoff run signoff/padrate.toml` runs. Each point of the fixed list (signoff/model_correction_points.toml) is simulated with the kit's own diode models, at the ladder stage and recipe that the list names, and with dantenna's area and perimeter diodes at tt = 0 by the build's method. Delays and slews must agree within 1 percent or 0.5 ps, the larger. The peak, charge and squared-current integral of each path must agree within 1 percent of the kit's figure or of the event's largest kit path figure of the same kind, the larger. The ratio is the error over its bound. The gate took 62 s.
+Written by the bench `model_correction` (`python3 -m padrate.correction`), which `signoff run signoff/padrate.toml` runs. Each point of the fixed list (signoff/model_correction_points.toml) is simulated with the kit's own diode models, at the ladder stage and recipe that the list names, and with dantenna's area and perimeter diodes at tt = 0 by the build's method. Delays and slews must agree within 1 percent or 0.5 ps, the larger. The peak, charge and squared-current integral of each path must agree within 1 percent of the kit's figure or of the event's largest kit path figure of the same kind, the larger. The ratio is the error over its bound. The gate took 48 s.
 
 | kind | item | slew (ns) | load (pF) | kit run | corrected run | status | worst figure | kit | corrected | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Written by the bench `model_correction` (`python3 -m padrate.correction`), which
 | timing | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable rise | 2.5 | 1 | stage 0, fast | default, fast | judged | transition | 0.483947 | 0.483923 | 0.005 |
 | timing | sg13g2_IOPadTriOut16mA.c2p_en.pad.enable rise | 2.5 | 10 | stage 0, fast | default, fast | judged | transition | 2.38573 | 2.38569 | 0.002 |
 | em | sg13g2_IOPadIn.01pad | 0.12 | 0.096 | stage 1, fast | default, fast | judged | p2c.peak | -0.000768844 | -0.000768585 | 0.034 |
-| em | sg13g2_IOPadIn.10pad | 0.12 | 0.24 | stage 1, fast | default, fast | judged | p2c.peak | 0.000851481 | 0.000851212 | 0.032 |
+| em | sg13g2_IOPadIn.10pad | 0.12 | 0.096 | default gmin, fast, reached window | settled, fast | judged | p2c.sq | 5.03887e-17 | 5.04012e-17 | 0.025 |
 | em | sg13g2_IOPadInOut30mA.01c2p.c2p_en1 | 0.02 | 3 | stage 4, loose | default, loose | judged | pad.sq | 9.36035e-14 | 9.37888e-14 | 0.198 |
 | em | sg13g2_IOPadInOut30mA.10c2p.c2p_en1 | 0.02 | 3 | stage 3, loose | default, loose | judged | iovdd.sq | 1.53611e-13 | 1.54258e-13 | 0.421 |
 | em | sg13g2_IOPadInOut30mA.01c2p_en.c2p1 | 0.02 | 3 | stage 4, loose | default, loose | judged | iovss.peak | -0.000322555 | -0.000282761 | 0.301 |
@@ -37,12 +37,12 @@ Written by the bench `model_correction` (`python3 -m padrate.correction`), which
 | em | sg13g2_IOPadInOut30mA.10c2p_en.c2p0 | 0.02 | 3 | stage 1, fast | zero_gmin, fast | judged | vdd.charge | 6.47261e-14 | 6.47273e-14 | 0.002 |
 | em | sg13g2_IOPadInOut30mA.01pad.c2p_en0.c2p0 | 0.12 | 0.096 | stage 1, fast | default, fast | judged | p2c.peak | -0.000768841 | -0.000768582 | 0.034 |
 | em | sg13g2_IOPadInOut30mA.10pad.c2p_en0.c2p0 | 0.12 | 0.096 | default gmin, fast, reached window | settled, fast | judged | p2c.sq | 5.03887e-17 | 5.04012e-17 | 0.025 |
-| em | sg13g2_IOPadOut30mA.01c2p | 0.02 | 14 | stage 2, fast | default, fast | judged | vss.charge | -2.58731e-12 | -2.58393e-12 | 0.007 |
+| em | sg13g2_IOPadOut30mA.01c2p | 0.02 | 14 | stage 2, fast | default, fast | judged | vss.charge | -2.58666e-12 | -2.58361e-12 | 0.007 |
 | em | sg13g2_IOPadOut30mA.10c2p | 0.02 | 14 | stage 3, loose | default, loose | judged | pad.sq | 7.96857e-13 | 7.98173e-13 | 0.165 |
 | em | sg13g2_IOPadOut4mA.01c2p | 0.02 | 3 | stage 2, fast | default, fast | judged | iovss.peak | 0.000215376 | 0.000213434 | 0.051 |
 | em | sg13g2_IOPadOut4mA.10c2p | 0.02 | 3 | stage 3, alternate | default, alternate | judged | pad.peak | 0.00378433 | 0.00380563 | 0.563 |
 | em | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 3 | stage 2, fast | default, fast | judged | iovss.peak | 0.000559444 | 0.000558401 | 0.009 |
-| em | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 3 | stage 3, loose | default, loose | judged | pad.sq | 8.25273e-14 | 8.27229e-14 | 0.237 |
+| em | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 3 | stage 3, loose | default, loose | judged | pad.sq | 8.25279e-14 | 8.27229e-14 | 0.236 |
 | em | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 3 | stage 0, fast | default, fast | judged | iovss.charge | -1.94019e-13 | -1.93377e-13 | 0.006 |
 | em | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 3 | stage 3, loose | default, loose | judged | pad.peak | 0.0127542 | 0.0128076 | 0.418 |
 | em | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 3 | stage 1, fast | zero_gmin, fast | judged | vdd.charge | 6.52148e-14 | 6.52149e-14 | 0.000 |
@@ -53,7 +53,7 @@ The gate holds the figures of the paths that each vector activates, each on the 
 | item | worst pin figure | ratio |
 |---|---|---|
 | sg13g2_IOPadIn.01pad | pad.sq | 1.110 |
-| sg13g2_IOPadIn.10pad | pad.sq | 1.349 |
+| sg13g2_IOPadIn.10pad | pad.sq | 0.353 |
 | sg13g2_IOPadInOut30mA.01c2p.c2p_en1 | iovdd.sq | 0.405 |
 | sg13g2_IOPadInOut30mA.10c2p.c2p_en1 | iovss.sq | 0.344 |
 | sg13g2_IOPadInOut30mA.01c2p_en.c2p1 | iovdd.sq | 0.351 |
@@ -62,7 +62,7 @@ The gate holds the figures of the paths that each vector activates, each on the 
 | sg13g2_IOPadInOut30mA.10c2p_en.c2p0 | iovss.sq | 0.238 |
 | sg13g2_IOPadInOut30mA.01pad.c2p_en0.c2p0 | pad.sq | 0.438 |
 | sg13g2_IOPadInOut30mA.10pad.c2p_en0.c2p0 | iovss.charge | 0.110 |
-| sg13g2_IOPadOut30mA.01c2p | vss.charge | 0.007 |
+| sg13g2_IOPadOut30mA.01c2p | iovdd.sq | 0.007 |
 | sg13g2_IOPadOut30mA.10c2p | iovss.peak | 0.303 |
 | sg13g2_IOPadOut4mA.01c2p | iovss.peak | 0.050 |
 | sg13g2_IOPadOut4mA.10c2p | pad.peak | 0.547 |
@@ -74,6 +74,7 @@ The gate holds the figures of the paths that each vector activates, each on the 
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | vss.sq | 0.300 |
 
 The kit's models complete no event of these vectors, so each is compared over the window that both runs reach:
+- sg13g2_IOPadIn.10pad at 0.12 ns and 0.096 pF: to 0.716 ns after the edge (aborted kit run)
 - sg13g2_IOPadInOut30mA.10pad.c2p_en0.c2p0 at 0.12 ns and 0.096 pF: to 0.716 ns after the edge (aborted kit run)
 
 Not judged by the gate:
