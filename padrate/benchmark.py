@@ -315,79 +315,6 @@ def model_tasks(count, events, header):
     return [dict(task, number=number) for number, task in enumerate(tasks)]
 
 
-def _metered(run):
-    """The worker's task function, adding to each record the worker's CPU from task to record and the session's
-    ngspice version. It makes the records of failures that _serve would make, so they carry the CPU too."""
-    version = {}
-
-    def metered(task):
-        start = time.process_time()
-        try:
-            record = run(task)
-        except ngspice.SessionHung as error:
-            record = dict(task, failure=f"SessionHung: {error}", hung=error.attempt)
-        except models.ModelError:
-            raise
-        except Exception as error:
-            record = dict(task, failure=f"{type(error).__name__}: {error}")
-        record["task_cpu"] = time.process_time() - start
-        if "failure" not in record:
-            version.setdefault("ngspice", library_version(characterize._worker["state"].session))
-        record["ngspice"] = version.get("ngspice")
-        return record
-    return metered
-
-
-def _serve_metered(root, corner_name, index, connection, diodes):
-    characterize._run_task = _metered(characterize._run_task)
-    characterize._serve(root, corner_name, index, connection, diodes)
-
-
-class _Booked:
-    """A worker's pipe that books each send of a task and the CPU of each record that comes back. The pool sends a
-    task again after a hung run or a dead worker and keeps only the last record, so the earlier tries are counted
-    here."""
-
-    def __init__(self, connection, ledger):
-        self.connection, self.ledger = connection, ledger
-
-    def fileno(self):
-        return self.connection.fileno()
-
-    def send(self, task):
-        if task is not None:
-            self.ledger[task["number"]]["sent"] += 1
-        self.connection.send(task)
-
-    def recv(self):
-        record = self.connection.recv()
-        self.ledger[record["number"]]["cpu"].append(record.get("task_cpu"))
-        return record
-
-
-class MeteredPool(characterize.Pool):
-    """The build's pool, with the CPU of every task booked by its workers."""
-
-    def __init__(self, *arguments, **options):
-        self.ledger = collections.defaultdict(lambda: {"sent": 0, "cpu": []})
-        super().__init__(*arguments, **options)
-
-    def _spawn(self):
-        self.started += 1
-        mine, theirs = self.context.Pipe()
-        process = self.context.Process(target=_serve_metered, daemon=True,
-                                       args=(self.root, self.corner_name, self.started, theirs, self.diodes))
-        process.start()
-        return {"process": process, "connection": _Booked(mine, self.ledger), "task": None}
-
-    def task_cpu(self, number):
-        """CPU s of a task over all its tries, or None where a worker died with it."""
-        entry = self.ledger[number]
-        if entry["sent"] != len(entry["cpu"]):
-            return None
-        return measured_sum(entry["cpu"])
-
-
 @dataclass
 class Side:
     name: str
@@ -399,7 +326,7 @@ class Side:
 def run_side(side, tasks, root, workers):
     load = os.getloadavg()[0]
     started = time.perf_counter()
-    pool = MeteredPool(root / side, CORNER, workers, side)
+    pool = characterize.Pool(root / side, CORNER, workers, side)
     try:
         records = pool.run(tasks)
     finally:
@@ -413,7 +340,6 @@ def run_side(side, tasks, root, workers):
         if record.get("diodes") != side:
             raise models.ModelError(f"{characterize._label(record)} ran with the {record.get('diodes')} diode models "
                                     f"in the {side} pool")
-        record["task_cpu"] = pool.task_cpu(record["number"])
     return Side(side, sorted(records, key=lambda record: record["number"]), wall, load)
 
 
@@ -844,14 +770,13 @@ def main(argv=None):
               f"peak RSS {memory['session']:.0f} MB session, {memory['child']:.0f} MB largest child", flush=True)
 
     if arguments.part in ("models", "both"):
+        versions.setdefault("binary", binary_version())
         tasks = model_tasks(arguments.points, arguments.events, header)
         shutil.rmtree(models_folder, ignore_errors=True)
         sides = []
         for side in SIDES:
             print(f"{side} diode models, {len(tasks)} tasks on {arguments.workers} workers", flush=True)
             sides.append(run_side(side, tasks, models_folder, arguments.workers))
-            versions.update({f"{side} workers": record.get("ngspice") for record in sides[-1].records
-                             if record.get("ngspice")})
             for kind, noun in (("timing", "point"), ("em", "event")):
                 summary = summarise(record for record in sides[-1].records if record["kind"] == kind)
                 if summary["count"]:

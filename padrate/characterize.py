@@ -304,6 +304,7 @@ def _serve(root, corner_name, index, connection, diodes, netlist=None):
         task = connection.recv()
         if task is None:
             return
+        started = time.process_time()
         try:
             record = _run_task(task)
         except ngspice.SessionHung as error:
@@ -312,7 +313,7 @@ def _serve(root, corner_name, index, connection, diodes, netlist=None):
             record = dict(task, fatal=str(error))
         except Exception as error:
             record = dict(task, failure=f"{type(error).__name__}: {error}")
-        record["diodes"] = diodes
+        record.update(diodes=diodes, task_cpu=time.process_time() - started)
         connection.send(record)
 
         # a hung session cannot run again, so the pool starts a fresh worker in its place
@@ -325,7 +326,8 @@ class Pool:
     """Worker processes, each with its own ngspice session and run folder.
 
     A worker that dies takes its point with it: the point is tried once more on a fresh worker, and is recorded
-    as failed if that one dies too.
+    as failed if that one dies too. Each record's task_cpu is the worker CPU of the task over all its tries, None where
+    a worker died with one.
     """
 
     def __init__(self, root, corner_name, workers=None, diodes=models.CORRECTED, netlist=None):
@@ -377,11 +379,12 @@ class Pool:
                         record = None
                 if record is None and (worker["connection"] in ready or worker["process"].sentinel in ready):
                     worker["process"].join(timeout=5)
-                    key = repr(sorted(task.items()))
+                    key = repr(sorted((name, value) for name, value in task.items() if name != "spent"))
                     crashes[key] = crashes.get(key, 0) + 1
                     self.live[self.live.index(worker)] = self._spawn()
                     if crashes[key] < 2:
-                        waiting.insert(0, task)
+                        # the dead try's CPU is lost with its worker
+                        waiting.insert(0, dict(task, spent=None))
                         print(f"worker died on {_label(task)}; trying it again", file=out, flush=True)
                         continue
                     record = dict(task, failure=f"worker died twice (exit {worker['process'].exitcode})")
@@ -402,11 +405,13 @@ class Pool:
                         if _same_edge(other, task):
                             waiting[index] = _excluding(other, record["hung"])
                 if "hung" in record and len(excluded) < HUNG_RETRIES:
-                    waiting.insert(0, _excluding(task, record["hung"]))
+                    waiting.insert(0, dict(_excluding(task, record["hung"]),
+                                           spent=_added(task.get("spent", 0.0), record.get("task_cpu"))))
                     print(f"a run hung on {_label(task)} ({record['hung']}); going on without it", file=out,
                           flush=True)
                     continue
                 record.setdefault("diodes", self.diodes)
+                record["task_cpu"] = _added(record.pop("spent", 0.0), record.get("task_cpu"))
                 results.append(record)
                 self.done += 1
                 value = record.get("capacitance") if record["kind"] == "capacitance" else record.get("delay")
@@ -432,6 +437,11 @@ class Pool:
                     pass
         for worker in self.live:
             worker["process"].join(timeout=30)
+
+
+def _added(spent, cpu):
+    """CPU s of a task over its tries, or None where a try's is unknown."""
+    return None if spent is None or cpu is None else spent + cpu
 
 
 def _same_edge(task, other):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, build, characterize, kit, models, spec, vectors
+from . import arcs, build, characterize, kit, measure, models, spec, vectors
 from .arcs import EDGES
 from .decks import em
 from .tables import bound
@@ -131,7 +131,7 @@ def reached_figures(waveforms, until):
     for pin, current in waveforms["currents"].items():
         current = np.asarray(current, dtype=float)
         values = np.append(current[inside], np.interp(until, time, current))
-        figures[(pin, "peak")] = float(values[np.argmax(np.abs(values))])
+        figures[(pin, "peak")] = measure.peak(values)
         figures[(pin, "charge")] = float(np.trapezoid(values, cut))
         figures[(pin, "sq")] = float(np.trapezoid(values * values, cut))
     return figures
@@ -139,26 +139,28 @@ def reached_figures(waveforms, until):
 
 # Runs
 
+def kit_recipe_first(entry):
+    return ",".join([entry["recipe"]] + [name for name in characterize.ngspice.RECIPES if name != entry["recipe"]])
+
+
 def timing_task(entry, side):
     """The kit's point at its listed stage and recipe alone; the corrected point by the build's method, with the
     kit's recipe first."""
-    order = [entry["recipe"]] + [name for name in characterize.ngspice.RECIPES if name != entry["recipe"]]
     task = {"kind": "timing", "arc": entry["arc"], "edge": entry["edge"], "slew": entry["slew"], "load": entry["load"],
             "external": entry["load"], "role": "gate", "exclude": ""}
     if side == models.KIT:
         return dict(task, start=entry["stage"], recipes=entry["recipe"], only=True)
-    return dict(task, start=0, recipes=",".join(order))
+    return dict(task, start=0, recipes=kit_recipe_first(entry))
 
 
 def em_task(entry, side):
-    order = [entry["recipe"]] + [name for name in characterize.ngspice.RECIPES if name != entry["recipe"]]
     task = {"kind": "em", "vector": entry["vector"], "slew": entry["slew"], "load": entry["load"],
             "temp": entry["temp"], "external": entry["load"], "exclude": ""}
     if entry["window"] == "reached":
         return dict(task, kind="reach", recipes=entry["recipe"])
     if side == models.KIT:
         return dict(task, start=entry["stage"], recipes=entry["recipe"], only=True)
-    return dict(task, start=0, recipes=",".join(order))
+    return dict(task, start=0, recipes=kit_recipe_first(entry))
 
 
 def run_side(side, tasks, folder, corner_name, workers, netlist):

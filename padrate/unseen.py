@@ -53,8 +53,7 @@ cload {pin} 0 {load:.6g}
 .control
 set num_threads=1
 save v({related}) v({pin})
-showmod #darea : tt
-showmod #dperim : tt
+{showmod}
 stop after {limit}
 stop when time > {end:.6g} when v({pin}) {relation} {settle:.6g}
 tran {step:g} {stop:.6g} 0 {step:g}
@@ -103,8 +102,7 @@ vpull pullrail 0 {rail:g}
 .control
 set num_threads=1
 save v({related}) i(vprobe)
-showmod #darea : tt
-showmod #dperim : tt
+{showmod}
 stop when time > {before:g}
 tran {step:g} {stop:.6g} 0 {step:g}
 let floor = {share:g} * i(vprobe)[length(time) - 1]
@@ -200,7 +198,7 @@ def point_job(settings, corner, header, arc, edge, slew, external, ports, folder
 
     name = f"{label}_{recipe}_{gmin or 0:g}"
     return {"name": name, "folder": str(folder), "kind": kind, "diodes": settings["diodes"],
-            "deck": DECKS[kind].format(data=f"{name}.data", **values),
+            "deck": DECKS[kind].format(data=f"{name}.data", showmod="\n".join(models.SHOWMOD), **values),
             "end": end, "stop": stop, "settle": settle, "rising": edge == "rise", "input_rising": input_rising,
             "input_swing": input_swing, "output_swing": output_swing, "thresholds": levels}
 

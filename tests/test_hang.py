@@ -204,6 +204,9 @@ def _serve_scripted(root, corner_name, index, connection, *sides):
             log.write(f"{index} {external:g} {name}\n")
         if f"{external:g} {name}" in hangs:
             raise ngspice.SessionHung(f"{name} hangs by script", name)
+        if f"{external:g} dies" in hangs and not (root / "died").exists():
+            (root / "died").write_text("")
+            os._exit(9)
         return {"delay": 1.0, "transition": 0.5}, {"recipe": recipe, "gmin": gmin or 0.0, "status": "settled",
                                                    "points": 1, "cpu": 0.0}
 
@@ -259,6 +262,7 @@ def test_pool_hangs_within_retries(tmp_path, monkeypatch):
     assert "failure" not in record and "hung" not in record
     assert record["delay"] == 1.0
     assert record["exclude"] == ",".join(hung)
+    assert record["task_cpu"] >= 0 and "spent" not in record
     assert out.getvalue().count("going on without it") == len(hung)
     assert pool.started == len(hung) + 1
 
@@ -298,6 +302,26 @@ def test_pool_replaces_a_dead_worker(tmp_path, monkeypatch):
     assert records[0]["delay"] == 1.0
     assert pool.started == 2
     assert {index for index, _, _ in _runs(tmp_path)} == {"2"}
+
+
+def test_task_cpu_lost_with_a_worker_that_died_on_it(tmp_path, monkeypatch):
+    print("a worker that dies on its point once: the point completes on a fresh one, its CPU unknown")
+    pool = _pool(tmp_path, monkeypatch, [(5.0, "dies")])
+    try:
+        records = pool.run([_task(5.0), _task(1.0)], out=io.StringIO())
+    finally:
+        pool.close()
+    by_load = {record["load"]: record for record in records}
+    assert by_load[5.0]["delay"] == 1.0 and by_load[5.0]["task_cpu"] is None
+    assert by_load[1.0]["task_cpu"] >= 0
+
+
+def test_cpu_over_tries():
+    print("CPU of tries added up, unknown once any try's is")
+    assert characterize._added(0.0, 1.5) == 1.5
+    assert characterize._added(2.0, 1.5) == 3.5
+    assert characterize._added(None, 1.5) is None
+    assert characterize._added(2.0, None) is None
 
 
 def test_pool_after_a_worker_slow_to_close(tmp_path, monkeypatch):
