@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import arcs, build, kit, library, models, store, tables
+from . import arcs, build, kit, library, limits, models, spec, store, tables
 
 RELEASE_CORNERS = ["typ_1p2V_3p3V_25C"]
 
@@ -65,8 +65,9 @@ def main(argv=None):
                 print(f"left out: {entry['arc']} {entry['table']}, kit median {entry['median_pct']:.1f} %")
             for entry in findings["failed"]:
                 print(f"left out: {entry['arc']}, failed points: {'; '.join(entry['points'])}")
+        print(f"wrote {limits.write(arguments.root)}")
     except (kit.KitError, library.LibraryError, tables.TableError, models.ModelError, store.StoreError,
-            FileNotFoundError) as error:
+            spec.SpecError, FileNotFoundError) as error:
         print(f"padrate: {error}", file=sys.stderr)
         return 1
     return 0

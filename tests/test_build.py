@@ -60,6 +60,14 @@ def test_median_report_and_histograms(built):
         assert (folder / f"median_{arc_class.replace(' ', '_')}.png").stat().st_size > 0
 
 
+def test_build_writes_the_electromigration_limits(sample_build):
+    text = (ROOT / "reports" / "em_limits.md").read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| sg13g2_IOPadOut30mA | charge |"))
+    print(row)
+    assert "| Metal2 | 8 x 0.61 um = 4.88 um | 9.76 |" in row
+    assert text == Path("reports/em_limits.md").read_text(), "the committed report differs from the build's"
+
+
 def test_zero_gmin_extrapolation_against_default_runs(sample_build):
     timing = pd.read_parquet(store.folder(ROOT, CORNER) / "timing.parquet")
     accuracy = spec.timing()

@@ -22,9 +22,9 @@ This release builds the five pads of the first release at the typical corner, ty
 
 Every pin carries its capacitance where the kit writes one, and every output pad its max_capacitance. padrate also
 measures the electromigration currents of every cell per activation vector over the temperature axis of
-`spec/em.toml`. Their current limits, frequency tables and written forms (ALF, Liberty electromigration groups), the
-slow and fast corners, Verilog, SDF and the datasheet plots are not built yet. `signoff/pending` lists each of them
-with its reason.
+`spec/em.toml`, and takes each path's current limit from the kit's process specification and the pad layouts. The
+frequency tables and written forms (ALF, Liberty electromigration groups), the slow and fast corners, Verilog, SDF and
+the datasheet plots are not built yet. `signoff/pending` lists each of them with its reason.
 
 ## The diode correction
 
@@ -60,7 +60,8 @@ fails CI on a miss. `doc/method.md` (Diode models) gives the method and its limi
 ## Install
 
 You need a machine with the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with its shared library (`libngspice.so`),
-OpenSTA (`sta`), Yosys and Python 3.11. Install padrate and its Python packages from the project's root:
+OpenSTA (`sta`), Yosys, pdftotext (Debian's poppler-utils) and Python 3.11. Install padrate and its Python packages,
+the KLayout module among them, from the project's root:
 
     pip install .
 
@@ -84,6 +85,7 @@ correction's rule does not match, or a store that mixes both diode models stops 
 | build/measurements/CORNER/ | every timing point and electromigration event with its recipe, gmin pair, attempts, diode models and deck hash (parquet), and the final grids |
 | build/lib/padrate_CORNER.lib | the Liberty library |
 | build/reports/CORNER/ | the kit median by arc class (Markdown, CSV and one histogram per class), the findings, the electromigration currents, and the reports of the signoff benches |
+| build/reports/em_limits.md | each path's current limit, its binding cut and the cut's citation |
 | build/runs/ | each worker's run folder with its rendered decks, and the corrected diode files (`models/`) |
 
 The CI sample holds every arc of sg13g2_IOPadOut4mA, sg13g2_IOPadIn, sg13g2_IOPadOut30mA and sg13g2_IOPadTriOut16mA,
@@ -96,9 +98,22 @@ Three more tools:
     python3 -m padrate.survey --store build # every recipe at every gmin on each arc's grid corners
     python3 -m padrate.benchmark            # session against process per point, kit's diodes against corrected
     python3 -m padrate.correction --probe   # write the gate's fixed list from runs of the kit's models
+    python3 -m padrate.limits               # print the electromigration limit report
+    python3 -m padrate.density              # print the parsed current density rows
 
 The survey counts how often the points of each store given by `--store` still needed the gmin ladder, and
 `--kit-models` runs it, like the build, with the kit's own diode models (report `completion_CORNER_kit.md`).
+
+## Electromigration limits
+
+A path's limit is the least over the cuts across the conductors it runs through. Each cut holds the whole path
+current: the net's contacts on the clamp drains or sources, the vias of each layer between those contacts and the
+pin, lines across the Metal2 straps that carry the pad current from the clamp fingers to the pad strip, the strip
+itself, and each supply rail at the cell's edge. The straps get lines and Metal1 does not, because Metal1 in the
+fingers carries its current up through the contacts and vias stacked along it. The density rows are read from the
+kit's SG13G2 Process Specification, section 2.15, and hold for 11 years at 105 C. Black's equation with the inputs of
+`spec/em.toml` moves them to other temperatures. `doc/method.md` (Electromigration limits) gives the rules and the
+figures. On both 30 mA pads the eight 0.61 um Metal2 straps bind at 9.76 mA.
 
 ## Results
 
@@ -107,6 +122,7 @@ The survey counts how often the points of each store given by `--store` still ne
 | `reports/kit_median_typ_1p2V_3p3V_25C.md`, `..._full.md` | median error against the kit's tables by arc class, CI sample and full build |
 | `reports/unseen_typ_1p2V_3p3V_25C.md`, `..._full.md` | delays and slews at points that no table saw, against plain ngspice |
 | `reports/em_currents_typ_1p2V_3p3V_25C.md`, `..._full.md` | electromigration currents per vector, path and pin |
+| `reports/em_limits.md` | electromigration current limit of every path with its binding cut, every cut and the density rows |
 | `reports/model_correction_typ_1p2V_3p3V_25C.md` | the diode correction against the kit's models |
 | `reports/completion_typ_1p2V_3p3V_25C.md`, `..._kit.md` | completion of every recipe and gmin, corrected and kit diode models |
 | `reports/benchmark.md` | CPU per point and per event |

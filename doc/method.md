@@ -268,6 +268,72 @@ still stalled that event at 2e-9 and 4e-9 S. The project's own event deck with t
 the event completes at the default gmin, at 2e-9 S and at 4e-9 S, each in about 1 CPU s with 1063 accepted points, and
 its pad charge is 9.9 pC, the load's 3 pF times 3.3 V (a session of `padrate.decks.em.run` at the three gmin values).
 
+## Electromigration limits
+
+Each path's current limit is taken at a cut across the path, where the whole path current crosses. The kit's density
+limits come from the SG13G2 Process Specification (Rev. 1.2), section 2.15 Maximum Current Densities, which
+`padrate/density.py` finds among the kit's documents by its title, reads with pdftotext and parses row by row. Each
+metal has a current for narrow lines and a density above a width, so every strap crossed by a cut gets its own width's
+rule. Each contact and via layer has a current per cut. All rows hold for 11 years at 105 C. `padrate/layout.py`
+reads the pad cells from the kit's sg13g2_io GDS with the KLayout Python module, flattens each cell and extracts its
+nets and MOS transistors, and `padrate/limits.py` evaluates the cuts, picks each path's least and writes
+`reports/em_limits.md`.
+
+The extraction follows the kit's LVS deck where it matters. Activ is split into source, drain and gate by GatPoly and
+pSD, because raw Activ joined to the contacts merges pad, iovdd and iovss into one net. Poly under the resistor
+markers is not a conductor. Nets are found by the position of each top-level pin shape (datatype 2 of each metal),
+named by the label (datatype 25) that the shape holds; the TEXT layer's labels are not read. Every output cell has two
+iovdd nets (the clamp rail and the level shifter's rail) and an iovss rail without transistors, so the clamp rails are
+the nets on the far side of the transistors whose drain is the pad, and the level shifter's rail is the other iovdd
+net that holds transistors.
+
+| path | conductors |
+|---|---|
+| charge | iovdd clamp rail, pad on the PMOS side |
+| discharge | pad on the NMOS side, iovss clamp rail |
+| short circuit (rise and fall) | iovdd clamp rail, pad between the clamps, iovss clamp rail |
+| gate drive | iovdd level-shifter rail, vss |
+| core supply | vdd |
+| p2c stage | vdd, vss, p2c |
+
+These cuts are evaluated on every conductor:
+
+| cut | taken where | why |
+|---|---|---|
+| contacts | the net's contacts on transistor sources and drains (PMOS or NMOS as the path enters them) | every path current leaves the metal there; contacts on taps and diodes carry none of it |
+| vias of each layer | the net's vias that join metal reached from those contacts to metal that reaches the pin | a via on a branch that ends elsewhere carries none of the path current |
+| lines across the pad's straps | horizontal lines between the pad strip and the nearest clamp drain, or between the NMOS and PMOS drains for the short circuit; the line crossing the least metal binds | the pad current runs along the Metal2 straps from the fingers to the strip |
+| the pin's own line | across the pad strip (or p2c's strap) on every layer | the current enters there |
+| rail at the cell edge | a vertical line just inside the cell across the net's rail shapes on every layer | all of the cell's supply current crosses it if the ring feeds the cell from one side |
+| straps below a rail | a line across each strap between its lower and upper vias, in parallel | only where the two groups of vias lie apart along the strap, so the strap carries the current along |
+
+Metal1 gets no line cut, because in the clamp fingers each drain strap carries its current up through contacts and
+Via1 stacked along its length, and no line across Metal1 carries the whole path current. For the same reason a strap
+whose lower and upper vias overlap along its length gets no line cut. The pad is taken to be fed from the bond pad on
+TopMetal2, so the strip's vias from Via2 to TopVia2 are in series with the pad path. This is the cautious choice,
+because the bond pad lies outside the kit. The supply rails abut their neighbours on every rail layer, so their
+cut counts stop at the lowest rail layer.
+
+The binding cuts of the 30 mA pads are the eight 0.61 um Metal2 straps between the strip and the clamps (4.88 um,
+9.76 mA at 105 C), on the charge, discharge and short-circuit paths. The narrowest Metal2 is 0.61 um on Out4mA
+(1.22 mA) and 2.44 um on TriOut16mA (4.88 mA), at the PMOS clamp. The Out30mA pad net holds 1380 contacts, of which
+304 lie on the PMOS drains and 104 on the NMOS drains, with Via1 752 (480 on the PMOS fingers' straps, 176 on the
+NMOS ones and the rest on the diodes), Via2 858, Via3 and Via4 70 each, and TopVia1 and TopVia2 35 each. Its Via3 count (70) is equal by
+extraction, on the route and by a plain region query over the strip, and the strip's widths (70 um on each of six
+layers) equal the pad pin of the kit's LEF. The LEF draws only the strip, so the binding straps cannot be checked
+against it. The gate drive binds at the two Via1 cuts (0.8 mA) that join the level shifter's Metal1 rail to the
+0.61 um Metal2 strap that comes down from the iovdd rail. These figures are from `python3 -m padrate.limits`, whose
+report `padrate write` also writes.
+
+The supply nets of the level shifters, the gate decode and the input stage feed several stages on one Metal1 rail.
+Their contact cut counts the contacts of every stage, while the measured current is the pin's total, so a stage that
+carries most of it through few contacts could bind lower. This stands on `signoff/pending`.
+
+Temperature moves the limit by Black's equation, with the activation energy (0.9 eV), current exponent (2) and
+reference temperature (105 C) of `spec/em.toml`, since the kit gives none. The factor on the 105 C limit is
+exp(Ea / (n k) (1/T - 1/T_ref)): 0.4997 at 125 C and 40.66 at 25 C. A limit that does not fall as the temperature
+rises stops the run.
+
 ## Accuracy
 
 The written tables are compared with the kit's sg13g2_io tables at the kit's grid points, and the report gives the
