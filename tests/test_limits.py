@@ -227,3 +227,14 @@ def test_strap_line_lies_between_its_cuts_or_is_absent(overlap):
 
 def pad_box(box):
     return db.Box(*(round(value * 1000) for value in box))
+
+
+def test_binding_straps_by_a_plain_region_query(kit_layout, out30, densities):
+    found, _ = limits.path_limits(out30, densities)
+    y = float(found["discharge"].cut.where.split("y = ")[1].split(" um")[0])
+    cell = kit_layout.cell(limits.CHECK_CELL)
+    metal2 = db.Region(cell.begin_shapes_rec(kit_layout.layer(*layout.METALS["Metal2"]))).merged()
+    line = db.Region(pad_box((0, y, 80, y + 0.001)))
+    widths = sorted(round(polygon.bbox().width() * kit_layout.dbu, 3) for polygon in (metal2 & line).each())
+    print(f"Metal2 crossed at y = {y} um with no connectivity: {widths}")
+    assert widths == [0.61] * 8

@@ -282,7 +282,9 @@ nets and MOS transistors, and `padrate/limits.py` evaluates the cuts, picks each
 The extraction follows the kit's LVS deck where it matters. Activ is split into source, drain and gate by GatPoly and
 pSD, because raw Activ joined to the contacts merges pad, iovdd and iovss into one net. Poly under the resistor
 markers is not a conductor. Nets are found by the position of each top-level pin shape (datatype 2 of each metal),
-named by the label (datatype 25) that the shape holds; the TEXT layer's labels are not read. Every output cell has two
+named by the label (datatype 25) that the shape holds. Labels on the TEXT layer are not read. Every pin shape of the five
+cells holds exactly one label, and a shape with none or with two stops the run. TriOut16mA's pad strip has a
+TopMetal1 label in this kit, at (40, 1.5) um. Every output cell has two
 iovdd nets (the clamp rail and the level shifter's rail) and an iovss rail without transistors, so the clamp rails are
 the nets on the far side of the transistors whose drain is the pad, and the level shifter's rail is the other iovdd
 net that holds transistors.
@@ -321,7 +323,8 @@ The binding cuts of the 30 mA pads are the eight 0.61 um Metal2 straps between t
 NMOS ones and the rest on the diodes), Via2 858, Via3 and Via4 70 each, and TopVia1 and TopVia2 35 each. Its Via3 count (70) is equal by
 extraction, on the route and by a plain region query over the strip, and the strip's widths (70 um on each of six
 layers) equal the pad pin of the kit's LEF. The LEF draws only the strip, so the binding straps cannot be checked
-against it. The gate drive binds at the two Via1 cuts (0.8 mA) that join the level shifter's Metal1 rail to the
+against it. A plain query of all Metal2 along the discharge path's binding line (y = 5.875 um), with no connectivity,
+crosses the same eight 0.61 um straps (`tests/test_limits.py`). The gate drive binds at the two Via1 cuts (0.8 mA) that join the level shifter's Metal1 rail to the
 0.61 um Metal2 strap that comes down from the iovdd rail. These figures are from `python3 -m padrate.limits`, whose
 report `padrate write` also writes.
 
