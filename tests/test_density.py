@@ -86,6 +86,22 @@ def test_line_limit(limits, layer, width, current, name):
     assert limits.line_rule(layer, width).name == name
 
 
+def test_every_width_boundary(limits):
+    # each narrow-line row: refused just below its range, flat inside it, density just past it
+    narrow_rows = [row for row in limits.rows if row.narrow]
+    assert [row.layer for row in narrow_rows] == ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    for row in narrow_rows:
+        density_row = next(other for other in limits.rows if other.layer == row.layer and not other.narrow)
+        print(f"{row.layer}: {row.name} {row.width_min:g} to {row.width_max:g} um, then {density_row.name}")
+        with pytest.raises(density.DensityError, match="below"):
+            limits.line_limit_ma(row.layer, row.width_min - 0.001)
+        assert limits.line_rule(row.layer, row.width_min) is row
+        assert limits.line_rule(row.layer, row.width_max) is row
+        assert limits.line_rule(row.layer, row.width_max + 0.001) is density_row
+        assert limits.line_limit_ma(row.layer, row.width_max + 0.001) == pytest.approx(
+            density_row.value * (row.width_max + 0.001))
+
+
 @pytest.mark.parametrize("layer, width, message", [
     ("Metal1", 0.159, "below 0.16 um.*IMAXM1"),
     ("Metal2", 0.199, "below 0.2 um.*IMAXM2"),
