@@ -185,11 +185,15 @@ class PadLayout:
     def nets_named(self, name):
         return sorted({pin.net for pin in self.pins_named(name)})
 
-    def pad_net(self):
-        nets = self.nets_named("pad")
+    def net_named(self, name):
+        """The one net that the pins of a name lie on."""
+        nets = self.nets_named(name)
         if len(nets) != 1:
-            raise LayoutError(f"{self.name}: pad pins lie on {len(nets)} nets")
+            raise LayoutError(f"{self.name}: {name} pins lie on {len(nets)} nets")
         return nets[0]
+
+    def pad_net(self):
+        return self.net_named("pad")
 
     def driver_nets(self, kind):
         """The nets on the far side of the transistors of one type whose drain or source is the pad."""
@@ -207,9 +211,6 @@ class PadLayout:
         for kind in kinds:
             found += contacts.interacting(self.diffusion[kind])
         return found
-
-    def rail_layers(self, cluster_id):
-        return [pin.layer for pin in self.pins if pin.net == cluster_id]
 
     def route(self, cluster_id, contacts, top, pin=None):
         """Cut counts, metal pieces and cuts between a net's device contacts and its layer top.

@@ -121,15 +121,9 @@ class CellCuts:
                 raise LayoutError(f"{pad.name}: {len(nets)} iovdd nets other than the clamp rail hold transistors")
             return self._rail(conductor, nets[0], "np")
         if conductor in ("vdd", "vss"):
-            nets = pad.nets_named(conductor)
-            if len(nets) != 1:
-                raise LayoutError(f"{pad.name}: {conductor} pins lie on {len(nets)} nets")
-            return self._rail(conductor, nets[0], "np")
+            return self._rail(conductor, pad.net_named(conductor), "np")
         if conductor == "p2c":
-            nets = pad.nets_named("p2c")
-            if len(nets) != 1:
-                raise LayoutError(f"{pad.name}: p2c pins lie on {len(nets)} nets")
-            return self._edge_pin(conductor, nets[0], "np", "p2c")
+            return self._edge_pin(conductor, pad.net_named("p2c"), "np", "p2c")
         raise LimitError(f"no conductor {conductor}")
 
     def _contacts(self, conductor, net, kinds):
@@ -368,8 +362,7 @@ def report(densities, found, cell_cuts, check, em=None):
             lines.append(f"| {cell} | {path} | {limit.cut.conductor} | {limit.cut.where} | {limit.cut.layer} | "
                          f"{_amount(limit.cut)} | {limit.limit_ma:.4g} | {_citation(densities, limit.rule)} |")
 
-    factors = [black_factor(temperature, em) for temperature in temperatures]
-    scaled(1.0, temperatures, em)
+    factors = scaled(1.0, temperatures, em)
     low, high = em["temperature"]["model_range_c"]
     lines += [
         "",
