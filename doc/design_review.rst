@@ -4,8 +4,9 @@ Design review findings
 padrate characterises the IHP SG13G2 I/O pads from the kit's own transistor netlists with ngspice and writes Liberty.
 The five pads of the first release are built at typ_1p2V_3p3V_25C, with their combinational, three-state enable and
 disable, and pad to p2c arcs; the CI sample writes sg13g2_IOPadInOut30mA with its pins and capacitances only, and the
-full build (``padrate build``) its arcs. Electromigration, Verilog, SDF, the pad ring, the slow and fast corners and
-the planted faults come later. A finding whose part comes later reads "not built yet", and where ``signoff/pending``
+full build (``padrate build``) its arcs. The electromigration currents, limits and frequency tables are written as an
+ALF model and as Liberty electromigration groups. Verilog, SDF, the pad ring, the slow and fast corners and the
+remaining planted faults come later. A finding whose part comes later reads "not built yet", and where ``signoff/pending``
 has a row that keeps the part open, the cell names that row so that you can follow it there.
 
 The first table holds the twelve findings of the design review of the architecture and its two lesser findings. The
@@ -50,16 +51,22 @@ Findings of the design review of the architecture
      - The EM limit of the Out30mA pad taken from its narrowest drawn width and from one clamp finger's strap makes
        every frequency table 15 to 25 times too low. Via rows have no width at all.
      - high
-     - Not built yet: the limit at a cut across each path, from summed widths times each layer's density and cut
-       counts times the per-cut limit (em:activation_vectors).
-     - Not built yet: one cut of one pad against a hand count.
+     - Each path's limit is taken at cuts across it: each strap a line crosses by its own width's rule, contacts and
+       vias by count times the per-cut limit, and the least cut binds (``padrate/limits.py``, reports/em_limits.md).
+       The 30 mA pads bind at eight 0.61 um Metal2 straps, 9.76 mA at 105 C.
+     - tests/test_limits.py::test_via_count_by_region_query_equals_extraction counts the Out30mA pad net's Via3 by
+       extraction, on the route and by a plain region query; test_binding_straps_by_a_plain_region_query crosses the
+       binding straps with no connectivity.
    * - 4
      - A toggle taken as a full cycle and MHz written as Liberty's toggles per ns make em_max_toggle_rate 500 times
        too permissive and halve the EM leg of max_capacitance.
      - medium
-     - Not built yet: a toggle is one transition, each edge vector runs at half the toggle rate, and Liberty gets
-       2 f / 1000 toggles per ns (em:liberty, max_capacitance:em).
-     - Not built yet: a hand calculation of one Liberty entry, and the planted fault faults:khz_as_mhz.
+     - A toggle is one transition, a pad cycle holds one rising and one falling event, and Liberty's
+       em_max_toggle_rate is 2 f / 1000 toggles per ns with f the cycle limit in MHz (``frequency.toggle_rate``).
+       Not built yet: the EM leg of max_capacitance (max_capacitance:em).
+     - tests/test_em_frequency.py::test_liberty_entry_by_hand computes the 30 mA pad's entry at 0.02 ns and 2 pF
+       from the stored vss charge and the two Via1 cuts that bind there, within 0.5 percent. The fault
+       ``khz_as_mhz`` of signoff/padrate.toml writes kHz as MHz, and that test catches it in ``signoff run``.
    * - 5
      - The p2c output reaches 1.2 ns near 0.8 pF, far past the kit's last load of 0.24 pF, and Out4mA at the slow
        corner passes 1.2 ns at its first load. With no crossing in the grid, max_capacitance would be clamped or
@@ -78,10 +85,15 @@ Findings of the design review of the architecture
      - Linear interpolation of EM frequency tables reads 7 to 27 percent high along the load axis and 1.5 to 3 times
        high between temperatures, because the limit goes as 1/C and exponentially in 1/T.
      - high
-     - Not built yet: simulated charges, limits evaluated from Black's equation, and written axes fine enough for 1
-       percent (em:activation_vectors, em:alf).
-     - Not built yet: frequency-limit playback at off-grid loads and temperatures (em:playback) and the reversed-axis
-       fault (faults:em_temperature_reversed).
+     - Every written frequency is evaluated from the charges interpolated on the measured grid and Black's factor,
+       never interpolated between simulated limits. The written axes are halved until linear interpolation at every
+       midpoint, cell centres included, is within 1 percent (``frequency.written_axes``); the CI sample's worst is
+       0.494 percent (reports/em_frequency_typ_1p2V_3p3V_25C.md).
+     - The bench ``playback`` compares every cycle's and vector's frequency limit, from fresh events at off-grid slews,
+       loads and temperatures a quarter into each interval, with the ALF model (reports/playback_typ_1p2V_3p3V_25C.md).
+       The faults ``em_temperature_reversed`` and ``em_temperature_reversed_order`` reverse every table along
+       temperature, and the playback's frequency row and its count of tables that do not fall with temperature catch
+       them. tests/test_frequency.py holds the written axes' halving just past 1 percent.
    * - 7
      - Falling pad edges fail every recipe at half the grid corners, every pad run aborts 20 to 25 ns after the input
        edge at the clamp gate diode, and Out4mA at the slow corner with 10 pF stalls under every recipe.
@@ -200,16 +212,20 @@ Cases of the second review
    * - 1
      - Electromigration limits are judged for each edge alone, while a shared conductor carries the charge of every
        path and both edges of a pad cycle.
-     - Not built yet. The em:activation_vectors row states the rule that sums every path's and both edges' charge on
-       each conductor.
+     - Built. Every conductor adds the charge of each path through it and of both events of a pad cycle before the
+       comparison, and the Liberty rate and the ALF cycle limit come from that sum (``padrate/frequency.py``).
+       tests/test_frequency.py::test_summed_cycle_meets_the_specification_where_edge_by_edge_does_not holds the case:
+       0.1 toggles per ns, where the edge-by-edge rule gives 0.2.
    * - 2
      - The accuracy gates judge only the CI sample, so a full build's other points go unjudged.
      - Still open on the checks:release_gates row. A release build must run the unseen bench, the kit median and
        signoff on the full build.
    * - 3
      - The 0.05 mA allowance of the current playback can let a table of zeros pass where the path currents are small.
-     - Not built yet. The em:playback row compares charge and squared-current integral and keeps 0.05 mA for peak
-       current only, and the em:alf row asks the ALF tables to state their reference frequency.
+     - Built. The playback bench judges charge and squared-current integral within 5 percent with no floor on every
+       path and pin, and keeps 0.05 mA for peak current only. Every average, absolute-average and RMS table of the ALF
+       model states its reference frequency (tests/test_em_frequency.py). The fault ``average_as_peak`` writes each
+       average current as the peak, and the playback's peak row catches it.
    * - 4
      - OpenSTA's SDF overwrites the disable delays of the three-state pads.
      - Not built yet. The views:sdf_ring row asks for c2p_en to pad entries with six values, so that the disable
@@ -253,7 +269,7 @@ review of that change reported four faults and a lesser one.
      - Every bench judges the written model and loads the diode section of the side its store was built with in place
        of the header's (``unseen.own_header``). Only the gate loads the kit's models.
      - tests/test_unseen.py::test_one_disable_run runs a bench deck through the replaced header; each bench run reads
-       tt back from its log. Not built yet: the playback bench (em:playback).
+       tt back from its log. The playback bench loads the same replaced header (``playback.playback_header``).
    * - 3
      - The gate's electromigration events named vectors that the kit's models never complete (the pad-falling
        events of the input stage), so "where those complete" would have been a silent skip.

@@ -1,5 +1,5 @@
 library (padrate_typ_1p2V_3p3V_25C) {
-  comment : "padrate typ_1p2V_3p3V_25C: every table from padrate's own ngspice runs of the kit netlist, with the kit's device models but dantenna's area and perimeter diodes at tt = 0 in place of 700.9 ns, which collapses ngspice's time step on hot pad edges, falling input pad edges and the slow corner; the model_correction gate holds the correction to the kit's models within 1 percent or 0.5 ps on delays and slews at the typical corner";
+  comment : "padrate typ_1p2V_3p3V_25C: every table from padrate's own ngspice runs of the kit netlist, with the kit's device models but dantenna's area and perimeter diodes at tt = 0 in place of 700.9 ns, which collapses ngspice's time step on hot pad edges, falling input pad edges and the slow corner; the model_correction gate holds the correction to the kit's models within 1 percent or 0.5 ps on delays and slews at the typical corner; em_max_toggle_rate in toggles per ns at 105 C, the higher of the specification's electromigration temperature and the corner's, from the pad cycle's limit";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -66,6 +66,18 @@ library (padrate_typ_1p2V_3p3V_25C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("1, 2, 3");
     index_2 ("1, 2, 3, 4");
+  }
+  em_lut_template (em_template_2x2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2");
+    index_2 ("1, 2");
+  }
+  em_lut_template (em_template_2x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2");
+    index_2 ("1, 2, 3");
   }
 
   cell (sg13g2_IOPadOut4mA) {
@@ -135,6 +147,17 @@ library (padrate_typ_1p2V_3p3V_25C) {
             "0.941816, 2.58345, 8.36786", \
             "0.941837, 2.58346, 8.36786", \
             "0.941927, 2.58346, 8.36786" \
+          );
+        }
+      }
+      electromigration () {
+        related_pin : "c2p";
+        em_max_toggle_rate (em_template_2x3) {
+          index_1 ("0.02, 0.02759");
+          index_2 ("1, 1.13, 1.26");
+          values ( \
+            "0.583357, 0.529432, 0.484634", \
+            "0.583412, 0.529478, 0.484671" \
           );
         }
       }
@@ -264,6 +287,17 @@ library (padrate_typ_1p2V_3p3V_25C) {
           );
         }
       }
+      electromigration () {
+        related_pin : "c2p";
+        em_max_toggle_rate (em_template_2x2) {
+          index_1 ("0.02, 0.02759");
+          index_2 ("2, 2.632");
+          values ( \
+            "0.597972, 0.597976", \
+            "0.598069, 0.598071" \
+          );
+        }
+      }
     }
     pin (c2p) {
       direction : input;
@@ -390,6 +424,18 @@ library (padrate_typ_1p2V_3p3V_25C) {
             "0.32672, 0.716515, 2.12258", \
             "0.326725, 0.716512, 2.12258", \
             "0.326705, 0.716502, 2.12257" \
+          );
+        }
+      }
+      electromigration () {
+        related_pin : "c2p";
+        when : "c2p_en";
+        em_max_toggle_rate (em_template_2x2) {
+          index_1 ("0.02, 0.02759");
+          index_2 ("1, 1.26");
+          values ( \
+            "1.01418, 1.01419", \
+            "1.01417, 1.01418" \
           );
         }
       }

@@ -302,9 +302,9 @@ def model_tasks(count, events, header):
 
     # events at the kit's first slew and middle load
     for name, temp in EVENTS[:events]:
-        slews, loads, _ = build.em_grid(header, vectors.vector_named(name), sample=True)
-        tasks.append({"kind": "em", "vector": name, "slew": slews[0], "load": loads[0], "temp": temp,
-                      "external": loads[0], "start": 0, "recipes": recipes, "exclude": ""})
+        slews, loads = build.base_grid(header, vectors.timing_arc(vectors.vector_named(name)), sample=True)
+        tasks.append({"kind": "em", "vector": name, "slew": slews[0], "load": loads[1], "temp": temp,
+                      "external": loads[1], "start": 0, "recipes": recipes, "exclude": ""})
 
     # timing points of each arc, both edges
     for name in MODEL_ARCS:

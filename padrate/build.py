@@ -32,20 +32,37 @@ def base_grid(header, arc, sample):
     return list(index_1), list(index_2)
 
 
-# Temperatures of the CI sample's electromigration events: unevenly spaced, so that a reversed axis shows
-EM_SAMPLE_TEMPS = (25.0, 85.0, 125.0)
+# Temperatures of the CI sample's electromigration events: unevenly spaced, so that a reversed axis shows, and
+# reaching past the device models' range, so that the last interval is played back too
+EM_SAMPLE_TEMPS = (25.0, 85.0, 125.0, 150.0)
 
 # Cells whose events the CI sample runs: its output pads
 EM_SAMPLE_CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA", "sg13g2_IOPadTriOut16mA")
 
 
+# Greatest ratio between neighbouring slews or loads of an event grid. The input pins' squared current goes as one
+# over the slew, whose linear interpolation at an interval's midpoint reads (r - 1)^2 / 4r high, 2.9 percent at 1.4
+# against the playback's 5; the kit's slew index steps by up to 5 and its loads by up to 3.
+EM_AXIS_RATIO = 1.4
+
+
+def em_axis(index):
+    """The kit's index with each interval divided into the fewest parts of equal ratio no greater than
+    EM_AXIS_RATIO, each new point rounded to four digits."""
+    axis = [float(index[0])]
+    for low, high in zip(index, index[1:]):
+        parts = max(1, math.ceil(math.log(high / low) / math.log(EM_AXIS_RATIO) - 1e-9))
+        axis += [float(f"{low * (high / low) ** (step / parts):.4g}") for step in range(1, parts)] + [float(high)]
+    return axis
+
+
 def em_grid(header, vector, sample):
-    """Slews, loads and temperatures of a vector's events: the kit's first, middle and last slews and loads of
-    the timing arc it shares, since its charge and peak current are smooth in both, over the specification's
-    temperature axis; the sample keeps the first slew and the middle load at three temperatures."""
-    slews, loads = base_grid(header, vectors.timing_arc(vector), sample=True)
+    """Slews, loads and temperatures of a vector's events: the kit's slews and loads of the timing arc it shares,
+    divided to EM_AXIS_RATIO, over the specification's temperature axis; the sample takes the first two slews and
+    the first two loads at four temperatures, one interval of each axis for the playback's midpoints."""
+    slews, loads = (em_axis(index) for index in base_grid(header, vectors.timing_arc(vector), sample=False))
     if sample:
-        return [slews[0]], [loads[1]], list(EM_SAMPLE_TEMPS)
+        return slews[:2], loads[:2], list(EM_SAMPLE_TEMPS)
     return slews, loads, [float(temp) for temp in spec.em()["axes"]["temperature_c"]]
 
 

@@ -27,13 +27,13 @@ def run_name(recipe, gmin):
 class Worker:
     """A worker's state: one session with the corner's header and the kit's ports."""
 
-    def __init__(self, root, corner_name, index, diodes=models.CORRECTED, netlist=None):
+    def __init__(self, root, corner_name, index, diodes=models.CORRECTED, netlist=None, header=None):
         self.corner = kit.corner(corner_name)
         self.netlist = netlist or kit.netlist_path()
         self.ports = kit.check_cells(BUILT_CELLS, corner_name=corner_name)
         self.header = kit.read_header(corner_name)
         self.diodes = diodes
-        self.models = models.lines(self.corner, diodes, root)
+        self.models = [f".include {header}"] if header else models.lines(self.corner, diodes, root)
         self.session = ngspice.Session(Path(root) / f"worker{index}", seed=index, diodes=diodes)
         self.hashes = {}
         self.exclude = ()
@@ -48,8 +48,8 @@ class Worker:
 _worker = {}
 
 
-def _start_worker(root, corner_name, index, diodes=models.CORRECTED, netlist=None):
-    _worker["state"] = Worker(root, corner_name, index, diodes, netlist)
+def _start_worker(root, corner_name, index, diodes=models.CORRECTED, netlist=None, header=None):
+    _worker["state"] = Worker(root, corner_name, index, diodes, netlist, header)
 
 
 def render_timing(arc, corner, ports, model_lines):
@@ -296,10 +296,10 @@ def _run_task(task):
     return timing_point(task)
 
 
-def _serve(root, corner_name, index, connection, diodes, netlist=None):
+def _serve(root, corner_name, index, connection, diodes, netlist=None, header=None):
     """A worker's loop: one session, tasks in, records out."""
     faulthandler.enable()
-    _start_worker(root, corner_name, index, diodes, netlist)
+    _start_worker(root, corner_name, index, diodes, netlist, header)
     while True:
         task = connection.recv()
         if task is None:
@@ -330,9 +330,10 @@ class Pool:
     a worker died with one.
     """
 
-    def __init__(self, root, corner_name, workers=None, diodes=models.CORRECTED, netlist=None):
+    def __init__(self, root, corner_name, workers=None, diodes=models.CORRECTED, netlist=None, header=None):
         self.workers = workers or len(os.sched_getaffinity(0))
         self.root, self.corner_name, self.diodes, self.netlist = str(root), corner_name, diodes, netlist
+        self.header = header
         Path(root).mkdir(parents=True, exist_ok=True)
 
         # the corrected copy is made here, so that a diode file the rule does not match stops the run at once
@@ -346,7 +347,8 @@ class Pool:
         self.started += 1
         mine, theirs = self.context.Pipe()
         process = self.context.Process(target=_serve, daemon=True, args=(self.root, self.corner_name, self.started,
-                                                                         theirs, self.diodes, self.netlist))
+                                                                         theirs, self.diodes, self.netlist,
+                                                                         self.header))
         process.start()
         return {"process": process, "connection": mine, "task": None}
 

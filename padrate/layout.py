@@ -38,12 +38,13 @@ class Pin:
 
 @dataclass(frozen=True)
 class Cut:
-    """A cut across a path: the cuts of one contact or via layer, or the straps that one line crosses."""
+    """A cut across a path: the cuts of one contact or via layer, or the straps that one line crosses at height at."""
     conductor: str
     layer: str
     where: str
     count: int = 0
     widths: tuple = ()
+    at: float = None
 
     @property
     def width(self):

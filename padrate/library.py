@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, build, currents, kit, models, spec, store, tables, views
+from . import alf, arcs, build, currents, frequency, kit, models, spec, store, tables, views
 
 TABLE_FIELDS = build.TABLE_FIELDS
 kit_median = tables.kit_median
@@ -205,9 +205,10 @@ def _cell(header, name):
 def write(root, corner_name):
     """Write the corner's Liberty and its short reports from the store alone."""
     library, findings = assemble(root, corner_name)
-    path = views.write_liberty(library, Path(root) / "lib" / f"padrate_{corner_name}.lib")
     reports = Path(root) / "reports" / corner_name
     reports.mkdir(parents=True, exist_ok=True)
+    electromigration(root, corner_name, library, findings, reports)
+    path = views.write_liberty(library, Path(root) / "lib" / f"padrate_{corner_name}.lib")
     (reports / "findings.json").write_text(json.dumps(findings, indent=1, default=float))
     with open(reports / "median.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -226,6 +227,25 @@ def write(root, corner_name):
         (reports / "em_currents_short.md").write_text(
             currents.report(events, corner_name, findings["store"], tables_at=[kit.corner(corner_name).temp]))
     return path, findings
+
+
+def electromigration(root, corner_name, library, findings, reports):
+    """The output pads' em_max_toggle_rate groups in the library, the corner's ALF model and its short report."""
+    found = frequency.evaluate(root, corner_name)
+    groups, temperature, liberty_errors = frequency.liberty_groups(found, kit.corner(corner_name).temp)
+    for cell, pins in groups.items():
+        if cell not in library["cells"]:
+            continue
+        for pin, group in pins.items():
+            library["cells"][cell]["pins"][pin]["electromigration"] = group
+    library["comment"] += (f"; em_max_toggle_rate in toggles per ns at {temperature:g} C, the higher of the "
+                           "specification's electromigration temperature and the corner's, from the pad cycle's "
+                           "limit")
+    model, left_out, alf_error = frequency.alf_model(corner_name, found, library["header"])
+    alf.write(model, Path(root) / "alf" / f"padrate_{corner_name}.alf")
+    findings["em_frequency"] = {"liberty_temperature": temperature, "liberty_midpoint_error_pct": liberty_errors,
+                                "alf_midpoint_error_pct": alf_error, "left_out": left_out}
+    (reports / "em_frequency.md").write_text(frequency.report(found, groups, findings["em_frequency"], corner_name))
 
 
 CLASSES = ("combinational output", "enable", "disable", "pad to p2c")

@@ -152,13 +152,14 @@ class CellCuts:
             span = (high, min(pin.box[1] for pin in pins))
         y, widths = pad.narrowest_line(pieces, *span, weigh=self.weigh)
         cuts.append(Cut(conductor, _layers(widths), f"line at y = {y:.3f} um across {_plural(len(widths), 'strap')}",
-                        widths=tuple(widths)))
+                        widths=tuple(widths), at=y))
 
         # the pin's own line, across its shapes on every layer
         middle = (top.box[1] + top.box[3]) / 2
         every = {layer_name: pad.shapes(net, layer_name).merged() for layer_name in {pin.layer for pin in pins}}
         widths = pad.crossings(every, middle)
-        cuts.append(Cut(conductor, _layers(widths), f"pin line at y = {middle:.3f} um", widths=tuple(widths)))
+        cuts.append(Cut(conductor, _layers(widths), f"pin line at y = {middle:.3f} um", widths=tuple(widths),
+                        at=middle))
         return cuts
 
     def _rail(self, conductor, net, kinds):
@@ -207,7 +208,7 @@ class CellCuts:
         y, widths = pad.narrowest_line({name: region.merged() for name, region in pieces.items()},
                                        top_of_n, bottom_of_p, weigh=self.weigh)
         cuts.append(Cut(conductor, _layers(widths), f"line at y = {y:.3f} um across {_plural(len(widths), 'strap')}",
-                        widths=tuple(widths)))
+                        widths=tuple(widths), at=y))
         return cuts
 
 

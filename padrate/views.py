@@ -31,6 +31,17 @@ TIMING_ATTRIBUTES = (
     ("timing_type", "word"),
 )
 
+EM_ATTRIBUTES = (
+    ("related_pin", "text"),
+    ("when", "text"),
+)
+
+# Variables of each kind of table template
+TEMPLATE_VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "em": ("input_transition_time", "total_output_net_capacitance"),
+}
+
 CELL_KEYS = ("area", "pg_pins", "pins")
 
 TABLE_KEYS = ("index_1", "index_2", "values")
@@ -101,7 +112,7 @@ def _placeholder(count):
     return ", ".join(str(position) for position in range(1, count + 1))
 
 
-def _table(name, table, templates, where):
+def _table(name, table, templates, where, kind="delay"):
     where = f"{where} {name}"
     _check_keys(table, TABLE_KEYS, where)
     missing = [key for key in TABLE_KEYS if table.get(key) is None]
@@ -115,10 +126,11 @@ def _table(name, table, templates, where):
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise ValueError(f"{where} values are not {len(index_1)} rows of {len(index_2)}")
 
-    # Share one template per shape; each table gives its own indices
-    template = f"delay_template_{len(index_1)}x{len(index_2)}"
-    templates[(len(index_1), len(index_2))] = {
+    # Share one template per kind and shape; each table gives its own indices
+    template = f"{kind}_template_{len(index_1)}x{len(index_2)}"
+    templates[(kind, len(index_1), len(index_2))] = {
         "name": template,
+        "variables": TEMPLATE_VARIABLES[kind],
         "index_1": _placeholder(len(index_1)),
         "index_2": _placeholder(len(index_2)),
     }
@@ -143,15 +155,24 @@ def _timing(timing, templates, where):
 
 # Cells and pins
 
+def _electromigration(group, templates, where):
+    _check_keys(group, ("related_pin", "when", "table"), where)
+    if not group.get("related_pin") or group.get("table") is None:
+        raise ValueError(f"{where} electromigration lacks its related pin or table")
+    table = _table("em_max_toggle_rate", group["table"], templates, where, kind="em")
+    return {"attributes": _attributes(group, EM_ATTRIBUTES, where), "table": table}
+
+
 def _pin(name, pin, templates, where):
     where = f"{where} pin {name}"
-    _check_keys(pin, [attribute for attribute, _ in PIN_ATTRIBUTES] + ["timing"], where)
+    _check_keys(pin, [attribute for attribute, _ in PIN_ATTRIBUTES] + ["timing", "electromigration"], where)
     if pin.get("direction") not in DIRECTIONS:
         raise ValueError(f"{where} direction is not one of {', '.join(DIRECTIONS)}: {pin.get('direction')}")
     return {
         "name": name,
         "attributes": _attributes(pin, PIN_ATTRIBUTES, where),
         "timing": [_timing(timing, templates, where) for timing in pin.get("timing") or []],
+        "electromigration": [_electromigration(group, templates, where) for group in pin.get("electromigration") or []],
     }
 
 
@@ -198,7 +219,8 @@ def render_liberty(library: dict) -> str:
         name=library["name"],
         comment=_text(comment, "library comment") if comment else None,
         header=header,
-        templates=[templates[shape] for shape in sorted(templates)],
+        templates=[templates[shape] for shape in sorted(templates) if shape[0] == "delay"],
+        em_templates=[templates[shape] for shape in sorted(templates) if shape[0] == "em"],
         input_voltage=_voltage_groups(header, library["cells"], "input_voltage"),
         output_voltage=_voltage_groups(header, library["cells"], "output_voltage"),
         cells=cells,

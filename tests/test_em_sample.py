@@ -17,12 +17,15 @@ def events(sample_build):
     return store.load_em(sample_build, CORNER)
 
 
-def test_sample_runs_every_output_pad_vector_at_three_temperatures(events):
+def test_sample_runs_every_output_pad_vector_on_two_slews_two_loads_and_four_temperatures(events):
     for cell in OUTPUT_PADS:
         for vector in vectors.cell_vectors(cell):
-            temps = sorted(events.loc[events["vector"] == vector.name, "temp"])
-            print(f"{vector.name}: {temps}")
-            assert temps == [25.0, 85.0, 125.0]
+            rows = events[events["vector"] == vector.name]
+            print(f"{vector.name}: slews {sorted(set(rows['slew']))}, loads {sorted(set(rows['load']))}, "
+                  f"temperatures {sorted(set(rows['temp']))}")
+            assert sorted(set(rows["temp"])) == [25.0, 85.0, 125.0, 150.0]
+            assert len(set(rows["slew"])) == len(set(rows["load"])) == 2
+            assert len(rows) == 16
 
 
 def test_kirchhoff_on_every_completed_event(events):

@@ -76,6 +76,8 @@ def _library():
                             **CORE_PINS},
                     "pad": {"direction": "output", "is_pad": True, "function": "c2p", "output_voltage": "pad",
                             "max_capacitance": 15.0, "timing": [_arc("c2p", output_slews, output_loads, 0.612345678)],
+                            "electromigration": [{"related_pin": "c2p", "when": None,
+                                                  "table": _grid([0.02, 0.1], [1.0, 1.26, 2.0], 0.58, -0.1, -0.2)}],
                             **PAD_PINS},
                 },
             },
@@ -87,7 +89,10 @@ def _library():
                     "c2p_en": {"direction": "input", "input_voltage": "core", "capacitance": 0.0052, **CORE_PINS},
                     "pad": {"direction": "output", "is_pad": True, "function": "c2p", "three_state": "!c2p_en",
                             "output_voltage": "pad", "max_capacitance": 30.0,
-                            "timing": [_arc("c2p", output_slews, output_loads[:3], 0.412345678)], **PAD_PINS},
+                            "timing": [_arc("c2p", output_slews, output_loads[:3], 0.412345678)],
+                            "electromigration": [{"related_pin": "c2p", "when": "c2p_en",
+                                                  "table": _grid([0.02, 0.1], [1.0, 1.26], 1.01, -0.05, -0.3)}],
+                            **PAD_PINS},
                 },
             },
         },
@@ -125,6 +130,35 @@ def test_tables_round_trip(tmp_path):
     into_core = parsed.get_group("cell", "sg13g2_IOPadIn").get_group("pin", "p2c").get_groups("timing")[0]
     assert into_core.get_group("cell_fall").get_array("values").min() < 0
     assert parsed.get_group("cell", "sg13g2_IOPadTriOut16mA").get_group("pin", "pad")["three_state"].value == "!c2p_en"
+
+
+def test_electromigration_groups_round_trip(tmp_path):
+    library = _library()
+    parsed = parse_liberty(write_liberty(library, tmp_path / "padrate.lib").read_text())
+    for cell_name in ("sg13g2_IOPadOut4mA", "sg13g2_IOPadTriOut16mA"):
+        written = library["cells"][cell_name]["pins"]["pad"]["electromigration"][0]
+        group = parsed.get_group("cell", cell_name).get_group("pin", "pad").get_group("electromigration")
+        table = group.get_group("em_max_toggle_rate")
+        for key in ("index_1", "index_2", "values"):
+            expected = np.vectorize(lambda value: float(f"{value:.6g}"))(np.atleast_2d(written["table"][key]))
+            assert np.array_equal(np.atleast_2d(table.get_array(key)), expected), key
+        assert group["related_pin"].value == "c2p"
+        assert (group["when"].value if written["when"] else None) == written["when"]
+    template = parsed.get_groups("em_lut_template")[0]
+    assert template["variable_1"] == "input_transition_time"
+    assert template["variable_2"] == "total_output_net_capacitance"
+
+
+def test_electromigration_group_without_its_table_or_with_unknown_keys_fails():
+    library = _library()
+    group = library["cells"]["sg13g2_IOPadOut4mA"]["pins"]["pad"]["electromigration"][0]
+    del group["table"]
+    with pytest.raises(ValueError, match="electromigration"):
+        render_liberty(library)
+    library = _library()
+    library["cells"]["sg13g2_IOPadOut4mA"]["pins"]["pad"]["electromigration"][0]["rate"] = 1.0
+    with pytest.raises(ValueError, match="unknown keys: rate"):
+        render_liberty(library)
 
 
 def test_opensta_reads_without_warning(tmp_path):

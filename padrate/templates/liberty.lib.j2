@@ -47,8 +47,16 @@ library ({{ name }}) {
 {% endfor %}
 {% for template in templates %}
   lu_table_template ({{ template.name }}) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
+    variable_1 : {{ template.variables[0] }};
+    variable_2 : {{ template.variables[1] }};
+    index_1 ("{{ template.index_1 }}");
+    index_2 ("{{ template.index_2 }}");
+  }
+{% endfor %}
+{% for template in em_templates %}
+  em_lut_template ({{ template.name }}) {
+    variable_1 : {{ template.variables[0] }};
+    variable_2 : {{ template.variables[1] }};
     index_1 ("{{ template.index_1 }}");
     index_2 ("{{ template.index_2 }}");
   }
@@ -89,6 +97,22 @@ library ({{ name }}) {
           );
         }
 {% endfor %}
+      }
+{% endfor %}
+{% for group in pin.electromigration %}
+      electromigration () {
+{% for attribute, value in group.attributes %}
+        {{ attribute }} : {{ value }};
+{% endfor %}
+        em_max_toggle_rate ({{ group.table.template }}) {
+          index_1 ("{{ group.table.index_1 }}");
+          index_2 ("{{ group.table.index_2 }}");
+          values ( \
+{% for row in group.table.rows %}
+            "{{ row }}"{{ "," if not loop.last else "" }} \
+{% endfor %}
+          );
+        }
       }
 {% endfor %}
     }

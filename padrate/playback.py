@@ -1,0 +1,348 @@
+"""Electromigration playback bench for signoff"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import alf, arcs, characterize, frequency, kit, limits, models, ngspice, spec, store, unseen, vectors
+from .decks import em
+
+# Points at which a vector outside the cycles runs: the first ones, off the grid in every axis
+OTHER_POINTS = 3
+
+# Where a played-back temperature lies in its interval: a quarter in, so that a reversed axis reads another value
+TEMPERATURE_SHARE = 0.25
+
+
+class PlaybackError(Exception):
+    pass
+
+
+def midpoints(axis):
+    return [(low + high) / 2 for low, high in zip(axis, axis[1:])]
+
+
+def quarters(axis):
+    return [low + TEMPERATURE_SHARE * (high - low) for low, high in zip(axis, axis[1:])]
+
+
+def points(slews, loads, temps):
+    """Points that no table saw: off the grid in every axis through every interval of each, the last ones included;
+    then off the grid in slew or in load alone, at each end of the other axis; then midway in slew and load at the
+    last temperature. The CI sample's one slew and one load interval and three temperature intervals give eight."""
+    if min(len(slews), len(loads), len(temps)) < 2:
+        raise PlaybackError("each axis needs two points for a point between them")
+    middle_slews, middle_loads, quarter_temps = midpoints(slews), midpoints(loads), quarters(temps)
+    found = []
+    for index in range(max(len(middle_slews), len(middle_loads), len(quarter_temps))):
+        found.append((middle_slews[index % len(middle_slews)], middle_loads[index % len(middle_loads)],
+                      quarter_temps[index % len(quarter_temps)]))
+    ends = [(slews[0], middle_loads[-1]), (slews[-1], middle_loads[0]), (middle_slews[-1], loads[0]),
+            (middle_slews[0], loads[-1])]
+    for index, (slew, load) in enumerate(ends):
+        found.append((slew, load, quarter_temps[(index + 1) % len(quarter_temps)]))
+    found.append((middle_slews[-1], middle_loads[-1], temps[-1]))
+    return found
+
+
+def playback_header(settings, corner, side, folder):
+    """signoff's header with the store's diode section and without its temperature, which each event sets."""
+    path = unseen.own_header(settings, corner, side, folder)
+    lines = [line for line in path.read_text().splitlines() if not re.match(r"\s*\.temp\b", line, re.IGNORECASE)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Comparisons
+
+def bounds():
+    accuracy = spec.section("accuracy", "current")
+    return {"peak": (accuracy["unseen_pct"], accuracy["unseen_ma"] * 1e-3), "charge": (accuracy["charge_pct"], 0.0),
+            "sq": (accuracy["charge_pct"], 0.0), "frequency": (accuracy["frequency_pct"], 0.0)}
+
+
+def ratio(written, simulated, percent, floor):
+    """Error over its bound: percent of the simulated figure, or floor, the larger."""
+    bound = max(abs(simulated) * percent / 100, floor)
+    if bound == 0:
+        return 0.0 if written == simulated else math.inf
+    return abs(written - simulated) / bound
+
+
+def units_of(library):
+    """The ALF model's current and frequency units in A and Hz, and its axes' units in ns, pF and C."""
+    expected = {"SLEWRATE": 1e-9, "CAPACITANCE": 1e-12, "TEMPERATURE": 1.0}
+    for keyword, unit in expected.items():
+        if not math.isclose(library.units.get(keyword, math.nan), unit, rel_tol=1e-9):
+            raise PlaybackError(f"the ALF model states {keyword} in {library.units.get(keyword)}, not {unit:g}")
+    for keyword in ("CURRENT", "FREQUENCY"):
+        if not library.units.get(keyword, 0) > 0:
+            raise PlaybackError(f"the ALF model states no unit of {keyword}")
+    return library.units["CURRENT"], library.units["FREQUENCY"]
+
+
+def written_figures(model_vector, name, pin, point, reference_mhz, units):
+    """A current source's peak, charge, charge as magnitude and squared-current integral from the ALF tables, in A,
+    C and A^2 s."""
+    amperes, hertz = units
+    found = {}
+    for measurement in alf.MEASUREMENTS:
+        current = model_vector.currents.get(f"{name}_{measurement}")
+        if current is None:
+            raise PlaybackError(f"{model_vector.notation}: no {name}_{measurement}")
+        if current.pin != pin:
+            raise PlaybackError(f"{model_vector.notation}: {name}_{measurement} is on {current.pin}, not {pin}")
+        value = current.table.at(*point) * amperes
+        frequency = None if measurement == "peak" else current.frequency_mhz * hertz
+        if frequency is not None and not math.isclose(frequency, reference_mhz * 1e6, rel_tol=1e-9):
+            raise PlaybackError(f"{model_vector.notation}: {name}_{measurement} is written at {frequency:g} Hz, not "
+                                "the reference")
+        if measurement == "peak":
+            found["peak"] = value
+        elif measurement == "average":
+            found["charge"] = value / frequency
+        elif measurement == "absolute_average":
+            found["abs_charge"] = value / frequency
+        else:
+            found["sq"] = value ** 2 / frequency
+    return found
+
+
+def compare_event(vector, record, model_vector, point, reference_mhz, limits_of, units):
+    """Rows of one event: each path on its own pin with peak, charge and squared-current integral, each pin with
+    charge and squared-current integral, and the vector's own frequency limit."""
+    rows, limit = [], bounds()
+    sources = [(f"path_{path}", vectors.PATHS[path].pin, ("peak", "charge", "sq")) for path in vector.paths()
+               if f"{vectors.PATHS[path].pin}.peak" in record]
+    sources += [(f"pin_{pin}", pin, ("charge", "abs_charge", "sq")) for pin in em.sources(vector)
+                if f"{pin}.peak" in record]
+    for name, pin, figures in sources:
+        written = written_figures(model_vector, name, pin, point, reference_mhz, units)
+        for figure in figures:
+            simulated = float(record[f"{pin}.{figure}"])
+            if figure == "peak":
+                simulated = abs(simulated)
+            kind = "charge" if figure == "abs_charge" else figure
+            rows.append({"vector": vector.name, "source": name, "figure": figure, "kind": kind,
+                         "written": written[figure], "simulated": simulated,
+                         "ratio": ratio(written[figure], simulated, *limit[kind])})
+    if model_vector.limit is not None:
+        figures = {key: float(value) for key, value in record.items() if isinstance(key, str) and "." in key
+                   and key.split(".")[-1] in frequency.FIGURES}
+        simulated = limits_of(vector, figures, point[2])
+        written = model_vector.limit.at(*point) * units[1]
+        rows.append({"vector": vector.name, "source": "limit", "figure": "frequency", "kind": "frequency",
+                     "written": written, "simulated": simulated,
+                     "ratio": ratio(written, simulated, *limit["frequency"])})
+    return rows
+
+
+def not_falling(library):
+    """Frequency tables of the ALF model that do not fall as temperature rises, by cell and vector."""
+    found = []
+    for cell in library.cells.values():
+        for vector in cell.vectors.values():
+            if vector.limit is None:
+                continue
+            axes = [axis for axis, _, _ in vector.limit.axes]
+            if "TEMPERATURE" not in axes:
+                found.append((cell.name, vector.notation, "no temperature axis"))
+                continue
+            number = axes.index("TEMPERATURE")
+            temps = vector.limit.axes[number][2]
+            values = np.moveaxis(vector.limit.values, number, -1)
+            if temps[0] > temps[-1]:
+                values = values[..., ::-1]
+            if not frequency.falls_with_temperature(values):
+                found.append((cell.name, vector.notation, "rises with temperature"))
+    return found
+
+
+# Runs
+
+def cell_tasks(cell, model_cell, written, grid_of):
+    """The playback events of a cell: both events of each cycle at every point, every other vector at the first
+    points."""
+    tasks = []
+    cycle_names = {vector.name for cycle in frequency.cycles(cell) for vector in cycle}
+    for vector in vectors.cell_vectors(cell):
+        notation = frequency.alf_notation(vector)
+        if notation not in model_cell.vectors:
+            continue
+        grid = grid_of(vector)
+        chosen = points(*grid)
+        if vector.name not in cycle_names:
+            chosen = chosen[:OTHER_POINTS]
+        arc = vectors.timing_arc(vector)
+        for number, (slew, load, temp) in enumerate(chosen):
+            external = unseen.external_load(written, arc, vectors.output_edge(vector), load)
+            tasks.append({"kind": "em", "vector": vector.name, "slew": slew, "load": load, "temp": temp,
+                          "external": external, "start": 0, "recipes": ",".join(reversed(list(ngspice.RECIPES))),
+                          "exclude": "", "point": number})
+    return tasks
+
+
+def axes_of(model_vector):
+    """The slews, loads and temperatures of a vector's current tables."""
+    tables = [current.table for current in model_vector.currents.values()]
+    if not tables:
+        raise PlaybackError(f"{model_vector.notation} has no current table")
+    axes = [list(values) for _, _, values in tables[0].axes]
+    if any([list(values) for _, _, values in table.axes] != axes for table in tables):
+        raise PlaybackError(f"{model_vector.notation}: its current tables lie on different axes")
+    return [sorted(axis) for axis in axes]
+
+
+def report(frame, cycles, corner_name, failures, falling, sample):
+    built = "a CI sample (padrate build --sample)" if sample else "a full build (padrate build)"
+    lines = [f"# Electromigration playback at {corner_name}", "",
+             "Written by the bench `playback` (`python3 -m padrate.playback`), which `signoff run "
+             f"signoff/padrate.toml` runs on the ALF model of {built} in build/alf. Each event is simulated again "
+             "with signoff's header and netlist at a point that no table saw, midway between written slews or loads, "
+             "and a quarter into a temperature interval or at the last temperature, and its figures are compared with the ALF tables "
+             "interpolated there. Peak current is judged on each path's own pin within 5 percent or 0.05 mA, charge "
+             "and squared-current integral within 5 percent on every path and pin, and the frequency limit, "
+             "evaluated from the fresh charges, within 5 percent. A ratio is the error over its bound.", "",
+             "| cell | vector | figure | points | worst ratio |", "|---|---|---|---|---|"]
+    if not frame.empty:
+        for (cell, vector, figure), group in frame.groupby(["cell", "vector", "kind"], sort=False):
+            lines.append(f"| {cell} | {vector} | {figure} | {group['point'].nunique()} | {group['ratio'].max():.3f} |")
+    if not cycles.empty:
+        lines += ["", "| cell | cycle | points | worst ratio |", "|---|---|---|---|"]
+        for (cell, cycle), group in cycles.groupby(["cell", "cycle"], sort=False):
+            lines.append(f"| {cell} | {cycle} | {len(group)} | {group['ratio'].max():.3f} |")
+    lines += ["", f"Frequency tables that do not fall as temperature rises: {len(falling)}."]
+    lines += [f"- {cell} {vector}: {reason}" for cell, vector, reason in falling]
+    lines += ["", f"Events that failed every recipe: {len(failures)}."]
+    lines += [f"- {label}" for label in failures]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    settings = unseen.environment()
+    corner = kit.corner(settings["SIGNOFF_CORNER"])
+    corner = kit.Corner(corner.name, corner.process, float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_VDDIO"]),
+                        corner.temp)
+    model_path = Path("build/alf") / f"padrate_{corner.name}.alf"
+    library_path = Path("build/lib") / f"padrate_{corner.name}.lib"
+    for path in (model_path, library_path):
+        if not path.exists():
+            raise PlaybackError(f"{path} is missing; run padrate build first")
+    library = alf.read(model_path)
+    units = units_of(library)
+    written = kit.read_header(corner.name, path=library_path)
+    _, _, stored = store.load("build", corner.name)
+    reference = spec.em()["currents"]["reference_frequency_mhz"]
+    folder = Path(settings["SIGNOFF_DIR"]) / "playback"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = playback_header(settings, corner, stored["diodes"], folder)
+
+    # the events of every cell of the model
+    cells = [cell for cell in vectors.CELL_PATHS if cell in library.cells]
+    if not cells:
+        raise PlaybackError(f"{model_path} holds no cell")
+    tasks = []
+    for cell in cells:
+        model_cell = library.cells[cell]
+        tasks += cell_tasks(cell, model_cell, written,
+                            lambda vector, model_cell=model_cell: axes_of(
+                                model_cell.vectors[frequency.alf_notation(vector)]))
+    conductors = frequency.cell_conductors(cells)
+
+    workers = len(os.sched_getaffinity(0))
+    print(f"playback bench: {len(tasks)} events of {len(cells)} cells at {corner.name} on {workers} cores", flush=True)
+    pool = characterize.Pool(folder / "runs", corner.name, workers, stored["diodes"],
+                             Path(settings["SIGNOFF_NETLIST"]).resolve(), header)
+    try:
+        records = pool.run(tasks)
+    finally:
+        pool.close()
+
+    def limits_of(cell):
+        def event_limit(vector, figures, temp):
+            return float(frequency.highest_frequency(conductors[cell], [(vector, figures)],
+                                                     limits.black_factor(temp))[0])
+        return event_limit
+
+    # compare each event, then each cycle from its two fresh events
+    rows, failures, done = [], [], {}
+    for record in records:
+        vector = vectors.vector_named(record["vector"])
+        label = f"{vector.name} slew {record['slew']:g} load {record['load']:g} temp {record['temp']:g}"
+        if record.get("method", "failed") == "failed":
+            failures.append(label)
+            print(f"  {label}: no recipe completes", flush=True)
+            continue
+        point = (record["slew"], record["load"], record["temp"])
+        model_vector = library.cells[vector.cell].vectors[frequency.alf_notation(vector)]
+        found = compare_event(vector, record, model_vector, point, reference, limits_of(vector.cell), units)
+        for row in found:
+            rows.append(dict(row, cell=vector.cell, point=record["point"], slew=point[0], load=point[1],
+                             temp=point[2], method=record["method"], recipe=record["recipe"]))
+        done[(vector.name, record["point"])] = record
+        worst = max(found, key=lambda row: row["ratio"])
+        print(f"  {label}: worst {worst['ratio']:.2f} of the bound on {worst['source']} {worst['figure']} "
+              f"({record['method']}, {record['recipe']})", flush=True)
+
+    cycle_rows = []
+    for cell in cells:
+        for cycle in frequency.cycles(cell):
+            model_vector = library.cells[cell].vectors.get(frequency.cycle_alf_notation(cycle))
+            if model_vector is None:
+                continue
+            numbers = sorted({number for name, number in done if name == cycle[0].name})
+            for number in numbers:
+                events = [done.get((vector.name, number)) for vector in cycle]
+                if any(event is None for event in events):
+                    continue
+                point = (events[0]["slew"], events[0]["load"], events[0]["temp"])
+                figures = [{key: float(value) for key, value in event.items() if isinstance(key, str)
+                            and key.split(".")[-1] in frequency.FIGURES and "." in key} for event in events]
+                simulated = float(frequency.highest_frequency(conductors[cell], list(zip(cycle, figures)),
+                                                              limits.black_factor(point[2]))[0])
+                written_value = model_vector.limit.at(*point) * units[1]
+                value = ratio(written_value, simulated, *bounds()["frequency"])
+                cycle_rows.append({"cell": cell, "cycle": model_vector.notation, "point": number, "slew": point[0],
+                                   "load": point[1], "temp": point[2], "written": written_value,
+                                   "simulated": simulated, "ratio": value})
+                print(f"  {cell} cycle at slew {point[0]:g} load {point[1]:g} temp {point[2]:g}: written "
+                      f"{written_value * 1e-6:.4g} MHz, from the fresh charges {simulated * 1e-6:.4g} MHz, "
+                      f"{value:.2f} of the bound", flush=True)
+    falling = not_falling(library)
+
+    # write the report
+    out = Path("build/reports") / corner.name
+    out.mkdir(parents=True, exist_ok=True)
+    frame, cycles = pd.DataFrame(rows), pd.DataFrame(cycle_rows)
+    frame.to_csv(out / "playback.csv", index=False)
+    cycles.to_csv(out / "playback_cycles.csv", index=False)
+    (out / "playback.md").write_text(report(frame, cycles, corner.name, failures, falling, stored["sample"]))
+    if failures:
+        print(f"playback bench: {len(failures)} events failed every recipe", file=sys.stderr)
+        return 1
+    if frame.empty or cycles.empty:
+        print("playback bench: no event or cycle was compared", file=sys.stderr)
+        return 1
+    for kind in ("peak", "charge", "sq"):
+        worst = frame[frame["kind"] == kind].sort_values("ratio").iloc[-1]
+        print(f"worst {kind}: {worst['vector']} {worst['source']} {worst['figure']} at slew {worst['slew']:g} load "
+              f"{worst['load']:g} temp {worst['temp']:g}")
+        print(f"{kind}_worst_ratio = {worst['ratio']:.4f}")
+    limits_rows = pd.concat([frame[frame["kind"] == "frequency"][["ratio"]], cycles[["ratio"]]])
+    print(f"frequency_worst_ratio = {limits_rows['ratio'].max():.4f}")
+    print(f"limits_not_falling = {len(falling)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (PlaybackError, alf.AlfError, FileNotFoundError, kit.KitError, models.ModelError, store.StoreError,
+            unseen.BenchError) as error:
+        print(f"playback bench: {error}", file=sys.stderr)
+        sys.exit(1)

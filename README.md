@@ -22,9 +22,10 @@ This release builds the five pads of the first release at the typical corner, ty
 
 Every pin carries its capacitance where the kit writes one, and every output pad its max_capacitance. padrate also
 measures the electromigration currents of every cell per activation vector over the temperature axis of
-`spec/em.toml`, and takes each path's current limit from the kit's process specification and the pad layouts. The
-frequency tables and written forms (ALF, Liberty electromigration groups), the slow and fast corners, Verilog, SDF and
-the datasheet plots are not built yet. `signoff/pending` lists each of them with its reason.
+`spec/em.toml`, takes each path's current limit from the kit's process specification and the pad layouts, and writes
+the frequency limits as an ALF model and as Liberty electromigration groups on each output pad. The slow and fast
+corners, Verilog, SDF and the datasheet plots are not built yet. `signoff/pending` lists each of them with its
+reason.
 
 ## The diode correction
 
@@ -83,14 +84,16 @@ correction's rule does not match, or a store that mixes both diode models stops 
 | path | content |
 |---|---|
 | build/measurements/CORNER/ | every timing point and electromigration event with its recipe, gmin pair, attempts, diode models and deck hash (parquet), and the final grids |
-| build/lib/padrate_CORNER.lib | the Liberty library |
-| build/reports/CORNER/ | the kit median by arc class (Markdown, CSV and one histogram per class), the findings, the electromigration currents, and the reports of the signoff benches |
+| build/lib/padrate_CORNER.lib | the Liberty library, with em_max_toggle_rate on each output pad |
+| build/alf/padrate_CORNER.alf | the ALF model: currents of every path and pin per event, and the frequency limits of each event and pad cycle |
+| build/reports/CORNER/ | the kit median by arc class (Markdown, CSV and one histogram per class), the findings, the electromigration currents and frequency limits, and the reports of the signoff benches |
 | build/reports/em_limits.md | each path's current limit, its binding cut and the cut's citation |
 | build/runs/ | each worker's run folder with its rendered decks, and the corrected diode files (`models/`) |
 
 The CI sample holds every arc of sg13g2_IOPadOut4mA, sg13g2_IOPadIn, sg13g2_IOPadOut30mA and sg13g2_IOPadTriOut16mA,
 one cell of each arc class, on the kit's first, middle and last slews and loads, refined where interpolation misses,
-and the electromigration events of its output pads at the first slew and middle load at 25, 85 and 125 C.
+and the electromigration events of its output pads on the first two slews and loads of the event grid at 25, 85, 125
+and 150 C.
 sg13g2_IOPadInOut30mA repeats TriOut16mA's classes, so the sample writes it with its pin capacitances only.
 
 Three more tools:
@@ -115,6 +118,19 @@ kit's SG13G2 Process Specification, section 2.15, and hold for 11 years at 105 C
 `spec/em.toml` moves them to other temperatures. `doc/method.md` (Electromigration limits) gives the rules and the
 figures. On both 30 mA pads the eight 0.61 um Metal2 straps bind at 9.76 mA.
 
+## Electromigration frequency limits
+
+The frequency limit of a pad cycle adds, on every conductor, the charge of each path through it and of both edges of
+the cycle, and takes the least over the conductors of limit over charge. Liberty's em_max_toggle_rate is twice that
+cycle frequency in toggles per ns, over input_transition_time and total_output_net_capacitance, at 105 C (the
+condition of the kit's density limits, `em_temperature_c` of `spec/em.toml`) or at the corner's temperature, whichever
+is higher; the library's comment names it. The ALF model carries every temperature of the event grid, with the
+currents of every path and pin (peak, average, absolute average and RMS, the last three at 100 MHz), each event's own
+limit and the cycle's, in MHz. Each written value is evaluated from the interpolated charges and Black's factor, on
+axes fine enough that linear interpolation stays within 1 percent. The bench `playback` runs fresh events at points
+that no table saw and compares them with the ALF model read back. `doc/method.md` (Electromigration frequency limits)
+gives the rules.
+
 ## Results
 
 | report | content |
@@ -123,6 +139,8 @@ figures. On both 30 mA pads the eight 0.61 um Metal2 straps bind at 9.76 mA.
 | `reports/unseen_typ_1p2V_3p3V_25C.md`, `..._full.md` | delays and slews at points that no table saw, against plain ngspice |
 | `reports/em_currents_typ_1p2V_3p3V_25C.md`, `..._full.md` | electromigration currents per vector, path and pin |
 | `reports/em_limits.md` | electromigration current limit of every path with its binding cut, every cut and the density rows |
+| `reports/em_frequency_typ_1p2V_3p3V_25C.md` | conductors of every cell, and the pad cycle's limit with its binding conductor on the CI sample |
+| `reports/playback_typ_1p2V_3p3V_25C.md` | the playback bench on the CI sample: worst ratio by cell, vector and figure |
 | `reports/model_correction_typ_1p2V_3p3V_25C.md` | the diode correction against the kit's models |
 | `reports/completion_typ_1p2V_3p3V_25C.md`, `..._kit.md` | completion of every recipe and gmin, corrected and kit diode models |
 | `reports/benchmark.md` | CPU per point and per event |

@@ -337,6 +337,66 @@ reference temperature (105 C) of `spec/em.toml`, since the kit gives none. The f
 exp(Ea / (n k) (1/T - 1/T_ref)): 0.4997 at 125 C and 40.66 at 25 C. A limit that does not fall as the temperature
 rises stops the run.
 
+## Electromigration frequency limits
+
+A toggle is one transition of the pad, so a pad toggling at rate T runs T/2 cycles a second, each with one rising and
+one falling event. `padrate/frequency.py` takes every cut of `reports/em_limits.md` as a conductor and adds the charge
+that one whole cycle moves through it before comparing it with the cut's limit, scaled by Black's factor. A pin's own
+cut (the pin line, or the rail where it leaves the cell) carries the pin's measured current: the net charge of both
+events on a supply pin (average current) and the sum of their charge magnitudes on the pad and p2c (absolute average).
+An inner cut carries the paths that cross it, each path's charge taken on the pin that carries it alone. The highest
+cycle frequency is the least over the conductors of limit over charge per cycle, and Liberty's em_max_toggle_rate is
+twice it in toggles per ns (2 f / 1000 with f in MHz). Judged edge by edge, each edge alone would allow twice the
+frequency on every conductor that both edges cross.
+
+Which paths cross an inner cut follows from the layout. On the pad net the ends of the pad paths are the pad strip,
+the NMOS drains and the PMOS drains, stacked in that order up the cell. A line cut is crossed by every path whose two
+ends are not wholly on one side of it, so the Metal2 straps between the strip and the NMOS drains carry both the
+charge and the discharge of a cycle, and those between the NMOS and PMOS drains the charge and both short circuits. A
+contact or via cut of the pad net carries the paths of every pad conductor that lists a cut of that layer and count,
+so the PMOS drain contacts carry the charge and both short circuits and the strip's via stack both load edges. A
+rail's cuts carry the paths of that rail alone. On the 30 mA pad at 105 C the level shifter's two Via1 cuts on the
+gate drive bind at the smallest loads and the strip-side Metal2 straps, carrying charge and discharge, above them
+(`build/reports/CORNER/em_frequency.md` lists the binding conductor at every measured slew and load).
+
+The limit goes as one over the charge and exponentially in one over the temperature, so the written frequency tables
+are never interpolated between simulated points. Each value is evaluated from the charges interpolated linearly on the
+measured grid and Black's factor at that point. The written axes start from the measured slews, loads and
+temperatures, and each interval is halved until linear interpolation at its midpoint, along its axis, is within a
+share of `table_interpolation_pct` (1 percent) of the evaluated limit. The share starts at the percentage over the
+number of axes, since the errors of several axes add up at a cell's centre, and halves until every midpoint of the
+table, cell centres included, is within 1 percent. The report gives the worst midpoint error. Where the binding
+conductor changes, the limit has a kink, and the load axis is halved towards it.
+
+The ALF model (`build/alf/padrate_CORNER.alf`, written by `padrate/alf.py` from `padrate/templates/alf.alf.j2`)
+follows the cell electromigration slides of the ALF tutorial. Each event is a VECTOR with a CURRENT table for each
+activated path on its own pin and for each pin, each with MEASUREMENT peak, average, absolute_average and rms, and its
+own frequency limit, which holds for that event repeated alone. One more VECTOR per output holds the cycle's limit.
+Average, absolute-average and RMS tables state their reference frequency (100 MHz, `spec/em.toml`): the average scales
+linearly with the event's frequency and the RMS with its square root. Peak current is the greatest magnitude, because
+the signed value flips where the kick of a fast input edge outgrows the rest (the vdd pin of TriOut16mA's enable
+event reads -0.68 mA at 0.02 ns and +0.33 mA at 0.1 ns). Temperatures outside the device models' -40 to 125 C are
+marked extrapolated in a comment above their TEMPERATURE table. The Liberty groups are written at 105 C
+(`em_temperature_c`) or at the corner's temperature, whichever is higher.
+
+The event grid divides each interval of the kit's slew and load index into the fewest parts of equal ratio no greater
+than 1.4 (`build.em_grid`). The squared current of an input pin, and of vdd through the input stage, goes as one over
+the slew, and linear interpolation of 1/x at an interval's midpoint reads (r - 1)^2 / 4r high: 2.9 percent at 1.4
+against the playback's 5. The first playback, on the kit's first two slews (ratio 5) and loads (ratio 3 on the 30 mA
+pad), missed by up to 12.5 times its bound on vdd's squared-current integral and 1.9 times on the 30 mA pad's
+short-circuit charge.
+
+The playback bench (`python3 -m padrate.playback`) stands in for the electromigration views, which signoff does not
+simulate. It reads the ALF model with padrate's own reader and runs fresh events with signoff's header, whose diode
+section it replaces by the store's and whose temperature line it drops, and signoff's netlist. Each cycle's two events
+run at points that no table saw: midway between written slews and loads, a quarter into each temperature interval
+(the last one, 125 to 150 C, included), off the grid in slew or load alone at each end of the other axis, and
+midway in both at the last temperature. The CI sample's axes give eight points a cell. A cell's other vectors run at
+the first three. Peak current is judged on each path's own pin within 5 percent or 0.05 mA, charge, charge magnitude
+and squared-current integral within 5 percent on every path and pin with no floor, and each vector's and each cycle's
+frequency limit, evaluated from the fresh charges, within 5 percent. It also counts the frequency tables that do not
+fall as temperature rises, and signoff's rows hold that count at zero.
+
 ## Accuracy
 
 The written tables are compared with the kit's sg13g2_io tables at the kit's grid points, and the report gives the
