@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from jinja2 import Environment, PackageLoader, StrictUndefined
+
+from . import views
 
 
 class AlfError(ValueError):
@@ -38,17 +39,6 @@ TABLE_WIDTH = 80
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
-
-
-# Template environment
-
-_environment = Environment(
-    loader=PackageLoader("padrate", "templates"),
-    undefined=StrictUndefined,
-    trim_blocks=True,
-    lstrip_blocks=True,
-    keep_trailing_newline=True,
-)
 
 
 # Value spelling
@@ -258,7 +248,7 @@ def render(model: dict) -> str:
         raise AlfError("a cell is listed twice")
 
     comment = model.get("comment")
-    return _environment.get_template("alf.alf.j2").render(
+    return views.TEMPLATES.get_template("alf.alf.j2").render(
         name=library,
         comment=_line(comment, "library comment") if comment else None,
         units=UNITS,
@@ -267,21 +257,7 @@ def render(model: dict) -> str:
 
 
 def write(model: dict, path) -> Path:
-    text = render(model)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-
-    # Replace the file whole, so a failed write leaves the previous one
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        with open(temporary, "w") as file:
-            file.write(text)
-            file.flush()
-            os.fsync(file.fileno())
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
-    return path
+    return views.replace_file(path, render(model))
 
 
 # Reader results

@@ -49,6 +49,8 @@ EM_AXIS_RATIO = 1.4
 def em_axis(index):
     """The kit's index with each interval divided into the fewest parts of equal ratio no greater than
     EM_AXIS_RATIO, each new point rounded to four digits."""
+    if not index or index[0] <= 0 or any(high <= low for low, high in zip(index, index[1:])):
+        raise kit.KitError(f"index {list(index)} is not positive and increasing")
     axis = [float(index[0])]
     for low, high in zip(index, index[1:]):
         parts = max(1, math.ceil(math.log(high / low) / math.log(EM_AXIS_RATIO) - 1e-9))

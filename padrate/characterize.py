@@ -36,6 +36,7 @@ class Worker:
         self.models = [f".include {header}"] if header else models.lines(self.corner, diodes, root)
         self.session = ngspice.Session(Path(root) / f"worker{index}", seed=index, diodes=diodes)
         self.hashes = {}
+        self.own = {}
         self.exclude = ()
 
     def circuit(self, name, text):
@@ -222,12 +223,18 @@ def em_point(task):
     attempts, values = [], None
     record = dict(task, method="failed", recipe="", stage=None, pair="", own_capacitance=None)
     if em.carrying(vector) is not None:
-        try:
-            own = own_capacitance.run(_worker["state"], vector, temp, em.final_level(vector, _worker["state"].corner))
-        except ngspice.NgspiceError as error:
-            record.update(attempts=repr([{"recipe": "ac", "status": "failed", "error": str(error), "cpu": 0.0}]),
-                          cpu=0.0, deck="")
-            return record
+        # the output's own capacitance depends on the vector and temperature alone, so each worker measures it once
+        # and keeps the event's circuit loaded for the next slew and load
+        state = _worker["state"]
+        key = (vector.name, temp)
+        if key not in state.own:
+            try:
+                state.own[key] = own_capacitance.run(state, vector, temp, em.final_level(vector, state.corner))
+            except ngspice.NgspiceError as error:
+                record.update(attempts=repr([{"recipe": "ac", "status": "failed", "error": str(error), "cpu": 0.0}]),
+                              cpu=0.0, deck="")
+                return record
+        own = dict(state.own[key])
         record.update({"own_capacitance": own.pop("total"), **{f"own.{pin}": value for pin, value in own.items()}})
     else:
         own = None

@@ -138,7 +138,7 @@ def report(frame, corner_name, summary, tables_at=None):
               + (f": {row['failure']}" if isinstance(row.get("failure"), str) and "added past" in row["failure"] else "")
               for _, row in failed.iterrows()]
 
-    # own capacitance of the driven output at its final rail, one small-signal run for each event
+    # own capacitance of the driven output at its final rail, one small-signal run for each vector and temperature
     if "own_capacitance" in frame.columns and frame["own_capacitance"].notna().any():
         lines += ["", "## Own capacitance of the driven output", "",
                   "The output pin's capacitance at its final rail, with the driver holding it there, from the pin's "

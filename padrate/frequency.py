@@ -126,9 +126,10 @@ def conductors(cell, cell_cuts, densities, ends=None):
 def cell_conductors(cells, kit=None):
     """The conductors of every cell, from the kit's densities and pad layouts."""
     arguments = {} if kit is None else {"kit": kit}
-    densities, _, cell_cuts, _ = limits.evaluate(cells, **arguments)
+    densities, _, cell_cuts, _ = limits.evaluated(tuple(vectors.CELL_PATHS), **arguments)
     found = {}
-    for cell, cuts in cell_cuts.items():
+    for cell in cells:
+        cuts = cell_cuts[cell]
         driven = any(path in PAD_PATHS for path in vectors.CELL_PATHS[cell])
         found[cell] = conductors(cell, cuts, densities, pad_ends(cuts.pad) if driven else None)
     return found
@@ -416,24 +417,25 @@ class CellLimits:
         """Highest pad-cycle frequency in Hz at points (slew, load, temperature)."""
         return self.limit_of(self.cycle, points)
 
-    def cycle_binding(self, points):
+    def binding_of(self, cycle, points):
         points = np.atleast_2d(points)
-        events = [(vector, self.grids[vector.name].at(points)) for vector in self.cycle]
+        events = [(vector, self.grids[vector.name].at(points)) for vector in cycle]
         _, binding = highest_frequency(self.conductors, events, self.factor(points[:, 2]))
         return [self.conductors[index] for index in np.atleast_1d(binding)]
 
-    def cycle_grid(self):
-        rise, fall = (self.grids.get(vector.name) for vector in self.cycle)
+    def cycle_grid(self, cycle=None):
+        rise, fall = (self.grids.get(vector.name) for vector in cycle or self.cycle)
         if rise is None or fall is None or not rise.complete or not fall.complete:
             return None
         if rise.axes != fall.axes:
             raise FrequencyError(f"{self.cell}: the rising and falling events lie on different grids")
         return rise
 
-    def liberty_table(self, temperature, percent):
+    def liberty_table(self, temperature, percent, cycle=None):
         """Liberty's em_max_toggle_rate in toggles per ns over input slew and load at one temperature, on axes fine
         enough for percent, or None where the cycle's grid is incomplete."""
-        grid = self.cycle_grid()
+        cycle = cycle or self.cycle
+        grid = self.cycle_grid(cycle)
         if grid is None:
             return None
         low, high = grid.temps[0], grid.temps[-1]
@@ -443,7 +445,7 @@ class CellLimits:
         def exact(points):
             points = np.atleast_2d(points)
             full = np.column_stack([points, np.full(len(points), temperature)])
-            return toggle_rate(mhz(self.cycle_limit(full)))
+            return toggle_rate(mhz(self.limit_of(cycle, full)))
 
         axes, table = written_axes([grid.slews, grid.loads], exact, percent)
         return {"slews": axes[0], "loads": axes[1], "values": table, "temperature": temperature,
@@ -570,23 +572,22 @@ def alf_model(corner_name, found, header, em=None):
 
 
 def liberty_groups(found, corner_temp, em=None):
-    """Each output pad pin's electromigration group, by cell: em_max_toggle_rate of its pad cycle at the Liberty
-    temperature, and the worst midpoint error of each table."""
+    """Each output's electromigration group, by cell and pin: em_max_toggle_rate of its cycle at the Liberty
+    temperature, and the worst midpoint error of each table, by cell and pin."""
     temperature = liberty_temperature(corner_temp, em)
     percent = spec.section("accuracy", "current")["table_interpolation_pct"]
     groups, errors = {}, {}
     for cell, cell_limits in found.items():
-        cycle = cell_limits.cycle
-        if cycle[0].pin != "pad":
-            continue
-        table = cell_limits.liberty_table(temperature, percent)
-        if table is None:
-            continue
-        errors[cell] = table["midpoint_error_pct"]
-        when = " & ".join(pin if level == "high" else f"!{pin}" for pin, level in cycle[0].sides) or None
-        groups[cell] = {"pad": [{"related_pin": cycle[0].related, "when": when,
-                                 "table": {"index_1": table["slews"], "index_2": table["loads"],
-                                           "values": table["values"].tolist()}}]}
+        for cycle in cell_limits.cycles:
+            table = cell_limits.liberty_table(temperature, percent, cycle)
+            if table is None:
+                continue
+            pin = cycle[0].pin
+            errors[f"{cell}.{pin}"] = table["midpoint_error_pct"]
+            when = " & ".join(side if level == "high" else f"!{side}" for side, level in cycle[0].sides) or None
+            groups.setdefault(cell, {})[pin] = [{"related_pin": cycle[0].related, "when": when,
+                                                 "table": {"index_1": table["slews"], "index_2": table["loads"],
+                                                           "values": table["values"].tolist()}}]
     return groups, temperature, errors
 
 
@@ -623,19 +624,21 @@ def report(found, groups, figures, corner_name):
         for conductor in cell_limits.conductors:
             carries = f"the {conductor.pin} pin's current" if conductor.pin else ", ".join(conductor.paths)
             lines.append(f"| {conductor.where} | {conductor.limit_ma:.4g} | {conductor.measurement} | {carries} |")
-        grid = cell_limits.cycle_grid()
-        if grid is None:
-            lines += ["", "The pad cycle's grid is incomplete, so no limit is written.", ""]
-            continue
-        lines += ["", f"Cycle {cycle_alf_notation(cell_limits.cycle)} at {temperature:g} C:", "",
-                  "| slew (ns) | load (pF) | cycle limit (MHz) | toggles per ns | binding conductor |",
-                  "|---|---|---|---|---|"]
-        points = np.array([[slew, load, temperature] for slew in grid.slews for load in grid.loads])
-        limit = cell_limits.cycle_limit(points)
-        for point, value, conductor in zip(points, limit, cell_limits.cycle_binding(points)):
-            lines.append(f"| {point[0]:g} | {point[1]:g} | {mhz(value):.4g} | {toggle_rate(mhz(value)):.4g} | "
-                         f"{conductor.where} |")
         lines.append("")
+        for cycle in cell_limits.cycles:
+            grid = cell_limits.cycle_grid(cycle)
+            if grid is None:
+                lines += [f"The grid of cycle {cycle_alf_notation(cycle)} is incomplete, so no limit is written.", ""]
+                continue
+            lines += [f"Cycle {cycle_alf_notation(cycle)} at {temperature:g} C:", "",
+                      "| slew (ns) | load (pF) | cycle limit (MHz) | toggles per ns | binding conductor |",
+                      "|---|---|---|---|---|"]
+            points = np.array([[slew, load, temperature] for slew in grid.slews for load in grid.loads])
+            limit = cell_limits.limit_of(cycle, points)
+            for point, value, conductor in zip(points, limit, cell_limits.binding_of(cycle, points)):
+                lines.append(f"| {point[0]:g} | {point[1]:g} | {mhz(value):.4g} | {toggle_rate(mhz(value)):.4g} | "
+                             f"{conductor.where} |")
+            lines.append("")
     if figures["left_out"]:
         lines += ["## Left out", ""]
         lines += [f"- {entry['cell']} {entry['vector']}: missing {entry['missing']}" for entry in figures["left_out"]]
@@ -644,21 +647,23 @@ def report(found, groups, figures, corner_name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m padrate.frequency",
-                                     description="Print the pad-cycle frequency limits of a stored build.")
+                                     description="Print the cycle frequency limits of a stored build.")
     parser.add_argument("--root", default="build")
     parser.add_argument("--corner", default="typ_1p2V_3p3V_25C")
     arguments = parser.parse_args(argv)
     try:
         found = evaluate(arguments.root, arguments.corner)
         for cell, cell_limits in found.items():
-            grid = cell_limits.cycle_grid()
-            if grid is None:
-                print(f"{cell}: incomplete cycle grid")
-                continue
-            for point in grid_points(grid.axes):
-                rate = toggle_rate(mhz(cell_limits.cycle_limit(point)))[0]
-                where = cell_limits.cycle_binding(point)[0].where
-                print(f"{cell} slew {point[0]:g} load {point[1]:g} temp {point[2]:g}: {rate:.4g} toggles/ns ({where})")
+            for cycle in cell_limits.cycles:
+                grid = cell_limits.cycle_grid(cycle)
+                if grid is None:
+                    print(f"{cell} {cycle[0].pin}: incomplete cycle grid")
+                    continue
+                for point in grid_points(grid.axes):
+                    rate = toggle_rate(mhz(cell_limits.limit_of(cycle, point)))[0]
+                    where = cell_limits.binding_of(cycle, point)[0].where
+                    print(f"{cell} {cycle[0].pin} slew {point[0]:g} load {point[1]:g} temp {point[2]:g}: {rate:.4g} "
+                          f"toggles/ns ({where})")
     except (KitError, spec.SpecError, store.StoreError, FileNotFoundError) as error:
         print(f"padrate: {error}", file=sys.stderr)
         return 1

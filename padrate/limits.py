@@ -1,6 +1,7 @@
 """Electromigration current limits of each pad path"""
 
 import argparse
+import functools
 import math
 import re
 import sys
@@ -327,6 +328,13 @@ def evaluate(cells, kit=KIT, path=None):
     return densities, found, cell_cuts, check
 
 
+@functools.lru_cache(maxsize=4)
+def evaluated(cells, kit=KIT):
+    """evaluate() of a tuple of cells, kept for the process, since one write reads it for both the limit report and
+    the frequency limits."""
+    return evaluate(list(cells), kit)
+
+
 def report(densities, found, cell_cuts, check, em=None):
     """reports/em_limits.md"""
     em = em or spec.em()
@@ -415,7 +423,7 @@ def write(root, kit=KIT):
     """Write ROOT/reports/em_limits.md for every cell with electromigration paths."""
     path = Path(root) / "reports" / "em_limits.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report(*evaluate(list(CELL_PATHS), kit)) + "\n")
+    path.write_text(report(*evaluated(tuple(CELL_PATHS), kit)) + "\n")
     return path
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import alf, arcs, characterize, frequency, kit, limits, models, ngspice, spec, store, unseen, vectors
+from . import alf, characterize, frequency, kit, limits, models, ngspice, spec, store, unseen, vectors
 from .decks import em
 
 # Points at which a vector outside the cycles runs: the first ones, off the grid in every axis

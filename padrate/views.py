@@ -96,14 +96,14 @@ def _check_keys(group, known, where):
 
 # Template environment
 
-_environment = Environment(
+TEMPLATES = Environment(
     loader=PackageLoader("padrate", "templates"),
     undefined=StrictUndefined,
     trim_blocks=True,
     lstrip_blocks=True,
     keep_trailing_newline=True,
 )
-_environment.filters["number"] = lambda value: _number(value, "library header")
+TEMPLATES.filters["number"] = lambda value: _number(value, "library header")
 
 
 # Tables and timing
@@ -215,7 +215,7 @@ def render_liberty(library: dict) -> str:
     templates = {}
     cells = [_cell(name, cell, templates) for name, cell in library["cells"].items()]
     comment = library.get("comment")
-    return _environment.get_template("liberty.lib.j2").render(
+    return TEMPLATES.get_template("liberty.lib.j2").render(
         name=library["name"],
         comment=_text(comment, "library comment") if comment else None,
         header=header,
@@ -228,11 +228,13 @@ def render_liberty(library: dict) -> str:
 
 
 def write_liberty(library: dict, path) -> Path:
-    text = render_liberty(library)
+    return replace_file(path, render_liberty(library))
+
+
+def replace_file(path, text) -> Path:
+    """Write a view whole, through a temporary name, so a failed write leaves the previous file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-
-    # Replace the file whole, so a failed write leaves the previous one
     temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     try:
         with open(temporary, "w") as file:

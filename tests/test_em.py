@@ -5,10 +5,11 @@ import math
 import numpy as np
 import pytest
 
-from padrate import currents, measure, vectors
+from padrate import build, currents, measure, vectors
 from padrate.decks import em
 from padrate.vectors import vector_named
 from padrate.arcs import BUILT_CELLS
+from padrate.kit import KitError
 
 
 # Vectors and paths
@@ -255,3 +256,22 @@ def test_added_share_of_a_release_has_no_carrying_pin():
     vector = vector_named("sg13g2_IOPadTriOut16mA.10c2p_en.c2p1")
     assert em.carrying(vector) is None
     assert em.over_added_share({"pad.charge": 1e-13, "pad.added_charge": 0.0}, vector) is None
+
+
+@pytest.mark.parametrize("index, expected", [([1.0, 1.4], [1.0, 1.4]), ([1.0, 1.41], [1.0, 1.187, 1.41]),
+                                             ([1.41, 1.0], None), ([0.0, 1.0], None)])
+def test_event_axis_splits_each_interval_past_its_ratio(index, expected):
+    if expected is None:
+        with pytest.raises(KitError):
+            build.em_axis(index)
+        return
+    assert build.em_axis(index) == pytest.approx(expected, rel=1e-3)
+
+
+def test_event_axis_keeps_the_kit_points_within_its_ratio():
+    kit = [0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5]
+    axis = build.em_axis(kit)
+    print(f"{len(axis)} slews: {axis}")
+    assert set(kit) <= set(axis)
+    assert max(high / low for low, high in zip(axis, axis[1:])) <= build.EM_AXIS_RATIO * (1 + 1e-3)
+    assert axis == sorted(axis)

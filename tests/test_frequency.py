@@ -137,7 +137,7 @@ def test_trilinear_point_in_the_last_interval_of_every_axis():
     grid = np.array([[[_curved(s, l, t) for t in AXES[2]] for l in AXES[1]] for s in AXES[0]])
     point = (2.0, 4.0, 30.0)
 
-    # weigh the eight corners of the last cell by hand
+    # weigh the eight corners of the last cell one by one
     shares = [(1.0, 3.0, 0.5), (2.0, 5.0, 2 / 3), (20.0, 40.0, 0.5)]
     expected = 0.0
     for s, ws in ((shares[0][0], 1 - shares[0][2]), (shares[0][1], shares[0][2])):
@@ -240,3 +240,34 @@ def test_inout_cycles_put_the_pad_first():
 def test_three_state_notation_carries_its_enable():
     rise = frequency.cycles("sg13g2_IOPadInOut30mA")[0][0]
     assert frequency.alf_notation(rise) == "((01 c2p -> 01 pad) && c2p_en)"
+
+
+# Liberty groups of both outputs
+
+def _input_frame():
+    rows = []
+    for vector in frequency.cycles("sg13g2_IOPadIn")[0]:
+        for slew in (0.12, 0.1512):
+            for load in (0.024, 0.03024):
+                for temp in (25.0, 85.0, 125.0):
+                    charge = 1.2 * load * 1e-12 * (1 + 0.001 * temp)
+                    rows.append({"vector": vector.name, "slew": slew, "load": load, "temp": temp, "method": "default",
+                                 **{f"{pin}.{name}": value for pin in ("p2c", "vdd", "vss", "pad")
+                                    for name, value in (("peak", 1e-4), ("charge", charge), ("abs_charge", charge),
+                                                        ("sq", charge * 1e-4))}})
+    return pd.DataFrame(rows)
+
+
+def test_p2c_output_gets_its_own_group_at_the_liberty_temperature():
+    conductor = frequency.Conductor("sg13g2_IOPadIn", "p2c pin", 0.4, pin="p2c", signal=True)
+    found = {"sg13g2_IOPadIn": frequency.CellLimits("sg13g2_IOPadIn", [conductor], _input_frame())}
+    groups, temperature, errors = frequency.liberty_groups(found, 25.0)
+    assert temperature == 105.0
+    group = groups["sg13g2_IOPadIn"]["p2c"][0]
+    assert group["related_pin"] == "pad" and group["when"] is None
+    assert errors["sg13g2_IOPadIn.p2c"] <= 1.0
+
+    # both edges' charge at the first point, 105 C: 0.4 mA over twice 1.2 V x 24 fF x 1.105
+    charge = 2 * 1.2 * 0.024e-12 * 1.105
+    expected = 2 * 0.4e-3 / charge * 1e-9
+    assert group["table"]["values"][0][0] == pytest.approx(expected, rel=1e-6)

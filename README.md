@@ -23,7 +23,8 @@ This release builds the five pads of the first release at the typical corner, ty
 Every pin carries its capacitance where the kit writes one, and every output pad its max_capacitance. padrate also
 measures the electromigration currents of every cell per activation vector over the temperature axis of
 `spec/em.toml`, takes each path's current limit from the kit's process specification and the pad layouts, and writes
-the frequency limits as an ALF model and as Liberty electromigration groups on each output pad. The slow and fast
+the frequency limits as an ALF model and as Liberty electromigration groups on each output (the pad, and p2c of the
+input pads). The slow and fast
 corners, Verilog, SDF and the datasheet plots are not built yet. `signoff/pending` lists each of them with its
 reason.
 
@@ -84,7 +85,7 @@ correction's rule does not match, or a store that mixes both diode models stops 
 | path | content |
 |---|---|
 | build/measurements/CORNER/ | every timing point and electromigration event with its recipe, gmin pair, attempts, diode models and deck hash (parquet), and the final grids |
-| build/lib/padrate_CORNER.lib | the Liberty library, with em_max_toggle_rate on each output pad |
+| build/lib/padrate_CORNER.lib | the Liberty library, with em_max_toggle_rate on each output |
 | build/alf/padrate_CORNER.alf | the ALF model: currents of every path and pin per event, and the frequency limits of each event and pad cycle |
 | build/reports/CORNER/ | the kit median by arc class (Markdown, CSV and one histogram per class), the findings, the electromigration currents and frequency limits, and the reports of the signoff benches |
 | build/reports/em_limits.md | each path's current limit, its binding cut and the cut's citation |
@@ -96,13 +97,14 @@ and the electromigration events of its output pads on the first two slews and lo
 and 150 C.
 sg13g2_IOPadInOut30mA repeats TriOut16mA's classes, so the sample writes it with its pin capacitances only.
 
-Three more tools:
+More tools:
 
     python3 -m padrate.survey --store build # every recipe at every gmin on each arc's grid corners
     python3 -m padrate.benchmark            # session against process per point, kit's diodes against corrected
     python3 -m padrate.correction --probe   # write the gate's fixed list from runs of the kit's models
     python3 -m padrate.limits               # print the electromigration limit report
     python3 -m padrate.density              # print the parsed current density rows
+    python3 -m padrate.frequency            # print each pad cycle's toggle rate and binding conductor on the grid
 
 The survey counts how often the points of each store given by `--store` still needed the gmin ladder, and
 `--kit-models` runs it, like the build, with the kit's own diode models (report `completion_CORNER_kit.md`).

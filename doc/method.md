@@ -216,7 +216,11 @@ own rail circulates inside the cell). The squared-current integrals of the outpu
 not yet at a static level get the tail of an exponential fitted to the window's end. The own capacitance is the
 driven output's at its final rail: before its runs, each event that ends on a rail holds the output there by a
 source, with the inputs at their levels after the edge, and reads the small-signal current of every source at 1 MHz
-(`padrate/decks/own_capacitance.py` with `own_capacitance.sp.j2`), at the event's temperature. The output's source
+(`padrate/decks/own_capacitance.py` with `own_capacitance.sp.j2`), at the event's temperature. It depends on the
+vector and the temperature alone, so each worker measures it once for each and reuses it over the slews and loads,
+which keeps the event's circuit loaded between events. On the CI sample's 40 events at 25 C this took the run on two
+workers from 122 to 84 s (`padrate em --temps 25 --workers 2` on copies of the sample's store, each beside a CI run on
+two other cores), with figures within 0.03 percent of each other. The output's source
 gives the whole (its imaginary part over the angular frequency; the driver's conductance is the real part), and each
 supply, input and the substrate's tie the part to its rail; the parts add up to the whole within 0.1 percent. On the
 driven 30 mA pad at its high rail, 0.30 of its 0.48 pF goes to vss, through the clamps' gate overlaps and the level
@@ -376,8 +380,12 @@ Average, absolute-average and RMS tables state their reference frequency (100 MH
 linearly with the event's frequency and the RMS with its square root. Peak current is the greatest magnitude, because
 the signed value flips where the kick of a fast input edge outgrows the rest (the vdd pin of TriOut16mA's enable
 event reads -0.68 mA at 0.02 ns and +0.33 mA at 0.1 ns). Temperatures outside the device models' -40 to 125 C are
-marked extrapolated in a comment above their TEMPERATURE table. The Liberty groups are written at 105 C
-(`em_temperature_c`) or at the corner's temperature, whichever is higher.
+marked extrapolated in a comment above their TEMPERATURE table. The Liberty groups are written on every output whose
+cycle has a complete grid (each output pad's pad, and p2c of sg13g2_IOPadIn), at 105 C (`em_temperature_c`) or at the
+corner's temperature, whichever is higher. On the last full build (first, middle and last slews and loads) the 30 mA
+pad reads 0.598 toggles per ns at 2 pF, where the gate drive's two Via1 cuts bind, 0.211 at 14 pF and 0.0984 at 30
+pF, where the strip-side Metal2 straps bind (`python3 -m padrate.frequency --root` on that store), and that build's
+ALF model takes 12 MB.
 
 The event grid divides each interval of the kit's slew and load index into the fewest parts of equal ratio no greater
 than 1.4 (`build.em_grid`). The squared current of an input pin, and of vdd through the input stage, goes as one over
