@@ -92,8 +92,9 @@ Findings of the design review of the architecture
      - The bench ``playback`` compares every cycle's and vector's frequency limit, from fresh events at off-grid slews,
        loads and temperatures a quarter into each interval, with the ALF model (reports/playback_typ_1p2V_3p3V_25C.md).
        The faults ``em_temperature_reversed`` and ``em_temperature_reversed_order`` reverse every table along
-       temperature, and the playback's frequency row and its count of tables that do not fall with temperature catch
-       them. tests/test_frequency.py holds the written axes' halving just past 1 percent.
+       temperature. The playback's frequency row catches the first at its off-centre temperatures, and the product
+       check tests/test_em_frequency.py::test_every_alf_limit_falls_with_temperature catches the second.
+       tests/test_frequency.py holds the written axes' halving just past 1 percent.
    * - 7
      - Falling pad edges fail every recipe at half the grid corners, every pad run aborts 20 to 25 ns after the input
        edge at the clamp gate diode, and Out4mA at the slow corner with 10 pF stalls under every recipe.

@@ -156,7 +156,7 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.02759");
           index_2 ("1, 1.13, 1.26");
           values ( \
-            "0.583357, 0.529432, 0.484634", \
+            "0.583359, 0.529433, 0.484634", \
             "0.583412, 0.529478, 0.484671" \
           );
         }
@@ -293,7 +293,7 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.02759");
           index_2 ("2, 2.632");
           values ( \
-            "0.597972, 0.597976", \
+            "0.597974, 0.597977", \
             "0.598069, 0.598071" \
           );
         }

@@ -328,15 +328,26 @@ def main():
     if frame.empty or cycles.empty:
         print("playback bench: no event or cycle was compared", file=sys.stderr)
         return 1
-    for kind in ("peak", "charge", "sq"):
-        worst = frame[frame["kind"] == kind].sort_values("ratio").iloc[-1]
-        print(f"worst {kind}: {worst['vector']} {worst['source']} {worst['figure']} at slew {worst['slew']:g} load "
-              f"{worst['load']:g} temp {worst['temp']:g}")
+    for kind, worst in worst_by_kind(frame, cycles).items():
+        print(f"worst {kind}: {worst.get('vector', worst.get('cycle'))} {worst.get('source', 'cycle')} at slew "
+              f"{worst['slew']:g} load {worst['load']:g} temp {worst['temp']:g}")
         print(f"{kind}_worst_ratio = {worst['ratio']:.4f}")
-    limits_rows = pd.concat([frame[frame["kind"] == "frequency"][["ratio"]], cycles[["ratio"]]])
-    print(f"frequency_worst_ratio = {limits_rows['ratio'].max():.4f}")
     print(f"limits_not_falling = {len(falling)}")
     return 0
+
+
+def worst_by_kind(frame, cycles):
+    """The row of greatest ratio of each kind of figure, the cycles' limits counted as frequency; a kind with no row
+    stops the bench."""
+    found = {}
+    for kind in ("peak", "charge", "sq", "frequency"):
+        rows = frame[frame["kind"] == kind].to_dict("records")
+        if kind == "frequency":
+            rows += cycles.to_dict("records")
+        if not rows:
+            raise PlaybackError(f"no {kind} was compared")
+        found[kind] = max(rows, key=lambda row: row["ratio"])
+    return found
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+import pandas as pd
 import pytest
 
 from padrate import alf, playback, vectors
@@ -352,3 +353,32 @@ def test_currents_on_different_axes_fail():
 def test_vector_without_current_fails():
     with pytest.raises(PlaybackError, match="no current"):
         playback.axes_of(_vector([], limit=_grid(_falling())))
+
+
+# Worst of each kind
+
+def _rows(ratios, kind):
+    return [{"kind": kind, "vector": f"v{index}", "source": "pin_pad", "slew": 0.02, "load": 1.0, "temp": 40.0,
+             "ratio": ratio} for index, ratio in enumerate(ratios)]
+
+
+@pytest.mark.parametrize("ratios", [[0.2, 0.7], [0.7, 0.2]])
+def test_worst_of_each_kind_in_either_order(ratios):
+    frame = pd.DataFrame(sum((_rows(ratios, kind) for kind in ("peak", "charge", "sq", "frequency")), []))
+    cycles = pd.DataFrame([{"cycle": "c", "slew": 0.02, "load": 1.0, "temp": 40.0, "ratio": 0.5}])
+    worst = playback.worst_by_kind(frame, cycles)
+    assert {kind: row["ratio"] for kind, row in worst.items()} == {"peak": 0.7, "charge": 0.7, "sq": 0.7,
+                                                                  "frequency": 0.7}
+
+
+@pytest.mark.parametrize("ratios", [[0.2, 0.4], [0.4, 0.2]])
+def test_cycle_limit_counts_as_frequency(ratios):
+    frame = pd.DataFrame(sum((_rows(ratios, kind) for kind in ("peak", "charge", "sq", "frequency")), []))
+    cycles = pd.DataFrame([{"cycle": "c", "slew": 0.02, "load": 1.0, "temp": 40.0, "ratio": 0.9}])
+    assert playback.worst_by_kind(frame, cycles)["frequency"]["ratio"] == 0.9
+
+
+def test_kind_without_a_row_fails():
+    frame = pd.DataFrame(_rows([0.1], "peak") + _rows([0.1], "charge") + _rows([0.1], "frequency"))
+    with pytest.raises(PlaybackError, match="no sq"):
+        playback.worst_by_kind(frame, pd.DataFrame(columns=["ratio"]))

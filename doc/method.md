@@ -358,8 +358,10 @@ the NMOS drains and the PMOS drains, stacked in that order up the cell. A line c
 ends are not wholly on one side of it, so the Metal2 straps between the strip and the NMOS drains carry both the
 charge and the discharge of a cycle, and those between the NMOS and PMOS drains the charge and both short circuits. A
 contact or via cut of the pad net carries the paths of every pad conductor that lists a cut of that layer and count,
-so the PMOS drain contacts carry the charge and both short circuits and the strip's via stack both load edges. A
-rail's cuts carry the paths of that rail alone. On the 30 mA pad at 105 C the level shifter's two Via1 cuts on the
+so the PMOS drain contacts carry the charge and both short circuits and the strip's via stack both load edges. Two
+groups of one layer and count would be taken as one, which can only add paths to a cut. A rail's cuts carry the paths
+of that rail alone. A path's charge is its own pin's, so the gate drive, taken on vss, also carries the core logic's
+share of that pin, which errs towards a lower limit. On the 30 mA pad at 105 C the level shifter's two Via1 cuts on the
 gate drive bind at the smallest loads and the strip-side Metal2 straps, carrying charge and discharge, above them
 (`build/reports/CORNER/em_frequency.md` lists the binding conductor at every measured slew and load).
 
@@ -390,9 +392,9 @@ ALF model takes 12 MB.
 The event grid divides each interval of the kit's slew and load index into the fewest parts of equal ratio no greater
 than 1.4 (`build.em_grid`). The squared current of an input pin, and of vdd through the input stage, goes as one over
 the slew, and linear interpolation of 1/x at an interval's midpoint reads (r - 1)^2 / 4r high: 2.9 percent at 1.4
-against the playback's 5. The first playback, on the kit's first two slews (ratio 5) and loads (ratio 3 on the 30 mA
-pad), missed by up to 12.5 times its bound on vdd's squared-current integral and 1.9 times on the 30 mA pad's
-short-circuit charge.
+against the playback's 5. The first playback (`signoff sim signoff/padrate.toml playback` on a sample built on the
+kit's own first two slews, a ratio of 5, and loads, a ratio of 3 on the 30 mA pad) missed by up to 12.5 times its
+bound on vdd's squared-current integral and 1.9 times on the 30 mA pad's short-circuit charge.
 
 The playback bench (`python3 -m padrate.playback`) stands in for the electromigration views, which signoff does not
 simulate. It reads the ALF model with padrate's own reader and runs fresh events with signoff's header, whose diode
@@ -403,7 +405,19 @@ midway in both at the last temperature. The CI sample's axes give eight points a
 the first three. Peak current is judged on each path's own pin within 5 percent or 0.05 mA, charge, charge magnitude
 and squared-current integral within 5 percent on every path and pin with no floor, and each vector's and each cycle's
 frequency limit, evaluated from the fresh charges, within 5 percent. It also counts the frequency tables that do not
-fall as temperature rises, and signoff's rows hold that count at zero.
+fall as temperature rises, and signoff's rows hold that count at zero. On the CI sample in `.ci/run`
+(reports/playback_typ_1p2V_3p3V_25C.md) the worst ratios are 0.658 on peak current (the core supply of TriOut16mA's
+enable at 0.0238 ns, 1.13 pF and 95 C), 0.216 on charge, 0.353 on the squared-current integral and 0.024 on the
+frequency limit, with no table that fails to fall and no failed event.
+
+Three faults are planted by `signoff run` in a copy of the project, each a patch under `tests/faults/` whose build
+rewrites the views from the stored measurements (`python3 -m padrate.cli write`):
+
+| fault | patch | caught by |
+|---|---|---|
+| average_as_peak | each average current at 100 MHz written into its peak table | the playback's peak row |
+| em_temperature_reversed | every frequency table's values reversed along temperature | the playback's frequency row; a second entry, the test `test_every_alf_limit_falls_with_temperature` |
+| khz_as_mhz | frequency limits in kHz written as MHz | the test `test_liberty_entry_by_hand`, a hand calculation of one Liberty entry |
 
 ## Accuracy
 

@@ -1,6 +1,6 @@
 # Electromigration playback at typ_1p2V_3p3V_25C
 
-Written by the bench `playback` (`python3 -m padrate.playback`), which `signoff run signoff/padrate.toml` runs on the ALF model of a CI sample (padrate build --sample) in build/alf. Each event is simulated again with signoff's header and netlist at a point that no table saw, midway between written slews and loads and a quarter into a temperature interval, and its figures are compared with the ALF tables interpolated there. Peak current is judged on each path's own pin within 5 percent or 0.05 mA, charge and squared-current integral within 5 percent on every path and pin, and the frequency limit, evaluated from the fresh charges, within 5 percent. A ratio is the error over its bound.
+Written by the bench `playback` (`python3 -m padrate.playback`), which `signoff run signoff/padrate.toml` runs on the ALF model of a CI sample (padrate build --sample) in build/alf. Each event is simulated again with signoff's header and netlist at a point that no table saw, midway between written slews or loads, and a quarter into a temperature interval or at the last temperature, and its figures are compared with the ALF tables interpolated there. Peak current is judged on each path's own pin within 5 percent or 0.05 mA, charge and squared-current integral within 5 percent on every path and pin, and the frequency limit, evaluated from the fresh charges, within 5 percent. A ratio is the error over its bound.
 
 | cell | vector | figure | points | worst ratio |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ Written by the bench `playback` (`python3 -m padrate.playback`), which `signoff 
 | sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | sq | 3 | 0.284 |
 | sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | frequency | 3 | 0.005 |
 | sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | peak | 3 | 0.395 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | charge | 3 | 0.148 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | charge | 3 | 0.147 |
 | sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | sq | 3 | 0.311 |
 | sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | frequency | 3 | 0.002 |
 | sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | peak | 3 | 0.158 |
