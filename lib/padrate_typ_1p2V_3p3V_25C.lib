@@ -1,5 +1,5 @@
 library (padrate_typ_1p2V_3p3V_25C) {
-  comment : "padrate typ_1p2V_3p3V_25C: every table from padrate's own ngspice runs of the kit netlist, with the kit's device models but dantenna's area and perimeter diodes at tt = 0 in place of 700.9 ns, which collapses ngspice's time step on hot pad edges, falling input pad edges and the slow corner; the model_correction gate holds the correction to the kit's models within 1 percent or 0.5 ps on delays and slews at the typical corner; em_max_toggle_rate in toggles per ns at 105 C, the higher of the specification's electromigration temperature and the corner's, from the pad cycle's limit";
+  comment : "padrate typ_1p2V_3p3V_25C: every table from padrate's own ngspice runs of the kit netlist, with the kit's device models but dantenna's area and perimeter diodes at tt = 0 in place of 700.9 ns, which collapses ngspice's time step on hot pad edges, falling input pad edges and the slow corner; the model_correction gate holds the correction to the kit's models within 1 percent or 0.5 ps on delays and slews at the typical corner; em_max_toggle_rate in toggles per ns at 105 C, the higher of the specification's electromigration temperature and the corner's, from each output's cycle limit";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import views
+from . import frequency, views
 
 
 class AlfError(ValueError):
@@ -271,27 +271,22 @@ class Table:
         """Multilinear interpolation inside the axes; a point outside any axis is an error."""
         if len(point) != len(self.axes):
             raise AlfError(f"table has {len(self.axes)} axes, but the point has {len(point)} values")
-        values = self.values
-        for (keyword, _, axis), x in zip(self.axes, point):
-            x = float(x)
-            if not math.isfinite(x):
-                raise AlfError(f"{keyword} {x} is not finite")
+        if not all(math.isfinite(float(value)) for value in point):
+            raise AlfError(f"point {point} is not finite")
 
-            # Hold a one-point axis constant
-            if axis.size == 1:
-                values = values[0]
-                continue
-
-            # Turn a falling axis round, with its values
-            if axis[0] > axis[-1]:
+        # Turn each falling axis round, with its values
+        axes, values = [], self.values
+        for number, ((keyword, _, axis), value) in enumerate(zip(self.axes, point)):
+            if axis.size > 1 and axis[0] > axis[-1]:
                 axis = axis[::-1]
-                values = values[::-1]
-            if not axis[0] <= x <= axis[-1]:
-                raise AlfError(f"{keyword} {x:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
-            i = min(max(int(np.searchsorted(axis, x, side="right")) - 1, 0), axis.size - 2)
-            share = (x - axis[i]) / (axis[i + 1] - axis[i])
-            values = (1 - share) * values[i] + share * values[i + 1]
-        return float(values)
+                values = np.flip(values, axis=number)
+            if axis.size > 1 and not axis[0] <= float(value) <= axis[-1]:
+                raise AlfError(f"{keyword} {float(value):g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
+            axes.append(axis)
+        try:
+            return float(frequency.multilinear(axes, values, [point])[0])
+        except frequency.FrequencyError as error:
+            raise AlfError(str(error)) from None
 
 
 @dataclass

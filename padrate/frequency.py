@@ -178,7 +178,7 @@ def highest_frequency(conductor_list, events, factor):
     """The highest frequency in Hz at which events repeat together, and the conductor that sets it: the least over
     the conductors of the limit, scaled by factor, over the charge the events move through it."""
     best, binding = None, None
-    for conductor in conductor_list:
+    for number, conductor in enumerate(conductor_list):
         charge = cycle_charge(conductor, events)
         if np.any(charge < 0):
             raise FrequencyError(f"{conductor.where}: negative charge")
@@ -189,7 +189,7 @@ def highest_frequency(conductor_list, events, factor):
             best, binding = frequency, np.zeros(np.shape(frequency), dtype=int)
         else:
             lower = frequency < best
-            binding = np.where(lower, conductor_list.index(conductor), binding)
+            binding = np.where(lower, number, binding)
             best = np.minimum(best, frequency)
     if best is None or not np.all(np.isfinite(best)):
         raise FrequencyError("no conductor carries the events' charge")
@@ -238,19 +238,15 @@ def grid_points(axes):
 
 def half_points(axes):
     """Every point whose coordinate in each axis is a written value or an interval's midpoint, at least one a
-    midpoint, with the axis numbers in which it is a midpoint."""
+    midpoint."""
     options = []
     for axis in axes:
         axis = np.asarray(axis, dtype=float)
-        options.append([(value, None) for value in axis] + [((low + high) / 2, index) for index, (low, high)
-                                                            in enumerate(zip(axis, axis[1:]))])
-    points, where = [], []
-    for choice in itertools.product(*options):
-        middles = tuple((number, item[1]) for number, item in enumerate(choice) if item[1] is not None)
-        if middles:
-            points.append([item[0] for item in choice])
-            where.append(middles)
-    return np.array(points, dtype=float), where
+        middles = [((low + high) / 2, True) for low, high in zip(axis, axis[1:])]
+        options.append([(value, False) for value in axis] + middles)
+    points = [[value for value, _ in choice] for choice in itertools.product(*options)
+              if any(middle for _, middle in choice)]
+    return np.array(points, dtype=float)
 
 
 def axis_misses(axes, table, exact, number, percent):
@@ -303,7 +299,7 @@ def written_axes(axes, exact, percent, rounds=REFINE_ROUNDS):
 
 def midpoint_error(axes, table, exact):
     """Worst error in percent of linear interpolation at every interval's midpoint against the exact values."""
-    points, _ = half_points(axes)
+    points = half_points(axes)
     if not len(points):
         return 0.0
     read = multilinear(axes, table, points)
@@ -344,13 +340,12 @@ class EventGrid:
         shape = (len(self.slews), len(self.loads), len(self.temps))
         pins = sorted({column.split(".")[0] for column in done.columns if column.endswith(".peak")
                        and done[column].notna().all()})
+        index = tuple(np.searchsorted(axis, done[column].to_numpy(dtype=float))
+                      for axis, column in zip(self.axes, ("slew", "load", "temp")))
         for pin in pins:
             for name in FIGURES:
                 table = np.full(shape, np.nan)
-                for _, row in done.iterrows():
-                    index = (self.slews.index(float(row["slew"])), self.loads.index(float(row["load"])),
-                             self.temps.index(float(row["temp"])))
-                    table[index] = row[f"{pin}.{name}"]
+                table[index] = done[f"{pin}.{name}"].to_numpy(dtype=float)
                 if not np.all(np.isfinite(table)):
                     raise FrequencyError(f"{vector.name}: {pin}.{name} has gaps on its grid")
                 self.figures[f"{pin}.{name}"] = table
@@ -381,11 +376,6 @@ def cycles(cell):
     return found
 
 
-def cycle_notation(cycle):
-    rise, fall = cycle
-    return f"({rise.edge} {rise.related} -> {rise.out} {rise.pin} -> {fall.edge} {fall.related} -> {fall.out} {fall.pin})"
-
-
 class CellLimits:
     """The exact frequency limits of one cell's events and pad cycle from its measured charges."""
 
@@ -401,27 +391,24 @@ class CellLimits:
     def factor(self, temps):
         return np.array([limits.black_factor(temp, self.em) for temp in np.atleast_1d(temps)])
 
+    def highest(self, events, points):
+        """Highest frequency in Hz at which the vectors of events repeat together at points (slew, load,
+        temperature), and the binding conductor's number at each."""
+        points = np.atleast_2d(points)
+        found = [(vector, self.grids[vector.name].at(points)) for vector in events]
+        return highest_frequency(self.conductors, found, self.factor(points[:, 2]))
+
     def event_limit(self, vector, points):
         """Highest frequency in Hz of one vector alone at points (slew, load, temperature)."""
-        points = np.atleast_2d(points)
-        figures = self.grids[vector.name].at(points)
-        return highest_frequency(self.conductors, [(vector, figures)], self.factor(points[:, 2]))[0]
+        return self.highest([vector], points)[0]
 
     def limit_of(self, cycle, points):
         """Highest frequency in Hz of a cycle at points (slew, load, temperature)."""
-        points = np.atleast_2d(points)
-        events = [(vector, self.grids[vector.name].at(points)) for vector in cycle]
-        return highest_frequency(self.conductors, events, self.factor(points[:, 2]))[0]
+        return self.highest(cycle, points)[0]
 
     def cycle_limit(self, points):
         """Highest pad-cycle frequency in Hz at points (slew, load, temperature)."""
         return self.limit_of(self.cycle, points)
-
-    def binding_of(self, cycle, points):
-        points = np.atleast_2d(points)
-        events = [(vector, self.grids[vector.name].at(points)) for vector in cycle]
-        _, binding = highest_frequency(self.conductors, events, self.factor(points[:, 2]))
-        return [self.conductors[index] for index in np.atleast_1d(binding)]
 
     def cycle_grid(self, cycle=None):
         rise, fall = (self.grids.get(vector.name) for vector in cycle or self.cycle)
@@ -634,8 +621,9 @@ def report(found, groups, figures, corner_name):
                       "| slew (ns) | load (pF) | cycle limit (MHz) | toggles per ns | binding conductor |",
                       "|---|---|---|---|---|"]
             points = np.array([[slew, load, temperature] for slew in grid.slews for load in grid.loads])
-            limit = cell_limits.limit_of(cycle, points)
-            for point, value, conductor in zip(points, limit, cell_limits.binding_of(cycle, points)):
+            limit, binding = cell_limits.highest(cycle, points)
+            for point, value, number in zip(points, limit, binding):
+                conductor = cell_limits.conductors[number]
                 lines.append(f"| {point[0]:g} | {point[1]:g} | {mhz(value):.4g} | {toggle_rate(mhz(value)):.4g} | "
                              f"{conductor.where} |")
             lines.append("")
@@ -660,8 +648,9 @@ def main(argv=None):
                     print(f"{cell} {cycle[0].pin}: incomplete cycle grid")
                     continue
                 for point in grid_points(grid.axes):
-                    rate = toggle_rate(mhz(cell_limits.limit_of(cycle, point)))[0]
-                    where = cell_limits.binding_of(cycle, point)[0].where
+                    limit, binding = cell_limits.highest(cycle, point)
+                    rate = toggle_rate(mhz(limit))[0]
+                    where = cell_limits.conductors[binding[0]].where
                     print(f"{cell} {cycle[0].pin} slew {point[0]:g} load {point[1]:g} temp {point[2]:g}: {rate:.4g} "
                           f"toggles/ns ({where})")
     except (KitError, spec.SpecError, store.StoreError, FileNotFoundError) as error:

@@ -235,11 +235,11 @@ def electromigration(root, corner_name, library, findings, reports):
     groups, temperature, liberty_errors = frequency.liberty_groups(found, kit.corner(corner_name).temp)
     for cell, pins in groups.items():
         if cell not in library["cells"]:
-            continue
+            raise LibraryError(f"{cell} has electromigration limits but no cell in the library")
         for pin, group in pins.items():
             library["cells"][cell]["pins"][pin]["electromigration"] = group
     library["comment"] += (f"; em_max_toggle_rate in toggles per ns at {temperature:g} C, the higher of the "
-                           "specification's electromigration temperature and the corner's, from the pad cycle's "
+                           "specification's electromigration temperature and the corner's, from each output's cycle "
                            "limit")
     model, left_out, alf_error = frequency.alf_model(corner_name, found, library["header"])
     alf.write(model, Path(root) / "alf" / f"padrate_{corner_name}.alf")

@@ -132,14 +132,23 @@ def compare_event(vector, record, model_vector, point, reference_mhz, limits_of,
                          "written": written[figure], "simulated": simulated,
                          "ratio": ratio(written[figure], simulated, *limit[kind])})
     if model_vector.limit is not None:
-        figures = {key: float(value) for key, value in record.items() if isinstance(key, str) and "." in key
-                   and key.split(".")[-1] in frequency.FIGURES}
-        simulated = limits_of(vector, figures, point[2])
+        simulated = limits_of(vector, event_figures(record), point[2])
         written = model_vector.limit.at(*point) * units[1]
         rows.append({"vector": vector.name, "source": "limit", "figure": "frequency", "kind": "frequency",
                      "written": written, "simulated": simulated,
                      "ratio": ratio(written, simulated, *limit["frequency"])})
     return rows
+
+
+def event_figures(record):
+    """A fresh event's pin figures by name, as 'pad.charge'."""
+    return {key: float(value) for key, value in record.items() if isinstance(key, str) and "." in key
+            and key.split(".")[-1] in frequency.FIGURES}
+
+
+def fresh_limit(conductors, events, temp):
+    """Highest frequency in Hz at which fresh events, (vector, figures) each, repeat together at temp."""
+    return float(frequency.highest_frequency(conductors, events, limits.black_factor(temp))[0])
 
 
 def not_falling(library):
@@ -263,12 +272,6 @@ def main():
     finally:
         pool.close()
 
-    def limits_of(cell):
-        def event_limit(vector, figures, temp):
-            return float(frequency.highest_frequency(conductors[cell], [(vector, figures)],
-                                                     limits.black_factor(temp))[0])
-        return event_limit
-
     # compare each event, then each cycle from its two fresh events
     rows, failures, done = [], [], {}
     for record in records:
@@ -280,7 +283,9 @@ def main():
             continue
         point = (record["slew"], record["load"], record["temp"])
         model_vector = library.cells[vector.cell].vectors[frequency.alf_notation(vector)]
-        found = compare_event(vector, record, model_vector, point, reference, limits_of(vector.cell), units)
+        found = compare_event(vector, record, model_vector, point, reference,
+                              lambda vector, figures, temp: fresh_limit(conductors[vector.cell], [(vector, figures)],
+                                                                         temp), units)
         for row in found:
             rows.append(dict(row, cell=vector.cell, point=record["point"], slew=point[0], load=point[1],
                              temp=point[2], method=record["method"], recipe=record["recipe"]))
@@ -301,10 +306,8 @@ def main():
                 if any(event is None for event in events):
                     continue
                 point = (events[0]["slew"], events[0]["load"], events[0]["temp"])
-                figures = [{key: float(value) for key, value in event.items() if isinstance(key, str)
-                            and key.split(".")[-1] in frequency.FIGURES and "." in key} for event in events]
-                simulated = float(frequency.highest_frequency(conductors[cell], list(zip(cycle, figures)),
-                                                              limits.black_factor(point[2]))[0])
+                simulated = fresh_limit(conductors[cell], [(vector, event_figures(event))
+                                                           for vector, event in zip(cycle, events)], point[2])
                 written_value = model_vector.limit.at(*point) * units[1]
                 value = ratio(written_value, simulated, *bounds()["frequency"])
                 cycle_rows.append({"cell": cell, "cycle": model_vector.notation, "point": number, "slew": point[0],
