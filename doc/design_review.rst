@@ -254,23 +254,23 @@ review of that change reported four faults and a lesser one.
        definition of a model and warns only of the subcircuit, so ``showmod`` still reads tt = 7.009e-7. A corrected
        file found by name on ngspice's sourcepath would apply to every run, the kit side of the gate included.
      - high
-     - The corrected copy (``padrate/models.py``) replaces the corner's diode section in every deck and in the unseen
-       bench's copy of signoff's header. Its section file names every included file by absolute path, because the
-       kit's ``.spiceinit`` puts the kit's models folder on the sourcepath, where a relative include is found before
-       the including file's own folder (a copy with relative includes read tt = 7.009e-7 back). Every session and
-       every bench run reads darea's and dperim's tt back with ``showmod`` and stops unless it reads its own side.
-     - tests/test_models.py::test_each_side_reads_its_own_transit_time loads the corrected copy, the kit's file,
-       and a corrected copy added after the kit's section, which reads 7.009e-7 and stops.
-       tests/test_models.py::test_sections_file_includes_by_absolute_path and
-       test_deck_of_each_corner_loads_the_corrected_file hold the paths.
+     - The correction is no longer made on the model files. ``padrate/netlist.py`` writes
+       ``build/netlist/sg13g2_io.sp``, the kit's netlist with a nested dantenna holding darea and dperim at tt = 0 in
+       each subcircuit that uses it, and every run loads the kit's model sections unchanged beside it. Every session
+       reads each dantenna diode's tt back by device and stops unless every one reads its own side.
+     - tests/test_netlist.py::test_each_session_reads_its_side_by_device loads each netlist on its own side and on the
+       other one, which stops; test_corrected_netlist_adds_only_the_nested_diodes_and_the_tie and
+       test_kit_netlist_adds_only_the_tie compare both netlists with the kit's line by line.
    * - 2
      - The playback bench would load the kit's models through signoff's header, and at 100 C a rising Out4mA event
        aborts with them, so the playback gate and the reversed-temperature fault could not run.
      - high
-     - Every bench judges the written model and loads the diode section of the side its store was built with in place
-       of the header's (``unseen.own_header``). Only the gate loads the kit's models.
-     - tests/test_unseen.py::test_one_disable_run runs a bench deck through the replaced header; each bench run reads
-       tt back from its log. The playback bench loads the same replaced header (``playback.playback_header``).
+     - Every bench judges the written model: it includes signoff's header, which loads the kit's model sections, and
+       signoff's netlist, the generated one, and stops unless that netlist holds the text that the store was simulated
+       with (``unseen.same_netlist``). Only the gate loads the kit's models, through the kit side's netlist.
+     - The playback bench in ``signoff run`` runs its events at 40, 95 and 131.25 C
+       (reports/playback_typ_1p2V_3p3V_25C.md); each bench run reads tt back by device
+       (tests/test_unseen.py::test_one_disable_run).
    * - 3
      - The gate's electromigration events named vectors that the kit's models never complete (the pad-falling
        events of the input stage), so "where those complete" would have been a silent skip.
@@ -300,3 +300,65 @@ review of that change reported four faults and a lesser one.
      - low
      - The event was run again with the project's own deck, and the guide now says what that run gave.
      - The CI sample's event sg13g2_IOPadOut4mA.01c2p at 85 C (reports/em_currents_typ_1p2V_3p3V_25C.md).
+
+Findings of the review of the corrected netlist
+-----------------------------------------------
+
+A later review read the plan after signoff's ``[library] netlist`` key was found, with the refined electromigration
+grid and the other corners, ran short ngspice cases and read signoff's help. All five findings held. The first and the
+last are built here; the second, third and fourth belong to the refined electromigration grid and the other corners,
+which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 35 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - With signoff's own arcs on, five TriOut16mA slews fail by 5.1 to 8.8 percent, because signoff puts the load
+       index on the pad as external capacitance while OpenSTA adds the pin's 0.1586 pF, and no release can pass
+       while they stand.
+     - serious
+     - ``[library] netlist`` names the generated netlist and the ``[[cell]]`` bench stand-ins are gone, so signoff's
+       own logic and arcs run on every cell. The five items stand on ``tool:`` rows of ``signoff/pending`` with both
+       readings, and the unseen bench reads the tables as OpenSTA does. The verdict is SIGNOFF OPEN, and the user
+       guide says so. signoff's logic check of a released pad stands on two more ``tool:`` rows: its fixed 56.8 kohm
+       pull reaches 79 and 65 percent of the swing on the 0.16 and 0.23 pF pads in its window, against 90.
+     - signoff's arcs check in ``signoff run``: 33 of 38 items pass, the five failures are the listed slews.
+       ``python3 doc/load_convention.py`` gives 326.7 ps at 0.8418 pF against the table's 326.7 ps, and 358.3 ps at
+       1 pF as signoff reads. tests/test_release.py stands in for the logic items.
+   * - 2
+     - Three corners in CI at 14.5 to 22 CPU s an electromigration event would pass 60 minutes.
+     - serious, partly held
+     - The slow and fast corners join CI only while CI measures under 45 minutes on 2 cores; the release-grid cost
+       is profiled before any fix. Not built yet (``corner:slow_1p08V_3p0V_125C``, ``corner:fast_1p32V_3p6V_m40C``,
+       ``em:release_grid``).
+     - CI wall time on 2 cores in each closing note.
+   * - 3
+     - Splitting the electromigration grid by the frequency limit (1/C) and bisecting gives about 2,800 to 3,100
+       events a vector against 1,386 on the uniform grid.
+     - serious
+     - The frequency limit is left out of the split test, and a missed interval is divided once into the fewest
+       equal-ratio parts that a power law says will do. Not built yet (``em:release_grid``).
+     - The refinement tests and the count of the Out30mA rising grid, when built.
+   * - 4
+     - ``reset`` after a stall reverts ``option temp`` and altered loads, so the rest of a block of events would run
+       at 27 C and at the deck's load under the block's labels.
+     - minor as planned
+     - Block constants go in the rendered deck, every point's settings are applied again before each run, and the
+       temperature and load are read back and stored. Not built yet (``em:release_grid``).
+     - A test that stalls a run in mid-block, when built.
+   * - 5
+     - Nested diodes are named ``d.xout.xnclamp.d.xdgate.d1``, ``showmod`` takes no nested model name, the kit's
+       darea stays loaded at 7.009e-7, and a deck that keeps its own sub! tie beside the netlist's has two parallel
+       0 V sources.
+     - minor
+     - Every session lists the loaded cell's dantenna diodes from ``listing e`` and reads tt back with ``showmod``
+       device by device, on both sides. The kit side loads ``build/netlist/sg13g2_io_kit.sp``, the kit's netlist with
+       the tie alone, and no deck or bench ties sub! itself.
+     - tests/test_netlist.py::test_each_session_reads_its_side_by_device (six diodes of Out4mA on each side, and each
+       netlist refused on the other side) and test_one_substrate_source_in_every_deck.

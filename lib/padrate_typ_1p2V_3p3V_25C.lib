@@ -1,5 +1,5 @@
 library (padrate_typ_1p2V_3p3V_25C) {
-  comment : "padrate typ_1p2V_3p3V_25C: every table from padrate's own ngspice runs of the kit netlist, with the kit's device models but dantenna's area and perimeter diodes at tt = 0 in place of 700.9 ns, which collapses ngspice's time step on hot pad edges, falling input pad edges and the slow corner; the model_correction gate holds the correction to the kit's models within 1 percent or 0.5 ps on delays and slews at the typical corner; em_max_toggle_rate in toggles per ns at 105 C, the higher of the specification's electromigration temperature and the corner's, from each output's cycle limit";
+  comment : "padrate typ_1p2V_3p3V_25C: every table from padrate's own ngspice runs of the kit netlist, with the kit's device models but dantenna's area and perimeter diodes at tt = 0 in place of 700.9 ns, nested in the generated netlist build/netlist/sg13g2_io.sp, because the kit's value collapses ngspice's time step on hot pad edges, falling input pad edges and the slow corner; the model_correction gate holds the correction to the kit's models within 1 percent or 0.5 ps on delays and slews at the typical corner; em_max_toggle_rate in toggles per ns at 105 C, the higher of the specification's electromigration temperature and the corner's, from each output's cycle limit";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -156,8 +156,8 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.02759");
           index_2 ("1, 1.13, 1.26");
           values ( \
-            "0.583359, 0.529433, 0.484634", \
-            "0.583412, 0.529478, 0.484671" \
+            "0.583357, 0.529432, 0.484634", \
+            "0.58341, 0.529477, 0.484671" \
           );
         }
       }
@@ -293,8 +293,8 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.02759");
           index_2 ("2, 2.632");
           values ( \
-            "0.597974, 0.597977", \
-            "0.598069, 0.598071" \
+            "0.597972, 0.597976", \
+            "0.598068, 0.598072" \
           );
         }
       }

@@ -15,7 +15,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, characterize, kit, measure, models, ngspice, vectors
+from . import build, characterize, kit, measure, models, netlist, ngspice, vectors
 
 ARC = "sg13g2_IOPadOut4mA.c2p.pad"
 CORNER = "typ_1p2V_3p3V_25C"
@@ -138,10 +138,11 @@ def run_session(arc, points, folder):
 
     # start the session and load the circuit
     cpu, wall = time.process_time(), time.perf_counter()
-    characterize._start_worker(str(folder), CORNER, 1)
+    characterize._start_worker(str(folder), CORNER, 1, models.CORRECTED,
+                               netlist.write(Path(folder).parent, models.CORRECTED))
     worker = characterize._worker["state"]
     session = worker.circuit(arc.name, characterize.render_timing(arc, worker.corner, worker.ports[arc.cell],
-                                                                 worker.models))
+                                                                 worker.models, worker.netlist))
     setup = (time.process_time() - cpu, time.perf_counter() - wall)
 
     outcomes = []
@@ -251,7 +252,7 @@ def run_process(arc, points, folder, session_outcomes):
     shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     worker = characterize._worker["state"]
     corner, header = worker.corner, worker.header
-    circuit = characterize.render_timing(arc, corner, worker.ports[arc.cell], worker.models)
+    circuit = characterize.render_timing(arc, corner, worker.ports[arc.cell], worker.models, worker.netlist)
     launcher = Launcher(folder)
 
     # measure the fixed price of one process

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import arcs, characterize, kit, models, ngspice, spec, store, tables, vectors
+from . import arcs, characterize, kit, models, netlist, ngspice, spec, store, tables, vectors
 from .arcs import ARCS, CAPACITANCE_PINS, EDGES, sample_arcs
 
 # Points of an arc and edge, its grid corners, that run the whole ladder before its other points may skip
@@ -343,7 +343,8 @@ class Characterisation:
         store.write_table(pd.DataFrame(self.em_records, columns=None if self.em_records else ["vector"]),
                           folder / "em.parquet")
         offsets = {f"{arc}/{edge}": value for (arc, edge), value in self.offsets.items()}
-        summary = {"corner": self.corner_name, "sample": self.sample, "diodes": self.diodes, "grids": self.grids,
+        summary = {"corner": self.corner_name, "sample": self.sample, "diodes": self.diodes,
+                   "netlist": self.pool.identity, "grids": self.grids,
                    "failed": self.failed,
                    "offsets": offsets, "points": len(self.records), "workers": self.pool.workers,
                    "wall_seconds": round(seconds),
@@ -380,6 +381,11 @@ def electromigration(root, corner_name, workers=None, cells=None, temps=None, di
     except FileNotFoundError:
         stored = []
     started = time.time()
+    loads = netlist.identity(netlist.write(root, diodes))
+    if loads != summary.get("netlist"):
+        path = store.folder(root, corner_name) / "grids.json"
+        raise store.StoreError(f"{path}: the store was simulated with the netlist {summary.get('netlist')}, this run "
+                               f"loads {loads}")
     characterisation.pool = characterize.Pool(characterisation.root / "runs", corner_name, workers, diodes)
     try:
         print(f"simulating {len(tasks)} electromigration events at {corner_name} on "

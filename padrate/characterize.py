@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, models, ngspice
+from . import kit, models, netlist as netlists, ngspice
 from .arcs import (ARCS, BUILT_CELLS, CAPACITANCE_PINS, CORE_PINS, EDGE_START, SETTLE_SHARE, SETTLE_WINDOW,  # noqa: F401
                    TIME_STEP, Arc, CapacitancePin, arc_named, edge_thresholds, input_rises, swing, thresholds)
 from .decks import capacitance, deck_hash, delay, disable, em, own_capacitance
@@ -27,13 +27,14 @@ def run_name(recipe, gmin):
 class Worker:
     """A worker's state: one session with the corner's header and the kit's ports."""
 
-    def __init__(self, root, corner_name, index, diodes=models.CORRECTED, netlist=None, header=None):
+    def __init__(self, root, corner_name, index, diodes, netlist, header=None):
         self.corner = kit.corner(corner_name)
-        self.netlist = netlist or kit.netlist_path()
+        self.netlist = str(netlist)
+        self.identity = netlists.identity(netlist)
         self.ports = kit.check_cells(BUILT_CELLS, corner_name=corner_name)
         self.header = kit.read_header(corner_name)
         self.diodes = diodes
-        self.models = [f".include {header}"] if header else models.lines(self.corner, diodes, root)
+        self.models = [f".include {header}"] if header else models.lines(self.corner)
         self.session = ngspice.Session(Path(root) / f"worker{index}", seed=index, diodes=diodes)
         self.hashes = {}
         self.own = {}
@@ -49,12 +50,12 @@ class Worker:
 _worker = {}
 
 
-def _start_worker(root, corner_name, index, diodes=models.CORRECTED, netlist=None, header=None):
+def _start_worker(root, corner_name, index, diodes, netlist, header=None):
     _worker["state"] = Worker(root, corner_name, index, diodes, netlist, header)
 
 
-def render_timing(arc, corner, ports, model_lines):
-    return PROCEDURES[arc.procedure].deck(arc, corner, ports, model_lines)
+def render_timing(arc, corner, ports, model_lines, netlist):
+    return PROCEDURES[arc.procedure].deck(arc, corner, ports, model_lines, netlist)
 
 
 def _left_out(recipe, gmin):
@@ -303,10 +304,11 @@ def _run_task(task):
     return timing_point(task)
 
 
-def _serve(root, corner_name, index, connection, diodes, netlist=None, header=None):
+def _serve(root, corner_name, index, connection, diodes, netlist, header=None):
     """A worker's loop: one session, tasks in, records out."""
     faulthandler.enable()
     _start_worker(root, corner_name, index, diodes, netlist, header)
+    identity = netlists.identity(netlist)
     while True:
         task = connection.recv()
         if task is None:
@@ -320,7 +322,7 @@ def _serve(root, corner_name, index, connection, diodes, netlist=None, header=No
             record = dict(task, fatal=str(error))
         except Exception as error:
             record = dict(task, failure=f"{type(error).__name__}: {error}")
-        record.update(diodes=diodes, task_cpu=time.process_time() - started)
+        record.update(diodes=diodes, netlist=identity, task_cpu=time.process_time() - started)
         connection.send(record)
 
         # a hung session cannot run again, so the pool starts a fresh worker in its place
@@ -339,12 +341,14 @@ class Pool:
 
     def __init__(self, root, corner_name, workers=None, diodes=models.CORRECTED, netlist=None, header=None):
         self.workers = workers or len(os.sched_getaffinity(0))
-        self.root, self.corner_name, self.diodes, self.netlist = str(root), corner_name, diodes, netlist
+        self.root, self.corner_name, self.diodes = str(root), corner_name, diodes
         self.header = header
         Path(root).mkdir(parents=True, exist_ok=True)
 
-        # the corrected copy is made here, so that a diode file the rule does not match stops the run at once
-        models.diode_file(diodes, root)
+        # the side's netlist is written here beside the run folder, so that a diode file that the rule does not match
+        # stops the run at once
+        self.netlist = str(netlist or netlists.write(Path(root).parent, diodes))
+        self.identity = netlists.identity(self.netlist)
         self.context = multiprocessing.get_context("spawn")
         self.started = 0
         self.live = [self._spawn() for _ in range(self.workers)]
@@ -420,6 +424,7 @@ class Pool:
                           flush=True)
                     continue
                 record.setdefault("diodes", self.diodes)
+                record.setdefault("netlist", self.identity)
                 record["task_cpu"] = _added(record.pop("spent", 0.0), record.get("task_cpu"))
                 results.append(record)
                 self.done += 1

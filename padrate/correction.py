@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, build, characterize, kit, measure, models, spec, vectors
+from . import arcs, build, characterize, kit, measure, models, netlist, spec, vectors
 from .arcs import EDGES
 from .decks import em
 from .tables import bound
@@ -255,7 +255,11 @@ def report(rows, points, corner_name, seconds):
              "Written by the bench `model_correction` (`python3 -m padrate.correction`), which `signoff run "
              "signoff/padrate.toml` runs. Each point of the fixed list (signoff/model_correction_points.toml) is "
              "simulated with the kit's own diode models, at the ladder stage and recipe that the list names, and with "
-             "dantenna's area and perimeter diodes at tt = 0 by the build's method. Delays and slews must agree within "
+             "dantenna's area and perimeter diodes at tt = 0 by the build's method. Both sides load the kit's model "
+             "sections unchanged; the kit side loads build/netlist/sg13g2_io_kit.sp (the kit's netlist with the "
+             "substrate tie) and the corrected side signoff's netlist, build/netlist/sg13g2_io.sp, in which each "
+             "subcircuit that uses dantenna holds its own corrected copy. Every run reads each dantenna diode's tt "
+             "back. Delays and slews must agree within "
              f"{bounds['timing_pct']:g} percent or {bounds['timing_ps']:g} ps, the larger. The peak, charge and "
              f"squared-current integral of each path must agree within {bounds['em_pct']:g} percent of the kit's "
              "figure or of the event's largest kit path figure of the same kind, the larger. The ratio is the error "
@@ -304,12 +308,17 @@ def gate(workers=None):
     started = time.time()
     folder = Path(settings["SIGNOFF_DIR"]) / "model_correction"
 
+    # signoff's netlist on the corrected side, the kit's with the same substrate tie on the other; every session
+    # reads each dantenna diode's tt back, so a netlist of the wrong side stops the gate
+    netlists = {models.CORRECTED: Path(settings["SIGNOFF_NETLIST"]).resolve(),
+                models.KIT: netlist.write(Path("build"), models.KIT)}
+
     # kit's runs first, since a reached window of the corrected run is cut where the kit's ends
     records = {}
     for side in (models.KIT, models.CORRECTED):
         tasks = [timing_task(entry, side) for entry in points["timing"]] + \
                 [em_task(entry, side) for entry in points["em"]]
-        records[side] = run_side(side, tasks, folder, corner_name, workers, Path(settings["SIGNOFF_NETLIST"]).resolve())
+        records[side] = run_side(side, tasks, folder, corner_name, workers, netlists[side])
     rows = judge(points, records[models.KIT], records[models.CORRECTED], accuracy)
     points = dict(points, unjudged=points.get("unjudged", []) + unlisted(points))
 
@@ -336,7 +345,7 @@ def gate(workers=None):
 def same_models(header, corner):
     """Stop unless signoff's header loads exactly the kit's model sections that the kit side of the gate loads."""
     loads = [line.strip() for line in header.splitlines() if line.strip().lower().startswith((".lib", ".include"))]
-    own = [line for line in models.lines(corner, models.KIT) if not line.startswith("*")]
+    own = models.lines(corner)
     if loads != own:
         raise GateError(f"signoff's header loads {loads}, not the kit's model sections {own}")
 
@@ -376,7 +385,8 @@ def probe(corner_name, workers, out):
     header = kit.read_header(corner_name)
     temp = float(kit.corner(corner_name).temp)
     started = time.time()
-    pool = characterize.Pool(Path("build/runs/probe"), corner_name, workers, models.KIT)
+    pool = characterize.Pool(Path("build/runs/probe"), corner_name, workers, models.KIT,
+                             netlist.write(Path("build"), models.KIT))
     try:
         # timing: the default gmin with checks, then the lowest pair where that failed
         tasks = [{"kind": "timing", "arc": arc.name, "edge": edge, "slew": slew, "load": load, "external": load,

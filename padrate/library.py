@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import alf, arcs, build, currents, frequency, kit, models, spec, store, tables, views
+from . import alf, arcs, build, currents, frequency, kit, models, netlist, spec, store, tables, views
 
 TABLE_FIELDS = build.TABLE_FIELDS
 kit_median = tables.kit_median
@@ -88,13 +88,14 @@ def second_ramp(frame, item, limit):
 def assemble(root, corner_name):
     """The library dict, with every arc that misses the kit median left out, and the findings."""
     timing, capacitance, summary = store.load(root, corner_name)
+    netlist.of_store(root, summary)
     header = kit.read_header(corner_name)
     limit = spec.timing()["kit_median_plain_pct"]
     second_limit = spec.capacitance()["second_simulation_pct"]
     grids = summary["grids"]
     findings = {"corner": corner_name, "median": [], "left_out": [], "max_capacitance": [], "failed": [],
                 "capacitance": [], "offsets": summary.get("offsets", {}), "kit_tables": kit_facts(header),
-                "store": {key: summary.get(key) for key in ("sample", "diodes", "cpu_seconds", "wall_seconds", "points",
+                "store": {key: summary.get(key) for key in ("sample", "diodes", "netlist", "cpu_seconds", "wall_seconds", "points",
                                                             "workers", "em_points", "em_cpu_seconds", "em_runs")}}
     findings["store"]["skipped_stages"] = int((timing["start"] > 0).sum()) if "start" in timing else 0
     cells, candidates = {}, {}
@@ -163,7 +164,7 @@ def diode_note(side):
         return "with the kit's own device models, dantenna's tt included"
     bounds = spec.section("accuracy", "model_correction")
     return ("with the kit's device models but dantenna's area and perimeter diodes at tt = 0 in place of 700.9 ns, "
-            "which collapses ngspice's time step on hot pad edges, falling input pad edges and the slow corner; the "
+            "nested in the generated netlist build/netlist/sg13g2_io.sp, because the kit's value collapses ngspice's time step on hot pad edges, falling input pad edges and the slow corner; the "
             "model_correction gate holds the "
             f"correction to the kit's models within {bounds['timing_pct']:g} percent or {bounds['timing_ps']:g} ps "
             "on delays and slews at the typical corner")

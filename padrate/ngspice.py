@@ -52,6 +52,11 @@ class NgspiceError(Exception):
     pass
 
 
+def _text(line):
+    """A line of ngspice's output without the stream's name that the shared library puts before it."""
+    return line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line
+
+
 class SessionHung(NgspiceError):
     """A hung run did not end on a halt request, so its session is lost."""
 
@@ -179,6 +184,10 @@ class Session:
         self.recent = collections.deque(maxlen=STALL_POINTS)
         self.watching = False
         self._index = None
+
+        # time the hang guard in CPU seconds
+        self.clock = time.process_time
+
         self._callbacks = [_SendChar(self._on_char), _SendStat(lambda *args: 0), _Exit(self._on_exit),
                            _SendData(self._on_data), _SendInit(self._on_init), _Running(self._on_running)]
 
@@ -265,21 +274,31 @@ class Session:
         errors = [line for line in self.output[mark:] if "rror" in line and "stderr" in line]
         if errors:
             raise NgspiceError(f"{path}: " + "; ".join(errors[:3]))
-        if "cornerdio.lib" in deck_text.lower():
-            self.diode_transit_times(path)
+        self.diode_transit_times(path)
         self.current = (name, deck_text)
 
     def diode_transit_times(self, path=None):
-        """Read dantenna's tt back from the loaded circuit and stop unless it is the session's side."""
+        """List the loaded circuit's dantenna diodes from its expanded listing, read each one's tt back with showmod,
+        and stop unless every one is the session's side. showmod takes device names but not a nested model's name,
+        and the kit's global darea card stays loaded in every session, so the devices are read one by one. A deck
+        with no subcircuit instance holds no cell, and has nothing to read."""
         mark = len(self.output)
-        for line in models.SHOWMOD:
-            self.command(line)
-        log = [line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line
-               for line in self.output[mark:]]
+        self.command("listing e")
+        listing = [_text(line) for line in self.output[mark:]]
+        del self.output[mark:]
+        devices = models.dantenna_diodes(listing)
+        if not devices and not models.has_instances(listing):
+            return {}
         try:
-            return models.check_side(models.read_back(log), self.diodes)
+            values = {}
+            for device in devices:
+                mark = len(self.output)
+                self.command(f"showmod {device} : tt")
+                values[device] = models.read_back([_text(line) for line in self.output[mark:]], device)
+            return models.check_side(values, self.diodes)
         except models.ModelError as error:
             self.command("remcirc")
+            self.current = None
             raise models.ModelError(f"{path or 'the circuit'}: {error}") from None
 
     def vector(self, name):
@@ -345,18 +364,18 @@ class Session:
         self.now = -1.0
         self.recent.clear()
         mark, signals = len(self.output), len(self.signals)
-        start = time.process_time()
+        start = self.clock()
         self.command(f"bg_tran {step:.6g} {stop_time:.6g} 0 {step:.6g}")
 
         # wait for the thread's own end signal, since ngSpice_running is false until the thread has started
         halted, seen, quiet, polls = None, 0, start, 0
         while True not in self.signals[signals:] or self.lib.ngSpice_running():
             if self.count != seen:
-                seen, quiet = self.count, time.process_time()
+                seen, quiet = self.count, self.clock()
             if halted is None and (self.stopped or self.stalled or self.count >= limit):
                 halted = "settled" if self.stopped else "stalled"
                 self.command("bg_halt")
-            elif halted is None and time.process_time() - quiet > HANG_CPU:
+            elif halted is None and self.clock() - quiet > HANG_CPU:
                 halted = "hung"
                 self.command("bg_halt")
             if halted == "hung":
@@ -365,7 +384,7 @@ class Session:
                     raise SessionHung(f"a {recipe} run at gmin {gmin or 0:g} accepted no point for {HANG_CPU} CPU s "
                                       f"after {self.count} points and did not end on a halt", f"{recipe}@{gmin or 0:g}")
             time.sleep(0.0005)
-        cpu = time.process_time() - start
+        cpu = self.clock() - start
 
         log = self.output[mark:]
         if self.missing:

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -48,14 +47,6 @@ def points(slews, loads, temps):
         found.append((slew, load, quarter_temps[(index + 1) % len(quarter_temps)]))
     found.append((middle_slews[-1], middle_loads[-1], temps[-1]))
     return found
-
-
-def playback_header(settings, corner, side, folder):
-    """signoff's header with the store's diode section and without its temperature, which each event sets."""
-    path = unseen.own_header(settings, corner, side, folder)
-    lines = [line for line in path.read_text().splitlines() if not re.match(r"\s*\.temp\b", line, re.IGNORECASE)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # Comparisons
@@ -249,7 +240,7 @@ def main():
     reference = spec.em()["currents"]["reference_frequency_mhz"]
     folder = Path(settings["SIGNOFF_DIR"]) / "playback"
     folder.mkdir(parents=True, exist_ok=True)
-    header = playback_header(settings, corner, stored["diodes"], folder)
+    unseen.same_netlist(settings, stored)
 
     # the events of every cell of the model
     cells = [cell for cell in vectors.CELL_PATHS if cell in library.cells]
@@ -266,7 +257,7 @@ def main():
     workers = len(os.sched_getaffinity(0))
     print(f"playback bench: {len(tasks)} events of {len(cells)} cells at {corner.name} on {workers} cores", flush=True)
     pool = characterize.Pool(folder / "runs", corner.name, workers, stored["diodes"],
-                             Path(settings["SIGNOFF_NETLIST"]).resolve(), header)
+                             Path(settings["SIGNOFF_NETLIST"]).resolve(), Path(settings["SIGNOFF_HEADER"]).resolve())
     try:
         records = pool.run(tasks)
     finally:

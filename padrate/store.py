@@ -9,7 +9,7 @@ from . import models
 
 
 class StoreError(Exception):
-    """A stored table is garbled, or its points lack their diode models or mix both sides."""
+    """A stored table is garbled, or its points lack their diode models or netlist, or mix two of either."""
 
 
 def folder(root, corner_name):
@@ -77,6 +77,32 @@ def same_diodes(summary, path, tables):
     return side
 
 
+def netlist_of(frame, path):
+    """The one generated netlist that every point of a table was simulated with; an empty table has none."""
+    if frame.empty:
+        return None
+    if "netlist" not in frame:
+        raise StoreError(f"{path}: the points record no netlist; simulate them again")
+    names = set(frame["netlist"].fillna("").astype(str))
+    if "" in names:
+        raise StoreError(f"{path}: points with no netlist; simulate them again")
+    if len(names) > 1:
+        raise StoreError(f"{path}: points of {len(names)} netlists ({', '.join(sorted(names))}); simulate them again")
+    return names.pop()
+
+
+def same_netlist(summary, path, tables):
+    """Stop unless every table was simulated with the summary's netlist."""
+    name = summary.get("netlist")
+    if not name:
+        raise StoreError(f"{path}: the build records no netlist; simulate it again")
+    for table_path, frame in tables:
+        found = netlist_of(frame, table_path)
+        if found not in (None, name):
+            raise StoreError(f"{table_path}: points of the netlist {found} in a build of {name}")
+    return name
+
+
 def load(root, corner_name):
     """The timing and capacitance tables and the summary of a corner's build."""
     where = folder(root, corner_name)
@@ -86,15 +112,19 @@ def load(root, corner_name):
         raise FileNotFoundError(f"no stored measurements: {', '.join(missing)}; run padrate build first")
     timing, capacitance, summary = read_table(paths[0]), read_table(paths[1]), read_summary(paths[2])
     same_diodes(summary, paths[2], [(paths[0], timing), (paths[1], capacitance)])
+    same_netlist(summary, paths[2], [(paths[0], timing), (paths[1], capacitance)])
     return timing, capacitance, summary
 
 
 def load_em(root, corner_name):
-    """The electromigration events of a corner's build, simulated with the diode models of its timing points."""
+    """The electromigration events of a corner's build, simulated with the diode models and netlist of its timing
+    points."""
     path = folder(root, corner_name) / "em.parquet"
     if not path.exists():
         raise FileNotFoundError(f"no stored electromigration events: {path}; run padrate build first")
     events = read_table(path)
     summary_path = folder(root, corner_name) / "grids.json"
-    same_diodes(read_summary(summary_path), summary_path, [(path, events)])
+    summary = read_summary(summary_path)
+    same_diodes(summary, summary_path, [(path, events)])
+    same_netlist(summary, summary_path, [(path, events)])
     return events

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import arcs, characterize, kit, measure, models, ngspice, spec, store, tables
+from . import arcs, characterize, kit, measure, models, netlist, ngspice, spec, store, tables
 
 # Recipes of the bench, the table's own tried last
 RECIPES = {name: ngspice.RECIPES[name] for name in ("loose", "alternate", "fast")}
@@ -37,10 +37,6 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 viovdd iovdd 0 {iovdd}
 viovss iovss 0 0
-
-* p substrate at ground (sub! is the rppd bulk in the kit's subcircuits, with no global of its own)
-.global sub!
-vsub sub! 0 0
 
 * input ramp and side inputs
 vin {related} 0 pwl(0 {first} {start:g} {first} {end:.6g} {last})
@@ -81,10 +77,6 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 viovdd iovdd 0 {iovdd}
 viovss iovss 0 0
-
-* p substrate at ground (sub! is the rppd bulk in the kit's subcircuits, with no global of its own)
-.global sub!
-vsub sub! 0 0
 
 * falling enable and side inputs
 vin {related} 0 pwl(0 {first} {start:g} {first} {end:.6g} {last})
@@ -131,12 +123,58 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def own_header(settings, corner, side, folder):
-    """signoff's header with its diode section replaced by the side's, written into folder."""
-    text = Path(settings["SIGNOFF_HEADER"]).read_text()
-    path = Path(folder) / "header.spice"
-    path.write_text(models.replace_diodes(text, corner, side, folder))
-    return path.resolve()
+# Lists the expanded circuit of one cell, for the names of its dantenna diodes
+LISTING_DECK = """* padrate unseen listing {cell}
+.include {header}
+.include {netlist}
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+viovdd iovdd 0 {iovdd}
+viovss iovss 0 0
+xdut {ports} {cell}
+.control
+listing e
+quit
+.endc
+.end
+"""
+
+
+def dantenna_diodes(settings, corner, cell, ports, folder):
+    """The dantenna diodes of a cell as signoff's header and netlist load it, from ngspice's expanded listing."""
+    deck = Path(folder) / f"{cell}.listing.sp"
+    deck.write_text(LISTING_DECK.format(cell=cell, header=settings["SIGNOFF_HEADER"],
+                                        netlist=settings["SIGNOFF_NETLIST"], vdd=corner.vdd, iovdd=corner.iovdd,
+                                        ports=" ".join(ports)))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          preexec_fn=_cpu_limit)
+    devices = models.dantenna_diodes(done.stdout.splitlines())
+    if done.returncode != 0 or not devices:
+        raise BenchError(f"{deck}: the listing names no dantenna diode (exit {done.returncode}), so the diode models "
+                         "of the bench are unknown")
+    return devices
+
+
+def loaded_netlist(path):
+    """The netlist that signoff's cell file loads: the file itself, or the one file that it includes where it holds
+    nothing else, as signoff writes it for a [library] netlist."""
+    path = Path(path)
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    if len(lines) == 1 and lines[0].lower().startswith(".include"):
+        included = Path(lines[0].split(None, 1)[1].strip().strip("'\""))
+        return included if included.is_absolute() else path.parent / included
+    return path
+
+
+def same_netlist(settings, stored):
+    """Stop unless signoff's netlist holds the text that the store's points were simulated with."""
+    loaded = loaded_netlist(settings["SIGNOFF_NETLIST"])
+    found = netlist.identity(loaded).split("@")[1]
+    wanted = str(stored.get("netlist", "")).split("@")[-1]
+    if found != wanted:
+        raise BenchError(f"signoff's netlist {loaded} differs from the store's "
+                         f"{stored.get('netlist') or 'unrecorded netlist'}; name build/netlist/sg13g2_io.sp in "
+                         "[library] netlist and build again")
 
 
 def deck_kind(arc):
@@ -197,8 +235,10 @@ def point_job(settings, corner, header, arc, edge, slew, external, ports, folder
         values.update(hold=hold, relation=">" if rising else "<", settle=settle)
 
     name = f"{label}_{recipe}_{gmin or 0:g}"
-    return {"name": name, "folder": str(folder), "kind": kind, "diodes": settings["diodes"],
-            "deck": DECKS[kind].format(data=f"{name}.data", showmod="\n".join(models.SHOWMOD), **values),
+    devices = settings["devices"][arc.cell]
+    return {"name": name, "folder": str(folder), "kind": kind, "diodes": settings["diodes"], "devices": devices,
+            "deck": DECKS[kind].format(data=f"{name}.data", showmod="\n".join(models.showmod_lines(devices)),
+                                       **values),
             "end": end, "stop": stop, "settle": settle, "rising": edge == "rise", "input_rising": input_rising,
             "input_swing": input_swing, "output_swing": output_swing, "thresholds": levels}
 
@@ -278,7 +318,7 @@ def run_point(job):
     log = done.stdout + done.stderr
     (folder / f"{job['name']}.log").write_text(log)
     try:
-        models.check_side(models.read_back(log.splitlines()), job["diodes"])
+        models.check_side(models.read_back_all(log.splitlines(), job["devices"]), job["diodes"])
     except models.ModelError as error:
         raise BenchError(f"{deck}: {error}") from None
     return judge(job, data, log)
@@ -438,9 +478,10 @@ def main():
     folder = Path(settings["SIGNOFF_DIR"]) / "unseen"
     folder.mkdir(parents=True, exist_ok=True)
 
-    # judge the written model: signoff's header with its diode section replaced by the one the store was built with
-    header = own_header(settings, corner, stored["diodes"], folder)
-    settings = dict(settings, diodes=stored["diodes"], SIGNOFF_HEADER=str(header))
+    # judge the written model: signoff's header and netlist, which must be the one the store was simulated with
+    same_netlist(settings, stored)
+    devices = {cell: dantenna_diodes(settings, corner, cell, ports[cell], folder) for cell in arcs.BUILT_CELLS}
+    settings = dict(settings, diodes=stored["diodes"], devices=devices)
     accuracy = spec.timing()
     points = unseen_points(settings, corner, written, timing, ports, folder)
 

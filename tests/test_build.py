@@ -13,7 +13,7 @@ from types import SimpleNamespace
 import pandas as pd
 import pytest
 
-from padrate import arcs, build, characterize, kit, library, spec, store, tables
+from padrate import arcs, build, characterize, kit, library, netlist, spec, store, tables
 
 CORNER = "typ_1p2V_3p3V_25C"
 ROOT = Path("build")
@@ -103,6 +103,16 @@ def test_every_written_point_records_its_diode_models(sample_build):
         assert set(frame["diodes"]) == {"corrected"}
 
 
+def test_every_written_point_records_the_generated_netlist(sample_build):
+    timing, capacitance, summary = store.load(ROOT, CORNER)
+    events = store.load_em(ROOT, CORNER)
+    generated = netlist.identity(ROOT / "netlist" / "sg13g2_io.sp")
+    print(f"netlist of the sample: {summary['netlist']}, build/netlist/sg13g2_io.sp is {generated}")
+    assert summary["netlist"] == generated
+    for frame in (timing, capacitance, events):
+        assert set(frame["netlist"]) == {generated}
+
+
 def test_every_written_point_has_its_recipe_and_deck(sample_build):
     timing = pd.read_parquet(store.folder(ROOT, CORNER) / "timing.parquet")
     done = timing[timing["method"] != "failed"]
@@ -134,8 +144,9 @@ def test_pad_capacitances_of_the_store_against_a_second_ramp(built):
 def test_pad_capacitance_against_a_second_ramp(tmp_path):
     # run in a child, since a process holds one ngspice session
     script = (
-        "from padrate import characterize\n"
-        f"characterize._start_worker({str(tmp_path)!r}, {CORNER!r}, 1)\n"
+        "from padrate import characterize, netlist\n"
+        f"characterize._start_worker({str(tmp_path)!r}, {CORNER!r}, 1, 'corrected', "
+        f"netlist.write({str(tmp_path)!r}, 'corrected'))\n"
         "task = dict(kind='capacitance', cell='sg13g2_IOPadIn', pin='pad', edge='rise')\n"
         "print(characterize.capacitance_point(task)['capacitance'], characterize.capacitance_point(task, ramp=10e-9)['capacitance'])\n"
     )
@@ -481,13 +492,16 @@ def test_em_again_replaces_the_events_at_the_same_points():
     assert [row["method"] for row in rows if (row["vector"], row["temp"]) == ("a", 85.0)] == ["default"]
 
 
-def _empty_store(root):
-    """A stored sample build of the corrected diode models with no points."""
+def _empty_store(root, recorded=None):
+    """A stored sample build of the corrected diode models with no points, simulated with the netlist that the kit's
+    files give now unless another is recorded."""
     folder = store.folder(root, CORNER)
     folder.mkdir(parents=True)
     for name in ("timing.parquet", "capacitance.parquet"):
         pd.DataFrame({"cell": []}).to_parquet(folder / name)
-    store.write_summary({"sample": True, "diodes": "corrected", "offsets": {}, "failed": {}}, folder / "grids.json")
+    recorded = recorded or netlist.identity(netlist.write(root, "corrected"))
+    store.write_summary({"sample": True, "diodes": "corrected", "netlist": recorded, "offsets": {}, "failed": {}},
+                        folder / "grids.json")
 
 
 def test_em_again_at_a_temperature_off_the_axis_fails(tmp_path):
@@ -501,6 +515,13 @@ def test_em_again_with_the_other_diode_models_fails(tmp_path):
     _empty_store(tmp_path)
     with pytest.raises(store.StoreError, match="corrected diode models, this run with the kit ones"):
         build.electromigration(tmp_path, CORNER, temps=[25.0], diodes="kit")
+
+
+def test_em_again_with_another_netlist_fails(tmp_path):
+    print("events into a store that records a netlist other than the one the kit's files give now")
+    _empty_store(tmp_path, recorded="sg13g2_io.sp@000000000000")
+    with pytest.raises(store.StoreError, match="the netlist sg13g2_io.sp@000000000000, this run loads sg13g2_io.sp@"):
+        build.electromigration(tmp_path, CORNER, temps=[25.0])
 
 
 def test_em_again_without_a_stored_build_fails(tmp_path):

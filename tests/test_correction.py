@@ -182,15 +182,18 @@ def test_unlisted_edges_and_vectors_are_named():
 
 
 def test_header_of_other_models_fails():
-    print("signoff's header against the kit side's model lines, as written and with a section changed")
+    print("signoff's header against the kit's model lines, as written and with a section changed")
     from padrate import kit, models
     corner = kit.corner("typ_1p2V_3p3V_25C")
-    header = "\n".join(["* typ"] + models.lines(corner, models.KIT)[1:] + [".temp 25"])
+    header = "\n".join(["* typ"] + models.lines(corner) + [".temp 25"])
     correction.same_models(header, corner)
     with pytest.raises(correction.GateError, match="not the kit's"):
         correction.same_models(header.replace("mos_tt", "mos_ss"), corner)
     with pytest.raises(correction.GateError, match="not the kit's"):
         correction.same_models(header.replace("dio_tt", "dio_tt\n.lib /elsewhere/cornerDIO.lib dio_tt"), corner)
+    moved = header.replace(f"{models.kit_folder()}/cornerDIO.lib", "/elsewhere/cornerDIO.lib")
+    with pytest.raises(correction.GateError, match="not the kit's"):
+        correction.same_models(moved, corner)
 
 
 def test_reached_vectors_are_the_input_stages_falling_pad_events():

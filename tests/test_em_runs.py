@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from conftest import child_report
-from padrate import characterize, kit, models, ngspice
+from padrate import characterize, kit, models, netlist, ngspice
 from padrate.decks import em, own_capacitance
 from padrate.vectors import vector_named
 
@@ -28,7 +28,7 @@ WHOLE = 25e-9
 
 
 def _runs(folder):
-    characterize._start_worker(str(folder), CORNER, 1)
+    characterize._start_worker(str(folder), CORNER, 1, models.CORRECTED, netlist.write(folder, models.CORRECTED))
     vector = vector_named(VECTOR)
     caught = {}
     figures = em.figures
@@ -85,7 +85,7 @@ def _integrals(waveforms, pin, name):
 
 # The short circuit's small charge decays slowly after the window: what is left past it carries 2.4
 # percent of it. Listed on signoff/pending (em:window_tail).
-TAIL_MISS = pytest.mark.xfail(strict=True, reason="iovss, the rising short circuit, misses by 2.4 percent")
+TAIL_MISS = pytest.mark.xfail(strict=True, reason="iovss, the rising short circuit, misses by 9.0 percent")
 
 
 @pytest.mark.parametrize("pin", ["pad", "iovdd", "vss", pytest.param("iovss", marks=TAIL_MISS)])
@@ -138,8 +138,8 @@ def test_short_circuit_against_a_driven_pad(runs, tmp_path):
     pairs = [f"{t:.6e} {v:.6f}" for t, v in zip(time, pad)]
     points = "\n+ ".join(" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
     template = string.Template((CASES / "em_driven_pad.sp").read_text())
-    lines = models.lines(kit.corner(CORNER), models.CORRECTED, tmp_path)
-    deck = template.substitute(models="\n".join(lines), netlist=kit.netlist_path(),
+    lines = models.lines(kit.corner(CORNER))
+    deck = template.substitute(models="\n".join(lines), netlist=netlist.write(tmp_path, models.CORRECTED),
                                ramp=f"{1e-10 + SLEW * 1e-9 / 0.8:.6e}", pad=points, stop=f"{end:.6e}", gmin=f"{GMIN:g}")
     shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
     (tmp_path / "driven.sp").write_text(deck)

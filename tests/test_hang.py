@@ -1,5 +1,6 @@
 """Hang guard and hung-run retry tests"""
 
+import ctypes
 import io
 import json
 import os
@@ -12,21 +13,34 @@ from types import SimpleNamespace
 
 import pytest
 
-from padrate import characterize, models, ngspice
+from padrate import characterize, models, netlist, ngspice
 from padrate.decks import delay
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "typ_1p2V_3p3V_25C"
 
 # The point whose operating point never returns at fast@5e-09 when the substrate floats, as padrate's decks left it
-# before they tied sub! to ground; with the substrate tied it completes
+# before the netlist tied sub! to ground; with the substrate tied it completes
 HUNG_ARC = "sg13g2_IOPadInOut30mA.c2p.pad"
 HUNG_POINT = ("rise", 2.5, 10.0, "fast", 5e-9, 9.7658)
 
-# Hang guard settings of the child
+# Hang guard settings of the child, in seconds of its stand-in clocks
 HANG_CPU = 3.0
 HALT_POLLS = 200
 STEADY_HANG_CPU = 0.2
+
+# Clock seconds of each accepted point in the child's steady run, so that its 30,011 points span 15 times its limit,
+# and of each read of the clock in the hung run
+POINT_STEP = 1e-4
+READ_STEP = 1 / 64
+
+# Hang guard limit of the stand-in runs and their clock's step a poll, both exact in binary so that a quiet span can
+# equal the limit
+GUARD_CPU = 2.0
+GUARD_STEP = 0.25
+
+# Polls in which a stand-in run accepts a point before it goes quiet, longer together than the limit
+BUSY_POLLS = 12
 
 # Runs in the order a point tries them while each one hangs
 ORDER = [characterize.run_name(recipe, None) for recipe in ngspice.RECIPES] + \
@@ -38,29 +52,50 @@ SLOW_CLOSE = 0.5
 
 # Hang guard on a real hang, in a child process, since the stuck ngspice thread outlives the run
 
+class _Reads:
+    """A hang guard clock that moves a fixed step each time it is read."""
+
+    def __init__(self, step):
+        self.step, self.reads = step, 0
+
+    def __call__(self):
+        self.reads += 1
+        return self.reads * self.step
+
+    def span(self):
+        return (self.reads - 1) * self.step
+
+
 def _hang(folder):
     # the hang was seen with the kit's own diode models, so the child loads those
-    characterize._start_worker(str(folder), CORNER, 1, models.KIT)
+    kit_netlist = netlist.write(folder, models.KIT)
+    characterize._start_worker(str(folder), CORNER, 1, models.KIT, kit_netlist)
     session = characterize._worker["state"].session
     report = {}
 
-    # a run that keeps accepting points for several HANG_CPU
+    # run for many HANG_CPU on a clock that moves only with accepted points
     ngspice.HANG_CPU = STEADY_HANG_CPU
+    session.clock = lambda: session.count * POINT_STEP
     session.load("stall", (CASES / "stall.sp").read_text())
     run = session.transient(1e-12, 3e-8, "fast")
-    report["steady"] = {"status": run.status, "points": run.points, "cpu": run.cpu}
+    report["steady"] = {"status": run.status, "points": run.points, "span": run.cpu}
 
-    # the operating point that never returns, in the written deck with its substrate lines cut
+    # hang in the operating point of the written deck on the netlist with its substrate tie cut, on a clock that
+    # moves each poll
+    untied = folder / "untied.sp"
+    untied.write_text("\n".join(line for line in kit_netlist.read_text().splitlines()
+                                 if line not in netlist.SUBSTRATE) + "\n")
     written = delay.deck
-    delay.deck = lambda *args: "\n".join(line for line in written(*args).splitlines() if "sub!" not in line)
+    delay.deck = lambda arc, corner, ports, model_lines, _: written(arc, corner, ports, model_lines, untied)
     ngspice.HANG_CPU, ngspice.HALT_POLLS = HANG_CPU, HALT_POLLS
+    clock = session.clock = _Reads(READ_STEP)
     arc = characterize.arc_named(HUNG_ARC)
-    start, cpu = time.time(), time.process_time()
+    start = time.time()
     try:
         report["returned"] = characterize._timing_run(arc, *HUNG_POINT)[1]["status"]
     except ngspice.SessionHung as error:
         report["attempt"] = error.attempt
-    report.update(points=session.count, wall=time.time() - start, cpu=time.process_time() - cpu)
+    report.update(points=session.count, reads=clock.reads, span=clock.span(), wall=time.time() - start)
     return report
 
 
@@ -79,19 +114,22 @@ def hang_report(tmp_path_factory):
 
 def test_steady_run_longer_than_hang_cpu(hang_report):
     steady = hang_report["steady"]
-    print(f"HANG_CPU {STEADY_HANG_CPU} s, steady run: {steady['status']} after {steady['points']} points, "
-          f"{steady['cpu']:.2f} CPU s")
-    assert steady["cpu"] > 2 * STEADY_HANG_CPU
+    print(f"HANG_CPU {STEADY_HANG_CPU} s at {POINT_STEP} s a point, steady run: {steady['status']} after "
+          f"{steady['points']} points, {steady['span']:.2f} s")
     assert steady["status"] == "ended"
+    assert steady["span"] == pytest.approx(steady["points"] * POINT_STEP)
+    assert steady["span"] > 2 * STEADY_HANG_CPU
 
 
 def test_hung_operating_point(hang_report):
     print(f"{HUNG_ARC} {HUNG_POINT}: {hang_report.get('attempt')} after {hang_report['points']} points, "
-          f"{hang_report['cpu']:.1f} CPU s, {hang_report['wall']:.1f} s")
+          f"{hang_report['reads']} reads at {READ_STEP} s, {hang_report['span']:.3f} s "
+          f"({hang_report['wall']:.1f} s on the host)")
     assert hang_report.get("attempt") == "fast@5e-09"
     assert hang_report["points"] == 0
-    assert HANG_CPU <= hang_report["cpu"] < HANG_CPU + 15
-    assert hang_report["wall"] < HANG_CPU + 15
+
+    # the guard fires on the first read past the limit, then reads the clock at most once a poll of the halt
+    assert HANG_CPU < hang_report["span"] <= HANG_CPU + (HALT_POLLS + 2) * READ_STEP
 
 
 def test_hung_attempt_is_the_run_name(hang_report):
@@ -103,6 +141,81 @@ def test_unknown_arc_refused():
     print("an arc name with a typo")
     with pytest.raises(KeyError, match="no arc"):
         characterize.arc_named("sg13g2_IOPadInOut30mA.c2p.pads")
+
+
+# Hang guard at its limit, on a stand-in libngspice
+
+class _Scripted:
+    """libngspice as the hang guard sees it. A run takes a step of the clock on each poll (a call of
+    ngSpice_running), accepts a point on each poll its script marks, and ends with its script or at the poll after a
+    halt. It signals its thread's end as it starts, so that the session polls ngSpice_running from the first poll."""
+
+    def __init__(self):
+        self.time, self.script, self.halted, self.times = 0.0, [], False, []
+        self.ngSpice_running = lambda: self._poll()
+        self.ngGet_Vec_Info = lambda name: ctypes.pointer(self._vector())
+
+    def ngSpice_Init(self, *callbacks):
+        self.send_data, self.running = callbacks[3], callbacks[5]
+
+    def ngSpice_Command(self, line):
+        if line.startswith(b"bg_tran"):
+            self.running(True, 0, None)
+        elif line == b"bg_halt":
+            self.halted = True
+        return 0
+
+    def _poll(self):
+        if self.halted or not self.script:
+            return False
+        self.time += GUARD_STEP
+        if self.script.pop(0):
+            self._send(len(self.times) * 1e-12)
+        return True
+
+    def _send(self, now):
+        self.times.append(now)
+        value = ngspice._VecValues(b"time", now, 0.0, True, False)
+        vectors = (ctypes.POINTER(ngspice._VecValues) * 1)(ctypes.pointer(value))
+        self.send_data(ctypes.pointer(ngspice._VecValuesAll(1, 0, vectors)), 1, 0, None)
+
+    def _vector(self):
+        self.data = (ctypes.c_double * len(self.times))(*self.times)
+        return ngspice._VectorInfo(b"time", 0, 0, ctypes.cast(self.data, ctypes.POINTER(ctypes.c_double)), None,
+                                   len(self.times))
+
+
+@pytest.fixture
+def scripted(tmp_path, monkeypatch):
+    library = _Scripted()
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("PDK", raising=False)
+    monkeypatch.setattr(ngspice.ctypes, "CDLL", lambda name: library)
+    monkeypatch.setattr(ngspice.Session, "_library", None)
+    monkeypatch.setattr(ngspice, "HANG_CPU", GUARD_CPU)
+    return ngspice.Session(tmp_path / "session"), library
+
+
+def test_guard_clock_is_cpu_time(scripted):
+    print("a session's own hang guard clock")
+    session, _ = scripted
+    assert session.clock is time.process_time
+
+
+@pytest.mark.parametrize("quiet, status", [
+    (GUARD_CPU - GUARD_STEP, "ended"),
+    (GUARD_CPU, "ended"),
+    (GUARD_CPU + GUARD_STEP, "hung"),
+], ids=["under", "at", "past"])
+def test_quiet_span_at_the_limit(scripted, quiet, status):
+    print(f"HANG_CPU {GUARD_CPU} s: {BUSY_POLLS * GUARD_STEP} s of points, then {quiet} s without one, {status}")
+    session, library = scripted
+    session.clock = lambda: library.time
+    library.script = [True] * BUSY_POLLS + [False] * round(quiet / GUARD_STEP)
+    run = session.transient(1e-12, 1e-9, "fast")
+    assert run.status == status
+    assert run.points == BUSY_POLLS and len(run.vectors["time"]) == BUSY_POLLS
+    assert run.cpu == BUSY_POLLS * GUARD_STEP + quiet
 
 
 # Exclusion in _timing_run, with stand-ins for the worker and the procedure

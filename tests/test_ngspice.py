@@ -15,7 +15,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from padrate import characterize, kit, models, ngspice
+from padrate import characterize, kit, models, netlist, ngspice
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "typ_1p2V_3p3V_25C"
@@ -35,19 +35,16 @@ TOLERANCE_PCT = 1.0
 def test_model_lines_of_the_typical_corner():
     print("typical corner model sections")
     folder = kit.kit_root() / "libs.tech/ngspice/models"
-    lines = models.lines(kit.corner(CORNER), models.KIT)
+    lines = models.lines(kit.corner(CORNER))
     assert f".lib {folder}/cornerMOSlv.lib mos_tt" in lines
     assert f".lib {folder}/cornerMOShv.lib mos_tt" in lines
     assert f".lib {folder}/cornerDIO.lib dio_tt" in lines
 
 
-@pytest.mark.parametrize("side", models.SIDES)
 @pytest.mark.parametrize("name", list(kit.CORNERS))
-def test_model_sections_exist(name, side, tmp_path):
-    print(f"{name} model files and sections, {side} diodes")
-    for line in models.lines(kit.corner(name), side, tmp_path):
-        if line.startswith("*"):
-            continue
+def test_model_sections_exist(name):
+    print(f"{name} model files and sections")
+    for line in models.lines(kit.corner(name)):
         words = line.split()
         path = Path(words[1])
         assert path.is_file(), line
@@ -253,7 +250,7 @@ def _late_start(folder):
 
 
 def _timing_runs(folder):
-    characterize._start_worker(str(folder), CORNER, 1)
+    characterize._start_worker(str(folder), CORNER, 1, models.CORRECTED, netlist.write(folder, models.CORRECTED))
     arc = characterize.arc_named(ARC)
     report = {}
     for edge in ("fall", "rise"):
@@ -263,12 +260,20 @@ def _timing_runs(folder):
 
 
 def _operating_points(folder):
-    """The operating point of the input pad's delay deck, as padrate writes it and with its substrate lines cut."""
+    """The operating point of the input pad's delay deck, as padrate writes it and on a copy of its netlist with the
+    substrate tie cut."""
     session = ngspice.Session(folder / "session")
     arc = characterize.arc_named(ARC)
     ports = kit.check_cells([arc.cell], corner_name=CORNER)[arc.cell]
-    text = characterize.render_timing(arc, kit.corner(CORNER), ports, models.lines(kit.corner(CORNER), root=folder))
-    cut = "\n".join(line for line in text.splitlines() if "sub!" not in line)
+    written = netlist.write(folder, models.CORRECTED)
+
+    # cut only the tie, since the kit's rppd resistors name sub! as their bulk
+    untied = folder / "untied.sp"
+    untied.write_text("\n".join(line for line in written.read_text().splitlines()
+                                 if line not in netlist.SUBSTRATE) + "\n")
+    model_lines = models.lines(kit.corner(CORNER))
+    text = characterize.render_timing(arc, kit.corner(CORNER), ports, model_lines, written)
+    cut = characterize.render_timing(arc, kit.corner(CORNER), ports, model_lines, untied)
     report = {}
     for name, deck in (("written", text), ("cut", cut)):
         session.load(name, deck)
@@ -352,7 +357,7 @@ def test_late_thread_start(tmp_path):
 
 
 def test_substrate_is_tied(tmp_path):
-    print("the input pad's operating point: a floating sub! makes it singular, the written deck ties it")
+    print("the input pad's operating point: a floating sub! makes it singular, the written netlist ties it")
     report = _child("operating_point", tmp_path)
     print(f"operating point: {report}")
     assert any("sub!" in line for line in report["cut"])
@@ -371,8 +376,8 @@ def test_delay_against_batch_run(tmp_path):
     folder.mkdir()
     shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     template = string.Template((CASES / "pad_in_fall.sp").read_text())
-    lines = models.lines(kit.corner(CORNER), models.CORRECTED, folder)
-    deck = template.substitute(models="\n".join(lines), netlist=kit.netlist_path())
+    lines = models.lines(kit.corner(CORNER))
+    deck = template.substitute(models="\n".join(lines), netlist=netlist.write(folder, models.CORRECTED))
     (folder / "pad_in_fall.sp").write_text(deck)
 
     # run it in batch mode

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from conftest import child_report
-from padrate import arcs, characterize, ngspice
+from padrate import arcs, characterize, models, netlist, ngspice
 from padrate.decks import capacitance, em, own_capacitance
 from padrate.vectors import vector_named
 
@@ -27,7 +27,7 @@ LEVELS = 13
 
 
 def _runs(folder):
-    characterize._start_worker(str(folder), CORNER, 1)
+    characterize._start_worker(str(folder), CORNER, 1, models.CORRECTED, netlist.write(folder, models.CORRECTED))
     worker = characterize._worker["state"]
     report = {}
     for cell, name in RELEASED.items():

@@ -334,13 +334,19 @@ def point(arc, edge, method, pair="", load=1.0):
             "delay": None if method in ("failed", None) else 0.5}
 
 
+# The generated netlist that a made store records
+NETLIST = "sg13g2_io.sp@0123456789ab"
+
+
 def made_store(root, points, diodes=models.CORRECTED, sample=True):
     where = store.folder(root, CORNER)
     where.mkdir(parents=True)
-    store.write_table(pd.DataFrame([dict(item, diodes=diodes) for item in points]), where / "timing.parquet")
-    store.write_table(pd.DataFrame([{"cell": "sg13g2_IOPadIn", "pin": "pad", "capacitance": 0.2, "diodes": diodes}]),
-                      where / "capacitance.parquet")
-    store.write_summary({"corner": CORNER, "diodes": diodes, "sample": sample}, where / "grids.json")
+    store.write_table(pd.DataFrame([dict(item, diodes=diodes, netlist=NETLIST) for item in points]),
+                      where / "timing.parquet")
+    store.write_table(pd.DataFrame([{"cell": "sg13g2_IOPadIn", "pin": "pad", "capacitance": 0.2, "diodes": diodes,
+                                     "netlist": NETLIST}]), where / "capacitance.parquet")
+    store.write_summary({"corner": CORNER, "diodes": diodes, "netlist": NETLIST, "sample": sample},
+                        where / "grids.json")
     return root
 
 
@@ -391,7 +397,8 @@ def test_store_of_the_other_side_is_refused(tmp_path):
 
 
 def test_missing_or_garbled_store_fails(tmp_path):
-    print("a missing store, an unreadable table or summary, an unknown kind, method or pair each stop with one line")
+    print("a missing store, an unreadable table or summary, an unknown kind, method or pair, or no netlist each stop "
+          "with one line")
     with pytest.raises(SystemExit) as error:
         survey.main(["--arcs", OUT4, "--store", str(tmp_path / "none")])
     assert one_line(error).startswith(f"padrate.survey: --store {tmp_path / 'none'}: no stored measurements")
@@ -402,12 +409,15 @@ def test_missing_or_garbled_store_fails(tmp_path):
     (store.folder(garbled_summary, CORNER) / "grids.json").write_text('{"diodes": "corrected", ')
     unknown_kind = made_store(tmp_path / "kind", LADDER_POINTS)
     summary_path = store.folder(unknown_kind, CORNER) / "grids.json"
-    summary_path.write_text(json.dumps({"corner": CORNER, "diodes": models.CORRECTED}))
+    summary_path.write_text(json.dumps({"corner": CORNER, "diodes": models.CORRECTED, "netlist": NETLIST}))
+    no_netlist = made_store(tmp_path / "netlist", LADDER_POINTS)
+    summary_path = store.folder(no_netlist, CORNER) / "grids.json"
+    summary_path.write_text(json.dumps({"corner": CORNER, "diodes": models.CORRECTED, "sample": True}))
     unknown_method = made_store(tmp_path / "method", [point(OUT4, "rise", "gmin_stepping")])
     unknown_pair = made_store(tmp_path / "pair", [point(OUT4, "rise", "zero_gmin", "3e-09/6e-09")])
     cases = ((garbled_table, "not a readable measurement table"), (garbled_summary, "not a readable summary"),
              (unknown_kind, "CI sample or a full build"), (unknown_method, "no known method"),
-             (unknown_pair, "no known gmin pair"))
+             (unknown_pair, "no known gmin pair"), (no_netlist, "records no netlist"))
     for root, words in cases:
         with pytest.raises(survey.SurveyError) as error:
             survey.ladder_counts(root, CORNER, models.CORRECTED)

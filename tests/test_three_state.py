@@ -41,8 +41,8 @@ def arc_bound(value):
 
 def enable_delays(root):
     """The enable rise delay with the pad held by the weak pull, and with the pad set by an initial condition."""
-    from padrate import characterize, decks, measure, ngspice
-    characterize._start_worker(root, CORNER, 1)
+    from padrate import characterize, decks, measure, models, netlist, ngspice
+    characterize._start_worker(root, CORNER, 1, models.CORRECTED, netlist.write(root, models.CORRECTED))
     worker = characterize._worker["state"]
     corner, session = worker.corner, worker.session
     arc = arcs.arc_named(ENABLE)
@@ -50,7 +50,7 @@ def enable_delays(root):
 
     # the same deck without the pull; .ic holds the pad at 0 V for the operating point only
     text = decks.render("delay.sp.j2", cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner,
-                        models=worker.models, netlist=kit.netlist_path(), input_swing=corner.vdd,
+                        models=worker.models, netlist=worker.netlist, input_swing=corner.vdd,
                         sides=["c2p"], hold=None, ports=worker.ports[arc.cell])
     text = text[:text.rindex(".end")] + f".ic v({arc.pin})=0\n.end\n"
     session.load("enable_without_hold", text)
@@ -68,8 +68,8 @@ def enable_delays(root):
 
 def disable_points(root):
     """Both disable edges by the whole point procedure, with the 1 kohm pull and with the second pull."""
-    from padrate import characterize
-    characterize._start_worker(root, CORNER, 1)
+    from padrate import characterize, models, netlist
+    characterize._start_worker(root, CORNER, 1, models.CORRECTED, netlist.write(root, models.CORRECTED))
     points = {}
     for pull in (arcs.PULL_OHMS, SECOND_PULL):
         arcs.PULL_OHMS = pull
@@ -82,15 +82,16 @@ def disable_points(root):
 
 def held_currents(root):
     """Pad voltage and pad-pin current of each disable edge at the start of the enable's fall."""
-    from padrate import characterize, decks
+    from padrate import characterize, decks, models, netlist
     from padrate.decks import disable
-    characterize._start_worker(root, CORNER, 1)
+    characterize._start_worker(root, CORNER, 1, models.CORRECTED, netlist.write(root, models.CORRECTED))
     worker = characterize._worker["state"]
     corner = worker.corner
     arc = arcs.arc_named(DISABLE)
     held = {}
     for edge in ("rise", "fall"):
-        session = worker.circuit(arc.name, disable.deck(arc, corner, worker.ports[arc.cell], worker.models))
+        session = worker.circuit(arc.name, disable.deck(arc, corner, worker.ports[arc.cell], worker.models,
+                                                        worker.netlist))
         end = decks.ramp(session, corner.vdd, 0.0, SLEW * 1e-9 / 0.8)
         for name, level in arc.levels(edge).items():
             session.command(f"alter @vside_{name}[dc] = {arcs.level_volts(level, name, corner):g}")

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from padrate import arcs, kit, models, unseen
+from padrate import arcs, kit, models, netlist, unseen
 
 CORNER = kit.Corner("typ_1p2V_3p3V_25C", "tt", 1.2, 3.3, 25)
 TRI = "sg13g2_IOPadTriOut16mA"
@@ -22,9 +22,13 @@ WRITTEN = SimpleNamespace(path="build/lib/padrate_typ_1p2V_3p3V_25C.lib",
 
 PORTS = ["vss", "vdd", "iovss", "iovdd", "c2p", "c2p_en", "pad"]
 
+# Stand-ins for the dantenna diodes that the bench lists from each cell
+DEVICES = ["d.xdut.xdcndiode.d.xdcdiode[0].d1", "d.xdut.xdcndiode.d.xdcdiode[0].d2"]
+
 
 def settings():
-    return {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(kit.netlist_path()), "diodes": models.CORRECTED}
+    return {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist/sg13g2_io.sp", "diodes": models.CORRECTED,
+            "devices": {TRI: DEVICES}}
 
 
 def job(arc_name, edge, folder="/tmp", slew=0.02, external=1.0, recipe="fast", gmin=None):
@@ -85,6 +89,18 @@ def test_disable_deck_pulls_against_the_released_rail():
     assert "vpull pullrail 0 0" in fall
     assert "vside_c2p c2p 0 1.2" in fall
     assert "when i(vprobe) > $&floor" in fall
+
+
+@pytest.mark.parametrize("arc_name", [f"{TRI}.c2p.pad", f"{TRI}.c2p_en.pad.disable"], ids=["delay", "disable"])
+def test_deck_loads_signoff_files_and_reads_each_diode(arc_name):
+    print(f"{arc_name}: signoff's header and netlist as they are, no substrate tie, tt read back by device")
+    deck = job(arc_name, "rise")["deck"]
+    lines = deck.splitlines()
+    assert ".include header.spice" in lines and ".include netlist/sg13g2_io.sp" in lines
+    assert "sub!" not in deck
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    for line in models.showmod_lines(DEVICES):
+        assert line in lines[:tran]
 
 
 def test_enable_deck_holds_the_pad_at_its_starting_rail():
@@ -183,19 +199,66 @@ def test_missing_data_file_is_a_failure(tmp_path, arc_name):
     assert unseen.outcome(result) == "failure"
 
 
+# signoff's netlist against the store's
+
+def test_signoff_netlist_must_be_the_stores(tmp_path):
+    print("signoff's netlist against the store's record: the same text passes, the kit side's or none stops")
+    corrected, own = netlist.write(tmp_path, models.CORRECTED), netlist.write(tmp_path, models.KIT)
+    bench = {"SIGNOFF_NETLIST": str(corrected)}
+    unseen.same_netlist(bench, {"netlist": netlist.identity(corrected)})
+    with pytest.raises(unseen.BenchError, match=f"store's {netlist.identity(own)}"):
+        unseen.same_netlist(bench, {"netlist": netlist.identity(own)})
+    with pytest.raises(unseen.BenchError, match="unrecorded netlist"):
+        unseen.same_netlist(bench, {})
+
+
+@pytest.mark.parametrize("include", ['.include "{path}"', ".include {path}", ".INCLUDE '{path}'"])
+def test_signoff_cell_file_that_includes_the_netlist(tmp_path, include):
+    print(f"signoff's cell file holding {include.format(path='NETLIST')} alone is read through to the netlist")
+    corrected = netlist.write(tmp_path, models.CORRECTED)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench unseen\n" + include.format(path=corrected))
+    assert unseen.loaded_netlist(cells) == corrected
+    unseen.same_netlist({"SIGNOFF_NETLIST": str(cells)}, {"netlist": netlist.identity(corrected)})
+
+
+def test_signoff_cell_file_with_more_than_the_include(tmp_path):
+    print("a cell file that includes the netlist and adds a line of its own is judged as itself, and stops")
+    corrected = netlist.write(tmp_path, models.CORRECTED)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'.include "{corrected}"\nvsub2 sub! 0 0\n')
+    assert unseen.loaded_netlist(cells) == cells
+    with pytest.raises(unseen.BenchError, match="differs from the store's"):
+        unseen.same_netlist({"SIGNOFF_NETLIST": str(cells)}, {"netlist": netlist.identity(corrected)})
+
+
+# A plain ngspice run on signoff's files
+
 def test_one_disable_run(tmp_path, monkeypatch):
-    print("TriOut16mA disable rise at 0.02 ns and 0.84 pF by plain ngspice")
+    print("TriOut16mA disable rise at 0.02 ns and 0.84 pF by plain ngspice, on the corrected netlist")
     monkeypatch.setenv("PDK", kit.KIT)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    (tmp_path / "kit.spice").write_text("\n".join(models.lines(CORNER, models.KIT) + [".temp 25"]) + "\n")
-    header = unseen.own_header({"SIGNOFF_HEADER": str(tmp_path / "kit.spice")}, CORNER, models.CORRECTED, tmp_path)
-    arc = arcs.arc_named(f"{TRI}.c2p_en.pad.disable")
+    (tmp_path / "kit.spice").write_text("\n".join(models.lines(CORNER) + [".temp 25"]) + "\n")
+    bench = dict(settings(), SIGNOFF_HEADER=str(tmp_path / "kit.spice"),
+                 SIGNOFF_NETLIST=str(netlist.write(tmp_path, models.CORRECTED)))
     ports = kit.check_cells([TRI], corner_name=CORNER.name)[TRI]
-    run = unseen.point_job(dict(settings(), SIGNOFF_HEADER=str(header)), CORNER, HEADER, arc,
-                           "rise", 0.02, 0.84, ports, tmp_path, "point", "fast", None)
+
+    # list the cell's dantenna diodes, each nested in its own subcircuit
+    devices = unseen.dantenna_diodes(bench, CORNER, TRI, ports, tmp_path)
+    print(f"{len(devices)} dantenna diodes: {devices}")
+    assert devices and all(".d.x" in device for device in devices)
+    bench["devices"] = {TRI: devices}
+
+    # run the point, whose log must read tt = 0 on every one of them
+    arc = arcs.arc_named(f"{TRI}.c2p_en.pad.disable")
+    run = unseen.point_job(bench, CORNER, HEADER, arc, "rise", 0.02, 0.84, ports, tmp_path, "point", "fast", None)
     result = unseen.run_point(run)
     print(result)
     assert result["status"] == "settled"
     assert 0.5 < result["delay"] < 2.0
     assert 0.2 < result["transition"] < 1.5
+    log = (tmp_path / f"{run['name']}.log").read_text().splitlines()
+    assert set(models.read_back_all(log, devices).values()) == {0.0}
+    with pytest.raises(models.ModelError, match=f"{len(devices)} of {len(devices)} dantenna diodes"):
+        models.check_side(models.read_back_all(log, devices), models.KIT)

@@ -1,13 +1,13 @@
 """Pin capacitance: charge into a pin over its swing for a slow ramp, at the default gmin"""
 
-from .. import arcs, kit, measure, ngspice
+from .. import arcs, measure, ngspice
 from . import ramp as set_ramp, render
 
 
-def deck(pin, corner, ports, models, netlist=None):
+def deck(pin, corner, ports, models, netlist):
     sides = {name: arcs.level_volts(level, name, corner) for name, level in pin.sides}
     return render("capacitance.sp.j2", cell=pin.cell, pin=pin.pin, corner=corner, models=models,
-                  netlist=netlist or kit.netlist_path(), swing=arcs.swing(pin.pin, corner), sides=sides, loads=dict(pin.loads),
+                  netlist=netlist, swing=arcs.swing(pin.pin, corner), sides=sides, loads=dict(pin.loads),
                   ports=ports)
 
 

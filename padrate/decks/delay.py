@@ -1,12 +1,12 @@
 """Delay and output slew of combinational and three-state enable arcs"""
 
-from .. import arcs, kit, measure, ngspice
+from .. import arcs, measure, ngspice
 from . import failed, ramp, render, set_sides
 
 
-def deck(arc, corner, ports, models, netlist=None):
+def deck(arc, corner, ports, models, netlist):
     return render("delay.sp.j2", cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner,
-                  models=models, netlist=netlist or kit.netlist_path(),
+                  models=models, netlist=netlist,
                   input_swing=arcs.swing(arc.related, corner), sides=sorted(arc.levels("rise")),
                   hold=arcs.HOLD_OHMS if arc.timing_type == arcs.ENABLE else None, ports=ports)
 

@@ -1,14 +1,14 @@
 """Three-state disable: the driver's release, seen as the pad-pin current through a pull to the other rail"""
 
-from .. import arcs, kit, measure, ngspice
+from .. import arcs, measure, ngspice
 from . import failed, ramp, render, set_sides
 
 PROBE = "vprobe#branch"
 
 
-def deck(arc, corner, ports, models, netlist=None):
+def deck(arc, corner, ports, models, netlist):
     return render("disable.sp.j2", cell=arc.cell, related=arc.related, pin=arc.pin, corner=corner,
-                  models=models, netlist=netlist or kit.netlist_path(),
+                  models=models, netlist=netlist,
                   input_swing=arcs.swing(arc.related, corner), sides=sorted(arc.levels("rise")),
                   pull=arcs.PULL_OHMS, ports=ports)
 

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .. import arcs, kit, measure, ngspice, vectors
+from .. import arcs, measure, ngspice, vectors
 from . import SUPPLY_SOURCES, failed, ramp, render, set_sides
 
 # Share of its swing from the final rail within which the output must be before an event's window may close. The
@@ -73,10 +73,10 @@ def hold_rail(vector, corner):
     return {"Z1": 0.0, "Z0": arcs.swing(vector.pin, corner)}.get(vector.out)
 
 
-def deck(vector, corner, ports, temp, models, netlist=None):
+def deck(vector, corner, ports, temp, models, netlist):
     hold = hold_rail(vector, corner) is not None
     return render("em.sp.j2", vector=vector.notation, cell=vector.cell, related=vector.related, pin=vector.pin,
-                  corner=corner, temp=temp, models=models, netlist=netlist or kit.netlist_path(),
+                  corner=corner, temp=temp, models=models, netlist=netlist,
                   input_swing=arcs.swing(vector.input_swing_pin(), corner), sides=[pin for pin, _ in vector.sides],
                   hold=arcs.HOLD_OHMS if hold else None, hold_open=HOLD_OPEN, ports=ports,
                   sources=sorted(set(sources(vector).values()) - {LOAD}))

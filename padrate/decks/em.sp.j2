@@ -9,11 +9,6 @@ vvss vss 0 0
 viovdd iovdd 0 {{ corner.iovdd }}
 viovss iovss 0 0
 
-* p substrate at ground: the kit's netlist names it sub! inside its subcircuits, as the bulk of its rppd
-* resistors, and declares no global, so each instance's sub! would float and the operating point be singular
-.global sub!
-vsub sub! 0 0
-
 * input ramp and side inputs, set for each point; each input's current is its source's
 vin {{ related }} 0 pwl(0 0 1n 0 1.1n {{ input_swing }})
 {% for name in sides %}vside_{{ name }} {{ name }} 0 0

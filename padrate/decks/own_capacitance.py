@@ -3,7 +3,7 @@ cell's inputs at their levels after the event, so that the driver holds the pin 
 
 import math
 
-from .. import arcs, kit, ngspice, vectors
+from .. import arcs, netlist, ngspice, vectors
 from . import SUPPLY_SOURCES, render
 
 # Frequency of the small-signal admittance. The driver's conductance is the real part and the pin's capacitance
@@ -19,9 +19,9 @@ def inputs(vector, corner):
     return levels
 
 
-def deck(vector, corner, ports, temp, models, netlist=None):
+def deck(vector, corner, ports, temp, models, netlist_path):
     return render("own_capacitance.sp.j2", vector=vector.notation, cell=vector.cell, pin=vector.pin, corner=corner,
-                  temp=temp, models=models, netlist=netlist or kit.netlist_path(),
+                  temp=temp, models=models, netlist=netlist_path,
                   inputs=inputs(vector, corner), ports=ports)
 
 
@@ -42,7 +42,7 @@ def capacitance(current, frequency):
 
 def sources(vector, corner):
     """The source of each pin but the output, by pin, and the substrate's tie."""
-    names = dict(SUPPLY_SOURCES, **{"sub!": "vsub"})
+    names = dict(SUPPLY_SOURCES, **{"sub!": netlist.SUBSTRATE_SOURCE})
     names.update({name: f"vin_{name}" for name in inputs(vector, corner)})
     return names
 

@@ -9,11 +9,6 @@ vvss vss 0 0
 viovdd iovdd 0 {{ corner.iovdd }}
 viovss iovss 0 0
 
-* p substrate at ground: the kit's netlist names it sub! inside its subcircuits, as the bulk of its rppd
-* resistors, and declares no global, so each instance's sub! would float and the operating point be singular
-.global sub!
-vsub sub! 0 0
-
 * inputs at their levels after the event
 {% for name, volts in inputs.items() %}vin_{{ name }} {{ name }} 0 {{ volts }}
 {% endfor %}

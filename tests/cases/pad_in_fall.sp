@@ -1,5 +1,6 @@
 * sg13g2_IOPadIn pad to p2c, falling edge, slew 0.12 ns, load 0.096 pF, typical corner
 $models
+* the generated netlist, which ties the p substrate itself
 .include $netlist
 .temp 25
 
@@ -8,10 +9,6 @@ vvdd vdd 0 1.2
 vvss vss 0 0
 viovdd iovdd 0 3.3
 viovss iovss 0 0
-
-* p substrate, the bulk of the kit's rppd resistors
-.global sub!
-vsub sub! 0 0
 
 * pad falls from 3.3 V after 0.1 ns over 0.15 ns, which is 0.12 ns from 90 to 10 percent
 vin pad 0 pwl(0 3.3 0.1n 3.3 0.25n 0)

@@ -33,10 +33,13 @@ reason.
 padrate runs the kit's device models with one correction: dantenna's area and perimeter diodes get tt = 0 in place of
 700.9 ns. With the kit's value, ngspice 45's time step collapses on hot rising pad edges, on the input stage's falling
 pad edges and at the slow corner, under every recipe and gmin (`doc/dantenna_transit_time.md` reproduces it with plain
-ngspice). The correction is made on a copy of the kit's diode files under `build/runs/models/`, every deck names the
-diode file it loads in its first comment, every session reads tt back with `showmod` and stops unless it reads its own
-side, and every stored point records which diode models made it. `padrate build --kit-models` runs the kit's
-unmodified models.
+ngspice). The correction is carried by a netlist that padrate generates, `build/netlist/sg13g2_io.sp`: the kit's
+sg13g2_io netlist in which each subcircuit that uses dantenna holds its own copy of it with the corrected cards, and
+which ties the p substrate to ground. Every run loads the kit's model sections unchanged beside it, padrate's own
+sessions, the benches and signoff's own runs alike. Every session reads tt back from each dantenna diode of the loaded
+cell and stops unless every one reads its own side, and every stored point records the netlist that made it.
+`padrate build --kit-models` runs the kit's unmodified models, with `build/netlist/sg13g2_io_kit.sp` (the kit's
+netlist with the substrate tie alone).
 
 Its measured effect, on the CI sample and the full build (`padrate build --sample` and `padrate build`, at commit
 0891a17 with the kit's models, and now), on the benchmark (`python3 -m padrate.benchmark`, `reports/benchmark.md`) and by the gate (the signoff bench
@@ -70,6 +73,14 @@ the KLayout module among them, from the project's root:
 The sign-off command `signoff` must be on the PATH too. It is the project's sign-off: only a run whose last line reads
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`.
 
+The verdict on the CI sample is SIGNOFF OPEN, so this release is not signed off. signoff's own delay and slew runs
+load the generated netlist, and every arc passes them but five slews of sg13g2_IOPadTriOut16mA. signoff drives a
+table's load index as external capacitance on the pad, while OpenSTA adds the three-state pad's own capacitance to the
+net, so padrate characterises those tables at the index less that capacitance and signoff reads them 5.1 to 8.8
+percent high. signoff's logic check also pulls a released pad too weakly for its own capacitance to reach 90 percent
+of the rail in its window. Those items stand on `tool:` rows of `signoff/pending` with their figures, and the unseen
+bench and `tests/test_release.py` stand in for them.
+
 ## Run
 
     padrate build              # characterise every built cell and write build/
@@ -80,7 +91,8 @@ The sign-off command `signoff` must be on the PATH too. It is the project's sign
 Run padrate from the project's root, because it reads its bounds from `spec/accuracy.toml`. The number of worker
 processes defaults to the cores of the machine (`--workers N`). A build prints one line per finished point with the
 count left. A kit error (a missing cell, a garbled Liberty header, an unknown corner), a diode file that the
-correction's rule does not match, or a store that mixes both diode models stops the run before anything is written.
+correction's rule does not match, or a store that mixes both diode models or two netlists stops the run before
+anything is written.
 
 | path | content |
 |---|---|
@@ -89,7 +101,8 @@ correction's rule does not match, or a store that mixes both diode models stops 
 | build/alf/padrate_CORNER.alf | the ALF model: currents of every path and pin per event, and the frequency limits of each event and pad cycle |
 | build/reports/CORNER/ | the kit median by arc class (Markdown, CSV and one histogram per class), the findings, the electromigration currents and frequency limits, and the reports of the signoff benches |
 | build/reports/em_limits.md | each path's current limit, its binding cut and the cut's citation |
-| build/runs/ | each worker's run folder with its rendered decks, and the corrected diode files (`models/`) |
+| build/netlist/ | the generated netlists: `sg13g2_io.sp` with the corrected diodes, `sg13g2_io_kit.sp` with the kit's |
+| build/runs/ | each worker's run folder with its rendered decks |
 
 The CI sample holds every arc of sg13g2_IOPadOut4mA, sg13g2_IOPadIn, sg13g2_IOPadOut30mA and sg13g2_IOPadTriOut16mA,
 one cell of each arc class, on the kit's first, middle and last slews and loads, refined where interpolation misses,

@@ -14,44 +14,14 @@ Each measurement has its deck template and the module that runs it under `padrat
 | `disable.py`, `disable.sp.j2` | three_state_disable | delay and fall time of the pad-pin current |
 | `capacitance.py`, `capacitance.sp.j2` | every input pin, and the three-state pads with the driver off | charge over swing |
 
-Every deck ties the p substrate to ground. The kit's netlist names the substrate `sub!` inside its subcircuits, as the
-bulk terminal of its rppd resistors (the secondary protection in the input path of sg13g2_IOPadIn and
-sg13g2_IOPadInOut30mA), and declares no global, so each instance's `sub!` would float: the operating point is then
-singular, ngspice falls back to a transient operating point, and some runs at raised gmin never return from it.
-`tests/test_ngspice.py` shows the singular operating point of the input pad's deck with the tie cut, and none with it.
-
-## Three-state arcs
-
-Side inputs are set for each edge. The c2p to pad arc of a three-state pad is taken with c2p_en high, and the pad to
-p2c arc of the bidirectional pad with c2p_en and c2p low.
-
-For an enable edge, the pad starts at the rail opposite to c2p with the driver off, and c2p_en rises (cell_rise and
-rise_transition with c2p high, cell_fall and fall_transition with c2p low). Before the edge, the pad is held at its
-starting rail by a weak pull of 100 kohm to that rail, which carries 33 uA at full swing, under 0.3 percent of the
-16 mA driver's current. At 0.02 ns and 1 pF the enable rise delay with this hold is within 0.3 ps of a second
-simulation in which the pad starts from an initial condition with no pull, 0.02 of a fifth of the arc bound
-(`tests/test_three_state.py::test_hold_against_an_initial_condition`).
-
-For a disable edge, the driver holds the pad at c2p's level against a pull of 1 kohm to the other rail, and c2p_en
-falls (cell_rise is 0 to Z with c2p low, cell_fall is 1 to Z with c2p high). A 0 V source between the pad pin and its
-load measures the current that the pad pin carries. Before the edge it is the pull's current, (iovdd less the pad's
-level) over 1 kohm, about 3.1 mA. The disable delay runs from c2p_en crossing its threshold to that current falling
-to 50 percent of its value before the edge, and the disable transition is the time the current takes to fall from 90
-to 10 percent of it. The event is the driver's turn-off, so it depends on the external load only through the pad's own
-capacitance. Once the driver is off, the pad pin still carries the share of the pull's current that charges the pad's
-own 0.16 pF, which decays with the pull's time constant. Below a load of about 1.6 pF the 10 percent point falls in
-that tail, so the transition there grows with the pull's resistance. The current halves when the driver's resistance
-reaches the pull's, so the delay moves with the pull too: 30 ps (0 to Z) and 112 ps (1 to Z) later with 2 kohm at
-0.02 ns and 1 pF (`tests/test_three_state.py`). Timing tools differ on what a disable arc means, so use these tables
-with that definition in mind.
-
-## Load axis of three-state pads
-
-The load axis is total_output_net_capacitance as OpenSTA counts it. OpenSTA adds the pad pin's own capacitance to the
-net of a three-state or bidirectional pad, and the netlist already holds that capacitance, so a table point of load C
-is simulated with an external capacitor of C less the pin's written rise_capacitance (rising edges) or
-fall_capacitance (falling edges). Output-only pads carry no written capacitance and are simulated with C itself.
-max_capacitance is written on the same axis.
+The generated netlist (see Diode models) ties the p substrate to ground once, with `.global sub!` and the source
+`vsub`. The kit's netlist names the substrate `sub!` inside its subcircuits, as the bulk terminal of its rppd resistors
+(the secondary protection in the input path of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA), and declares no global, so
+each instance's `sub!` would float: the operating point is then singular, ngspice falls back to a transient operating
+point, and some runs at raised gmin never return from it. `tests/test_ngspice.py` shows the singular operating point of
+the input pad's deck on a netlist with the tie cut, and none with it. No deck or bench ties the substrate itself,
+because a second tie is a second 0 V source in parallel and the operating point fails, and a test finds exactly one
+`sub!` source in every rendered deck with its netlist.
 
 ## Diode models
 
@@ -69,21 +39,56 @@ every Out30mA run at the slow corner stall under every recipe and gmin pair.
 
 So dantenna's area and perimeter diodes run with tt = 0. In reverse bias, the range the model is made for, that removes
 a diffusion charge of at most about 1e-15 C per diode together with its step, and nothing in the pads forward-biases
-these diodes in any measured event. `padrate/models.py` makes the correction at run time on a copy of the kit's
-`diodes.lib` under `build/runs/models/`, by a rule that must match exactly the darea and dperim model cards, each with
-one numeric tt; no card, one card, a third card or a garbled tt stops the run with the text found. The copy of
-`cornerDIO.lib` beside it names every included file by absolute path, because the kit's `.spiceinit` puts the kit's
-models folder on ngspice's sourcepath, where a relative include is found before the including file's own folder. The
-corrected section replaces the kit's in every deck. It is never added after the kit's, because ngspice 45 keeps the
-first definition of a model and ignores a later one, in the note's run without any warning. The first comment of every deck names the
-diode file it loads, and every session reads darea's and dperim's tt back with `showmod` after loading a deck and
-stops unless it reads its own side (0 corrected, 7.009e-7 kit). Every stored point records its side, and `padrate
-write` stops on a store whose points lack the field or mix both sides. `padrate build --kit-models` runs the kit's
-unmodified models.
+these diodes in any measured event.
 
-The benches judge the written model, so the unseen bench loads the diode section of the side its store was built with
-in place of the one in signoff's header, and reads tt back from every run's log. signoff's own runs keep the kit's
-models, because its `[spice]` settings can only add a file after the kit's section, which ngspice ignores.
+The correction is carried by a netlist that padrate generates, never by the model files, so every run loads the kit's
+model sections of the corner unchanged. `padrate/netlist.py` writes two netlists from the kit's sg13g2_io netlist:
+
+| netlist | content | loaded by |
+|---|---|---|
+| `build/netlist/sg13g2_io.sp` | the kit's subcircuits, each one that instantiates dantenna holding its own nested `.subckt dantenna` with local darea and dperim cards at tt = 0 and the kit's dcorner card, and the substrate tie | padrate's sessions, the unseen and playback benches, signoff's own runs and the corrected side of the gate |
+| `build/netlist/sg13g2_io_kit.sp` | the kit's subcircuits and the substrate tie | the kit side of the gate, `padrate build --kit-models` |
+
+ngspice resolves a nested subcircuit and its models ahead of the global ones, so only the cells see the corrected
+diodes. Six subcircuits instantiate dantenna (the secondary protection, the DCN diode and the four NMOS clamps).
+The nested cards are copied from the kit's `diodes.lib` by a rule that must match exactly one card each of darea,
+dperim and dcorner, and one numeric tt on the first two; a missing, doubled or garbled card stops the run with the text
+found. Each netlist begins with a comment that says it is generated, by `padrate.netlist`, from which kit files, and
+`tests/test_netlist.py` compares each with the kit's line by line and finds only the nested definitions, the tie and
+that comment. A corrected model card added after the kit's section would not do: ngspice 45 keeps the first definition
+of a model and ignores a later one.
+
+ngspice names a nested device by its own path (the clamp gate diode of Out4mA is `d.xdut.xnclamp.d.xdgate.d1` under
+the nested definition and `d.xdut.xnclamp.xdgate.d1` under the kit's), and `showmod` takes device names but not a
+nested model's name, while the kit's global darea card stays loaded at tt = 7.009e-7 in every session. So every
+session lists the loaded cell's dantenna diodes from its expanded listing (`listing e`), reads tt back for each with
+`showmod DEVICE : tt`, and stops unless every one reads its side (0 corrected, 7.009e-7 kit). On Out4mA that is six
+diodes: the area and perimeter diodes of the clamp gate and of the DCN diode's two fingers. The unseen bench, which
+runs batch ngspice, lists each cell's diodes once and reads them back in every run's log.
+
+Every stored point records its side and the netlist it was simulated with, by name and content hash
+(`sg13g2_io.sp@409f91eea134` on this kit), and `padrate write` stops on a store whose points lack either field, mix
+two, or record a netlist other than the one that the kit's files give now. The unseen and playback benches stop
+unless signoff's netlist holds the text that the store was simulated with, so they judge the written model on the very
+netlist it was made from.
+
+The netlist and the corrected copies of the diode files that padrate loaded up to commit d8edf4d give the same numbers.
+One timing point (c2p rising at 0.3 ns into 3, 10, 5 and 10 pF) and one electromigration event (the c2p rising vector
+at 0.3 ns, 85 C, the same loads) of each output pad were run both ways through the build's worker pool, at d8edf4d and
+with the netlist: the largest relative difference was 8e-14 on a delay or slew and 2.6e-9 on any figure of an event.
+
+signoff's own logic and arcs runs load the kit's model sections from their header and this netlist by the `[library]`
+key `netlist`, so they judge the written model as padrate made it. The three-state pad tables stand on `tool:` rows:
+signoff drives a table's load index as external capacitance, while OpenSTA adds the pad's own written capacitance to
+the net and padrate characterises those tables at the index less that capacitance. padrate's own deck reproduces
+signoff's reading at the full index within 0.2 percent and the table at the index less the pin capacitance within 0.8
+percent (for example 358.3 ps and 326.7 ps on the enable fall at 330 ps and 1 pF, against the table's 326.7 ps;
+`python3 doc/load_convention.py` on the CI sample's build prints all five items). The unseen bench, which reads the
+tables as OpenSTA does, stands in for those items. signoff's logic check of a released pad stands on `tool:` rows too:
+it pulls the pad with a fixed 56.8 kohm for 14.1 ns, which charges the 0.16 pF of TriOut16mA and the 0.23 pF of
+InOut30mA only to 79 and 65 percent of the swing, where it asks for 90. `tests/test_release.py` stands in: a released
+pad with the same pull follows the curve of its written capacitance within 0.6 percent of the swing and settles within
+0.3 percent of either rail.
 
 The bench `model_correction` (`python3 -m padrate.correction`) is the one check that loads the kit's unmodified
 models. It holds the correction to them within `[model_correction]` of `spec/accuracy.toml` on a fixed list of points

@@ -1,6 +1,6 @@
 # Electromigration currents at typ_1p2V_3p3V_25C
 
-Written by `padrate write` from the store of a CI sample (padrate build --sample): 160 events in 252 CPU seconds. Each event is one input edge, simulated until its window closes (doc/method.md, Electromigration events), with every pin's current taken from its own source, the output's from its load capacitor, with dantenna's area and perimeter diodes at tt = 0 (doc/method.md, Diode models). Average, absolute-average and RMS currents are given at the reference frequency of 100 MHz (spec/em.toml), the event repeating at that frequency; the peak does not depend on it. Currents are into the cell. Temperatures outside the device models' stated range, -40 to 125 C, are marked extrapolated.
+Written by `padrate write` from the store of a CI sample (padrate build --sample): 160 events in 244 CPU seconds. Each event is one input edge, simulated until its window closes (doc/method.md, Electromigration events), with every pin's current taken from its own source, the output's from its load capacitor, with dantenna's area and perimeter diodes at tt = 0 (doc/method.md, Diode models). Average, absolute-average and RMS currents are given at the reference frequency of 100 MHz (spec/em.toml), the event repeating at that frequency; the peak does not depend on it. Currents are into the cell. Temperatures outside the device models' stated range, -40 to 125 C, are marked extrapolated.
 
 ## Vectors and paths
 
@@ -117,7 +117,7 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p -> 01 pad)` sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 25 | charge | pad | -3.44 | -3.3 | 3.342 | 8.323 | -0.33 | 0.3342 | 0.9123 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 25 | core_supply | vdd | -0.5359 | -0.009255 | 0.0134 | 0.005457 | -0.0009255 | 0.00134 | 0.02336 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 25 | gate_drive | vss | -2.077 | -0.5494 | 0.5494 | 0.3349 | -0.05494 | 0.05494 | 0.183 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | short_circuit_rise | iovss | 0.2318 | -0.1154 | 0.2206 | 0.02699 | -0.01154 | 0.02206 | 0.05195 |
+| `(01 c2p -> 01 pad)` sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | short_circuit_rise | iovss | 0.2318 | -0.1154 | 0.2205 | 0.02699 | -0.01154 | 0.02205 | 0.05195 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | charge | pad | -3.54 | -4.158 | 4.203 | 10.87 | -0.4158 | 0.4203 | 1.043 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | core_supply | vdd | -0.5359 | -0.009255 | 0.0134 | 0.005457 | -0.0009255 | 0.00134 | 0.02336 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | gate_drive | vss | -2.077 | -0.5494 | 0.5494 | 0.3337 | -0.05494 | 0.05494 | 0.1827 |
@@ -181,7 +181,7 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(10 c2p -> 10 pad)` sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1.26 | 25 | short_circuit_fall | iovdd | 0.9976 | 0.6015 | 0.6025 | 0.3044 | 0.06015 | 0.06025 | 0.1745 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1.26 | 25 | discharge | pad | 3.588 | 4.158 | 4.185 | 11.45 | 0.4158 | 0.4185 | 1.07 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1.26 | 25 | core_supply | vdd | 1.719 | 0.03985 | 0.03989 | 0.03505 | 0.003985 | 0.003989 | 0.0592 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | short_circuit_fall | iovdd | 0.945 | 0.6165 | 0.6177 | 0.2962 | 0.06165 | 0.06177 | 0.1721 |
+| `(10 c2p -> 10 pad)` sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | short_circuit_fall | iovdd | 0.945 | 0.6166 | 0.6177 | 0.2962 | 0.06166 | 0.06177 | 0.1721 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | discharge | pad | 2.994 | 3.3 | 3.324 | 7.41 | 0.33 | 0.3324 | 0.8608 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | core_supply | vdd | 1.911 | 0.04037 | 0.04037 | 0.03856 | 0.004037 | 0.004037 | 0.0621 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 85 | short_circuit_fall | iovdd | 0.872 | 0.6089 | 0.6101 | 0.2708 | 0.06089 | 0.06101 | 0.1646 |
@@ -495,7 +495,7 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1 | 150 (extrapolated) | gate_drive | vss | -1.654 | -1.149 | 1.149 | 0.5933 | -0.1149 | 0.1149 | 0.2436 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | short_circuit_rise | iovss | -0.2883 | -0.1994 | 0.201 | 0.03997 | -0.01994 | 0.0201 | 0.06322 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | charge | pad | -5.67 | -3.634 | 3.664 | 14.3 | -0.3634 | 0.3664 | 1.196 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | core_supply | vdd | -0.5935 | 0.01936 | 0.03779 | 0.01419 | 0.001936 | 0.003779 | 0.03768 |
+| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | core_supply | vdd | -0.5935 | 0.01937 | 0.03779 | 0.01419 | 0.001937 | 0.003779 | 0.03768 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | gate_drive | vss | -1.654 | -1.149 | 1.149 | 0.5805 | -0.1149 | 0.1149 | 0.2409 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | short_circuit_rise | iovss | -0.3196 | -0.1994 | 0.2014 | 0.04394 | -0.01994 | 0.02014 | 0.06629 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | charge | pad | -4.901 | -2.776 | 2.806 | 9.391 | -0.2776 | 0.2806 | 0.969 |
@@ -568,7 +568,7 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1 | 150 (extrapolated) | core_supply | vdd | 1.667 | 0.06643 | 0.06643 | 0.05511 | 0.006643 | 0.006643 | 0.07424 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | core_supply | vdd | 1.667 | 0.06642 | 0.06642 | 0.05511 | 0.006642 | 0.006642 | 0.07424 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | core_supply | vdd | 1.496 | 0.066 | 0.066 | 0.05147 | 0.0066 | 0.0066 | 0.07174 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | core_supply | vdd | 1.496 | 0.06598 | 0.06598 | 0.05147 | 0.006598 | 0.006598 | 0.07174 |
+| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | core_supply | vdd | 1.496 | 0.06599 | 0.06599 | 0.05147 | 0.006599 | 0.006599 | 0.07174 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1 | 25 | core_supply | vdd | 1.374 | 0.06432 | 0.06433 | 0.04286 | 0.006432 | 0.006433 | 0.06547 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 25 | core_supply | vdd | 1.374 | 0.06432 | 0.06433 | 0.04286 | 0.006432 | 0.006433 | 0.06547 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 25 | core_supply | vdd | 1.143 | 0.0641 | 0.06411 | 0.03947 | 0.00641 | 0.006411 | 0.06283 |
@@ -610,12 +610,12 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 25 | pad | -3.44 | -3.3 | 3.342 | 8.323 | -0.0958 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 25 | vdd | -0.5359 | -0.009255 | 0.0134 | 0.005457 | 1.09e-19 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 25 | vss | -2.077 | -0.5494 | 0.5494 | 0.3349 | -0.00388 |
-| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | c2p | 1.725 | 0.04772 | 0.0481 | 0.04844 | 3.29e-19 |
-| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | iovdd | 3.747 | 4.784 | 4.786 | 12.78 | 0.172 |
-| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | iovss | 0.2318 | -0.1154 | 0.2206 | 0.02699 | -0.00547 |
-| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | pad | -3.54 | -4.158 | 4.203 | 10.87 | -0.162 |
-| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | vdd | -0.5359 | -0.009255 | 0.0134 | 0.005457 | 1.46e-19 |
-| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | vss | -2.077 | -0.5494 | 0.5494 | 0.3337 | -0.00519 |
+| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | c2p | 1.725 | 0.04772 | 0.0481 | 0.04844 | 3.33e-19 |
+| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | iovdd | 3.747 | 4.784 | 4.786 | 12.78 | 0.175 |
+| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | iovss | 0.2318 | -0.1154 | 0.2205 | 0.02699 | -0.00554 |
+| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | pad | -3.54 | -4.158 | 4.203 | 10.87 | -0.164 |
+| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | vdd | -0.5359 | -0.009255 | 0.0134 | 0.005457 | 1.48e-19 |
+| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 25 | vss | -2.077 | -0.5494 | 0.5494 | 0.3337 | -0.00526 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02 | 1 | 85 | c2p | 1.975 | 0.0481 | 0.04831 | 0.05868 | -2.85e-18 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02 | 1 | 85 | iovdd | 3.256 | 3.94 | 3.941 | 9.001 | 0.105 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02 | 1 | 85 | iovss | 0.2015 | -0.1186 | 0.2245 | 0.02794 | -0.00416 |
@@ -676,24 +676,24 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadOut4mA.01c2p | 0.02 | 1.26 | 150 (extrapolated) | pad | -2.752 | -4.158 | 4.197 | 8.438 | -0.168 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02 | 1.26 | 150 (extrapolated) | vdd | -0.6887 | -0.008308 | 0.01408 | 0.006902 | 4.57e-17 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02 | 1.26 | 150 (extrapolated) | vss | -2.092 | -0.5746 | 0.5746 | 0.2817 | -0.00534 |
-| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 150 (extrapolated) | c2p | 1.579 | 0.0483 | 0.04836 | 0.04678 | -1.43e-16 |
-| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 150 (extrapolated) | iovdd | 2.879 | 3.955 | 3.957 | 7.967 | 0.109 |
-| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 150 (extrapolated) | iovss | 0.1667 | -0.121 | 0.2245 | 0.02467 | -0.00429 |
-| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 150 (extrapolated) | pad | -2.662 | -3.3 | 3.336 | 6.436 | -0.1 |
-| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 150 (extrapolated) | vdd | -0.5215 | -0.008626 | 0.01319 | 0.005092 | 3.45e-17 |
-| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 150 (extrapolated) | vss | -1.844 | -0.5741 | 0.5741 | 0.2768 | -0.00403 |
+| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 150 (extrapolated) | c2p | 1.579 | 0.0483 | 0.04836 | 0.04678 | -1.41e-16 |
+| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 150 (extrapolated) | iovdd | 2.879 | 3.956 | 3.957 | 7.967 | 0.107 |
+| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 150 (extrapolated) | iovss | 0.1667 | -0.121 | 0.2245 | 0.02467 | -0.00424 |
+| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 150 (extrapolated) | pad | -2.662 | -3.3 | 3.336 | 6.436 | -0.0991 |
+| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 150 (extrapolated) | vdd | -0.5215 | -0.008626 | 0.01319 | 0.005092 | 3.41e-17 |
+| sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1 | 150 (extrapolated) | vss | -1.844 | -0.5741 | 0.5741 | 0.2768 | -0.00398 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 150 (extrapolated) | c2p | 1.579 | 0.0483 | 0.04836 | 0.04678 | -1.9e-16 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 150 (extrapolated) | iovdd | 2.933 | 4.815 | 4.816 | 10.01 | 0.18 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 150 (extrapolated) | iovss | 0.1628 | -0.1222 | 0.2234 | 0.0214 | -0.00571 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 150 (extrapolated) | pad | -2.752 | -4.158 | 4.197 | 8.438 | -0.168 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 150 (extrapolated) | vdd | -0.5215 | -0.008611 | 0.01321 | 0.005092 | 4.6e-17 |
 | sg13g2_IOPadOut4mA.01c2p | 0.02759 | 1.26 | 150 (extrapolated) | vss | -1.844 | -0.5741 | 0.5741 | 0.2758 | -0.00537 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 25 | c2p | -1.894 | -0.04795 | 0.0483 | 0.05509 | -2.37e-19 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 25 | iovdd | 1.08 | 0.6093 | 0.6104 | 0.3329 | 0.00699 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 25 | iovss | -3.765 | -3.724 | 3.725 | 10.85 | -0.124 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 25 | pad | 3.501 | 3.3 | 3.325 | 8.768 | 0.117 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 25 | vdd | 1.964 | 0.04005 | 0.04008 | 0.03928 | -2.83e-12 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 25 | vss | 0.96 | -0.1771 | 0.2066 | 0.06611 | 4.51e-11 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 25 | c2p | -1.894 | -0.04795 | 0.0483 | 0.05509 | -2.33e-19 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 25 | iovdd | 1.08 | 0.6093 | 0.6104 | 0.3329 | 0.00686 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 25 | iovss | -3.765 | -3.724 | 3.725 | 10.85 | -0.121 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 25 | pad | 3.501 | 3.3 | 3.325 | 8.768 | 0.114 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 25 | vdd | 1.964 | 0.04005 | 0.04008 | 0.03928 | -2.77e-12 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 25 | vss | 0.96 | -0.1771 | 0.2066 | 0.06611 | 4.42e-11 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 25 | c2p | -1.894 | -0.04795 | 0.0483 | 0.05509 | -3.04e-19 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 25 | iovdd | 0.9978 | 0.6017 | 0.6029 | 0.3045 | 0.00897 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 25 | iovss | -3.804 | -4.575 | 4.575 | 13.53 | -0.198 |
@@ -712,24 +712,24 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1.26 | 25 | pad | 3.588 | 4.158 | 4.185 | 11.45 | 0.19 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1.26 | 25 | vdd | 1.719 | 0.03985 | 0.03989 | 0.03505 | -3.65e-12 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1.26 | 25 | vss | 0.737 | -0.1767 | 0.2052 | 0.06236 | 5.83e-11 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | c2p | -1.863 | -0.04811 | 0.04831 | 0.05503 | -3.78e-19 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | iovdd | 0.945 | 0.6165 | 0.6177 | 0.2962 | 0.00772 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | iovss | -3.237 | -3.73 | 3.731 | 9.215 | -0.136 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | pad | 2.994 | 3.3 | 3.324 | 7.41 | 0.128 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | vdd | 1.911 | 0.04037 | 0.04037 | 0.03856 | -4.32e-12 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | vss | 0.947 | -0.1787 | 0.2078 | 0.05968 | 7.93e-11 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | c2p | -1.863 | -0.04811 | 0.04831 | 0.05503 | -3.72e-19 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | iovdd | 0.945 | 0.6166 | 0.6177 | 0.2962 | 0.0076 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | iovss | -3.237 | -3.73 | 3.731 | 9.215 | -0.134 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | pad | 2.994 | 3.3 | 3.324 | 7.41 | 0.126 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | vdd | 1.911 | 0.04037 | 0.04037 | 0.03856 | -4.25e-12 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02 | 1 | 85 | vss | 0.947 | -0.1787 | 0.2078 | 0.05968 | 7.81e-11 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 85 | c2p | -1.863 | -0.04811 | 0.04831 | 0.05503 | -4.76e-19 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 85 | iovdd | 0.872 | 0.6089 | 0.6101 | 0.2708 | 0.00974 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 85 | iovss | -3.272 | -4.581 | 4.581 | 11.49 | -0.213 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 85 | pad | 3.075 | 4.158 | 4.184 | 9.683 | 0.204 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 85 | vdd | 1.911 | 0.04037 | 0.04037 | 0.03856 | -5.44e-12 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 85 | vss | 0.947 | -0.1787 | 0.2078 | 0.05968 | 1e-10 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 85 | c2p | -1.498 | -0.04815 | 0.04841 | 0.04416 | -3.74e-19 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 85 | iovdd | 0.9451 | 0.6164 | 0.6174 | 0.2961 | 0.00765 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 85 | iovss | -3.237 | -3.73 | 3.731 | 9.215 | -0.135 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 85 | pad | 2.994 | 3.3 | 3.324 | 7.41 | 0.127 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 85 | vdd | 1.672 | 0.0402 | 0.0402 | 0.0344 | -4.28e-12 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 85 | vss | 0.7226 | -0.1783 | 0.2064 | 0.05595 | 7.86e-11 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 85 | c2p | -1.498 | -0.04815 | 0.04841 | 0.04416 | -3.68e-19 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 85 | iovdd | 0.9451 | 0.6164 | 0.6174 | 0.2961 | 0.00754 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 85 | iovss | -3.237 | -3.73 | 3.731 | 9.215 | -0.133 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 85 | pad | 2.994 | 3.3 | 3.324 | 7.41 | 0.125 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 85 | vdd | 1.672 | 0.0402 | 0.0402 | 0.0344 | -4.21e-12 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 85 | vss | 0.7226 | -0.1783 | 0.2064 | 0.05595 | 7.74e-11 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1.26 | 85 | c2p | -1.498 | -0.04815 | 0.04841 | 0.04416 | -4.79e-19 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1.26 | 85 | iovdd | 0.8719 | 0.6088 | 0.6098 | 0.2707 | 0.00979 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1.26 | 85 | iovss | -3.272 | -4.581 | 4.581 | 11.49 | -0.214 |
@@ -772,12 +772,12 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 150 (extrapolated) | pad | 2.627 | 4.158 | 4.183 | 8.178 | 0.205 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 150 (extrapolated) | vdd | 1.878 | 0.04099 | 0.04099 | 0.03864 | -7.38e-12 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02 | 1.26 | 150 (extrapolated) | vss | 0.9314 | -0.1776 | 0.2063 | 0.05388 | 5.41e-10 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 150 (extrapolated) | c2p | -1.463 | -0.04843 | 0.04857 | 0.04461 | 8.02e-19 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 150 (extrapolated) | iovdd | 0.8291 | 0.6197 | 0.6208 | 0.2654 | 0.0084 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 150 (extrapolated) | iovss | -2.776 | -3.735 | 3.736 | 7.815 | -0.149 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 150 (extrapolated) | pad | 2.552 | 3.3 | 3.323 | 6.256 | 0.141 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 150 (extrapolated) | vdd | 1.64 | 0.04086 | 0.04086 | 0.03449 | -6.39e-12 |
-| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 150 (extrapolated) | vss | 0.7087 | -0.1773 | 0.2046 | 0.05011 | 4.68e-10 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 150 (extrapolated) | c2p | -1.463 | -0.04843 | 0.04857 | 0.04461 | 7.82e-19 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 150 (extrapolated) | iovdd | 0.8291 | 0.6197 | 0.6208 | 0.2654 | 0.00819 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 150 (extrapolated) | iovss | -2.776 | -3.735 | 3.736 | 7.815 | -0.145 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 150 (extrapolated) | pad | 2.552 | 3.3 | 3.323 | 6.256 | 0.137 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 150 (extrapolated) | vdd | 1.64 | 0.04086 | 0.04086 | 0.03449 | -6.23e-12 |
+| sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1 | 150 (extrapolated) | vss | 0.7087 | -0.1773 | 0.2046 | 0.05011 | 4.57e-10 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1.26 | 150 (extrapolated) | c2p | -1.463 | -0.04843 | 0.04857 | 0.04461 | 9.31e-19 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1.26 | 150 (extrapolated) | iovdd | 0.765 | 0.6121 | 0.6132 | 0.2426 | 0.00974 |
 | sg13g2_IOPadOut4mA.10c2p | 0.02759 | 1.26 | 150 (extrapolated) | iovss | -2.807 | -4.585 | 4.586 | 9.74 | -0.215 |
@@ -808,36 +808,36 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 25 | pad | -12.62 | -8.686 | 8.769 | 77.42 | -0.00012 |
 | sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 25 | vdd | -0.5359 | -0.009253 | 0.0134 | 0.005459 | 4.31e-22 |
 | sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 25 | vss | -2.081 | -2.648 | 2.648 | 2.955 | -1.39e-05 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 85 | c2p | 1.974 | 0.0481 | 0.04831 | 0.05867 | -9.66e-21 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 85 | iovdd | 10.72 | 9.091 | 9.092 | 61.81 | 0.00012 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 85 | iovss | 0.7116 | 0.138 | 0.551 | 0.2155 | -2.86e-06 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 85 | pad | -9.594 | -6.6 | 6.667 | 44.75 | -0.000102 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 85 | vdd | -0.6974 | -0.008615 | 0.01389 | 0.007038 | 8.3e-21 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 85 | vss | -2.21 | -2.668 | 2.668 | 2.664 | -1.54e-05 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 85 | c2p | 1.974 | 0.0481 | 0.04831 | 0.05867 | -1.03e-20 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 85 | iovdd | 12.1 | 11.16 | 11.16 | 88.03 | 0.000162 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 85 | iovss | 0.6934 | 0.1517 | 0.5482 | 0.2063 | -3.04e-06 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 85 | pad | -11.06 | -8.686 | 8.769 | 67.93 | -0.000143 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 85 | vdd | -0.6974 | -0.008615 | 0.01389 | 0.007038 | 8.82e-21 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 85 | vss | -2.21 | -2.668 | 2.668 | 2.641 | -1.64e-05 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 85 | c2p | 1.652 | 0.04794 | 0.04816 | 0.04751 | -8.55e-21 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 85 | c2p | 1.974 | 0.0481 | 0.04831 | 0.05867 | -9.57e-21 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 85 | iovdd | 10.72 | 9.091 | 9.092 | 61.81 | 0.000119 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 85 | iovss | 0.7116 | 0.138 | 0.551 | 0.2155 | -2.83e-06 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 85 | pad | -9.594 | -6.6 | 6.667 | 44.75 | -0.000101 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 85 | vdd | -0.6974 | -0.008615 | 0.01389 | 0.007038 | 8.22e-21 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 85 | vss | -2.21 | -2.668 | 2.668 | 2.664 | -1.53e-05 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 85 | c2p | 1.974 | 0.0481 | 0.04831 | 0.05867 | -1.02e-20 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 85 | iovdd | 12.1 | 11.16 | 11.16 | 88.03 | 0.000161 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 85 | iovss | 0.6934 | 0.1517 | 0.5482 | 0.2063 | -3.01e-06 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 85 | pad | -11.06 | -8.686 | 8.769 | 67.93 | -0.000141 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 85 | vdd | -0.6974 | -0.008615 | 0.01389 | 0.007038 | 8.74e-21 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 85 | vss | -2.21 | -2.668 | 2.668 | 2.641 | -1.63e-05 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 85 | c2p | 1.652 | 0.04794 | 0.04816 | 0.04751 | -8.47e-21 |
 | sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 85 | iovdd | 10.72 | 9.091 | 9.092 | 61.81 | 0.000106 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 85 | iovss | 0.7117 | 0.138 | 0.551 | 0.2155 | -2.53e-06 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 85 | pad | -9.594 | -6.6 | 6.667 | 44.75 | -9.03e-05 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 85 | vdd | -0.5283 | -0.009014 | 0.01325 | 0.005277 | 7.34e-21 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 85 | vss | -1.964 | -2.667 | 2.667 | 2.658 | -1.37e-05 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 85 | c2p | 1.652 | 0.04794 | 0.04816 | 0.04751 | -9e-21 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 85 | iovdd | 12.1 | 11.16 | 11.16 | 88.03 | 0.000142 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 85 | iovss | 0.6934 | 0.1517 | 0.5482 | 0.2063 | -2.67e-06 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 85 | pad | -11.06 | -8.686 | 8.769 | 67.93 | -0.000125 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 85 | vdd | -0.5283 | -0.009014 | 0.01325 | 0.005277 | 7.73e-21 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 85 | vss | -1.964 | -2.667 | 2.667 | 2.634 | -1.44e-05 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 125 | c2p | 1.924 | 0.04829 | 0.04835 | 0.05821 | -1.48e-19 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 125 | iovdd | 9.854 | 9.132 | 9.133 | 57.05 | 0.000125 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 125 | iovss | 0.6312 | 0.1118 | 0.5399 | 0.1888 | -2.98e-06 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 125 | pad | -8.811 | -6.6 | 6.666 | 41.09 | -0.000106 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 125 | vdd | -0.692 | -0.008405 | 0.01403 | 0.006952 | 4.89e-20 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 125 | vss | -2.138 | -2.683 | 2.683 | 2.469 | -1.6e-05 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 85 | iovss | 0.7117 | 0.138 | 0.551 | 0.2155 | -2.51e-06 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 85 | pad | -9.594 | -6.6 | 6.667 | 44.75 | -8.95e-05 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 85 | vdd | -0.5283 | -0.009014 | 0.01325 | 0.005277 | 7.28e-21 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 85 | vss | -1.964 | -2.667 | 2.667 | 2.658 | -1.35e-05 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 85 | c2p | 1.652 | 0.04794 | 0.04816 | 0.04751 | -9.08e-21 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 85 | iovdd | 12.1 | 11.16 | 11.16 | 88.03 | 0.000144 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 85 | iovss | 0.6934 | 0.1517 | 0.5482 | 0.2063 | -2.69e-06 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 85 | pad | -11.06 | -8.686 | 8.769 | 67.93 | -0.000126 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 85 | vdd | -0.5283 | -0.009014 | 0.01325 | 0.005277 | 7.8e-21 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 85 | vss | -1.964 | -2.667 | 2.667 | 2.634 | -1.45e-05 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 125 | c2p | 1.924 | 0.04829 | 0.04835 | 0.05821 | -1.47e-19 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 125 | iovdd | 9.854 | 9.132 | 9.133 | 57.05 | 0.000124 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 125 | iovss | 0.6312 | 0.1118 | 0.5399 | 0.1888 | -2.95e-06 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 125 | pad | -8.811 | -6.6 | 6.666 | 41.09 | -0.000105 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 125 | vdd | -0.692 | -0.008405 | 0.01403 | 0.006952 | 4.85e-20 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 125 | vss | -2.138 | -2.683 | 2.683 | 2.469 | -1.59e-05 |
 | sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 125 | c2p | 1.924 | 0.04829 | 0.04835 | 0.05821 | -1.55e-19 |
 | sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 125 | iovdd | 11.11 | 11.2 | 11.2 | 81.09 | 0.000166 |
 | sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 125 | iovss | 0.6152 | 0.128 | 0.5346 | 0.1788 | -3.12e-06 |
@@ -856,18 +856,18 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 125 | pad | -10.15 | -8.686 | 8.767 | 62.36 | -0.000129 |
 | sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 125 | vdd | -0.524 | -0.008747 | 0.01324 | 0.005163 | 4.52e-20 |
 | sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2.632 | 125 | vss | -1.891 | -2.683 | 2.683 | 2.44 | -1.48e-05 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 150 (extrapolated) | c2p | 1.894 | 0.04844 | 0.04847 | 0.058 | -5.78e-19 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 150 (extrapolated) | iovdd | 9.359 | 9.162 | 9.163 | 54.34 | 0.000128 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 150 (extrapolated) | iovss | 0.5837 | 0.09259 | 0.5334 | 0.174 | -3.05e-06 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 150 (extrapolated) | pad | -8.364 | -6.6 | 6.664 | 39 | -0.000109 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 150 (extrapolated) | vdd | -0.6886 | -0.008115 | 0.01428 | 0.006901 | 1.41e-19 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 150 (extrapolated) | vss | -2.097 | -2.695 | 2.695 | 2.356 | -1.64e-05 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 150 (extrapolated) | c2p | 1.894 | 0.04844 | 0.04847 | 0.058 | -6.07e-19 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 150 (extrapolated) | iovdd | 10.55 | 11.23 | 11.23 | 77.13 | 0.000171 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 150 (extrapolated) | iovss | 0.5692 | 0.1108 | 0.5262 | 0.1632 | -3.2e-06 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 150 (extrapolated) | pad | -9.633 | -8.686 | 8.765 | 59.17 | -0.000151 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 150 (extrapolated) | vdd | -0.6886 | -0.008113 | 0.01428 | 0.006901 | 1.48e-19 |
-| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 150 (extrapolated) | vss | -2.097 | -2.695 | 2.695 | 2.334 | -1.72e-05 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 150 (extrapolated) | c2p | 1.894 | 0.04844 | 0.04847 | 0.058 | -5.73e-19 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 150 (extrapolated) | iovdd | 9.359 | 9.162 | 9.163 | 54.34 | 0.000127 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 150 (extrapolated) | iovss | 0.5837 | 0.09259 | 0.5334 | 0.174 | -3.02e-06 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 150 (extrapolated) | pad | -8.364 | -6.6 | 6.664 | 39 | -0.000108 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 150 (extrapolated) | vdd | -0.6886 | -0.008115 | 0.01428 | 0.006901 | 1.4e-19 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2 | 150 (extrapolated) | vss | -2.097 | -2.695 | 2.695 | 2.356 | -1.63e-05 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 150 (extrapolated) | c2p | 1.894 | 0.04844 | 0.04847 | 0.058 | -6.02e-19 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 150 (extrapolated) | iovdd | 10.55 | 11.23 | 11.23 | 77.13 | 0.00017 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 150 (extrapolated) | iovss | 0.5692 | 0.1108 | 0.5262 | 0.1632 | -3.17e-06 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 150 (extrapolated) | pad | -9.633 | -8.686 | 8.765 | 59.17 | -0.000149 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 150 (extrapolated) | vdd | -0.6886 | -0.008113 | 0.01428 | 0.006901 | 1.47e-19 |
+| sg13g2_IOPadOut30mA.01c2p | 0.02 | 2.632 | 150 (extrapolated) | vss | -2.097 | -2.695 | 2.695 | 2.334 | -1.71e-05 |
 | sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 150 (extrapolated) | c2p | 1.579 | 0.0483 | 0.04837 | 0.04677 | -5.07e-19 |
 | sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 150 (extrapolated) | iovdd | 9.359 | 9.162 | 9.163 | 54.34 | 0.000113 |
 | sg13g2_IOPadOut30mA.01c2p | 0.02759 | 2 | 150 (extrapolated) | iovss | 0.5837 | 0.09259 | 0.5334 | 0.174 | -2.67e-06 |
@@ -898,12 +898,12 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2 | 25 | pad | 7.817 | 6.6 | 6.643 | 33.79 | 0.000338 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2 | 25 | vdd | 1.719 | 0.03985 | 0.03991 | 0.03506 | -3.08e-14 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2 | 25 | vss | 0.7357 | -0.1504 | 0.1789 | 0.04278 | 2.16e-12 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 25 | c2p | -1.54 | -0.04801 | 0.04842 | 0.04424 | -4.04e-21 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 25 | iovdd | 15.93 | 16.17 | 16.17 | 181.4 | 3.96e-05 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 25 | iovss | -23.76 | -24.69 | 24.7 | 431.5 | -0.000522 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 25 | pad | 9.509 | 8.686 | 8.737 | 55.5 | 0.000482 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 25 | vdd | 1.719 | 0.03985 | 0.03991 | 0.03506 | -3.33e-14 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 25 | vss | 0.7357 | -0.1503 | 0.1789 | 0.04277 | 2.34e-12 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 25 | c2p | -1.54 | -0.04801 | 0.04842 | 0.04424 | -3.98e-21 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 25 | iovdd | 15.93 | 16.17 | 16.17 | 181.4 | 3.91e-05 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 25 | iovss | -23.76 | -24.69 | 24.7 | 431.5 | -0.000514 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 25 | pad | 9.509 | 8.686 | 8.737 | 55.5 | 0.000475 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 25 | vdd | 1.719 | 0.03985 | 0.03991 | 0.03506 | -3.28e-14 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 25 | vss | 0.7357 | -0.1503 | 0.1789 | 0.04277 | 2.3e-12 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 85 | c2p | -1.863 | -0.04811 | 0.04831 | 0.05503 | -9.44e-21 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 85 | iovdd | 14.42 | 16.52 | 16.52 | 167.4 | 6.07e-05 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 85 | iovss | -19.95 | -22.96 | 22.97 | 331.4 | -0.000621 |
@@ -922,12 +922,12 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2 | 85 | pad | 6.589 | 6.6 | 6.64 | 28.75 | 0.000423 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2 | 85 | vdd | 1.672 | 0.0402 | 0.04023 | 0.03441 | -5.34e-14 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2 | 85 | vss | 0.7213 | -0.1498 | 0.1779 | 0.03778 | 3.57e-12 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 85 | c2p | -1.498 | -0.04815 | 0.0484 | 0.04416 | -7.96e-21 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 85 | iovdd | 13.82 | 15.94 | 15.94 | 154.6 | 5.12e-05 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 85 | iovss | -20.43 | -24.47 | 24.47 | 367.9 | -0.000673 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 85 | pad | 8.035 | 8.686 | 8.734 | 47.28 | 0.000622 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 85 | vdd | 1.672 | 0.0402 | 0.04023 | 0.03441 | -5.97e-14 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 85 | vss | 0.7213 | -0.1498 | 0.1778 | 0.03777 | 3.99e-12 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 85 | c2p | -1.498 | -0.04815 | 0.0484 | 0.04416 | -7.85e-21 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 85 | iovdd | 13.82 | 15.94 | 15.94 | 154.6 | 5.05e-05 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 85 | iovss | -20.43 | -24.47 | 24.47 | 367.9 | -0.000664 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 85 | pad | 8.035 | 8.686 | 8.734 | 47.28 | 0.000613 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 85 | vdd | 1.672 | 0.0402 | 0.04023 | 0.03441 | -5.89e-14 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 85 | vss | 0.7213 | -0.1498 | 0.1779 | 0.03777 | 3.94e-12 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 125 | c2p | -1.849 | -0.04827 | 0.0484 | 0.05533 | -9.33e-21 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 125 | iovdd | 13.2 | 16.46 | 16.46 | 152.4 | 7.11e-05 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 125 | iovss | -18.16 | -22.9 | 22.91 | 301 | -0.000729 |
@@ -946,18 +946,18 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2 | 125 | pad | 5.905 | 6.6 | 6.638 | 25.91 | 0.000493 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2 | 125 | vdd | 1.651 | 0.04058 | 0.04059 | 0.03437 | -7.53e-14 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2 | 125 | vss | 0.7127 | -0.1484 | 0.176 | 0.03493 | 6.18e-12 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 125 | c2p | -1.475 | -0.04831 | 0.04848 | 0.04438 | -7.92e-21 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 125 | iovdd | 12.65 | 15.89 | 15.89 | 140.8 | 6.04e-05 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 125 | iovss | -18.58 | -24.42 | 24.42 | 333.9 | -0.000795 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 125 | pad | 7.212 | 8.686 | 8.732 | 42.66 | 0.000735 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 125 | vdd | 1.651 | 0.04058 | 0.04059 | 0.03437 | -8.53e-14 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 125 | vss | 0.7127 | -0.1484 | 0.176 | 0.03493 | 7e-12 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 150 (extrapolated) | c2p | -1.842 | -0.0484 | 0.0485 | 0.05565 | 8.64e-21 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 150 (extrapolated) | iovdd | 12.53 | 16.46 | 16.46 | 144.4 | 8.01e-05 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 150 (extrapolated) | iovss | -17.16 | -22.9 | 22.9 | 284.4 | -0.000821 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 150 (extrapolated) | pad | 5.525 | 6.6 | 6.637 | 24.33 | 0.000741 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 150 (extrapolated) | vdd | 1.878 | 0.04102 | 0.04103 | 0.03865 | -1.26e-13 |
-| sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 150 (extrapolated) | vss | 0.9297 | -0.1475 | 0.1761 | 0.03707 | 1.49e-11 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 125 | c2p | -1.475 | -0.04831 | 0.04848 | 0.04438 | -7.82e-21 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 125 | iovdd | 12.65 | 15.89 | 15.89 | 140.8 | 5.97e-05 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 125 | iovss | -18.58 | -24.42 | 24.42 | 333.9 | -0.000786 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 125 | pad | 7.212 | 8.686 | 8.732 | 42.66 | 0.000726 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 125 | vdd | 1.651 | 0.04058 | 0.04059 | 0.03437 | -8.42e-14 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 125 | vss | 0.7127 | -0.1484 | 0.176 | 0.03493 | 6.92e-12 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 150 (extrapolated) | c2p | -1.842 | -0.0484 | 0.0485 | 0.05565 | 8.74e-21 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 150 (extrapolated) | iovdd | 12.53 | 16.46 | 16.46 | 144.4 | 8.1e-05 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 150 (extrapolated) | iovss | -17.16 | -22.9 | 22.9 | 284.4 | -0.000831 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 150 (extrapolated) | pad | 5.525 | 6.6 | 6.637 | 24.33 | 0.00075 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 150 (extrapolated) | vdd | 1.878 | 0.04102 | 0.04103 | 0.03865 | -1.28e-13 |
+| sg13g2_IOPadOut30mA.10c2p | 0.02 | 2 | 150 (extrapolated) | vss | 0.9297 | -0.1475 | 0.1761 | 0.03707 | 1.51e-11 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02 | 2.632 | 150 (extrapolated) | c2p | -1.842 | -0.0484 | 0.0485 | 0.05565 | 9.87e-21 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02 | 2.632 | 150 (extrapolated) | iovdd | 12 | 15.88 | 15.88 | 133.4 | 9.15e-05 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02 | 2.632 | 150 (extrapolated) | iovss | -17.56 | -24.41 | 24.42 | 315.4 | -0.00121 |
@@ -976,13 +976,13 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 150 (extrapolated) | pad | 6.754 | 8.686 | 8.73 | 40.07 | 0.000826 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 150 (extrapolated) | vdd | 1.64 | 0.04091 | 0.04092 | 0.0345 | -1.07e-13 |
 | sg13g2_IOPadOut30mA.10c2p | 0.02759 | 2.632 | 150 (extrapolated) | vss | 0.7076 | -0.1473 | 0.1745 | 0.03335 | 1.26e-11 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | c2p | 1.591 | 0.03964 | 0.03964 | 0.04269 | 9.1e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | c2p_en | 0.4591 | 0.009087 | 0.01053 | 0.002016 | 2.33e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | iovdd | 7.827 | 4.183 | 4.184 | 20.42 | 0.000106 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | iovss | 0.6685 | 0.0648 | 0.4231 | 0.1595 | -4.87e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | pad | -6.619 | -2.777 | 2.821 | 12.9 | -8.44e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | vdd | 1.032 | 0.03866 | 0.05692 | 0.03744 | -5.51e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | vss | -2.242 | -1.558 | 1.558 | 1.515 | -1.62e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | c2p | 1.591 | 0.03964 | 0.03964 | 0.04269 | 8.92e-22 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | c2p_en | 0.4591 | 0.009087 | 0.01053 | 0.002016 | 2.29e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | iovdd | 7.827 | 4.183 | 4.184 | 20.42 | 0.000103 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | iovss | 0.6685 | 0.0648 | 0.4231 | 0.1595 | -4.77e-06 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | pad | -6.619 | -2.777 | 2.821 | 12.9 | -8.27e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | vdd | 1.032 | 0.03866 | 0.05692 | 0.03744 | -5.4e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 25 | vss | -2.242 | -1.558 | 1.558 | 1.515 | -1.59e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 25 | c2p | 1.591 | 0.03964 | 0.03964 | 0.04269 | 1e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 25 | c2p_en | 0.4591 | 0.009087 | 0.01053 | 0.002016 | 2.56e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 25 | iovdd | 8.724 | 5.044 | 5.044 | 28.26 | 0.000145 |
@@ -990,13 +990,13 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 25 | pad | -7.62 | -3.635 | 3.689 | 19.5 | -0.000121 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 25 | vdd | 1.032 | 0.03866 | 0.05692 | 0.03744 | -6.06e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 25 | vss | -2.242 | -1.558 | 1.558 | 1.497 | -1.78e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | c2p | 1.204 | 0.03978 | 0.03978 | 0.0331 | 7.62e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | c2p_en | 0.3595 | 0.009291 | 0.01052 | 0.001838 | 1.96e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | iovdd | 7.827 | 4.184 | 4.184 | 20.42 | 8.84e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | iovss | 0.6682 | 0.06464 | 0.4229 | 0.1593 | -4.08e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | pad | -6.619 | -2.777 | 2.821 | 12.9 | -7.07e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | vdd | 1.03 | 0.0383 | 0.05623 | 0.03576 | -4.62e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | vss | -1.897 | -1.558 | 1.558 | 1.509 | -1.36e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | c2p | 1.204 | 0.03978 | 0.03978 | 0.0331 | 7.78e-22 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | c2p_en | 0.3595 | 0.009291 | 0.01052 | 0.001838 | 2e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | iovdd | 7.827 | 4.184 | 4.184 | 20.42 | 9.02e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | iovss | 0.6682 | 0.06464 | 0.4229 | 0.1593 | -4.17e-06 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | pad | -6.619 | -2.777 | 2.821 | 12.9 | -7.22e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | vdd | 1.03 | 0.0383 | 0.05623 | 0.03576 | -4.72e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 25 | vss | -1.897 | -1.558 | 1.558 | 1.509 | -1.39e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1.26 | 25 | c2p | 1.204 | 0.03979 | 0.03979 | 0.0331 | 8.55e-22 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1.26 | 25 | c2p_en | 0.3595 | 0.009291 | 0.01052 | 0.001838 | 2.19e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1.26 | 25 | iovdd | 8.725 | 5.044 | 5.044 | 28.26 | 0.000124 |
@@ -1004,27 +1004,27 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1.26 | 25 | pad | -7.62 | -3.635 | 3.689 | 19.5 | -0.000104 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1.26 | 25 | vdd | 1.03 | 0.0383 | 0.05624 | 0.03576 | -5.18e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1.26 | 25 | vss | -1.897 | -1.558 | 1.558 | 1.492 | -1.53e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | c2p | 1.541 | 0.03973 | 0.03973 | 0.04242 | 2.12e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | c2p_en | 0.4262 | 0.009077 | 0.01037 | 0.001844 | 5.35e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | iovdd | 6.846 | 4.211 | 4.211 | 17.98 | 0.000111 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | iovss | 0.5624 | 0.05057 | 0.4099 | 0.133 | -5.18e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | pad | -5.772 | -2.777 | 2.821 | 11.25 | -8.9e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | vdd | 0.9921 | 0.03922 | 0.0575 | 0.03626 | -1.74e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | vss | -2.144 | -1.572 | 1.572 | 1.352 | -1.71e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | c2p | 1.541 | 0.03973 | 0.03973 | 0.04242 | 2.29e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | c2p_en | 0.4262 | 0.009077 | 0.01037 | 0.001844 | 5.79e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | iovdd | 7.623 | 5.07 | 5.071 | 24.82 | 0.00015 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | iovss | 0.5471 | 0.04912 | 0.4138 | 0.1282 | -5.62e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | pad | -6.644 | -3.635 | 3.689 | 17.01 | -0.000126 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | vdd | 0.9921 | 0.03922 | 0.0575 | 0.03626 | -1.88e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | vss | -2.144 | -1.572 | 1.572 | 1.336 | -1.85e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | c2p | 1.166 | 0.03986 | 0.03986 | 0.03285 | 1.74e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | c2p_en | 0.3259 | 0.009275 | 0.01043 | 0.001674 | 4.4e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | iovdd | 6.847 | 4.211 | 4.211 | 17.98 | 9.15e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | iovss | 0.5622 | 0.0504 | 0.4096 | 0.1329 | -4.27e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | pad | -5.773 | -2.777 | 2.821 | 11.25 | -7.32e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | vdd | 0.9848 | 0.03886 | 0.05671 | 0.03456 | -1.43e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | vss | -1.814 | -1.572 | 1.572 | 1.347 | -1.4e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | c2p | 1.541 | 0.03973 | 0.03973 | 0.04242 | 2.08e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | c2p_en | 0.4262 | 0.009077 | 0.01037 | 0.001844 | 5.26e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | iovdd | 6.846 | 4.211 | 4.211 | 17.98 | 0.000109 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | iovss | 0.5624 | 0.05057 | 0.4099 | 0.133 | -5.1e-06 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | pad | -5.772 | -2.777 | 2.821 | 11.25 | -8.75e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | vdd | 0.9921 | 0.03922 | 0.0575 | 0.03626 | -1.71e-19 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1 | 85 | vss | -2.144 | -1.572 | 1.572 | 1.352 | -1.68e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | c2p | 1.541 | 0.03973 | 0.03973 | 0.04242 | 2.33e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | c2p_en | 0.4262 | 0.009077 | 0.01037 | 0.001844 | 5.89e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | iovdd | 7.623 | 5.07 | 5.071 | 24.82 | 0.000153 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | iovss | 0.5471 | 0.04912 | 0.4138 | 0.1282 | -5.71e-06 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | pad | -6.644 | -3.635 | 3.689 | 17.01 | -0.000128 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | vdd | 0.9921 | 0.03922 | 0.0575 | 0.03626 | -1.92e-19 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | vss | -2.144 | -1.572 | 1.572 | 1.336 | -1.88e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | c2p | 1.166 | 0.03986 | 0.03986 | 0.03285 | 1.77e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | c2p_en | 0.3259 | 0.009275 | 0.01043 | 0.001674 | 4.47e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | iovdd | 6.847 | 4.211 | 4.211 | 17.98 | 9.31e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | iovss | 0.5622 | 0.0504 | 0.4096 | 0.1329 | -4.34e-06 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | pad | -5.773 | -2.777 | 2.821 | 11.25 | -7.45e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | vdd | 0.9848 | 0.03886 | 0.05671 | 0.03456 | -1.46e-19 |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1 | 85 | vss | -1.814 | -1.572 | 1.572 | 1.347 | -1.43e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1.26 | 85 | c2p | 1.166 | 0.03986 | 0.03986 | 0.03285 | 1.92e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1.26 | 85 | c2p_en | 0.3259 | 0.009275 | 0.01043 | 0.001674 | 4.85e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02759 | 1.26 | 85 | iovdd | 7.623 | 5.07 | 5.071 | 24.82 | 0.000126 |
@@ -1095,20 +1095,20 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 25 | pad | 5.804 | 2.778 | 2.812 | 10.93 | 0.000261 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 25 | vdd | 1.636 | 0.09319 | 0.09319 | 0.06304 | -3e-14 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 25 | vss | 0.7198 | -0.2115 | 0.2346 | 0.07253 | 1.23e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | c2p | -1.388 | -0.03985 | 0.03985 | 0.03785 | -3.78e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | c2p_en | -0.2941 | -0.008886 | 0.01014 | 0.001517 | -8.54e-22 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | iovdd | 7.368 | 4.164 | 4.165 | 20.54 | 5.02e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | iovss | -12.84 | -7.633 | 7.635 | 73.34 | -0.000469 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | pad | 6.878 | 3.636 | 3.677 | 17.34 | 0.000418 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | vdd | 1.636 | 0.09319 | 0.09319 | 0.06304 | -3.68e-14 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | vss | 0.7198 | -0.2115 | 0.2345 | 0.07252 | 1.51e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | c2p | -1.06 | -0.03984 | 0.03984 | 0.02881 | -2.97e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | c2p_en | -0.2656 | -0.008931 | 0.009942 | 0.001417 | -6.71e-22 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | iovdd | 7.789 | 4.337 | 4.338 | 22.78 | 3.94e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | iovss | -12.48 | -6.948 | 6.949 | 63.74 | -0.000291 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | pad | 5.801 | 2.778 | 2.812 | 10.92 | 0.000251 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | vdd | 1.449 | 0.09284 | 0.09284 | 0.05974 | -2.89e-14 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | vss | -0.6797 | -0.2111 | 0.2334 | 0.07004 | 1.19e-12 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | c2p | -1.388 | -0.03985 | 0.03985 | 0.03785 | -3.87e-21 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | c2p_en | -0.2941 | -0.008886 | 0.01014 | 0.001517 | -8.76e-22 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | iovdd | 7.368 | 4.164 | 4.165 | 20.54 | 5.14e-05 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | iovss | -12.84 | -7.633 | 7.635 | 73.34 | -0.00048 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | pad | 6.878 | 3.636 | 3.677 | 17.34 | 0.000429 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | vdd | 1.636 | 0.09319 | 0.09319 | 0.06304 | -3.77e-14 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | vss | 0.7198 | -0.2115 | 0.2345 | 0.07252 | 1.55e-12 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | c2p | -1.06 | -0.03984 | 0.03984 | 0.02881 | -2.89e-21 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | c2p_en | -0.2656 | -0.008931 | 0.009942 | 0.001417 | -6.55e-22 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | iovdd | 7.789 | 4.337 | 4.338 | 22.78 | 3.85e-05 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | iovss | -12.48 | -6.948 | 6.95 | 63.74 | -0.000283 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | pad | 5.801 | 2.778 | 2.812 | 10.92 | 0.000245 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | vdd | 1.449 | 0.09284 | 0.09284 | 0.05974 | -2.82e-14 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 25 | vss | -0.6797 | -0.2111 | 0.2334 | 0.07004 | 1.16e-12 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 25 | c2p | -1.06 | -0.03984 | 0.03984 | 0.02881 | -3.55e-21 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 25 | c2p_en | -0.2656 | -0.008931 | 0.009942 | 0.001417 | -8.03e-22 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 25 | iovdd | 7.371 | 4.166 | 4.167 | 20.56 | 4.72e-05 |
@@ -1116,20 +1116,20 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 25 | pad | 6.877 | 3.636 | 3.677 | 17.34 | 0.000393 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 25 | vdd | 1.449 | 0.09284 | 0.09284 | 0.05974 | -3.46e-14 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 25 | vss | -0.6797 | -0.2111 | 0.2334 | 0.07003 | 1.42e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | c2p | -1.36 | -0.03994 | 0.03994 | 0.03783 | -1.05e-20 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | c2p_en | -0.2825 | -0.009 | 0.0102 | 0.00145 | -5.28e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | iovdd | 6.815 | 4.352 | 4.353 | 19.94 | 5.02e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | iovss | -10.76 | -6.963 | 6.965 | 54.98 | -0.00037 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | pad | 4.876 | 2.778 | 2.809 | 9.221 | 0.000319 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | vdd | 1.594 | 0.09433 | 0.09433 | 0.06267 | -5.11e-14 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | vss | 0.7066 | -0.2121 | 0.2351 | 0.06687 | 2.08e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | c2p | -1.36 | -0.03994 | 0.03994 | 0.03783 | -1.34e-20 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | c2p_en | -0.2825 | -0.009 | 0.0102 | 0.00145 | -6.73e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | iovdd | 6.449 | 4.182 | 4.183 | 18.01 | 6.4e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | iovss | -11.06 | -7.651 | 7.653 | 63.13 | -0.000597 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | pad | 5.793 | 3.636 | 3.673 | 14.66 | 0.000533 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | vdd | 1.594 | 0.09433 | 0.09433 | 0.06267 | -6.51e-14 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | vss | 0.7065 | -0.2121 | 0.235 | 0.06686 | 2.65e-12 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | c2p | -1.36 | -0.03994 | 0.03994 | 0.03783 | -1.03e-20 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | c2p_en | -0.2825 | -0.009 | 0.0102 | 0.00145 | -5.17e-21 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | iovdd | 6.815 | 4.352 | 4.353 | 19.94 | 4.91e-05 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | iovss | -10.76 | -6.963 | 6.965 | 54.98 | -0.000361 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | pad | 4.876 | 2.778 | 2.809 | 9.221 | 0.000312 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | vdd | 1.594 | 0.09433 | 0.09433 | 0.06267 | -5e-14 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 85 | vss | 0.7066 | -0.2121 | 0.2351 | 0.06687 | 2.04e-12 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | c2p | -1.36 | -0.03994 | 0.03994 | 0.03783 | -1.31e-20 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | c2p_en | -0.2825 | -0.009 | 0.0102 | 0.00145 | -6.58e-21 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | iovdd | 6.449 | 4.182 | 4.183 | 18.01 | 6.26e-05 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | iovss | -11.06 | -7.651 | 7.653 | 63.13 | -0.000583 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | pad | 5.793 | 3.636 | 3.673 | 14.66 | 0.000521 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | vdd | 1.594 | 0.09433 | 0.09433 | 0.06267 | -6.37e-14 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | vss | 0.7065 | -0.2121 | 0.235 | 0.06686 | 2.59e-12 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 85 | c2p | -1.04 | -0.03992 | 0.03992 | 0.02877 | -9.73e-21 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 85 | c2p_en | -0.2555 | -0.009043 | 0.009979 | 0.001353 | -4.88e-21 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 85 | iovdd | 6.817 | 4.354 | 4.355 | 19.96 | 4.64e-05 |
@@ -1179,13 +1179,13 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 150 (extrapolated) | pad | 4.072 | 2.778 | 2.805 | 7.738 | 0.000383 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 150 (extrapolated) | vdd | 1.567 | 0.09657 | 0.09657 | 0.06384 | -8.26e-14 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1 | 150 (extrapolated) | vss | 0.694 | -0.2113 | 0.234 | 0.06282 | 7.76e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | c2p | -1.334 | -0.0401 | 0.0401 | 0.03811 | -2.04e-20 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | c2p_en | -0.2727 | -0.009134 | 0.01027 | 0.0014 | -3.04e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | iovdd | 5.664 | 4.246 | 4.247 | 16.04 | 8.15e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | iovss | -9.516 | -7.718 | 7.72 | 54.66 | -0.000763 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | pad | 4.851 | 3.636 | 3.669 | 12.32 | 0.000681 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | vdd | 1.567 | 0.09657 | 0.09657 | 0.06384 | -1.12e-13 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | vss | 0.694 | -0.2112 | 0.234 | 0.06282 | 1.05e-11 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | c2p | -1.334 | -0.0401 | 0.0401 | 0.03811 | -2e-20 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | c2p_en | -0.2727 | -0.009134 | 0.01027 | 0.0014 | -2.98e-21 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | iovdd | 5.664 | 4.246 | 4.247 | 16.04 | 7.98e-05 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | iovss | -9.516 | -7.718 | 7.72 | 54.66 | -0.000747 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | pad | 4.851 | 3.636 | 3.669 | 12.32 | 0.000667 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | vdd | 1.567 | 0.09657 | 0.09657 | 0.06384 | -1.1e-13 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | vss | 0.694 | -0.2112 | 0.234 | 0.06282 | 1.03e-11 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 150 (extrapolated) | c2p | -1.02 | -0.04008 | 0.04008 | 0.02897 | -1.42e-20 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 150 (extrapolated) | c2p_en | -0.2473 | -0.009175 | 0.01002 | 0.001305 | -2.12e-21 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 150 (extrapolated) | iovdd | 5.987 | 4.419 | 4.42 | 17.76 | 5.69e-05 |
@@ -1193,13 +1193,13 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 150 (extrapolated) | pad | 4.071 | 2.778 | 2.805 | 7.735 | 0.000363 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 150 (extrapolated) | vdd | 1.376 | 0.09621 | 0.09621 | 0.06063 | -7.84e-14 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1 | 150 (extrapolated) | vss | -0.66 | -0.2109 | 0.2326 | 0.06031 | 7.36e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | c2p | -1.02 | -0.04008 | 0.04008 | 0.02897 | -1.89e-20 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | c2p_en | -0.2473 | -0.009175 | 0.01002 | 0.001305 | -2.82e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | iovdd | 5.667 | 4.249 | 4.25 | 16.06 | 7.57e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | iovss | -9.517 | -7.721 | 7.723 | 54.69 | -0.000709 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | pad | 4.85 | 3.636 | 3.669 | 12.31 | 0.000633 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | vdd | 1.376 | 0.09621 | 0.09621 | 0.06063 | -1.04e-13 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | vss | -0.66 | -0.2109 | 0.2326 | 0.06031 | 9.8e-12 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | c2p | -1.02 | -0.04008 | 0.04008 | 0.02897 | -1.82e-20 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | c2p_en | -0.2473 | -0.009175 | 0.01002 | 0.001305 | -2.71e-21 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | iovdd | 5.667 | 4.249 | 4.25 | 16.06 | 7.27e-05 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | iovss | -9.517 | -7.721 | 7.723 | 54.69 | -0.00068 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | pad | 4.85 | 3.636 | 3.669 | 12.31 | 0.000607 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | vdd | 1.376 | 0.09621 | 0.09621 | 0.06063 | -1e-13 |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02759 | 1.26 | 150 (extrapolated) | vss | -0.66 | -0.2109 | 0.2326 | 0.06031 | 9.41e-12 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1 | 25 | c2p | 0.1634 | 0.003779 | 0.004784 | 0.0003636 | 7.18e-22 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1 | 25 | c2p_en | 1.516 | 0.04077 | 0.04079 | 0.04065 | 1.84e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1 | 25 | iovdd | 7.724 | 4.034 | 4.035 | 19.66 | 8.32e-05 |
@@ -1291,13 +1291,13 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1 | 150 (extrapolated) | pad | -4.901 | -2.776 | 2.806 | 9.391 | -7.43e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1 | 150 (extrapolated) | vdd | -0.5935 | 0.01936 | 0.03778 | 0.01419 | -2.38e-18 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1 | 150 (extrapolated) | vss | -1.654 | -1.149 | 1.149 | 0.5933 | -1.42e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | c2p | 0.1421 | 0.003969 | 0.005025 | 0.0003295 | 4.08e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | c2p_en | 1.419 | 0.04084 | 0.04085 | 0.03981 | 1.06e-20 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | iovdd | 6.53 | 4.918 | 4.919 | 20.81 | 0.000127 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | iovss | -0.2883 | -0.1994 | 0.201 | 0.03997 | -4.74e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | pad | -5.67 | -3.634 | 3.664 | 14.3 | -0.000107 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | vdd | -0.5935 | 0.01936 | 0.03779 | 0.01419 | -2.61e-18 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | vss | -1.654 | -1.149 | 1.149 | 0.5805 | -1.56e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | c2p | 0.1421 | 0.003969 | 0.005025 | 0.0003295 | 4.03e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | c2p_en | 1.419 | 0.04084 | 0.04085 | 0.03981 | 1.04e-20 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | iovdd | 6.53 | 4.918 | 4.919 | 20.81 | 0.000126 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | iovss | -0.2883 | -0.1994 | 0.201 | 0.03997 | -4.68e-06 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | pad | -5.67 | -3.634 | 3.664 | 14.3 | -0.000106 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | vdd | -0.5935 | 0.01937 | 0.03779 | 0.01419 | -2.58e-18 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | vss | -1.654 | -1.149 | 1.149 | 0.5805 | -1.54e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | c2p | 0.1406 | 0.003949 | 0.004736 | 0.0002848 | 3.29e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | c2p_en | 1.164 | 0.04079 | 0.0408 | 0.03163 | 8.55e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | iovdd | 5.842 | 4.061 | 4.061 | 14.95 | 8.24e-05 |
@@ -1375,27 +1375,27 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1 | 125 | pad | 6.488 | 2.778 | 2.792 | 13.05 | 0.000149 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1 | 125 | vdd | -0.6666 | 0.03094 | 0.05485 | 0.01731 | -2.88e-14 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1 | 125 | vss | -1.179 | -0.1478 | 0.1478 | 0.03584 | 1.65e-12 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | c2p | -0.07826 | -0.004604 | 0.005927 | 0.0002059 | -5.74e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | c2p_en | 1.261 | 0.03176 | 0.03311 | 0.03322 | -1.47e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | iovdd | 0.8924 | 0.7598 | 0.7604 | 0.4695 | 2.57e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | iovss | -8.162 | -4.305 | 4.307 | 25.19 | -0.000239 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | pad | 7.297 | 3.635 | 3.65 | 19.34 | 0.000214 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | vdd | -0.6666 | 0.03095 | 0.05487 | 0.01731 | -3.16e-14 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | vss | -1.179 | -0.1478 | 0.1478 | 0.03584 | 1.81e-12 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | c2p | 0.07087 | -0.004623 | 0.005668 | 0.0001771 | -5.28e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | c2p_en | 0.9971 | 0.03173 | 0.03309 | 0.0256 | -1.35e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | iovdd | 1.006 | 0.7598 | 0.7604 | 0.5131 | 2.36e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | iovss | -7.479 | -3.448 | 3.449 | 18.23 | -0.000174 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | pad | 6.488 | 2.778 | 2.792 | 13.05 | 0.00015 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | vdd | -0.5092 | 0.03068 | 0.05379 | 0.01535 | -2.91e-14 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | vss | -1.069 | -0.1475 | 0.1475 | 0.03391 | 1.67e-12 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | c2p | 0.07087 | -0.004626 | 0.005671 | 0.0001771 | -5.55e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | c2p_en | 0.9971 | 0.03172 | 0.03309 | 0.0256 | -1.42e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | iovdd | 0.8924 | 0.7598 | 0.7604 | 0.4695 | 2.48e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | iovss | -8.162 | -4.305 | 4.307 | 25.19 | -0.000232 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | pad | 7.297 | 3.635 | 3.65 | 19.34 | 0.000207 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | vdd | -0.5092 | 0.03069 | 0.0538 | 0.01535 | -3.06e-14 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | vss | -1.069 | -0.1475 | 0.1475 | 0.03391 | 1.75e-12 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | c2p | -0.07826 | -0.004604 | 0.005927 | 0.0002059 | -5.62e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | c2p_en | 1.261 | 0.03176 | 0.03311 | 0.03322 | -1.43e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | iovdd | 0.8924 | 0.7598 | 0.7604 | 0.4695 | 2.51e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | iovss | -8.162 | -4.305 | 4.307 | 25.19 | -0.000234 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | pad | 7.297 | 3.635 | 3.65 | 19.34 | 0.000209 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | vdd | -0.6666 | 0.03095 | 0.05487 | 0.01731 | -3.09e-14 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | vss | -1.179 | -0.1478 | 0.1478 | 0.03584 | 1.77e-12 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | c2p | 0.07087 | -0.004623 | 0.005669 | 0.0001771 | -5.17e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | c2p_en | 0.9971 | 0.03173 | 0.03309 | 0.0256 | -1.32e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | iovdd | 1.006 | 0.7598 | 0.7604 | 0.5131 | 2.31e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | iovss | -7.479 | -3.448 | 3.449 | 18.23 | -0.00017 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | pad | 6.488 | 2.778 | 2.792 | 13.05 | 0.000147 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | vdd | -0.5092 | 0.03068 | 0.05379 | 0.01535 | -2.85e-14 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 125 | vss | -1.069 | -0.1475 | 0.1475 | 0.03391 | 1.63e-12 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | c2p | 0.07087 | -0.004626 | 0.005671 | 0.0001771 | -5.67e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | c2p_en | 0.9971 | 0.03172 | 0.03309 | 0.0256 | -1.45e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | iovdd | 0.8924 | 0.7598 | 0.7604 | 0.4695 | 2.54e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | iovss | -8.162 | -4.305 | 4.307 | 25.19 | -0.000237 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | pad | 7.297 | 3.635 | 3.65 | 19.34 | 0.000211 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | vdd | -0.5092 | 0.03069 | 0.0538 | 0.01535 | -3.12e-14 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 125 | vss | -1.069 | -0.1475 | 0.1475 | 0.03391 | 1.79e-12 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1 | 150 (extrapolated) | c2p | -0.07768 | -0.004634 | 0.005924 | 0.0002021 | -5.92e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1 | 150 (extrapolated) | c2p_en | 1.246 | 0.03175 | 0.03307 | 0.03318 | -8.83e-22 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1 | 150 (extrapolated) | iovdd | 0.9594 | 0.7603 | 0.7609 | 0.4903 | 2.37e-05 |
@@ -1417,13 +1417,13 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 150 (extrapolated) | pad | 6.117 | 2.777 | 2.791 | 12.28 | 0.000149 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 150 (extrapolated) | vdd | -0.505 | 0.03149 | 0.05444 | 0.01546 | -3.22e-14 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1 | 150 (extrapolated) | vss | -1.049 | -0.1476 | 0.1476 | 0.03341 | 3.03e-12 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | c2p | 0.06756 | -0.004656 | 0.005659 | 0.0001735 | -6.44e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | c2p_en | 0.9842 | 0.03172 | 0.03309 | 0.02554 | -9.6e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | iovdd | 0.852 | 0.7603 | 0.7609 | 0.4483 | 2.57e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | iovss | -7.703 | -4.306 | 4.308 | 23.74 | -0.000241 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | pad | 6.88 | 3.635 | 3.649 | 18.2 | 0.000215 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | vdd | -0.505 | 0.03151 | 0.05446 | 0.01546 | -3.54e-14 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | vss | -1.049 | -0.1477 | 0.1477 | 0.03341 | 3.33e-12 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | c2p | 0.06756 | -0.004656 | 0.005659 | 0.0001735 | -6.3e-21 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | c2p_en | 0.9842 | 0.03172 | 0.03309 | 0.02554 | -9.4e-22 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | iovdd | 0.852 | 0.7603 | 0.7609 | 0.4483 | 2.52e-05 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | iovss | -7.703 | -4.306 | 4.308 | 23.74 | -0.000236 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | pad | 6.88 | 3.635 | 3.649 | 18.2 | 0.000211 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | vdd | -0.505 | 0.03151 | 0.05446 | 0.01546 | -3.47e-14 |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | vss | -1.049 | -0.1477 | 0.1477 | 0.03341 | 3.26e-12 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1 | 25 | c2p | -0.146 | -0.002922 | 0.00372 | 0.0002467 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1 | 25 | c2p_en | -1.417 | -0.04101 | 0.04104 | 0.03934 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1 | 25 | iovdd | 0.173 | 0.1595 | 0.1602 | 0.01661 | 0 |
@@ -1531,11 +1531,11 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | vss | -0.6331 | -0.09794 | 0.1186 | 0.02559 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | c2p | -0.1274 | -0.002906 | 0.003568 | 0.0002015 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | c2p_en | -1.109 | -0.04093 | 0.04096 | 0.03079 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | iovdd | 0.1399 | 0.1668 | 0.1674 | 0.01354 | 0 |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | iovdd | 0.1399 | 0.1669 | 0.1674 | 0.01354 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | iovss | -0.002775 | -0.003888 | 0.003921 | 6.966e-06 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | pad | -0.07407 | -0.08728 | 0.08825 | 0.003794 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | vdd | 1.496 | 0.06598 | 0.06598 | 0.05147 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | vss | -0.633 | -0.09783 | 0.1184 | 0.02558 | 0 |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | pad | -0.07407 | -0.08728 | 0.08826 | 0.003794 | 0 |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | vdd | 1.496 | 0.06599 | 0.06599 | 0.05147 | 0 |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | vss | -0.633 | -0.09783 | 0.1185 | 0.02558 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1 | 25 | c2p | 0.09848 | 0.003596 | 0.004761 | 0.0003336 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1 | 25 | c2p_en | -1.266 | -0.03295 | 0.03295 | 0.03081 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1 | 25 | iovdd | 0.125 | 0.08431 | 0.08522 | 0.006998 | 0 |
@@ -1575,14 +1575,14 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 85 | c2p_en | -1.251 | -0.03295 | 0.03295 | 0.03078 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 85 | iovdd | 0.1127 | 0.08676 | 0.08764 | 0.006416 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 85 | iovss | 0.5216 | 0.2637 | 0.2684 | 0.09999 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 85 | pad | 0.1717 | 0.06005 | 0.06225 | 0.005936 | 0 |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 85 | pad | 0.1717 | 0.06005 | 0.06224 | 0.005936 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 85 | vdd | 1.343 | 0.06456 | 0.06457 | 0.04197 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 85 | vss | -0.8174 | -0.4457 | 0.4616 | 0.2174 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 85 | c2p | 0.09172 | 0.003559 | 0.004462 | 0.0002748 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 85 | c2p_en | -0.9656 | -0.0329 | 0.0329 | 0.02339 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 85 | iovdd | 0.1128 | 0.08733 | 0.08818 | 0.006459 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 85 | iovss | 0.5362 | 0.2711 | 0.2759 | 0.1056 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 85 | pad | 0.1627 | 0.05203 | 0.0543 | 0.004717 | 0 |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 85 | pad | 0.1627 | 0.05203 | 0.05431 | 0.004717 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 85 | vdd | 1.116 | 0.06435 | 0.06436 | 0.03867 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 85 | vss | -0.8085 | -0.4455 | 0.4604 | 0.2159 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 85 | c2p | 0.09172 | 0.003559 | 0.004462 | 0.0002748 | 0 |
@@ -1608,7 +1608,7 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 125 | vss | -0.7922 | -0.4493 | 0.465 | 0.2015 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 125 | c2p | 0.08761 | 0.003548 | 0.004409 | 0.0002599 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 125 | c2p_en | -0.9595 | -0.03292 | 0.03293 | 0.02346 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 125 | iovdd | 0.1063 | 0.08969 | 0.0905 | 0.006209 | 0 |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 125 | iovdd | 0.1063 | 0.08969 | 0.09051 | 0.006209 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 125 | iovss | 0.4883 | 0.2713 | 0.2759 | 0.09571 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 125 | pad | 0.1365 | 0.05263 | 0.05476 | 0.004189 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 125 | vdd | 1.104 | 0.06474 | 0.06474 | 0.03844 | 0 |
@@ -1641,10 +1641,10 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 150 (extrapolated) | pad | 0.1221 | 0.05286 | 0.05491 | 0.003876 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 150 (extrapolated) | vdd | 1.098 | 0.06516 | 0.06516 | 0.03842 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 150 (extrapolated) | vss | -0.7805 | -0.4518 | 0.4663 | 0.191 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | c2p | 0.08524 | 0.003545 | 0.004376 | 0.0002507 | 0 |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | c2p | 0.08524 | 0.003544 | 0.004376 | 0.0002507 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | c2p_en | -0.9565 | -0.03295 | 0.03297 | 0.02354 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | iovdd | 0.1027 | 0.09084 | 0.09163 | 0.006059 | 0 |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | iovdd | 0.1027 | 0.09084 | 0.09162 | 0.006059 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | iovss | 0.4476 | 0.2641 | 0.2684 | 0.08518 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | pad | 0.1308 | 0.06118 | 0.06318 | 0.004978 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | vdd | 1.098 | 0.06516 | 0.06516 | 0.03842 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | vss | -0.7805 | -0.4519 | 0.4664 | 0.1911 | 0 |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | vss | -0.7805 | -0.4518 | 0.4664 | 0.1911 | 0 |

@@ -1,6 +1,6 @@
 # Diode correction against the kit's models at typ_1p2V_3p3V_25C
 
-Written by the bench `model_correction` (`python3 -m padrate.correction`), which `signoff run signoff/padrate.toml` runs. Each point of the fixed list (signoff/model_correction_points.toml) is simulated with the kit's own diode models, at the ladder stage and recipe that the list names, and with dantenna's area and perimeter diodes at tt = 0 by the build's method. Delays and slews must agree within 1 percent or 0.5 ps, the larger. The peak, charge and squared-current integral of each path must agree within 1 percent of the kit's figure or of the event's largest kit path figure of the same kind, the larger. The ratio is the error over its bound. The gate took 48 s.
+Written by the bench `model_correction` (`python3 -m padrate.correction`), which `signoff run signoff/padrate.toml` runs. Each point of the fixed list (signoff/model_correction_points.toml) is simulated with the kit's own diode models, at the ladder stage and recipe that the list names, and with dantenna's area and perimeter diodes at tt = 0 by the build's method. Both sides load the kit's model sections unchanged; the kit side loads build/netlist/sg13g2_io_kit.sp (the kit's netlist with the substrate tie) and the corrected side signoff's netlist, build/netlist/sg13g2_io.sp, in which each subcircuit that uses dantenna holds its own corrected copy. Every run reads each dantenna diode's tt back. Delays and slews must agree within 1 percent or 0.5 ps, the larger. The peak, charge and squared-current integral of each path must agree within 1 percent of the kit's figure or of the event's largest kit path figure of the same kind, the larger. The ratio is the error over its bound. The gate took 102 s.
 
 | kind | item | slew (ns) | load (pF) | kit run | corrected run | status | worst figure | kit | corrected | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -37,12 +37,12 @@ Written by the bench `model_correction` (`python3 -m padrate.correction`), which
 | em | sg13g2_IOPadInOut30mA.10c2p_en.c2p0 | 0.02 | 3 | stage 1, fast | zero_gmin, fast | judged | vdd.charge | 6.47261e-14 | 6.47273e-14 | 0.002 |
 | em | sg13g2_IOPadInOut30mA.01pad.c2p_en0.c2p0 | 0.12 | 0.096 | stage 1, fast | default, fast | judged | p2c.peak | -0.000768841 | -0.000768582 | 0.034 |
 | em | sg13g2_IOPadInOut30mA.10pad.c2p_en0.c2p0 | 0.12 | 0.096 | default gmin, fast, reached window | settled, fast | judged | p2c.sq | 5.03887e-17 | 5.04012e-17 | 0.025 |
-| em | sg13g2_IOPadOut30mA.01c2p | 0.02 | 14 | stage 2, fast | default, fast | judged | vss.charge | -2.58666e-12 | -2.58361e-12 | 0.007 |
-| em | sg13g2_IOPadOut30mA.10c2p | 0.02 | 14 | stage 3, loose | default, loose | judged | pad.sq | 7.96857e-13 | 7.98173e-13 | 0.165 |
+| em | sg13g2_IOPadOut30mA.01c2p | 0.02 | 14 | stage 2, fast | default, fast | judged | vss.charge | -2.58699e-12 | -2.58361e-12 | 0.007 |
+| em | sg13g2_IOPadOut30mA.10c2p | 0.02 | 14 | stage 3, loose | default, loose | judged | pad.sq | 7.96829e-13 | 7.98211e-13 | 0.173 |
 | em | sg13g2_IOPadOut4mA.01c2p | 0.02 | 3 | stage 2, fast | default, fast | judged | iovss.peak | 0.000215376 | 0.000213434 | 0.051 |
 | em | sg13g2_IOPadOut4mA.10c2p | 0.02 | 3 | stage 3, alternate | default, alternate | judged | pad.peak | 0.00378433 | 0.00380563 | 0.563 |
 | em | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 3 | stage 2, fast | default, fast | judged | iovss.peak | 0.000559444 | 0.000558401 | 0.009 |
-| em | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 3 | stage 3, loose | default, loose | judged | pad.sq | 8.25279e-14 | 8.27229e-14 | 0.236 |
+| em | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 3 | stage 3, loose | default, loose | judged | pad.sq | 8.25273e-14 | 8.27229e-14 | 0.237 |
 | em | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 3 | stage 0, fast | default, fast | judged | iovss.charge | -1.94019e-13 | -1.93377e-13 | 0.006 |
 | em | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 3 | stage 3, loose | default, loose | judged | pad.peak | 0.0127542 | 0.0128076 | 0.418 |
 | em | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 3 | stage 1, fast | zero_gmin, fast | judged | vdd.charge | 6.52148e-14 | 6.52149e-14 | 0.000 |
@@ -62,7 +62,7 @@ The gate holds the figures of the paths that each vector activates, each on the 
 | sg13g2_IOPadInOut30mA.10c2p_en.c2p0 | iovss.sq | 0.238 |
 | sg13g2_IOPadInOut30mA.01pad.c2p_en0.c2p0 | pad.sq | 0.438 |
 | sg13g2_IOPadInOut30mA.10pad.c2p_en0.c2p0 | iovss.charge | 0.110 |
-| sg13g2_IOPadOut30mA.01c2p | iovdd.sq | 0.007 |
+| sg13g2_IOPadOut30mA.01c2p | vss.charge | 0.007 |
 | sg13g2_IOPadOut30mA.10c2p | iovss.peak | 0.303 |
 | sg13g2_IOPadOut4mA.01c2p | iovss.peak | 0.050 |
 | sg13g2_IOPadOut4mA.10c2p | pad.peak | 0.547 |
