@@ -50,57 +50,40 @@ def read_summary(path):
     return summary
 
 
-def diodes_of(frame, path):
-    """The one side of diode models that every point of a table was simulated with; an empty table has none."""
+def recorded(frame, path, field, what, known=None):
+    """The one value of a field that every point of a table records: its diode models or its netlist. An empty
+    table has none; a missing field, an empty or unknown value, or two values stop."""
     if frame.empty:
         return None
-    if "diodes" not in frame:
-        raise StoreError(f"{path}: the points record no diode models; simulate them again")
-    sides = set(frame["diodes"].fillna("").astype(str))
-    unknown = sides - set(models.SIDES)
+    if field not in frame:
+        raise StoreError(f"{path}: the points record no {what}; simulate them again")
+    values = set(frame[field].fillna("").astype(str))
+    unknown = values - set(known) if known else values & {""}
     if unknown:
-        raise StoreError(f"{path}: points with no or unknown diode models ({', '.join(sorted(unknown)) or 'empty'})")
-    if len(sides) > 1:
-        raise StoreError(f"{path}: points of both diode models ({', '.join(sorted(sides))}); simulate them again")
-    return sides.pop()
+        raise StoreError(f"{path}: points with no or unknown {what} ({', '.join(sorted(unknown)) or 'empty'}); "
+                         "simulate them again")
+    if len(values) > 1:
+        raise StoreError(f"{path}: points of {len(values)} kinds of {what} ({', '.join(sorted(values))}); "
+                         "simulate them again")
+    return values.pop()
 
 
-def same_diodes(summary, path, tables):
-    """Stop unless every table holds the summary's side of diode models."""
-    side = summary.get("diodes")
-    if side not in models.SIDES:
-        raise StoreError(f"{path}: the build records no diode models; simulate it again")
+def same_record(summary, path, tables, field, what, known=None):
+    """Stop unless the summary records a value of the field and every table holds that one."""
+    value = summary.get(field)
+    if not value or (known and value not in known):
+        raise StoreError(f"{path}: the build records no {what}; simulate it again")
     for table_path, frame in tables:
-        found = diodes_of(frame, table_path)
-        if found not in (None, side):
-            raise StoreError(f"{table_path}: points of the {found} diode models in a build of the {side} ones")
-    return side
+        found = recorded(frame, table_path, field, what, known)
+        if found not in (None, value):
+            raise StoreError(f"{table_path}: points of the {what} {found} in a build of {value}")
+    return value
 
 
-def netlist_of(frame, path):
-    """The one generated netlist that every point of a table was simulated with; an empty table has none."""
-    if frame.empty:
-        return None
-    if "netlist" not in frame:
-        raise StoreError(f"{path}: the points record no netlist; simulate them again")
-    names = set(frame["netlist"].fillna("").astype(str))
-    if "" in names:
-        raise StoreError(f"{path}: points with no netlist; simulate them again")
-    if len(names) > 1:
-        raise StoreError(f"{path}: points of {len(names)} netlists ({', '.join(sorted(names))}); simulate them again")
-    return names.pop()
-
-
-def same_netlist(summary, path, tables):
-    """Stop unless every table was simulated with the summary's netlist."""
-    name = summary.get("netlist")
-    if not name:
-        raise StoreError(f"{path}: the build records no netlist; simulate it again")
-    for table_path, frame in tables:
-        found = netlist_of(frame, table_path)
-        if found not in (None, name):
-            raise StoreError(f"{table_path}: points of the netlist {found} in a build of {name}")
-    return name
+def same_models(summary, path, tables):
+    """The build's diode side and netlist, which every table must share."""
+    return (same_record(summary, path, tables, "diodes", "diode models", models.SIDES),
+            same_record(summary, path, tables, "netlist", "netlist"))
 
 
 def load(root, corner_name):
@@ -111,8 +94,7 @@ def load(root, corner_name):
     if missing:
         raise FileNotFoundError(f"no stored measurements: {', '.join(missing)}; run padrate build first")
     timing, capacitance, summary = read_table(paths[0]), read_table(paths[1]), read_summary(paths[2])
-    same_diodes(summary, paths[2], [(paths[0], timing), (paths[1], capacitance)])
-    same_netlist(summary, paths[2], [(paths[0], timing), (paths[1], capacitance)])
+    same_models(summary, paths[2], [(paths[0], timing), (paths[1], capacitance)])
     return timing, capacitance, summary
 
 
@@ -124,7 +106,5 @@ def load_em(root, corner_name):
         raise FileNotFoundError(f"no stored electromigration events: {path}; run padrate build first")
     events = read_table(path)
     summary_path = folder(root, corner_name) / "grids.json"
-    summary = read_summary(summary_path)
-    same_diodes(summary, summary_path, [(path, events)])
-    same_netlist(summary, summary_path, [(path, events)])
+    same_models(read_summary(summary_path), summary_path, [(path, events)])
     return events

@@ -58,7 +58,7 @@ def test_store_of_both_sides_stops_write(tmp_path, capsys):
     print("a store whose timing points hold both diode models")
     folder = _store(tmp_path, timing_sides=("corrected", "kit"))
     line = _write(tmp_path, capsys)
-    assert str(folder / "timing.parquet") in line and "both" in line
+    assert str(folder / "timing.parquet") in line and "2 kinds of diode models" in line
 
 
 def test_store_of_the_other_side_stops_write(tmp_path, capsys):
@@ -97,7 +97,7 @@ def test_store_of_two_netlists_stops_write(tmp_path, capsys, netlists):
     print(f"a store whose timing points hold two netlists, {netlists[0]} first")
     folder = _store(tmp_path, timing_sides=("corrected", "corrected"), timing_netlists=netlists)
     line = _write(tmp_path, capsys)
-    assert str(folder / "timing.parquet") in line and "2 netlists" in line
+    assert str(folder / "timing.parquet") in line and "2 kinds of netlist" in line
 
 
 def test_store_of_another_netlist_stops_write(tmp_path, capsys):
