@@ -95,8 +95,9 @@ def assemble(root, corner_name):
     grids = summary["grids"]
     findings = {"corner": corner_name, "median": [], "left_out": [], "max_capacitance": [], "failed": [],
                 "capacitance": [], "offsets": summary.get("offsets", {}), "kit_tables": kit_facts(header),
-                "store": {key: summary.get(key) for key in ("sample", "diodes", "netlist", "cpu_seconds", "wall_seconds", "points",
-                                                            "workers", "em_points", "em_cpu_seconds", "em_runs")}}
+                "store": {key: summary.get(key) for key in ("sample", "diodes", "netlist", "cpu_seconds", "wall_seconds",
+                                                            "points", "workers", "em_points", "em_cpu_seconds",
+                                                            "em_runs")}}
     findings["store"]["skipped_stages"] = int((timing["start"] > 0).sum()) if "start" in timing else 0
     cells, candidates = {}, {}
 
@@ -164,8 +165,9 @@ def diode_note(side):
         return "with the kit's own device models, dantenna's tt included"
     bounds = spec.section("accuracy", "model_correction")
     return ("with the kit's device models but dantenna's area and perimeter diodes at tt = 0 in place of 700.9 ns, "
-            "nested in the generated netlist build/netlist/sg13g2_io.sp, because the kit's value collapses ngspice's time step on hot pad edges, falling input pad edges and the slow corner; the "
-            "model_correction gate holds the "
+            "nested in the generated netlist build/netlist/sg13g2_io.sp, because the kit's value collapses ngspice's "
+            "time step on hot pad edges, falling input pad edges and the slow corner; the model_correction gate holds "
+            "the "
             f"correction to the kit's models within {bounds['timing_pct']:g} percent or {bounds['timing_ps']:g} ps "
             "on delays and slews at the typical corner")
 
