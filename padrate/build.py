@@ -381,12 +381,12 @@ def electromigration(root, corner_name, workers=None, cells=None, temps=None, di
     except FileNotFoundError:
         stored = []
     started = time.time()
-    loads = netlist.identity(netlist.write(root, diodes))
-    if loads != summary.get("netlist"):
+    written = netlist.write(root, diodes)
+    if netlist.identity(written) != summary.get("netlist"):
         path = store.folder(root, corner_name) / "grids.json"
         raise store.StoreError(f"{path}: the store was simulated with the netlist {summary.get('netlist')}, this run "
-                               f"loads {loads}")
-    characterisation.pool = characterize.Pool(characterisation.root / "runs", corner_name, workers, diodes)
+                               f"loads {netlist.identity(written)}")
+    characterisation.pool = characterize.Pool(characterisation.root / "runs", corner_name, workers, diodes, written)
     try:
         print(f"simulating {len(tasks)} electromigration events at {corner_name} on "
               f"{characterisation.pool.workers} workers", flush=True)

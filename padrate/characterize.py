@@ -30,7 +30,6 @@ class Worker:
     def __init__(self, root, corner_name, index, diodes, netlist, header=None):
         self.corner = kit.corner(corner_name)
         self.netlist = str(netlist)
-        self.identity = netlists.identity(netlist)
         self.ports = kit.check_cells(BUILT_CELLS, corner_name=corner_name)
         self.header = kit.read_header(corner_name)
         self.diodes = diodes

@@ -81,8 +81,6 @@ def generate(side, netlist_text, diode_text, netlist_where, diode_where):
     """The kit's netlist with the substrate tie, and on the corrected side a nested dantenna in each subcircuit that
     instantiates it. ngspice resolves a nested subcircuit and its models ahead of the global ones, so the kit's
     model sections load unchanged while only the cells see the corrected diodes."""
-    if side not in models.SIDES:
-        raise models.ModelError(f"no diode models named {side}; choose {' or '.join(models.SIDES)}")
     nested = nested_definition(diode_text, diode_where) if side == models.CORRECTED else []
     what = ("dantenna's darea and dperim at tt = 0, nested in every subcircuit that instantiates it,"
             if side == models.CORRECTED else "no change to any subcircuit,")
@@ -92,7 +90,7 @@ def generate(side, netlist_text, diode_text, netlist_where, diode_where):
         lines.append(f"* the nested cards are copied from the kit file {diode_where}")
 
     # each subcircuit with its own dantenna where it uses one
-    body, open_at, uses = [], None, False
+    body, open_at, uses, users = [], None, False, 0
     for line in netlist_text.splitlines():
         stripped = line.strip().lower()
         if stripped.startswith(".subckt"):
@@ -100,11 +98,12 @@ def generate(side, netlist_text, diode_text, netlist_where, diode_where):
         elif stripped.startswith(".ends") and open_at is not None:
             if uses and nested:
                 body[open_at + 1:open_at + 1] = nested
+                users += 1
             open_at = None
         elif open_at is not None and instantiates_dantenna(line):
             uses = True
         body.append(line)
-    if nested and not any(instantiates_dantenna(line) for line in body):
+    if nested and not users:
         raise NetlistError(f"{netlist_where}: no subcircuit instantiates dantenna, so nothing would be corrected")
     return "\n".join(lines + body + SUBSTRATE) + "\n"
 
@@ -126,11 +125,11 @@ def path(root, side):
 def write(root, side, netlist_file=None, diode_file=None):
     """Write the side's netlist under root/netlist, through a temporary name since workers started together may
     write it at the same time; a file that already holds the text is left alone."""
+    target = path(root, side)
     netlist_file = Path(netlist_file or kit.netlist_path())
     diode_file = Path(diode_file or diodes_path())
     text = generate(side, netlist_file.read_text(), diode_file.read_text() if side == models.CORRECTED else "",
                     shown(netlist_file), shown(diode_file))
-    target = path(root, side)
     target.parent.mkdir(parents=True, exist_ok=True)
     if not (target.exists() and target.read_text() == text):
         temporary = target.with_name(f".{target.name}.{os.getpid()}")
