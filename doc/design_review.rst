@@ -334,24 +334,32 @@ which are not built yet.
    * - 2
      - Three corners in CI at 14.5 to 22 CPU s an electromigration event would pass 60 minutes.
      - serious, partly held
-     - The slow and fast corners join CI only while CI measures under 45 minutes on 2 cores; the release-grid cost
-       is profiled before any fix. Not built yet (``corner:slow_1p08V_3p0V_125C``, ``corner:fast_1p32V_3p6V_m40C``,
-       ``em:release_grid``).
-     - CI wall time on 2 cores in each closing note.
+     - The slow and fast corners join CI only while CI measures under 45 minutes on 2 cores. The release-grid cost
+       was profiled on blocks of 24 events of the 30 mA pad at 25 and -40 C before and after the blocks were built:
+       the event task took 2.3 to 2.8 CPU s, 1.13 to 1.16 times its transient, and through the pool at commit
+       5c631aa 2.36 CPU s an event, so the 14.5 s was not reproduced. The corners are not built yet
+       (``corner:slow_1p08V_3p0V_125C``, ``corner:fast_1p32V_3p6V_m40C``).
+     - CI wall time on 2 cores in each closing note; the profile table in doc/method.md (Events in blocks, and their
+       cost) and the benchmark's blocks section.
    * - 3
      - Splitting the electromigration grid by the frequency limit (1/C) and bisecting gives about 2,800 to 3,100
        events a vector against 1,386 on the uniform grid.
      - serious
      - The frequency limit is left out of the split test, and a missed interval is divided once into the fewest
-       equal-ratio parts that a power law says will do. Not built yet (``em:release_grid``).
-     - The refinement tests and the count of the Out30mA rising grid, when built.
+       equal-ratio parts that a power law says will do (``build.refine_em``, ``tables.interval_parts``). The Out30mA
+       rising vector's own division gives 22 slews by 12 loads, 1,848 events over seven temperatures against 1,386
+       on the uniform grid, and its cycle's shared grid 2,016.
+     - tests/test_em_grid.py (1/slew divides the first interval into 6, a linear figure divides none, a midpoint
+       just past and just inside half the bound, unequal misses in both orders, a failed or empty probe stops with
+       its name); the count in doc/method.md (The event grid).
    * - 4
      - ``reset`` after a stall reverts ``option temp`` and altered loads, so the rest of a block of events would run
        at 27 C and at the deck's load under the block's labels.
      - minor as planned
      - Block constants go in the rendered deck, every point's settings are applied again before each run, and the
-       temperature and load are read back and stored. Not built yet (``em:release_grid``).
-     - A test that stalls a run in mid-block, when built.
+       temperature and load are read back from the load capacitor and stored; a run that reads back another fails
+       (``em.read_back``).
+     - tests/test_em_blocks.py::test_the_point_after_a_stalled_run_reads_back_its_own_temperature_and_load.
    * - 5
      - Nested diodes are named ``d.xout.xnclamp.d.xdgate.d1``, ``showmod`` takes no nested model name, the kit's
        darea stays loaded at 7.009e-7, and a deck that keeps its own sub! tie beside the netlist's has two parallel

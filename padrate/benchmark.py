@@ -15,6 +15,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+import pandas as pd
+
 from . import build, characterize, kit, measure, models, netlist, ngspice, vectors
 
 ARC = "sg13g2_IOPadOut4mA.c2p.pad"
@@ -342,6 +344,142 @@ def run_side(side, tasks, root, workers):
             raise models.ModelError(f"{characterize._label(record)} ran with the {record.get('diodes')} diode models "
                                     f"in the {side} pool")
     return Side(side, sorted(records, key=lambda record: record["number"]), wall, load)
+
+
+# Electromigration blocks
+
+# The vector whose blocks are profiled and timed, its temperatures and the events of each block, spread over its
+# uniform grid
+BLOCK_VECTOR = "sg13g2_IOPadOut30mA.01c2p"
+BLOCK_TEMPS = (25.0, -40.0)
+BLOCK_EVENTS = 24
+BLOCKS_FOLDER = Path("build/runs/benchmark-blocks")
+
+# The parts of an event task that the profile times, by the function that does each
+PHASES = ("load", "own capacitance", "after state", "transient", "measurement")
+
+# The share of the event task's CPU over its transients' CPU that blocks are built to keep within
+BLOCK_TARGET = 1.5
+
+
+def block_tasks(header, vector_name=BLOCK_VECTOR, temps=BLOCK_TEMPS, count=BLOCK_EVENTS):
+    """count events of a vector at each temperature, spread evenly over its uniform grid, one block each."""
+    vector = vectors.vector_named(vector_name)
+    slews, loads, _ = build.em_grid(header, vector, False)
+    points = [(slew, load) for slew in slews for load in loads]
+    chosen = [points[int(number * len(points) / count)] for number in range(count)]
+    return [{"kind": "em", "vector": vector.name, "slew": slew, "load": load, "temp": temp, "external": load,
+             "number": number}
+            for number, (temp, (slew, load)) in enumerate((temp, point) for temp in temps for point in chosen)]
+
+
+def profile_child(folder, tasks_path, out_path):
+    """Run the blocks of tasks_path in this process, as one worker runs them, with each phase's process CPU timed
+    by a wrapper around the function that does it, and the store's by writing the block's records; writes JSON."""
+    from .decks import em, own_capacitance
+    spent = dict.fromkeys(PHASES, 0.0)
+    inner = [0.0]
+
+    # each phase's own CPU: a phase called inside another (the own capacitance's deck load) counts once, as its own
+    def timed(owner, name, phase):
+        function = getattr(owner, name)
+
+        def wrapper(*arguments, **keywords):
+            started, outer = time.process_time(), inner[0]
+            inner[0] = 0.0
+            try:
+                return function(*arguments, **keywords)
+            finally:
+                total = time.process_time() - started
+                spent[phase] += total - inner[0]
+                inner[0] = outer + total
+        setattr(owner, name, wrapper)
+
+    for owner, name, phase in ((ngspice.Session, "load", "load"), (own_capacitance, "run", "own capacitance"),
+                               (em, "after_state", "after state"), (ngspice.Session, "transient", "transient"),
+                               (em, "figures", "measurement")):
+        timed(owner, name, phase)
+    tasks = json.loads(Path(tasks_path).read_text())
+    characterize._start_worker(str(folder), CORNER, 1, models.CORRECTED, netlist.write(folder, models.CORRECTED))
+    rows = []
+    for block in characterize.blocks(tasks):
+        for name in spent:
+            spent[name] = 0.0
+        started = time.process_time()
+        records = [characterize._run_task(event) for event in block["events"]]
+        before_store = time.process_time()
+        pd.DataFrame(records).to_parquet(Path(folder) / "block.parquet")
+        store_cpu = time.process_time() - before_store
+        done = [record for record in records if record["method"] != "failed"]
+        rows.append({"temp": block["temp"], "events": len(records), "completed": len(done),
+                     "task": (time.process_time() - started) / len(records), **{name: value / len(records)
+                                                                                for name, value in spent.items()},
+                     "store": store_cpu / len(records),
+                     "run": sum(record["cpu"] for record in records) / len(records)})
+    Path(out_path).write_text(json.dumps(rows))
+
+
+def run_blocks(header, folder, workers):
+    """The profile of one block a temperature in a process of its own, then the same blocks through a pool: the
+    event tasks' CPU against their transients'."""
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    tasks = block_tasks(header)
+    (folder / "tasks.json").write_text(json.dumps(tasks))
+    subprocess.run([sys.executable, "-m", "padrate.benchmark", "--profile-child", str(folder / "profile"),
+                    str(folder / "tasks.json"), str(folder / "profile.json")], check=True)
+    profile = json.loads((folder / "profile.json").read_text())
+    started = time.perf_counter()
+    pool = characterize.Pool(folder / "pool", CORNER, workers, models.CORRECTED)
+    try:
+        records = pool.run(tasks)
+    finally:
+        pool.close()
+    wall = time.perf_counter() - started
+    if sorted(record["number"] for record in records) != [task["number"] for task in tasks]:
+        raise RuntimeError(f"the blocks' pool returned {len(records)} records for {len(tasks)} events")
+    return profile, records, wall
+
+
+def block_ratio(records):
+    """The event tasks' CPU over their transients' CPU, over whole blocks; a task of unknown CPU stops it."""
+    if not records or any(record.get("task_cpu") is None for record in records):
+        raise RuntimeError("an event's task CPU is unknown, so the blocks' ratio is not measured")
+    transient = sum(record["cpu"] for record in records)
+    if transient <= 0:
+        raise RuntimeError("the blocks' transients took no CPU")
+    return sum(record["task_cpu"] for record in records) / transient
+
+
+def blocks_section(profile, records, wall, workers):
+    lines = ["## Electromigration blocks", "",
+             f"The event tasks of {BLOCK_VECTOR} in blocks of one vector at one temperature, {BLOCK_EVENTS} events "
+             f"each at {' and '.join(f'{temp:g} C' for temp in BLOCK_TEMPS)}, spread over its uniform event grid "
+             "(`build.em_grid`). A worker keeps each block's circuit loaded, measures the output's own capacitance once "
+             "a block and the state after the event once for each recipe and gmin the block uses, and sets each "
+             "point's load, ramp, side inputs and hold again before its run.", "",
+             "### Profile", "",
+             "One block a temperature, run in one process as one worker runs it, with each part's process CPU taken "
+             "by a wrapper around the function that does it (`--profile-child`); the store is the block's records "
+             "written to parquet. A part called inside another, as the own capacitance's deck load, counts in its own column "
+             "alone. Other is the task's CPU outside them.", "",
+             "| temperature (C) | events | completed | " + " | ".join(PHASES) + " | store | other | event task | "
+             "task over its transients |", "|---|---|---|" + "---|" * (len(PHASES) + 4)]
+    for row in profile:
+        other = row["task"] - sum(row[name] for name in PHASES) - row["store"]
+        lines.append(f"| {row['temp']:g} | {row['events']} | {row['completed']} | "
+                     + " | ".join(f"{row[name]:.3f}" for name in PHASES)
+                     + f" | {row['store']:.4f} | {other:.3f} | {row['task']:.3f} | {row['task'] / row['run']:.2f} |")
+    ratio = block_ratio(records)
+    lines += ["", "Figures in CPU s per event; the transient column holds the whole call, with the reading of its "
+              "vectors and the reset after a halted run, and the ratio takes the CPU of the transients alone as the "
+              "build stores it.", "", "### Blocks through the pool", "",
+              f"The same {len(records)} events through the build's pool on {workers} worker{'s' * (workers != 1)} took "
+              f"{wall:.0f} s of wall "
+              f"time. Their event tasks took {sum(record['task_cpu'] for record in records):.1f} CPU s and their "
+              f"transients {sum(record['cpu'] for record in records):.1f} CPU s: a ratio of **{ratio:.2f}** against "
+              f"the target of {BLOCK_TARGET:g} (`benchmark.block_ratio`).", ""]
+    return lines
 
 
 # Report
@@ -705,28 +843,56 @@ def failure_lines(sides):
 
 
 def write_report(path, command, versions, load, seconds, sections, left_out):
-    lines = [
+    """The whole report; a run that left out a part keeps that part's sections from the report as it stands, and
+    its own sections say which run made them."""
+    header = [
         "# Benchmarks",
         "",
         "padrate runs its points in libngspice sessions, one per worker process, each of which loads a circuit "
         "once for many points. These benchmarks measure what that way costs against one ngspice process per point, "
-        "and what the kit's own diode models cost against the corrected ones that the build uses. "
+        "what the kit's own diode models cost against the corrected ones that the build uses, and what an "
+        "electromigration event costs beside its transient. "
         f"You get these figures with `{command}`, which took {seconds:.0f} s of wall time; they were made with "
         f"{version_text(versions)}, one thread per run, on {os.cpu_count()} cores with a load average of {load:.1f} "
-        "at the start. Other jobs on the machine move the times by a few tens of percent from run to run."
-        + (f" This run left out the {left_out} part." if left_out else ""),
+        "at the start. Other jobs on the machine move the times by a few tens of percent from run to run.",
         "",
     ]
-    for section in sections:
-        lines += section
+    if left_out and path.exists():
+        made = (f"Made by `{command}`, which took {seconds:.0f} s of wall time with {version_text(versions)} and a "
+                f"load average of {load:.1f} at the start; the other sections come from the run that the report's "
+                "first paragraph names.")
+        kept = _sections(path.read_text())
+        for section in sections:
+            kept[section[0]] = [section[0], "", made, *section[1:]]
+        lines = kept.pop("", header)
+        for section in kept.values():
+            lines = lines + section
+    else:
+        lines = header + [line for section in sections for line in section]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip("\n") + "\n")
 
 
+def _sections(text):
+    """A report's lines by its second-level sections, in order, the lines before the first under ''."""
+    found, current = {"": []}, ""
+    for line in text.rstrip("\n").split("\n"):
+        if line.startswith("## "):
+            current = line
+            found[current] = []
+        found[current].append(line)
+    for lines in found.values():
+        while lines and not lines[-1]:
+            lines.pop()
+        lines.append("")
+    return found
+
+
 def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--part", choices=("session", "models", "both"), default="both",
-                        help="session against process per point, kit against corrected diode models, or both")
+    parser.add_argument("--part", choices=("session", "models", "blocks", "all"), default="all",
+                        help="session against process per point, kit against corrected diode models, electromigration "
+                             "blocks, or all three")
     parser.add_argument("--points", type=int, default=20, help="timing points of each arc, half of them per edge")
     parser.add_argument("--events", type=int, default=4,
                         help=f"electromigration events of the models part, at most {len(EVENTS)}")
@@ -743,8 +909,12 @@ def parse_arguments(argv=None):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--profile-child"]:
+        profile_child(*argv[1:4])
+        return
     arguments = parse_arguments(argv)
-    command = " ".join(["python3 -m padrate.benchmark", *(sys.argv[1:] if argv is None else argv)])
+    command = " ".join(["python3 -m padrate.benchmark", *argv])
     started = time.perf_counter()
 
     # resolve paths before the session changes folder
@@ -756,7 +926,7 @@ def main(argv=None):
     header = kit.read_header(CORNER)
     sections, versions = [], {}
 
-    if arguments.part in ("session", "both"):
+    if arguments.part in ("session", "all"):
         arc = characterize.arc_named(ARC)
         points = pick_points(arguments.points, arc, header)
         print(f"session way, {len(points)} points in one session", flush=True)
@@ -770,7 +940,7 @@ def main(argv=None):
               f"process {mean(item.cpu for item in process):.3f} CPU s per point; "
               f"peak RSS {memory['session']:.0f} MB session, {memory['child']:.0f} MB largest child", flush=True)
 
-    if arguments.part in ("models", "both"):
+    if arguments.part in ("models", "all"):
         versions.setdefault("binary", binary_version())
         tasks = model_tasks(arguments.points, arguments.events, header)
         shutil.rmtree(models_folder, ignore_errors=True)
@@ -786,9 +956,18 @@ def main(argv=None):
                           f"{summary['failed']} failed", flush=True)
         sections.append(models_section(*sides, arguments.points, arguments.workers))
 
-    left_out = {"session": "kit and corrected diode models", "models": "session and process per point"}
+    if arguments.part in ("blocks", "all"):
+        print(f"electromigration blocks of {BLOCK_VECTOR}", flush=True)
+        versions.setdefault("binary", binary_version())
+        profile, records, wall = run_blocks(header, BLOCKS_FOLDER.resolve(), arguments.workers)
+        sections.append(blocks_section(profile, records, wall, arguments.workers))
+        print(f"blocks: event task over transient {block_ratio(records):.2f}", flush=True)
+
+    parts = {"session": "session and process per point", "models": "kit and corrected diode models",
+             "blocks": "electromigration blocks"}
+    left_out = [text for name, text in parts.items() if arguments.part not in (name, "all")]
     write_report(out, command, versions, load, time.perf_counter() - started, sections,
-                 left_out.get(arguments.part))
+                 " and the ".join(left_out))
     print(f"wrote {arguments.out}", flush=True)
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import arcs, characterize, kit, models, netlist, ngspice, spec, store, tables, vectors
+from . import (arcs, characterize, currents, frequency, kit, models, netlist, ngspice, playback, spec, store, tables,
+               vectors)
 from .arcs import ARCS, CAPACITANCE_PINS, EDGES, sample_arcs
 
 # Points of an arc and edge, its grid corners, that run the whole ladder before its other points may skip
@@ -40,9 +41,16 @@ EM_SAMPLE_TEMPS = (25.0, 85.0, 125.0, 150.0)
 EM_SAMPLE_CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA", "sg13g2_IOPadTriOut16mA")
 
 
-# Greatest ratio between neighbouring slews or loads of an event grid. The input pins' squared current goes as one
-# over the slew, whose linear interpolation at an interval's midpoint reads (r - 1)^2 / 4r high, 2.9 percent at 1.4
-# against the playback's 5; the kit's slew index steps by up to 5 and its loads by up to 3.
+# Every interval's midpoint of an event grid is simulated at this temperature and at the hottest of the axis. One
+# grid serves every temperature of a vector, because its figures move smoothly with temperature.
+EM_PROBE_TEMP = 25.0
+
+
+# Greatest ratio between neighbouring slews or loads of the uniform event grid, from which the CI sample takes its
+# first two slews and loads. The input pins' squared current goes as one over the slew, whose linear interpolation at
+# an interval's midpoint reads (r - 1)^2 / 4r high, 2.9 percent at 1.4 against the playback's 5; the kit's slew index
+# steps by up to 5 and its loads by up to 3. The full build refines the kit's index instead (em_division), since
+# this grid holds 27,104 events over the five cells at seven temperatures.
 EM_AXIS_RATIO = 1.4
 
 
@@ -59,13 +67,86 @@ def em_axis(index):
 
 
 def em_grid(header, vector, sample):
-    """Slews, loads and temperatures of a vector's events: the kit's slews and loads of the timing arc it shares,
-    divided to EM_AXIS_RATIO, over the specification's temperature axis; the sample takes the first two slews and
-    the first two loads at four temperatures, one interval of each axis for the playback's midpoints."""
+    """Slews, loads and temperatures of a vector's events on the uniform grid: the kit's slews and loads of the
+    timing arc it shares, divided to EM_AXIS_RATIO, over the specification's temperature axis; the sample takes the
+    first two slews and the first two loads at four temperatures, one interval of each axis for the playback's
+    midpoints."""
     slews, loads = (em_axis(index) for index in base_grid(header, vectors.timing_arc(vector), sample=False))
     if sample:
-        return slews[:2], loads[:2], list(EM_SAMPLE_TEMPS)
-    return slews, loads, [float(temp) for temp in spec.em()["axes"]["temperature_c"]]
+        return slews[:2], loads[:2], em_temps(True)
+    return slews, loads, em_temps(False)
+
+
+def em_base(header, vector):
+    """The kit's slews and loads of the timing arc that a vector shares, from which its refined grid starts."""
+    return base_grid(header, vectors.timing_arc(vector), sample=False)
+
+
+def em_temps(sample):
+    return list(EM_SAMPLE_TEMPS) if sample else [float(temp) for temp in spec.em()["axes"]["temperature_c"]]
+
+
+def em_probe_temps():
+    """The temperatures at which the midpoints are simulated: the probe temperature and the hottest of the axis."""
+    axis = em_temps(False)
+    if EM_PROBE_TEMP not in axis:
+        raise spec.SpecError(f"{EM_PROBE_TEMP:g} C is not on the electromigration axis {axis}")
+    return [EM_PROBE_TEMP, max(axis)]
+
+
+def em_probes(slews, loads):
+    """The midpoint of every slew interval at every load, and of every load interval at every slew."""
+    return [(slew, load) for slew in tables.midpoints(slews) for load in loads] + \
+        [(slew, load) for slew in slews for load in tables.midpoints(loads)]
+
+
+def em_units(cell_vectors):
+    """The groups of vectors that share one event grid: both events of each output's cycle, whose frequency limit
+    adds them point by point, and every other vector alone."""
+    units, taken = [], set()
+    cells = sorted({vector.cell for vector in cell_vectors})
+    for cell in cells:
+        for cycle in frequency.cycles(cell):
+            group = [vector for vector in cycle if vector in cell_vectors]
+            if group:
+                units.append(group)
+                taken.update(vector.name for vector in group)
+    return units + [[vector] for vector in cell_vectors if vector.name not in taken]
+
+
+def em_division(vector, slews, loads, temps, lookup):
+    """The parts into which each slew and each load interval of a vector's kit index is divided, by the figures of
+    its events at each interval's ends and midpoint (tables.interval_parts), and the intervals that no count of parts
+    up to the limit meets, with the figure: {"slews": [...], "loads": [...], "unmet": [...]}. lookup(slew, load, temp) gives the stored record or None; an
+    event that is missing, failed or holds no figure stops the division with its name."""
+    limit = playback.bounds()
+
+    def figures(slew, load, temp):
+        record = lookup(slew, load, temp)
+        if record is None:
+            raise tables.TableError(f"{vector.name} at slew {slew:g} ns, load {load:g} pF, {temp:g} C was not simulated")
+        try:
+            return currents.interpolated_figures(vector, record)
+        except currents.CurrentError as error:
+            raise tables.TableError(str(error)) from None
+
+    found = {"slews": [], "loads": [], "unmet": []}
+    for axis_name, axis, other in (("slews", slews, loads), ("loads", loads, slews)):
+        for low, middle, high in zip(axis, tables.midpoints(axis), axis[1:]):
+            parts = 1
+            for fixed in other:
+                for temp in temps:
+                    at = (lambda x: (x, fixed)) if axis_name == "slews" else (lambda x: (fixed, x))
+                    ends = [figures(*at(x), temp) for x in (low, middle, high)]
+                    for name, (value, kind) in ends[1].items():
+                        count, met = tables.interval_parts((low, middle, high),
+                                                           [ends[0][name][0], value, ends[2][name][0]], *limit[kind])
+                        parts = max(parts, count)
+                        if not met:
+                            found["unmet"].append(f"{vector.name} {axis_name[:-1]} {low:g} to {high:g} at "
+                                                  f"{fixed:g}, {temp:g} C: {name}")
+            found[axis_name].append(parts)
+    return found
 
 
 def lowest_stage(completed):
@@ -102,6 +183,12 @@ class Characterisation:
         # runs that hung on a point of an arc and edge, left out of its later points
         self.hung = collections.defaultdict(set)
         self.em_records = []
+
+        # the full build's refined event grids by vector, the events that refined them and the vectors whose
+        # refinement stopped, with the reason
+        self.em_grids = {}
+        self.em_probe_records = []
+        self.em_failed = {}
 
     def key(self, arc, edge, slew, load):
         return arc.name, edge, round(slew, 6), round(load, 6)
@@ -276,7 +363,7 @@ class Characterisation:
             self.simulate([point for arc in live for point in self.grid_points(arc)], "grid")
             for step in (self.extend, self.refine):
                 self.side_by_side(step, self.arcs)
-            self.em_records = self.run_em(self.em_tasks())
+            self.em_records = self.run_em(self.em_tasks()) if self.sample else self.refine_em()
         finally:
             self.pool.close()
         self.save(capacitances, time.time() - started)
@@ -312,23 +399,98 @@ class Characterisation:
             record.setdefault("method", "failed")
         return records + later
 
-    def em_tasks(self):
-        """One task for each event of every vector of the characterised cells, on its grid."""
+    def em_vectors(self):
+        """The vectors of the characterised cells whose timing arc did not fail; the sample's output pads alone."""
         cells = sorted({arc.cell for arc in self.arcs})
         if self.sample:
             cells = [cell for cell in cells if cell in EM_SAMPLE_CELLS]
+        return [vector for cell in cells for vector in vectors.cell_vectors(cell)
+                if vectors.timing_arc(vector).name not in self.failed]
+
+    def em_task(self, vector, slew, load, temp, role="grid"):
+        arc = vectors.timing_arc(vector)
+        return {"kind": "em", "vector": vector.name, "slew": slew, "load": load, "temp": temp, "role": role,
+                "external": self.external(arc, vectors.output_edge(vector), load)}
+
+    def em_tasks(self):
+        """One task for each event of every vector on its grid: the sample's fixed grid, else the refined one."""
         tasks = []
-        for vector in [vector for cell in cells for vector in vectors.cell_vectors(cell)]:
-            arc = vectors.timing_arc(vector)
-            if arc.name in self.failed:
+        for vector in self.em_vectors():
+            if self.sample:
+                slews, loads, temps = em_grid(self.header, vector, True)
+            elif vector.name in self.em_grids:
+                grid = self.em_grids[vector.name]
+                slews, loads, temps = grid["slews"], grid["loads"], grid["temps"]
+            else:
                 continue
-            slews, loads, temps = em_grid(self.header, vector, self.sample)
-            for temp in temps:
-                for slew in slews:
-                    for load in loads:
-                        tasks.append({"kind": "em", "vector": vector.name, "slew": slew, "load": load, "temp": temp,
-                                      "external": self.external(arc, vectors.output_edge(vector), load)})
+            tasks += [self.em_task(vector, slew, load, temp) for temp in temps for slew in slews for load in loads]
         return tasks
+
+    def probe_em(self, vector_list):
+        """The events from which the grids of vector_list are refined: the kit's index and every interval's
+        midpoint in each axis (em_probes), at the probe temperatures."""
+        tasks = []
+        for vector in vector_list:
+            slews, loads = em_base(self.header, vector)
+            for temp in em_probe_temps():
+                tasks += [self.em_task(vector, slew, load, temp) for slew in slews for load in loads]
+                tasks += [self.em_task(vector, slew, load, temp, "probe") for slew, load in em_probes(slews, loads)]
+        return self.run_em(tasks)
+
+    def divide_em(self, vector_list, records):
+        """The refined grid of each group of vectors that shares one (em_units) from the probe events: each interval
+        divided into the most parts that any vector of the group needs. A group with a vector whose division stopped
+        is left out, with the reason, in em_failed."""
+        found = {(record["vector"], round(record["slew"], 6), round(record["load"], 6), record["temp"]): record
+                 for record in records}
+        temps = em_probe_temps()
+        for unit in em_units(vector_list):
+            divisions = {}
+            try:
+                for vector in unit:
+                    slews, loads = em_base(self.header, vector)
+                    divisions[vector.name] = em_division(
+                        vector, slews, loads, temps,
+                        lambda slew, load, temp, name=vector.name: found.get((name, round(slew, 6), round(load, 6),
+                                                                               temp)))
+            except tables.TableError as error:
+                for vector in unit:
+                    self.em_failed[vector.name] = f"the grid's refinement stopped: {error}"
+                    print(f"{vector.name} left out: {self.em_failed[vector.name]}", flush=True)
+                continue
+            slews, loads = em_base(self.header, unit[0])
+            slew_parts = [max(parts) for parts in zip(*(division["slews"] for division in divisions.values()))]
+            load_parts = [max(parts) for parts in zip(*(division["loads"] for division in divisions.values()))]
+            grid_slews, grid_loads = tables.divided_axis(slews, slew_parts), tables.divided_axis(loads, load_parts)
+            for vector in unit:
+                uniform = em_grid(self.header, vector, False)
+                self.em_grids[vector.name] = {
+                    "slews": grid_slews, "loads": grid_loads, "temps": em_temps(False),
+                    "slew_parts": divisions[vector.name]["slews"], "load_parts": divisions[vector.name]["loads"],
+                    "unmet": divisions[vector.name]["unmet"],
+                    "uniform_events": len(uniform[0]) * len(uniform[1]) * len(uniform[2])}
+                grid = self.em_grids[vector.name]
+                print(f"{vector.name}: {len(grid_slews)} slews by {len(grid_loads)} loads by {len(grid['temps'])} "
+                      f"temperatures, {len(grid_slews) * len(grid_loads) * len(grid['temps'])} events against "
+                      f"{grid['uniform_events']} on the uniform grid", flush=True)
+
+    def refine_em(self):
+        """The full build's events: the probe events, the refined grids, then every grid event not yet run, at
+        the corner's temperature first. Returns the grid's events; the others are kept in em_probe_records."""
+        vector_list = self.em_vectors()
+        first = self.probe_em(vector_list)
+        self.divide_em(vector_list, first)
+        done = {(record["vector"], round(record["slew"], 6), round(record["load"], 6), record["temp"])
+                for record in first}
+        tasks = [task for task in self.em_tasks()
+                 if (task["vector"], round(task["slew"], 6), round(task["load"], 6), task["temp"]) not in done]
+        later = self.run_em(tasks, stored=first)
+        on_grid = [record for record in first if record["vector"] in self.em_grids
+                   and record["slew"] in self.em_grids[record["vector"]]["slews"]
+                   and record["load"] in self.em_grids[record["vector"]]["loads"]]
+        kept = {id(record) for record in on_grid}
+        self.em_probe_records = [record for record in first if id(record) not in kept]
+        return on_grid + later
 
     def save(self, capacitances, seconds):
         folder = store.folder(self.root, self.corner_name)
@@ -342,6 +504,8 @@ class Characterisation:
         store.write_table(pd.DataFrame(capacitances), folder / "capacitance.parquet")
         store.write_table(pd.DataFrame(self.em_records, columns=None if self.em_records else ["vector"]),
                           folder / "em.parquet")
+        if self.em_probe_records:
+            store.write_table(pd.DataFrame(self.em_probe_records), folder / "em_probes.parquet")
         offsets = {f"{arc}/{edge}": value for (arc, edge), value in self.offsets.items()}
         summary = {"corner": self.corner_name, "sample": self.sample, "diodes": self.diodes,
                    "netlist": self.pool.identity, "grids": self.grids,
@@ -350,6 +514,9 @@ class Characterisation:
                    "wall_seconds": round(seconds),
                    "cpu_seconds": round(sum(record["cpu"] for record in self.records.values())),
                    "em_points": len(self.em_records),
+                   "em_grids": self.em_grids, "em_failed": self.em_failed,
+                   "em_probe_points": len(self.em_probe_records),
+                   "em_probe_cpu_seconds": round(sum(record.get("cpu", 0.0) for record in self.em_probe_records)),
                    "em_cpu_seconds": round(sum(record.get("cpu", 0.0) for record in self.em_records))}
         store.write_summary(summary, folder / "grids.json")
 
@@ -368,6 +535,10 @@ def electromigration(root, corner_name, workers=None, cells=None, temps=None, di
     characterisation = Characterisation(root, corner_name, summary["sample"], workers, chosen, diodes)
     characterisation.offsets = {tuple(key.rsplit("/", 1)): value for key, value in summary["offsets"].items()}
     characterisation.failed = dict(summary["failed"])
+    characterisation.em_grids = dict(summary.get("em_grids") or {})
+    if not summary["sample"] and not characterisation.em_grids:
+        raise store.StoreError(f"{store.folder(root, corner_name) / 'grids.json'}: the store holds no refined event "
+                               "grids; run padrate build")
     tasks = characterisation.em_tasks()
     if temps is not None:
         axis = {task["temp"] for task in tasks}

@@ -1,6 +1,7 @@
 """Characterisation jobs and their workers"""
 
 import faulthandler
+import math
 import multiprocessing
 import multiprocessing.connection
 import os
@@ -37,6 +38,7 @@ class Worker:
         self.session = ngspice.Session(Path(root) / f"worker{index}", seed=index, diodes=diodes)
         self.hashes = {}
         self.own = {}
+        self.afters = {}
         self.exclude = ()
 
     def circuit(self, name, text):
@@ -255,7 +257,7 @@ def em_point(task):
         stages = [(start, ngspice.GMIN_PAIRS[start - 1])] if task.get("only") else _stages(start)
         for stage, pair in stages:
             extrapolated = _zero_gmin(lambda recipe, gmin: _em_run(vector, slew, external, temp, recipe, gmin, own),
-                                      order, pair, attempts, keep=em.WINDOW_FIELDS)
+                                      order, pair, attempts, keep=em.WINDOW_FIELDS + tuple(em.READ_BACK))
             if extrapolated is not None:
                 recipe, values = extrapolated
                 record.update(method="zero_gmin", recipe=recipe, stage=stage, pair=f"{pair[0]:g}/{pair[1]:g}")
@@ -303,8 +305,23 @@ def _run_task(task):
     return timing_point(task)
 
 
+def _finish(task, diodes, identity, started):
+    """Run one task and give its record, with the worker CPU it took."""
+    try:
+        record = _run_task(task)
+    except ngspice.SessionHung as error:
+        record = dict(task, failure=f"SessionHung: {error}", hung=error.attempt)
+    except models.ModelError as error:
+        record = dict(task, fatal=str(error))
+    except Exception as error:
+        record = dict(task, failure=f"{type(error).__name__}: {error}")
+    record.update(diodes=diodes, netlist=identity, task_cpu=time.process_time() - started)
+    return record
+
+
 def _serve(root, corner_name, index, connection, diodes, netlist, header=None):
-    """A worker's loop: one session, tasks in, records out."""
+    """A worker's loop: one session, tasks in, records out. A block's events run one after another on the block's
+    loaded circuit, each sending its record when it ends, and the block ends with a closing message."""
     faulthandler.enable()
     _start_worker(root, corner_name, index, diodes, netlist, header)
     identity = netlists.identity(netlist)
@@ -312,22 +329,50 @@ def _serve(root, corner_name, index, connection, diodes, netlist, header=None):
         task = connection.recv()
         if task is None:
             return
-        started = time.process_time()
-        try:
-            record = _run_task(task)
-        except ngspice.SessionHung as error:
-            record = dict(task, failure=f"SessionHung: {error}", hung=error.attempt)
-        except models.ModelError as error:
-            record = dict(task, fatal=str(error))
-        except Exception as error:
-            record = dict(task, failure=f"{type(error).__name__}: {error}")
-        record.update(diodes=diodes, netlist=identity, task_cpu=time.process_time() - started)
-        connection.send(record)
+        for event in task["events"] if task["kind"] == BLOCK else [task]:
+            record = _finish(event, diodes, identity, time.process_time())
+            connection.send(record)
 
-        # a hung session cannot run again, so the pool starts a fresh worker in its place
-        if "hung" in record:
-            connection.close()
-            os._exit(3)
+            # a hung session cannot run again, so the pool starts a fresh worker in its place
+            if "hung" in record:
+                connection.close()
+                os._exit(3)
+        if task["kind"] == BLOCK:
+            connection.send({"block_end": True})
+
+
+# Kind of a task that holds electromigration events of one vector at one temperature
+BLOCK = "block"
+
+# Most events in a block. A vector's events at one temperature are cut into blocks of at most this many, so that the
+# last blocks of a build spread over the workers; a worker whose next block holds the same circuit keeps it loaded.
+BLOCK_EVENTS = 40
+
+
+def blocks(tasks, size=BLOCK_EVENTS):
+    """The tasks with the electromigration events put into blocks, each of one vector at one temperature with the
+    same ladder start, recipes and left-out runs, of at most size events, in the order of their first events; other
+    tasks stay as they are."""
+    found, groups = [], {}
+    for task in tasks:
+        if task.get("kind") != "em":
+            found.append(task)
+            continue
+        key = tuple(task.get(name) for name in ("vector", "temp", "start", "recipes", "only", "exclude"))
+        if key not in groups:
+            groups[key] = {"kind": BLOCK, "vector": task["vector"], "temp": task["temp"], "events": []}
+            found.append(groups[key])
+        groups[key]["events"].append(task)
+    cut = []
+    for task in found:
+        if task["kind"] != BLOCK:
+            cut.append(task)
+            continue
+        events = task["events"]
+        count = math.ceil(len(events) / size)
+        share = math.ceil(len(events) / count)
+        cut += [dict(task, events=events[start:start + share]) for start in range(0, len(events), share)]
+    return cut
 
 
 class Pool:
@@ -363,7 +408,9 @@ class Pool:
         return {"process": process, "connection": mine, "task": None}
 
     def run(self, tasks, out=sys.stdout):
-        results, waiting, crashes = [], list(tasks), {}
+        """The record of every task, electromigration events in blocks (blocks), each printed as it ends. A block
+        whose worker dies goes on from its events not yet stored, on a fresh worker."""
+        results, waiting, crashes = [], blocks(list(tasks)), {}
         started = time.time()
         while waiting or any(worker["task"] for worker in self.live):
             for index, worker in enumerate(self.live):
@@ -389,37 +436,59 @@ class Pool:
                         record = worker["connection"].recv()
                     except (EOFError, ConnectionResetError):
                         record = None
-                if record is None and (worker["connection"] in ready or worker["process"].sentinel in ready):
+                died = record is None and (worker["connection"] in ready or worker["process"].sentinel in ready)
+                if record is None and not died:
+                    continue
+                if record is not None and record.get("block_end"):
+                    worker["task"] = None
+                    continue
+
+                # the event or task that the worker was running, and what of its block is left; a worker that dies
+                # after its block's last record has nothing left to run again
+                block = task["kind"] == BLOCK
+                if block and not task["events"]:
                     worker["process"].join(timeout=5)
-                    key = repr(sorted((name, value) for name, value in task.items() if name != "spent"))
+                    self.live[self.live.index(worker)] = self._spawn()
+                    continue
+                current = task["events"][0] if block else task
+                rest = task["events"][1:] if block else []
+                if died:
+                    worker["process"].join(timeout=5)
+                    key = repr(sorted((name, value) for name, value in current.items() if name != "spent"))
                     crashes[key] = crashes.get(key, 0) + 1
                     self.live[self.live.index(worker)] = self._spawn()
                     if crashes[key] < 2:
                         # the dead try's CPU is lost with its worker
-                        waiting.insert(0, dict(task, spent=None))
-                        print(f"worker died on {_label(task)}; trying it again", file=out, flush=True)
+                        retry = dict(current, spent=None)
+                        waiting.insert(0, dict(task, events=[retry] + rest) if block else retry)
+                        print(f"worker died on {_label(current)}; trying it again", file=out, flush=True)
                         continue
-                    record = dict(task, failure=f"worker died twice (exit {worker['process'].exitcode})")
-                elif record is None:
-                    continue
-                worker["task"] = None
+                    record = dict(current, failure=f"worker died twice (exit {worker['process'].exitcode})")
+                    if rest:
+                        waiting.insert(0, dict(task, events=rest))
+                elif block:
+                    task["events"] = rest
+                else:
+                    worker["task"] = None
                 if "fatal" in record:
                     raise models.ModelError(record["fatal"])
 
                 # a run that hung is left out and the point goes on from a fresh worker
-                # a worker whose run hung exits after its record, so it is replaced at once
+                # a worker whose run hung exits after its record, so it is replaced at once, and the rest of its block
+                # goes on from a fresh worker too
                 if "hung" in record:
                     worker["process"].join(timeout=5)
                     self.live[self.live.index(worker)] = self._spawn()
-                excluded = [name for name in task.get("exclude", "").split(",") if name]
-                if "hung" in record:
                     for index, other in enumerate(waiting):
-                        if _same_edge(other, task):
+                        if _same_edge(other, current):
                             waiting[index] = _excluding(other, record["hung"])
+                    if rest:
+                        waiting.insert(0, _excluding(dict(task, events=rest), record["hung"]))
+                excluded = [name for name in current.get("exclude", "").split(",") if name]
                 if "hung" in record and len(excluded) < HUNG_RETRIES:
-                    waiting.insert(0, dict(_excluding(task, record["hung"]),
-                                           spent=_added(task.get("spent", 0.0), record.get("task_cpu"))))
-                    print(f"a run hung on {_label(task)} ({record['hung']}); going on without it", file=out,
+                    waiting.insert(0, dict(_excluding(current, record["hung"]),
+                                           spent=_added(current.get("spent", 0.0), record.get("task_cpu"))))
+                    print(f"a run hung on {_label(current)} ({record['hung']}); going on without it", file=out,
                           flush=True)
                     continue
                 record.setdefault("diodes", self.diodes)
@@ -427,18 +496,8 @@ class Pool:
                 record["task_cpu"] = _added(record.pop("spent", 0.0), record.get("task_cpu"))
                 results.append(record)
                 self.done += 1
-                value = record.get("capacitance") if record["kind"] == "capacitance" else record.get("delay")
-                shown = "failed" if value is None else f"{value:.4g}"
-                if record["kind"] == "survey":
-                    shown = "surveyed"
-                if record["kind"] == "reach":
-                    shown = f"{record['status']} after {record.get('reached_ns', 0.0):.3g} ns"
-                elif record["kind"] == "em":
-                    shown = f"failed {record.get('failure', '')}".strip() if record.get("method", "failed") == "failed" \
-                        else f"{record['method']} {record['recipe']} {record['window_ns']:.3g} ns"
-                left = len(waiting) + sum(1 for other in self.live if other["task"] is not None)
-                print(f"[{self.done} done, {left} left, {time.time() - started:.0f} s] {_label(record)} {shown}",
-                      file=out, flush=True)
+                print(f"[{self.done} done, {_left(waiting, self.live)} left, {time.time() - started:.0f} s] "
+                      f"{_label(record)} {_shown(record)}", file=out, flush=True)
         return results
 
     def close(self):
@@ -457,15 +516,42 @@ def _added(spent, cpu):
     return None if spent is None or cpu is None else spent + cpu
 
 
+def _left(waiting, live):
+    """Tasks and events not yet stored, waiting or running."""
+    return sum(len(task["events"]) if task["kind"] == BLOCK else 1
+               for task in waiting + [worker["task"] for worker in live if worker["task"] is not None])
+
+
+def _shown(record):
+    """What a progress line says of a finished record."""
+    if record["kind"] == "survey":
+        return "surveyed"
+    if record["kind"] == "reach":
+        return f"{record['status']} after {record.get('reached_ns', 0.0):.3g} ns"
+    if record["kind"] == "em":
+        return f"failed {record.get('failure', '')}".strip() if record.get("method", "failed") == "failed" \
+            else f"{record['method']} {record['recipe']} {record['window_ns']:.3g} ns"
+    value = record.get("capacitance") if record["kind"] == "capacitance" else record.get("delay")
+    return "failed" if value is None else f"{value:.4g}"
+
+
 def _same_edge(task, other):
+    """Whether two tasks measure the same arc and edge, or the same electromigration vector; a block stands for its
+    events."""
+    kinds = {task.get("kind"), other.get("kind")}
+    if kinds <= {"em", BLOCK}:
+        return task.get("vector") == other.get("vector")
     return task.get("kind") == other.get("kind") and task.get("arc") == other.get("arc") \
         and task.get("edge") == other.get("edge")
 
 
 def _excluding(task, run):
-    """The task with a run left out that hung on a point of its arc and edge. Each hang costs a minute and a worker.
-    The survey shows that a run can hang at one load and complete at another, so this may skip a run that would
-    have completed, which only moves the point on to its next recipe or pair."""
+    """The task with a run left out that hung on a point of its arc and edge, or of its vector; a block's events
+    each. Each hang costs a minute and a worker. The survey shows that a run can hang at one load and complete at
+    another, so this may skip a run that would have completed, which only moves the point on to its next recipe or
+    pair."""
+    if task.get("kind") == BLOCK:
+        return dict(task, events=[_excluding(event, run) for event in task["events"]])
     excluded = [name for name in task.get("exclude", "").split(",") if name]
     return dict(task, exclude=",".join(excluded + [run] * (run not in excluded)))
 

@@ -25,6 +25,27 @@ def at_frequency(charge, abs_charge, sq, frequency):
     return frequency * charge, frequency * abs_charge, math.sqrt(frequency * sq)
 
 
+def interpolated_figures(vector, record):
+    """The figures of an event that a reader of the ALF or Liberty file interpolates linearly, as the playback
+    compares them: each path's peak, charge and squared-current integral on its own pin, and each pin's charge,
+    charge as magnitude and squared-current integral. By name, each a pair of its value (the peak's magnitude) and its
+    kind of bound: peak, charge or sq. A figure that the event lacks or that is not finite raises."""
+    name = f"{vector.name} at slew {record.get('slew')} ns, load {record.get('load')} pF, {record.get('temp')} C"
+    if record.get("method", "failed") == "failed":
+        raise CurrentError(f"{name} failed: {record.get('failure') or 'no recipe completed'}")
+    wanted = [(f"path_{path}", vectors.PATHS[path].pin, ("peak", "charge", "sq")) for path in vector.paths()]
+    wanted += [(f"pin_{pin}", pin, ("charge", "abs_charge", "sq")) for pin in em.sources(vector)]
+    found = {}
+    for source, pin, figures in wanted:
+        for figure in figures:
+            value = record.get(f"{pin}.{figure}")
+            if value is None or not math.isfinite(float(value)):
+                raise CurrentError(f"{name} holds no {pin}.{figure}")
+            found[f"{source}.{figure}"] = (abs(float(value)) if figure == "peak" else float(value),
+                                           "charge" if figure == "abs_charge" else figure)
+    return found
+
+
 def pins_of(record):
     return sorted({column.split(".")[0] for column in record.index if column.endswith(".peak")
                    and not pd.isna(record[column])})
@@ -69,6 +90,44 @@ def vector_table(cells):
         missing = vectors.unactivated(cell)
         lines += ["", f"Paths activated by none of the vectors: {', '.join(missing) if missing else 'none'}.", ""]
     return lines
+
+
+def grid_lines(summary):
+    """The refined event grids of a full build: each vector's axes, its events against the uniform grid's, and the
+    vectors whose refinement stopped."""
+    grids, failed = summary.get("em_grids") or {}, summary.get("em_failed") or {}
+    if not grids and not failed:
+        return []
+    events = {name: len(grid["slews"]) * len(grid["loads"]) * len(grid["temps"]) for name, grid in grids.items()}
+    lines = ["## Event grids", "",
+             "Each vector's grid starts from the kit's slew and load index of its timing arc. Every interval's midpoint "
+             "in each axis was simulated at 25 C and at the hottest temperature of the axis "
+             f"({summary.get('em_probe_points', 0)} events that are not on a grid, in "
+             f"{summary.get('em_probe_cpu_seconds', 0)} CPU seconds), and an interval whose midpoint missed linear "
+             "interpolation by more than half its bound in any path's or pin's peak, charge or squared-current integral "
+             "was divided into the fewest parts of equal ratio for which a power law through its ends and midpoint "
+             "meets half the bound (doc/method.md, The EM grid and its cost). Both events of an output's cycle share "
+             "the finer of their two divisions; parts lists the vector's own, interval by interval.", "",
+             f"The grids hold {sum(events.values())} events against "
+             f"{sum(grid['uniform_events'] for grid in grids.values())} on the uniform grid of ratio 1.4.", "",
+             "| vector | slews | loads | temperatures | events | uniform grid | own slew parts | own load parts | "
+             "intervals unmet |", "|---|---|---|---|---|---|---|---|---|"]
+    for name, grid in grids.items():
+        lines.append(f"| {name} | {len(grid['slews'])} | {len(grid['loads'])} | {len(grid['temps'])} | "
+                     f"{events[name]} | {grid['uniform_events']} | {' '.join(str(part) for part in grid['slew_parts'])} "
+                     f"| {' '.join(str(part) for part in grid['load_parts'])} | {len(grid['unmet'])} |")
+    lines += ["", "| vector | slews (ns) | loads (pF) |", "|---|---|---|"]
+    for name, grid in grids.items():
+        lines.append(f"| {name} | {', '.join(f'{value:g}' for value in grid['slews'])} | "
+                     f"{', '.join(f'{value:g}' for value in grid['loads'])} |")
+    unmet = [item for grid in grids.values() for item in grid["unmet"]]
+    if unmet:
+        lines += ["", "Intervals that no division up to the limit of parts meets at half the bound, with the figure that "
+                  "misses (the playback judges the grid there):", ""] + [f"- {item}" for item in unmet]
+    if failed:
+        lines += ["", "Vectors left out, since their grid's refinement stopped:", ""] + \
+            [f"- {name}: {reason}" for name, reason in failed.items()]
+    return lines + [""]
 
 
 def _sides(vector):
@@ -119,6 +178,7 @@ def report(frame, corner_name, summary, tables_at=None):
                      f"{run['cpu_seconds']} CPU seconds and {run['wall_seconds']} s on {run['workers']} workers.")
     if summary.get("em_runs"):
         lines.append("")
+    lines += grid_lines(summary)
     cells = sorted({vectors.vector_named(name).cell for name in frame["vector"]}) if len(frame) else []
     lines += ["## Vectors and paths", ""] + vector_table(cells)
 

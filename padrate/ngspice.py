@@ -89,6 +89,17 @@ _SendInit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes
 _Running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 
+def read_printed(lines, name):
+    """The value that ngspice's print gave for name, from its output lines; a missing or garbled line raises."""
+    found = [line for line in lines if line.strip().lower().startswith(f"{name.lower()} =")]
+    if len(found) != 1:
+        raise NgspiceError(f"print {name} gave no value: " + " | ".join(lines)[-200:])
+    try:
+        return float(found[0].split("=", 1)[1])
+    except ValueError:
+        raise NgspiceError(f"print {name} gave {found[0].strip()!r}") from None
+
+
 @dataclass
 class Stop:
     """Ends a run once a vector has settled past a time.
@@ -155,6 +166,7 @@ class Run:
     vectors: dict = field(default_factory=dict)
     log: list = field(default_factory=list)
     cpu: float = 0.0
+    readback: dict = field(default_factory=dict)
 
 
 class Session:
@@ -350,8 +362,16 @@ class Session:
                 values[name] = float(value[0])
             return values
 
-    def transient(self, step, stop_time, recipe, gmin=None, stop=None, vectors=(), limit=None):
-        """Run one transient and return its vectors; halted on the stop rule or the point limit."""
+    def read(self, name):
+        """The value of a device parameter, as '@cload[c]', by ngspice's print."""
+        mark = len(self.output)
+        self.command(f"print {name}")
+        lines = [_text(line) for line in self.output[mark:]]
+        return read_printed(lines, name)
+
+    def transient(self, step, stop_time, recipe, gmin=None, stop=None, vectors=(), limit=None, readback=()):
+        """Run one transient and return its vectors; halted on the stop rule or the point limit. readback names
+        device parameters read after the run, before a reset returns the circuit to its deck."""
         self.command(f"option {DEFAULT_OPTIONS}")
         self.command(f"option {RECIPES[recipe]}")
         if gmin is not None:
@@ -397,6 +417,7 @@ class Session:
         run = Run(halted, self.count, log=log, cpu=cpu)
         if self.count:
             run.vectors = {name: self.vector(name) for name in ("time", *vectors)}
+            run.readback = {name: self.read(name) for name in readback}
         self.stop = None
 
         # A halted analysis leaves its matrix factored, and the next run would trip over it, so the circuit is

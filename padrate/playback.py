@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import alf, characterize, frequency, kit, limits, models, ngspice, spec, store, unseen, vectors
+from . import alf, characterize, frequency, kit, limits, models, netlist, ngspice, spec, store, unseen, vectors
 from .decks import em
 
 # Points at which a vector outside the cycles runs: the first ones, off the grid in every axis
@@ -263,7 +263,23 @@ def main():
     finally:
         pool.close()
 
-    # compare each event, then each cycle from its two fresh events
+    rows, failures, done = compare_records(records, library, conductors, reference, units)
+    cycle_rows = compare_cycles(cells, library, conductors, done, units)
+    falling = not_falling(library)
+
+    # write the report
+    out = Path("build/reports") / corner.name
+    out.mkdir(parents=True, exist_ok=True)
+    frame, cycles = pd.DataFrame(rows), pd.DataFrame(cycle_rows)
+    frame.to_csv(out / "playback.csv", index=False)
+    cycles.to_csv(out / "playback_cycles.csv", index=False)
+    (out / "playback.md").write_text(report(frame, cycles, corner.name, failures, falling, stored["sample"]))
+    return verdict(frame, cycles, failures, falling)
+
+
+def compare_records(records, library, conductors, reference, units):
+    """Each fresh event against the ALF tables at its point: the rows of every figure, the events that failed every
+    recipe, and the completed events by vector and point number."""
     rows, failures, done = [], [], {}
     for record in records:
         vector = vectors.vector_named(record["vector"])
@@ -284,7 +300,11 @@ def main():
         worst = max(found, key=lambda row: row["ratio"])
         print(f"  {label}: worst {worst['ratio']:.2f} of the bound on {worst['source']} {worst['figure']} "
               f"({record['method']}, {record['recipe']})", flush=True)
+    return rows, failures, done
 
+
+def compare_cycles(cells, library, conductors, done, units):
+    """Each cycle's written limit against the limit from its two fresh events at the points that both completed."""
     cycle_rows = []
     for cell in cells:
         for cycle in frequency.cycles(cell):
@@ -307,15 +327,11 @@ def main():
                 print(f"  {cell} cycle at slew {point[0]:g} load {point[1]:g} temp {point[2]:g}: written "
                       f"{written_value * 1e-6:.4g} MHz, from the fresh charges {simulated * 1e-6:.4g} MHz, "
                       f"{value:.2f} of the bound", flush=True)
-    falling = not_falling(library)
+    return cycle_rows
 
-    # write the report
-    out = Path("build/reports") / corner.name
-    out.mkdir(parents=True, exist_ok=True)
-    frame, cycles = pd.DataFrame(rows), pd.DataFrame(cycle_rows)
-    frame.to_csv(out / "playback.csv", index=False)
-    cycles.to_csv(out / "playback_cycles.csv", index=False)
-    (out / "playback.md").write_text(report(frame, cycles, corner.name, failures, falling, stored["sample"]))
+
+def verdict(frame, cycles, failures, falling):
+    """The bench's exit status, with the worst figure of each kind printed as signoff reads it."""
     if failures:
         print(f"playback bench: {len(failures)} events failed every recipe", file=sys.stderr)
         return 1
@@ -328,6 +344,140 @@ def main():
         print(f"{kind}_worst_ratio = {worst['ratio']:.4f}")
     print(f"limits_not_falling = {len(falling)}")
     return 0
+
+
+# The release check's playback: points that neither a grid point nor a probe saw, at temperatures between the axis's
+
+# Temperatures of the release playback: a quarter into the 25 to 85 C interval, midway between 85 and 105 C, and a
+# quarter into the last interval, 125 to 150 C
+RELEASE_TEMPS = (40.0, 95.0, 131.25)
+
+# Points a vector at each of them, and the seed of their draw
+RELEASE_POINTS = 10
+RELEASE_SEED = 20261221
+
+# Share of an interval kept clear at each end, so that a drawn point lies off the grid
+RELEASE_MARGIN = 0.1
+
+
+def release_points(slews, loads, generator, count=RELEASE_POINTS):
+    """count points off the grid in both axes, in intervals drawn by generator, at a drawn share of each between
+    RELEASE_MARGIN and 1 - RELEASE_MARGIN: the first in the last slew interval, the second in the last load
+    interval, the rest in any."""
+    if min(len(slews), len(loads)) < 2:
+        raise PlaybackError("each axis needs two points for a point between them")
+    found = []
+    for number in range(count):
+        i = len(slews) - 2 if number == 0 else int(generator.integers(len(slews) - 1))
+        j = len(loads) - 2 if number == 1 else int(generator.integers(len(loads) - 1))
+        u, v = generator.uniform(RELEASE_MARGIN, 1 - RELEASE_MARGIN, size=2)
+        found.append((float(slews[i] + u * (slews[i + 1] - slews[i])), float(loads[j] + v * (loads[j + 1] - loads[j]))))
+    return found
+
+
+def release_tasks(library, written, generator):
+    """The release playback's events of every cell of the model: the same points for both events of a cycle."""
+    tasks = []
+    for cell in [cell for cell in vectors.CELL_PATHS if cell in library.cells]:
+        model_cell = library.cells[cell]
+        drawn = {}
+        cycle_of = {vector.name: cycle[0].name for cycle in frequency.cycles(cell) for vector in cycle}
+        for vector in vectors.cell_vectors(cell):
+            notation = frequency.alf_notation(vector)
+            if notation not in model_cell.vectors:
+                continue
+            slews, loads, _ = axes_of(model_cell.vectors[notation])
+            key = cycle_of.get(vector.name, vector.name)
+            if key not in drawn:
+                drawn[key] = [(slew, load, temp) for temp in RELEASE_TEMPS
+                              for slew, load in release_points(slews, loads, generator)]
+            arc = vectors.timing_arc(vector)
+            for number, (slew, load, temp) in enumerate(drawn[key]):
+                external = unseen.external_load(written, arc, vectors.output_edge(vector), load)
+                tasks.append({"kind": "em", "vector": vector.name, "slew": slew, "load": load, "temp": temp,
+                              "external": external, "start": 0, "recipes": ",".join(reversed(list(ngspice.RECIPES))),
+                              "exclude": "", "point": number})
+    return tasks
+
+
+def release(workers=None):
+    """The release check's playback of a full build in build/, by padrate's own models and netlist: RELEASE_POINTS
+    points a vector at each of RELEASE_TEMPS, against the ALF model. Writes build/reports/CORNER/playback_release.md."""
+    corner_name = "typ_1p2V_3p3V_25C"
+    model_path = Path("build/alf") / f"padrate_{corner_name}.alf"
+    library_path = Path("build/lib") / f"padrate_{corner_name}.lib"
+    for path in (model_path, library_path):
+        if not path.exists():
+            raise PlaybackError(f"{path} is missing; run padrate build first")
+    library = alf.read(model_path)
+    units = units_of(library)
+    written = kit.read_header(corner_name, path=library_path)
+    _, _, stored = store.load("build", corner_name)
+    if stored.get("sample"):
+        raise PlaybackError("build/ holds the CI sample; the release check judges a full build (padrate build)")
+    path = netlist.write(Path("build").resolve(), stored["diodes"])
+    netlist.of_store("build", stored)
+    tasks = release_tasks(library, written, np.random.default_rng(RELEASE_SEED))
+    cells = [cell for cell in vectors.CELL_PATHS if cell in library.cells]
+    conductors = frequency.cell_conductors(cells)
+    workers = workers or len(os.sched_getaffinity(0))
+    print(f"release playback: {len(tasks)} events of {len(cells)} cells at {', '.join(f'{t:g}' for t in RELEASE_TEMPS)} "
+          f"C on {workers} workers", flush=True)
+    pool = characterize.Pool(Path("build/runs/playback_release").resolve(), corner_name, workers, stored["diodes"],
+                             path)
+    try:
+        records = pool.run(tasks)
+    finally:
+        pool.close()
+    reference = spec.em()["currents"]["reference_frequency_mhz"]
+    rows, failures, done = compare_records(records, library, conductors, reference, units)
+    cycle_rows = compare_cycles(cells, library, conductors, done, units)
+    frame, cycles = pd.DataFrame(rows), pd.DataFrame(cycle_rows)
+    out = Path("build/reports") / corner_name
+    out.mkdir(parents=True, exist_ok=True)
+    frame.to_csv(out / "playback_release.csv", index=False)
+    cycles.to_csv(out / "playback_release_cycles.csv", index=False)
+    (out / "playback_release.md").write_text(release_report(frame, cycles, corner_name, failures, len(tasks)))
+    status = verdict(frame, cycles, failures, [])
+    if status == 0 and (frame["ratio"].max() > 1 or (not cycles.empty and cycles["ratio"].max() > 1)):
+        print("release playback: a figure misses its bound", file=sys.stderr)
+        return 1
+    return status
+
+
+def release_report(frame, cycles, corner_name, failures, count):
+    lines = [f"# Release playback at {corner_name}", "",
+             "Written by `python3 -m padrate.playback --release` on the full build in build/. Each event is simulated "
+             f"again by padrate's own models and netlist at {RELEASE_POINTS} points a vector at each of "
+             f"{', '.join(f'{temp:g}' for temp in RELEASE_TEMPS)} C, off the grid in both axes, drawn with the fixed "
+             f"seed {RELEASE_SEED}, the last slew and the last load interval among them, and the events of a cycle at "
+             "the same points. Its figures are compared with the ALF tables interpolated there, on the bounds of the "
+             "bench `playback`. A ratio is the error over its bound.", "",
+             f"{count} events, {len(failures)} of them failed every recipe.", "",
+             "| cell | vector | figure | points | worst ratio | at slew (ns), load (pF), temperature (C) | source |",
+             "|---|---|---|---|---|---|---|"]
+    if not frame.empty:
+        for (cell, vector, figure), group in frame.groupby(["cell", "vector", "kind"], sort=False):
+            worst = group.loc[group["ratio"].idxmax()]
+            lines.append(f"| {cell} | {vector} | {figure} | {len(group[['point', 'temp']].drop_duplicates())} | "
+                         f"{worst['ratio']:.3f} | {worst['slew']:.4g}, {worst['load']:.4g}, {worst['temp']:g} | "
+                         f"{worst['source']} |")
+    if not cycles.empty:
+        lines += ["", "| cell | cycle | points | worst ratio | at slew (ns), load (pF), temperature (C) |",
+                  "|---|---|---|---|---|"]
+        for (cell, cycle), group in cycles.groupby(["cell", "cycle"], sort=False):
+            worst = group.loc[group["ratio"].idxmax()]
+            lines.append(f"| {cell} | {cycle} | {len(group)} | {worst['ratio']:.3f} | {worst['slew']:.4g}, "
+                         f"{worst['load']:.4g}, {worst['temp']:g} |")
+    misses = frame[frame["ratio"] > 1] if not frame.empty else frame
+    lines += ["", f"Figures past their bound: {len(misses)}."]
+    if len(misses):
+        for (vector, source, figure), group in misses.groupby(["vector", "source", "figure"], sort=False):
+            worst = group.loc[group["ratio"].idxmax()]
+            lines.append(f"- {vector} {source} {figure}: {len(group)} points, worst {worst['ratio']:.2f} of the bound at "
+                         f"slew {worst['slew']:.4g} ns, load {worst['load']:.4g} pF, {worst['temp']:g} C")
+    lines += ["", f"Events that failed every recipe: {len(failures)}."] + [f"- {label}" for label in failures]
+    return "\n".join(lines) + "\n"
 
 
 def worst_by_kind(frame, cycles):
@@ -346,7 +496,7 @@ def worst_by_kind(frame, cycles):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(release() if sys.argv[1:] == ["--release"] else main())
     except (PlaybackError, alf.AlfError, FileNotFoundError, kit.KitError, models.ModelError, store.StoreError,
             unseen.BenchError) as error:
         print(f"playback bench: {error}", file=sys.stderr)

@@ -1,6 +1,7 @@
 """NLDM tables, grids and their interpolation"""
 
 import bisect
+import math
 
 import numpy as np
 
@@ -128,3 +129,99 @@ def kit_median(header, arc, name, table):
     if not errors:
         raise TableError(f"{arc.name} {name}: no kit grid point lies inside the table")
     return float(np.median([error["error_pct"] for error in errors])), errors
+
+
+# Electromigration grids
+#
+# An event grid starts from the kit's index of the cell's timing arc. Each interval's midpoint is simulated, and an
+# interval whose midpoint misses linear interpolation by more than EM_MISS_SHARE of its bound in any figure is divided
+# once into the fewest parts of equal ratio for which a model of the figure through the interval's ends and midpoint
+# meets that share: a power law a + b x^p where the midpoint lies between the ends, else the parabola through the
+# three points.
+
+# Share of a figure's bound that linear interpolation may miss at an interval's midpoint
+EM_MISS_SHARE = 0.5
+
+# Most parts into which one interval is divided. A figure that goes as 1/x over the kit's widest slew interval, a
+# ratio of 5, needs 6 parts for 2.5 percent.
+EM_PARTS_LIMIT = 8
+
+# Exponents between which the power law's is sought
+POWER_RANGE = (-40.0, 40.0)
+
+
+def power_law(xs, fs):
+    """The power law f = a + b x^p (a + b ln x at p = 0) through three points at rising x, as a function of x, or
+    None where the middle value does not lie strictly between the ends'."""
+    (x0, xm, x1), (f0, fm, f1) = xs, fs
+    if not 0 < x0 < xm < x1:
+        raise TableError(f"points {xs} are not positive and rising")
+    if f1 == f0:
+        return None
+    share = (fm - f0) / (f1 - f0)
+    if not 0 < share < 1:
+        return None
+
+    def shape(p, x):
+        if abs(p) < 1e-12:
+            return np.log(x / x0) / np.log(x1 / x0)
+        return np.expm1(p * np.log(x / x0)) / np.expm1(p * np.log(x1 / x0))
+
+    # the shape at the midpoint falls as p rises, from 1 towards 0
+    low, high = POWER_RANGE
+    for _ in range(200):
+        middle = (low + high) / 2
+        if shape(middle, xm) > share:
+            low = middle
+        else:
+            high = middle
+    p = (low + high) / 2
+    return lambda x: f0 + (f1 - f0) * shape(p, np.asarray(x, dtype=float))
+
+
+def parabola(xs, fs):
+    """The parabola through three points, as a function of x."""
+    coefficients = np.polyfit(np.asarray(xs, dtype=float), np.asarray(fs, dtype=float), 2)
+    return lambda x: np.polyval(coefficients, np.asarray(x, dtype=float))
+
+
+def miss_ratio(interpolated, value, percent, floor):
+    """Error of an interpolated value over its bound: percent of the value, or floor, the larger."""
+    bound = max(abs(value) * percent / 100, floor)
+    if bound == 0:
+        return 0.0 if interpolated == value else math.inf
+    return abs(interpolated - value) / bound
+
+
+def interval_parts(xs, fs, percent, floor, share=EM_MISS_SHARE, limit=EM_PARTS_LIMIT):
+    """Parts of equal ratio into which an interval (x0, x1), with its arithmetic midpoint's simulated value, is
+    divided for one figure: 1 where linear interpolation meets share of the bound at the midpoint, else the fewest for
+    which the model through the three points meets it at every part's midpoint. Returns the parts and whether they
+    meet it; limit parts are given where none up to it do."""
+    x0, xm, x1 = (float(value) for value in xs)
+    if not math.isclose(xm, (x0 + x1) / 2, rel_tol=1e-6):
+        raise TableError(f"{xm:g} is not the midpoint of {x0:g} and {x1:g}")
+    values = [float(value) for value in fs]
+    if not all(math.isfinite(value) for value in values):
+        raise TableError(f"values {values} are not finite")
+    if miss_ratio((values[0] + values[2]) / 2, values[1], percent, floor) <= share:
+        return 1, True
+    model = power_law((x0, xm, x1), values) or parabola((x0, xm, x1), values)
+    for parts in range(2, limit + 1):
+        ends = x0 * (x1 / x0) ** (np.arange(parts + 1) / parts)
+        lows, highs = ends[:-1], ends[1:]
+        middles = (lows + highs) / 2
+        exact, linear = model(middles), (model(lows) + model(highs)) / 2
+        if all(miss_ratio(a, b, percent, floor) <= share for a, b in zip(linear, exact)):
+            return parts, True
+    return limit, False
+
+
+def divided_axis(axis, parts):
+    """An axis with interval i divided into parts[i] parts of equal ratio, each new point rounded to four digits."""
+    if len(parts) != len(axis) - 1:
+        raise TableError(f"{len(parts)} part counts for {len(axis) - 1} intervals")
+    found = [float(axis[0])]
+    for low, high, count in zip(axis, axis[1:], parts):
+        found += [float(f"{low * (high / low) ** (step / count):.4g}") for step in range(1, count)] + [float(high)]
+    return found

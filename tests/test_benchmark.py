@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from padrate import arcs, benchmark, ngspice
+from padrate import arcs, benchmark, build, characterize, kit, ngspice, vectors
 
 OUT4 = "sg13g2_IOPadOut4mA.c2p.pad"
 OUT30 = "sg13g2_IOPadOut30mA.c2p.pad"
@@ -156,8 +156,8 @@ def test_version_text():
 def test_bad_part_fails(capsys):
     print("an unknown --part, too few points or workers and too many events stop the benchmark")
     with pytest.raises(SystemExit):
-        benchmark.parse_arguments(["--part", "all"])
-    assert "invalid choice: 'all'" in capsys.readouterr().err
+        benchmark.parse_arguments(["--part", "both"])
+    assert "invalid choice: 'both'" in capsys.readouterr().err
     for argv in (["--points", "1"], ["--workers", "0"],
                  ["--events", str(len(benchmark.EVENTS) + 1)], ["--events", "-1"]):
         with pytest.raises(SystemExit):
@@ -165,10 +165,35 @@ def test_bad_part_fails(capsys):
 
 
 def test_default_arguments():
-    print("both parts, 20 points, 4 events and 2 workers by default")
+    print("all three parts, 20 points, 4 events and 2 workers by default")
     arguments = benchmark.parse_arguments([])
-    assert (arguments.part, arguments.points, arguments.events, arguments.workers) == ("both", 20, 4, 2)
+    assert (arguments.part, arguments.points, arguments.events, arguments.workers) == ("all", 20, 4, 2)
     assert benchmark.parse_arguments(["--part", "models"]).part == "models"
+    assert benchmark.parse_arguments(["--part", "blocks"]).part == "blocks"
+
+
+# Electromigration blocks
+
+def test_block_tasks_spread_over_the_uniform_grid():
+    print("24 events a temperature at 25 and -40 C, numbered, on the uniform grid's points, the first and a late one")
+    header = kit.read_header(benchmark.CORNER)
+    tasks = benchmark.block_tasks(header)
+    slews, loads, _ = build.em_grid(header, vectors.vector_named(benchmark.BLOCK_VECTOR), False)
+    assert len(tasks) == 2 * benchmark.BLOCK_EVENTS and [task["number"] for task in tasks] == list(range(len(tasks)))
+    assert all(task["slew"] in slews and task["load"] in loads for task in tasks)
+    assert (tasks[0]["slew"], tasks[0]["load"], tasks[0]["temp"]) == (slews[0], loads[0], 25.0)
+    assert [len(block["events"]) for block in characterize.blocks(tasks)] == [24, 24]
+
+
+def test_block_ratio_by_hand():
+    print("tasks of 3 and 5 CPU s over transients of 2 and 4: 8 / 6 = 1.333; an unknown task CPU or no transient CPU "
+          "stops it")
+    records = [{"task_cpu": 3.0, "cpu": 2.0}, {"task_cpu": 5.0, "cpu": 4.0}]
+    assert benchmark.block_ratio(records) == pytest.approx(8 / 6)
+    assert benchmark.block_ratio(list(reversed(records))) == pytest.approx(8 / 6)
+    for bad in ([dict(records[0], task_cpu=None), records[1]], [], [{"task_cpu": 1.0, "cpu": 0.0}]):
+        with pytest.raises(RuntimeError):
+            benchmark.block_ratio(bad)
 
 
 def test_models_section_renders_both_sides():
@@ -199,3 +224,17 @@ def test_session_section_with_and_without_aborted_runs():
     aborted = [ended[0], benchmark.Outcome("aborted", 5.0, 1.1, 1.0, 1.0)]
     text = "\n".join(benchmark.session_section(points, session, aborted, (0.7, 0.7), (0.4, 0.5), memory))
     assert "ngspice aborted 1 of the 2 batch runs" in text
+
+
+def test_a_run_of_one_part_keeps_the_others_sections(tmp_path):
+    print("a blocks run rewrites its own section, says which run made it, and keeps the header and the session "
+          "section of the report as it stood")
+    path = tmp_path / "benchmark.md"
+    path.write_text("# Benchmarks\n\nfirst run\n\n## Session and process per point\n\nold session\n\n"
+                    "## Electromigration blocks\n\nold blocks\n")
+    benchmark.write_report(path, "python3 -m padrate.benchmark --part blocks", {}, 1.0, 10.0,
+                           [["## Electromigration blocks", "", "new blocks"]], "session and process per point")
+    text = path.read_text()
+    assert "first run" in text and "old session" in text and "new blocks" in text and "old blocks" not in text
+    assert "Made by `python3 -m padrate.benchmark --part blocks`" in text
+    assert text.index("## Session") < text.index("## Electromigration blocks")

@@ -49,8 +49,8 @@ def _runs(folder):
     transient = ngspice.Session.transient
     result = {}
 
-    def whole(self, step, stop_time, recipe, gmin=None, stop=None, vectors=(), limit=None):
-        run = transient(self, step, stop_time + WHOLE, recipe, gmin, None, vectors, limit)
+    def whole(self, step, stop_time, recipe, gmin=None, stop=None, vectors=(), limit=None, readback=()):
+        run = transient(self, step, stop_time + WHOLE, recipe, gmin, None, vectors, limit, readback)
         result["waveforms"] = {name: np.asarray(values).tolist() for name, values in run.vectors.items()}
         return run
 

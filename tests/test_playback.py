@@ -382,3 +382,41 @@ def test_kind_without_a_row_fails():
     frame = pd.DataFrame(_rows([0.1], "peak") + _rows([0.1], "charge") + _rows([0.1], "frequency"))
     with pytest.raises(PlaybackError, match="no sq"):
         playback.worst_by_kind(frame, pd.DataFrame(columns=["ratio"]))
+
+
+# The release check's points
+
+def test_release_points_lie_off_the_grid_in_both_axes_with_the_last_intervals():
+    print("ten points on a 4 by 3 grid: each strictly inside an interval of each axis, clear of its ends by the "
+          "margin, the first in the last slew interval and the second in the last load interval")
+    slews, loads = [0.02, 0.1, 0.17, 0.33], [1.0, 2.0, 3.0]
+    found = playback.release_points(slews, loads, np.random.default_rng(playback.RELEASE_SEED))
+    assert len(found) == playback.RELEASE_POINTS
+    for slew, load in found:
+        for value, axis in ((slew, slews), (load, loads)):
+            i = int(np.searchsorted(axis, value)) - 1
+            share = (value - axis[i]) / (axis[i + 1] - axis[i])
+            assert playback.RELEASE_MARGIN <= share <= 1 - playback.RELEASE_MARGIN
+    assert 0.17 < found[0][0] < 0.33 and 2.0 < found[1][1] < 3.0
+
+
+def test_release_points_repeat_with_their_seed():
+    print("the same seed draws the same points, another seed others")
+    slews, loads = [0.02, 0.1, 0.17, 0.33], [1.0, 2.0, 3.0]
+    first = playback.release_points(slews, loads, np.random.default_rng(playback.RELEASE_SEED))
+    again = playback.release_points(slews, loads, np.random.default_rng(playback.RELEASE_SEED))
+    other = playback.release_points(slews, loads, np.random.default_rng(playback.RELEASE_SEED + 1))
+    assert first == again and first != other
+
+
+def test_release_points_need_an_interval_in_each_axis():
+    with pytest.raises(PlaybackError):
+        playback.release_points([0.02], [1.0, 2.0], np.random.default_rng(1))
+
+
+def test_release_temperatures_lie_inside_the_axis_intervals_with_the_last_one():
+    print("40, 95 and 131.25 C lie between the axis's temperatures, 131.25 in its last interval")
+    axis = [-40.0, 0.0, 25.0, 85.0, 105.0, 125.0, 150.0]
+    for temp in playback.RELEASE_TEMPS:
+        assert temp not in axis and axis[0] < temp < axis[-1]
+    assert axis[-2] < max(playback.RELEASE_TEMPS) < axis[-1]

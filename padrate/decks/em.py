@@ -85,48 +85,78 @@ def deck(vector, corner, ports, temp, models, netlist):
 def run(worker, vector, slew, external, temp, recipe, gmin, own=None):
     """One transient of one event: each pin's figures, or None and the reason in the attempt. external is in pF,
     and own, where given, holds the parts of the output's own capacitance at its final rail by pin, in pF
-    (own_capacitance.run)."""
+    (own_capacitance.run). The figures hold the temperature and load capacitor that the run read back."""
     result, attempt, branches, afters = simulate(worker, vector, slew, external, temp, recipe, gmin)
     if result is None:
         return None, attempt
     if result.status != "settled":
         return failed(attempt, result)
     try:
+        read = read_back(result.readback, temp, external)
         parts = {pin: value * 1e-12 for pin, value in (own or {}).items() if pin != "total"}
         values = figures(result.vectors, branches, vector, final_level(vector, worker.corner), external * 1e-12,
                          worker.corner, parts, afters)
-    except measure.MeasureError as error:
+    except (measure.MeasureError, ngspice.NgspiceError) as error:
         attempt["error"] = str(error)
         return None, attempt
+    values.update(read)
     return values, attempt
+
+
+# Parameters of the load capacitor that each run reads back before a reset returns the circuit to its deck: the
+# temperature that the run used, in C, and the capacitance, in F
+READ_BACK = {"temp_read": f"@{LOAD}[temp]", "load_read": f"@{LOAD}[c]"}
+
+# Share by which the load read back may differ from the one set; ngspice prints six digits
+READ_BACK_SHARE = 1e-5
+
+
+def read_back(values, temp, external):
+    """The run's temperature in C and load in pF as read back, which must be the event's: a run that used the deck's
+    placeholder load or another temperature raises."""
+    missing = [name for name in READ_BACK.values() if name not in values]
+    if missing:
+        raise ngspice.NgspiceError(f"the run read back no {', '.join(missing)}")
+    read_temp, read_load = values[READ_BACK["temp_read"]], values[READ_BACK["load_read"]] * 1e12
+    if abs(read_temp - temp) > 1e-6:
+        raise ngspice.NgspiceError(f"the run read back {read_temp:g} C, not the event's {temp:g} C")
+    if abs(read_load - external) > READ_BACK_SHARE * abs(external):
+        raise ngspice.NgspiceError(f"the run read back a load of {read_load:.6g} pF, not the event's {external:.6g} pF")
+    return {"temp_read": read_temp, "load_read": read_load}
 
 
 def simulate(worker, vector, slew, external, temp, recipe, gmin):
     """The transient of one event up to its window's close, with the ngspice vector of each pin's current and each
-    pin's static current after the event; a run whose after state fails gives None in place of the transient."""
+    pin's static current after the event; a run whose after state fails gives None in place of the transient.
+
+    The block's circuit stays loaded from one event to the next. Everything that a point sets (side inputs, hold,
+    load and input ramp) is set again before each run, because a reset after a halted run returns the circuit to its
+    deck. The after state depends on the vector, the temperature, the recipe and gmin alone, so the worker keeps it
+    for the block's later events (worker.afters)."""
     corner = worker.corner
     session = worker.circuit(f"{vector.name}@{temp:g}",
                              deck(vector, corner, worker.ports[vector.cell], temp, worker.models, worker.netlist))
     attempt = {"recipe": recipe, "gmin": gmin or 0.0, "status": "", "points": 0, "cpu": 0.0}
-
-    # side inputs, hold and load
-    set_sides(session, vector, vector.edge, corner)
-    held = hold_rail(vector, corner) is not None
-    if held:
-        session.command(f"alter @vhold[dc] = {hold_rail(vector, corner):g}")
-    session.command(f"alter cload c={external * 1e-12:.6g}")
-
-    # the static currents of the state after the event, at the run's own options
     branches = current_vectors(vector)
+    held = hold_rail(vector, corner) is not None
     high = arcs.swing(vector.input_swing_pin(), corner)
     rising = vector.edge == vectors.RISE
-    try:
-        afters = after_state(session, vector, branches, high if rising else 0.0, held, recipe, gmin)
-    except ngspice.NgspiceError as error:
-        attempt.update(status="failed", error=str(error))
+
+    # the static currents of the state after the event, at the run's own options, once a block
+    key = (vector.name, temp, recipe, gmin or 0.0)
+    if key not in worker.afters:
+        set_point(session, vector, corner, external)
+        try:
+            worker.afters[key] = after_state(session, vector, branches, high if rising else 0.0, held, recipe, gmin)
+        except ngspice.NgspiceError as error:
+            worker.afters[key] = str(error)
+    afters = worker.afters[key]
+    if isinstance(afters, str):
+        attempt.update(status="failed", error=afters)
         return None, attempt, branches, None
 
-    # input edge and hold
+    # side inputs, hold, load, input edge and the hold's opening
+    set_point(session, vector, corner, external)
     end = ramp(session, *((0.0, high) if rising else (high, 0.0)), slew * 1e-9 / 0.8)
     if held:
         session.command(f"alter @vholdgate[pwl] = [ 0 1 {HOLD_OPEN:g} 1 {HOLD_OPEN * 1.5:g} 0 ]")
@@ -136,9 +166,18 @@ def simulate(worker, vector, slew, external, temp, recipe, gmin):
     stop = ngspice.EventStop(end, vector.pin, final, swing, WINDOW_SHARE, branches, vector.pin, carrying(vector),
                              afters=afters)
     result = session.transient(arcs.TIME_STEP, end + EVENT_WINDOW, recipe, gmin, stop,
-                               vectors=(vector.pin, *branches.values()), limit=POINT_LIMIT)
+                               vectors=(vector.pin, *branches.values()), limit=POINT_LIMIT,
+                               readback=tuple(READ_BACK.values()))
     attempt.update(status=result.status, points=result.points, cpu=result.cpu)
     return result, attempt, branches, afters
+
+
+def set_point(session, vector, corner, external):
+    """Set what a point holds: the side inputs, the hold's rail and the load capacitor, in pF."""
+    set_sides(session, vector, vector.edge, corner)
+    if hold_rail(vector, corner) is not None:
+        session.command(f"alter @vhold[dc] = {hold_rail(vector, corner):g}")
+    session.command(f"alter {LOAD} c={external * 1e-12:.6g}")
 
 
 def after_state(session, vector, branches, level, held, recipe, gmin):

@@ -96,13 +96,17 @@ anything is written.
 
 | path | content |
 |---|---|
-| build/measurements/CORNER/ | every timing point and electromigration event with its recipe, gmin pair, attempts, diode models and deck hash (parquet), and the final grids |
+| build/measurements/CORNER/ | every timing point and electromigration event with its recipe, gmin pair, attempts, diode models, deck hash and read-back temperature and load (parquet), the full build's probe events of the event grids (`em_probes.parquet`), and the final grids |
 | build/lib/padrate_CORNER.lib | the Liberty library, with em_max_toggle_rate on each output |
 | build/alf/padrate_CORNER.alf | the ALF model: currents of every path and pin per event, and the frequency limits of each event and pad cycle |
 | build/reports/CORNER/ | the kit median by arc class (Markdown, CSV and one histogram per class), the findings, the electromigration currents and frequency limits, and the reports of the signoff benches |
 | build/reports/em_limits.md | each path's current limit, its binding cut and the cut's citation |
 | build/netlist/ | the generated netlists: `sg13g2_io.sp` with the corrected diodes, `sg13g2_io_kit.sp` with the kit's |
 | build/runs/ | each worker's run folder with its rendered decks |
+
+The full build refines each electromigration vector's slews and loads from the kit's index where linear
+interpolation misses at an interval's midpoint, and prints each vector's grid with its count of events before it runs
+them; its events go to the workers in blocks of one vector at one temperature.
 
 The CI sample holds every arc of sg13g2_IOPadOut4mA, sg13g2_IOPadIn, sg13g2_IOPadOut30mA and sg13g2_IOPadTriOut16mA,
 one cell of each arc class, on the kit's first, middle and last slews and loads, refined where interpolation misses,
@@ -113,7 +117,8 @@ sg13g2_IOPadInOut30mA repeats TriOut16mA's classes, so the sample writes it with
 More tools:
 
     python3 -m padrate.survey --store build # every recipe at every gmin on each arc's grid corners
-    python3 -m padrate.benchmark            # session against process per point, kit's diodes against corrected
+    python3 -m padrate.benchmark            # session against process per point, kit's diodes against corrected,
+                                            # and electromigration blocks (--part blocks alone)
     python3 -m padrate.correction --probe   # write the gate's fixed list from runs of the kit's models
     python3 -m padrate.limits               # print the electromigration limit report
     python3 -m padrate.density              # print the parsed current density rows
@@ -121,6 +126,26 @@ More tools:
 
 The survey counts how often the points of each store given by `--store` still needed the gmin ladder, and
 `--kit-models` runs it, like the build, with the kit's own diode models (report `completion_CORNER_kit.md`).
+
+## Release check
+
+CI judges the CI sample. Before a release, the same gates judge a full build of the corner, with these commands from
+the project's root:
+
+    padrate build --workers 6                   # the full build, about 3 hours on 7 workers
+    python3 -m padrate.playback --release       # fresh events at points that no probe or grid point saw
+    signoff run signoff/padrate.toml --only lock,logic,liberty,arcs,reference,spec
+
+The release playback runs ten events a vector at each of 40, 95 and 131.25 C, off the grid in both axes, drawn with a
+fixed seed, the last slew and load interval among them, by padrate's own models and netlist, and compares them with
+the ALF model on the bounds of the bench `playback` (`build/reports/CORNER/playback_release.md`); it exits 1 on a
+miss or a failed event. signoff then runs every check of the CI configuration on the full library but `rebuilt`,
+which compares the committed Liberty of the CI sample, and `faults`, which CI judges on the sample; its benches unseen,
+playback and model_correction run on the full build, and its last line reads SIGNOFF PARTIAL because of `--only`, so
+each failed item that `signoff/pending` does not hold is a miss. The kit median of the full build is in
+`build/reports/CORNER/kit_median.md`, and `padrate write` leaves out any arc past its bound and prints it. A miss goes
+on `signoff/pending` by name with its measured error. The last run's results are in
+`reports/release_typ_1p2V_3p3V_25C.md`.
 
 ## Electromigration limits
 
@@ -158,7 +183,8 @@ gives the rules.
 | `reports/playback_typ_1p2V_3p3V_25C.md` | the playback bench on the CI sample: worst ratio by cell, vector and figure |
 | `reports/model_correction_typ_1p2V_3p3V_25C.md` | the diode correction against the kit's models |
 | `reports/completion_typ_1p2V_3p3V_25C.md`, `..._kit.md` | completion of every recipe and gmin, corrected and kit diode models |
-| `reports/benchmark.md` | CPU per point and per event |
+| `reports/benchmark.md` | CPU per point and per event, and per event in blocks against its transient |
+| `reports/release_typ_1p2V_3p3V_25C.md` | the release check on the full build: event grids, playback at fresh points, unseen, kit median and signoff |
 
 `lib/padrate_typ_1p2V_3p3V_25C.lib` is the CI sample's Liberty, written by `padrate build --sample`. The method and
 its measured reasons are in `doc/method.md`, the design review's findings in `doc/design_review.rst`.

@@ -247,10 +247,81 @@ step. The checks are computed after the extrapolation: the charges of all pins o
 percent of the largest, and the output pin's charge over the window equals the load times the output's voltage change
 there within 0.5 percent.
 
-The grid of a vector is the kit's first, middle and last slews and loads of the timing arc it shares, since charge and
-peak current are smooth in both, over the temperature axis of `spec/em.toml` (-40 to 150 C; points outside the device
-models' -40 to 125 C are marked extrapolated). The CI sample runs the output pads' vectors (Out4mA, Out30mA,
-TriOut16mA) at the kit's first slew and middle load, at 25, 85 and 125 C.
+### The event grid
+
+The CI sample runs the output pads' vectors (Out4mA, Out30mA, TriOut16mA) on a fixed grid: the first two slews and
+loads of the kit's index divided to a ratio of 1.4 (`build.em_grid`), at 25, 85, 125 and 150 C. The full build
+refines each vector's grid from the kit's slew and load index of its timing arc (`build.refine_em`), as the timing
+grid is refined. Every interval's arithmetic midpoint in each axis is simulated at the other axis's kit points, at 25
+C and at 150 C, the hottest of the axis (`build.em_probes`). For every figure that a reader of the ALF or Liberty file
+interpolates linearly (each path's peak, charge and squared-current integral on its own pin, and each pin's charge,
+charge magnitude and squared-current integral, as the playback compares them; `currents.interpolated_figures`), an
+interval whose midpoint misses linear interpolation of its ends by more than half its bound (`[current]` of
+`spec/accuracy.toml`: peak 5 percent or 0.05 mA, charge and squared-current integral 5 percent) is divided once into
+the fewest parts of equal ratio for which a model through its ends and midpoint meets half the bound at every part's
+midpoint (`tables.interval_parts`). The model is the power law a + b x^p through the three points where the midpoint
+lies between the ends, else the parabola through them; no interval is bisected again and again. The count of parts of
+an interval is the most that any figure, kit point of the other axis or probe temperature needs, so two figures that
+miss by unequal amounts give the same division in either order, and one grid serves all seven temperatures. Both
+events of an output's cycle take the finer of their two divisions, because the cycle's frequency limit adds them
+point by point. An interval is divided into at most 8 parts; one that 8 do not meet is listed in the currents report
+and left to the playback. The frequency limit is not tested, because it is evaluated from the interpolated charges on
+its own fine axes, and as a 1/C figure it would force every interval down to a ratio of 1.37. A probe or kit point
+that failed or holds no figure stops the division of its vector with the event's name, and the vector's cycle is left
+out of the written views and listed, never divided or kept by default (`tests/test_em_grid.py`).
+
+A figure that goes as 1/slew reads (r - 1)^2 / 4r high at the midpoint of an interval of ratio r, 80 percent across
+the kit's first slew interval (ratio 5), so that interval takes 6 parts of ratio 1.31 for 2.5 percent, where 5 parts
+give 3.3 percent. The input pin's squared-current integral goes as 1/slew everywhere, and vdd's, through the input
+stage, more steeply at fast slews, so the slew axes are divided nearly as finely as the uniform grid's ratio of 1.4,
+which meets the whole bound (2.9 percent for 1/x) but not half of it.
+
+The 30 mA pad's vectors were counted before the others ran (`build.probe_em` and `build.divide_em` on that cell alone,
+452 probe and kit-point events in 250 s on 6 workers): the rising vector's own division is 8, 3, 3, 3, 2 and 2 parts
+of the kit's six slew intervals and 6, 2, 1, 1 and 1 of its five load intervals, 22 slews by 12 loads, 1,848 events
+over the seven temperatures against 1,386 on the uniform grid; the falling vector's is 5, 2, 3, 3, 3, 3 and 3, 2, 1,
+1, 1, and the cycle's shared grid is 24 slews by 12 loads, 2,016 events a vector. The first slew interval's 8 parts
+do not meet half the bound on the gate drive's peak, whose midpoint misses by 2.9 times the bound, and vdd's
+squared-current integral misses by 17 times it there at 150 C. Loads above 14 pF need no division.
+
+### Events in blocks, and their cost
+
+Electromigration events go to the workers in blocks of one vector at one temperature, at most 40 events each
+(`characterize.blocks`), so that the last blocks of a build spread over the workers. A worker keeps the block's
+circuit loaded for all its slews and loads, measures the output's own capacitance once for the vector and
+temperature, and takes the state after the event once for each recipe and gmin that the block uses
+(`em.simulate`). Everything a block holds constant (temperature, supplies) is in its rendered deck, and everything a
+point sets (load, input ramp, side inputs, hold) is set again before each run, because a `reset` after a halted run
+returns the circuit to its deck. Each run reads its temperature and load capacitor back (`@cload[temp]`,
+`@cload[c]`) before that reset and stores them with the event, and a run that reads back another temperature or load
+fails (`em.read_back`); `tests/test_em_blocks.py` stalls the middle run of a block and reads back the next one's 85 C
+and 3 pF. Progress lines stay one per finished event. A block whose worker dies goes on from its events not yet
+stored on a fresh worker, the event that was running first, and no stored event is lost or run twice (the same test
+file kills a worker after a block's first event).
+
+A start on the release grid was said to take 14.5 CPU s an event on the 30 mA pad at 25 C and 22 s at -40 C. The
+profile does not reproduce it. Blocks of 24 events of `(01 c2p -> 01 pad)` on Out30mA, spread over the uniform grid,
+at 25 and -40 C, each run in one process as a worker runs it, with each part's own process CPU taken by a wrapper
+around the function that does it (`python3 -m padrate.benchmark --part blocks`, section Electromigration blocks of
+`reports/benchmark.md`; before, the same wrappers on commit 5c631aa's code), on the 8-core machine with a release build
+on 7 workers beside it, give in CPU s per event:
+
+| part | before, 25 C | before, -40 C | after, 25 C | after, -40 C |
+|---|---|---|---|---|
+| loading the decks | 0.053 | 0.077 | 0.064 | 0.055 |
+| own capacitance, less its deck's load | 0.002 | 0.003 | 0.002 | 0.002 |
+| operating point of the state after the event | 0.037 | 0.033 | 0.002 | 0.001 |
+| transient, with reading its vectors and the reset | 2.675 | 2.216 | 2.642 | 2.391 |
+| measurement | 0.0025 | 0.0023 | 0.002 | 0.002 |
+| store (the block's records to parquet) | 0.0031 | 0.0009 | 0.0032 | 0.0009 |
+| event task | 2.775 | 2.333 | 2.717 | 2.453 |
+| event task over its transients' CPU | 1.13 | 1.16 | 1.11 | 1.12 |
+
+Every event completed at the default gmin with the fast recipe, at one attempt. The transient is nine tenths of the
+task before and after; the blocks take the after-state operating point from once an event to once a block. Through
+the pool at commit 5c631aa on 6 workers, the 396 events of both Out30mA vectors at 25 C on the uniform grid took 156 s
+of wall time, 2.36 CPU s an event and 1.14 times their transients' CPU, so the 14.5 s did not come from the event
+task. Whole blocks through the build's pool give the benchmark's figure: the same 48 events on one worker took 110.8 CPU s of event tasks over 98.7 CPU s of transients, a ratio of 1.12 against the target of 1.5.
 
 `padrate em --root build --temps 25` simulates the events of a stored build again, on its stored grids and pad
 capacitances, at a part of the temperature axis or for some cells (`--cells`), puts them into the store in place of

@@ -167,3 +167,24 @@ The difference is the corrected side's pad charge against the kit's. 0 of the 4 
 |---|---|---|
 | kit | sg13g2_IOPadOut4mA.01c2p slew 0.02 load 3 at 85 C | no recipe completed at the default gmin or on any gmin pair (runs: 24 stalled, 6 settled) |
 | kit | sg13g2_IOPadOut30mA.01c2p slew 0.02 load 14 at 85 C | no recipe completed at the default gmin or on any gmin pair (runs: 24 stalled) |
+
+## Electromigration blocks
+
+Made by `python3 -m padrate.benchmark --part blocks --workers 1`, which took 248 s of wall time with ngspice-45 and a load average of 7.3 at the start; the other sections come from the run that the report's first paragraph names.
+
+The event tasks of sg13g2_IOPadOut30mA.01c2p in blocks of one vector at one temperature, 24 events each at 25 C and -40 C, spread over its uniform event grid (`build.em_grid`). A worker keeps each block's circuit loaded, measures the output's own capacitance once a block and the state after the event once for each recipe and gmin the block uses, and sets each point's load, ramp, side inputs and hold again before its run.
+
+### Profile
+
+One block a temperature, run in one process as one worker runs it, with each part's process CPU taken by a wrapper around the function that does it (`--profile-child`); the store is the block's records written to parquet. A part called inside another, as the own capacitance's deck load, counts in its own column alone. Other is the task's CPU outside them.
+
+| temperature (C) | events | completed | load | own capacitance | after state | transient | measurement | store | other | event task | task over its transients |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 25 | 24 | 24 | 0.064 | 0.002 | 0.002 | 2.642 | 0.002 | 0.0032 | 0.001 | 2.717 | 1.11 |
+| -40 | 24 | 24 | 0.055 | 0.002 | 0.001 | 2.391 | 0.002 | 0.0009 | 0.001 | 2.453 | 1.12 |
+
+Figures in CPU s per event; the transient column holds the whole call, with the reading of its vectors and the reset after a halted run, and the ratio takes the CPU of the transients alone as the build stores it.
+
+### Blocks through the pool
+
+The same 48 events through the build's pool on 1 worker took 115 s of wall time. Their event tasks took 110.8 CPU s and their transients 98.7 CPU s: a ratio of **1.12** against the target of 1.5 (`benchmark.block_ratio`).
