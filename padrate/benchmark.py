@@ -326,19 +326,24 @@ class Side:
     load: float
 
 
-def run_side(side, tasks, root, workers):
-    load = os.getloadavg()[0]
+def run_pool(folder, side, tasks, workers):
+    """The records of numbered tasks run through the build's pool, each once, and the wall time it took."""
     started = time.perf_counter()
-    pool = characterize.Pool(root / side, CORNER, workers, side)
+    pool = characterize.Pool(folder, CORNER, workers, side)
     try:
         records = pool.run(tasks)
     finally:
         pool.close()
-    wall = time.perf_counter() - started
-
-    # check that every task came back once, from the side's models
     if sorted(record["number"] for record in records) != [task["number"] for task in tasks]:
         raise RuntimeError(f"the {side} pool returned {len(records)} records for {len(tasks)} tasks")
+    return records, time.perf_counter() - started
+
+
+def run_side(side, tasks, root, workers):
+    load = os.getloadavg()[0]
+    records, wall = run_pool(root / side, side, tasks, workers)
+
+    # check that every task came back from the side's models
     for record in records:
         if record.get("diodes") != side:
             raise models.ModelError(f"{characterize._label(record)} ran with the {record.get('diodes')} diode models "
@@ -429,15 +434,7 @@ def run_blocks(header, folder, workers):
     subprocess.run([sys.executable, "-m", "padrate.benchmark", "--profile-child", str(folder / "profile"),
                     str(folder / "tasks.json"), str(folder / "profile.json")], check=True)
     profile = json.loads((folder / "profile.json").read_text())
-    started = time.perf_counter()
-    pool = characterize.Pool(folder / "pool", CORNER, workers, models.CORRECTED)
-    try:
-        records = pool.run(tasks)
-    finally:
-        pool.close()
-    wall = time.perf_counter() - started
-    if sorted(record["number"] for record in records) != [task["number"] for task in tasks]:
-        raise RuntimeError(f"the blocks' pool returned {len(records)} records for {len(tasks)} events")
+    records, wall = run_pool(folder / "pool", models.CORRECTED, tasks, workers)
     return profile, records, wall
 
 

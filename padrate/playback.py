@@ -223,20 +223,24 @@ def report(frame, cycles, corner_name, failures, falling, sample):
     return "\n".join(lines) + "\n"
 
 
+def written_views(corner_name):
+    """The ALF model in build/alf read back, its units, the Liberty header in build/lib and the store's summary."""
+    model_path = Path("build/alf") / f"padrate_{corner_name}.alf"
+    library_path = Path("build/lib") / f"padrate_{corner_name}.lib"
+    for path in (model_path, library_path):
+        if not path.exists():
+            raise PlaybackError(f"{path} is missing; run padrate build first")
+    library = alf.read(model_path)
+    _, _, stored = store.load("build", corner_name)
+    return library, units_of(library), kit.read_header(corner_name, path=library_path), stored
+
+
 def main():
     settings = unseen.environment()
     corner = kit.corner(settings["SIGNOFF_CORNER"])
     corner = kit.Corner(corner.name, corner.process, float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_VDDIO"]),
                         corner.temp)
-    model_path = Path("build/alf") / f"padrate_{corner.name}.alf"
-    library_path = Path("build/lib") / f"padrate_{corner.name}.lib"
-    for path in (model_path, library_path):
-        if not path.exists():
-            raise PlaybackError(f"{path} is missing; run padrate build first")
-    library = alf.read(model_path)
-    units = units_of(library)
-    written = kit.read_header(corner.name, path=library_path)
-    _, _, stored = store.load("build", corner.name)
+    library, units, written, stored = written_views(corner.name)
     reference = spec.em()["currents"]["reference_frequency_mhz"]
     folder = Path(settings["SIGNOFF_DIR"]) / "playback"
     folder.mkdir(parents=True, exist_ok=True)
@@ -404,15 +408,7 @@ def release(workers=None):
     """The release check's playback of a full build in build/, by padrate's own models and netlist: RELEASE_POINTS
     points a vector at each of RELEASE_TEMPS, against the ALF model. Writes build/reports/CORNER/playback_release.md."""
     corner_name = "typ_1p2V_3p3V_25C"
-    model_path = Path("build/alf") / f"padrate_{corner_name}.alf"
-    library_path = Path("build/lib") / f"padrate_{corner_name}.lib"
-    for path in (model_path, library_path):
-        if not path.exists():
-            raise PlaybackError(f"{path} is missing; run padrate build first")
-    library = alf.read(model_path)
-    units = units_of(library)
-    written = kit.read_header(corner_name, path=library_path)
-    _, _, stored = store.load("build", corner_name)
+    library, units, written, stored = written_views(corner_name)
     if stored.get("sample"):
         raise PlaybackError("build/ holds the CI sample; the release check judges a full build (padrate build)")
     path = netlist.write(Path("build").resolve(), stored["diodes"])

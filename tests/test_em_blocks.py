@@ -158,3 +158,13 @@ def test_a_block_whose_worker_dies_goes_on_from_its_events_not_yet_stored(tmp_pa
 
 if __name__ == "__main__":
     print(json.dumps(_stalled(Path(sys.argv[1]).resolve())))
+
+
+def test_a_printed_value_that_is_missing_or_garbled_fails():
+    print("ngspice's print line is read for its value; no line, two lines or a word in place of the number fail")
+    from padrate import ngspice
+    assert ngspice.read_printed(["@cload[c] = 3.000000e-12"], "@cload[c]") == pytest.approx(3e-12)
+    for lines in ([], ["@cload[c] = 3e-12", "@cload[c] = 4e-12"], ["@cload[c] = nothing"],
+                  ["Error: no such device cload"]):
+        with pytest.raises(ngspice.NgspiceError):
+            ngspice.read_printed(lines, "@cload[c]")

@@ -420,3 +420,16 @@ def test_release_temperatures_lie_inside_the_axis_intervals_with_the_last_one():
     for temp in playback.RELEASE_TEMPS:
         assert temp not in axis and axis[0] < temp < axis[-1]
     assert axis[-2] < max(playback.RELEASE_TEMPS) < axis[-1]
+
+
+def test_the_release_report_names_the_worst_point_in_either_order():
+    print("two points of one figure, 0.4 and 1.3 of the bound, listed in both orders: the report names 1.3 and its "
+          "point, and counts one figure past its bound")
+    rows = [{"cell": CELL, "vector": "v", "kind": "charge", "source": "pin_pad", "figure": "charge", "point": 0,
+             "slew": 0.05, "load": 3.0, "temp": 40.0, "ratio": 0.4},
+            {"cell": CELL, "vector": "v", "kind": "charge", "source": "pin_pad", "figure": "charge", "point": 1,
+             "slew": 0.07, "load": 5.0, "temp": 95.0, "ratio": 1.3}]
+    for ordered in (rows, list(reversed(rows))):
+        text = playback.release_report(pd.DataFrame(ordered), pd.DataFrame(), "typ_1p2V_3p3V_25C", [], 2)
+        assert "| 1.300 | 0.07, 5, 95 |" in text and "Figures past their bound: 1." in text
+        assert "v pin_pad charge: 1 points, worst 1.30 of the bound at slew 0.07 ns, load 5 pF, 95 C" in text

@@ -132,7 +132,7 @@ The survey counts how often the points of each store given by `--store` still ne
 CI judges the CI sample. Before a release, the same gates judge a full build of the corner, with these commands from
 the project's root:
 
-    padrate build --workers 6                   # the full build, about 3 hours on 7 workers
+    padrate build --workers 6                   # the full build: about 4 hours on 7 workers, as measured in part
     python3 -m padrate.playback --release       # fresh events at points that no probe or grid point saw
     signoff run signoff/padrate.toml --only lock,logic,liberty,arcs,reference,spec
 

@@ -284,6 +284,36 @@ over the seven temperatures against 1,386 on the uniform grid; the falling vecto
 do not meet half the bound on the gate drive's peak, whose midpoint misses by 2.9 times the bound, and vdd's
 squared-current integral misses by 17 times it there at 150 C. Loads above 14 pF need no division.
 
+The release build of the typical corner (`padrate build --workers 7` at commit c3b284c, beside a CI run on two cores)
+ran the probe and kit-point events of every vector, 4,520 at 25 and 150 C, in 885 and 1,304 s of wall time, and
+printed each vector's grid before running the rest:
+
+| vector | slews | loads | events at seven temperatures | uniform grid |
+|---|---|---|---|---|
+| sg13g2_IOPadIn, both pad events | 16 | 8 | 896 each | 1,232 each |
+| sg13g2_IOPadOut4mA, both c2p events | 23 | 8 | 1,288 each | 1,386 each |
+| sg13g2_IOPadOut30mA, both c2p events | 24 | 12 | 2,016 each | 1,386 each |
+| sg13g2_IOPadTriOut16mA, both c2p events | 24 | 17 | 2,856 each | 1,386 each |
+| sg13g2_IOPadTriOut16mA (01 c2p_en), c2p high and low | 23, 22 | 8, 8 | 1,288 and 1,232 | 1,386 each |
+| sg13g2_IOPadTriOut16mA (10 c2p_en), c2p high and low | 18, 22 | 11, 7 | 1,386 and 1,078 | 1,386 each |
+| sg13g2_IOPadInOut30mA, both c2p events | 22 | 15 | 2,310 each | 1,386 each |
+| sg13g2_IOPadInOut30mA (01 c2p_en), c2p high and low | 20, 22 | 9, 16 | 1,260 and 2,464 | 1,386 each |
+| sg13g2_IOPadInOut30mA (10 c2p_en), c2p high and low | 18, 22 | 11, 7 | 1,386 and 1,078 | 1,386 each |
+| sg13g2_IOPadInOut30mA, both pad events | left out | | | 1,232 each |
+
+The 18 vectors that it keeps hold 29,904 events against 24,640 on the uniform grid (27,104 with the bidirectional
+pad's receiver). That receiver's cycle is left out, because its falling pad event at 0.24 ns, 0.192 pF and 150 C
+failed; 51 of its probe and kit-point events failed, at loads of 0.168 to 0.24 pF at 150 C and 0.216 and 0.24 pF at 25
+C. The rest of the build, about 28,400 events, was not run: at the 2.6 events a second that the probes ran at 25 C, and
+1.7 at 150 C beside the CI run, it needs 3.0 to 4.6 hours on 7 workers, so the build was stopped and none of its
+events is stored.
+
+Raising the longest time step of an event from the timing runs' 5 ps would cut its CPU by 2 to 20 times, but moves
+the figures too far: at 10 ps vdd's squared-current integral of a rising Out30mA event at 0.02 ns and 2 pF moves by
+0.65 of its bound and at 20 ps by 1.38, and the vdd charge of a rising Out4mA event at 0.1 ns, 4 pF and 85 C by 1.40
+at 20 ps (six events of five vectors, each run at 5, 10 and 20 ps in one session; the others move by 0.01 to 0.85 of
+the bound at 20 ps). The step stays at 5 ps.
+
 ### Events in blocks, and their cost
 
 Electromigration events go to the workers in blocks of one vector at one temperature, at most 40 events each
@@ -329,7 +359,7 @@ the events at the same points, and rewrites the views; events away from the corn
 start from the stored events at it when those are not simulated again. The report names each such run with its
 temperatures, events and CPU seconds.
 
-The full build (`padrate build --workers 6`, with the diode correction) ran every vector of the five cells at the
+The last full build before the refined grid (`padrate build --workers 6`, with the diode correction) ran every vector of the five cells at the
 kit's first, middle and last slews and loads and at all seven temperatures of the axis: 1260 events in 2813 CPU s of
 transients, of which 1240 completed (`reports/em_currents_typ_1p2V_3p3V_25C_full.md`). 988 completed at the default
 gmin. The 252 releases of the three-state and bidirectional pads (c2p_en falling) completed at the pair 1e-9 and 2e-9
