@@ -105,8 +105,9 @@ def grid_lines(summary):
              f"({summary.get('em_probe_points', 0)} events that are not on a grid, in "
              f"{summary.get('em_probe_cpu_seconds', 0)} CPU seconds), and an interval whose midpoint missed linear "
              "interpolation by more than half its bound in any path's or pin's peak, charge or squared-current integral "
-             "was divided into the fewest parts of equal ratio for which a power law through its ends and midpoint "
-             "meets half the bound (doc/method.md, The EM grid and its cost). Both events of an output's cycle share "
+             "was divided into the fewest parts of equal ratio for which a power law through its ends and midpoint, "
+             "or the parabola where the midpoint does not lie between the ends, meets half the bound (doc/method.md, "
+             "The event grid). Both events of an output's cycle share "
              "the finer of their two divisions; parts lists the vector's own, interval by interval.", "",
              f"The grids hold {sum(events.values())} events against "
              f"{sum(grid['uniform_events'] for grid in grids.values())} on the uniform grid of ratio 1.4.", "",

@@ -263,3 +263,18 @@ def test_a_failed_probe_leaves_its_cycle_out_with_the_reason(small_index):
     assert set(state.em_failed) == {"sg13g2_IOPadOut30mA.01c2p", "sg13g2_IOPadOut30mA.10c2p"}
     assert "slew 0.06 ns, load 2.0 pF, 150.0 C failed" in state.em_failed["sg13g2_IOPadOut30mA.01c2p"]
     assert records == [] and state.em_grids == {}
+
+
+def test_the_grid_section_counts_events_and_lists_what_is_left_out():
+    print("two vectors of 3 slews by 2 loads by 7 temperatures, 42 events each against 50 on the uniform grid, an "
+          "unmet interval and a vector left out")
+    grid = {"slews": [0.02, 0.06, 0.1], "loads": [2.0, 6.0], "temps": [0.0] * 7, "slew_parts": [2], "load_parts": [1],
+            "unmet": ["v slew 0.02 to 0.1 at 2, 25 C: path_gate_drive.peak"], "uniform_events": 50}
+    summary = {"em_grids": {"a": grid, "b": dict(grid, unmet=[])}, "em_failed": {"c": "the grid's refinement stopped"},
+               "em_probe_points": 12, "em_probe_cpu_seconds": 30}
+    text = "\n".join(currents.grid_lines(summary))
+    assert "The grids hold 84 events against 100 on the uniform grid" in text
+    assert "| a | 3 | 2 | 7 | 42 | 50 | 2 | 1 | 1 |" in text and "| b | 3 | 2 | 7 | 42 | 50 | 2 | 1 | 0 |" in text
+    assert "- v slew 0.02 to 0.1 at 2, 25 C: path_gate_drive.peak" in text
+    assert "- c: the grid's refinement stopped" in text
+    assert currents.grid_lines({"sample": True}) == []

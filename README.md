@@ -145,7 +145,7 @@ playback and model_correction run on the full build, and its last line reads SIG
 each failed item that `signoff/pending` does not hold is a miss. The kit median of the full build is in
 `build/reports/CORNER/kit_median.md`, and `padrate write` leaves out any arc past its bound and prints it. A miss goes
 on `signoff/pending` by name with its measured error. The release build of the whole corner has not been run to its
-end yet (`em:release_grid`); the check has run on full builds of the 30 mA pad, Out4mA and In, and its results are in
+end yet (`em:release_grid`); the check has run on full builds of the 30 mA pad, Out4mA, In and TriOut16mA, and its results are in
 `reports/release_typ_1p2V_3p3V_25C.md`.
 
 ## Electromigration limits

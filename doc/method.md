@@ -308,19 +308,23 @@ C. The rest of the build, about 28,400 events, was not run: at the 2.6 events a 
 1.7 at 150 C beside the CI run, it needs 3.0 to 4.6 hours on 7 workers, so the build was stopped and none of its
 events is stored.
 
-Three cells were built in full on their refined grids instead (`padrate build --cells sg13g2_IOPadOut30mA` and
-`--cells sg13g2_IOPadOut4mA sg13g2_IOPadIn`, 6 workers each) and judged by the release playback (`python3 -m
+Four cells were built in full on their refined grids instead (`padrate build --cells sg13g2_IOPadOut30mA`, `--cells
+sg13g2_IOPadOut4mA sg13g2_IOPadIn` and `--cells sg13g2_IOPadTriOut16mA`, 6 workers each) and judged by the release
+playback (`python3 -m
 padrate.playback --release`: ten points a vector at each of 40, 95 and 131.25 C, off the grid in both axes, drawn
 with a fixed seed, with the last intervals among them; `reports/release_typ_1p2V_3p3V_25C.md`). Their probes gave the
 same grids as in the release build. On the 30 mA pad the worst ratios are 0.59 on peak current, 0.68 on the
 squared-current integral and 0.27 on the frequency limit; on Out4mA 0.31, 0.68 and 0.06; on In's rising pad event
-0.13, 0.38 and 0.06, so the refined axes hold the whole bound on those figures, though not everywhere half of it. What misses is vdd's
+0.13, 0.38 and 0.06; on TriOut16mA's six vectors 0.83 (the core supply's peak of the enable with c2p high at 0.025
+ns), 0.59 and 0.17. So the refined axes hold the whole bound on those figures, though not everywhere half of it. What misses is vdd's
 net charge on the rising c2p events of both output pads, by 1.64 and 1.72 times the bound at one and two points of 30:
 there the input stage's inflow and outflow nearly cancel, and the net charge changes sign with temperature (Out4mA at
 0.33 ns and 4 pF: -0.84e-15 C at 105 C and +0.94e-15 C at 125 C, against 17e-15 C of charge magnitude), so linear
-interpolation between the specification's temperatures misses 5 percent of it, which has no floor. Both stand on
-`signoff/pending` by name, as does In's falling pad event, two of whose events at -40 C have no value because the
-stop rule closed the run while the measured window was still open.
+interpolation between the specification's temperatures misses 5 percent of it, which has no floor. iovss's net
+charge of TriOut16mA's rising c2p event misses the same way, by 65 times the bound at 0.8475 ns, 9.934 pF and 131.25 C,
+where it is -2.0e-17 C against 3.9e-13 C of charge magnitude. Each stands on `signoff/pending` by name, as does In's
+falling pad event, two of whose events at -40 C have no value because the stop rule closed the run while the measured
+window was still open.
 
 Raising the longest time step of an event from the timing runs' 5 ps would cut its CPU by 2 to 20 times, but moves
 the figures too far: at 10 ps vdd's squared-current integral of a rising Out30mA event at 0.02 ns and 2 pF moves by
