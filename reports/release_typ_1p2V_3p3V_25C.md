@@ -1,6 +1,6 @@
 # Release check at typ_1p2V_3p3V_25C
 
-The release check of the README (Release check) on full builds, as far as it was run. The commands ran from copies of the project taken at commit c3b284c (the release build) and at the working trees that became commits ae6ced8 (the first two cell builds) and 30083bd (the third), on the 8-core machine, with the diode correction.
+The release check of the README (Release check) on full builds, as far as it was run. Its tables are copied from the outputs of those runs: the build logs, each cell build's grids.json through `currents.grid_lines`, and its playback_release.md, as each section names. The commands ran from copies of the project taken at commit c3b284c (the release build) and at the working trees that became commits ae6ced8 (the first two cell builds) and 30083bd (the third), on the 8-core machine, with the diode correction.
 
 ## What was run and what was not
 
