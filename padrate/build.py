@@ -59,11 +59,8 @@ def em_axis(index):
     EM_AXIS_RATIO, each new point rounded to four digits."""
     if not index or index[0] <= 0 or any(high <= low for low, high in zip(index, index[1:])):
         raise kit.KitError(f"index {list(index)} is not positive and increasing")
-    axis = [float(index[0])]
-    for low, high in zip(index, index[1:]):
-        parts = max(1, math.ceil(math.log(high / low) / math.log(EM_AXIS_RATIO) - 1e-9))
-        axis += [float(f"{low * (high / low) ** (step / parts):.4g}") for step in range(1, parts)] + [float(high)]
-    return axis
+    return tables.divided_axis(index, [max(1, math.ceil(math.log(high / low) / math.log(EM_AXIS_RATIO) - 1e-9))
+                                       for low, high in zip(index, index[1:])])
 
 
 def em_grid(header, vector, sample):

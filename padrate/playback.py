@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import alf, characterize, frequency, kit, limits, models, netlist, ngspice, spec, store, unseen, vectors
+from . import (alf, characterize, frequency, kit, limits, models, netlist, ngspice, spec, store, tables, unseen,
+               vectors)
 from .decks import em
 
 # Points at which a vector outside the cycles runs: the first ones, off the grid in every axis
@@ -58,11 +59,9 @@ def bounds():
 
 
 def ratio(written, simulated, percent, floor):
-    """Error over its bound: percent of the simulated figure, or floor, the larger."""
-    bound = max(abs(simulated) * percent / 100, floor)
-    if bound == 0:
-        return 0.0 if written == simulated else math.inf
-    return abs(written - simulated) / bound
+    """Error over its bound: percent of the simulated figure, or floor, the larger (tables.miss_ratio, which the
+    event grid's refinement judges by too)."""
+    return tables.miss_ratio(written, simulated, percent, floor)
 
 
 def units_of(library):
@@ -178,13 +177,17 @@ def cell_tasks(cell, model_cell, written, grid_of):
         chosen = points(*grid)
         if vector.name not in cycle_names:
             chosen = chosen[:OTHER_POINTS]
-        arc = vectors.timing_arc(vector)
-        for number, (slew, load, temp) in enumerate(chosen):
-            external = unseen.external_load(written, arc, vectors.output_edge(vector), load)
-            tasks.append({"kind": "em", "vector": vector.name, "slew": slew, "load": load, "temp": temp,
-                          "external": external, "start": 0, "recipes": ",".join(reversed(list(ngspice.RECIPES))),
-                          "exclude": "", "point": number})
+        tasks += [event_task(vector, written, point, number) for number, point in enumerate(chosen)]
     return tasks
+
+
+def event_task(vector, written, point, number):
+    """A playback event at point (slew, load, temperature), its load less the pad's written capacitance where OpenSTA
+    adds it, from the default gmin with the recipes in reverse order."""
+    slew, load, temp = point
+    external = unseen.external_load(written, vectors.timing_arc(vector), vectors.output_edge(vector), load)
+    return {"kind": "em", "vector": vector.name, "slew": slew, "load": load, "temp": temp, "external": external,
+            "start": 0, "recipes": ",".join(reversed(list(ngspice.RECIPES))), "exclude": "", "point": number}
 
 
 def axes_of(model_vector):
@@ -395,12 +398,7 @@ def release_tasks(library, written, generator):
             if key not in drawn:
                 drawn[key] = [(slew, load, temp) for temp in RELEASE_TEMPS
                               for slew, load in release_points(slews, loads, generator)]
-            arc = vectors.timing_arc(vector)
-            for number, (slew, load, temp) in enumerate(drawn[key]):
-                external = unseen.external_load(written, arc, vectors.output_edge(vector), load)
-                tasks.append({"kind": "em", "vector": vector.name, "slew": slew, "load": load, "temp": temp,
-                              "external": external, "start": 0, "recipes": ",".join(reversed(list(ngspice.RECIPES))),
-                              "exclude": "", "point": number})
+            tasks += [event_task(vector, written, point, number) for number, point in enumerate(drawn[key])]
     return tasks
 
 
