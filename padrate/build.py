@@ -15,10 +15,6 @@ from .arcs import ARCS, CAPACITANCE_PINS, EDGES, sample_arcs
 # the stages that none of them completed at
 LEARN_POINTS = 4
 
-TABLE_FIELDS = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
-                "rise_transition": ("rise", "transition"), "fall_transition": ("fall", "transition")}
-
-
 
 
 def base_grid(header, arc, sample):
@@ -154,11 +150,6 @@ def lowest_stage(completed):
     return stage, sorted(ngspice.RECIPES, key=lambda name: -counts[name])
 
 
-def transition_limit(header, arc):
-    pin = header.pins.get((arc.cell, arc.pin), {})
-    return pin.get("max_transition") or header.default_max_transition
-
-
 class Characterisation:
     """The points of every arc of one corner, simulated once each."""
 
@@ -285,7 +276,7 @@ class Characterisation:
         """Add loads until every edge's worst row brackets the pin's max_transition."""
         if arc.timing_type == arcs.DISABLE:
             return
-        limit = transition_limit(self.header, arc)
+        limit = tables.transition_limit(self.header, arc)
         for _ in range(tables.EXTEND_LIMIT):
             slews, loads = self.grids[arc.name]
             added = None
@@ -306,7 +297,7 @@ class Characterisation:
         """The worst kit median of the arc's four tables on its grid so far."""
         slews, loads = self.grids[arc.name]
         worst = 0.0
-        for name, (edge, quantity) in TABLE_FIELDS.items():
+        for name, (edge, quantity) in tables.TABLE_FIELDS.items():
             values = self.lookup(arc, edge)
             table = {"index_1": slews, "index_2": loads,
                      "values": [[values(slew, load)[quantity] for load in loads] for slew in slews]}
@@ -499,6 +490,7 @@ class Characterisation:
             rows.append(dict(record, role="grid" if on_grid else "probe"))
         store.write_table(pd.DataFrame(rows), folder / "timing.parquet")
         store.write_table(pd.DataFrame(capacitances), folder / "capacitance.parquet")
+        store.drop_release(self.root, self.corner_name)
         store.write_table(pd.DataFrame(self.em_records, columns=None if self.em_records else ["vector"]),
                           folder / "em.parquet")
         if self.em_probe_records:
@@ -570,6 +562,7 @@ def electromigration(root, corner_name, workers=None, cells=None, temps=None, di
         stored = []
     _, _, summary = store.load(root, corner_name)
     rows = merged_events(stored, records)
+    store.drop_release(root, corner_name)
     store.write_table(pd.DataFrame(rows), where / "em.parquet")
     summary.update(em_points=len(rows), em_cpu_seconds=round(sum(record.get("cpu", 0.0) for record in rows)))
     summary.setdefault("em_runs", []).append(

@@ -498,14 +498,35 @@ CYCLE_NOTE = ("frequency limit of the whole cycle, each event once a cycle, with
               "on every conductor; a toggle rate is twice this frequency")
 
 
-def cell_model(cell_limits, pins, percent, reference_mhz):
+def cycle_name(cycle):
+    """A cycle's name in the release playback's record: its cell and ALF notation."""
+    return f"{cycle[0].cell} {cycle_alf_notation(cycle)}"
+
+
+def released(release, vector=None, cycle=None):
+    """The release playback's reason for leaving out an event vector, or a cycle by its own name or an event of it;
+    None where it found no miss."""
+    if vector is not None:
+        return release.get(vector.name)
+    for name in [cycle_name(cycle)] + [event.name for event in cycle]:
+        if name in release:
+            return release[name]
+    return None
+
+
+def cell_model(cell_limits, pins, percent, reference_mhz, release=None):
     """The ALF cell of one cell's limits: a vector per event with its currents and limit, one per output cycle, and
-    the vectors whose grid is incomplete, which are left out."""
+    the vectors left out: those whose grid is incomplete, and those that the release playback found past a bound,
+    with a cycle whose event it found so."""
+    release = release or {}
     vectors_found, left_out, errors = [], [], []
     for vector in vectors.cell_vectors(cell_limits.cell):
         grid = cell_limits.grids.get(vector.name)
         if grid is None or not grid.complete:
-            left_out.append({"vector": vector.name, "missing": grid.missing if grid else "no events"})
+            left_out.append({"vector": vector.name, "reason": f"missing {grid.missing if grid else 'no events'}"})
+            continue
+        if released(release, vector=vector):
+            left_out.append({"vector": vector.name, "reason": f"release playback: {released(release, vector=vector)}"})
             continue
         table = frequency_table(grid, lambda points, vector=vector: cell_limits.event_limit(vector, points), percent)
         errors.append(table.pop("midpoint_error_pct"))
@@ -516,7 +537,11 @@ def cell_model(cell_limits, pins, percent, reference_mhz):
     for cycle in cell_limits.cycles:
         grids = [cell_limits.grids.get(vector.name) for vector in cycle]
         if any(grid is None or not grid.complete for grid in grids):
-            left_out.append({"vector": cycle_alf_notation(cycle), "missing": "an event of the cycle"})
+            left_out.append({"vector": cycle_alf_notation(cycle), "reason": "missing an event of the cycle"})
+            continue
+        if released(release, cycle=cycle):
+            left_out.append({"vector": cycle_alf_notation(cycle),
+                             "reason": f"release playback: {released(release, cycle=cycle)}"})
             continue
         if grids[0].axes != grids[1].axes:
             raise FrequencyError(f"{cell_limits.cell}: the events of {cycle_alf_notation(cycle)} lie on two grids")
@@ -538,14 +563,15 @@ def cell_pins(header, cell):
     return pins
 
 
-def alf_model(corner_name, found, header, em=None):
-    """The ALF model of a corner, the vectors left out, and the worst midpoint error of its frequency tables."""
+def alf_model(corner_name, found, header, em=None, release=None):
+    """The ALF model of a corner, the vectors left out, and the worst midpoint error of its frequency tables; release
+    holds the release playback's misses."""
     em = em or spec.em()
     percent = spec.section("accuracy", "current")["table_interpolation_pct"]
     reference = em["currents"]["reference_frequency_mhz"]
     cells, left_out, errors = [], [], []
     for cell, cell_limits in found.items():
-        model, missing, error = cell_model(cell_limits, cell_pins(header, cell), percent, reference)
+        model, missing, error = cell_model(cell_limits, cell_pins(header, cell), percent, reference, release)
         cells.append(model)
         left_out += [dict(entry, cell=cell) for entry in missing]
         if error is not None:
@@ -558,14 +584,17 @@ def alf_model(corner_name, found, header, em=None):
     return model, left_out, max(errors) if errors else None
 
 
-def liberty_groups(found, corner_temp, em=None):
+def liberty_groups(found, corner_temp, em=None, release=None):
     """Each output's electromigration group, by cell and pin: em_max_toggle_rate of its cycle at the Liberty
-    temperature, and the worst midpoint error of each table, by cell and pin."""
+    temperature, and the worst midpoint error of each table, by cell and pin. A cycle that the release playback found
+    past a bound, or whose event it found so, has no group."""
     temperature = liberty_temperature(corner_temp, em)
     percent = spec.section("accuracy", "current")["table_interpolation_pct"]
     groups, errors = {}, {}
     for cell, cell_limits in found.items():
         for cycle in cell_limits.cycles:
+            if released(release or {}, cycle=cycle):
+                continue
             table = cell_limits.liberty_table(temperature, percent, cycle)
             if table is None:
                 continue
@@ -578,9 +607,8 @@ def liberty_groups(found, corner_temp, em=None):
     return groups, temperature, errors
 
 
-def evaluate(root, corner_name, cells=None, kit=None):
-    """The frequency limits of every cell with stored events."""
-    frame = store.load_em(root, corner_name)
+def evaluate(frame, corner_name, cells=None, kit=None):
+    """The frequency limits of every cell with events in a stored event table."""
     if frame.empty:
         raise FrequencyError(f"{corner_name}: no stored electromigration events")
     stored = sorted({vectors.vector_named(name).cell for name in frame["vector"]})
@@ -629,7 +657,7 @@ def report(found, groups, figures, corner_name):
             lines.append("")
     if figures["left_out"]:
         lines += ["## Left out", ""]
-        lines += [f"- {entry['cell']} {entry['vector']}: missing {entry['missing']}" for entry in figures["left_out"]]
+        lines += [f"- {entry['cell']} {entry['vector']}: {entry['reason']}" for entry in figures["left_out"]]
     return "\n".join(lines) + "\n"
 
 
@@ -640,7 +668,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ_1p2V_3p3V_25C")
     arguments = parser.parse_args(argv)
     try:
-        found = evaluate(arguments.root, arguments.corner)
+        found = evaluate(store.load_em(arguments.root, arguments.corner), arguments.corner)
         for cell, cell_limits in found.items():
             for cycle in cell_limits.cycles:
                 grid = cell_limits.cycle_grid(cycle)

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import alf, arcs, build, currents, frequency, kit, models, netlist, spec, store, tables, views
+from . import alf, arcs, currents, frequency, kit, models, netlist, spec, store, tables, views
 
-TABLE_FIELDS = build.TABLE_FIELDS
+TABLE_FIELDS = tables.TABLE_FIELDS
 kit_median = tables.kit_median
 
 
@@ -47,7 +47,7 @@ def _position(axis, value):
 
 def max_capacitance(header, arc, found):
     """Least load at which an output transition of any input slew reaches the pin's max_transition."""
-    limit = build.transition_limit(header, arc)
+    limit = tables.transition_limit(header, arc)
     loads = [tables.least_crossing(found[name]["index_2"], found[name]["values"], limit)
              for name in ("rise_transition", "fall_transition")]
     return min(loads), limit
@@ -85,9 +85,10 @@ def second_ramp(frame, item, limit):
     return entry
 
 
-def assemble(root, corner_name):
-    """The library dict, with every arc that misses the kit median left out, and the findings."""
-    timing, capacitance, summary = store.load(root, corner_name)
+def assemble(root, corner_name, stored):
+    """The library dict, with every arc that misses the kit median left out, and the findings, from the build's
+    stored tables."""
+    timing, capacitance, summary = stored.timing, stored.capacitance, stored.summary
     netlist.of_store(root, summary)
     header = kit.read_header(corner_name)
     limit = spec.timing()["kit_median_plain_pct"]
@@ -207,11 +208,12 @@ def _cell(header, name):
 
 
 def write(root, corner_name):
-    """Write the corner's Liberty and its short reports from the store alone."""
-    library, findings = assemble(root, corner_name)
+    """Write the corner's Liberty, ALF model and short reports from the store alone, read once."""
+    stored = store.read(root, corner_name)
+    library, findings = assemble(root, corner_name, stored)
     reports = Path(root) / "reports" / corner_name
     reports.mkdir(parents=True, exist_ok=True)
-    electromigration(root, corner_name, library, findings, reports)
+    electromigration(root, corner_name, library, findings, reports, stored)
     path = views.write_liberty(library, Path(root) / "lib" / f"padrate_{corner_name}.lib")
     (reports / "findings.json").write_text(json.dumps(findings, indent=1, default=float))
     with open(reports / "median.csv", "w", newline="") as handle:
@@ -223,7 +225,7 @@ def write(root, corner_name):
                                  f"{point['padrate']:.6g}", f"{point['error_pct']:.3f}"])
     histograms(findings, reports)
     (reports / "kit_median.md").write_text(median_report(findings))
-    events = store.load_em(root, corner_name)
+    events = stored.events
     (reports / "em_currents.md").write_text(currents.report(events, corner_name, findings["store"]))
 
     # a full build's events fill a megabyte, so a short copy lists the currents at the corner's temperature alone
@@ -233,10 +235,12 @@ def write(root, corner_name):
     return path, findings
 
 
-def electromigration(root, corner_name, library, findings, reports):
-    """The output pads' em_max_toggle_rate groups in the library, the corner's ALF model and its short report."""
-    found = frequency.evaluate(root, corner_name)
-    groups, temperature, liberty_errors = frequency.liberty_groups(found, kit.corner(corner_name).temp)
+def electromigration(root, corner_name, library, findings, reports, stored):
+    """The output pads' em_max_toggle_rate groups in the library, the corner's ALF model and its short report; the
+    vectors and cycles that the release playback found past a bound are left out of both."""
+    found = frequency.evaluate(stored.events, corner_name)
+    groups, temperature, liberty_errors = frequency.liberty_groups(found, kit.corner(corner_name).temp,
+                                                                   release=stored.release)
     for cell, pins in groups.items():
         if cell not in library["cells"]:
             raise LibraryError(f"{cell} has electromigration limits but no cell in the library")
@@ -245,7 +249,7 @@ def electromigration(root, corner_name, library, findings, reports):
     library["comment"] += (f"; em_max_toggle_rate in toggles per ns at {temperature:g} C, the higher of the "
                            "specification's electromigration temperature and the corner's, from each output's cycle "
                            "limit")
-    model, left_out, alf_error = frequency.alf_model(corner_name, found, library["header"])
+    model, left_out, alf_error = frequency.alf_model(corner_name, found, library["header"], release=stored.release)
     alf.write(model, Path(root) / "alf" / f"padrate_{corner_name}.alf")
     findings["em_frequency"] = {"liberty_temperature": temperature, "liberty_midpoint_error_pct": liberty_errors,
                                 "alf_midpoint_error_pct": alf_error, "left_out": left_out}

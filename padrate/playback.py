@@ -10,6 +10,7 @@ import pandas as pd
 
 from . import (alf, characterize, frequency, kit, limits, models, netlist, ngspice, spec, store, tables, unseen,
                vectors)
+from . import library as library_module
 from .decks import em
 
 # Points at which a vector outside the cycles runs: the first ones, off the grid in every axis
@@ -404,8 +405,14 @@ def release_tasks(library, written, generator):
 
 def release(workers=None):
     """The release check's playback of a full build in build/, by padrate's own models and netlist: RELEASE_POINTS
-    points a vector at each of RELEASE_TEMPS, against the ALF model. Writes build/reports/CORNER/playback_release.md."""
+    points a vector at each of RELEASE_TEMPS, against the ALF model. Writes build/reports/CORNER/playback_release.md,
+    stores the vectors and cycles past a bound, and writes the Liberty and ALF model again without them."""
     corner_name = "typ_1p2V_3p3V_25C"
+
+    # an earlier verdict on the same events is dropped first, so that every vector is written and judged again
+    if store.read_release("build", corner_name):
+        store.drop_release("build", corner_name)
+        library_module.write("build", corner_name)
     library, units, written, stored = written_views(corner_name)
     if stored.get("sample"):
         raise PlaybackError("build/ holds the CI sample; the release check judges a full build (padrate build)")
@@ -427,19 +434,59 @@ def release(workers=None):
     rows, failures, done = compare_records(records, library, conductors, reference, units)
     cycle_rows = compare_cycles(cells, library, conductors, done, units)
     frame, cycles = pd.DataFrame(rows), pd.DataFrame(cycle_rows)
+    failed = [record for record in records if record.get("method", "failed") == "failed"]
+    left_out = release_misses(frame, cycles, failed)
     out = Path("build/reports") / corner_name
     out.mkdir(parents=True, exist_ok=True)
     frame.to_csv(out / "playback_release.csv", index=False)
     cycles.to_csv(out / "playback_release_cycles.csv", index=False)
-    (out / "playback_release.md").write_text(release_report(frame, cycles, corner_name, failures, len(tasks)))
+    (out / "playback_release.md").write_text(release_report(frame, cycles, corner_name, failures, len(tasks),
+                                                            left_out))
     status = verdict(frame, cycles, failures, [])
-    if status == 0 and (frame["ratio"].max() > 1 or (not cycles.empty and cycles["ratio"].max() > 1)):
-        print("release playback: a figure misses its bound", file=sys.stderr)
+
+    # the misses leave the written views until a build passes
+    store.write_release("build", corner_name, left_out)
+    written_path, findings = library_module.write("build", corner_name)
+    print(f"wrote {written_path} and its ALF model", flush=True)
+    for entry in findings["em_frequency"]["left_out"]:
+        print(f"left out of the ALF model: {entry['cell']} {entry['vector']}, {entry['reason']}", flush=True)
+    if left_out:
+        print(f"release playback: {len(left_out)} vectors or cycles miss a bound or failed", file=sys.stderr)
         return 1
     return status
 
 
-def release_report(frame, cycles, corner_name, failures, count):
+def release_misses(frame, cycles, failed):
+    """The vectors and cycles that the release playback leaves out, {name: reason}: each event vector with a figure
+    past its bound, or without a value, or with an event that failed every recipe, and each cycle (by its cell and
+    notation) whose limit misses. The reason names the worst figure, and a vector's reason its failed events."""
+    left_out = {}
+    if not frame.empty:
+        past = frame[~(frame["ratio"] <= 1)]
+        for vector, group in past.groupby("vector", sort=True):
+            finite = group[np.isfinite(group["ratio"])]
+            worst = finite.loc[finite["ratio"].idxmax()] if not finite.empty else group.iloc[0]
+            value = f"{worst['ratio']:.2f} of the bound" if np.isfinite(worst["ratio"]) else "no value"
+            left_out[vector] = (f"{len(group)} figures past the bound, the worst {worst['source']} {worst['figure']} at "
+                                f"{value} at slew {worst['slew']:.4g} ns, load {worst['load']:.4g} pF, "
+                                f"{worst['temp']:g} C")
+    for vector in sorted({record["vector"] for record in failed}):
+        points = [f"slew {record['slew']:.4g} ns, load {record['load']:.4g} pF, {record['temp']:g} C"
+                  for record in failed if record["vector"] == vector]
+        text = f"{len(points)} events failed every recipe, the first at {points[0]}"
+        left_out[vector] = f"{left_out[vector]}; {text}" if vector in left_out else text
+    if not cycles.empty:
+        past = cycles[~(cycles["ratio"] <= 1)]
+        for (cell, cycle), group in past.groupby(["cell", "cycle"], sort=True):
+            finite = group[np.isfinite(group["ratio"])]
+            worst = finite.loc[finite["ratio"].idxmax()] if not finite.empty else group.iloc[0]
+            value = f"{worst['ratio']:.2f} of the bound" if np.isfinite(worst["ratio"]) else "no value"
+            left_out[f"{cell} {cycle}"] = (f"{len(group)} points past the bound, the worst limit at {value} at slew "
+                                           f"{worst['slew']:.4g} ns, load {worst['load']:.4g} pF, {worst['temp']:g} C")
+    return left_out
+
+
+def release_report(frame, cycles, corner_name, failures, count, left_out):
     lines = [f"# Release playback at {corner_name}", "",
              "Written by `python3 -m padrate.playback --release` on the full build in build/. Each event is simulated "
              f"again by padrate's own models and netlist at {RELEASE_POINTS} points a vector at each of "
@@ -471,6 +518,8 @@ def release_report(frame, cycles, corner_name, failures, count):
             lines.append(f"- {vector} {source} {figure}: {len(group)} points, worst {worst['ratio']:.2f} of the bound at "
                          f"slew {worst['slew']:.4g} ns, load {worst['load']:.4g} pF, {worst['temp']:g} C")
     lines += ["", f"Events that failed every recipe: {len(failures)}."] + [f"- {label}" for label in failures]
+    lines += ["", f"Vectors and cycles left out of build/lib and build/alf by this playback: {len(left_out)}."]
+    lines += [f"- {name}: {reason}" for name, reason in left_out.items()]
     return "\n".join(lines) + "\n"
 
 

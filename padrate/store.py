@@ -1,5 +1,7 @@
 """The measurement store: every characterised point of a corner, as parquet tables and a summary"""
 
+import collections
+import hashlib
 import json
 from pathlib import Path
 
@@ -10,6 +12,14 @@ from . import models
 
 class StoreError(Exception):
     """A stored table is garbled, or its points lack their diode models or netlist, or mix two of either."""
+
+
+# The release playback's verdict on a full build: the vectors and cycles it found past their bounds, with the
+# digest of the event table that it judged
+RELEASE = "release_playback.json"
+
+# Every table of a corner's build, read once
+Stored = collections.namedtuple("Stored", "timing capacitance summary events release")
 
 
 def folder(root, corner_name):
@@ -96,6 +106,53 @@ def load(root, corner_name):
     timing, capacitance, summary = read_table(paths[0]), read_table(paths[1]), read_summary(paths[2])
     same_models(summary, paths[2], [(paths[0], timing), (paths[1], capacitance)])
     return timing, capacitance, summary
+
+
+def read(root, corner_name):
+    """Every table of a corner's build, read once for padrate write: the timing and capacitance tables, the summary,
+    the electromigration events and the release playback's misses (empty before that playback has run)."""
+    timing, capacitance, summary = load(root, corner_name)
+    path = folder(root, corner_name) / "em.parquet"
+    if not path.exists():
+        raise FileNotFoundError(f"no stored electromigration events: {path}; run padrate build first")
+    events = read_table(path)
+    same_models(summary, folder(root, corner_name) / "grids.json", [(path, events)])
+    return Stored(timing, capacitance, summary, events, read_release(root, corner_name))
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def write_release(root, corner_name, left_out):
+    """Store the release playback's misses, {vector or cycle: reason}, with the digest of the event table judged."""
+    where = folder(root, corner_name)
+    record = {"events_sha256": digest(where / "em.parquet"), "left_out": dict(sorted(left_out.items()))}
+    write_summary(record, where / RELEASE)
+    return where / RELEASE
+
+
+def read_release(root, corner_name):
+    """The release playback's misses by vector or cycle, or none where it has not run; a garbled record, or one of
+    another event table than the stored one, stops."""
+    where = folder(root, corner_name)
+    path = where / RELEASE
+    if not path.exists():
+        return {}
+    record = read_summary(path)
+    left_out = record.get("left_out")
+    if not isinstance(left_out, dict) or not all(isinstance(key, str) and isinstance(value, str) and value
+                                                 for key, value in left_out.items()):
+        raise StoreError(f"{path}: not a readable release playback record")
+    if record.get("events_sha256") != digest(where / "em.parquet"):
+        raise StoreError(f"{path}: the release playback judged another event table than {where / 'em.parquet'}; "
+                         "run python3 -m padrate.playback --release again")
+    return left_out
+
+
+def drop_release(root, corner_name):
+    """Forget the release playback's verdict, since the event table it judged is being written again."""
+    (folder(root, corner_name) / RELEASE).unlink(missing_ok=True)
 
 
 def load_em(root, corner_name):

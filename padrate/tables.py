@@ -10,12 +10,22 @@ class TableError(Exception):
     pass
 
 
+# The four NLDM tables of a timing arc, each with its edge and measured quantity
+TABLE_FIELDS = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
+                "rise_transition": ("rise", "transition"), "fall_transition": ("fall", "transition")}
+
 # Points added per axis by the crossing rule and by refinement
 EXTEND_LIMIT = 6
 REFINE_LIMIT = 4
 
 # Load step when an axis is extended
 EXTEND_FACTOR = 1.6
+
+
+def transition_limit(header, arc):
+    """The output slew at which an arc's pin reaches its limit: the pin's max_transition, or the library's default."""
+    pin = header.pins.get((arc.cell, arc.pin), {})
+    return pin.get("max_transition") or header.default_max_transition
 
 
 def bilinear(index_1, index_2, values, x, y):

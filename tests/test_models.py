@@ -24,6 +24,8 @@ def _store(root, timing_sides=("corrected",), summary_side="corrected", timing_n
     store.write_table(timing, folder / "timing.parquet")
     store.write_table(pd.DataFrame({"cell": ["sg13g2_IOPadIn"], "diodes": ["corrected"], "netlist": [NETLIST]}),
                       folder / "capacitance.parquet")
+    store.write_table(pd.DataFrame({"vector": ["sg13g2_IOPadOut4mA.01c2p"], "diodes": ["corrected"],
+                                    "netlist": [NETLIST]}), folder / "em.parquet")
     summary = {"corner": CORNER, "sample": True, "grids": {}, "failed": {}, "offsets": {}}
     if summary_side:
         summary["diodes"] = summary_side
@@ -67,7 +69,7 @@ def test_store_of_the_other_side_stops_write(tmp_path, capsys):
     assert str(folder / "timing.parquet") in _write(tmp_path, capsys)
 
 
-@pytest.mark.parametrize("name", ["timing.parquet", "capacitance.parquet", "grids.json"])
+@pytest.mark.parametrize("name", ["timing.parquet", "capacitance.parquet", "grids.json", "em.parquet"])
 def test_truncated_store_file_stops_write(name, tmp_path, capsys):
     print(f"a store whose {name} is cut short")
     folder = _store(tmp_path)
@@ -83,6 +85,13 @@ def test_store_without_the_netlist_field_stops_write(tmp_path, capsys):
                       folder / "timing.parquet")
     line = _write(tmp_path, capsys)
     assert str(folder / "timing.parquet") in line and "no netlist" in line
+
+
+def test_store_without_its_event_table_stops_write(tmp_path, capsys):
+    print("a store whose em.parquet is missing")
+    folder = _store(tmp_path)
+    (folder / "em.parquet").unlink()
+    assert str(folder / "em.parquet") in _write(tmp_path, capsys)
 
 
 def test_store_without_its_summary_netlist_stops_write(tmp_path, capsys):

@@ -430,6 +430,6 @@ def test_the_release_report_names_the_worst_point_in_either_order():
             {"cell": CELL, "vector": "v", "kind": "charge", "source": "pin_pad", "figure": "charge", "point": 1,
              "slew": 0.07, "load": 5.0, "temp": 95.0, "ratio": 1.3}]
     for ordered in (rows, list(reversed(rows))):
-        text = playback.release_report(pd.DataFrame(ordered), pd.DataFrame(), "typ_1p2V_3p3V_25C", [], 2)
+        text = playback.release_report(pd.DataFrame(ordered), pd.DataFrame(), "typ_1p2V_3p3V_25C", [], 2, {})
         assert "| 1.300 | 0.07, 5, 95 |" in text and "Figures past their bound: 1." in text
         assert "v pin_pad charge: 1 points, worst 1.30 of the bound at slew 0.07 ns, load 5 pF, 95 C" in text

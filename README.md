@@ -139,7 +139,10 @@ the project's root:
 The release playback runs ten events a vector at each of 40, 95 and 131.25 C, off the grid in both axes, drawn with a
 fixed seed, the last slew and load interval among them, by padrate's own models and netlist, and compares them with
 the ALF model on the bounds of the bench `playback` (`build/reports/CORNER/playback_release.md`); it exits 1 on a
-miss or a failed event. signoff then runs every check of the CI configuration on the full library but `rebuilt`,
+miss or a failed event. It stores the vectors and cycles that miss beside the build's events
+(`build/measurements/CORNER/release_playback.json`) and writes the Liberty and ALF model again without them: a vector
+leaves the ALF model with its cycle, and a cycle takes its pad's `em_max_toggle_rate` group with it. `padrate write`
+keeps them out until the events are simulated again. signoff then runs every check of the CI configuration on the full library but `rebuilt`,
 which compares the committed Liberty of the CI sample, and `faults`, which CI judges on the sample; its benches unseen,
 playback and model_correction run on the full build, and its last line reads SIGNOFF PARTIAL because of `--only`, so
 each failed item that `signoff/pending` does not hold is a miss. The kit median of the full build is in
