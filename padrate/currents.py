@@ -131,6 +131,19 @@ def grid_lines(summary):
     return lines + [""]
 
 
+def middle_points(axis):
+    """The first, middle and last values of an axis."""
+    values = sorted(set(axis))
+    return sorted({values[0], values[len(values) // 2], values[-1]})
+
+
+def spread_rows(rows):
+    """Each vector's rows at the first, middle and last of its own slews and loads."""
+    kept = [group[group["slew"].isin(middle_points(group["slew"])) & group["load"].isin(middle_points(group["load"]))]
+            for _, group in rows.groupby("vector", sort=False)]
+    return pd.concat(kept) if kept else rows
+
+
 def _sides(vector):
     return "".join(f", {pin} {level}" for pin, level in vector.sides)
 
@@ -140,9 +153,10 @@ def _temp(value, model_range):
     return f"{value:g}" + (" (extrapolated)" if not low <= value <= high else "")
 
 
-def report(frame, corner_name, summary, tables_at=None):
+def report(frame, corner_name, summary, tables_at=None, spread=False):
     """The short report of a corner's electromigration events; the path and pin tables list the events at the
-    temperatures of tables_at, every event where it is None."""
+    temperatures of tables_at, every event where it is None, and with spread only at each vector's first, middle and
+    last slew and load."""
     settings = spec.em()
     reference = settings["currents"]["reference_frequency_mhz"]
     model_range = settings["temperature"]["model_range_c"]
@@ -235,8 +249,11 @@ def report(frame, corner_name, summary, tables_at=None):
     # paths
     if tables_at is not None:
         pins = pins[pins["temp"].isin(tables_at)]
+        where = " at each vector's first, middle and last slew and load" if spread else ""
         lines += [f"The path and pin tables below list the events at {', '.join(f'{temp:g}' for temp in tables_at)} "
-                  f"C; `padrate write` lists every event in build/reports/{corner_name}/em_currents.md.", ""]
+                  f"C{where}; `padrate write` lists every event in build/reports/{corner_name}/em_currents.md.", ""]
+    if spread:
+        pins = spread_rows(pins)
     paths = path_rows(pins)
     lines += ["## Path currents", "",
               f"Each path on the pin that carries it alone; average, absolute average and RMS at {reference:g} MHz.", "",

@@ -228,10 +228,12 @@ def write(root, corner_name):
     events = stored.events
     (reports / "em_currents.md").write_text(currents.report(events, corner_name, findings["store"]))
 
-    # a full build's events fill a megabyte, so a short copy lists the currents at the corner's temperature alone
+    # a full build's events fill megabytes, so a short copy lists the currents at the corner's temperature and at each
+    # vector's first, middle and last slew and load
     if not findings["store"]["sample"]:
         (reports / "em_currents_short.md").write_text(
-            currents.report(events, corner_name, findings["store"], tables_at=[kit.corner(corner_name).temp]))
+            currents.report(events, corner_name, findings["store"], tables_at=[kit.corner(corner_name).temp],
+                            spread=True))
     return path, findings
 
 

@@ -103,3 +103,15 @@ def test_short_report_lists_one_temperature(events):
     assert "| 85 |" not in tables and "| 125 |" not in tables and "| 25 |" in tables
     assert "| 85 |" in whole[whole.index("## Path currents"):]
     assert short[:short.index("## Path currents")].count("\n- ") == whole[:whole.index("## Path currents")].count("\n- ")
+
+
+def test_spread_rows_keep_each_vectors_first_middle_and_last_points():
+    print("a vector on 5 slews by 4 loads keeps slews 1, 3 and 5 and loads 1, 3 and 4; another on 2 by 2 keeps all")
+    import pandas as pd
+    from padrate import currents
+    rows = [{"vector": "a", "slew": slew, "load": load} for slew in (0.1, 0.2, 0.4, 0.8, 1.6) for load in (1, 2, 4, 8)]
+    rows += [{"vector": "b", "slew": slew, "load": load} for slew in (0.3, 0.6) for load in (3, 6)]
+    kept = currents.spread_rows(pd.DataFrame(rows))
+    first = kept[kept["vector"] == "a"]
+    assert sorted(first["slew"].unique()) == [0.1, 0.4, 1.6] and sorted(first["load"].unique()) == [1, 4, 8]
+    assert len(kept[kept["vector"] == "b"]) == 4

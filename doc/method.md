@@ -332,6 +332,19 @@ the figures too far: at 10 ps vdd's squared-current integral of a rising Out30mA
 at 20 ps (six events of five vectors, each run at 5, 10 and 20 ps in one session; the others move by 0.01 to 0.85 of
 the bound at 20 ps). The step stays at 5 ps.
 
+### What a miss of the release playback leaves out
+
+The release playback (`python3 -m padrate.playback --release`) judges the ALF model of a full build at points that
+no probe or grid point saw. Each event vector with a figure past its bound, a figure with no value, or an event that
+failed every recipe is a miss, and so is each cycle whose limit misses (`playback.release_misses`). The misses are
+stored beside the events they judged (`build/measurements/CORNER/release_playback.json`, with the SHA-256 digest of
+`em.parquet`), and the playback writes the Liberty and the ALF model again without them. `padrate write` reads the
+record with the rest of the store, once (`store.read`), and leaves out each missed vector with every cycle that holds
+it, and with a missed cycle the pad's `em_max_toggle_rate` group (`frequency.cell_model`,
+`frequency.liberty_groups`). It lists each with the playback's reason in the frequency report and on its output.
+`padrate build` and `padrate em` drop the record when they write the events again, a record of another event table
+stops `padrate write`, and a new release playback first writes every vector again, so that each is judged.
+
 ### Events in blocks, and their cost
 
 Electromigration events go to the workers in blocks of one vector at one temperature, at most 40 events each
