@@ -184,8 +184,10 @@ Findings of the design review of the architecture
        corners of each arc run the whole gmin ladder, and the arc's other points start at the lowest pair that a
        corner completed at, which took the CI sample from 6356 to 2038 CPU s on the same grids. A build of the four
        built cells took 1128 points, 5566 CPU s and 1026 s on 8 workers. The bidirectional pad is not in it: its
-       points take one to two minutes each, and a build with it was stopped. Not built yet: the reuse of 25 C runs
-       for EM, and a release build of all five cells (budget:release_build).
+       points take one to two minutes each, and a build with it was stopped. The release build of all five cells
+       with the refined event grid (``padrate build --workers 6``, commit 5d0b308) took 2 h 41 min on 6 workers and
+       54,362 CPU s, 28,952 grid events among them at 1.58 CPU s an event (budget:release_build,
+       reports/release_typ_1p2V_3p3V_25C.md). Not built yet: the reuse of 25 C runs for EM.
      - reports/kit_median_typ_1p2V_3p3V_25C_full.md gives the points, CPU seconds, wall time and workers of the
        build, read from its store by ``padrate write``.
    * - lesser
@@ -219,8 +221,10 @@ Cases of the second review
        0.1 toggles per ns, where the edge-by-edge rule gives 0.2.
    * - 2
      - The accuracy gates judge only the CI sample, so a full build's other points go unjudged.
-     - Still open on the checks:release_gates row. A release build must run the unseen bench, the kit median and
-       signoff on the full build.
+     - Run at the typical corner: the release check (README, Release check) ran the release playback, the unseen
+       bench, the kit median and signoff on the release build of the corner (reports/release_typ_1p2V_3p3V_25C.md).
+       Its timing meets the gates; its electromigration model misses in five vectors, which are left out with every
+       output cycle. Still open on the checks:release_gates row for that verdict and for the slow and fast corners.
    * - 3
      - The 0.05 mA allowance of the current playback can let a table of zeros pass where the path currents are small.
      - Built. The playback bench judges charge and squared-current integral within 5 percent with no floor on every

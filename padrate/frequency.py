@@ -523,7 +523,8 @@ def cell_model(cell_limits, pins, percent, reference_mhz, release=None):
     for vector in vectors.cell_vectors(cell_limits.cell):
         grid = cell_limits.grids.get(vector.name)
         if grid is None or not grid.complete:
-            left_out.append({"vector": vector.name, "reason": f"missing {grid.missing if grid else 'no events'}"})
+            left_out.append({"vector": vector.name,
+                             "reason": f"missing {grid.missing}" if grid else "no events stored"})
             continue
         if released(release, vector=vector):
             left_out.append({"vector": vector.name, "reason": f"release playback: {released(release, vector=vector)}"})

@@ -42,7 +42,7 @@ cell and stops unless every one reads its own side, and every stored point recor
 netlist with the substrate tie alone).
 
 Its measured effect, on the CI sample and the full build (`padrate build --sample` and `padrate build`, at commit
-0891a17 with the kit's models, and now), on the benchmark (`python3 -m padrate.benchmark`, `reports/benchmark.md`) and by the gate (the signoff bench
+0891a17 with the kit's models, and with the correction the last full build before the refined event grid), on the benchmark (`python3 -m padrate.benchmark`, `reports/benchmark.md`) and by the gate (the signoff bench
 `model_correction`, `reports/model_correction_typ_1p2V_3p3V_25C.md`):
 
 | figure | kit's models | corrected |
@@ -96,8 +96,8 @@ anything is written.
 
 | path | content |
 |---|---|
-| build/measurements/CORNER/ | every timing point and electromigration event with its recipe, gmin pair, attempts, diode models, deck hash and read-back temperature and load (parquet), the full build's probe events of the event grids (`em_probes.parquet`), and the final grids |
-| build/lib/padrate_CORNER.lib | the Liberty library, with em_max_toggle_rate on each output |
+| build/measurements/CORNER/ | every timing point and electromigration event with its recipe, gmin pair, attempts, diode models, deck hash and read-back temperature and load (parquet), the full build's probe events of the event grids (`em_probes.parquet`), the final grids, and the release playback's misses (`release_playback.json`) |
+| build/lib/padrate_CORNER.lib | the Liberty library, with em_max_toggle_rate on each output whose cycle is written |
 | build/alf/padrate_CORNER.alf | the ALF model: currents of every path and pin per event, and the frequency limits of each event and pad cycle |
 | build/reports/CORNER/ | the kit median by arc class (Markdown, CSV and one histogram per class), the findings, the electromigration currents and frequency limits, and the reports of the signoff benches |
 | build/reports/em_limits.md | each path's current limit, its binding cut and the cut's citation |
@@ -132,7 +132,7 @@ The survey counts how often the points of each store given by `--store` still ne
 CI judges the CI sample. Before a release, the same gates judge a full build of the corner, with these commands from
 the project's root:
 
-    padrate build --workers 6                   # the full build: about 4 hours on 7 workers, as measured in part
+    padrate build --workers 6                   # the full build: 2 h 41 min on 6 workers, as measured
     python3 -m padrate.playback --release       # fresh events at points that no probe or grid point saw
     signoff run signoff/padrate.toml --only lock,logic,liberty,arcs,reference,spec
 
@@ -142,14 +142,20 @@ the ALF model on the bounds of the bench `playback` (`build/reports/CORNER/playb
 miss or a failed event. It stores the vectors and cycles that miss beside the build's events
 (`build/measurements/CORNER/release_playback.json`) and writes the Liberty and ALF model again without them: a vector
 leaves the ALF model with its cycle, and a cycle takes its pad's `em_max_toggle_rate` group with it. `padrate write`
-keeps them out until the events are simulated again. signoff then runs every check of the CI configuration on the full library but `rebuilt`,
-which compares the committed Liberty of the CI sample, and `faults`, which CI judges on the sample; its benches unseen,
-playback and model_correction run on the full build, and its last line reads SIGNOFF PARTIAL because of `--only`, so
-each failed item that `signoff/pending` does not hold is a miss. The kit median of the full build is in
+keeps them out until the events are simulated again. signoff then runs every check of the CI configuration on the
+full library but `rebuilt`, which compares the committed Liberty of the CI sample, and `faults`, which CI judges on the
+sample; its benches unseen, playback and model_correction run on the full build. Its last line reads SIGNOFF PARTIAL
+because of `--only` where every failed item stands on `signoff/pending`, and SIGNOFF FAIL where one does not. The kit median of the full build is in
 `build/reports/CORNER/kit_median.md`, and `padrate write` leaves out any arc past its bound and prints it. A miss goes
-on `signoff/pending` by name with its measured error. The release build of the whole corner has not been run to its
-end yet (`em:release_grid`); the check has run on full builds of the 30 mA pad, Out4mA, In and TriOut16mA, and its results are in
-`reports/release_typ_1p2V_3p3V_25C.md`.
+on `signoff/pending` by name with its measured error.
+
+The check ran on the release build of the typical corner (`reports/release_typ_1p2V_3p3V_25C.md`): 28,952 events on
+the refined grids in 2 h 41 min on 6 workers. Its timing meets the project's gates: unseen reads 0.331 of its bound
+and every written arc meets the kit median; signoff's arcs check fails on four slews of the three-state pads, for the
+reason of the `tool:` rows on `signoff/pending`. Its electromigration model does not: the release playback finds five vectors past their bounds,
+each a charge or squared-current integral of a supply whose net flow is small, and leaves them out with every output
+cycle, so the full library holds no `em_max_toggle_rate` group, and signoff on it ends SIGNOFF FAIL. `signoff/pending`
+lists each miss.
 
 ## Electromigration limits
 

@@ -284,16 +284,16 @@ over the seven temperatures against 1,386 on the uniform grid; the falling vecto
 do not meet half the bound on the gate drive's peak, whose midpoint misses by 2.9 times the bound, and vdd's
 squared-current integral misses by 17 times it there at 150 C. Loads above 14 pF need no division.
 
-The release build of the typical corner (`padrate build --workers 7` at commit c3b284c, beside a CI run on two cores)
-ran the probe and kit-point events of every vector, 4,520 at 25 and 150 C, in 885 and 1,304 s of wall time, and
-printed each vector's grid before running the rest:
+The release build of the typical corner (`padrate build --workers 6` at commit 5d0b308, on cores 2 to 7 of the 8-core
+machine; `reports/release_typ_1p2V_3p3V_25C.md`) ran 3,008 probe events and then every grid event of the 18 vectors
+that it keeps, and printed each vector's grid before running the rest:
 
 | vector | slews | loads | events at seven temperatures | uniform grid |
 |---|---|---|---|---|
 | sg13g2_IOPadIn, both pad events | 16 | 8 | 896 each | 1,232 each |
 | sg13g2_IOPadOut4mA, both c2p events | 23 | 8 | 1,288 each | 1,386 each |
 | sg13g2_IOPadOut30mA, both c2p events | 24 | 12 | 2,016 each | 1,386 each |
-| sg13g2_IOPadTriOut16mA, both c2p events | 24 | 17 | 2,856 each | 1,386 each |
+| sg13g2_IOPadTriOut16mA, both c2p events | 20 | 17 | 2,380 each | 1,386 each |
 | sg13g2_IOPadTriOut16mA (01 c2p_en), c2p high and low | 23, 22 | 8, 8 | 1,288 and 1,232 | 1,386 each |
 | sg13g2_IOPadTriOut16mA (10 c2p_en), c2p high and low | 18, 22 | 11, 7 | 1,386 and 1,078 | 1,386 each |
 | sg13g2_IOPadInOut30mA, both c2p events | 22 | 15 | 2,310 each | 1,386 each |
@@ -301,30 +301,29 @@ printed each vector's grid before running the rest:
 | sg13g2_IOPadInOut30mA (10 c2p_en), c2p high and low | 18, 22 | 11, 7 | 1,386 and 1,078 | 1,386 each |
 | sg13g2_IOPadInOut30mA, both pad events | left out | | | 1,232 each |
 
-The 18 vectors that it keeps hold 29,904 events against 24,640 on the uniform grid (27,104 with the bidirectional
-pad's receiver). That receiver's cycle is left out, because its falling pad event at 0.24 ns, 0.192 pF and 150 C
-failed; 51 of its probe and kit-point events failed, at loads of 0.168 to 0.24 pF at 150 C and 0.216 and 0.24 pF at 25
-C. The rest of the build, about 28,400 events, was not run: at the 2.6 events a second that the probes ran at 25 C, and
-1.7 at 150 C beside the CI run, it needs 3.0 to 4.6 hours on 7 workers, so the build was stopped and none of its
-events is stored.
+The 18 vectors hold 28,952 events against 24,640 on the uniform grid (27,104 with the bidirectional pad's receiver).
+That receiver's cycle is left out, because its falling pad event at 0.24 ns, 0.192 pF and 150 C failed; 49 of its
+probe events failed, at loads of 0.168 to 0.24 pF. The build took 9,660 s of wall time and 54,362 CPU s: the grid
+events 45,681 CPU s of event tasks, 1.58 an event and 1.25 times their transients. 4,940 of them, the releases of
+both three-state pads and a few others, are extrapolated from a gmin pair, and 3 failed: sg13g2_IOPadIn's falling pad
+event at 1.2, 1.905 and 2.4 ns, 0.144 pF and -40 C, whose every run ends with the stop rule met while the measured
+window is still open. The same three events completed in a build of sg13g2_IOPadIn alone (`padrate build --cells
+sg13g2_IOPadIn --workers 2`, commit d1645cd), where the run at 1.905 ns took 606 accepted points against 613 in the
+release build: an event is not repeated bit for bit between builds (`em:run_history` on `signoff/pending`). TriOut16mA's
+c2p vectors show it too: the earlier start of the release build (commit c3b284c) divided their last slew interval
+into 7 parts, this build into 3.
 
-Four cells were built in full on their refined grids instead (`padrate build --cells sg13g2_IOPadOut30mA`, `--cells
-sg13g2_IOPadOut4mA sg13g2_IOPadIn` and `--cells sg13g2_IOPadTriOut16mA`, 6 workers each) and judged by the release
-playback (`python3 -m
-padrate.playback --release`: ten points a vector at each of 40, 95 and 131.25 C, off the grid in both axes, drawn
-with a fixed seed, with the last intervals among them; `reports/release_typ_1p2V_3p3V_25C.md`). Their probes gave the
-same grids as in the release build. On the 30 mA pad the worst ratios are 0.59 on peak current, 0.68 on the
-squared-current integral and 0.27 on the frequency limit; on Out4mA 0.31, 0.68 and 0.06; on In's rising pad event
-0.13, 0.38 and 0.06; on TriOut16mA's six vectors 0.83 (the core supply's peak of the enable with c2p high at 0.025
-ns), 0.59 and 0.17. So the refined axes hold the whole bound on those figures, though not everywhere half of it. What misses is vdd's
-net charge on the rising c2p events of both output pads, by 1.64 and 1.72 times the bound at one and two points of 30:
-there the input stage's inflow and outflow nearly cancel, and the net charge changes sign with temperature (Out4mA at
-0.33 ns and 4 pF: -0.84e-15 C at 105 C and +0.94e-15 C at 125 C, against 17e-15 C of charge magnitude), so linear
-interpolation between the specification's temperatures misses 5 percent of it, which has no floor. iovss's net
-charge of TriOut16mA's rising c2p event misses the same way, by 65 times the bound at 0.8475 ns, 9.934 pF and 131.25 C,
-where it is -2.0e-17 C against 3.9e-13 C of charge magnitude. Each stands on `signoff/pending` by name, as does In's
-falling pad event, two of whose events at -40 C have no value because the stop rule closed the run while the measured
-window was still open.
+The release playback of that build (`python3 -m padrate.playback --release`, 510 events of the 17 vectors written, in
+575 s on 6 workers) finds the peaks, the event limits and every cycle's limit within their bounds: 0.814, 0.466 and
+0.056 at worst. It finds five vectors past the bound of a charge or a squared-current integral, always of a supply
+with little net flow: vdd's charge of the rising c2p events of Out4mA and Out30mA (1.72 and 1.34 times the bound),
+iovss's charge of TriOut16mA's rising c2p event (4.72), and vdd's squared-current integral of the bidirectional pad's
+falling c2p event and of its enable with c2p low (2.26 and 7.13, at 9 of 30 points each, where the written integrals
+are 1e-17 to 9e-17 A^2 s). The net charges of the first three change sign with temperature (Out4mA at 0.33 ns and 4
+pF: -0.84e-15 C at 105 C and +0.94e-15 C at 125 C, against 17e-15 C of charge magnitude, in the earlier cell build), so
+linear interpolation between the specification's temperatures misses 5 percent of them, which has no floor. Each
+stands on `signoff/pending` by name, and the playback leaves each out with its cycle (What a miss of the release
+playback leaves out, below), which takes every output cycle out of the full library.
 
 Raising the longest time step of an event from the timing runs' 5 ps would cut its CPU by 2 to 20 times, but moves
 the figures too far: at 10 ps vdd's squared-current integral of a rising Out30mA event at 0.02 ns and 2 pF moves by
@@ -392,7 +391,7 @@ temperatures, events and CPU seconds.
 
 The last full build before the refined grid (`padrate build --workers 6`, with the diode correction) ran every vector of the five cells at the
 kit's first, middle and last slews and loads and at all seven temperatures of the axis: 1260 events in 2813 CPU s of
-transients, of which 1240 completed (`reports/em_currents_typ_1p2V_3p3V_25C_full.md`). 988 completed at the default
+transients, of which 1240 completed (its currents report, which the release build's has since replaced in `reports/em_currents_typ_1p2V_3p3V_25C_full.md`). 988 completed at the default
 gmin. The 252 releases of the three-state and bidirectional pads (c2p_en falling) completed at the pair 1e-9 and 2e-9
 S, because the operating point of their state after the event, with the pad released, fails at the default gmin
 (dynamic gmin stepping fails). The worst charge sum of an event is 0.419 percent of its largest pin charge and the worst
@@ -581,8 +580,8 @@ grid rectangle of every written table, enable and disable arcs included, with a 
 the neighbouring table points where one completes. It prints the worst error over its bound (`worst_ratio`) and the
 count of outputs that do not follow Liberty's function (`function_mismatches`): an output that does not settle to the
 function's value, an enabled pad that does not settle to c2p, or a disabled pad whose current does not fall away.
-signoff runs it on the CI sample (`reports/unseen_typ_1p2V_3p3V_25C.md`). On the store of the full build with the
-diode correction it ran at 360 points of every written arc, sg13g2_IOPadInOut30mA's included, outside signoff, with the
-header and netlist files of a signoff run, the kit's `.spiceinit` in its run folder and the corner's SIGNOFF_ settings in
-the environment (`reports/unseen_typ_1p2V_3p3V_25C_full.md`): worst ratio 0.331 (Out30mA rise_transition at 0.95 ns
+signoff runs it on the CI sample (`reports/unseen_typ_1p2V_3p3V_25C.md`). signoff's run of the release
+check on the release build of the corner (README, Release check) ran it at 360 points of every written arc,
+sg13g2_IOPadInOut30mA's included, and wrote the same report, figure for figure, as an earlier run outside signoff on
+the last full build before the refined event grid (`reports/unseen_typ_1p2V_3p3V_25C_full.md`): worst ratio 0.331 (Out30mA rise_transition at 0.95 ns
 and 4 pF), 0.290 on the bidirectional pad's c2p arc and 0.207 on its enable arc, no function mismatch, no failed point.
