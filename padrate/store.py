@@ -112,12 +112,7 @@ def read(root, corner_name):
     """Every table of a corner's build, read once for padrate write: the timing and capacitance tables, the summary,
     the electromigration events and the release playback's misses (empty before that playback has run)."""
     timing, capacitance, summary = load(root, corner_name)
-    path = folder(root, corner_name) / "em.parquet"
-    if not path.exists():
-        raise FileNotFoundError(f"no stored electromigration events: {path}; run padrate build first")
-    events = read_table(path)
-    same_models(summary, folder(root, corner_name) / "grids.json", [(path, events)])
-    return Stored(timing, capacitance, summary, events, read_release(root, corner_name))
+    return Stored(timing, capacitance, summary, _events(root, corner_name, summary), read_release(root, corner_name))
 
 
 def digest(path):
@@ -158,10 +153,14 @@ def drop_release(root, corner_name):
 def load_em(root, corner_name):
     """The electromigration events of a corner's build, simulated with the diode models and netlist of its timing
     points."""
+    return _events(root, corner_name, read_summary(folder(root, corner_name) / "grids.json"))
+
+
+def _events(root, corner_name, summary):
+    """The stored events, which must hold the diode models and netlist that the build's summary records."""
     path = folder(root, corner_name) / "em.parquet"
     if not path.exists():
         raise FileNotFoundError(f"no stored electromigration events: {path}; run padrate build first")
     events = read_table(path)
-    summary_path = folder(root, corner_name) / "grids.json"
-    same_models(read_summary(summary_path), summary_path, [(path, events)])
+    same_models(summary, folder(root, corner_name) / "grids.json", [(path, events)])
     return events
