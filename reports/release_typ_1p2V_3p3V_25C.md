@@ -25,7 +25,6 @@ parts where it was divided into 7, so they have 20 slews where they had 24. Betw
 code changed only in how the uniform axis is divided (`build.em_axis`), which sets no refined grid; the cause was not
 traced, and the probes' figures are not repeated bit for bit between builds (What misses, below).
 
-
 Each vector's grid starts from the kit's slew and load index of its timing arc. Every interval's midpoint in each axis was simulated at 25 C and at the hottest temperature of the axis (3008 events that are not on a grid, in 4984 CPU seconds), and an interval whose midpoint missed linear interpolation by more than half its bound in any path's or pin's peak, charge or squared-current integral was divided into the fewest parts of equal ratio for which a power law through its ends and midpoint, or the parabola where the midpoint does not lie between the ends, meets half the bound (doc/method.md, The event grid). Both events of an output's cycle share the finer of their two divisions; parts lists the vector's own, interval by interval.
 
 The grids hold 28952 events against 24640 on the uniform grid of ratio 1.4.
