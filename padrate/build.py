@@ -16,7 +16,6 @@ from .arcs import ARCS, CAPACITANCE_PINS, EDGES, sample_arcs
 LEARN_POINTS = 4
 
 
-
 def base_grid(header, arc, sample):
     """The kit's own index of the arc; the sample keeps its first, middle and last points."""
     key = (arc.cell, arc.pin, arc.related, arc.timing_type, "cell_rise")

@@ -65,8 +65,8 @@ def main(argv=None):
                 print(f"left out: {entry['arc']} {entry['table']}, kit median {entry['median_pct']:.1f} %")
             for entry in findings["failed"]:
                 print(f"left out: {entry['arc']}, failed points: {'; '.join(entry['points'])}")
-            for entry in findings["em_frequency"]["left_out"]:
-                print(f"left out of the ALF model: {entry['cell']} {entry['vector']}, {entry['reason']}")
+            for line in library.em_left_out_lines(findings):
+                print(line)
         print(f"wrote {limits.write(arguments.root)}")
     except (kit.KitError, library.LibraryError, tables.TableError, models.ModelError, store.StoreError,
             spec.SpecError, FileNotFoundError) as error:

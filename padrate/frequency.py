@@ -526,8 +526,8 @@ def cell_model(cell_limits, pins, percent, reference_mhz, release=None):
             left_out.append({"vector": vector.name,
                              "reason": f"missing {grid.missing}" if grid else "no events stored"})
             continue
-        if released(release, vector=vector):
-            left_out.append({"vector": vector.name, "reason": f"release playback: {released(release, vector=vector)}"})
+        if reason := released(release, vector=vector):
+            left_out.append({"vector": vector.name, "reason": f"release playback: {reason}"})
             continue
         table = frequency_table(grid, lambda points, vector=vector: cell_limits.event_limit(vector, points), percent)
         errors.append(table.pop("midpoint_error_pct"))
@@ -540,9 +540,8 @@ def cell_model(cell_limits, pins, percent, reference_mhz, release=None):
         if any(grid is None or not grid.complete for grid in grids):
             left_out.append({"vector": cycle_alf_notation(cycle), "reason": "missing an event of the cycle"})
             continue
-        if released(release, cycle=cycle):
-            left_out.append({"vector": cycle_alf_notation(cycle),
-                             "reason": f"release playback: {released(release, cycle=cycle)}"})
+        if reason := released(release, cycle=cycle):
+            left_out.append({"vector": cycle_alf_notation(cycle), "reason": f"release playback: {reason}"})
             continue
         if grids[0].axes != grids[1].axes:
             raise FrequencyError(f"{cell_limits.cell}: the events of {cycle_alf_notation(cycle)} lie on two grids")

@@ -237,6 +237,12 @@ def write(root, corner_name):
     return path, findings
 
 
+def em_left_out_lines(findings):
+    """One line for each vector or cycle that padrate write left out of the ALF model, with its reason."""
+    return [f"left out of the ALF model: {entry['cell']} {entry['vector']}, {entry['reason']}"
+            for entry in findings["em_frequency"]["left_out"]]
+
+
 def electromigration(root, corner_name, library, findings, reports, stored):
     """The output pads' em_max_toggle_rate groups in the library, the corner's ALF model and its short report; the
     vectors and cycles that the release playback found past a bound are left out of both."""

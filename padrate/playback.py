@@ -409,10 +409,7 @@ def release(workers=None):
     stores the vectors and cycles past a bound, and writes the Liberty and ALF model again without them."""
     corner_name = "typ_1p2V_3p3V_25C"
 
-    # an earlier verdict on the same events is dropped first, so that every vector is written and judged again
-    if store.read_release("build", corner_name):
-        store.drop_release("build", corner_name)
-        library_module.write("build", corner_name)
+    judge_anew("build", corner_name)
     library, units, written, stored = written_views(corner_name)
     if stored.get("sample"):
         raise PlaybackError("build/ holds the CI sample; the release check judges a full build (padrate build)")
@@ -448,12 +445,28 @@ def release(workers=None):
     store.write_release("build", corner_name, left_out)
     written_path, findings = library_module.write("build", corner_name)
     print(f"wrote {written_path} and its ALF model", flush=True)
-    for entry in findings["em_frequency"]["left_out"]:
-        print(f"left out of the ALF model: {entry['cell']} {entry['vector']}, {entry['reason']}", flush=True)
+    for line in library_module.em_left_out_lines(findings):
+        print(line, flush=True)
     if left_out:
         print(f"release playback: {len(left_out)} vectors or cycles miss a bound or failed", file=sys.stderr)
         return 1
     return status
+
+
+def judge_anew(root, corner_name):
+    """Drop an earlier verdict of the release playback, whichever event table it judged, and write the views again
+    without it, so that every vector is written and judged again; False where there was none."""
+    if not store.drop_release(root, corner_name):
+        return False
+    library_module.write(root, corner_name)
+    return True
+
+
+def _worst(group):
+    """The row of greatest finite ratio, or the first where none is finite, and its ratio as text."""
+    finite = group[np.isfinite(group["ratio"])]
+    worst = finite.loc[finite["ratio"].idxmax()] if not finite.empty else group.iloc[0]
+    return worst, f"{worst['ratio']:.2f} of the bound" if np.isfinite(worst["ratio"]) else "no value"
 
 
 def release_misses(frame, cycles, failed):
@@ -464,9 +477,7 @@ def release_misses(frame, cycles, failed):
     if not frame.empty:
         past = frame[~(frame["ratio"] <= 1)]
         for vector, group in past.groupby("vector", sort=True):
-            finite = group[np.isfinite(group["ratio"])]
-            worst = finite.loc[finite["ratio"].idxmax()] if not finite.empty else group.iloc[0]
-            value = f"{worst['ratio']:.2f} of the bound" if np.isfinite(worst["ratio"]) else "no value"
+            worst, value = _worst(group)
             left_out[vector] = (f"{len(group)} figures past the bound, the worst {worst['source']} {worst['figure']} at "
                                 f"{value} at slew {worst['slew']:.4g} ns, load {worst['load']:.4g} pF, "
                                 f"{worst['temp']:g} C")
@@ -478,9 +489,7 @@ def release_misses(frame, cycles, failed):
     if not cycles.empty:
         past = cycles[~(cycles["ratio"] <= 1)]
         for (cell, cycle), group in past.groupby(["cell", "cycle"], sort=True):
-            finite = group[np.isfinite(group["ratio"])]
-            worst = finite.loc[finite["ratio"].idxmax()] if not finite.empty else group.iloc[0]
-            value = f"{worst['ratio']:.2f} of the bound" if np.isfinite(worst["ratio"]) else "no value"
+            worst, value = _worst(group)
             left_out[f"{cell} {cycle}"] = (f"{len(group)} points past the bound, the worst limit at {value} at slew "
                                            f"{worst['slew']:.4g} ns, load {worst['load']:.4g} pF, {worst['temp']:g} C")
     return left_out

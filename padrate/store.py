@@ -146,8 +146,13 @@ def read_release(root, corner_name):
 
 
 def drop_release(root, corner_name):
-    """Forget the release playback's verdict, since the event table it judged is being written again."""
-    (folder(root, corner_name) / RELEASE).unlink(missing_ok=True)
+    """Forget the release playback's verdict, since the event table it judged is being written again or judged anew;
+    True where there was one."""
+    path = folder(root, corner_name) / RELEASE
+    if not path.exists():
+        return False
+    path.unlink()
+    return True
 
 
 def load_em(root, corner_name):

@@ -100,8 +100,23 @@ def test_a_garbled_record_stops(copied, text):
 
 def test_writing_the_events_again_drops_the_record(copied):
     store.write_release(copied, CORNER, {RISE: "reason"})
-    store.drop_release(copied, CORNER)
+    assert store.drop_release(copied, CORNER)
     assert store.read_release(copied, CORNER) == {}
+    assert not store.drop_release(copied, CORNER)
+
+
+def test_a_new_release_playback_starts_from_a_stale_record(copied):
+    print("a record of another event table stops padrate write, but the release playback drops it and writes every "
+          "vector again before it judges them")
+    record = store.folder(copied, CORNER) / store.RELEASE
+    record.write_text('{"events_sha256": "' + "0" * 64 + '", "left_out": {"' + RISE + '": "reason"}}')
+    with pytest.raises(store.StoreError, match="another event table"):
+        store.read_release(copied, CORNER)
+    assert playback.judge_anew(copied, CORNER)
+    assert store.read_release(copied, CORNER) == {}
+    model = alf.read(copied / "alf" / f"padrate_{CORNER}.alf")
+    assert "(01 c2p -> 01 pad)" in model.cells[CELL].vectors
+    assert not playback.judge_anew(copied, CORNER)
 
 
 # padrate write leaves them out
