@@ -17,7 +17,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import build, characterize, kit, measure, models, netlist, ngspice, vectors
+from . import build, characterize, kit, measure, models, netlist, ngspice, spec, vectors
 
 ARC = "sg13g2_IOPadOut4mA.c2p.pad"
 CORNER = "typ_1p2V_3p3V_25C"
@@ -969,4 +969,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    # skip the check in the profile child: it starts in the parent's session folder, where spec/ is out of reach, and
+    # reads no specification
+    sys.exit(main() if sys.argv[1:2] == ["--profile-child"] else spec.run(main, "padrate.benchmark"))

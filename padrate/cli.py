@@ -38,6 +38,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     corners = arguments.corner or RELEASE_CORNERS
     try:
+        spec.check()
         for name in corners:
             kit.corner(name)
         if arguments.command == "build":

@@ -480,4 +480,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spec.run(main, "model correction gate"))

@@ -458,4 +458,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spec.run(main, "padrate"))

@@ -548,7 +548,7 @@ def worst_by_kind(frame, cycles):
 
 if __name__ == "__main__":
     try:
-        sys.exit(release() if sys.argv[1:] == ["--release"] else main())
+        sys.exit(spec.run(release if sys.argv[1:] == ["--release"] else main, "playback bench"))
     except (PlaybackError, alf.AlfError, FileNotFoundError, kit.KitError, models.ModelError, store.StoreError,
             unseen.BenchError) as error:
         print(f"playback bench: {error}", file=sys.stderr)

@@ -529,7 +529,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(spec.run(main, "unseen bench"))
     except (BenchError, FileNotFoundError, kit.KitError, models.ModelError, store.StoreError) as error:
         print(f"unseen bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,6 @@ import json
 import math
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -154,8 +153,7 @@ def test_pad_capacitance_against_a_second_ramp(tmp_path):
     done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr[-2000:]
     first, second = map(float, done.stdout.split()[-2:])
-    with open("spec/accuracy.toml", "rb") as handle:
-        limit = tomllib.load(handle)["capacitance"]["second_simulation_pct"]
+    limit = spec.capacitance()["second_simulation_pct"]
     print(f"pad capacitance {first:.5f} pF at 2 ns, {second:.5f} pF at 10 ns")
     assert abs(first - second) / second * 100 <= limit
     assert 0.05 < first < 0.5
