@@ -116,8 +116,8 @@ Findings of the design review of the architecture
        completed at.
        An electromigration event stops when its window closes (``measure.window_closed``, README section
        Electromigration events), tested in ``tests/test_em.py`` and against the whole event in
-       ``tests/test_em_runs.py``; a pin's static level there is its operating point before the edge or in the
-       state after it, at the run's own gmin. The output pin's current is its load capacitor's, since a 0 V source
+       ``tests/test_em_window.py``; a pin's static level there is its operating point before the edge or in the
+       state after it, at the run's own gmin, and each event's figures take both off. The output pin's current is its load capacitor's, since a 0 V source
        in series with the load stalled every rising input-stage event at the slowest slew.
      - tests/test_ngspice.py::test_count_limit, test_collapse_before_the_count_limit,
        test_collapse_just_below_min_step, test_stop_above and test_stop_below. The completion report
@@ -374,3 +374,65 @@ which are not built yet.
        the tie alone, and no deck or bench ties sub! itself.
      - tests/test_netlist.py::test_each_session_reads_its_side_by_device (six diodes of Out4mA on each side, and each
        netlist refused on the other side) and test_one_substrate_source_in_every_deck.
+
+Findings of the review of the event rule
+----------------------------------------
+
+The first release build of the typical corner missed the release playback on five vectors. Probes of those points
+found a window that closed before the bidirectional pad's receiver switched, net charges that cross zero smoothly, and
+static current integrated with the event. The event rule now takes each pin's static currents off, keeps the window
+open until every output has settled and no current rises, and cuts every run where its stop rule fired. What is left
+out of the views on a miss follows with the next full build. A later review read that plan and reported two serious
+faults and three minor ones, all of which held on reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 37 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - One failed event (the falling input pad event at 613 accepted points, one of about 1,600 of its vector) still
+       leaves out the whole vector with its event limit, its cycle limit and the pad's Liberty group, and a tail fit
+       that reaches across a peak was a new way to fail.
+     - serious
+     - A fit that would reach across a peak now means that the window is still open, so the run goes on until its
+       point limit (``measure.past_last_peak``, used by ``measure.window_closed`` and ``measure.exponential_tail``).
+       Leaving out a failed inner index of a vector's axes, in place of the vector, is not built yet
+       (``em_release:`` rows of ``signoff/pending``).
+     - tests/test_em.py (test_past_the_last_peak, a current just inside and just past the rise share,
+       test_rc_event_with_a_rising_supply_at_its_end_stays_open); the failed inner and end points with the next full
+       build.
+   * - 2
+     - The history test passes whatever the code does when nothing in the block stalls or falls back, and the 606
+       and 613 point runs cannot be replayed, since the store keeps no session history.
+     - serious
+     - The cause is a race: the stop rule fires in ngspice's thread while the main thread polls before ``bg_halt``,
+       so further points entered the figures. Every run's vectors are now cut at the point where its stop rule fired
+       (``ngspice.Session.transient``), timing runs too, and the stored count is that point's.
+     - tests/test_em_repeat.py::test_event_is_repeated_bit_for_bit (the falling input pad event at 1.905 ns, 0.144
+       pF and -40 C and a rising Out30mA event at 0.33 ns, 4 pF and 85 C, alone and after other events of their
+       vectors, at the poll's normal rate and slowed tenfold: the same count and bit-equal figures).
+   * - 3
+     - The whole-event comparison held vdd's -0.09 fC net charge of Out4mA at 115 C to 0.5 percent of itself, while
+       two runs that end at different times differ by the static current times the difference.
+     - minor
+     - Both runs take the same static currents off, and net charges are held to 0.5 percent of their pin's charge
+       magnitude.
+     - tests/test_em_window.py::test_window_against_the_whole_event (a fixed list of eleven events) and
+       test_longer_window_moves_the_figures_by_less_than_their_bound.
+   * - 4
+     - A cycle limit left out keeps the EM leg of its pad's max_capacitance, which comes from that limit.
+     - minor
+     - Not built yet: the electromigration leg of max_capacitance is not written (``max_capacitance:em``).
+     - A test with a left-out cycle whose EM leg binds and one whose slew leg binds, with that leg.
+   * - 5
+     - The plan said that peak, magnitude and RMS are what a current flowing both ways is held to, while supply paths
+       are held to average current and the limits add the net charge that the model leaves out.
+     - minor
+     - Not built yet: net charges whose table holds both signs are still written (``em_release:`` rows of
+       ``signoff/pending``).
+     - The ALF comment, read back in a test, with that rule.

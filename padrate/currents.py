@@ -144,6 +144,35 @@ def spread_rows(rows):
     return pd.concat(kept) if kept else rows
 
 
+def _span(values):
+    low, high = values.min() * 1e9 + 0.0, values.max() * 1e9 + 0.0
+    return f"{low:.4g}" if high - low <= 1e-6 * max(abs(low), abs(high), 1e-30) else f"{low:.4g} to {high:.4g}"
+
+
+def static_lines(frame, model_range):
+    """Each pin's static currents before and after the event, which every event's figures have taken off, by vector
+    and temperature, with their range over the vector's completed events."""
+    done = frame[frame["method"] != "failed"] if len(frame) else frame
+    columns = [column for column in done.columns if column.endswith(".static_before")]
+    if done.empty or not columns:
+        return []
+    lines = ["", "## Static currents", "",
+             "Each pin's static current into the cell in the state before the event (the run's operating point) and "
+             "in the state after it (an operating point with the inputs at their final levels), in nA. An event's "
+             "charge, charge as magnitude and squared-current integral take the first off up to the input's 50 "
+             "percent crossing and the second from there on (doc/method.md, Electromigration events). A range spans "
+             "the vector's completed events at that temperature, whose raised-gmin pairs are extrapolated to zero "
+             "gmin.", "", "| vector | temperature (C) | pin | before (nA) | after (nA) |", "|---|---|---|---|---|"]
+    for (name, temp), group in done.groupby(["vector", "temp"], sort=False):
+        for column in columns:
+            pin = column.split(".")[0]
+            before, after = group[column].dropna(), group[f"{pin}.static_after"].dropna()
+            if before.empty or after.empty:
+                continue
+            lines.append(f"| {name} | {_temp(temp, model_range)} | {pin} | {_span(before)} | {_span(after)} |")
+    return lines
+
+
 def _sides(vector):
     return "".join(f", {pin} {level}" for pin, level in vector.sides)
 
@@ -226,6 +255,8 @@ def report(frame, corner_name, summary, tables_at=None, spread=False):
             text = f"{values.iloc[0]:.4f}" if values.max() - values.min() <= 1e-9 else \
                 f"{values.min():.4f} to {values.max():.4f}"
             lines.append(f"| `{vectors.vector_named(name).notation}` {name} | {_temp(temp, model_range)} | {text} |")
+
+    lines += static_lines(frame, model_range)
 
     pins = pin_rows(frame, frequency)
     if pins.empty:

@@ -103,10 +103,10 @@ def peak(current):
     return float(current[np.argmax(np.abs(current))])
 
 
-# Share of the output pin's present current up to which another pin's current counts as the displacement current of
-# the pad's own capacitance to that pin's rail, which moves with the pad until it settles. On Out4mA at 3 pF the
-# iovdd pin carries 4 percent of the falling pad's current at the window's end (0.02 ns, alternate recipe at 1e-8 S).
-DISPLACED_SHARE = 0.15
+# Factor on the displacement current of the output's own capacitance to a pin's rail up to which that pin's present
+# current counts as displacement, which moves with the output until it settles. The own capacitance is the
+# small-signal one at the final rail, and the output is within its window share of that rail when this applies.
+DISPLACED_MARGIN = 2.0
 
 
 def decayed(value, start, peak_value, change_peak, after=None):
@@ -121,49 +121,91 @@ def decayed(value, start, peak_value, change_peak, after=None):
         (after is not None and abs(value - after) <= limit)
 
 
-def window_closed(output, final, swing, share, currents, starts, peaks, change_peaks, output_pin, carrying,
-                  afters=None):
-    """Whether an event's window may end: the output within share of its final rail; every pin but the output
-    and the carrying supply decayed to its static level, or carrying no more than DISPLACED_SHARE of the output's
-    present current, as the other rail's share of the pad's own capacitance does while the pad settles; and the
-    carrying supply's current within CARRY_MATCH of the output's peak from the output's. currents, starts, peaks
-    and change_peaks hold each pin's present and first values and its greatest magnitudes so far, of itself and
-    of its change from the first value; afters, where given, each pin's static current in the state after the
-    event."""
-    if abs(output - final) > share * swing:
+# Share of its last value by which a current may have stood below it since the start of its tail's fit. A current
+# that fell further and came back is rising again, and a fit there would reach back across its peak.
+RISE_SHARE = 0.01
+
+
+def static_level(time, before, after, middle):
+    """Each point's static current of a pin: its value in the state before the event up to middle, the input's 50
+    percent crossing, and its value in the state after the event from there on."""
+    return np.where(np.asarray(time, dtype=float) < middle, before, after)
+
+
+def past_last_peak(current):
+    """Whether a current, its static level taken off, decays at its end: the exponential tail's fit, from the
+    latest point at twice its last magnitude, spans a stretch on which the magnitude never fell below the last one
+    (by more than RISE_SHARE). A current that never stood at twice its last magnitude has no such stretch."""
+    magnitude = np.abs(np.asarray(current, dtype=float))
+    last = magnitude[-1]
+    earlier = np.nonzero(magnitude[:-1] >= 2 * last)[0]
+    if earlier.size == 0:
         return False
-    afters = afters or {}
-    out = abs(currents[output_pin] - starts[output_pin])
+    return bool(magnitude[earlier[-1]:].min() >= (1 - RISE_SHARE) * last)
+
+
+def window_closed(outputs, share, currents, starts, peaks, change_peaks, output_pin, carrying, afters, history,
+                  displaced=None):
+    """Whether an event's window may end.
+
+    outputs holds each output's present voltage, final rail and swing by name; every one must be within share of
+    its swing from its rail. currents, starts, peaks and change_peaks hold each pin's present and first values and
+    its greatest magnitudes so far, of itself and of its change from the first value; afters each pin's static
+    current in the state after the event; history each pin's current so far with its static level taken off, whose
+    last value is the pin's own present current. A pin that has not decayed to a static level must be past its last
+    peak (past_last_peak), and then: a pin but the output and the carrying supply may carry no more than
+    DISPLACED_MARGIN times its displacement current, its share in displaced of the output's present current (the
+    output's own capacitance to that pin's rail over the load); the carrying supply's current must be within
+    CARRY_MATCH of the output's peak from the output's; and with no carrying supply the output must have
+    decayed."""
+    for voltage, final, swing in outputs.values():
+        if abs(voltage - final) > share * swing:
+            return False
+    out = abs(history[output_pin][-1])
     for pin, value in currents.items():
-        if pin in (output_pin, carrying):
+        if decayed(value, starts[pin], peaks[pin], change_peaks[pin], afters.get(pin)):
             continue
-        if not decayed(value, starts[pin], peaks[pin], change_peaks[pin], afters.get(pin)) and \
-                abs(value - starts[pin]) > DISPLACED_SHARE * out:
+        if pin not in (output_pin, carrying) and \
+                abs(history[pin][-1]) > DISPLACED_MARGIN * (displaced or {}).get(pin, 0.0) * out:
+            return False
+        if carrying is None and pin == output_pin:
+            return False
+        if not past_last_peak(history[pin]):
             return False
     if carrying is None:
-        return decayed(currents[output_pin], starts[output_pin], peaks[output_pin], change_peaks[output_pin],
-                       afters.get(output_pin))
-    supply = abs(currents[carrying] - starts[carrying])
-    return abs(supply - out) <= CARRY_MATCH * abs(change_peaks[output_pin])
+        return True
+    return abs(abs(history[carrying][-1]) - out) <= CARRY_MATCH * abs(change_peaks[output_pin])
 
 
-def check_window(time, currents, output, final, swing, share, output_pin, carrying, afters=None):
-    """Raise unless an event's waveforms end with its window closed, as the run's stop rule requires."""
-    time, output = _waveform(time, output)
+def subtracted(time, currents, befores, afters, middle):
+    """Each pin's current with its static level taken off (static_level), point by point."""
+    return {pin: np.asarray(current, dtype=float) - static_level(time, befores[pin], afters[pin], middle)
+            for pin, current in currents.items()}
+
+
+def check_window(time, currents, outputs, share, output_pin, carrying, afters, middle, displaced=None):
+    """Raise unless an event's waveforms end with its window closed, as the run's stop rule requires. outputs holds
+    each output's waveform, final rail and swing by name."""
+    time = _waveform(time, time)[0]
     values = {pin: _waveform(time, current)[1] for pin, current in currents.items()}
+    levels = {name: (float(_waveform(time, voltage)[1][-1]), final, swing)
+              for name, (voltage, final, swing) in outputs.items()}
     starts = {pin: float(value[0]) for pin, value in values.items()}
     peaks = {pin: peak(value) for pin, value in values.items()}
     change_peaks = {pin: peak(value - starts[pin]) for pin, value in values.items()}
     present = {pin: float(value[-1]) for pin, value in values.items()}
-    if not window_closed(float(output[-1]), final, swing, share, present, starts, peaks, change_peaks, output_pin,
-                         carrying, afters):
+    history = subtracted(time, values, starts, afters, middle)
+    if not window_closed(levels, share, present, starts, peaks, change_peaks, output_pin, carrying, afters, history,
+                         displaced):
         raise MeasureError(f"the event's window is still open at {time[-1]:.4g} s")
 
 
 def exponential_tail(time, current):
-    """The squared-current integral beyond the window's end of a current that decays exponentially there.
+    """The squared-current integral beyond the window's end of a current that decays exponentially there, its
+    static level taken off.
 
-    The time constant comes from the last point and the latest earlier point whose magnitude is twice the last's.
+    The time constant comes from the last point and the latest earlier point whose magnitude is twice the last's,
+    which must lie past the current's last peak (past_last_peak).
     """
     time, current = _waveform(time, current)
     last = abs(current[-1])
@@ -172,6 +214,8 @@ def exponential_tail(time, current):
     earlier = np.nonzero(np.abs(current[:-1]) >= 2 * last)[0]
     if earlier.size == 0:
         raise MeasureError("the current never stood at twice its last value, so no decay can be fitted")
+    if not past_last_peak(current):
+        raise MeasureError("the current rises again at the window's end, so its tail's fit would reach across a peak")
     index = earlier[-1]
     tau = (time[-1] - time[index]) / np.log(abs(current[index]) / last)
     if not np.isfinite(tau) or tau <= 0:
@@ -179,27 +223,46 @@ def exponential_tail(time, current):
     return float(last * last * tau / 2), float(tau)
 
 
-def event(time, currents, output, final, external, output_pin, carrying, own=None, afters=None):
+def _split(time, current, before, after, middle):
+    """The time and the current with its static level taken off, the step between the two states put at middle as
+    two points of one time, so that each state's level is taken off exactly up to middle and from it."""
+    index = int(np.searchsorted(time, middle))
+    if not 0 < index < len(time):
+        return time, current - static_level(time, before, after, middle)
+    level = float(np.interp(middle, time, current))
+    moments = np.concatenate((time[:index], [middle, middle], time[index:]))
+    values = np.concatenate((current[:index] - before, [level - before, level - after], current[index:] - after))
+    return moments, values
+
+
+def event(time, currents, output, final, external, output_pin, carrying, own, befores, afters, middle):
     """Peak, signed charge, charge as a magnitude and squared-current integral of each pin's current into the
-    cell over an event's window, in A, C and A^2 s.
+    cell over an event's window, in A, C and A^2 s, each but the peak with the pin's static current taken off: the
+    state before the event's (befores) up to middle, the input's 50 percent crossing, and the state after's
+    (afters) from there on.
 
     The charge still to move at the window's end is added, the output's remaining distance to its rail times: the
     external load, out of the output pin; the output's own capacitance to each other pin's rail (own, by pin, in
     F), out of that pin; and the load with the own capacitance to every rail but the carrying supply's, in from
     the carrying supply. The squared-current integrals of the output, the carrying supply and every pin not yet at
     its static level get the tail of an exponential fitted to the window's end. The added parts are returned with
-    each pin. afters, where given, holds each pin's static current in the state after the event (decayed).
+    each pin.
     """
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float)
     _waveform(time, output)
     if output_pin not in currents or (carrying is not None and carrying not in currents):
         raise MeasureError(f"the currents lack {output_pin if output_pin not in currents else carrying}")
+    missing = [pin for pin in currents if pin not in befores or pin not in afters]
+    if missing:
+        raise MeasureError(f"no static current of {', '.join(missing)}")
     figures = {}
     for pin, current in currents.items():
         t, i = _waveform(time, current)
-        figures[pin] = {"peak": peak(i), "charge": float(np.trapezoid(i, t)),
-                        "abs_charge": float(np.trapezoid(np.abs(i), t)), "sq": float(np.trapezoid(i * i, t)),
+        moments, own_part = _split(t, i, befores[pin], afters[pin], middle)
+        figures[pin] = {"peak": peak(i), "charge": float(np.trapezoid(own_part, moments)),
+                        "abs_charge": float(np.trapezoid(np.abs(own_part), moments)),
+                        "sq": float(np.trapezoid(own_part * own_part, moments)),
                         "added_charge": 0.0, "added_sq": 0.0}
 
     # an event that moves no load between rails, such as a release, has nothing still to move
@@ -217,12 +280,13 @@ def event(time, currents, output, final, external, output_pin, carrying, own=Non
     added[carrying] = (external + sum(own.values()) - own.get(carrying, 0.0)) * distance
     for pin, charge in added.items():
         value = np.asarray(currents[pin], dtype=float)
+        rest = value - static_level(time, befores[pin], afters[pin], middle)
         if pin in (output_pin, carrying):
-            sq = exponential_tail(time, value)[0] if charge else 0.0
-        elif decayed(float(value[-1]), float(value[0]), peak(value), peak(value - value[0]), (afters or {}).get(pin)):
+            sq = exponential_tail(time, rest)[0] if charge else 0.0
+        elif decayed(float(value[-1]), float(value[0]), peak(value), peak(value - value[0]), afters[pin]):
             sq = 0.0
         else:
-            sq = exponential_tail(time, value - value[0])[0]
+            sq = exponential_tail(time, rest)[0]
         item = figures[pin]
         item.update(charge=item["charge"] + charge, abs_charge=item["abs_charge"] + abs(charge), sq=item["sq"] + sq,
                     added_charge=charge, added_sq=sq)

@@ -47,6 +47,10 @@ HANG_CPU = 60
 # Polls after a halt request within which a hung run must end; past them the session cannot go on
 HALT_POLLS = 20_000
 
+# Seconds between the main thread's looks at a running transient. ngspice's thread goes on accepting points until
+# the halt arrives, so every run is cut where its stop rule fired (Session.transient).
+POLL_SECONDS = 0.0005
+
 
 class NgspiceError(Exception):
     pass
@@ -128,23 +132,38 @@ class Stop:
 class EventStop:
     """Ends an electromigration event once its window closes (measure.window_closed), after a time.
 
-    vectors maps each pin to the ngspice vector of its current into the cell, taken with the sign of sign, and
-    output names the vector of the output's voltage. The first values, the operating point's, are kept so that a
-    pin's static current is not taken for an event that has not decayed; afters, where given, holds each pin's static
-    current in the state after the event, with the same sign as the currents.
+    vectors maps each pin to the ngspice vector of its current into the cell, taken with the sign of sign; outputs
+    maps each output's voltage vector to its final rail and swing, the event's own output first. Each pin's current
+    is kept with its static current taken off (measure.static_level): its first value, the operating point's, up to
+    middle, the input's 50 percent crossing, and from there on its value in afters, the state after the event.
+    displaced holds each pin's displacement current as a share of the output's (measure.window_closed).
     """
 
-    def __init__(self, after, output, final, swing, share, vectors, output_pin, carrying, sign=-1.0, afters=None):
-        self.after, self.output, self.final, self.swing, self.share = after, output, final, swing, share
-        self.afters = afters
+    def __init__(self, after, outputs, share, vectors, output_pin, carrying, middle, afters, displaced=None,
+                 sign=-1.0, capacity=1024):
+        self.after, self.outputs, self.share, self.middle = after, dict(outputs), share, middle
+        self.afters, self.displaced = dict(afters), displaced
         self.vectors, self.output_pin, self.carrying, self.sign = dict(vectors), output_pin, carrying, sign
         self.peaks = {pin: 0.0 for pin in self.vectors}
         self.change_peaks = {pin: 0.0 for pin in self.vectors}
         self.starts = None
-        self.names = (output, *self.vectors.values())
+        self.count = 0
+        self.history = {pin: np.empty(capacity) for pin in self.vectors}
+        self.names = (*self.outputs, *self.vectors.values())
+
+    def _keep(self, now, present):
+        """Append each pin's present current, its static level taken off, doubling the arrays when full."""
+        if self.count == len(next(iter(self.history.values()))):
+            self.history = {pin: np.concatenate((values, np.empty(len(values))))
+                            for pin, values in self.history.items()}
+        for pin, value in present.items():
+            static = self.starts[pin] if now < self.middle else self.afters[pin]
+            self.history[pin][self.count] = value - static
+        self.count += 1
 
     def met(self, now, values):
-        voltage, *currents = values
+        voltages = dict(zip(self.outputs, values))
+        currents = values[len(self.outputs):]
         present = {pin: self.sign * value for pin, value in zip(self.vectors, currents)}
         if self.starts is None:
             self.starts = dict(present)
@@ -153,16 +172,20 @@ class EventStop:
                 self.peaks[pin] = value
             if abs(value - self.starts[pin]) > abs(self.change_peaks[pin]):
                 self.change_peaks[pin] = value - self.starts[pin]
+        self._keep(now, present)
         if now < self.after:
             return False
-        return measure.window_closed(voltage, self.final, self.swing, self.share, present, self.starts, self.peaks,
-                                     self.change_peaks, self.output_pin, self.carrying, self.afters)
+        levels = {name: (voltages[name], *rail) for name, rail in self.outputs.items()}
+        return measure.window_closed(levels, self.share, present, self.starts, self.peaks, self.change_peaks,
+                                     self.output_pin, self.carrying, self.afters,
+                                     {pin: values[:self.count] for pin, values in self.history.items()},
+                                     self.displaced)
 
 
 @dataclass
 class Run:
     status: str                      # settled, ended, stalled, hung, aborted
-    points: int
+    points: int                      # accepted points, up to the one where the stop rule fired
     vectors: dict = field(default_factory=dict)
     log: list = field(default_factory=list)
     cpu: float = 0.0
@@ -192,6 +215,7 @@ class Session:
         self.count = 0
         self.stop = None
         self.stopped = self.stalled = False
+        self.fired = None
         self.now = 0.0
         self.recent = collections.deque(maxlen=STALL_POINTS)
         self.watching = False
@@ -259,6 +283,8 @@ class Session:
         if self.stop is not None and not self.stopped:
             values = [data.vecsa[index].contents.creal for index in self._index[1:]]
             self.stopped = self.stop.met(now, values if hasattr(self.stop, "names") else values[0])
+            if self.stopped:
+                self.fired = self.count
         return 0
 
     # commands
@@ -379,6 +405,7 @@ class Session:
 
         limit = limit or POINT_LIMIT
         self.count, self.stop, self.stopped, self.stalled, self._index = 0, stop, False, False, None
+        self.fired = None
         self.watching = True
         self.missing = None
         self.now = -1.0
@@ -403,7 +430,7 @@ class Session:
                 if polls > HALT_POLLS:
                     raise SessionHung(f"a {recipe} run at gmin {gmin or 0:g} accepted no point for {HANG_CPU} CPU s "
                                       f"after {self.count} points and did not end on a halt", f"{recipe}@{gmin or 0:g}")
-            time.sleep(0.0005)
+            time.sleep(POLL_SECONDS)
         cpu = self.clock() - start
 
         log = self.output[mark:]
@@ -414,9 +441,13 @@ class Session:
             aborted = any("aborted" in line or "too small" in line or "rror" in line for line in log)
             halted = "aborted" if aborted else ("settled" if self.stopped else "ended")
         self.watching = False
-        run = Run(halted, self.count, log=log, cpu=cpu)
+
+        # keep the points up to the one where the stop rule fired; those the thread accepted before the halt
+        # reached it vary with the host's threads
+        points = self.fired if self.stopped else self.count
+        run = Run(halted, points, log=log, cpu=cpu)
         if self.count:
-            run.vectors = {name: self.vector(name) for name in ("time", *vectors)}
+            run.vectors = {name: self.vector(name)[:points] for name in ("time", *vectors)}
             run.readback = {name: self.read(name) for name in readback}
         self.stop = None
 

@@ -201,6 +201,17 @@ def _session_checks(folder):
         ends = (float(times[0]), float(times[-1])) if times is not None else (None, None)
         report[name] = {"status": run.status, "points": run.points, "first": ends[0], "last": ends[1]}
 
+    # a stop rule that fires while the main thread sleeps 50 ms between looks: ngspice accepts points until the halt
+    poll, ngspice.POLL_SECONDS = ngspice.POLL_SECONDS, 0.05
+    try:
+        run = session.transient(1e-12, 1e-8, "fast", stop=ngspice.Stop("out", 0.0, above=0.5), vectors=("out",))
+    finally:
+        ngspice.POLL_SECONDS = poll
+    out = run.vectors["out"]
+    report["cut"] = {"status": run.status, "points": run.points, "accepted": session.count,
+                     "length": len(run.vectors["time"]), "lengths": len(out), "last": float(out[-1]),
+                     "before": float(out[-2])}
+
     # stop on a vector the circuit lacks
     try:
         run = session.transient(1e-11, 1e-9, "fast", stop=ngspice.Stop("nosuch", 0.0, above=0.0))
@@ -333,6 +344,15 @@ def test_collapse_before_the_count_limit(session_report):
     assert run["status"] == "stalled"
     assert ngspice.STALL_POINTS <= run["points"] < LIMIT // 2
     assert run["last"] < 2 * ngspice.STALL_POINTS * ngspice.MIN_STEP / 1000
+
+
+def test_run_cut_where_its_stop_rule_fired(session_report):
+    run = session_report["cut"]
+    print(f"stop at 0.5 V with a slow poll: {run['status']}, cut at {run['points']} of {run['accepted']} accepted "
+          f"points, last {run['last']:.4f} V after {run['before']:.4f} V")
+    assert run["status"] == "settled"
+    assert run["length"] == run["lengths"] == run["points"] <= run["accepted"]
+    assert run["before"] < 0.5 <= run["last"]
 
 
 def test_full_run_after_halted_runs(session_report):

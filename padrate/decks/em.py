@@ -58,6 +58,29 @@ def final_level(vector, corner):
     return high if vector.out in (vectors.RISE, "Z1", "1Z") else 0.0
 
 
+def outputs(vector, corner):
+    """The final rail and swing of each output of the event's cell by its voltage vector, the event's own output
+    first. The bidirectional pad's p2c follows the pad through the receiver, so its window waits for p2c too."""
+    rails = {vector.pin: (final_level(vector, corner), arcs.swing(vector.pin, corner))}
+    receiver = any(arc.cell == vector.cell and arc.pin == "p2c" for arc in arcs.ARCS)
+    if vector.pin == "pad" and receiver:
+        high = final_level(vector, corner) > 0
+        rails["p2c"] = (arcs.swing("p2c", corner) if high else 0.0, arcs.swing("p2c", corner))
+    return rails
+
+
+def middle(slew):
+    """The time of the input ramp's 50 percent crossing for a slew in ns, at which the static currents of the states
+    before and after the event change over."""
+    return arcs.EDGE_START + 0.5 * slew * 1e-9 / 0.8
+
+
+def displaced(own, external):
+    """Each pin's displacement current while the output settles, as a share of the output pin's: the output's own
+    capacitance to that pin's rail over the external load, both in the same unit."""
+    return {pin: abs(value) / external for pin, value in (own or {}).items() if pin != "total"} if external > 0 else {}
+
+
 def carrying(vector):
     """The supply that carries the load's current on an edge between rails, else None."""
     if vector.out in ("0Z", "1Z"):
@@ -76,7 +99,8 @@ def hold_rail(vector, corner):
 def deck(vector, corner, ports, temp, models, netlist):
     hold = hold_rail(vector, corner) is not None
     return render("em.sp.j2", vector=vector.notation, cell=vector.cell, related=vector.related, pin=vector.pin,
-                  corner=corner, temp=temp, models=models, netlist=netlist,
+                  watched=[name for name in outputs(vector, corner) if name != vector.pin], corner=corner, temp=temp,
+                  models=models, netlist=netlist,
                   input_swing=arcs.swing(vector.input_swing_pin(), corner), sides=[pin for pin, _ in vector.sides],
                   hold=arcs.HOLD_OHMS if hold else None, hold_open=HOLD_OPEN, ports=ports,
                   sources=sorted(set(sources(vector).values()) - {LOAD}))
@@ -86,7 +110,7 @@ def run(worker, vector, slew, external, temp, recipe, gmin, own=None):
     """One transient of one event: each pin's figures, or None and the reason in the attempt. external is in pF,
     and own, where given, holds the parts of the output's own capacitance at its final rail by pin, in pF
     (own_capacitance.run). The figures hold the temperature and load capacitor that the run read back."""
-    result, attempt, branches, afters = simulate(worker, vector, slew, external, temp, recipe, gmin)
+    result, attempt, branches, afters = simulate(worker, vector, slew, external, temp, recipe, gmin, own)
     if result is None:
         return None, attempt
     if result.status != "settled":
@@ -94,8 +118,8 @@ def run(worker, vector, slew, external, temp, recipe, gmin, own=None):
     try:
         read = read_back(result.readback, temp, external)
         parts = {pin: value * 1e-12 for pin, value in (own or {}).items() if pin != "total"}
-        values = figures(result.vectors, branches, vector, final_level(vector, worker.corner), external * 1e-12,
-                         worker.corner, parts, afters)
+        values = figures(result.vectors, branches, vector, external * 1e-12, worker.corner, parts, afters,
+                         middle(slew))
     except (measure.MeasureError, ngspice.NgspiceError) as error:
         attempt["error"] = str(error)
         return None, attempt
@@ -125,7 +149,7 @@ def read_back(values, temp, external):
     return {"temp_read": read_temp, "load_read": read_load}
 
 
-def simulate(worker, vector, slew, external, temp, recipe, gmin):
+def simulate(worker, vector, slew, external, temp, recipe, gmin, own=None):
     """The transient of one event up to its window's close, with the ngspice vector of each pin's current and each
     pin's static current after the event; a run whose after state fails gives None in place of the transient.
 
@@ -162,11 +186,11 @@ def simulate(worker, vector, slew, external, temp, recipe, gmin):
         session.command(f"alter @vholdgate[pwl] = [ 0 1 {HOLD_OPEN:g} 1 {HOLD_OPEN * 1.5:g} 0 ]")
 
     # stop once the event's window closes
-    final, swing = final_level(vector, corner), arcs.swing(vector.pin, corner)
-    stop = ngspice.EventStop(end, vector.pin, final, swing, WINDOW_SHARE, branches, vector.pin, carrying(vector),
-                             afters=afters)
+    rails = outputs(vector, corner)
+    stop = ngspice.EventStop(end, rails, WINDOW_SHARE, branches, vector.pin, carrying(vector), middle(slew), afters,
+                             displaced(own, external))
     result = session.transient(arcs.TIME_STEP, end + EVENT_WINDOW, recipe, gmin, stop,
-                               vectors=(vector.pin, *branches.values()), limit=POINT_LIMIT,
+                               vectors=(*rails, *branches.values()), limit=POINT_LIMIT,
                                readback=tuple(READ_BACK.values()))
     attempt.update(status=result.status, points=result.points, cpu=result.cpu)
     return result, attempt, branches, afters
@@ -191,21 +215,28 @@ def after_state(session, vector, branches, level, held, recipe, gmin):
     return {pin: -values[name] if name in values else 0.0 for pin, name in branches.items()}
 
 
-def figures(waveforms, branches, vector, final, external, corner, own=None, afters=None):
+def figures(waveforms, branches, vector, external, corner, own, afters, middle):
     """The event's figures by pin from the run's vectors, external and own in F (measure.event), afters each
-    pin's static current after the event."""
+    pin's static current after the event and middle the input's 50 percent crossing. Each pin's static currents
+    before and after the event are stored with its figures."""
     time = waveforms["time"]
     output = waveforms[vector.pin]
     currents = {pin: -np.asarray(waveforms[name], dtype=float) for pin, name in branches.items()}
-    measure.check_window(time, currents, output, final, arcs.swing(vector.pin, corner), WINDOW_SHARE, vector.pin,
-                         carrying(vector), afters)
-    by_pin = measure.event(time, currents, output, final, external, vector.pin, carrying(vector), own, afters)
+    befores = {pin: float(current[0]) for pin, current in currents.items()}
+    rails = outputs(vector, corner)
+    measure.check_window(time, currents, {name: (waveforms[name], *rail) for name, rail in rails.items()},
+                         WINDOW_SHARE, vector.pin, carrying(vector), afters, middle, displaced(own, external))
+    final = rails[vector.pin][0]
+    by_pin = measure.event(time, currents, output, final, external, vector.pin, carrying(vector), own, befores, afters,
+                           middle)
     values = {"window_ns": (float(time[-1]) - arcs.EDGE_START) * 1e9, "output_end": float(output[-1]),
               "window_charge": float(np.trapezoid(currents[vector.pin], time)),
               "moved_charge": -external * (float(output[-1]) - float(output[0]))}
     for pin, item in by_pin.items():
         for name, value in item.items():
             values[f"{pin}.{name}"] = value
+        values[f"{pin}.static_before"] = befores[pin]
+        values[f"{pin}.static_after"] = afters[pin]
     # the output and the carrying supply hold the remainder of the load's charge; another pin's remainder is its part
     # of the output's own capacitance times the output's distance to its rail
     reason = over_added_share(values, vector)

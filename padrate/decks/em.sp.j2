@@ -25,5 +25,5 @@ vhold holdrail 0 0
 vholdgate holdgate 0 pwl(0 1 {{ hold_open }} 1 {{ hold_open * 1.5 }} 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron={{ hold }} roff=1e15
 {% endif %}
-.save v({{ pin }}) @cload[i] {% for name in sources %}i({{ name }}) {% endfor %}
+.save v({{ pin }}) {% for name in watched %}v({{ name }}) {% endfor %}@cload[i] {% for name in sources %}i({{ name }}) {% endfor %}
 .end

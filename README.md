@@ -54,7 +54,7 @@ Its measured effect, on the CI sample and the full build (`padrate build --sampl
 | full build: timing points, CPU s | 1804 points, 17196 CPU s | 1804 points, 3211 CPU s, every one at the default gmin |
 | full build: electromigration events completed, CPU s of their transients | 256 of 360 at 25 and 85 C, 24514 CPU s | 1240 of 1260 at all seven temperatures, 2813 CPU s |
 | gate: worst delay or slew against the kit's, over 1 percent or 0.5 ps (23 points) | | 0.35 of the bound |
-| gate: worst path peak, charge or squared-current integral against the kit's, over 1 percent (20 events) | | 0.56 of the bound |
+| gate: worst path peak, charge or squared-current integral against the kit's, over 1 percent (20 events) | | 0.69 of the bound |
 
 The CPU figures were measured on an 8-core machine with other simulations running, so they are high by a few tens of
 percent.
@@ -88,11 +88,13 @@ bench and `tests/test_release.py` stand in for them.
     padrate write              # rewrite the views from build/measurements without simulating
     padrate em --temps 25      # simulate the stored build's electromigration events again, here at 25 C
 
-Run padrate from the project's root, because it reads its bounds from `spec/accuracy.toml`. The number of worker
-processes defaults to the cores of the machine (`--workers N`). A build prints one line per finished point with the
-count left. A kit error (a missing cell, a garbled Liberty header, an unknown corner), a diode file that the
-correction's rule does not match, or a store that mixes both diode models or two netlists stops the run before
-anything is written.
+Run padrate from the project's root, because it reads its bounds from `spec/accuracy.toml` and `spec/em.toml`. Every
+command, `padrate` and each `python3 -m padrate.X` alike, first checks both files against the keys that padrate
+reads, and stops on a missing file, section or key, or a value of the wrong kind, with one line that names the file
+and the key. The number of worker processes defaults to the cores of the machine (`--workers N`). A build prints one
+line per finished point with the count left. A kit error (a missing cell, a garbled Liberty header, an unknown
+corner), a diode file that the correction's rule does not match, or a store that mixes both diode models or two
+netlists stops the run before anything is written.
 
 | path | content |
 |---|---|
@@ -155,7 +157,9 @@ and every written arc meets the kit median; signoff's arcs check fails on four s
 reason of the `tool:` rows on `signoff/pending`. Its electromigration model does not: the release playback finds five vectors past their bounds,
 each a charge or squared-current integral of a supply whose net flow is small, and leaves them out with every output
 cycle, so the full library holds no `em_max_toggle_rate` group, and signoff on it ends SIGNOFF FAIL. `signoff/pending`
-lists each miss.
+lists each miss. The event rule has changed since that build: each pin's static currents are taken off, a window waits
+for every output and for every current past its last peak, and every run is cut where its stop rule fired
+(`doc/method.md`, Electromigration events). Its stored events are therefore stale until the next full build.
 
 ## Electromigration limits
 
@@ -187,7 +191,7 @@ gives the rules.
 |---|---|
 | `reports/kit_median_typ_1p2V_3p3V_25C.md`, `..._full.md` | median error against the kit's tables by arc class, CI sample and full build |
 | `reports/unseen_typ_1p2V_3p3V_25C.md`, `..._full.md` | delays and slews at points that no table saw, against plain ngspice |
-| `reports/em_currents_typ_1p2V_3p3V_25C.md`, `..._full.md` | electromigration currents per vector, path and pin |
+| `reports/em_currents_typ_1p2V_3p3V_25C.md`, `..._full.md` | electromigration currents per vector, path and pin, and each pin's static currents before and after the event |
 | `reports/em_limits.md` | electromigration current limit of every path with its binding cut, every cut and the density rows |
 | `reports/em_frequency_typ_1p2V_3p3V_25C.md` | conductors of every cell, and the pad cycle's limit with its binding conductor on the CI sample |
 | `reports/playback_typ_1p2V_3p3V_25C.md` | the playback bench on the CI sample: worst ratio by cell, vector and figure |

@@ -103,10 +103,13 @@ runs of the kit's models:
 
 Extrapolations from 1e-8 and 2e-8 S missed default-gmin runs by up to 14 ps, more than the gate allows, so the timing
 points are held to the two lowest stages. The input stage's falling pad events are compared over the window that both
-runs reach, whatever the kit completes: its runs of them end at the receiver's secondary-protection diode, or close
-their windows by the session's history (sg13g2_IOPadIn's at 0.12 ns and 0.24 pF left 5.40, 5.51 and 6.44 percent of
-vss's charge to the remainder in three sessions, against the 5.5 that fails an event, and failed one CI run of the
-gate). Delays and slews must agree within 1 percent or 0.5 ps, the larger, and the peak,
+runs reach, whatever the kit completes: its runs of them end at the receiver's secondary-protection diode, or closed
+their windows on points accepted past the stop rule (sg13g2_IOPadIn's at 0.12 ns and 0.24 pF left 5.40, 5.51 and 6.44
+percent of vss's charge to the remainder in three sessions, against the 5.5 that fails an event, and failed one CI run
+of the gate). Since windows wait for p2c and for every current past its last peak, the kit's models complete none of
+the candidates of the bidirectional pad's enable with c2p low (at 0.02 ns and 10 pF its runs at 5e-9 and 1e-8 S abort
+at 4.35 and 5.68 ns, before the window closes), so the probe lists that vector over the window both runs reach too.
+Delays and slews must agree within 1 percent or 0.5 ps, the larger, and the peak,
 charge and squared-current integral of each path that the event activates, on the pin that carries it alone, within 1
 percent of the kit's figure or of the event's largest kit path figure of the same kind, the larger. Every pin of each
 event is compared the same way in the report, where it gates nothing: on sg13g2_IOPadIn's rising pad event the input
@@ -140,6 +143,15 @@ recipe at their stage, and a corner fails where the two recipes differ by more t
 corner that completes at the default gmin is also extrapolated from the lowest gmin pair that completes, and the worst
 error of those extrapolations against the default-gmin values must lie under a fifth of the arc bound
 (`tests/test_build.py`).
+
+The stop rule is judged in ngspice's background thread as each time point is accepted, while the main thread looks
+every 0.5 ms before it sends `bg_halt`, so ngspice goes on accepting points in between: 0 to 72 of them on the falling
+input pad event at 1.905 ns, 0.144 pF and -40 C, and 0 to 3 on a rising Out30mA event at 4 pF and 85 C (measured).
+Those points once entered the figures and the window's check, and the same event took 606 accepted points in one
+build and 613 in another. So every run's vectors are cut at the point where its stop rule fired, and the figures, the
+window's check and the stored count use those points alone. Both events above then give the same count and bit-equal
+figures alone and after other events of their vectors, with the main thread's look at its normal rate and slowed
+tenfold (`tests/test_em_repeat.py`).
 
 A run that reaches 50,000 accepted time points, or whose last 300 accepted points advance less than 0.1 ps each on
 average, is a stall and is halted. A run that accepts no point for 60 s of CPU is taken as hung. Its worker is
@@ -201,24 +213,41 @@ rising Out30mA edge iovdd carries the load's charge and the gate drive's, while 
 and vss the gate drive's alone. Each pin's own figures are stored and reported too, since the limits apply to
 conductors. Currents are into the cell.
 
-An event runs until its window closes: after the input ramp, the output within 5 percent of its swing from its final
-rail (as the timing runs, since the pad's DCN diode aborts falling runs within 1.5 to 2 percent of iovss); every other
-pin's current back at a static level, within 0.1 percent of its peak from zero, or within 0.1 percent of the peak of
-its change from its operating-point value before the edge or from the operating point of the state after it (the
-inputs at their final levels, the hold open, at the run's own recipe and gmin); the static current of a pin differs
-between the two states, through the clamp that is off and, at a raised gmin, through the junctions' gmin currents,
-which move from one rail to the other with the pad (0.3 uA at 1e-8 S, against peaks of 70 uA on the input stage), or
-no more than 15 percent of the output's present current, which is what the other rail's share of the pad's own
-capacitance carries while the pad settles (4 percent on iovdd of a falling Out4mA pad at 0.02 ns and 3 pF, in a run at
-1e-8 S with the alternate recipe); and the carrying supply's current (iovdd on a rising pad, iovss on a falling one)
-within 1 percent of the output's peak from the output's. The last rule is a share of the peak, not of the present
-current, because a 30 mA pad settles within 2.5 ns on 2 pF while its gate drive and short-circuit currents take 10 ns
-to decay, so its pad current is near zero by then (a rising Out30mA event at 0.02 ns, loose recipe at 1e-8 S, as in
-`tests/test_em_runs.py`). The charge still to move is added, the output's remaining distance to its rail times: the
+An event runs until its window closes. After the input ramp, every output of the cell must be within 5 percent of its
+swing from its final rail: the pad, and on the bidirectional pad p2c too, since its receiver follows the pad (the
+timing runs use the same share, because the pad's DCN diode aborts falling runs within 1.5 to 2 percent of iovss).
+Every pin's current must be back at a static level, within 0.1 percent of its peak from zero, or within 0.1 percent of
+the peak of its change from its operating-point value before the edge or from the operating point of the state after
+it (the inputs at their final levels, the hold open, at the run's own recipe and gmin), or else past its last peak and
+no larger than twice its displacement current. A pin's displacement current is the output pin's present current times
+the output's own capacitance to that pin's rail over the load, which is what that pin carries while the pad settles.
+The carrying supply's current (iovdd on a rising pad, iovss on a falling one) must be within 1 percent of the output's
+peak from the output's. This is a share of the peak, not of the present current, because a 30 mA pad settles within 2.5
+ns on 2 pF while its gate drive and short-circuit currents take 10 ns to decay (a rising Out30mA event at 0.02 ns,
+loose recipe at 1e-8 S, as in `tests/test_em_window.py`).
+
+A current is past its last peak where the exponential tail's fit, from the latest point at twice its last magnitude,
+spans a stretch on which the magnitude never fell more than 1 percent below the last one. A current that has turned
+and rises again keeps the window open, and so does one that never stood at twice its last value, so the run goes on.
+Only a run that reaches its point limit or its 50 ns window fails. Two rules of the earlier window let the
+bidirectional pad's enable with c2p low close at 2.5 ns on loads of 5.2 pF and above, before the receiver switched:
+vdd at 58 uA and rising passed a displacement share of 15 percent of the pad's 1.55 mA, and its tail was then fitted
+back to the input edge's pulse. Its squared-current integral read 13.1e-18 A^2 s at 5.2 pF against 9.86e-18 for the
+whole event.
+
+Each pin's static current is taken off before its charge, charge magnitude and squared-current integral are
+integrated: the value of the state before the edge (the run's first point, its operating point) up to the input's 50
+percent crossing, and that of the state after it from there on. Both are stored with the event by pin
+(`PIN.static_before`, `PIN.static_after`) and listed in the currents report. Without this, vdd of a rising Out30mA
+event at 139.4 C, which carries 19 nA before the edge and 37 nA after it, added about 0.3 fC over its 8 ns window to a
+net charge of -8.6 fC, so the stored charge depended on where the window closed. The peak is the pin's own current,
+static part included, since the conductor carries it.
+
+The charge still to move at the window's end is added, the output's remaining distance to its rail times: the
 external load, out of the output pin; the output's own capacitance to each other pin's rail, out of that pin; and the
 load with the own capacitance to every rail but the carrying supply's, in from the carrying supply (the share to its
 own rail circulates inside the cell). The squared-current integrals of the output, the carrying supply and every pin
-not yet at a static level get the tail of an exponential fitted to the window's end. The own capacitance is the
+not yet at a static level get the tail of an exponential fitted past the pin's last peak. The own capacitance is the
 driven output's at its final rail: before its runs, each event that ends on a rail holds the output there by a
 source, with the inputs at their levels after the edge, and reads the small-signal current of every source at 1 MHz
 (`padrate/decks/own_capacitance.py` with `own_capacitance.sp.j2`), at the event's temperature. It depends on the
@@ -235,6 +264,32 @@ moves within 0.22 percent (TriOut16mA) and 0.03 percent (InOut30mA), and the dri
 percent from 1 to 10 MHz (`tests/test_own_capacitance.py`). The added share of the output and carrying pins is
 stored with every event and held under 5.5 percent (the window's 5 percent of the swing's charge, and a tenth more).
 A run whose window never closes fails and is never given a value.
+
+A fixed list of eleven events is compared with the whole event (`tests/test_em_window.py`): the same run continued
+without a stop to 75 ns past the input ramp, where every pin is within 0.1 percent of its greatest change from its
+static level, with the same static currents taken off. Every peak, squared-current integral and charge magnitude must
+agree within 0.5 percent of itself, and every net charge within 0.5 percent of its pin's charge magnitude. The list
+holds the bidirectional pad's enable with c2p low at 0.339 ns and 40 C on 4.4 to 6.0 pF, its falling c2p event at
+2.211 ns and 40 C on 7.653 to 10 pF (the loads are the external capacitors), and a rising Out30mA event at 0.02 ns, 2
+pF and 25 C at 1e-8 S. The table gives the worst figure of each group as a share of its bound, from the same script
+run on the earlier rule's code (commit e29a5b5, with the whole event's static currents taken off alike) and on this
+one.
+
+| events | window before (ns) | worst before | window now (ns) | worst now |
+|---|---|---|---|---|
+| enable with c2p low, 4.4 pF | 4.08 | c2p charge 7.7 | 4.08 | c2p charge 7.7, vdd charge 1.34 |
+| enable with c2p low, 4.8 to 6.0 pF | 2.48 to 2.58 | vdd squared-current integral 100, vdd charge 49 | 4.14 to 4.33 | c2p charge 7.7 |
+| falling c2p, 7.653 to 10 pF | 4.78 to 4.88 | vdd squared-current integral 135, vdd charge 26 | 6.06 to 6.14 | c2p_en charge 4.8 |
+| rising Out30mA | 5.05 | iovss charge 0.36 | 5.04 | vss charge 0.08 |
+
+Every peak and squared-current integral of the list now agrees within 0.001 of its bound. What still misses is the net
+charge of a side input, c2p or c2p_en, whose gate current decays from about 30 nA over tens of nanoseconds below the
+static share of 0.1 percent of its 42 uA peak, so the last 2.4 to 3.9 percent of its few femtocoulombs flows after the
+window has closed. These ten events stay in the list as expected failures, on `signoff/pending`
+(`em:window_fixed_list`). On the same rising Out30mA event the earlier comparison, which took no static current off
+and ran its whole event at 1e-8 S for 25 ns past the window's limit, found iovss 9.0 percent high (`em:window_tail`).
+With the static currents taken off the whole event, the earlier rule's own figure agrees within 0.36 of the bound, so
+the static currents that the longer run integrated made that difference.
 
 Each event is tried at the default gmin by the three recipes, then at raised gmin pairs extrapolated to zero gmin, as
 the timing points are; every charge and current figure is extrapolated alike, and the window is the lower gmin's. The
@@ -381,7 +436,11 @@ Every event completed at the default gmin with the fast recipe, at one attempt. 
 task before and after; the blocks take the after-state operating point from once an event to once a block. Through
 the pool at commit 5c631aa on 6 workers, the 396 events of both Out30mA vectors at 25 C on the uniform grid took 156 s
 of wall time, 2.36 CPU s an event and 1.14 times their transients' CPU, so the 14.5 s did not come from the event
-task. Whole blocks through the build's pool give the benchmark's figure: the same 48 events on one worker took 110.8 CPU s of event tasks over 98.7 CPU s of transients, a ratio of 1.12 against the target of 1.5.
+task. Whole blocks through the build's pool give the benchmark's figure: the same 48 events on one worker took 61.7 CPU
+s of event tasks over 55.3 CPU s of transients, a ratio of 1.12 against the target of 1.5. The event rule of static
+currents, windows that wait for every output and a falling current, and runs cut where the stop rule fired made the
+event task 1.10 to 1.14 times longer in the profile and 1.21 times through the pool, in two runs side by side on commit
+e29a5b5 and after it (`reports/benchmark.md`, Event tasks before and after the event rule).
 
 `padrate em --root build --temps 25` simulates the events of a stored build again, on its stored grids and pad
 capacitances, at a part of the temperature axis or for some cells (`--cells`), puts them into the store in place of
