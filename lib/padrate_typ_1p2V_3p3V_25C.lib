@@ -156,8 +156,8 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.02759");
           index_2 ("1, 1.13, 1.26");
           values ( \
-            "0.583357, 0.529432, 0.484634", \
-            "0.58341, 0.529477, 0.484671" \
+            "0.583366, 0.529439, 0.484639", \
+            "0.583421, 0.529485, 0.484677" \
           );
         }
       }
@@ -293,8 +293,8 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.02759");
           index_2 ("2, 2.632");
           values ( \
-            "0.597972, 0.597976", \
-            "0.598068, 0.598072" \
+            "0.597994, 0.597998", \
+            "0.598091, 0.598094" \
           );
         }
       }
@@ -434,8 +434,8 @@ library (padrate_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.02759");
           index_2 ("1, 1.26");
           values ( \
-            "1.01418, 1.01419", \
-            "1.01417, 1.01418" \
+            "1.01427, 1.01428", \
+            "1.01426, 1.01427" \
           );
         }
       }

@@ -170,7 +170,7 @@ The difference is the corrected side's pad charge against the kit's. 0 of the 4 
 
 ## Electromigration blocks
 
-Made by `python3 -m padrate.benchmark --part blocks --workers 1`, which took 248 s of wall time with ngspice-45 and a load average of 7.3 at the start; the other sections come from the run that the report's first paragraph names.
+Made by `python3 -m padrate.benchmark --part blocks --workers 1`, which took 129 s of wall time with ngspice-45 and a load average of 2.9 at the start; the other sections come from the run that the report's first paragraph names.
 
 The event tasks of sg13g2_IOPadOut30mA.01c2p in blocks of one vector at one temperature, 24 events each at 25 C and -40 C, spread over its uniform event grid (`build.em_grid`). A worker keeps each block's circuit loaded, measures the output's own capacitance once a block and the state after the event once for each recipe and gmin the block uses, and sets each point's load, ramp, side inputs and hold again before its run.
 
@@ -180,11 +180,26 @@ One block a temperature, run in one process as one worker runs it, with each par
 
 | temperature (C) | events | completed | load | own capacitance | after state | transient | measurement | store | other | event task | task over its transients |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 25 | 24 | 24 | 0.064 | 0.002 | 0.002 | 2.642 | 0.002 | 0.0032 | 0.001 | 2.717 | 1.11 |
-| -40 | 24 | 24 | 0.055 | 0.002 | 0.001 | 2.391 | 0.002 | 0.0009 | 0.001 | 2.453 | 1.12 |
+| 25 | 24 | 24 | 0.031 | 0.002 | 0.001 | 1.441 | 0.002 | 0.0014 | 0.001 | 1.479 | 1.11 |
+| -40 | 24 | 24 | 0.023 | 0.001 | 0.001 | 1.035 | 0.001 | 0.0005 | 0.000 | 1.063 | 1.13 |
 
 Figures in CPU s per event; the transient column holds the whole call, with the reading of its vectors and the reset after a halted run, and the ratio takes the CPU of the transients alone as the build stores it.
 
 ### Blocks through the pool
 
-The same 48 events through the build's pool on 1 worker took 115 s of wall time. Their event tasks took 110.8 CPU s and their transients 98.7 CPU s: a ratio of **1.12** against the target of 1.5 (`benchmark.block_ratio`).
+The same 48 events through the build's pool on 1 worker took 65 s of wall time. Their event tasks took 61.7 CPU s and their transients 55.3 CPU s: a ratio of **1.12** against the target of 1.5 (`benchmark.block_ratio`).
+
+## Event tasks before and after the event rule
+
+The event rule now takes each pin's static currents off, keeps a window open until every output has settled and every current is past its last peak, and cuts each run where its stop rule fired. Its windows are longer, and its stop rule keeps each pin's current as it goes. The blocks above were run twice side by side with `python3 -m padrate.benchmark --part blocks --workers 1`, once on commit e29a5b5 (before) and once on the commit that brings the rule (after), each on a core of its own of the 8-core machine, with a load average of 2.9 at the start of both. Figures in CPU s per event.
+
+| figure | before | after | after over before |
+|---|---|---|---|
+| event task, 25 C block | 1.293 | 1.479 | 1.14 |
+| event task, -40 C block | 0.968 | 1.063 | 1.10 |
+| transient, 25 C block | 1.263 | 1.441 | 1.14 |
+| transient, -40 C block | 0.939 | 1.035 | 1.10 |
+| event task through the pool, 48 events | 1.065 | 1.285 | 1.21 |
+| event task over its transients, through the pool | 1.13 | 1.12 | |
+
+This part was written by hand from the two runs' reports; the blocks section above is the after run's.
