@@ -415,7 +415,9 @@ faults and three minor ones, all of which held on reading.
        (``ngspice.Session.transient``), timing runs too, and the stored count is that point's.
      - tests/test_em_repeat.py::test_event_is_repeated_bit_for_bit (the falling input pad event at 1.905 ns, 0.144
        pF and -40 C and a rising Out30mA event at 0.33 ns, 4 pF and 85 C, alone and after other events of their
-       vectors, at the poll's normal rate and slowed tenfold: the same count and bit-equal figures).
+       vectors, at the poll's normal rate and slowed tenfold: the same count and bit-equal figures);
+       tests/test_ngspice.py::test_run_cut_where_its_stop_rule_fired (a timing stop with the main thread's look
+       slowed to 50 ms ends at the first point past its level).
    * - 3
      - The whole-event comparison held vdd's -0.09 fC net charge of Out4mA at 115 C to 0.5 percent of itself, while
        two runs that end at different times differ by the static current times the difference.

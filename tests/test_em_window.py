@@ -187,7 +187,8 @@ def _label(event):
 # Events of the fixed list whose window misses the whole event, each with its measured error, on signoff/pending
 # (em:window_fixed_list): a side input's gate current decays over tens of ns below the static share of its peak, so its
 # few fC of charge lose their last 2 to 4 percent past the window's end
-_ENABLE_MISS = "c2p's charge {} percent of its magnitude off the whole event's, against 0.5; vdd's 0.66"
+_ENABLE_MISS = ("c2p's charge {} percent of its magnitude off the whole event's, against 0.5; vdd's and c2p_en's "
+                "0.65 to 0.67")
 _FALLING_MISS = "c2p_en's charge 2.4 percent of its magnitude off the whole event's, against 0.5"
 MISSES = {0: _ENABLE_MISS.format(3.87), 1: _ENABLE_MISS.format(3.85), 2: _ENABLE_MISS.format(3.83),
           3: _ENABLE_MISS.format(3.80), 4: _ENABLE_MISS.format(3.78), 5: _FALLING_MISS, 6: _FALLING_MISS,

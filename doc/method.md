@@ -282,7 +282,7 @@ one.
 | falling c2p, 7.653 to 10 pF | 4.78 to 4.88 | vdd squared-current integral 135, vdd charge 26 | 6.06 to 6.14 | c2p_en charge 4.8 |
 | rising Out30mA | 5.05 | iovss charge 0.36 | 5.04 | vss charge 0.08 |
 
-Every peak and squared-current integral of the list now agrees within 0.001 of its bound. What still misses is the net
+Every peak and squared-current integral of the list now agrees within 0.003 of its bound. What still misses is the net
 charge of a side input, c2p or c2p_en, whose gate current decays from about 30 nA over tens of nanoseconds below the
 static share of 0.1 percent of its 42 uA peak, so the last 2.4 to 3.9 percent of its few femtocoulombs flows after the
 window has closed. These ten events stay in the list as expected failures, on `signoff/pending`
