@@ -69,6 +69,9 @@ def _runs(folder):
         report["missing"] = str(error) or "raised"
     branches = em.current_vectors(vector)
     report["afters"] = em.after_state(session, vector, branches, 1.2, False, RECIPE, GMIN)
+
+    # the state before the event, an operating point with c2p held low
+    report["befores"] = em.after_state(session, vector, branches, 0.0, False, RECIPE, GMIN)
     return report
 
 
@@ -94,6 +97,23 @@ def test_state_after_a_rising_event_against_its_whole_run(runs):
         print(f"{pin}: after-state {afters[pin] * 1e6:.4f} uA, whole run's end {current[-1] * 1e6:.4f} uA, peak "
               f"{scale * 1e3:.3f} mA")
         assert abs(afters[pin] - current[-1]) <= 1e-3 * scale
+
+
+def test_static_currents_of_the_event_against_operating_points(runs):
+    """The static currents that the event took off: before the edge its first point, after it the state after's, each
+    against an operating point of its own with c2p held at its level."""
+    windowed = runs["windowed"]
+    assert windowed, f"the event did not complete: {runs['attempt']}"
+    for pin in ("vdd", "vss", "iovdd", "iovss", "c2p"):
+        before, after = windowed[f"{pin}.static_before"], windowed[f"{pin}.static_after"]
+        print(f"{pin}: before {before * 1e9:.4f} nA against {runs['befores'][pin] * 1e9:.4f} nA, after "
+              f"{after * 1e9:.4f} nA against {runs['afters'][pin] * 1e9:.4f} nA")
+        assert before == pytest.approx(runs["befores"][pin], rel=1e-3, abs=1e-12)
+        assert after == pytest.approx(runs["afters"][pin], rel=1e-9, abs=0)
+
+    # the two states differ, so a swapped pair would show
+    assert any(abs(windowed[f"{pin}.static_before"] - windowed[f"{pin}.static_after"]) >
+               1e-2 * abs(windowed[f"{pin}.static_after"]) for pin in ("vdd", "iovdd", "c2p"))
 
 
 def test_short_circuit_against_a_driven_pad(runs, tmp_path):
