@@ -7,7 +7,6 @@ import subprocess
 import sys
 from dataclasses import dataclass
 
-from . import spec
 from .kit import KIT, KitError, kit_root
 
 TITLE = "SG13G2 Process Specification"
@@ -301,4 +300,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(spec.run(main, "current density limits"))
+    sys.exit(main())

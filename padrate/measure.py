@@ -278,9 +278,9 @@ def event(time, currents, output, final, external, output_pin, carrying, own, be
     added = {pin: -own.get(pin, 0.0) * distance for pin in currents if pin not in (output_pin, carrying)}
     added[output_pin] = -external * distance
     added[carrying] = (external + sum(own.values()) - own.get(carrying, 0.0)) * distance
+    rests = subtracted(time, currents, befores, afters, middle)
     for pin, charge in added.items():
-        value = np.asarray(currents[pin], dtype=float)
-        rest = value - static_level(time, befores[pin], afters[pin], middle)
+        value, rest = np.asarray(currents[pin], dtype=float), rests[pin]
         if pin in (output_pin, carrying):
             sq = exponential_tail(time, rest)[0] if charge else 0.0
         elif decayed(float(value[-1]), float(value[0]), peak(value), peak(value - value[0]), afters[pin]):

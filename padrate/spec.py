@@ -103,10 +103,7 @@ def run(command, prefix):
 
 
 def section(name, part, folder=None):
-    table = read(name, folder)
-    if part not in table:
-        raise SpecError(f"{path_of(name, folder)}: [{part}] is missing")
-    return table[part]
+    return read(name, folder)[part]
 
 
 def timing(folder=None):

@@ -31,10 +31,11 @@ def sample_build(request):
     return PROJECT / "build"
 
 
-def child_report(script, folder, timeout=900):
+def child_report(script, folder, *arguments, timeout=900):
     """The JSON report on the last line of a test script run as its own process, which holds its own ngspice
-    session, with the folder as its argument."""
-    result = subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True, timeout=timeout)
+    session, with the folder and any further arguments as its own."""
+    result = subprocess.run([sys.executable, str(script), str(folder), *map(str, arguments)], capture_output=True,
+                            text=True, timeout=timeout)
     lines = result.stdout.strip().splitlines()
     assert result.returncode == 0 and lines, f"child failed ({result.returncode}): {result.stderr[-2000:]}"
     return json.loads(lines[-1])

@@ -1,12 +1,12 @@
 """An event's figures do not depend on the host's threads or on what its session ran before"""
 
 import json
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import child_report
 from padrate import characterize, models, netlist, ngspice
 from padrate.decks import em, own_capacitance
 from padrate.vectors import vector_named
@@ -54,12 +54,8 @@ def runs(tmp_path_factory):
     """One child process at the poll's normal rate and one at a tenth of it."""
     found = {}
     for label, factor in (("normal poll", 1), ("slowed poll", SLOWED)):
-        folder = tmp_path_factory.mktemp(label.replace(" ", "_"))
-        result = subprocess.run([sys.executable, __file__, str(folder), str(factor)], capture_output=True, text=True,
-                                timeout=900)
-        lines = result.stdout.strip().splitlines()
-        assert result.returncode == 0 and lines, f"child failed ({result.returncode}): {result.stderr[-2000:]}"
-        found.update({f"{key}, {label}": value for key, value in json.loads(lines[-1]).items()})
+        report = child_report(__file__, tmp_path_factory.mktemp(label.replace(" ", "_")), factor)
+        found.update({f"{key}, {label}": value for key, value in report.items()})
     return found
 
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import child_report
-from padrate import characterize, models, netlist, ngspice
+from padrate import arcs, characterize, models, netlist, ngspice
 from padrate.decks import em, own_capacitance
 from padrate.vectors import vector_named
 
@@ -92,7 +92,7 @@ def whole_figures(waveforms, afters, vector, slew, corner):
     """Each pin's figures over the whole run, with the static currents of both states taken off at the input's 50
     percent crossing, by plain integration, and how far each output and pin ends from its static level."""
     time = np.asarray(waveforms["time"])
-    middle = 1e-10 + 0.5 * slew * 1e-9 / 0.8
+    middle = arcs.EDGE_START + 0.5 * slew * 1e-9 / 0.8
     index = int(np.searchsorted(time, middle))
     figures, ends = {}, {}
     for pin, name in em.current_vectors(vector).items():

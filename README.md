@@ -89,8 +89,8 @@ bench and `tests/test_release.py` stand in for them.
     padrate em --temps 25      # simulate the stored build's electromigration events again, here at 25 C
 
 Run padrate from the project's root, because it reads its bounds from `spec/accuracy.toml` and `spec/em.toml`. Every
-command, `padrate` and each `python3 -m padrate.X` alike, first checks both files against the keys that padrate
-reads, and stops on a missing file, section or key, or a value of the wrong kind, with one line that names the file
+command, `padrate` and each `python3 -m padrate.X` alike but the density printout, which reads neither, first checks
+both files against every key of the specification, and stops on a missing file, section or key, or a value of the wrong kind, with one line that names the file
 and the key. The number of worker processes defaults to the cores of the machine (`--workers N`). A build prints one
 line per finished point with the count left. A kit error (a missing cell, a garbled Liberty header, an unknown
 corner), a diode file that the correction's rule does not match, or a store that mixes both diode models or two
