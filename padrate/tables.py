@@ -28,26 +28,44 @@ def transition_limit(header, arc):
     return pin.get("max_transition") or header.default_max_transition
 
 
-def bilinear(index_1, index_2, values, x, y):
-    """Bilinear interpolation inside a table; a point outside it is an error, never an extrapolation."""
+def _checked(index_1, index_2, values):
     index_1 = np.asarray(index_1, dtype=float)
     index_2 = np.asarray(index_2, dtype=float)
     values = np.asarray(values, dtype=float)
     if values.shape != (index_1.size, index_2.size):
         raise TableError(f"table of shape {values.shape} does not match its indices")
+    if index_1.size < 2 or index_2.size < 2:
+        raise TableError("a table needs two points on each axis")
     if np.any(np.diff(index_1) <= 0) or np.any(np.diff(index_2) <= 0):
         raise TableError("table indices must rise strictly")
     if not np.all(np.isfinite(values)):
         raise TableError("table holds a value that is not finite")
-    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
-        raise TableError(f"({x:g}, {y:g}) lies outside the table")
+    return index_1, index_2, values
 
+
+def _plane(index_1, index_2, values, x, y):
+    """Bilinear form of the interval pair that holds the point, or of the end pair nearest to it outside the table."""
     i = min(max(bisect.bisect_right(index_1, x) - 1, 0), index_1.size - 2)
     j = min(max(bisect.bisect_right(index_2, y) - 1, 0), index_2.size - 2)
     u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
     v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
     return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
                  + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Bilinear interpolation inside a table; a point outside it is an error, never an extrapolation."""
+    index_1, index_2, values = _checked(index_1, index_2, values)
+    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
+        raise TableError(f"({x:g}, {y:g}) lies outside the table")
+    return _plane(index_1, index_2, values, x, y)
+
+
+def sta_value(index_1, index_2, values, x, y):
+    """A table's value as OpenSTA reads it: bilinear inside, and outside it the end intervals carried on in a
+    straight line."""
+    index_1, index_2, values = _checked(index_1, index_2, values)
+    return _plane(index_1, index_2, values, x, y)
 
 
 def crossing_load(loads, transitions, limit):

@@ -397,8 +397,36 @@ def measure_point(point):
     return {"status": "failed", "trials": trials}
 
 
-def unseen_points(settings, corner, written, store, ports, folder):
-    """Every rectangle centre of every written table, with the recipes of its neighbouring table points."""
+# Points below the kit's first load index, each run at the first, middle and last written slew: a pad with little
+# more than its own capacitance on it (NEAR_ZERO pF outside the pin), and a share of the kit's first index
+NEAR_ZERO = 0.02
+FIRST_INDEX_SHARE = 0.3
+
+
+def bracket(axis, value):
+    """The table points on either side of a value, or the end pair nearest to a value outside the axis."""
+    index = min(max(int(np.searchsorted(axis, value, side="right")) - 1, 0), len(axis) - 2)
+    return axis[index], axis[index + 1]
+
+
+def kit_first_load(kit_header, arc):
+    key = (arc.cell, arc.pin, arc.related, arc.timing_type, "cell_rise")
+    if key not in kit_header.tables:
+        raise BenchError(f"{kit_header.path}: no {arc.timing_type} table of {arc.cell} {arc.related} to {arc.pin}")
+    return kit_header.tables[key][1][0]
+
+
+def below_points(written, kit_header, arc, edge, index_1):
+    """Slew, table load and capacitor of each point below the kit's first load index."""
+    offset = load_offset(written, arc, edge)
+    slews = [index_1[0], index_1[(len(index_1) - 1) // 2], index_1[-1]]
+    loads = [round(offset + NEAR_ZERO, 6), round(FIRST_INDEX_SHARE * kit_first_load(kit_header, arc), 6)]
+    return [(slew, load, external_load(written, arc, edge, load)) for slew in slews for load in loads]
+
+
+def unseen_points(settings, corner, written, store, ports, folder, kit_header):
+    """Every rectangle centre of every written table, and the points below the kit's first load index, with the
+    recipes of their neighbouring table points."""
     points, dead = [], never_completed(store)
     for arc in arcs.ARCS:
         names = [name for name in kit.TABLE_NAMES if (arc.cell, arc.pin, arc.related, arc.timing_type, name) in written.tables]
@@ -406,16 +434,14 @@ def unseen_points(settings, corner, written, store, ports, folder):
             continue
         index_1, index_2, _ = written.tables[(arc.cell, arc.pin, arc.related, arc.timing_type, names[0])]
         for edge in arcs.EDGES:
-            for i, (slew, load) in enumerate(tables.cell_centers(index_1, index_2)):
-                external = external_load(written, arc, edge, load)
-                low_slew = max(s for s in index_1 if s <= slew)
-                high_slew = min(s for s in index_1 if s >= slew)
-                low_load = max(c for c in index_2 if c <= load)
-                high_load = min(c for c in index_2 if c >= load)
-                used, methods, pairs = neighbour_recipes(store, arc, edge, [low_slew, high_slew], [low_load, high_load])
+            centres = [("centre", slew, load, external_load(written, arc, edge, load))
+                       for slew, load in tables.cell_centers(index_1, index_2)]
+            below = [("below", *point) for point in below_points(written, kit_header, arc, edge, index_1)]
+            for i, (place, slew, load, external) in enumerate(centres + below):
+                used, methods, pairs = neighbour_recipes(store, arc, edge, bracket(index_1, slew), bracket(index_2, load))
                 label = f"{arc.name.replace('.', '_')}_{edge}_{i}"
                 points.append({"arc": arc, "edge": edge, "slew": slew, "load": load, "external": external,
-                               "used": used, "methods": methods, "pairs": pairs,
+                               "place": place, "used": used, "methods": methods, "pairs": pairs,
                                "dead": dead.get((arc.name, edge), set()),
                                "make": (lambda recipe, gmin, arc=arc, edge=edge, slew=slew, external=external, label=label:
                                         point_job(settings, corner, written, arc, edge, slew, external,
@@ -432,10 +458,10 @@ def compare(point, result, written, accuracy):
         if key not in written.tables or not name.startswith(("cell_" + edge, edge)):
             continue
         index_1, index_2, values = written.tables[key]
-        table = tables.bilinear(index_1, index_2, values, point["slew"], point["load"])
+        table = tables.sta_value(index_1, index_2, values, point["slew"], point["load"])
         simulated = result["delay"] if name.startswith("cell") else result["transition"]
         limit = tables.bound(simulated, accuracy["unseen_pct"], accuracy["unseen_ps"])
-        rows.append({"arc": arc.name, "table": name, "slew": point["slew"], "load": point["load"],
+        rows.append({"arc": arc.name, "table": name, "place": point["place"], "slew": point["slew"], "load": point["load"],
                      "external": point["external"], "table_ns": table, "ngspice_ns": simulated,
                      "ratio": abs(table - simulated) / limit, "recipe": result["recipe"], "method": result["method"],
                      "neighbours": "+".join(sorted(point["used"]))})
@@ -448,15 +474,22 @@ def summary(frame, corner_name, mismatches, failures, sample):
     lines = [f"# Unseen points at {corner_name}", "",
              "Written by the bench `unseen` (`python3 -m padrate.unseen`), which `signoff run signoff/padrate.toml` runs "
              f"on the build in build/. This report is of the store of {built}. "
-             "Each point is the centre of a grid rectangle of a written table, simulated by plain ngspice and compared with "
-             "bilinear interpolation of the table. The ratio is the error over its bound of 5 percent or 2 ps, the larger. "
-             "A three-state pad's table load includes the pad's own written capacitance, so its capacitor is the table "
-             "load less that capacitance.", "",
-             "| arc | table | points | worst ratio | recipes of the bench |", "|---|---|---|---|---|"]
+             "Each point is simulated by plain ngspice and compared with the table as OpenSTA reads it, bilinear inside "
+             "and the end intervals carried on outside. The points are the centre of every grid rectangle of a written "
+             f"table, and below the kit's first load index a load of {NEAR_ZERO:g} pF on the pin and "
+             f"{FIRST_INDEX_SHARE:g} times that index, each at the first, middle and last written slew. The ratio is the "
+             "error over its bound of 5 percent or 2 ps, the larger. A three-state pad's table load includes the pad's "
+             "own written capacitance, so its capacitor is the table load less that capacitance.", "",
+             "| arc | table | centres | worst ratio | below the kit's index | worst ratio | recipes of the bench |",
+             "|---|---|---|---|---|---|---|"]
     if not frame.empty:
         for (arc, table), group in frame.groupby(["arc", "table"], sort=False):
             recipes = ", ".join(sorted(set(group["recipe"] + " " + group["method"])))
-            lines.append(f"| {arc} | {table} | {len(group)} | {group['ratio'].max():.3f} | {recipes} |")
+            cells = []
+            for place in ("centre", "below"):
+                part = group[group["place"] == place]
+                cells += [str(len(part)), f"{part['ratio'].max():.3f}" if len(part) else "none"]
+            lines.append(f"| {arc} | {table} | {' | '.join(cells)} | {recipes} |")
     lines += ["", f"Function mismatches: {mismatches}. An enabled or driven output must settle to the value of Liberty's "
               "function, and a disabled pad's current must fall below the lower slew threshold share of its value "
               f"before the edge. Points that failed every recipe: {len(failures)}."]
@@ -483,7 +516,7 @@ def main():
     devices = {cell: dantenna_diodes(settings, corner, cell, ports[cell], folder) for cell in arcs.BUILT_CELLS}
     settings = dict(settings, diodes=stored["diodes"], devices=devices)
     accuracy = spec.timing()
-    points = unseen_points(settings, corner, written, timing, ports, folder)
+    points = unseen_points(settings, corner, written, timing, ports, folder, kit.read_header(corner.name))
 
     # run the points, at most one ngspice per core of the affinity
     workers = len(os.sched_getaffinity(0))
@@ -522,6 +555,11 @@ def main():
         print(f"worst ratio of {arc}: {group['ratio'].max():.4f}")
     worst = max(rows, key=lambda row: row["ratio"])
     print(f"worst point: {worst['arc']} {worst['table']} at {worst['slew']:g} ns, {worst['load']:g} pF")
+    below = frame[frame["place"] == "below"]
+    if below.empty:
+        print("unseen bench: no point below the kit's first load index was compared", file=sys.stderr)
+        return 1
+    print(f"worst ratio below the kit's first load index: {below['ratio'].max():.4f}")
     print(f"worst_ratio = {worst['ratio']:.4f}")
     print(f"function_mismatches = {mismatches}")
     return 0

@@ -84,6 +84,41 @@ def test_bilinear_nan_value():
         tables.bilinear(SLEWS, LOADS, values, 1.5, 15.0)
 
 
+# OpenSTA's reading, which carries the end intervals on outside the table
+
+@pytest.mark.parametrize("x, y, expected", [
+    (1.5, 12.0, 0.4 * 1 + 0.4 * 3 + 0.1 * 2 + 0.1 * 7),
+    (3.0, 41.0, 0.15 * 7 + 0.15 * 9 + 0.35 * 8 + 0.35 * 15),
+    (1.5, 5.0, 2.0 - 0.5 * (4.5 - 2.0)),
+    (3.0, 60.0, 8.0 + 4 / 3 * (11.5 - 8.0)),
+    (0.5, 15.0, 1.5 - 0.5 * (5.0 - 1.5)),
+    (5.0, 35.0, 7.5 + 1.5 * (12.0 - 7.5)),
+    (0.5, 5.0, 1.5 * 1.5 * 1 - 0.5 * 1.5 * 3 - 1.5 * 0.5 * 2 + 0.25 * 7),
+], ids=["inside-first", "inside-last", "below-load", "above-load", "below-slew", "above-slew", "below-both"])
+def test_sta_value_inside_and_outside(x, y, expected):
+    print(f"OpenSTA's reading at ({x}, {y}), expected {expected:.4g}")
+    assert tables.sta_value(SLEWS, LOADS, VALUES, x, y) == pytest.approx(expected)
+
+
+def test_sta_value_agrees_with_bilinear_inside():
+    print("OpenSTA's reading against bilinear at 25 points inside")
+    for x in (1.0, 1.3, 2.0, 3.1, 4.0):
+        for y in (10.0, 17.0, 20.0, 44.0, 50.0):
+            assert tables.sta_value(SLEWS, LOADS, VALUES, x, y) == pytest.approx(tables.bilinear(SLEWS, LOADS, VALUES, x, y))
+
+
+@pytest.mark.parametrize("index_1, index_2, values", [
+    (SLEWS, LOADS + [80.0], VALUES),
+    ([1.0], LOADS, VALUES[:1]),
+    ([4.0, 2.0, 1.0], LOADS, VALUES),
+    (SLEWS, LOADS, [VALUES[0], [3.0, math.nan, 8.0], VALUES[2]]),
+], ids=["shape", "one-slew", "descending", "nan"])
+def test_sta_value_garbled_table(index_1, index_2, values):
+    print(f"OpenSTA's reading of a garbled table, {len(index_1)} by {len(index_2)}")
+    with pytest.raises(tables.TableError):
+        tables.sta_value(index_1, index_2, values, 0.5, 5.0)
+
+
 # Crossing of max_transition
 
 ROW_LOADS = [0.1, 0.5, 1.0, 2.0]

@@ -67,6 +67,69 @@ def test_load_below_the_pad_capacitance_fails():
 
 # Decks
 
+# Points below the kit's first load index
+
+def test_bracket_inside_and_outside_the_axis():
+    axis = [0.001, 0.25, 1.0, 2.0]
+    print(f"table points around loads on {axis}")
+    assert unseen.bracket(axis, 0.5) == (0.25, 1.0)
+    assert unseen.bracket(axis, 0.25) == (0.25, 1.0)
+    assert unseen.bracket(axis, 1.5) == (1.0, 2.0)
+    assert unseen.bracket(axis, 2.0) == (1.0, 2.0)
+    assert unseen.bracket(axis, 0.0005) == (0.001, 0.25)
+    assert unseen.bracket(axis, 3.0) == (1.0, 2.0)
+
+
+def _kit(cell, pin, related, timing_type, loads):
+    return SimpleNamespace(path="kit.lib", tables={(cell, pin, related, timing_type, "cell_rise"): ([0.02, 2.5], loads, [])})
+
+
+def test_below_points_of_a_three_state_pad():
+    arc = arcs.arc_named(f"{TRI}.c2p.pad")
+    slews = [0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5]
+    kit_header = _kit(TRI, "pad", "c2p", arc.timing_type, [1.0, 2.0])
+    points = {edge: unseen.below_points(WRITTEN, kit_header, arc, edge, slews) for edge in ("rise", "fall")}
+    print(f"{TRI} c2p to pad below its first load: {points}")
+    assert [point[0] for point in points["rise"]] == [0.02, 0.02, 0.33, 0.33, 2.5, 2.5]
+    assert [point[1:] for point in points["rise"][:2]] == [pytest.approx((0.18, 0.02)), pytest.approx((0.3, 0.14))]
+    assert [point[1:] for point in points["fall"][:2]] == [pytest.approx((0.17, 0.02)), pytest.approx((0.3, 0.15))]
+
+
+def test_below_points_of_an_output_pad():
+    arc = arcs.arc_named("sg13g2_IOPadOut30mA.c2p.pad")
+    kit_header = _kit(arc.cell, "pad", "c2p", arc.timing_type, [2.0, 6.0])
+    points = unseen.below_points(WRITTEN, kit_header, arc, "fall", [0.02, 2.5])
+    print(f"Out30mA below its first load: {points}")
+    assert points == [pytest.approx(point) for point in
+                      [(0.02, 0.02, 0.02), (0.02, 0.6, 0.6), (0.02, 0.02, 0.02), (0.02, 0.6, 0.6),
+                       (2.5, 0.02, 0.02), (2.5, 0.6, 0.6)]]
+
+
+def test_below_points_without_the_kit_table_fail():
+    print("an arc whose kit table is missing")
+    arc = arcs.arc_named("sg13g2_IOPadOut30mA.c2p.pad")
+    with pytest.raises(unseen.BenchError, match="no combinational table"):
+        unseen.below_points(WRITTEN, _kit(arc.cell, "pad", "c2p_en", arc.timing_type, [2.0]), arc, "rise", [0.02, 2.5])
+
+
+def test_point_below_the_table_is_compared_as_opensta_reads_it():
+    # every corner differs; the point lies below the first load, where OpenSTA carries the first interval on
+    arc = arcs.arc_named("sg13g2_IOPadOut30mA.c2p.pad")
+    slews, loads = [0.02, 2.5], [2.0, 6.0]
+    written = SimpleNamespace(tables={
+        (arc.cell, "pad", "c2p", arc.timing_type, "cell_rise"): (slews, loads, [[1.4, 2.0], [2.2, 3.4]]),
+        (arc.cell, "pad", "c2p", arc.timing_type, "rise_transition"): (slews, loads, [[0.6, 1.4], [0.9, 1.5]])})
+    point = {"arc": arc, "edge": "rise", "slew": 0.02, "load": 0.5, "external": 0.5, "place": "below",
+             "used": {"fast"}}
+    result = {"delay": 1.2, "transition": 0.33, "recipe": "loose", "method": "default"}
+    rows = {row["table"]: row for row in unseen.compare(point, result, written, {"unseen_pct": 5, "unseen_ps": 2})}
+    print(f"Out30mA rise at 0.5 pF below a table from 2 pF: {rows}")
+    assert rows["cell_rise"]["table_ns"] == pytest.approx(1.4 - 1.5 * 0.6 / 4)
+    assert rows["rise_transition"]["table_ns"] == pytest.approx(0.6 - 1.5 * 0.8 / 4)
+    assert rows["cell_rise"]["ratio"] == pytest.approx(abs(1.175 - 1.2) / 0.06)
+    assert rows["rise_transition"]["ratio"] == pytest.approx(0.03 / 0.0165)
+
+
 def test_deck_kind_by_arc():
     for arc in arcs.ARCS:
         print(f"{arc.name}: {unseen.deck_kind(arc)}")
