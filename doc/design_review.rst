@@ -438,3 +438,18 @@ faults and three minor ones, all of which held on reading.
      - Not built yet: net charges whose table holds both signs are still written (``em_release:`` rows of
        ``signoff/pending``).
      - The ALF comment, read back in a test, with that rule.
+
+Faults found by later checks
+----------------------------
+
+Each row is a fault that a check found after the reviews, with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Fault
+     - Fix
+   * - Tables began at the kit's first load, and below it OpenSTA's straight line read Out30mA's rise slew at 0.02 pF
+       98 percent high.
+     - Loads added below that index down to 1 fF (``build.below_loads``); the bench unseen runs points there.

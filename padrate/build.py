@@ -28,6 +28,26 @@ def base_grid(header, arc, sample):
     return list(index_1), list(index_2)
 
 
+# Least load of every timing table outside the pin's own capacitance, so that a pad with nothing on it lies inside
+# the table
+LEAST_LOAD = 0.001
+
+# Halvings of the kit's first load index that the base grid adds below it, down to LEAST_LOAD. Near zero load the
+# driver's own edge sets the output slew, so the straight line through the kit's first two loads misses there.
+BELOW_HALVINGS = 3
+
+
+def below_loads(first, offset):
+    """Loads below the kit's first index: the part of it outside the pin's own capacitance, halved BELOW_HALVINGS
+    times, and LEAST_LOAD, each with the capacitance added back."""
+    outside = round(first - offset, 9)
+    if outside <= LEAST_LOAD:
+        raise tables.TableError(f"the kit's first load {first:g} pF lies within {LEAST_LOAD:g} pF of the pin's own "
+                                f"capacitance {offset:g} pF")
+    shares = [outside / 2 ** halving for halving in range(BELOW_HALVINGS, 0, -1)]
+    return [round(offset + load, 6) for load in [LEAST_LOAD] + [share for share in shares if share > LEAST_LOAD]]
+
+
 # Temperatures of the CI sample's electromigration events: unevenly spaced, so that a reversed axis shows, and
 # reaching past the device models' range, so that the last interval is played back too
 EM_SAMPLE_TEMPS = (25.0, 85.0, 125.0, 150.0)
@@ -271,6 +291,16 @@ class Characterisation:
             return {"delay": record["delay"], "transition": record["transition"]}
         return values
 
+    def extend_below(self, arc):
+        """Add the loads below the kit's first index, above the pin's own capacitance on both edges."""
+        offset = max(self.offsets.get((arc.name, edge), 0.0) for edge in EDGES)
+        loads = self.grids[arc.name][1]
+        try:
+            self.grids[arc.name][1] = below_loads(loads[0], offset) + loads
+        except tables.TableError as error:
+            self.failed[arc.name] = str(error)
+            print(f"{arc.name} left out: {error}", flush=True)
+
     def extend(self, arc):
         """Add loads until every edge's worst row brackets the pin's max_transition."""
         if arc.timing_type == arcs.DISABLE:
@@ -346,6 +376,9 @@ class Characterisation:
                 if arcs.loaded_pin(arc.cell, arc.pin) and (arc.name, "rise") not in self.offsets:
                     self.failed[arc.name] = f"the capacitance of {arc.cell} {arc.pin} failed"
             live = [arc for arc in self.arcs if arc.name not in self.failed]
+            for arc in live:
+                self.extend_below(arc)
+            live = [arc for arc in live if arc.name not in self.failed]
             self.simulate([point for arc in live for point in self.grid_corners(arc)], "grid", checks=True)
             self.simulate([point for arc in live for point in self.grid_points(arc)], "grid")
             for step in (self.extend, self.refine):

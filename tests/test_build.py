@@ -306,6 +306,54 @@ def test_external_load_at_the_offset(load, accepted):
             state.simulate([(arc, "rise", 0.02, load)], "grid")
 
 
+# Loads below the kit's first index
+
+@pytest.mark.parametrize("first, offset, expected", [
+    (1.0, 0.0, [0.001, 0.125, 0.25, 0.5]),
+    (1.0, 0.2, [0.201, 0.3, 0.4, 0.6]),
+    (0.024, 0.0, [0.001, 0.003, 0.006, 0.012]),
+    (0.006, 0.0, [0.001, 0.0015, 0.003]),
+    (0.0081, 0.0, [0.001, 0.001012, 0.002025, 0.00405]),
+], ids=["output-pad", "three-state-pad", "core-pin", "eighth-at-least", "eighth-just-above"])
+def test_below_loads(first, offset, expected):
+    print(f"kit's first load {first} pF, pin's own {offset} pF: {expected}")
+    assert build.below_loads(first, offset) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("first, accepted", [(0.201001, True), (0.201, False), (0.2, False)],
+                         ids=["just-above", "at-least", "at-the-pin"])
+def test_below_loads_need_room_above_the_pin(first, accepted):
+    print(f"kit's first load {first} pF over a 0.2 pF pin")
+    if accepted:
+        assert build.below_loads(first, 0.2)[0] == pytest.approx(0.201)
+    else:
+        with pytest.raises(tables.TableError, match="within"):
+            build.below_loads(first, 0.2)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.25, 0.2), (0.2, 0.25)], ids=["rise-larger", "fall-larger"])
+def test_extend_below_clears_the_larger_edge_capacitance(rise, fall):
+    print(f"three-state pad with {rise} pF rise and {fall} pF fall capacitance, kit's first load 1.25 pF")
+    arc = TRI_ARCS[0]
+    state = _characterisation({(arc.name, "rise"): rise, (arc.name, "fall"): fall},
+                              {arc.name: [[0.02, 2.5], [1.25, 5.0]]})
+    state.extend_below(arc)
+    assert state.failed == {}
+    assert state.grids[arc.name][1] == pytest.approx([0.251, 0.375, 0.5, 0.75, 1.25, 5.0])
+    state.simulate(state.grid_points(arc), "grid")
+    assert min(task["external"] for task in state.pool.tasks) == pytest.approx(0.001)
+
+
+def test_extend_below_leaves_out_an_arc_without_room():
+    print("kit's first load 0.2 pF on a 0.25 pF pad: the arc is left out")
+    arc = TRI_ARCS[0]
+    state = _characterisation({(arc.name, "rise"): 0.25, (arc.name, "fall"): 0.2},
+                              {arc.name: [[0.02, 2.5], [0.2, 5.0]]})
+    state.extend_below(arc)
+    assert "within" in state.failed[arc.name]
+    assert state.grids[arc.name][1] == [0.2, 5.0]
+
+
 # Load axis extension
 
 def test_extension_of_a_data_arc():

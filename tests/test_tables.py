@@ -1,6 +1,9 @@
 """NLDM table and grid tests"""
 
 import math
+import re
+import subprocess
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -117,6 +120,28 @@ def test_sta_value_garbled_table(index_1, index_2, values):
     print(f"OpenSTA's reading of a garbled table, {len(index_1)} by {len(index_2)}")
     with pytest.raises(tables.TableError):
         tables.sta_value(index_1, index_2, values, 0.5, 5.0)
+
+
+def test_sta_value_against_opensta(tmp_path):
+    # OpenSTA's own report_dcalc on the same nine values, inside and outside the table on each side
+    cases = Path(__file__).parent / "cases"
+    points = [(1.5, 12.0), (3.0, 41.0), (1.5, 5.0), (3.0, 60.0), (0.5, 15.0), (5.0, 35.0), (0.5, 5.0)]
+    lines = [f"read_liberty {cases / 'extrapolation.lib'}", f"read_verilog {cases / 'extrapolation.v'}", "link_design top"]
+    for slew, load in points:
+        lines += [f"set_load {load:g} [get_ports y]", f"set_input_transition {slew:g} [get_ports a]",
+                  f'puts "point {slew:g} {load:g}"', "report_dcalc -from u/a -to u/y -digits 6"]
+    script = tmp_path / "extrapolation.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    blocks = done.stdout.split("point ")[1:]
+    assert len(blocks) == len(points), done.stdout[-2000:]
+    for (slew, load), block in zip(points, blocks):
+        read = float(re.search(r"Table value = ([-0-9.e]+)", block).group(1))
+        ours = tables.sta_value(SLEWS, LOADS, VALUES, slew, load)
+        print(f"({slew:g} ns, {load:g} pF): OpenSTA {read:.6f}, sta_value {ours:.6f}")
+        assert read == pytest.approx(ours, abs=1e-5)
 
 
 # Crossing of max_transition

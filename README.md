@@ -74,9 +74,9 @@ The sign-off command `signoff` must be on the PATH too. It is the project's sign
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`.
 
 The verdict on the CI sample is SIGNOFF OPEN, so this release is not signed off. signoff's own delay and slew runs
-load the generated netlist, and every arc passes them but five slews of sg13g2_IOPadTriOut16mA. signoff drives a
+load the generated netlist, and every arc passes them but six slews of sg13g2_IOPadTriOut16mA. signoff drives a
 table's load index as external capacitance on the pad, while OpenSTA adds the three-state pad's own capacitance to the
-net, so padrate characterises those tables at the index less that capacitance and signoff reads them 5.1 to 8.8
+net, so padrate characterises those tables at the index less that capacitance and signoff reads them 5.1 to 19.3
 percent high. signoff's logic check also pulls a released pad too weakly for its own capacitance to reach 90 percent
 of the rail in its window. Those items stand on `tool:` rows of `signoff/pending` with their figures, and the unseen
 bench and `tests/test_release.py` stand in for them.
@@ -111,7 +111,8 @@ interpolation misses at an interval's midpoint, and prints each vector's grid wi
 them; its events go to the workers in blocks of one vector at one temperature.
 
 The CI sample holds every arc of sg13g2_IOPadOut4mA, sg13g2_IOPadIn, sg13g2_IOPadOut30mA and sg13g2_IOPadTriOut16mA,
-one cell of each arc class, on the kit's first, middle and last slews and loads, refined where interpolation misses,
+one cell of each arc class, on the kit's first, middle and last slews and loads with the loads below the first
+(`doc/method.md`, Grids), refined where interpolation misses,
 and the electromigration events of its output pads on the first two slews and loads of the event grid at 25, 85, 125
 and 150 C.
 sg13g2_IOPadInOut30mA repeats TriOut16mA's classes, so the sample writes it with its pin capacitances only.
@@ -152,9 +153,10 @@ because of `--only` where every failed item stands on `signoff/pending`, and SIG
 on `signoff/pending` by name with its measured error.
 
 The check ran on the release build of the typical corner (`reports/release_typ_1p2V_3p3V_25C.md`): 28,952 events on
-the refined grids in 2 h 41 min on 6 workers. Its timing meets the project's gates: unseen reads 0.331 of its bound
-and every written arc meets the kit median; signoff's arcs check fails on four slews of the three-state pads, for the
-reason of the `tool:` rows on `signoff/pending`. Its electromigration model does not: the release playback finds five vectors past their bounds,
+the refined grids in 2 h 41 min on 6 workers. It was made before the loads below the kit's first index, so its
+tables start at the kit's first load, and the bench unseen then ran no point below it. On its centres unseen reads
+0.331 of its bound, and every written arc meets the kit median; signoff's arcs check fails on four slews of the three-state pads, for the
+reason of the `tool:` rows on `signoff/pending`. Its electromigration model misses: the release playback finds five vectors past their bounds,
 each a charge or squared-current integral of a supply whose net flow is small, and leaves them out with every output
 cycle, so the full library holds no `em_max_toggle_rate` group, and signoff on it ends SIGNOFF FAIL. `signoff/pending`
 lists each miss. The event rule has changed since that build: each pin's static currents are taken off, a window waits

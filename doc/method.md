@@ -165,7 +165,14 @@ there most often tried first, and the stages below it are tried last.
 
 ## Grids
 
-The base grid is the kit's own index. The load axis is extended until the output transition of some input slew
+The base grid is the kit's own index, with loads added below the kit's first load so that every legal load, down to
+a pad with nothing on it, lies inside the table. The part of the first load outside the pin's own capacitance is
+halved three times, and the least load is 0.001 pF outside it (`build.below_loads`). On a three-state pad that
+capacitance is the larger of its rise and fall values, since OpenSTA adds it to the net (Pin capacitance). An
+unloaded pad of either kind therefore lies about 1 fF below the table. Near zero load the driver's own edge sets the output slew, and the straight
+line through the kit's first two loads, which OpenSTA would carry on below them, misses it. At 0.02 pF that line reads
+Out30mA's rise_transition as 0.384 ns against 0.194 ns in ngspice, 19.6 times the bound (the bench unseen of commit
+94d1c24 on the CI sample built at commit 39fa7d3). The load axis is then extended until the output transition of some input slew
 reaches the pin's max_transition inside the grid, and intervals are split where the simulated midpoint misses linear
 interpolation by more than half the bound (5 percent or 2 ps, the larger). An arc whose base grid already misses the
 kit median is not refined, because it is left out. max_capacitance is the least load, over the pin's combinational
@@ -635,11 +642,17 @@ The disable delays themselves meet the kit median. The figures are in `reports/k
 signoff's own delay runs load the kit's diode models and stall on these cells at the default gmin, so the bench
 `unseen` (`python3 -m padrate.unseen`) stands in for them. It runs plain ngspice with signoff's netlist and signoff's
 header, whose diode section it replaces by the one the store was built with, at the centre of every
-grid rectangle of every written table, enable and disable arcs included, with a recipe other than the one that made
-the neighbouring table points where one completes. It prints the worst error over its bound (`worst_ratio`) and the
+grid rectangle of every written table, enable and disable arcs included, and below the kit's first load index at
+0.02 pF on the pin and at 0.3 times that index, each at the first, middle and last written slew. It reads each table
+as OpenSTA does, bilinear inside and with the end intervals carried on outside (`tables.sta_value`, compared with
+OpenSTA's report_dcalc in `tests/test_tables.py`), and runs each point with a recipe other than the one that made the
+neighbouring table points where one completes. It prints the worst error over its bound (`worst_ratio`) and the
 count of outputs that do not follow Liberty's function (`function_mismatches`): an output that does not settle to the
 function's value, an enabled pad that does not settle to c2p, or a disabled pad whose current does not fall away.
-signoff runs it on the CI sample (`reports/unseen_typ_1p2V_3p3V_25C.md`). signoff's run of the release
+signoff runs it on the CI sample (`reports/unseen_typ_1p2V_3p3V_25C.md`): worst ratio 0.475 at the 100 centres
+(Out4mA fall_transition at 0.175 ns and 0.063 pF) and 0.332 at the 48 points below the kit's first load (`signoff run signoff/padrate.toml`
+on the sample of `padrate build --sample`). The release build of the corner was made before the loads below the kit's first index, so its
+tables start at the kit's first load, and its figures below do not cover those loads. signoff's run of the release
 check on the release build of the corner (README, Release check) ran it at 360 points of every written arc,
 sg13g2_IOPadInOut30mA's included, and wrote the same report, figure for figure, as an earlier run outside signoff on
 the last full build before the refined event grid (`reports/unseen_typ_1p2V_3p3V_25C_full.md`): worst ratio 0.331 (Out30mA rise_transition at 0.95 ns

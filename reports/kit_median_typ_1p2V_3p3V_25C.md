@@ -1,6 +1,6 @@
 # Kit median at typ_1p2V_3p3V_25C
 
-Written by `padrate write` from the store of a CI sample (padrate build --sample). Its characterisation ran 244 timing points in 184 CPU seconds and 80 s on 6 workers, 0 of them started above the default gmin, with dantenna's area and perimeter diodes at tt = 0 (doc/method.md, Diode models). Each figure is the median, over the kit's grid points that lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is 25 percent. An arc with a table past it is left out of the library whole.
+Written by `padrate write` from the store of a CI sample (padrate build --sample). Its characterisation ran 548 timing points in 384 CPU seconds and 146 s on 6 workers, 0 of them started above the default gmin, with dantenna's area and perimeter diodes at tt = 0 (doc/method.md, Diode models). Each figure is the median, over the kit's grid points that lie inside padrate's table, of the relative error against the kit's sg13g2_io table. The bound is 25 percent. An arc with a table past it is left out of the library whole.
 
 ## By arc class
 
