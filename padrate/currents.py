@@ -27,14 +27,14 @@ def at_frequency(charge, abs_charge, sq, frequency):
 
 def interpolated_figures(vector, record):
     """The figures of an event that a reader of the ALF or Liberty file interpolates linearly, as the playback
-    compares them: each path's peak, charge and squared-current integral on its own pin, and each pin's charge,
-    charge as magnitude and squared-current integral. By name, each a pair of its value (the peak's magnitude) and its
+    compares them: each path's peak, charge and squared-current integral on its own pin, and each pin's peak,
+    charge, charge as magnitude and squared-current integral. By name, each a pair of its value (the peak's magnitude) and its
     kind of bound: peak, charge or sq. A figure that the event lacks or that is not finite raises."""
     name = f"{vector.name} at slew {record.get('slew')} ns, load {record.get('load')} pF, {record.get('temp')} C"
     if record.get("method", "failed") == "failed":
         raise CurrentError(f"{name} failed: {record.get('failure') or 'no recipe completed'}")
     wanted = [(f"path_{path}", vectors.PATHS[path].pin, ("peak", "charge", "sq")) for path in vector.paths()]
-    wanted += [(f"pin_{pin}", pin, ("charge", "abs_charge", "sq")) for pin in em.sources(vector)]
+    wanted += [(f"pin_{pin}", pin, ("peak", "charge", "abs_charge", "sq")) for pin in em.sources(vector)]
     found = {}
     for source, pin, figures in wanted:
         for figure in figures:

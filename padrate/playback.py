@@ -106,11 +106,11 @@ def written_figures(model_vector, name, pin, point, reference_mhz, units):
 
 def compare_event(vector, record, model_vector, point, reference_mhz, limits_of, units):
     """Rows of one event: each path on its own pin with peak, charge and squared-current integral, each pin with
-    charge and squared-current integral, and the vector's own frequency limit."""
+    peak, charge, charge magnitude and squared-current integral, and the vector's own frequency limit."""
     rows, limit = [], bounds()
     sources = [(f"path_{path}", vectors.PATHS[path].pin, ("peak", "charge", "sq")) for path in vector.paths()
                if f"{vectors.PATHS[path].pin}.peak" in record]
-    sources += [(f"pin_{pin}", pin, ("charge", "abs_charge", "sq")) for pin in em.sources(vector)
+    sources += [(f"pin_{pin}", pin, ("peak", "charge", "abs_charge", "sq")) for pin in em.sources(vector)
                 if f"{pin}.peak" in record]
     for name, pin, figures in sources:
         written = written_figures(model_vector, name, pin, point, reference_mhz, units)

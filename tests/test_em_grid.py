@@ -180,12 +180,12 @@ def test_a_probe_that_was_not_run_stops_the_division_with_its_name():
 
 
 def test_the_figures_are_those_that_the_playback_compares():
-    print("each path's peak, charge and sq on its pin, each pin's charge, charge as magnitude and sq")
+    print("each path's peak, charge and sq on its pin, each pin's peak, charge, charge as magnitude and sq")
     found = currents.interpolated_figures(VECTOR, _record(0.1, 6.0, 25.0))
     paths = {name for name in found if name.startswith("path_")}
     assert paths == {f"path_{path}.{figure}" for path in VECTOR.paths() for figure in ("peak", "charge", "sq")}
     assert {name for name in found if name.startswith("pin_")} == \
-        {f"pin_{pin}.{figure}" for pin in em.sources(VECTOR) for figure in ("charge", "abs_charge", "sq")}
+        {f"pin_{pin}.{figure}" for pin in em.sources(VECTOR) for figure in ("peak", "charge", "abs_charge", "sq")}
     assert found["pin_pad.abs_charge"][1] == "charge" and found["path_charge.peak"][1] == "peak"
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from padrate import alf, playback, vectors
+from padrate import alf, characterize, frequency, netlist, playback, spec, vectors
 from padrate.decks import em
 from padrate.playback import PlaybackError
 
@@ -307,10 +307,10 @@ def _compare(model_vector, record=None):
 def test_event_matching_its_model_gives_zero_ratios():
     rows, seen = _compare(_event_model())
 
-    # Expect each path's peak, charge and sq, each pin's charge, abs_charge and sq, and the limit
-    assert len(rows) == 3 * len(VECTOR.paths()) + 3 * len(em.sources(VECTOR)) + 1
+    # Expect each path's peak, charge and sq, each pin's peak, charge, abs_charge and sq, and the limit
+    assert len(rows) == 3 * len(VECTOR.paths()) + 4 * len(em.sources(VECTOR)) + 1
     assert ("path_charge", "peak") in rows and ("pin_pad", "abs_charge") in rows
-    assert ("pin_pad", "peak") not in rows
+    assert ("pin_vss", "peak") in rows and ("pin_pad", "peak") in rows
     for key, row in rows.items():
         assert row["ratio"] == pytest.approx(0, abs=1e-9), key
 
@@ -334,6 +334,16 @@ def test_negative_simulated_peak_compared_by_magnitude():
     rows, _ = _compare(_event_model(), record)
     assert rows[("path_charge", "peak")]["simulated"] > 0
     assert rows[("path_charge", "peak")]["ratio"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale, expected", [(1.06, 1.2), (1.04, 0.8)])
+def test_scaled_pin_peak_moves_its_row_alone(scale, expected):
+    # vss carries no path of this vector, so only its pin row judges its peak
+    rows, _ = _compare(_event_model({("pin_vss", "peak"): scale}))
+    print(f"vss peak written {scale} times the event's: {rows[('pin_vss', 'peak')]['ratio']:.3f} of the bound")
+    assert rows[("pin_vss", "peak")]["ratio"] == pytest.approx(expected)
+    others = [row["ratio"] for key, row in rows.items() if key != ("pin_vss", "peak")]
+    assert max(others) == pytest.approx(0, abs=1e-9)
 
 
 # Axes of a vector
@@ -433,3 +443,35 @@ def test_the_release_report_names_the_worst_point_in_either_order():
         text = playback.release_report(pd.DataFrame(ordered), pd.DataFrame(), "typ_1p2V_3p3V_25C", [], 2, {})
         assert "| 1.300 | 0.07, 5, 95 |" in text and "Figures past their bound: 1." in text
         assert "v pin_pad charge: 1 points, worst 1.30 of the bound at slew 0.07 ns, load 5 pF, 95 C" in text
+
+
+# A peak whose mechanism changes inside the sample's first slew interval
+
+# The disable with c2p held high: vss's peak is the input edge's own kick at 0.02 ns and the internal switching from
+# about 0.023 ns on, so its magnitude bends inside the uniform grid's first slew interval, 0.02 to 0.02759 ns
+BEND_VECTOR = "sg13g2_IOPadTriOut16mA.10c2p_en.c2p1"
+BEND_POINTS = [(0.023, 1.13, 105.0), (0.0235, 1.13, 40.0), (0.0238, 1.13, 95.0)]
+
+
+def test_peaks_across_a_change_of_mechanism(sample_build, tmp_path):
+    library, units, written, stored = playback.written_views("typ_1p2V_3p3V_25C")
+    vector = vectors.vector_named(BEND_VECTOR)
+    tasks = [playback.event_task(vector, written, point, number) for number, point in enumerate(BEND_POINTS)]
+    path = netlist.write(tmp_path, stored["diodes"])
+    pool = characterize.Pool(tmp_path / "runs", "typ_1p2V_3p3V_25C", 2, stored["diodes"], path)
+    try:
+        records = pool.run(tasks)
+    finally:
+        pool.close()
+    reference = spec.em()["currents"]["reference_frequency_mhz"]
+    rows, failures, _ = playback.compare_records(records, library, frequency.cell_conductors([vector.cell]), reference,
+                                                 units)
+    assert not failures
+    peaks = [row for row in rows if row["figure"] == "peak"]
+    for row in peaks:
+        if row["source"] == "pin_vss":
+            print(f"vss peak at {row['slew']:g} ns, {row['load']:g} pF, {row['temp']:g} C: written "
+                  f"{row['written'] * 1e3:.4f} mA, ngspice {row['simulated'] * 1e3:.4f} mA, {row['ratio']:.3f} of the bound")
+    worst = max(peaks, key=lambda row: row["ratio"])
+    print(f"worst peak: {worst['source']} at {worst['slew']:g} ns, {worst['temp']:g} C, {worst['ratio']:.3f} of the bound")
+    assert worst["ratio"] <= 1.0
