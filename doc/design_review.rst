@@ -453,3 +453,6 @@ Each row is a fault that a check found after the reviews, with its fix.
    * - Tables began at the kit's first load, and below it OpenSTA's straight line read Out30mA's rise slew at 0.02 pF
        98 percent high.
      - Loads added below that index down to 1 fF (``build.below_loads``); the bench unseen runs points there.
+   * - vss's peak of TriOut16mA's disable changed mechanism inside the sample's first slew interval, 1.08 times the
+       bound at 0.0235 ns, and the playback judged no pin's peak.
+     - Every pin's peak is judged, and an interval where a peak changes sign is halved twice (``build.split_em``).

@@ -10,6 +10,7 @@ import pandas as pd
 from . import (arcs, characterize, currents, frequency, kit, models, netlist, ngspice, playback, spec, store, tables,
                vectors)
 from .arcs import ARCS, CAPACITANCE_PINS, EDGES, sample_arcs
+from .decks import em
 
 # Points of an arc and edge, its grid corners, that run the whole ladder before its other points may skip
 # the stages that none of them completed at
@@ -161,6 +162,38 @@ def em_division(vector, slews, loads, temps, lookup):
     return found
 
 
+# Rounds in which every interval across which a pin's peak changes sign is halved. Another mechanism sets the peak at
+# each end, so its magnitude bends inside the interval where linear interpolation reads high: vss's peak on
+# TriOut16mA's disable with c2p high is the input edge's own kick at 0.02 ns and the internal switching from about
+# 0.023 ns on.
+SIGN_ROUNDS = 2
+
+
+def sign_splits(vector_list, slews, loads, temps, lookup, floor):
+    """The equal-ratio midpoints of the slew and load intervals across which a pin of any of the vectors changes the
+    sign of its peak, with a magnitude above floor at either end. lookup(vector, slew, load, temp) gives the stored
+    record or None; an interval with an end that is missing or failed is not judged."""
+    found = {"slews": set(), "loads": set()}
+    for vector in vector_list:
+        pins = list(em.sources(vector))
+        for axis_name, axis, other in (("slews", slews, loads), ("loads", loads, slews)):
+            for fixed in other:
+                for temp in temps:
+                    at = (lambda x: (x, fixed)) if axis_name == "slews" else (lambda x: (fixed, x))
+                    records = [lookup(vector, *at(x), temp) for x in axis]
+                    for low, high, first, second in zip(axis, axis[1:], records, records[1:]):
+                        if any(record is None or record.get("method", "failed") == "failed"
+                               for record in (first, second)):
+                            continue
+                        for pin in pins:
+                            peaks = [record.get(f"{pin}.peak") for record in (first, second)]
+                            if any(peak is None or not math.isfinite(peak) for peak in peaks):
+                                raise tables.TableError(f"{vector.name} at {temp:g} C holds no finite {pin}.peak")
+                            if peaks[0] * peaks[1] < 0 and max(abs(peak) for peak in peaks) > floor:
+                                found[axis_name].add(tables.divided_axis([low, high], [2])[1])
+    return sorted(found["slews"]), sorted(found["loads"])
+
+
 def lowest_stage(completed):
     """The lowest ladder stage of completed records, and the recipes with the one that completed there most often
     first."""
@@ -196,6 +229,9 @@ class Characterisation:
         self.em_grids = {}
         self.em_probe_records = []
         self.em_failed = {}
+
+        # slews and loads added to each vector's event grid where a pin's peak changes sign
+        self.em_splits = {}
 
     def key(self, arc, edge, slew, load):
         return arc.name, edge, round(slew, 6), round(load, 6)
@@ -383,7 +419,7 @@ class Characterisation:
             self.simulate([point for arc in live for point in self.grid_points(arc)], "grid")
             for step in (self.extend, self.refine):
                 self.side_by_side(step, self.arcs)
-            self.em_records = self.run_em(self.em_tasks()) if self.sample else self.refine_em()
+            self.em_records = self.split_em(self.run_em(self.em_tasks()) if self.sample else self.refine_em())
         finally:
             self.pool.close()
         self.save(capacitances, time.time() - started)
@@ -432,19 +468,59 @@ class Characterisation:
         return {"kind": "em", "vector": vector.name, "slew": slew, "load": load, "temp": temp, "role": role,
                 "external": self.external(arc, vectors.output_edge(vector), load)}
 
+    def em_axes(self, vector):
+        """A vector's slews, loads and temperatures: the sample's fixed grid, else the refined one, with the points
+        added where a pin's peak changes sign; None where the vector has no grid."""
+        if self.sample:
+            slews, loads, temps = em_grid(self.header, vector, True)
+        elif vector.name in self.em_grids:
+            grid = self.em_grids[vector.name]
+            slews, loads, temps = grid["slews"], grid["loads"], grid["temps"]
+        else:
+            return None
+        added = self.em_splits.get(vector.name, {})
+        return sorted(set(slews) | set(added.get("slews", []))), sorted(set(loads) | set(added.get("loads", []))), temps
+
     def em_tasks(self):
-        """One task for each event of every vector on its grid: the sample's fixed grid, else the refined one."""
+        """One task for each event of every vector on its grid."""
         tasks = []
         for vector in self.em_vectors():
-            if self.sample:
-                slews, loads, temps = em_grid(self.header, vector, True)
-            elif vector.name in self.em_grids:
-                grid = self.em_grids[vector.name]
-                slews, loads, temps = grid["slews"], grid["loads"], grid["temps"]
-            else:
-                continue
-            tasks += [self.em_task(vector, slew, load, temp) for temp in temps for slew in slews for load in loads]
+            axes = self.em_axes(vector)
+            if axes is not None:
+                slews, loads, temps = axes
+                tasks += [self.em_task(vector, slew, load, temp) for temp in temps for slew in slews for load in loads]
         return tasks
+
+    def split_em(self, records):
+        """Halve, in up to SIGN_ROUNDS rounds, each interval of a group's grid (em_units) across which a pin's peak
+        changes sign (sign_splits), run the new events, and return every grid event."""
+        floor = playback.bounds()["peak"][1]
+        for _ in range(SIGN_ROUNDS):
+            found = {(record["vector"], round(record["slew"], 6), round(record["load"], 6), record["temp"]): record
+                     for record in records}
+
+            def lookup(vector, slew, load, temp):
+                return found.get((vector.name, round(slew, 6), round(load, 6), temp))
+
+            tasks = []
+            for unit in em_units([vector for vector in self.em_vectors() if self.em_axes(vector) is not None]):
+                slews, loads, temps = self.em_axes(unit[0])
+                new_slews, new_loads = sign_splits(unit, slews, loads, temps, lookup, floor)
+                if not new_slews and not new_loads:
+                    continue
+                for vector in unit:
+                    added = self.em_splits.setdefault(vector.name, {"slews": [], "loads": []})
+                    added["slews"] = sorted(set(added["slews"]) | set(new_slews))
+                    added["loads"] = sorted(set(added["loads"]) | set(new_loads))
+                    print(f"{vector.name}: a pin's peak changes sign, so slews {new_slews} and loads {new_loads} are "
+                          "added", flush=True)
+                    slews, loads, temps = self.em_axes(vector)
+                    tasks += [self.em_task(vector, slew, load, temp) for temp in temps for slew in slews
+                              for load in loads if lookup(vector, slew, load, temp) is None]
+            if not tasks:
+                break
+            records = records + self.run_em(tasks, stored=records)
+        return records
 
     def probe_em(self, vector_list):
         """The events from which the grids of vector_list are refined: the kit's index and every interval's
@@ -535,7 +611,7 @@ class Characterisation:
                    "wall_seconds": round(seconds),
                    "cpu_seconds": round(sum(record["cpu"] for record in self.records.values())),
                    "em_points": len(self.em_records),
-                   "em_grids": self.em_grids, "em_failed": self.em_failed,
+                   "em_grids": self.em_grids, "em_failed": self.em_failed, "em_splits": self.em_splits,
                    "em_probe_points": len(self.em_probe_records),
                    "em_probe_cpu_seconds": round(sum(record.get("cpu", 0.0) for record in self.em_probe_records)),
                    "em_cpu_seconds": round(sum(record.get("cpu", 0.0) for record in self.em_records))}
@@ -557,6 +633,7 @@ def electromigration(root, corner_name, workers=None, cells=None, temps=None, di
     characterisation.offsets = {tuple(key.rsplit("/", 1)): value for key, value in summary["offsets"].items()}
     characterisation.failed = dict(summary["failed"])
     characterisation.em_grids = dict(summary.get("em_grids") or {})
+    characterisation.em_splits = dict(summary.get("em_splits") or {})
     if not summary["sample"] and not characterisation.em_grids:
         raise store.StoreError(f"{store.folder(root, corner_name) / 'grids.json'}: the store holds no refined event "
                                "grids; run padrate build")

@@ -131,6 +131,23 @@ def grid_lines(summary):
     return lines + [""]
 
 
+def split_lines(summary):
+    """The slews and loads added to each vector's grid where a pin's peak changes sign."""
+    splits = summary.get("em_splits") or {}
+    if not splits:
+        return []
+    lines = ["## Points added where a peak changes sign", "",
+             "An interval across which a pin's peak changes sign, with a magnitude above "
+             f"{spec.section('accuracy', 'current')['unseen_ma']:g} mA at either end, was "
+             "halved at its equal-ratio midpoint, and the new intervals judged again, in two rounds, because another "
+             "mechanism sets the peak at each end (doc/method.md, The event grid). Both events of an output's cycle "
+             "take the points of either.", "", "| vector | slews added (ns) | loads added (pF) |", "|---|---|---|"]
+    for name, added in splits.items():
+        lines.append(f"| {name} | {', '.join(f'{value:g}' for value in added['slews']) or 'none'} | "
+                     f"{', '.join(f'{value:g}' for value in added['loads']) or 'none'} |")
+    return lines + [""]
+
+
 def middle_points(axis):
     """The first, middle and last values of an axis."""
     values = sorted(set(axis))
@@ -223,6 +240,7 @@ def report(frame, corner_name, summary, tables_at=None, spread=False):
     if summary.get("em_runs"):
         lines.append("")
     lines += grid_lines(summary)
+    lines += split_lines(summary)
     cells = sorted({vectors.vector_named(name).cell for name in frame["vector"]}) if len(frame) else []
     lines += ["## Vectors and paths", ""] + vector_table(cells)
 

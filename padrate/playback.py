@@ -209,7 +209,8 @@ def report(frame, cycles, corner_name, failures, falling, sample):
              f"signoff/padrate.toml` runs on the ALF model of {built} in build/alf. Each event is simulated again "
              "with signoff's header and netlist at a point that no table saw, midway between written slews or loads, "
              "and a quarter into a temperature interval or at the last temperature, and its figures are compared with the ALF tables "
-             "interpolated there. Peak current is judged on each path's own pin within 5 percent or 0.05 mA, charge "
+             "interpolated there. Peak current is judged on each path's own pin and on every pin within 5 percent or "
+             "0.05 mA, charge "
              "and squared-current integral within 5 percent on every path and pin, and the frequency limit, "
              "evaluated from the fresh charges, within 5 percent. A ratio is the error over its bound.", "",
              "| cell | vector | figure | points | worst ratio |", "|---|---|---|---|---|"]

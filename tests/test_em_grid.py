@@ -224,7 +224,7 @@ def _refining(pool, sample=False):
     state.header = SimpleNamespace(tables={})
     state.arcs = [arc for arc in arcs.ARCS if arc.cell == "sg13g2_IOPadOut30mA"]
     state.sample, state.failed, state.offsets, state.corner_name = sample, {}, {}, CORNER
-    state.em_grids, state.em_probe_records, state.em_failed = {}, [], {}
+    state.em_grids, state.em_probe_records, state.em_failed, state.em_splits = {}, [], {}, {}
     state.pool = pool
     return state
 
@@ -278,3 +278,93 @@ def test_the_grid_section_counts_events_and_lists_what_is_left_out():
     assert "- v slew 0.02 to 0.1 at 2, 25 C: path_gate_drive.peak" in text
     assert "- c: the grid's refinement stopped" in text
     assert currents.grid_lines({"sample": True}) == []
+
+
+# Intervals across which a pin's peak changes sign
+
+FLOOR = 0.05e-3
+
+
+def _peaks(vss_of):
+    """A lookup of events whose vss peak is vss_of(slew, load, temp) and whose other pins' peaks stay positive."""
+    def lookup(vector, slew, load, temp):
+        record = _record(slew, load, temp)
+        record["vss.peak"] = vss_of(slew, load, temp)
+        return record
+    return lookup
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["positive-first", "negative-first"])
+def test_sign_change_of_a_peak_halves_its_interval(sign):
+    print("vss's peak turns from +0.74 to -0.63 mA at 0.17 ns, 14 pF and 150 C alone: the last slew and load "
+          "intervals are halved")
+    lookup = _peaks(lambda slew, load, temp: sign * (0.74e-3 if slew < 0.13 or load < 14 or temp < 150 else -0.63e-3))
+    slews, loads = build.sign_splits([VECTOR], SLEWS, LOADS, TEMPS, lookup, FLOOR)
+    assert slews == [pytest.approx(0.1304)] and loads == [pytest.approx(9.165)]
+
+
+def test_sign_change_along_the_load_axis():
+    print("vss's peak turns sign between 6 and 14 pF at every slew")
+    lookup = _peaks(lambda slew, load, temp: 0.3e-3 if load < 10 else -0.3e-3)
+    assert build.sign_splits([VECTOR], SLEWS, LOADS, TEMPS, lookup, FLOOR) == ([], [pytest.approx(9.165)])
+
+
+@pytest.mark.parametrize("larger, split", [(0.0501e-3, True), (0.05e-3, False), (0.0499e-3, False)],
+                         ids=["just-above", "at-the-floor", "just-below"])
+def test_sign_change_below_the_floor_is_not_a_split(larger, split):
+    print(f"vss's peak turns from {larger * 1e3:g} to -0.01 mA across the first slew interval")
+    lookup = _peaks(lambda slew, load, temp: larger if slew < 0.05 else -0.01e-3)
+    slews, _ = build.sign_splits([VECTOR], SLEWS, LOADS, TEMPS, lookup, FLOOR)
+    assert slews == ([pytest.approx(0.04472)] if split else [])
+
+
+def test_sign_change_at_a_failed_end_is_not_judged():
+    print("the event at 0.17 ns, 14 pF and 150 C failed, so the flip next to it is not judged")
+    lookup = _peaks(lambda slew, load, temp: 0.74e-3 if slew < 0.13 else -0.63e-3)
+
+    def failing(vector, slew, load, temp):
+        record = lookup(vector, slew, load, temp)
+        return record if slew < 0.13 or (load, temp) != (14.0, 150.0) else dict(record, method="failed")
+    slews, _ = build.sign_splits([VECTOR], SLEWS, LOADS, [150.0], failing, FLOOR)
+    assert slews == [pytest.approx(0.1304)]
+    only = build.sign_splits([VECTOR], SLEWS, [14.0], [150.0], failing, FLOOR)
+    assert only == ([], [])
+
+
+def test_event_without_a_peak_fails():
+    print("an event that holds no vss peak")
+    lookup = _peaks(lambda slew, load, temp: None)
+    with pytest.raises(tables.TableError, match="vss.peak"):
+        build.sign_splits([VECTOR], SLEWS, LOADS, TEMPS, lookup, FLOOR)
+
+
+def test_sample_grid_is_halved_twice_around_a_sign_change(monkeypatch):
+    print("the rising Out30mA vector's vss peak turns sign at 0.0231 ns: the first round adds 0.02349, the second "
+          "the midpoint of 0.02 to 0.02349; the falling vector of its cycle gets the same slews")
+    monkeypatch.setattr(build, "em_grid", lambda header, vector, sample: ([0.02, 0.02759], [2.0, 2.632], [25.0, 150.0]))
+
+    class _Pool(_FigurePool):
+        def run(self, tasks):
+            found = super().run(tasks)
+            for record in found:
+                if record["vector"].endswith("01c2p"):
+                    record["vss.peak"] = 0.74e-3 if record["slew"] < 0.0231 else -0.63e-3
+            return found
+
+    pool = _Pool()
+    state = _refining(pool, sample=True)
+    records = state.split_em(state.run_em(state.em_tasks()))
+    slews = [0.02, 0.02167, 0.02349, 0.02759]
+    for name in ("sg13g2_IOPadOut30mA.01c2p", "sg13g2_IOPadOut30mA.10c2p"):
+        assert state.em_axes(vectors.vector_named(name))[0] == pytest.approx(slews)
+    expected = 2 * len(slews) * 2 * 2
+    assert len({(r["vector"], r["slew"], r["load"], r["temp"]) for r in records}) == len(records) == expected
+
+
+def test_the_split_section_lists_the_added_points():
+    print("one vector with two slews added, another with none; a store without splits writes no section")
+    summary = {"em_splits": {"a": {"slews": [0.02167, 0.02349], "loads": []}}}
+    text = "\n".join(currents.split_lines(summary))
+    assert "| a | 0.02167, 0.02349 | none |" in text
+    assert "above 0.05 mA" in text
+    assert currents.split_lines({}) == [] and currents.split_lines({"em_splits": {}}) == []

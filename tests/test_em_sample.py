@@ -17,15 +17,29 @@ def events(sample_build):
     return store.load_em(sample_build, CORNER)
 
 
-def test_sample_runs_every_output_pad_vector_on_two_slews_two_loads_and_four_temperatures(events):
+def test_sample_runs_every_output_pad_vector_on_its_grid(events, sample_build):
+    # two slews and two loads at four temperatures, with the points added where a pin's peak changes sign
+    splits = store.load(sample_build, CORNER)[2].get("em_splits") or {}
     for cell in OUTPUT_PADS:
         for vector in vectors.cell_vectors(cell):
             rows = events[events["vector"] == vector.name]
-            print(f"{vector.name}: slews {sorted(set(rows['slew']))}, loads {sorted(set(rows['load']))}, "
-                  f"temperatures {sorted(set(rows['temp']))}")
+            added = splits.get(vector.name, {"slews": [], "loads": []})
+            slews, loads = sorted(set(rows["slew"])), sorted(set(rows["load"]))
+            print(f"{vector.name}: slews {slews}, loads {loads}, temperatures {sorted(set(rows['temp']))}, added "
+                  f"{added}")
             assert sorted(set(rows["temp"])) == [25.0, 85.0, 125.0, 150.0]
-            assert len(set(rows["slew"])) == len(set(rows["load"])) == 2
-            assert len(rows) == 16
+            assert len(slews) == 2 + len(added["slews"]) and len(loads) == 2 + len(added["loads"])
+            assert set(added["slews"]) <= set(slews) and set(added["loads"]) <= set(loads)
+            assert len(rows) == len(slews) * len(loads) * 4
+
+
+def test_report_lists_the_points_added_where_a_peak_changes_sign(sample_build):
+    splits = store.load(sample_build, CORNER)[2].get("em_splits") or {}
+    text = (sample_build / "reports" / CORNER / "em_currents.md").read_text()
+    print(f"{len(splits)} vectors with points added")
+    assert splits, "the sample's TriOut16mA vectors change the sign of a peak inside their first slew interval"
+    for name, added in splits.items():
+        assert f"| {name} | {', '.join(f'{value:g}' for value in added['slews']) or 'none'} |" in text
 
 
 def test_kirchhoff_on_every_completed_event(events):

@@ -108,13 +108,14 @@ netlists stops the run before anything is written.
 
 The full build refines each electromigration vector's slews and loads from the kit's index where linear
 interpolation misses at an interval's midpoint, and prints each vector's grid with its count of events before it runs
-them; its events go to the workers in blocks of one vector at one temperature.
+them. Once a grid's events have run, it halves each interval across which a pin's peak changes sign. Its events go to
+the workers in blocks of one vector at one temperature.
 
 The CI sample holds every arc of sg13g2_IOPadOut4mA, sg13g2_IOPadIn, sg13g2_IOPadOut30mA and sg13g2_IOPadTriOut16mA,
 one cell of each arc class, on the kit's first, middle and last slews and loads with the loads below the first
 (`doc/method.md`, Grids), refined where interpolation misses,
 and the electromigration events of its output pads on the first two slews and loads of the event grid at 25, 85, 125
-and 150 C.
+and 150 C, with an interval halved where a pin's peak changes sign across it.
 sg13g2_IOPadInOut30mA repeats TriOut16mA's classes, so the sample writes it with its pin capacitances only.
 
 More tools:
@@ -193,7 +194,7 @@ gives the rules.
 |---|---|
 | `reports/kit_median_typ_1p2V_3p3V_25C.md`, `..._full.md` | median error against the kit's tables by arc class, CI sample and full build |
 | `reports/unseen_typ_1p2V_3p3V_25C.md`, `..._full.md` | delays and slews at points that no table saw, against plain ngspice |
-| `reports/em_currents_typ_1p2V_3p3V_25C.md`, `..._full.md` | electromigration currents per vector, path and pin, and each pin's static currents before and after the event |
+| `reports/em_currents_typ_1p2V_3p3V_25C.md`, `..._full.md` | electromigration currents per vector, path and pin, each pin's static currents before and after the event, and the points added where a peak changes sign |
 | `reports/em_limits.md` | electromigration current limit of every path with its binding cut, every cut and the density rows |
 | `reports/em_frequency_typ_1p2V_3p3V_25C.md` | conductors of every cell, and the pad cycle's limit with its binding conductor on the CI sample |
 | `reports/playback_typ_1p2V_3p3V_25C.md` | the playback bench on the CI sample: worst ratio by cell, vector and figure |

@@ -316,8 +316,8 @@ loads of the kit's index divided to a ratio of 1.4 (`build.em_grid`), at 25, 85,
 refines each vector's grid from the kit's slew and load index of its timing arc (`build.refine_em`), as the timing
 grid is refined. Every interval's arithmetic midpoint in each axis is simulated at the other axis's kit points, at 25
 C and at 150 C, the hottest of the axis (`build.em_probes`). For every figure that a reader of the ALF or Liberty file
-interpolates linearly (each path's peak, charge and squared-current integral on its own pin, and each pin's charge,
-charge magnitude and squared-current integral, as the playback compares them; `currents.interpolated_figures`), an
+interpolates linearly (each path's peak, charge and squared-current integral on its own pin, and each pin's peak,
+charge, charge magnitude and squared-current integral, as the playback compares them; `currents.interpolated_figures`), an
 interval whose midpoint misses linear interpolation of its ends by more than half its bound (`[current]` of
 `spec/accuracy.toml`: peak 5 percent or 0.05 mA, charge and squared-current integral 5 percent) is divided once into
 the fewest parts of equal ratio for which a model through its ends and midpoint meets half the bound at every part's
@@ -331,6 +331,16 @@ and left to the playback. The frequency limit is not tested, because it is evalu
 its own fine axes, and as a 1/C figure it would force every interval down to a ratio of 1.37. A probe or kit point
 that failed or holds no figure stops the division of its vector with the event's name, and the vector's cycle is left
 out of the written views and listed, never divided or kept by default (`tests/test_em_grid.py`).
+
+Where a pin's peak changes sign across an interval of either grid, with a magnitude above 0.05 mA at either end,
+another mechanism sets it at each end, and its magnitude bends inside the interval where no model through three points
+follows it. Such an interval is halved at its equal-ratio midpoint once the grid's events have run, and the halves are
+judged again, in two rounds (`build.split_em`), for both events of a cycle alike. On TriOut16mA's disable with c2p held
+high, vss's peak is the input edge's own kick at 0.02 ns (+0.740 mA at 25 C) and the internal switching current from
+about 0.023 ns on (-0.642 mA at 0.02759 ns). The straight line between the sample's two slews read 0.6915 mA at 0.0235
+ns and 40 C against 0.6374 mA in ngspice, 1.08 times the bound
+(`tests/test_playback.py::test_peaks_across_a_change_of_mechanism` of commit e763210 on the CI sample built at
+commit 36bd822). A bend between mechanisms of one sign is not seen by this rule.
 
 A figure that goes as 1/slew reads (r - 1)^2 / 4r high at the midpoint of an interval of ratio r, 80 percent across
 the kit's first slew interval (ratio 5), so that interval takes 6 parts of ratio 1.31 for 2.5 percent, where 5 parts
@@ -604,13 +614,13 @@ section it replaces by the store's and whose temperature line it drops, and sign
 run at points that no table saw: midway between written slews and loads, a quarter into each temperature interval
 (the last one, 125 to 150 C, included), off the grid in slew or load alone at each end of the other axis, and
 midway in both at the last temperature. The CI sample's axes give eight points a cell. A cell's other vectors run at
-the first three. Peak current is judged on each path's own pin within 5 percent or 0.05 mA, charge, charge magnitude
-and squared-current integral within 5 percent on every path and pin with no floor, and each vector's and each cycle's
+the first three. Peak current is judged on each path's own pin and on every pin within 5 percent or 0.05 mA, charge,
+charge magnitude and squared-current integral within 5 percent on every path and pin with no floor, and each vector's and each cycle's
 frequency limit, evaluated from the fresh charges, within 5 percent. It also counts the frequency tables that do not
 fall as temperature rises, and signoff's rows hold that count at zero. On the CI sample in `.ci/run`
-(reports/playback_typ_1p2V_3p3V_25C.md) the worst ratios are 0.658 on peak current (the core supply of TriOut16mA's
-enable at 0.0238 ns, 1.13 pF and 95 C), 0.216 on charge, 0.353 on the squared-current integral and 0.024 on the
-frequency limit, with no table that fails to fall and no failed event.
+(reports/playback_typ_1p2V_3p3V_25C.md) the worst ratios are 0.283 on peak current (c2p, the side input, of
+TriOut16mA's rising c2p event at 0.02554 ns, 1.13 pF and 131.25 C), 0.200 on charge, 0.334 on the squared-current
+integral and 0.022 on the frequency limit, with no table that fails to fall and no failed event.
 
 Three faults are planted by `signoff run` in a copy of the project, each a patch under `tests/faults/` whose build
 rewrites the views from the stored measurements (`python3 -m padrate.cli write`):

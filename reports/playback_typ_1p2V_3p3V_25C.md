@@ -4,46 +4,46 @@ Written by the bench `playback` (`python3 -m padrate.playback`), which `signoff 
 
 | cell | vector | figure | points | worst ratio |
 |---|---|---|---|---|
-| sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.10c2p | peak | 8 | 0.145 |
-| sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.10c2p | charge | 8 | 0.041 |
-| sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.10c2p | sq | 8 | 0.269 |
-| sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.10c2p | frequency | 8 | 0.002 |
-| sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.01c2p | peak | 8 | 0.216 |
+| sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.01c2p | peak | 8 | 0.242 |
 | sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.01c2p | charge | 8 | 0.095 |
 | sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.01c2p | sq | 8 | 0.334 |
 | sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.01c2p | frequency | 8 | 0.002 |
-| sg13g2_IOPadOut30mA | sg13g2_IOPadOut30mA.01c2p | peak | 8 | 0.216 |
+| sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.10c2p | peak | 8 | 0.276 |
+| sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.10c2p | charge | 8 | 0.041 |
+| sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.10c2p | sq | 8 | 0.269 |
+| sg13g2_IOPadOut4mA | sg13g2_IOPadOut4mA.10c2p | frequency | 8 | 0.002 |
+| sg13g2_IOPadOut30mA | sg13g2_IOPadOut30mA.01c2p | peak | 8 | 0.242 |
 | sg13g2_IOPadOut30mA | sg13g2_IOPadOut30mA.01c2p | charge | 8 | 0.200 |
 | sg13g2_IOPadOut30mA | sg13g2_IOPadOut30mA.01c2p | sq | 8 | 0.333 |
 | sg13g2_IOPadOut30mA | sg13g2_IOPadOut30mA.01c2p | frequency | 8 | 0.004 |
-| sg13g2_IOPadOut30mA | sg13g2_IOPadOut30mA.10c2p | peak | 8 | 0.124 |
+| sg13g2_IOPadOut30mA | sg13g2_IOPadOut30mA.10c2p | peak | 8 | 0.275 |
 | sg13g2_IOPadOut30mA | sg13g2_IOPadOut30mA.10c2p | charge | 8 | 0.040 |
 | sg13g2_IOPadOut30mA | sg13g2_IOPadOut30mA.10c2p | sq | 8 | 0.269 |
 | sg13g2_IOPadOut30mA | sg13g2_IOPadOut30mA.10c2p | frequency | 8 | 0.020 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | peak | 8 | 0.196 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | charge | 8 | 0.122 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | sq | 8 | 0.311 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | peak | 8 | 0.283 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | charge | 8 | 0.101 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | sq | 8 | 0.095 |
 | sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | frequency | 8 | 0.005 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | peak | 8 | 0.127 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | charge | 8 | 0.117 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | sq | 8 | 0.351 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | frequency | 8 | 0.024 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | peak | 3 | 0.658 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | charge | 3 | 0.216 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | sq | 3 | 0.287 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | frequency | 3 | 0.005 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | peak | 3 | 0.395 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | charge | 3 | 0.147 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | sq | 3 | 0.313 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | peak | 8 | 0.273 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | charge | 8 | 0.035 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | sq | 8 | 0.120 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | frequency | 8 | 0.022 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | peak | 3 | 0.201 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | charge | 3 | 0.035 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | sq | 3 | 0.087 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | frequency | 3 | 0.004 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | peak | 3 | 0.279 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | charge | 3 | 0.064 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | sq | 3 | 0.100 |
 | sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | frequency | 3 | 0.002 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | peak | 3 | 0.158 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | charge | 3 | 0.125 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | sq | 3 | 0.329 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | frequency | 3 | 0.018 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | peak | 3 | 0.245 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | charge | 3 | 0.086 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | sq | 3 | 0.355 |
-| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | frequency | 3 | 0.014 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | peak | 3 | 0.243 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | charge | 3 | 0.068 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | sq | 3 | 0.183 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | frequency | 3 | 0.005 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | peak | 3 | 0.175 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | charge | 3 | 0.087 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | sq | 3 | 0.109 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | frequency | 3 | 0.008 |
 
 | cell | cycle | points | worst ratio |
 |---|---|---|---|
