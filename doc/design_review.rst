@@ -455,4 +455,4 @@ Each row is a fault that a check found after the reviews, with its fix.
      - Loads added below that index down to 1 fF (``build.below_loads``); the bench unseen runs points there.
    * - vss's peak of TriOut16mA's disable changed mechanism inside the sample's first slew interval, 1.08 times the
        bound at 0.0235 ns, and the playback judged no pin's peak.
-     - Every pin's peak is judged, and an interval where a peak changes sign is halved twice (``build.split_em``).
+     - Every pin's peak is judged, and an interval where a peak changes sign is halved (``build.split_em``).

@@ -79,10 +79,10 @@ library (padrate_typ_1p2V_3p3V_25C) {
     index_1 ("1, 2");
     index_2 ("1, 2, 3");
   }
-  em_lut_template (em_template_4x2) {
+  em_lut_template (em_template_3x2) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2, 3, 4");
+    index_1 ("1, 2, 3");
     index_2 ("1, 2");
   }
 
@@ -436,12 +436,11 @@ library (padrate_typ_1p2V_3p3V_25C) {
       electromigration () {
         related_pin : "c2p";
         when : "c2p_en";
-        em_max_toggle_rate (em_template_4x2) {
-          index_1 ("0.02, 0.02167, 0.02349, 0.02759");
+        em_max_toggle_rate (em_template_3x2) {
+          index_1 ("0.02, 0.02349, 0.02759");
           index_2 ("1, 1.26");
           values ( \
             "1.01427, 1.01428", \
-            "1.01428, 1.01428", \
             "1.01427, 1.01428", \
             "1.01426, 1.01427" \
           );

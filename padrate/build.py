@@ -162,13 +162,9 @@ def em_division(vector, slews, loads, temps, lookup):
     return found
 
 
-# Rounds in which every interval across which a pin's peak changes sign is halved. Another mechanism sets the peak at
-# each end, so its magnitude bends inside the interval where linear interpolation reads high: vss's peak on
-# TriOut16mA's disable with c2p high is the input edge's own kick at 0.02 ns and the internal switching from about
-# 0.023 ns on.
-SIGN_ROUNDS = 2
-
-
+# An interval across which a pin's peak changes sign is halved once. Another mechanism sets the peak at each end, so
+# its magnitude bends inside the interval, where linear interpolation reads high: vss's peak on TriOut16mA's disable
+# with c2p high is the input edge's own kick at 0.02 ns and the internal switching from about 0.023 ns on.
 def sign_splits(vector_list, slews, loads, temps, lookup, floor):
     """The equal-ratio midpoints of the slew and load intervals across which a pin of any of the vectors changes the
     sign of its peak, with a magnitude above floor at either end. lookup(vector, slew, load, temp) gives the stored
@@ -492,35 +488,29 @@ class Characterisation:
         return tasks
 
     def split_em(self, records):
-        """Halve, in up to SIGN_ROUNDS rounds, each interval of a group's grid (em_units) across which a pin's peak
-        changes sign (sign_splits), run the new events, and return every grid event."""
+        """Halve each interval of a group's grid (em_units) across which a pin's peak changes sign (sign_splits), run
+        the new events, and return every grid event."""
         floor = playback.bounds()["peak"][1]
-        for _ in range(SIGN_ROUNDS):
-            found = {(record["vector"], round(record["slew"], 6), round(record["load"], 6), record["temp"]): record
-                     for record in records}
+        found = {(record["vector"], round(record["slew"], 6), round(record["load"], 6), record["temp"]): record
+                 for record in records}
 
-            def lookup(vector, slew, load, temp):
-                return found.get((vector.name, round(slew, 6), round(load, 6), temp))
+        def lookup(vector, slew, load, temp):
+            return found.get((vector.name, round(slew, 6), round(load, 6), temp))
 
-            tasks = []
-            for unit in em_units([vector for vector in self.em_vectors() if self.em_axes(vector) is not None]):
-                slews, loads, temps = self.em_axes(unit[0])
-                new_slews, new_loads = sign_splits(unit, slews, loads, temps, lookup, floor)
-                if not new_slews and not new_loads:
-                    continue
-                for vector in unit:
-                    added = self.em_splits.setdefault(vector.name, {"slews": [], "loads": []})
-                    added["slews"] = sorted(set(added["slews"]) | set(new_slews))
-                    added["loads"] = sorted(set(added["loads"]) | set(new_loads))
-                    print(f"{vector.name}: a pin's peak changes sign, so slews {new_slews} and loads {new_loads} are "
-                          "added", flush=True)
-                    slews, loads, temps = self.em_axes(vector)
-                    tasks += [self.em_task(vector, slew, load, temp) for temp in temps for slew in slews
-                              for load in loads if lookup(vector, slew, load, temp) is None]
-            if not tasks:
-                break
-            records = records + self.run_em(tasks, stored=records)
-        return records
+        tasks = []
+        for unit in em_units([vector for vector in self.em_vectors() if self.em_axes(vector) is not None]):
+            slews, loads, temps = self.em_axes(unit[0])
+            new_slews, new_loads = sign_splits(unit, slews, loads, temps, lookup, floor)
+            if not new_slews and not new_loads:
+                continue
+            for vector in unit:
+                self.em_splits[vector.name] = {"slews": new_slews, "loads": new_loads}
+                print(f"{vector.name}: a pin's peak changes sign, so slews {new_slews} and loads {new_loads} are added",
+                      flush=True)
+                slews, loads, temps = self.em_axes(vector)
+                tasks += [self.em_task(vector, slew, load, temp) for temp in temps for slew in slews for load in loads
+                          if lookup(vector, slew, load, temp) is None]
+        return records + self.run_em(tasks, stored=records) if tasks else records
 
     def probe_em(self, vector_list):
         """The events from which the grids of vector_list are refined: the kit's index and every interval's

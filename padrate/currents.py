@@ -28,8 +28,8 @@ def at_frequency(charge, abs_charge, sq, frequency):
 def interpolated_figures(vector, record):
     """The figures of an event that a reader of the ALF or Liberty file interpolates linearly, as the playback
     compares them: each path's peak, charge and squared-current integral on its own pin, and each pin's peak,
-    charge, charge as magnitude and squared-current integral. By name, each a pair of its value (the peak's magnitude) and its
-    kind of bound: peak, charge or sq. A figure that the event lacks or that is not finite raises."""
+    charge, charge as magnitude and squared-current integral. By name, each a pair of its value (the peak's
+    magnitude) and its kind of bound: peak, charge or sq. A figure that the event lacks or that is not finite raises."""
     name = f"{vector.name} at slew {record.get('slew')} ns, load {record.get('load')} pF, {record.get('temp')} C"
     if record.get("method", "failed") == "failed":
         raise CurrentError(f"{name} failed: {record.get('failure') or 'no recipe completed'}")
@@ -139,7 +139,7 @@ def split_lines(summary):
     lines = ["## Points added where a peak changes sign", "",
              "An interval across which a pin's peak changes sign, with a magnitude above "
              f"{spec.section('accuracy', 'current')['unseen_ma']:g} mA at either end, was "
-             "halved at its equal-ratio midpoint, and the new intervals judged again, in two rounds, because another "
+             "halved at its equal-ratio midpoint once the grid's events had run, because another "
              "mechanism sets the peak at each end (doc/method.md, The event grid). Both events of an output's cycle "
              "take the points of either.", "", "| vector | slews added (ns) | loads added (pF) |", "|---|---|---|"]
     for name, added in splits.items():

@@ -98,8 +98,8 @@ def assemble(root, corner_name, stored):
                 "capacitance": [], "offsets": summary.get("offsets", {}), "kit_tables": kit_facts(header),
                 "store": {key: summary.get(key) for key in ("sample", "diodes", "netlist", "cpu_seconds", "wall_seconds",
                                                             "points", "workers", "em_points", "em_cpu_seconds",
-                                                            "em_runs", "em_grids", "em_failed", "em_splits", "em_probe_points",
-                                                            "em_probe_cpu_seconds")}}
+                                                            "em_runs", "em_grids", "em_failed", "em_splits",
+                                                            "em_probe_points", "em_probe_cpu_seconds")}}
     findings["store"]["skipped_stages"] = int((timing["start"] > 0).sum()) if "start" in timing else 0
     cells, candidates = {}, {}
 

@@ -438,7 +438,8 @@ def unseen_points(settings, corner, written, store, ports, folder, kit_header):
                        for slew, load in tables.cell_centers(index_1, index_2)]
             below = [("below", *point) for point in below_points(written, kit_header, arc, edge, index_1)]
             for i, (place, slew, load, external) in enumerate(centres + below):
-                used, methods, pairs = neighbour_recipes(store, arc, edge, bracket(index_1, slew), bracket(index_2, load))
+                used, methods, pairs = neighbour_recipes(store, arc, edge, bracket(index_1, slew),
+                                                         bracket(index_2, load))
                 label = f"{arc.name.replace('.', '_')}_{edge}_{i}"
                 points.append({"arc": arc, "edge": edge, "slew": slew, "load": load, "external": external,
                                "place": place, "used": used, "methods": methods, "pairs": pairs,
@@ -461,7 +462,8 @@ def compare(point, result, written, accuracy):
         table = tables.sta_value(index_1, index_2, values, point["slew"], point["load"])
         simulated = result["delay"] if name.startswith("cell") else result["transition"]
         limit = tables.bound(simulated, accuracy["unseen_pct"], accuracy["unseen_ps"])
-        rows.append({"arc": arc.name, "table": name, "place": point["place"], "slew": point["slew"], "load": point["load"],
+        rows.append({"arc": arc.name, "table": name, "place": point["place"], "slew": point["slew"],
+                     "load": point["load"],
                      "external": point["external"], "table_ns": table, "ngspice_ns": simulated,
                      "ratio": abs(table - simulated) / limit, "recipe": result["recipe"], "method": result["method"],
                      "neighbours": "+".join(sorted(point["used"]))})
@@ -474,11 +476,11 @@ def summary(frame, corner_name, mismatches, failures, sample):
     lines = [f"# Unseen points at {corner_name}", "",
              "Written by the bench `unseen` (`python3 -m padrate.unseen`), which `signoff run signoff/padrate.toml` runs "
              f"on the build in build/. This report is of the store of {built}. "
-             "Each point is simulated by plain ngspice and compared with the table as OpenSTA reads it, bilinear inside "
-             "and the end intervals carried on outside. The points are the centre of every grid rectangle of a written "
-             f"table, and below the kit's first load index a load of {NEAR_ZERO:g} pF on the pin and "
-             f"{FIRST_INDEX_SHARE:g} times that index, each at the first, middle and last written slew. The ratio is the "
-             "error over its bound of 5 percent or 2 ps, the larger. A three-state pad's table load includes the pad's "
+             "Each point is simulated by plain ngspice and compared with the table as OpenSTA reads it, bilinear "
+             "inside and the end intervals carried on outside. The points are the centre of every grid rectangle of a "
+             f"written table, and below the kit's first load index a load of {NEAR_ZERO:g} pF on the pin and "
+             f"{FIRST_INDEX_SHARE:g} times that index, each at the first, middle and last written slew. The ratio is "
+             "the error over its bound of 5 percent or 2 ps, the larger. A three-state pad's table load includes the pad's "
              "own written capacitance, so its capacitor is the table load less that capacitance.", "",
              "| arc | table | centres | worst ratio | below the kit's index | worst ratio | recipes of the bench |",
              "|---|---|---|---|---|---|---|"]

@@ -338,9 +338,10 @@ def test_event_without_a_peak_fails():
         build.sign_splits([VECTOR], SLEWS, LOADS, TEMPS, lookup, FLOOR)
 
 
-def test_sample_grid_is_halved_twice_around_a_sign_change(monkeypatch):
-    print("the rising Out30mA vector's vss peak turns sign at 0.0231 ns: the first round adds 0.02349, the second "
-          "the midpoint of 0.02 to 0.02349; the falling vector of its cycle gets the same slews")
+@pytest.mark.parametrize("turn", [0.0231, 0.025], ids=["first-half", "second-half"])
+def test_sample_grid_is_halved_once_where_a_peak_changes_sign(monkeypatch, turn):
+    print(f"the rising Out30mA vector's vss peak turns sign at {turn} ns: 0.02349 is added once, whichever half holds "
+          "the turn, and the falling vector of its cycle gets the same slews")
     monkeypatch.setattr(build, "em_grid", lambda header, vector, sample: ([0.02, 0.02759], [2.0, 2.632], [25.0, 150.0]))
 
     class _Pool(_FigurePool):
@@ -348,17 +349,30 @@ def test_sample_grid_is_halved_twice_around_a_sign_change(monkeypatch):
             found = super().run(tasks)
             for record in found:
                 if record["vector"].endswith("01c2p"):
-                    record["vss.peak"] = 0.74e-3 if record["slew"] < 0.0231 else -0.63e-3
+                    record["vss.peak"] = 0.74e-3 if record["slew"] < turn else -0.63e-3
             return found
 
     pool = _Pool()
     state = _refining(pool, sample=True)
     records = state.split_em(state.run_em(state.em_tasks()))
-    slews = [0.02, 0.02167, 0.02349, 0.02759]
+    slews = [0.02, 0.02349, 0.02759]
     for name in ("sg13g2_IOPadOut30mA.01c2p", "sg13g2_IOPadOut30mA.10c2p"):
         assert state.em_axes(vectors.vector_named(name))[0] == pytest.approx(slews)
+        assert state.em_splits[name] == {"slews": [pytest.approx(0.02349)], "loads": []}
     expected = 2 * len(slews) * 2 * 2
     assert len({(r["vector"], r["slew"], r["load"], r["temp"]) for r in records}) == len(records) == expected
+    assert len(pool.sent[-1]) + len(pool.sent[-2]) == 2 * 2 * 2
+
+
+def test_grid_without_a_sign_change_runs_nothing_more(monkeypatch):
+    print("every peak keeps its sign: no point is added and no event runs after the grid's")
+    monkeypatch.setattr(build, "em_grid", lambda header, vector, sample: ([0.02, 0.02759], [2.0, 2.632], [25.0, 150.0]))
+    pool = _FigurePool()
+    state = _refining(pool, sample=True)
+    first = state.run_em(state.em_tasks())
+    sent = len(pool.sent)
+    assert state.split_em(first) == first
+    assert len(pool.sent) == sent and state.em_splits == {}
 
 
 def test_the_split_section_lists_the_added_points():

@@ -471,7 +471,9 @@ def test_peaks_across_a_change_of_mechanism(sample_build, tmp_path):
     for row in peaks:
         if row["source"] == "pin_vss":
             print(f"vss peak at {row['slew']:g} ns, {row['load']:g} pF, {row['temp']:g} C: written "
-                  f"{row['written'] * 1e3:.4f} mA, ngspice {row['simulated'] * 1e3:.4f} mA, {row['ratio']:.3f} of the bound")
+                  f"{row['written'] * 1e3:.4f} mA, ngspice {row['simulated'] * 1e3:.4f} mA, "
+                  f"{row['ratio']:.3f} of the bound")
     worst = max(peaks, key=lambda row: row["ratio"])
-    print(f"worst peak: {worst['source']} at {worst['slew']:g} ns, {worst['temp']:g} C, {worst['ratio']:.3f} of the bound")
+    print(f"worst peak: {worst['source']} at {worst['slew']:g} ns, {worst['temp']:g} C, "
+          f"{worst['ratio']:.3f} of the bound")
     assert worst["ratio"] <= 1.0

@@ -107,7 +107,8 @@ def test_sta_value_agrees_with_bilinear_inside():
     print("OpenSTA's reading against bilinear at 25 points inside")
     for x in (1.0, 1.3, 2.0, 3.1, 4.0):
         for y in (10.0, 17.0, 20.0, 44.0, 50.0):
-            assert tables.sta_value(SLEWS, LOADS, VALUES, x, y) == pytest.approx(tables.bilinear(SLEWS, LOADS, VALUES, x, y))
+            inside = tables.bilinear(SLEWS, LOADS, VALUES, x, y)
+            assert tables.sta_value(SLEWS, LOADS, VALUES, x, y) == pytest.approx(inside)
 
 
 @pytest.mark.parametrize("index_1, index_2, values", [
@@ -126,7 +127,8 @@ def test_sta_value_against_opensta(tmp_path):
     # OpenSTA's own report_dcalc on the same nine values, inside and outside the table on each side
     cases = Path(__file__).parent / "cases"
     points = [(1.5, 12.0), (3.0, 41.0), (1.5, 5.0), (3.0, 60.0), (0.5, 15.0), (5.0, 35.0), (0.5, 5.0)]
-    lines = [f"read_liberty {cases / 'extrapolation.lib'}", f"read_verilog {cases / 'extrapolation.v'}", "link_design top"]
+    lines = [f"read_liberty {cases / 'extrapolation.lib'}", f"read_verilog {cases / 'extrapolation.v'}",
+             "link_design top"]
     for slew, load in points:
         lines += [f"set_load {load:g} [get_ports y]", f"set_input_transition {slew:g} [get_ports a]",
                   f'puts "point {slew:g} {load:g}"', "report_dcalc -from u/a -to u/y -digits 6"]

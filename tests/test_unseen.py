@@ -81,7 +81,8 @@ def test_bracket_inside_and_outside_the_axis():
 
 
 def _kit(cell, pin, related, timing_type, loads):
-    return SimpleNamespace(path="kit.lib", tables={(cell, pin, related, timing_type, "cell_rise"): ([0.02, 2.5], loads, [])})
+    key = (cell, pin, related, timing_type, "cell_rise")
+    return SimpleNamespace(path="kit.lib", tables={key: ([0.02, 2.5], loads, [])})
 
 
 def test_below_points_of_a_three_state_pad():

@@ -334,13 +334,14 @@ out of the written views and listed, never divided or kept by default (`tests/te
 
 Where a pin's peak changes sign across an interval of either grid, with a magnitude above 0.05 mA at either end,
 another mechanism sets it at each end, and its magnitude bends inside the interval where no model through three points
-follows it. Such an interval is halved at its equal-ratio midpoint once the grid's events have run, and the halves are
-judged again, in two rounds (`build.split_em`), for both events of a cycle alike. On TriOut16mA's disable with c2p held
-high, vss's peak is the input edge's own kick at 0.02 ns (+0.740 mA at 25 C) and the internal switching current from
-about 0.023 ns on (-0.642 mA at 0.02759 ns). The straight line between the sample's two slews read 0.6915 mA at 0.0235
-ns and 40 C against 0.6374 mA in ngspice, 1.08 times the bound
-(`tests/test_playback.py::test_peaks_across_a_change_of_mechanism` of commit e763210 on the CI sample built at
-commit 36bd822). A bend between mechanisms of one sign is not seen by this rule.
+follows it. Such an interval is halved at its equal-ratio midpoint once the grid's events have run (`build.split_em`),
+for both events of a cycle alike. On TriOut16mA's disable with c2p held high, vss's peak is the input edge's own kick
+at 0.02 ns (+0.740 mA at 25 C) and the internal switching current from about 0.023 ns on (-0.642 mA at 0.02759 ns).
+The straight line between the sample's two slews read 0.6915 mA at 0.0235 ns and 40 C against 0.6374 mA in ngspice,
+1.08 times the bound (`tests/test_playback.py::test_peaks_across_a_change_of_mechanism` of commit e763210 on the CI
+sample built at commit 36bd822). With 0.02349 ns added, the same test reads 0.199 of the bound at worst (0.023 ns and
+105 C). Every TriOut16mA vector of the sample changes a pin's peak sign in that interval and takes the point. A bend
+between mechanisms of one sign is not seen by this rule.
 
 A figure that goes as 1/slew reads (r - 1)^2 / 4r high at the midpoint of an interval of ratio r, 80 percent across
 the kit's first slew interval (ratio 5), so that interval takes 6 parts of ratio 1.31 for 2.5 percent, where 5 parts
@@ -618,9 +619,9 @@ the first three. Peak current is judged on each path's own pin and on every pin 
 charge magnitude and squared-current integral within 5 percent on every path and pin with no floor, and each vector's and each cycle's
 frequency limit, evaluated from the fresh charges, within 5 percent. It also counts the frequency tables that do not
 fall as temperature rises, and signoff's rows hold that count at zero. On the CI sample in `.ci/run`
-(reports/playback_typ_1p2V_3p3V_25C.md) the worst ratios are 0.283 on peak current (c2p, the side input, of
-TriOut16mA's rising c2p event at 0.02554 ns, 1.13 pF and 131.25 C), 0.200 on charge, 0.334 on the squared-current
-integral and 0.022 on the frequency limit, with no table that fails to fall and no failed event.
+(reports/playback_typ_1p2V_3p3V_25C.md) the worst ratios are 0.518 on peak current (vss of TriOut16mA's falling c2p
+event at 0.02175 ns, 1.26 pF and 95 C), 0.200 on charge, 0.334 on the squared-current integral and 0.023 on the
+frequency limit, with no table that fails to fall and no failed event.
 
 Three faults are planted by `signoff run` in a copy of the project, each a patch under `tests/faults/` whose build
 rewrites the views from the stored measurements (`python3 -m padrate.cli write`):

@@ -1,19 +1,19 @@
 # Electromigration currents at typ_1p2V_3p3V_25C
 
-Written by `padrate write` from the store of a CI sample (padrate build --sample): 264 events in 192 CPU seconds. Each event is one input edge, simulated until its window closes (doc/method.md, Electromigration events), with every pin's current taken from its own source, the output's from its load capacitor, with dantenna's area and perimeter diodes at tt = 0 (doc/method.md, Diode models). Average, absolute-average and RMS currents are given at the reference frequency of 100 MHz (spec/em.toml), the event repeating at that frequency; the peak does not depend on it. Currents are into the cell. Temperatures outside the device models' stated range, -40 to 125 C, are marked extrapolated.
+Written by `padrate write` from the store of a CI sample (padrate build --sample): 208 events in 160 CPU seconds. Each event is one input edge, simulated until its window closes (doc/method.md, Electromigration events), with every pin's current taken from its own source, the output's from its load capacitor, with dantenna's area and perimeter diodes at tt = 0 (doc/method.md, Diode models). Average, absolute-average and RMS currents are given at the reference frequency of 100 MHz (spec/em.toml), the event repeating at that frequency; the peak does not depend on it. Currents are into the cell. Temperatures outside the device models' stated range, -40 to 125 C, are marked extrapolated.
 
 ## Points added where a peak changes sign
 
-An interval across which a pin's peak changes sign, with a magnitude above 0.05 mA at either end, was halved at its equal-ratio midpoint, and the new intervals judged again, in two rounds, because another mechanism sets the peak at each end (doc/method.md, The event grid). Both events of an output's cycle take the points of either.
+An interval across which a pin's peak changes sign, with a magnitude above 0.05 mA at either end, was halved at its equal-ratio midpoint once the grid's events had run, because another mechanism sets the peak at each end (doc/method.md, The event grid). Both events of an output's cycle take the points of either.
 
 | vector | slews added (ns) | loads added (pF) |
 |---|---|---|
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167, 0.02349 | none |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167, 0.02349 | none |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167, 0.02349, 0.02546 | none |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167, 0.02349 | none |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167, 0.02349 | none |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167, 0.02349 | none |
+| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | none |
+| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | none |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | none |
+| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | none |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | none |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | none |
 
 ## Vectors and paths
 
@@ -56,12 +56,12 @@ Paths activated by none of the vectors: none.
 | `(10 c2p -> 10 pad)` sg13g2_IOPadOut4mA.10c2p | 16 | 16 | 16 | none |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadOut30mA.01c2p | 16 | 16 | 16 | none |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadOut30mA.10c2p | 16 | 16 | 16 | none |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 32 | 32 | 32 | none |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 32 | 32 | 32 | none |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 40 | 40 | 40 | none |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 32 | 32 | 32 | none |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 32 | 32 | 0 | fast 1e-09/2e-09: 32 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 32 | 32 | 0 | fast 1e-09/2e-09: 32 |
+| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 24 | 24 | 24 | none |
+| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 24 | 24 | 24 | none |
+| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 24 | 24 | 24 | none |
+| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 24 | 24 | 24 | none |
+| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 24 | 24 | 0 | fast 1e-09/2e-09: 24 |
+| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 24 | 24 | 0 | fast 1e-09/2e-09: 24 |
 
 Events left out: 0, since no recipe closed their windows or, where said, their added charge passed its bound. None is given a value.
 
@@ -621,14 +621,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 25 | charge | pad | -7.62 | -3.635 | 3.689 | 19.5 | -0.3635 | 0.3689 | 1.396 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 25 | core_supply | vdd | 1.032 | 0.03866 | 0.05692 | 0.03744 | 0.003866 | 0.005692 | 0.06119 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 25 | gate_drive | vss | -2.242 | -1.558 | 1.558 | 1.497 | -0.1558 | 0.1558 | 0.3869 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 25 | short_circuit_rise | iovss | 0.6685 | 0.06476 | 0.4231 | 0.1594 | 0.006476 | 0.04231 | 0.1263 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 25 | charge | pad | -6.619 | -2.777 | 2.821 | 12.9 | -0.2777 | 0.2821 | 1.136 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 25 | core_supply | vdd | 1.031 | 0.03857 | 0.05693 | 0.03699 | 0.003857 | 0.005693 | 0.06082 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 25 | gate_drive | vss | -2.16 | -1.558 | 1.558 | 1.513 | -0.1558 | 0.1558 | 0.389 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 25 | short_circuit_rise | iovss | 0.6501 | 0.06251 | 0.4255 | 0.1537 | 0.006251 | 0.04255 | 0.124 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 25 | charge | pad | -7.62 | -3.635 | 3.689 | 19.5 | -0.3635 | 0.3689 | 1.396 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 25 | core_supply | vdd | 1.031 | 0.03857 | 0.05693 | 0.03699 | 0.003857 | 0.005693 | 0.06082 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 25 | gate_drive | vss | -2.16 | -1.558 | 1.558 | 1.495 | -0.1558 | 0.1558 | 0.3867 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 25 | short_circuit_rise | iovss | 0.6684 | 0.06474 | 0.423 | 0.1594 | 0.006474 | 0.0423 | 0.1262 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 25 | charge | pad | -6.618 | -2.777 | 2.821 | 12.9 | -0.2777 | 0.2821 | 1.136 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 25 | core_supply | vdd | 1.025 | 0.03847 | 0.05677 | 0.03655 | 0.003847 | 0.005677 | 0.06045 |
@@ -653,14 +645,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | charge | pad | -6.644 | -3.635 | 3.689 | 17.01 | -0.3635 | 0.3689 | 1.304 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | core_supply | vdd | 0.9921 | 0.03918 | 0.05746 | 0.03626 | 0.003918 | 0.005746 | 0.06022 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | gate_drive | vss | -2.144 | -1.572 | 1.572 | 1.336 | -0.1572 | 0.1572 | 0.3656 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 85 | short_circuit_rise | iovss | 0.5623 | 0.05055 | 0.4099 | 0.133 | 0.005055 | 0.04099 | 0.1153 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 85 | charge | pad | -5.772 | -2.777 | 2.821 | 11.25 | -0.2777 | 0.2821 | 1.061 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 85 | core_supply | vdd | 0.9932 | 0.03908 | 0.05746 | 0.0358 | 0.003908 | 0.005746 | 0.05983 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 85 | gate_drive | vss | -2.064 | -1.572 | 1.572 | 1.351 | -0.1572 | 0.1572 | 0.3675 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 85 | short_circuit_rise | iovss | 0.5471 | 0.04911 | 0.4138 | 0.1282 | 0.004911 | 0.04138 | 0.1132 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 85 | charge | pad | -6.644 | -3.635 | 3.689 | 17.01 | -0.3635 | 0.3689 | 1.304 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 85 | core_supply | vdd | 0.9932 | 0.03908 | 0.05746 | 0.0358 | 0.003908 | 0.005746 | 0.05983 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 85 | gate_drive | vss | -2.064 | -1.572 | 1.572 | 1.335 | -0.1572 | 0.1572 | 0.3654 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 85 | short_circuit_rise | iovss | 0.5622 | 0.05051 | 0.4098 | 0.133 | 0.005051 | 0.04098 | 0.1153 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 85 | charge | pad | -5.772 | -2.777 | 2.821 | 11.25 | -0.2777 | 0.2821 | 1.061 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 85 | core_supply | vdd | 0.9933 | 0.039 | 0.05727 | 0.03537 | 0.0039 | 0.005727 | 0.05947 |
@@ -685,14 +669,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 125 | charge | pad | -6.079 | -3.635 | 3.688 | 15.57 | -0.3635 | 0.3688 | 1.248 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 125 | core_supply | vdd | 0.9683 | 0.03969 | 0.05805 | 0.03573 | 0.003969 | 0.005805 | 0.05977 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 125 | gate_drive | vss | -2.08 | -1.583 | 1.583 | 1.242 | -0.1583 | 0.1583 | 0.3524 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 125 | short_circuit_rise | iovss | 0.4974 | 0.0406 | 0.3974 | 0.1164 | 0.00406 | 0.03974 | 0.1079 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 125 | charge | pad | -5.281 | -2.777 | 2.82 | 10.29 | -0.2777 | 0.282 | 1.014 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 125 | core_supply | vdd | 0.9708 | 0.03959 | 0.05802 | 0.03526 | 0.003959 | 0.005802 | 0.05938 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 125 | gate_drive | vss | -2.003 | -1.583 | 1.583 | 1.255 | -0.1583 | 0.1583 | 0.3542 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 125 | short_circuit_rise | iovss | 0.4845 | 0.04004 | 0.4028 | 0.1122 | 0.004004 | 0.04028 | 0.1059 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 125 | charge | pad | -6.079 | -3.635 | 3.688 | 15.57 | -0.3635 | 0.3688 | 1.248 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 125 | core_supply | vdd | 0.9708 | 0.03959 | 0.05803 | 0.03526 | 0.003959 | 0.005803 | 0.05938 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 125 | gate_drive | vss | -2.003 | -1.583 | 1.583 | 1.24 | -0.1583 | 0.1583 | 0.3522 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 125 | short_circuit_rise | iovss | 0.4973 | 0.04056 | 0.3973 | 0.1164 | 0.004056 | 0.03973 | 0.1079 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 125 | charge | pad | -5.281 | -2.777 | 2.82 | 10.29 | -0.2777 | 0.282 | 1.015 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 125 | core_supply | vdd | 0.9727 | 0.03951 | 0.0578 | 0.03483 | 0.003951 | 0.00578 | 0.05901 |
@@ -717,14 +693,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | charge | pad | -5.76 | -3.635 | 3.686 | 14.74 | -0.3635 | 0.3686 | 1.214 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | core_supply | vdd | 0.9553 | 0.04008 | 0.05852 | 0.03554 | 0.004008 | 0.005852 | 0.05961 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | gate_drive | vss | -2.042 | -1.591 | 1.591 | 1.188 | -0.1591 | 0.1591 | 0.3446 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | short_circuit_rise | iovss | 0.459 | 0.0341 | 0.3876 | 0.1064 | 0.00341 | 0.03876 | 0.1032 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | charge | pad | -5.002 | -2.777 | 2.818 | 9.747 | -0.2777 | 0.2818 | 0.9873 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | core_supply | vdd | 0.9587 | 0.03998 | 0.05847 | 0.03507 | 0.003998 | 0.005847 | 0.05922 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | gate_drive | vss | -1.967 | -1.591 | 1.591 | 1.2 | -0.1591 | 0.1591 | 0.3464 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | short_circuit_rise | iovss | 0.4475 | 0.03424 | 0.3941 | 0.1027 | 0.003424 | 0.03941 | 0.1013 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | charge | pad | -5.76 | -3.635 | 3.686 | 14.74 | -0.3635 | 0.3686 | 1.214 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | core_supply | vdd | 0.9587 | 0.03998 | 0.05847 | 0.03507 | 0.003998 | 0.005847 | 0.05922 |
-| `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | gate_drive | vss | -1.967 | -1.591 | 1.591 | 1.186 | -0.1591 | 0.1591 | 0.3444 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 150 (extrapolated) | short_circuit_rise | iovss | 0.4589 | 0.03405 | 0.3876 | 0.1064 | 0.003405 | 0.03876 | 0.1032 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 150 (extrapolated) | charge | pad | -5.003 | -2.777 | 2.818 | 9.747 | -0.2777 | 0.2818 | 0.9873 |
 | `(01 c2p -> 01 pad)` sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 150 (extrapolated) | core_supply | vdd | 0.9615 | 0.0399 | 0.05821 | 0.03462 | 0.00399 | 0.005821 | 0.05884 |
@@ -747,12 +715,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | short_circuit_fall | iovdd | 7.368 | 4.164 | 4.165 | 20.54 | 0.4164 | 0.4165 | 1.433 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | discharge | pad | 6.878 | 3.636 | 3.677 | 17.34 | 0.3636 | 0.3677 | 1.317 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | core_supply | vdd | 1.636 | 0.09319 | 0.09319 | 0.06302 | 0.009319 | 0.009319 | 0.07939 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 25 | short_circuit_fall | iovdd | 7.786 | 4.335 | 4.336 | 22.76 | 0.4335 | 0.4336 | 1.509 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 25 | discharge | pad | 5.803 | 2.778 | 2.812 | 10.93 | 0.2778 | 0.2812 | 1.045 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 25 | core_supply | vdd | 1.582 | 0.09308 | 0.09308 | 0.06213 | 0.009308 | 0.009308 | 0.07883 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 25 | short_circuit_fall | iovdd | 7.369 | 4.165 | 4.165 | 20.54 | 0.4165 | 0.4165 | 1.433 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 25 | discharge | pad | 6.878 | 3.636 | 3.677 | 17.34 | 0.3636 | 0.3677 | 1.317 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 25 | core_supply | vdd | 1.582 | 0.09308 | 0.09308 | 0.06213 | 0.009308 | 0.009308 | 0.07883 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 25 | short_circuit_fall | iovdd | 7.787 | 4.336 | 4.337 | 22.77 | 0.4336 | 0.4337 | 1.509 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 25 | discharge | pad | 5.803 | 2.778 | 2.812 | 10.93 | 0.2778 | 0.2812 | 1.045 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 25 | core_supply | vdd | 1.543 | 0.093 | 0.093 | 0.06129 | 0.0093 | 0.0093 | 0.07829 |
@@ -771,12 +733,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | short_circuit_fall | iovdd | 6.449 | 4.182 | 4.183 | 18.01 | 0.4182 | 0.4183 | 1.342 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | discharge | pad | 5.793 | 3.636 | 3.673 | 14.66 | 0.3636 | 0.3673 | 1.211 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | core_supply | vdd | 1.594 | 0.09429 | 0.09429 | 0.06265 | 0.009429 | 0.009429 | 0.07915 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 85 | short_circuit_fall | iovdd | 6.815 | 4.352 | 4.353 | 19.95 | 0.4352 | 0.4353 | 1.412 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 85 | discharge | pad | 4.876 | 2.778 | 2.809 | 9.221 | 0.2778 | 0.2809 | 0.9602 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 85 | core_supply | vdd | 1.541 | 0.09418 | 0.09418 | 0.06178 | 0.009418 | 0.009418 | 0.0786 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 85 | short_circuit_fall | iovdd | 6.449 | 4.182 | 4.183 | 18.01 | 0.4182 | 0.4183 | 1.342 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 85 | discharge | pad | 5.793 | 3.636 | 3.673 | 14.66 | 0.3636 | 0.3673 | 1.211 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 85 | core_supply | vdd | 1.541 | 0.09418 | 0.09418 | 0.06178 | 0.009418 | 0.009418 | 0.0786 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 85 | short_circuit_fall | iovdd | 6.816 | 4.353 | 4.354 | 19.95 | 0.4353 | 0.4354 | 1.412 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 85 | discharge | pad | 4.875 | 2.778 | 2.809 | 9.22 | 0.2778 | 0.2809 | 0.9602 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 85 | core_supply | vdd | 1.5 | 0.0941 | 0.0941 | 0.06095 | 0.00941 | 0.00941 | 0.07807 |
@@ -795,12 +751,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 125 | short_circuit_fall | iovdd | 5.944 | 4.217 | 4.217 | 16.72 | 0.4217 | 0.4217 | 1.293 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 125 | discharge | pad | 5.188 | 3.636 | 3.671 | 13.15 | 0.3636 | 0.3671 | 1.147 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 125 | core_supply | vdd | 1.576 | 0.09534 | 0.09534 | 0.06318 | 0.009534 | 0.009534 | 0.07949 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 125 | short_circuit_fall | iovdd | 6.281 | 4.387 | 4.388 | 18.51 | 0.4387 | 0.4388 | 1.361 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 125 | discharge | pad | 4.359 | 2.778 | 2.807 | 8.267 | 0.2778 | 0.2807 | 0.9092 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 125 | core_supply | vdd | 1.523 | 0.09523 | 0.09523 | 0.06232 | 0.009523 | 0.009523 | 0.07894 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 125 | short_circuit_fall | iovdd | 5.944 | 4.217 | 4.218 | 16.73 | 0.4217 | 0.4218 | 1.293 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 125 | discharge | pad | 5.187 | 3.636 | 3.671 | 13.15 | 0.3636 | 0.3671 | 1.147 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 125 | core_supply | vdd | 1.523 | 0.09523 | 0.09523 | 0.06232 | 0.009523 | 0.009523 | 0.07894 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 125 | short_circuit_fall | iovdd | 6.282 | 4.388 | 4.389 | 18.52 | 0.4388 | 0.4389 | 1.361 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 125 | discharge | pad | 4.359 | 2.778 | 2.807 | 8.266 | 0.2778 | 0.2807 | 0.9092 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 125 | core_supply | vdd | 1.48 | 0.09514 | 0.09514 | 0.06149 | 0.009514 | 0.009514 | 0.07842 |
@@ -819,12 +769,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | short_circuit_fall | iovdd | 5.664 | 4.246 | 4.247 | 16.04 | 0.4246 | 0.4247 | 1.267 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | discharge | pad | 4.851 | 3.636 | 3.669 | 12.32 | 0.3636 | 0.3669 | 1.11 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | core_supply | vdd | 1.567 | 0.09612 | 0.09612 | 0.06381 | 0.009612 | 0.009612 | 0.07988 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | short_circuit_fall | iovdd | 5.985 | 4.417 | 4.418 | 17.75 | 0.4417 | 0.4418 | 1.332 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | discharge | pad | 4.072 | 2.778 | 2.805 | 7.737 | 0.2778 | 0.2805 | 0.8796 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | core_supply | vdd | 1.515 | 0.09601 | 0.09601 | 0.06294 | 0.009601 | 0.009601 | 0.07933 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | short_circuit_fall | iovdd | 5.665 | 4.247 | 4.247 | 16.05 | 0.4247 | 0.4247 | 1.267 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | discharge | pad | 4.851 | 3.636 | 3.669 | 12.32 | 0.3636 | 0.3669 | 1.11 |
-| `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | core_supply | vdd | 1.515 | 0.09601 | 0.09601 | 0.06294 | 0.009601 | 0.009601 | 0.07933 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 150 (extrapolated) | short_circuit_fall | iovdd | 5.986 | 4.418 | 4.418 | 17.75 | 0.4418 | 0.4418 | 1.332 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 150 (extrapolated) | discharge | pad | 4.072 | 2.778 | 2.805 | 7.736 | 0.2778 | 0.2805 | 0.8796 |
 | `(10 c2p -> 10 pad)` sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 150 (extrapolated) | core_supply | vdd | 1.47 | 0.09592 | 0.09592 | 0.06213 | 0.009592 | 0.009592 | 0.07882 |
@@ -845,14 +789,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 25 | charge | pad | -7.532 | -3.635 | 3.675 | 19.05 | -0.3635 | 0.3675 | 1.38 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 25 | core_supply | vdd | -0.6083 | 0.01753 | 0.03637 | 0.01486 | 0.001753 | 0.003637 | 0.03854 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 25 | gate_drive | vss | -1.805 | -1.126 | 1.126 | 0.7353 | -0.1126 | 0.1126 | 0.2712 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 25 | short_circuit_rise | iovss | -0.3914 | -0.1934 | 0.1955 | 0.05151 | -0.01934 | 0.01955 | 0.07177 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 25 | charge | pad | -6.522 | -2.777 | 2.816 | 12.54 | -0.2777 | 0.2816 | 1.12 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 25 | core_supply | vdd | -0.5686 | 0.01743 | 0.0359 | 0.01438 | 0.001743 | 0.00359 | 0.03793 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 25 | gate_drive | vss | -1.755 | -1.125 | 1.125 | 0.7509 | -0.1125 | 0.1125 | 0.274 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 25 | short_circuit_rise | iovss | -0.3549 | -0.1934 | 0.1951 | 0.04719 | -0.01934 | 0.01951 | 0.0687 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 25 | charge | pad | -7.532 | -3.635 | 3.675 | 19.05 | -0.3635 | 0.3675 | 1.38 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 25 | core_supply | vdd | -0.5686 | 0.01744 | 0.0359 | 0.01438 | 0.001744 | 0.00359 | 0.03793 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 25 | gate_drive | vss | -1.755 | -1.125 | 1.125 | 0.7342 | -0.1125 | 0.1125 | 0.271 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 25 | short_circuit_rise | iovss | -0.3914 | -0.1934 | 0.1955 | 0.05151 | -0.01934 | 0.01955 | 0.07177 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 25 | charge | pad | -6.521 | -2.777 | 2.816 | 12.54 | -0.2777 | 0.2816 | 1.12 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 25 | core_supply | vdd | 0.5361 | 0.01732 | 0.03588 | 0.01397 | 0.001732 | 0.003588 | 0.03737 |
@@ -861,14 +797,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 25 | charge | pad | -7.532 | -3.635 | 3.675 | 19.05 | -0.3635 | 0.3675 | 1.38 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 25 | core_supply | vdd | 0.5361 | 0.01732 | 0.03588 | 0.01397 | 0.001732 | 0.003588 | 0.03737 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 25 | gate_drive | vss | -1.714 | -1.125 | 1.125 | 0.7331 | -0.1125 | 0.1125 | 0.2708 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 25 | short_circuit_rise | iovss | -0.3914 | -0.1934 | 0.1955 | 0.05151 | -0.01934 | 0.01955 | 0.07177 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 25 | charge | pad | -6.521 | -2.777 | 2.816 | 12.54 | -0.2777 | 0.2816 | 1.12 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 25 | core_supply | vdd | 0.5285 | 0.01723 | 0.03588 | 0.01359 | 0.001723 | 0.003588 | 0.03687 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 25 | gate_drive | vss | -1.671 | -1.125 | 1.125 | 0.7488 | -0.1125 | 0.1125 | 0.2736 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 25 | short_circuit_rise | iovss | -0.3549 | -0.1934 | 0.1951 | 0.04719 | -0.01934 | 0.01951 | 0.0687 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 25 | charge | pad | -7.532 | -3.635 | 3.675 | 19.05 | -0.3635 | 0.3675 | 1.38 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 25 | core_supply | vdd | 0.5285 | 0.01723 | 0.03588 | 0.01359 | 0.001723 | 0.003588 | 0.03687 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 25 | gate_drive | vss | -1.671 | -1.125 | 1.125 | 0.7321 | -0.1125 | 0.1125 | 0.2706 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 25 | short_circuit_rise | iovss | -0.3914 | -0.1934 | 0.1955 | 0.05151 | -0.01934 | 0.01955 | 0.07177 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 25 | charge | pad | -6.521 | -2.777 | 2.816 | 12.54 | -0.2777 | 0.2816 | 1.12 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 25 | core_supply | vdd | 0.5234 | 0.01712 | 0.03559 | 0.01322 | 0.001712 | 0.003559 | 0.03636 |
@@ -885,14 +813,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 85 | charge | pad | -6.557 | -3.635 | 3.671 | 16.57 | -0.3635 | 0.3671 | 1.287 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 85 | core_supply | vdd | -0.6011 | 0.01804 | 0.03666 | 0.01444 | 0.001804 | 0.003666 | 0.038 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 85 | gate_drive | vss | -1.734 | -1.135 | 1.135 | 0.6544 | -0.1135 | 0.1135 | 0.2558 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 85 | short_circuit_rise | iovss | -0.3571 | -0.1975 | 0.1995 | 0.0483 | -0.01975 | 0.01995 | 0.0695 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 85 | charge | pad | -5.675 | -2.777 | 2.812 | 10.9 | -0.2777 | 0.2812 | 1.044 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 85 | core_supply | vdd | -0.562 | 0.01794 | 0.03614 | 0.01396 | 0.001794 | 0.003614 | 0.03737 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 85 | gate_drive | vss | -1.682 | -1.135 | 1.135 | 0.6681 | -0.1135 | 0.1135 | 0.2585 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 85 | short_circuit_rise | iovss | -0.3229 | -0.1974 | 0.1991 | 0.04408 | -0.01974 | 0.01991 | 0.0664 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 85 | charge | pad | -6.557 | -3.635 | 3.671 | 16.57 | -0.3635 | 0.3671 | 1.287 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 85 | core_supply | vdd | -0.562 | 0.01794 | 0.03614 | 0.01396 | 0.001794 | 0.003614 | 0.03737 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 85 | gate_drive | vss | -1.682 | -1.135 | 1.135 | 0.6533 | -0.1135 | 0.1135 | 0.2556 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 85 | short_circuit_rise | iovss | -0.3571 | -0.1975 | 0.1995 | 0.0483 | -0.01975 | 0.01995 | 0.0695 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 85 | charge | pad | -5.675 | -2.777 | 2.812 | 10.9 | -0.2777 | 0.2812 | 1.044 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 85 | core_supply | vdd | -0.524 | 0.01784 | 0.03617 | 0.01354 | 0.001784 | 0.003617 | 0.0368 |
@@ -901,14 +821,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 85 | charge | pad | -6.557 | -3.635 | 3.671 | 16.57 | -0.3635 | 0.3671 | 1.287 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 85 | core_supply | vdd | -0.524 | 0.01784 | 0.03617 | 0.01354 | 0.001784 | 0.003617 | 0.0368 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 85 | gate_drive | vss | -1.643 | -1.135 | 1.135 | 0.6523 | -0.1135 | 0.1135 | 0.2554 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 85 | short_circuit_rise | iovss | -0.3571 | -0.1974 | 0.1995 | 0.0483 | -0.01974 | 0.01995 | 0.0695 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 85 | charge | pad | -5.675 | -2.777 | 2.812 | 10.9 | -0.2777 | 0.2812 | 1.044 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 85 | core_supply | vdd | 0.5093 | 0.01777 | 0.03608 | 0.01316 | 0.001777 | 0.003608 | 0.03627 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 85 | gate_drive | vss | -1.598 | -1.135 | 1.135 | 0.6661 | -0.1135 | 0.1135 | 0.2581 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 85 | short_circuit_rise | iovss | -0.3229 | -0.1974 | 0.1991 | 0.04408 | -0.01974 | 0.01991 | 0.0664 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 85 | charge | pad | -6.556 | -3.635 | 3.671 | 16.57 | -0.3635 | 0.3671 | 1.287 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 85 | core_supply | vdd | 0.5093 | 0.01777 | 0.03608 | 0.01316 | 0.001777 | 0.003608 | 0.03627 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 85 | gate_drive | vss | -1.598 | -1.135 | 1.135 | 0.6513 | -0.1135 | 0.1135 | 0.2552 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 85 | short_circuit_rise | iovss | -0.3571 | -0.1974 | 0.1995 | 0.0483 | -0.01974 | 0.01995 | 0.0695 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 85 | charge | pad | -5.675 | -2.777 | 2.812 | 10.9 | -0.2777 | 0.2812 | 1.044 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 85 | core_supply | vdd | 0.5028 | 0.01766 | 0.03574 | 0.01278 | 0.001766 | 0.003574 | 0.03574 |
@@ -925,14 +837,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 125 | charge | pad | -5.991 | -3.635 | 3.667 | 15.13 | -0.3635 | 0.3667 | 1.23 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 125 | core_supply | vdd | -0.5965 | 0.01847 | 0.03697 | 0.01426 | 0.001847 | 0.003697 | 0.03776 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 125 | gate_drive | vss | -1.684 | -1.143 | 1.143 | 0.6071 | -0.1143 | 0.1143 | 0.2464 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 125 | short_circuit_rise | iovss | -0.3342 | -0.1991 | 0.2011 | 0.04575 | -0.01991 | 0.02011 | 0.06764 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 125 | charge | pad | -5.182 | -2.777 | 2.808 | 9.942 | -0.2777 | 0.2808 | 0.9971 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 125 | core_supply | vdd | -0.5579 | 0.01838 | 0.03645 | 0.01378 | 0.001838 | 0.003645 | 0.03712 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 125 | gate_drive | vss | -1.632 | -1.143 | 1.143 | 0.6195 | -0.1143 | 0.1143 | 0.2489 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 125 | short_circuit_rise | iovss | -0.3017 | -0.1991 | 0.2007 | 0.04166 | -0.01991 | 0.02007 | 0.06455 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 125 | charge | pad | -5.991 | -3.635 | 3.667 | 15.13 | -0.3635 | 0.3667 | 1.23 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 125 | core_supply | vdd | -0.5579 | 0.01838 | 0.03645 | 0.01378 | 0.001838 | 0.003645 | 0.03712 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 125 | gate_drive | vss | -1.632 | -1.143 | 1.143 | 0.606 | -0.1143 | 0.1143 | 0.2462 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 125 | short_circuit_rise | iovss | -0.3342 | -0.1991 | 0.2011 | 0.04575 | -0.01991 | 0.02011 | 0.06764 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 125 | charge | pad | -5.182 | -2.777 | 2.808 | 9.942 | -0.2777 | 0.2808 | 0.9971 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 125 | core_supply | vdd | -0.5204 | 0.01829 | 0.0365 | 0.01336 | 0.001829 | 0.00365 | 0.03655 |
@@ -941,14 +845,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 125 | charge | pad | -5.991 | -3.635 | 3.667 | 15.13 | -0.3635 | 0.3667 | 1.23 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 125 | core_supply | vdd | -0.5204 | 0.01829 | 0.0365 | 0.01336 | 0.001829 | 0.00365 | 0.03655 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 125 | gate_drive | vss | -1.593 | -1.143 | 1.143 | 0.605 | -0.1143 | 0.1143 | 0.246 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 125 | short_circuit_rise | iovss | -0.3342 | -0.1991 | 0.2011 | 0.04575 | -0.01991 | 0.02011 | 0.06764 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 125 | charge | pad | -5.182 | -2.777 | 2.808 | 9.942 | -0.2777 | 0.2808 | 0.9971 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 125 | core_supply | vdd | 0.4968 | 0.01822 | 0.03634 | 0.01296 | 0.001822 | 0.003634 | 0.036 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 125 | gate_drive | vss | -1.548 | -1.143 | 1.143 | 0.6176 | -0.1143 | 0.1143 | 0.2485 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 125 | short_circuit_rise | iovss | -0.3017 | -0.1991 | 0.2007 | 0.04166 | -0.01991 | 0.02007 | 0.06455 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 125 | charge | pad | -5.991 | -3.635 | 3.667 | 15.13 | -0.3635 | 0.3667 | 1.23 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 125 | core_supply | vdd | 0.4968 | 0.01822 | 0.03634 | 0.01296 | 0.001822 | 0.003634 | 0.036 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 125 | gate_drive | vss | -1.548 | -1.143 | 1.143 | 0.6041 | -0.1143 | 0.1143 | 0.2458 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 125 | short_circuit_rise | iovss | -0.3342 | -0.1991 | 0.2011 | 0.04575 | -0.01991 | 0.02011 | 0.06764 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 125 | charge | pad | -5.182 | -2.777 | 2.808 | 9.942 | -0.2777 | 0.2808 | 0.9971 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 125 | core_supply | vdd | 0.4919 | 0.01812 | 0.03595 | 0.01257 | 0.001812 | 0.003595 | 0.03546 |
@@ -965,14 +861,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | charge | pad | -5.67 | -3.634 | 3.664 | 14.3 | -0.3634 | 0.3664 | 1.196 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | core_supply | vdd | -0.5935 | 0.01879 | 0.03722 | 0.01419 | 0.001879 | 0.003722 | 0.03767 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | gate_drive | vss | -1.654 | -1.149 | 1.149 | 0.5802 | -0.1149 | 0.1149 | 0.2409 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | short_circuit_rise | iovss | -0.3196 | -0.1994 | 0.2014 | 0.04394 | -0.01994 | 0.02014 | 0.06629 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | charge | pad | -4.901 | -2.776 | 2.806 | 9.391 | -0.2776 | 0.2806 | 0.969 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | core_supply | vdd | -0.5552 | 0.0187 | 0.03675 | 0.01371 | 0.00187 | 0.003675 | 0.03703 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | gate_drive | vss | -1.603 | -1.149 | 1.149 | 0.592 | -0.1149 | 0.1149 | 0.2433 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | short_circuit_rise | iovss | -0.2883 | -0.1994 | 0.201 | 0.03996 | -0.01994 | 0.0201 | 0.06322 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | charge | pad | -5.67 | -3.634 | 3.664 | 14.3 | -0.3634 | 0.3664 | 1.196 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | core_supply | vdd | -0.5552 | 0.0187 | 0.03676 | 0.01371 | 0.00187 | 0.003676 | 0.03703 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | gate_drive | vss | -1.603 | -1.149 | 1.149 | 0.5792 | -0.1149 | 0.1149 | 0.2407 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 150 (extrapolated) | short_circuit_rise | iovss | -0.3196 | -0.1994 | 0.2014 | 0.04394 | -0.01994 | 0.02014 | 0.06629 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 150 (extrapolated) | charge | pad | -4.901 | -2.776 | 2.806 | 9.391 | -0.2776 | 0.2806 | 0.969 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 150 (extrapolated) | core_supply | vdd | -0.518 | 0.01862 | 0.03676 | 0.01328 | 0.001862 | 0.003676 | 0.03645 |
@@ -981,14 +869,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 150 (extrapolated) | charge | pad | -5.67 | -3.634 | 3.664 | 14.3 | -0.3634 | 0.3664 | 1.196 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 150 (extrapolated) | core_supply | vdd | -0.518 | 0.01862 | 0.03676 | 0.01328 | 0.001862 | 0.003676 | 0.03645 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 150 (extrapolated) | gate_drive | vss | -1.564 | -1.149 | 1.149 | 0.5782 | -0.1149 | 0.1149 | 0.2405 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 150 (extrapolated) | short_circuit_rise | iovss | -0.3196 | -0.1994 | 0.2014 | 0.04394 | -0.01994 | 0.02014 | 0.06629 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 150 (extrapolated) | charge | pad | -4.901 | -2.776 | 2.806 | 9.391 | -0.2776 | 0.2806 | 0.969 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 150 (extrapolated) | core_supply | vdd | 0.4901 | 0.01856 | 0.03655 | 0.01288 | 0.001856 | 0.003655 | 0.03589 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 150 (extrapolated) | gate_drive | vss | -1.518 | -1.148 | 1.148 | 0.5901 | -0.1148 | 0.1148 | 0.2429 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 150 (extrapolated) | short_circuit_rise | iovss | -0.2883 | -0.1994 | 0.201 | 0.03996 | -0.01994 | 0.0201 | 0.06322 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 150 (extrapolated) | charge | pad | -5.67 | -3.634 | 3.664 | 14.3 | -0.3634 | 0.3664 | 1.196 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 150 (extrapolated) | core_supply | vdd | 0.4901 | 0.01856 | 0.03655 | 0.01288 | 0.001856 | 0.003655 | 0.03589 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 150 (extrapolated) | gate_drive | vss | -1.518 | -1.148 | 1.148 | 0.5773 | -0.1148 | 0.1148 | 0.2403 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | short_circuit_rise | iovss | -0.3196 | -0.1994 | 0.2014 | 0.04394 | -0.01994 | 0.02014 | 0.06629 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | charge | pad | -4.901 | -2.776 | 2.806 | 9.391 | -0.2776 | 0.2806 | 0.969 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | core_supply | vdd | 0.4854 | 0.01847 | 0.03614 | 0.01249 | 0.001847 | 0.003614 | 0.03534 |
@@ -1003,12 +883,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 25 | short_circuit_fall | iovdd | 1.088 | 0.7519 | 0.7526 | 0.5691 | 0.07519 | 0.07526 | 0.2386 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 25 | discharge | pad | 9.411 | 3.636 | 3.653 | 25.21 | 0.3636 | 0.3653 | 1.588 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 25 | core_supply | vdd | -0.6818 | 0.02916 | 0.05351 | 0.01744 | 0.002916 | 0.005351 | 0.04176 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 25 | short_circuit_fall | iovdd | 1.23 | 0.7519 | 0.7525 | 0.6194 | 0.07519 | 0.07525 | 0.2489 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 25 | discharge | pad | 8.375 | 2.778 | 2.795 | 17.03 | 0.2778 | 0.2795 | 1.305 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 25 | core_supply | vdd | -0.6351 | 0.02909 | 0.05327 | 0.01691 | 0.002909 | 0.005327 | 0.04112 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 25 | short_circuit_fall | iovdd | 1.088 | 0.7519 | 0.7525 | 0.5691 | 0.07519 | 0.07525 | 0.2386 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 25 | discharge | pad | 9.411 | 3.636 | 3.653 | 25.21 | 0.3636 | 0.3653 | 1.588 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 25 | core_supply | vdd | -0.6351 | 0.0291 | 0.05327 | 0.01691 | 0.00291 | 0.005327 | 0.04112 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 25 | short_circuit_fall | iovdd | 1.23 | 0.7519 | 0.7525 | 0.6194 | 0.07519 | 0.07525 | 0.2489 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 25 | discharge | pad | 8.375 | 2.778 | 2.795 | 17.03 | 0.2778 | 0.2795 | 1.305 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 25 | core_supply | vdd | -0.5905 | 0.029 | 0.05306 | 0.01642 | 0.0029 | 0.005306 | 0.04052 |
@@ -1027,12 +901,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 85 | short_circuit_fall | iovdd | 0.9636 | 0.7577 | 0.7583 | 0.5062 | 0.07577 | 0.07583 | 0.225 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 85 | discharge | pad | 8.05 | 3.636 | 3.652 | 21.42 | 0.3636 | 0.3652 | 1.463 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 85 | core_supply | vdd | -0.6723 | 0.03002 | 0.05408 | 0.01724 | 0.003002 | 0.005408 | 0.04153 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 85 | short_circuit_fall | iovdd | 1.088 | 0.7577 | 0.7583 | 0.5524 | 0.07577 | 0.07583 | 0.235 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 85 | discharge | pad | 7.159 | 2.778 | 2.793 | 14.46 | 0.2778 | 0.2793 | 1.202 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 85 | core_supply | vdd | -0.6262 | 0.02995 | 0.05382 | 0.01671 | 0.002995 | 0.005382 | 0.04088 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 85 | short_circuit_fall | iovdd | 0.9636 | 0.7577 | 0.7583 | 0.5062 | 0.07577 | 0.07583 | 0.225 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 85 | discharge | pad | 8.05 | 3.636 | 3.652 | 21.42 | 0.3636 | 0.3652 | 1.463 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 85 | core_supply | vdd | -0.6262 | 0.02996 | 0.05382 | 0.01671 | 0.002996 | 0.005382 | 0.04088 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 85 | short_circuit_fall | iovdd | 1.088 | 0.7577 | 0.7583 | 0.5524 | 0.07577 | 0.07583 | 0.235 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 85 | discharge | pad | 7.159 | 2.778 | 2.793 | 14.46 | 0.2778 | 0.2793 | 1.202 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 85 | core_supply | vdd | -0.5821 | 0.02987 | 0.05355 | 0.01622 | 0.002987 | 0.005355 | 0.04027 |
@@ -1051,12 +919,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | short_circuit_fall | iovdd | 0.8924 | 0.7598 | 0.7604 | 0.4695 | 0.07598 | 0.07604 | 0.2167 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | discharge | pad | 7.297 | 3.635 | 3.65 | 19.34 | 0.3635 | 0.365 | 1.391 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | core_supply | vdd | -0.6666 | 0.03078 | 0.0547 | 0.01731 | 0.003078 | 0.00547 | 0.04161 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 125 | short_circuit_fall | iovdd | 1.006 | 0.7598 | 0.7604 | 0.5131 | 0.07598 | 0.07604 | 0.2265 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 125 | discharge | pad | 6.488 | 2.778 | 2.792 | 13.05 | 0.2778 | 0.2792 | 1.143 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 125 | core_supply | vdd | -0.621 | 0.0307 | 0.05443 | 0.01678 | 0.00307 | 0.005443 | 0.04096 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 125 | short_circuit_fall | iovdd | 0.8924 | 0.7598 | 0.7604 | 0.4695 | 0.07598 | 0.07604 | 0.2167 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 125 | discharge | pad | 7.297 | 3.635 | 3.65 | 19.34 | 0.3635 | 0.365 | 1.391 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 125 | core_supply | vdd | -0.621 | 0.03071 | 0.05444 | 0.01678 | 0.003071 | 0.005444 | 0.04096 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 125 | short_circuit_fall | iovdd | 1.006 | 0.7598 | 0.7604 | 0.5131 | 0.07598 | 0.07604 | 0.2265 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 125 | discharge | pad | 6.488 | 2.778 | 2.792 | 13.05 | 0.2778 | 0.2792 | 1.143 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 125 | core_supply | vdd | -0.5774 | 0.03063 | 0.05413 | 0.01628 | 0.003063 | 0.005413 | 0.04035 |
@@ -1075,12 +937,6 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 150 (extrapolated) | short_circuit_fall | iovdd | 0.852 | 0.7603 | 0.7609 | 0.4482 | 0.07603 | 0.07609 | 0.2117 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 150 (extrapolated) | discharge | pad | 6.88 | 3.635 | 3.649 | 18.2 | 0.3635 | 0.3649 | 1.349 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 150 (extrapolated) | core_supply | vdd | -0.6632 | 0.03133 | 0.05518 | 0.01743 | 0.003133 | 0.005518 | 0.04175 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | short_circuit_fall | iovdd | 0.9594 | 0.7603 | 0.7608 | 0.4903 | 0.07603 | 0.07608 | 0.2214 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | discharge | pad | 6.117 | 2.777 | 2.791 | 12.28 | 0.2777 | 0.2791 | 1.108 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | core_supply | vdd | -0.6178 | 0.03125 | 0.0549 | 0.0169 | 0.003125 | 0.00549 | 0.04111 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | short_circuit_fall | iovdd | 0.852 | 0.7603 | 0.7608 | 0.4482 | 0.07603 | 0.07608 | 0.2117 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | discharge | pad | 6.88 | 3.635 | 3.649 | 18.2 | 0.3635 | 0.3649 | 1.349 |
-| `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | core_supply | vdd | -0.6178 | 0.03126 | 0.05491 | 0.0169 | 0.003126 | 0.005491 | 0.04111 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 150 (extrapolated) | short_circuit_fall | iovdd | 0.9594 | 0.7603 | 0.7608 | 0.4903 | 0.07603 | 0.07608 | 0.2214 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 150 (extrapolated) | discharge | pad | 6.117 | 2.777 | 2.791 | 12.28 | 0.2777 | 0.2791 | 1.108 |
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 150 (extrapolated) | core_supply | vdd | -0.5745 | 0.03119 | 0.05459 | 0.01639 | 0.003119 | 0.005459 | 0.04049 |
@@ -1095,64 +951,48 @@ Each path on the pin that carries it alone; average, absolute average and RMS at
 | `(01 c2p_en)` sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02759 | 1.26 | 150 (extrapolated) | core_supply | vdd | -0.505 | 0.03109 | 0.05404 | 0.01545 | 0.003109 | 0.005404 | 0.03931 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1 | 25 | core_supply | vdd | 1.734 | 0.06521 | 0.06525 | 0.05631 | 0.006521 | 0.006525 | 0.07504 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 25 | core_supply | vdd | 1.734 | 0.06521 | 0.06525 | 0.05631 | 0.006521 | 0.006525 | 0.07504 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 25 | core_supply | vdd | 1.685 | 0.06505 | 0.06509 | 0.05533 | 0.006505 | 0.006509 | 0.07438 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 25 | core_supply | vdd | 1.685 | 0.06505 | 0.06509 | 0.05533 | 0.006505 | 0.006509 | 0.07438 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 25 | core_supply | vdd | 1.645 | 0.06494 | 0.06497 | 0.05437 | 0.006494 | 0.006497 | 0.07374 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1.26 | 25 | core_supply | vdd | 1.645 | 0.06494 | 0.06498 | 0.05437 | 0.006494 | 0.006498 | 0.07374 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1 | 25 | core_supply | vdd | 1.563 | 0.0647 | 0.06474 | 0.05262 | 0.00647 | 0.006474 | 0.07254 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 25 | core_supply | vdd | 1.563 | 0.0647 | 0.06474 | 0.05262 | 0.00647 | 0.006474 | 0.07254 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1 | 85 | core_supply | vdd | 1.691 | 0.06547 | 0.0655 | 0.05515 | 0.006547 | 0.00655 | 0.07426 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 85 | core_supply | vdd | 1.691 | 0.06547 | 0.0655 | 0.05515 | 0.006547 | 0.00655 | 0.07426 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 85 | core_supply | vdd | 1.642 | 0.06531 | 0.06534 | 0.05418 | 0.006531 | 0.006534 | 0.07361 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 85 | core_supply | vdd | 1.642 | 0.06531 | 0.06534 | 0.05418 | 0.006531 | 0.006534 | 0.07361 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 85 | core_supply | vdd | 1.602 | 0.0652 | 0.06523 | 0.05324 | 0.00652 | 0.006523 | 0.07297 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1.26 | 85 | core_supply | vdd | 1.602 | 0.0652 | 0.06523 | 0.05324 | 0.00652 | 0.006523 | 0.07297 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1 | 85 | core_supply | vdd | 1.52 | 0.06498 | 0.06501 | 0.05151 | 0.006498 | 0.006501 | 0.07177 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 85 | core_supply | vdd | 1.52 | 0.06498 | 0.06501 | 0.05151 | 0.006498 | 0.006501 | 0.07177 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1 | 125 | core_supply | vdd | 1.674 | 0.06579 | 0.06581 | 0.05498 | 0.006579 | 0.006581 | 0.07415 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 125 | core_supply | vdd | 1.674 | 0.06579 | 0.06582 | 0.05498 | 0.006579 | 0.006582 | 0.07415 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 125 | core_supply | vdd | 1.625 | 0.06565 | 0.06567 | 0.05401 | 0.006565 | 0.006567 | 0.07349 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 125 | core_supply | vdd | 1.625 | 0.06565 | 0.06567 | 0.05401 | 0.006565 | 0.006567 | 0.07349 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 125 | core_supply | vdd | 1.585 | 0.06554 | 0.06557 | 0.05308 | 0.006554 | 0.006557 | 0.07286 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1.26 | 125 | core_supply | vdd | 1.585 | 0.06554 | 0.06557 | 0.05308 | 0.006554 | 0.006557 | 0.07286 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1 | 125 | core_supply | vdd | 1.503 | 0.06533 | 0.06536 | 0.05135 | 0.006533 | 0.006536 | 0.07166 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 125 | core_supply | vdd | 1.503 | 0.06533 | 0.06536 | 0.05135 | 0.006533 | 0.006536 | 0.07166 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1 | 150 (extrapolated) | core_supply | vdd | 1.667 | 0.06606 | 0.06608 | 0.05509 | 0.006606 | 0.006608 | 0.07422 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | core_supply | vdd | 1.667 | 0.06606 | 0.06608 | 0.05509 | 0.006606 | 0.006608 | 0.07422 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | core_supply | vdd | 1.618 | 0.06593 | 0.06595 | 0.05412 | 0.006593 | 0.006595 | 0.07357 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | core_supply | vdd | 1.618 | 0.06593 | 0.06595 | 0.05412 | 0.006593 | 0.006595 | 0.07357 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 150 (extrapolated) | core_supply | vdd | 1.578 | 0.06583 | 0.06585 | 0.05319 | 0.006583 | 0.006585 | 0.07293 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1.26 | 150 (extrapolated) | core_supply | vdd | 1.578 | 0.06583 | 0.06585 | 0.05319 | 0.006583 | 0.006585 | 0.07293 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | core_supply | vdd | 1.496 | 0.06563 | 0.06565 | 0.05146 | 0.006563 | 0.006565 | 0.07173 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02759 | 1.26 | 150 (extrapolated) | core_supply | vdd | 1.496 | 0.06563 | 0.06565 | 0.05146 | 0.006563 | 0.006565 | 0.07173 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1 | 25 | core_supply | vdd | 1.374 | 0.06432 | 0.06433 | 0.04285 | 0.006432 | 0.006433 | 0.06546 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 25 | core_supply | vdd | 1.374 | 0.06432 | 0.06433 | 0.04285 | 0.006432 | 0.006433 | 0.06546 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 25 | core_supply | vdd | 1.313 | 0.06426 | 0.06427 | 0.04195 | 0.006426 | 0.006427 | 0.06477 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 25 | core_supply | vdd | 1.313 | 0.06426 | 0.06427 | 0.04195 | 0.006426 | 0.006427 | 0.06477 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 25 | core_supply | vdd | 1.254 | 0.0642 | 0.06421 | 0.04108 | 0.00642 | 0.006421 | 0.06409 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1.26 | 25 | core_supply | vdd | 1.254 | 0.0642 | 0.06421 | 0.04108 | 0.00642 | 0.006421 | 0.06409 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 25 | core_supply | vdd | 1.143 | 0.0641 | 0.06411 | 0.03947 | 0.00641 | 0.006411 | 0.06283 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 25 | core_supply | vdd | 1.143 | 0.0641 | 0.06411 | 0.03947 | 0.00641 | 0.006411 | 0.06283 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1 | 85 | core_supply | vdd | 1.343 | 0.06454 | 0.06455 | 0.04196 | 0.006454 | 0.006455 | 0.06478 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 85 | core_supply | vdd | 1.343 | 0.06454 | 0.06455 | 0.04196 | 0.006454 | 0.006455 | 0.06478 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 85 | core_supply | vdd | 1.283 | 0.06448 | 0.06448 | 0.04108 | 0.006448 | 0.006448 | 0.06409 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 85 | core_supply | vdd | 1.283 | 0.06448 | 0.06448 | 0.04108 | 0.006448 | 0.006448 | 0.06409 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 85 | core_supply | vdd | 1.225 | 0.06443 | 0.06443 | 0.04023 | 0.006443 | 0.006443 | 0.06343 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1.26 | 85 | core_supply | vdd | 1.225 | 0.06443 | 0.06443 | 0.04023 | 0.006443 | 0.006443 | 0.06343 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 85 | core_supply | vdd | 1.116 | 0.06433 | 0.06434 | 0.03866 | 0.006433 | 0.006434 | 0.06218 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 85 | core_supply | vdd | 1.116 | 0.06433 | 0.06434 | 0.03866 | 0.006433 | 0.006434 | 0.06218 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1 | 125 | core_supply | vdd | 1.329 | 0.06485 | 0.06486 | 0.0417 | 0.006485 | 0.006486 | 0.06458 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 125 | core_supply | vdd | 1.329 | 0.06485 | 0.06486 | 0.0417 | 0.006485 | 0.006486 | 0.06458 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 125 | core_supply | vdd | 1.269 | 0.06478 | 0.06479 | 0.04082 | 0.006478 | 0.006479 | 0.06389 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 125 | core_supply | vdd | 1.269 | 0.06478 | 0.06479 | 0.04082 | 0.006478 | 0.006479 | 0.06389 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 125 | core_supply | vdd | 1.212 | 0.06474 | 0.06474 | 0.03998 | 0.006474 | 0.006474 | 0.06323 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1.26 | 125 | core_supply | vdd | 1.212 | 0.06474 | 0.06474 | 0.03998 | 0.006474 | 0.006474 | 0.06323 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 125 | core_supply | vdd | 1.104 | 0.06464 | 0.06465 | 0.03843 | 0.006464 | 0.006465 | 0.06199 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1.26 | 125 | core_supply | vdd | 1.104 | 0.06464 | 0.06465 | 0.03843 | 0.006464 | 0.006465 | 0.06199 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1 | 150 (extrapolated) | core_supply | vdd | 1.322 | 0.06512 | 0.06513 | 0.04167 | 0.006512 | 0.006513 | 0.06455 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 150 (extrapolated) | core_supply | vdd | 1.322 | 0.06512 | 0.06513 | 0.04167 | 0.006512 | 0.006513 | 0.06455 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | core_supply | vdd | 1.262 | 0.06505 | 0.06506 | 0.04079 | 0.006505 | 0.006506 | 0.06387 |
-| `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | core_supply | vdd | 1.262 | 0.06505 | 0.06506 | 0.04079 | 0.006505 | 0.006506 | 0.06387 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 150 (extrapolated) | core_supply | vdd | 1.205 | 0.065 | 0.06501 | 0.03996 | 0.0065 | 0.006501 | 0.06321 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1.26 | 150 (extrapolated) | core_supply | vdd | 1.205 | 0.065 | 0.06501 | 0.03996 | 0.0065 | 0.006501 | 0.06321 |
 | `(10 c2p_en)` sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02759 | 1 | 150 (extrapolated) | core_supply | vdd | 1.098 | 0.06491 | 0.06492 | 0.03841 | 0.006491 | 0.006492 | 0.06197 |
@@ -1562,20 +1402,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 25 | pad | -7.62 | -3.635 | 3.689 | 19.5 | -0.000124 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 25 | vdd | 1.032 | 0.03866 | 0.05692 | 0.03744 | -6.18e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 25 | vss | -2.242 | -1.558 | 1.558 | 1.497 | -1.82e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 25 | c2p | 1.477 | 0.03967 | 0.03967 | 0.03999 | 8.89e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 25 | c2p_en | 0.4402 | 0.009118 | 0.01046 | 0.00196 | 2.28e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 25 | iovdd | 7.827 | 4.184 | 4.184 | 20.42 | 0.000103 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 25 | iovss | 0.6685 | 0.06476 | 0.4231 | 0.1594 | -4.76e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 25 | pad | -6.619 | -2.777 | 2.821 | 12.9 | -8.24e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 25 | vdd | 1.031 | 0.03857 | 0.05693 | 0.03699 | -5.39e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 25 | vss | -2.16 | -1.558 | 1.558 | 1.513 | -1.59e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 25 | c2p | 1.477 | 0.03967 | 0.03967 | 0.03999 | 9.96e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 25 | c2p_en | 0.4402 | 0.009118 | 0.01046 | 0.00196 | 2.56e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 25 | iovdd | 8.724 | 5.044 | 5.044 | 28.26 | 0.000144 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 25 | iovss | 0.6501 | 0.06251 | 0.4255 | 0.1537 | -5.33e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 25 | pad | -7.62 | -3.635 | 3.689 | 19.5 | -0.000121 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 25 | vdd | 1.031 | 0.03857 | 0.05693 | 0.03699 | -6.04e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 25 | vss | -2.16 | -1.558 | 1.558 | 1.495 | -1.78e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 25 | c2p | 1.392 | 0.0397 | 0.0397 | 0.03755 | 8.49e-22 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 25 | c2p_en | 0.3914 | 0.009175 | 0.01045 | 0.00192 | 2.18e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 25 | iovdd | 7.827 | 4.184 | 4.184 | 20.42 | 9.85e-05 |
@@ -1618,20 +1444,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | pad | -6.644 | -3.635 | 3.689 | 17.01 | -0.000128 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | vdd | 0.9921 | 0.03918 | 0.05746 | 0.03626 | -1.92e-19 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 85 | vss | -2.144 | -1.572 | 1.572 | 1.336 | -1.88e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 85 | c2p | 1.425 | 0.03977 | 0.03977 | 0.03976 | 2.01e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 85 | c2p_en | 0.4066 | 0.009109 | 0.01033 | 0.001789 | 5.07e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 85 | iovdd | 6.846 | 4.211 | 4.211 | 17.98 | 0.000105 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 85 | iovss | 0.5623 | 0.05055 | 0.4099 | 0.133 | -4.92e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 85 | pad | -5.772 | -2.777 | 2.821 | 11.25 | -8.44e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 85 | vdd | 0.9932 | 0.03908 | 0.05746 | 0.0358 | -1.65e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 85 | vss | -2.064 | -1.572 | 1.572 | 1.351 | -1.62e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 85 | c2p | 1.425 | 0.03977 | 0.03977 | 0.03976 | 2.21e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 85 | c2p_en | 0.4066 | 0.009109 | 0.01033 | 0.001789 | 5.59e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 85 | iovdd | 7.622 | 5.07 | 5.071 | 24.82 | 0.000145 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 85 | iovss | 0.5471 | 0.04911 | 0.4138 | 0.1282 | -5.42e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 85 | pad | -6.644 | -3.635 | 3.689 | 17.01 | -0.000122 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 85 | vdd | 0.9932 | 0.03908 | 0.05746 | 0.0358 | -1.82e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 85 | vss | -2.064 | -1.572 | 1.572 | 1.335 | -1.78e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 85 | c2p | 1.347 | 0.03979 | 0.03979 | 0.0373 | 1.94e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 85 | c2p_en | 0.3632 | 0.009166 | 0.01036 | 0.001754 | 4.89e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 85 | iovdd | 6.846 | 4.211 | 4.211 | 17.98 | 0.000102 |
@@ -1674,20 +1486,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 125 | pad | -6.079 | -3.635 | 3.688 | 15.57 | -0.000132 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 125 | vdd | 0.9683 | 0.03969 | 0.05805 | 0.03573 | -1.17e-18 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 125 | vss | -2.08 | -1.583 | 1.583 | 1.242 | -1.92e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 125 | c2p | 1.397 | 0.03987 | 0.03987 | 0.03965 | 3.33e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 125 | c2p_en | 0.3861 | 0.009113 | 0.01028 | 0.001679 | 8.59e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 125 | iovdd | 6.276 | 4.231 | 4.232 | 16.55 | 0.00011 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 125 | iovss | 0.4974 | 0.0406 | 0.3974 | 0.1164 | -5.14e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 125 | pad | -5.281 | -2.777 | 2.82 | 10.29 | -8.83e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 125 | vdd | 0.9708 | 0.03959 | 0.05802 | 0.03526 | -1.03e-18 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 125 | vss | -2.003 | -1.583 | 1.583 | 1.255 | -1.69e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 125 | c2p | 1.397 | 0.03987 | 0.03987 | 0.03965 | 3.61e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 125 | c2p_en | 0.3861 | 0.009113 | 0.01028 | 0.001679 | 9.33e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 125 | iovdd | 6.985 | 5.09 | 5.09 | 22.82 | 0.000149 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 125 | iovss | 0.4845 | 0.04004 | 0.4028 | 0.1122 | -5.59e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 125 | pad | -6.079 | -3.635 | 3.688 | 15.57 | -0.000126 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 125 | vdd | 0.9708 | 0.03959 | 0.05803 | 0.03526 | -1.12e-18 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 125 | vss | -2.003 | -1.583 | 1.583 | 1.24 | -1.84e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 125 | c2p | 1.32 | 0.03989 | 0.03989 | 0.03717 | 3.18e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 125 | c2p_en | 0.3462 | 0.009166 | 0.01031 | 0.001644 | 8.2e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 125 | iovdd | 6.276 | 4.231 | 4.232 | 16.55 | 0.000105 |
@@ -1730,20 +1528,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | pad | -5.76 | -3.635 | 3.686 | 14.74 | -0.000133 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | vdd | 0.9553 | 0.04008 | 0.05852 | 0.03554 | -3.26e-18 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | vss | -2.042 | -1.591 | 1.591 | 1.188 | -1.95e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | c2p | 1.394 | 0.03994 | 0.03994 | 0.0396 | 4.49e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | c2p_en | 0.3741 | 0.009119 | 0.01025 | 0.001614 | 1.16e-20 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | iovdd | 5.952 | 4.245 | 4.245 | 15.74 | 0.000112 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | iovss | 0.459 | 0.0341 | 0.3876 | 0.1064 | -5.21e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | pad | -5.002 | -2.777 | 2.818 | 9.747 | -8.99e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | vdd | 0.9587 | 0.03998 | 0.05847 | 0.03507 | -2.88e-18 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | vss | -1.967 | -1.591 | 1.591 | 1.2 | -1.72e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | c2p | 1.394 | 0.03995 | 0.03995 | 0.0396 | 4.88e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | c2p_en | 0.3741 | 0.009119 | 0.01025 | 0.001614 | 1.27e-20 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | iovdd | 6.624 | 5.103 | 5.103 | 21.68 | 0.000152 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | iovss | 0.4475 | 0.03424 | 0.3941 | 0.1027 | -5.67e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | pad | -5.76 | -3.635 | 3.686 | 14.74 | -0.000128 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | vdd | 0.9587 | 0.03998 | 0.05847 | 0.03507 | -3.12e-18 |
-| sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | vss | -1.967 | -1.591 | 1.591 | 1.186 | -1.87e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 150 (extrapolated) | c2p | 1.304 | 0.03996 | 0.03996 | 0.03711 | 4.3e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 150 (extrapolated) | c2p_en | 0.3363 | 0.009167 | 0.01027 | 0.001578 | 1.12e-20 |
 | sg13g2_IOPadTriOut16mA.01c2p.c2p_en1 | 0.02349 | 1 | 150 (extrapolated) | iovdd | 5.952 | 4.245 | 4.246 | 15.74 | 0.000107 |
@@ -1786,20 +1570,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | pad | 6.878 | 3.636 | 3.677 | 17.34 | 0.000429 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | vdd | 1.636 | 0.09319 | 0.09319 | 0.06302 | -3.77e-14 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 25 | vss | 0.7198 | -0.2115 | 0.2345 | 0.07251 | 1.55e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 25 | c2p | -1.292 | -0.03983 | 0.03983 | 0.03528 | -2.99e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 25 | c2p_en | -0.288 | -0.008892 | 0.01004 | 0.001492 | -6.78e-22 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 25 | iovdd | 7.786 | 4.335 | 4.336 | 22.76 | 3.98e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 25 | iovss | -12.48 | -6.946 | 6.947 | 63.72 | -0.000293 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 25 | pad | 5.803 | 2.778 | 2.812 | 10.93 | 0.000254 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 25 | vdd | 1.582 | 0.09308 | 0.09308 | 0.06213 | -2.92e-14 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 25 | vss | -0.6775 | -0.2114 | 0.2344 | 0.07183 | 1.2e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 25 | c2p | -1.292 | -0.03983 | 0.03983 | 0.03528 | -3.67e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 25 | c2p_en | -0.288 | -0.008892 | 0.01004 | 0.001492 | -8.31e-22 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 25 | iovdd | 7.369 | 4.165 | 4.165 | 20.54 | 4.88e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 25 | iovss | -12.84 | -7.633 | 7.635 | 73.34 | -0.000456 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 25 | pad | 6.878 | 3.636 | 3.677 | 17.34 | 0.000407 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 25 | vdd | 1.582 | 0.09308 | 0.09308 | 0.06213 | -3.58e-14 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 25 | vss | -0.6775 | -0.2114 | 0.2343 | 0.07182 | 1.47e-12 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 25 | c2p | -1.214 | -0.03984 | 0.03984 | 0.03298 | -2.99e-21 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 25 | c2p_en | -0.2789 | -0.008906 | 0.01004 | 0.001465 | -6.76e-22 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 25 | iovdd | 7.787 | 4.336 | 4.337 | 22.77 | 3.97e-05 |
@@ -1842,20 +1612,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | pad | 5.793 | 3.636 | 3.673 | 14.66 | 0.000533 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | vdd | 1.594 | 0.09429 | 0.09429 | 0.06265 | -6.51e-14 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 85 | vss | 0.7065 | -0.212 | 0.235 | 0.06685 | 2.65e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 85 | c2p | -1.263 | -0.03992 | 0.03992 | 0.03527 | -9.82e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 85 | c2p_en | -0.2766 | -0.009006 | 0.01011 | 0.001426 | -4.92e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 85 | iovdd | 6.815 | 4.352 | 4.353 | 19.95 | 4.68e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 85 | iovss | -10.76 | -6.963 | 6.965 | 54.98 | -0.000344 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 85 | pad | 4.876 | 2.778 | 2.809 | 9.221 | 0.000298 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 85 | vdd | 1.541 | 0.09418 | 0.09418 | 0.06178 | -4.76e-14 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 85 | vss | 0.6586 | -0.212 | 0.2348 | 0.06617 | 1.94e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 85 | c2p | -1.263 | -0.03992 | 0.03992 | 0.03527 | -1.25e-20 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 85 | c2p_en | -0.2766 | -0.009007 | 0.01011 | 0.001426 | -6.27e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 85 | iovdd | 6.449 | 4.182 | 4.183 | 18.01 | 5.96e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 85 | iovss | -11.06 | -7.652 | 7.653 | 63.13 | -0.000556 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 85 | pad | 5.793 | 3.636 | 3.673 | 14.66 | 0.000496 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 85 | vdd | 1.541 | 0.09418 | 0.09418 | 0.06178 | -6.07e-14 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 85 | vss | 0.6586 | -0.2119 | 0.2348 | 0.06616 | 2.47e-12 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 85 | c2p | -1.191 | -0.03992 | 0.03992 | 0.03296 | -9.79e-21 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 85 | c2p_en | -0.2681 | -0.00902 | 0.01004 | 0.0014 | -4.91e-21 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 85 | iovdd | 6.816 | 4.353 | 4.354 | 19.95 | 4.67e-05 |
@@ -1898,20 +1654,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 125 | pad | 5.188 | 3.636 | 3.671 | 13.15 | 0.00062 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 125 | vdd | 1.576 | 0.09534 | 0.09534 | 0.06318 | -9.17e-14 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 125 | vss | 0.6991 | -0.2114 | 0.2342 | 0.06408 | 5.26e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 125 | c2p | -1.246 | -0.04002 | 0.04002 | 0.03541 | -1.19e-20 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 125 | c2p_en | -0.2705 | -0.009088 | 0.01015 | 0.001393 | -3.04e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 125 | iovdd | 6.281 | 4.387 | 4.388 | 18.51 | 5.32e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 125 | iovss | -9.8 | -7 | 7.001 | 50.31 | -0.000392 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 125 | pad | 4.359 | 2.778 | 2.807 | 8.267 | 0.000339 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 125 | vdd | 1.523 | 0.09523 | 0.09523 | 0.06232 | -6.56e-14 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 125 | vss | -0.6525 | -0.2113 | 0.234 | 0.06339 | 3.76e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 125 | c2p | -1.246 | -0.04002 | 0.04002 | 0.03541 | -1.52e-20 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 125 | c2p_en | -0.2705 | -0.009089 | 0.01015 | 0.001393 | -3.9e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 125 | iovdd | 5.944 | 4.217 | 4.218 | 16.73 | 6.82e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 125 | iovss | -10.07 | -7.688 | 7.689 | 57.66 | -0.000636 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 125 | pad | 5.187 | 3.636 | 3.671 | 13.15 | 0.000568 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 125 | vdd | 1.523 | 0.09523 | 0.09523 | 0.06232 | -8.4e-14 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 125 | vss | -0.6525 | -0.2113 | 0.234 | 0.06339 | 4.82e-12 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 125 | c2p | -1.178 | -0.04002 | 0.04002 | 0.03308 | -1.19e-20 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 125 | c2p_en | -0.2625 | -0.009102 | 0.01009 | 0.001368 | -3.03e-21 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 125 | iovdd | 6.282 | 4.388 | 4.389 | 18.52 | 5.31e-05 |
@@ -1954,20 +1696,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | pad | 4.851 | 3.636 | 3.669 | 12.32 | 0.000681 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | vdd | 1.567 | 0.09612 | 0.09612 | 0.06381 | -1.12e-13 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02 | 1.26 | 150 (extrapolated) | vss | 0.694 | -0.2108 | 0.2335 | 0.06275 | 1.05e-11 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | c2p | -1.237 | -0.04009 | 0.04009 | 0.03555 | -1.44e-20 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | c2p_en | -0.2669 | -0.00914 | 0.01018 | 0.001376 | -2.14e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | iovdd | 5.985 | 4.417 | 4.418 | 17.75 | 5.74e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | iovss | -9.268 | -7.031 | 7.033 | 47.76 | -0.000424 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | pad | 4.072 | 2.778 | 2.805 | 7.737 | 0.000366 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | vdd | 1.515 | 0.09601 | 0.09601 | 0.06294 | -7.91e-14 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1 | 150 (extrapolated) | vss | -0.6531 | -0.2107 | 0.2333 | 0.06207 | 7.43e-12 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | c2p | -1.237 | -0.04009 | 0.04009 | 0.03555 | -1.91e-20 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | c2p_en | -0.2669 | -0.00914 | 0.01018 | 0.001376 | -2.85e-21 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | iovdd | 5.665 | 4.247 | 4.247 | 16.05 | 7.64e-05 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | iovss | -9.516 | -7.719 | 7.72 | 54.66 | -0.000715 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | pad | 4.851 | 3.636 | 3.669 | 12.32 | 0.000638 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | vdd | 1.515 | 0.09601 | 0.09601 | 0.06294 | -1.05e-13 |
-| sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02167 | 1.26 | 150 (extrapolated) | vss | -0.6531 | -0.2107 | 0.2333 | 0.06206 | 9.89e-12 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 150 (extrapolated) | c2p | -1.17 | -0.04009 | 0.04009 | 0.0332 | -1.46e-20 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 150 (extrapolated) | c2p_en | -0.2593 | -0.009153 | 0.01011 | 0.001351 | -2.18e-21 |
 | sg13g2_IOPadTriOut16mA.10c2p.c2p_en1 | 0.02349 | 1 | 150 (extrapolated) | iovdd | 5.986 | 4.418 | 4.418 | 17.75 | 5.84e-05 |
@@ -2010,20 +1738,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 25 | pad | -7.532 | -3.635 | 3.675 | 19.05 | -9.95e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 25 | vdd | -0.6083 | 0.01753 | 0.03637 | 0.01486 | -4.96e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 25 | vss | -1.805 | -1.126 | 1.126 | 0.7353 | -1.46e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 25 | c2p | 0.162 | 0.003772 | 0.004712 | 0.000352 | 7.16e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 25 | c2p_en | 1.425 | 0.04074 | 0.04076 | 0.03834 | 1.84e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 25 | iovdd | 7.723 | 4.034 | 4.035 | 19.66 | 8.3e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 25 | iovss | -0.3914 | -0.1934 | 0.1955 | 0.05151 | -3.83e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 25 | pad | -6.522 | -2.777 | 2.816 | 12.54 | -6.64e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 25 | vdd | -0.5686 | 0.01743 | 0.0359 | 0.01438 | -4.34e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 25 | vss | -1.755 | -1.125 | 1.125 | 0.7509 | -1.28e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 25 | c2p | 0.162 | 0.003773 | 0.004712 | 0.000352 | 8.01e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 25 | c2p_en | 1.425 | 0.04074 | 0.04076 | 0.03834 | 2.05e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 25 | iovdd | 8.633 | 4.892 | 4.893 | 27.41 | 0.000116 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 25 | iovss | -0.3549 | -0.1934 | 0.1951 | 0.04719 | -4.29e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 25 | pad | -7.532 | -3.635 | 3.675 | 19.05 | -9.72e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 25 | vdd | -0.5686 | 0.01744 | 0.0359 | 0.01438 | -4.85e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 25 | vss | -1.755 | -1.125 | 1.125 | 0.7342 | -1.43e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 25 | c2p | 0.1613 | 0.003768 | 0.004629 | 0.0003403 | 6.99e-22 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 25 | c2p_en | 1.375 | 0.04075 | 0.04077 | 0.03625 | 1.79e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 25 | iovdd | 7.723 | 4.034 | 4.035 | 19.66 | 8.11e-05 |
@@ -2038,20 +1752,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 25 | pad | -7.532 | -3.635 | 3.675 | 19.05 | -9.5e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 25 | vdd | 0.5361 | 0.01732 | 0.03588 | 0.01397 | -4.74e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 25 | vss | -1.714 | -1.125 | 1.125 | 0.7331 | -1.4e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 25 | c2p | 0.1605 | 0.003764 | 0.004568 | 0.0003289 | 6.83e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 25 | c2p_en | 1.306 | 0.04072 | 0.04073 | 0.03423 | 1.75e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 25 | iovdd | 7.723 | 4.034 | 4.035 | 19.66 | 7.92e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 25 | iovss | -0.3914 | -0.1934 | 0.1955 | 0.05151 | -3.66e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 25 | pad | -6.521 | -2.777 | 2.816 | 12.54 | -6.34e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 25 | vdd | 0.5285 | 0.01723 | 0.03588 | 0.01359 | -4.14e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 25 | vss | -1.671 | -1.125 | 1.125 | 0.7488 | -1.22e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 25 | c2p | 0.1605 | 0.003765 | 0.004569 | 0.0003289 | 7.64e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 25 | c2p_en | 1.306 | 0.04072 | 0.04073 | 0.03423 | 1.96e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 25 | iovdd | 8.633 | 4.892 | 4.893 | 27.41 | 0.000111 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 25 | iovss | -0.3549 | -0.1934 | 0.1951 | 0.04719 | -4.09e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 25 | pad | -7.532 | -3.635 | 3.675 | 19.05 | -9.28e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 25 | vdd | 0.5285 | 0.01723 | 0.03588 | 0.01359 | -4.63e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 25 | vss | -1.671 | -1.125 | 1.125 | 0.7321 | -1.36e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 25 | c2p | 0.1605 | 0.003758 | 0.004539 | 0.0003169 | 6.67e-22 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 25 | c2p_en | 1.25 | 0.04071 | 0.04073 | 0.03244 | 1.71e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 25 | iovdd | 7.723 | 4.034 | 4.035 | 19.66 | 7.74e-05 |
@@ -2080,20 +1780,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 85 | pad | -6.557 | -3.635 | 3.671 | 16.57 | -0.000102 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 85 | vdd | -0.6011 | 0.01804 | 0.03666 | 0.01444 | -1.52e-19 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 85 | vss | -1.734 | -1.135 | 1.135 | 0.6544 | -1.49e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 85 | c2p | 0.152 | 0.003863 | 0.004809 | 0.0003357 | 1.65e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 85 | c2p_en | 1.376 | 0.04074 | 0.04076 | 0.03793 | 4.17e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 85 | iovdd | 6.742 | 4.047 | 4.048 | 17.22 | 8.67e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 85 | iovss | -0.3571 | -0.1975 | 0.1995 | 0.0483 | -4.04e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 85 | pad | -5.675 | -2.777 | 2.812 | 10.9 | -6.94e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 85 | vdd | -0.562 | 0.01794 | 0.03614 | 0.01396 | -1.36e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 85 | vss | -1.682 | -1.135 | 1.135 | 0.6681 | -1.33e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 85 | c2p | 0.152 | 0.003864 | 0.00481 | 0.0003357 | 1.81e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 85 | c2p_en | 1.376 | 0.04074 | 0.04076 | 0.03793 | 4.58e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 85 | iovdd | 7.532 | 4.905 | 4.906 | 23.98 | 0.000119 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 85 | iovss | -0.3229 | -0.1974 | 0.1991 | 0.04408 | -4.44e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 85 | pad | -6.557 | -3.635 | 3.671 | 16.57 | -9.98e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 85 | vdd | -0.562 | 0.01794 | 0.03614 | 0.01396 | -1.49e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 85 | vss | -1.682 | -1.135 | 1.135 | 0.6533 | -1.46e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 85 | c2p | 0.1517 | 0.00386 | 0.004723 | 0.0003242 | 1.59e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 85 | c2p_en | 1.334 | 0.04074 | 0.04076 | 0.03583 | 4.02e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 85 | iovdd | 6.743 | 4.047 | 4.048 | 17.22 | 8.36e-05 |
@@ -2108,20 +1794,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 85 | pad | -6.557 | -3.635 | 3.671 | 16.57 | -9.63e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 85 | vdd | -0.524 | 0.01784 | 0.03617 | 0.01354 | -1.44e-19 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 85 | vss | -1.643 | -1.135 | 1.135 | 0.6523 | -1.41e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 85 | c2p | 0.1515 | 0.003855 | 0.004664 | 0.0003129 | 1.56e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 85 | c2p_en | 1.26 | 0.04071 | 0.04072 | 0.03382 | 3.94e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 85 | iovdd | 6.743 | 4.047 | 4.048 | 17.22 | 8.2e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 85 | iovss | -0.3571 | -0.1974 | 0.1995 | 0.0483 | -3.82e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 85 | pad | -5.675 | -2.777 | 2.812 | 10.9 | -6.56e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 85 | vdd | 0.5093 | 0.01777 | 0.03608 | 0.01316 | -1.28e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 85 | vss | -1.598 | -1.135 | 1.135 | 0.6661 | -1.26e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 85 | c2p | 0.1515 | 0.003856 | 0.004665 | 0.0003129 | 1.72e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 85 | c2p_en | 1.26 | 0.04071 | 0.04072 | 0.03382 | 4.34e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 85 | iovdd | 7.532 | 4.905 | 4.906 | 23.98 | 0.000112 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 85 | iovss | -0.3229 | -0.1974 | 0.1991 | 0.04408 | -4.2e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 85 | pad | -6.556 | -3.635 | 3.671 | 16.57 | -9.44e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 85 | vdd | 0.5093 | 0.01777 | 0.03608 | 0.01316 | -1.41e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 85 | vss | -1.598 | -1.135 | 1.135 | 0.6513 | -1.38e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 85 | c2p | 0.1517 | 0.003849 | 0.004624 | 0.0003011 | 1.5e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 85 | c2p_en | 1.209 | 0.04071 | 0.04072 | 0.03204 | 3.8e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 85 | iovdd | 6.743 | 4.047 | 4.048 | 17.22 | 7.91e-05 |
@@ -2150,20 +1822,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 125 | pad | -5.991 | -3.635 | 3.667 | 15.13 | -0.000105 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 125 | vdd | -0.5965 | 0.01847 | 0.03697 | 0.01426 | -9.37e-19 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 125 | vss | -1.684 | -1.143 | 1.143 | 0.6071 | -1.54e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 125 | c2p | 0.1454 | 0.003925 | 0.004884 | 0.0003247 | 2.67e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 125 | c2p_en | 1.344 | 0.04078 | 0.0408 | 0.03768 | 6.89e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 125 | iovdd | 6.169 | 4.056 | 4.057 | 15.78 | 8.86e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 125 | iovss | -0.3342 | -0.1991 | 0.2011 | 0.04575 | -4.13e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 125 | pad | -5.182 | -2.777 | 2.808 | 9.942 | -7.09e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 125 | vdd | -0.5579 | 0.01838 | 0.03645 | 0.01378 | -8.25e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 125 | vss | -1.632 | -1.143 | 1.143 | 0.6195 | -1.36e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 125 | c2p | 0.1454 | 0.003926 | 0.004885 | 0.0003247 | 2.94e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 125 | c2p_en | 1.344 | 0.04078 | 0.0408 | 0.03768 | 7.58e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 125 | iovdd | 6.893 | 4.914 | 4.915 | 21.97 | 0.000122 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 125 | iovss | -0.3017 | -0.1991 | 0.2007 | 0.04166 | -4.54e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 125 | pad | -5.991 | -3.635 | 3.667 | 15.13 | -0.000102 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 125 | vdd | -0.5579 | 0.01838 | 0.03645 | 0.01378 | -9.08e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 125 | vss | -1.632 | -1.143 | 1.143 | 0.606 | -1.49e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 125 | c2p | 0.1452 | 0.003922 | 0.004794 | 0.0003135 | 2.63e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 125 | c2p_en | 1.305 | 0.04078 | 0.04079 | 0.03557 | 6.78e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 125 | iovdd | 6.169 | 4.056 | 4.057 | 15.78 | 8.71e-05 |
@@ -2178,20 +1836,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 125 | pad | -5.991 | -3.635 | 3.667 | 15.13 | -9.89e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 125 | vdd | -0.5204 | 0.01829 | 0.0365 | 0.01336 | -8.79e-19 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 125 | vss | -1.593 | -1.143 | 1.143 | 0.605 | -1.45e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 125 | c2p | 0.145 | 0.003917 | 0.00474 | 0.0003022 | 2.54e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 125 | c2p_en | 1.229 | 0.04075 | 0.04076 | 0.03357 | 6.56e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 125 | iovdd | 6.169 | 4.056 | 4.057 | 15.78 | 8.43e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 125 | iovss | -0.3342 | -0.1991 | 0.2011 | 0.04575 | -3.93e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 125 | pad | -5.182 | -2.777 | 2.808 | 9.942 | -6.75e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 125 | vdd | 0.4968 | 0.01822 | 0.03634 | 0.01296 | -7.85e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 125 | vss | -1.548 | -1.143 | 1.143 | 0.6176 | -1.29e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 125 | c2p | 0.145 | 0.003918 | 0.004741 | 0.0003022 | 2.76e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 125 | c2p_en | 1.229 | 0.04075 | 0.04076 | 0.03357 | 7.11e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 125 | iovdd | 6.893 | 4.914 | 4.915 | 21.97 | 0.000114 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 125 | iovss | -0.3017 | -0.1991 | 0.2007 | 0.04166 | -4.26e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 125 | pad | -5.991 | -3.635 | 3.667 | 15.13 | -9.58e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 125 | vdd | 0.4968 | 0.01822 | 0.03634 | 0.01296 | -8.51e-19 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 125 | vss | -1.548 | -1.143 | 1.143 | 0.6041 | -1.4e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 125 | c2p | 0.1449 | 0.003911 | 0.004692 | 0.0002908 | 2.46e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 125 | c2p_en | 1.181 | 0.04075 | 0.04076 | 0.03178 | 6.35e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 125 | iovdd | 6.169 | 4.056 | 4.057 | 15.78 | 8.17e-05 |
@@ -2220,20 +1864,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | pad | -5.67 | -3.634 | 3.664 | 14.3 | -0.000107 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | vdd | -0.5935 | 0.01879 | 0.03722 | 0.01419 | -2.61e-18 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | vss | -1.654 | -1.149 | 1.149 | 0.5802 | -1.56e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | c2p | 0.1413 | 0.00396 | 0.004929 | 0.0003183 | 3.6e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | c2p_en | 1.325 | 0.04083 | 0.04084 | 0.03754 | 9.35e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | iovdd | 5.842 | 4.061 | 4.061 | 14.95 | 9.01e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | iovss | -0.3196 | -0.1994 | 0.2014 | 0.04394 | -4.19e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | pad | -4.901 | -2.776 | 2.806 | 9.391 | -7.22e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | vdd | -0.5552 | 0.0187 | 0.03675 | 0.01371 | -2.31e-18 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | vss | -1.603 | -1.149 | 1.149 | 0.592 | -1.38e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | c2p | 0.1413 | 0.00396 | 0.00493 | 0.0003183 | 3.96e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | c2p_en | 1.325 | 0.04083 | 0.04084 | 0.03754 | 1.03e-20 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | iovdd | 6.53 | 4.918 | 4.919 | 20.81 | 0.000124 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | iovss | -0.2883 | -0.1994 | 0.201 | 0.03996 | -4.6e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | pad | -5.67 | -3.634 | 3.664 | 14.3 | -0.000104 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | vdd | -0.5552 | 0.0187 | 0.03676 | 0.01371 | -2.54e-18 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | vss | -1.603 | -1.149 | 1.149 | 0.5792 | -1.52e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 150 (extrapolated) | c2p | 0.1411 | 0.003956 | 0.004837 | 0.0003071 | 3.55e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 150 (extrapolated) | c2p_en | 1.287 | 0.04082 | 0.04083 | 0.03543 | 9.2e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1 | 150 (extrapolated) | iovdd | 5.842 | 4.061 | 4.061 | 14.95 | 8.87e-05 |
@@ -2248,20 +1878,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 150 (extrapolated) | pad | -5.67 | -3.634 | 3.664 | 14.3 | -0.000101 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 150 (extrapolated) | vdd | -0.518 | 0.01862 | 0.03676 | 0.01328 | -2.46e-18 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02349 | 1.26 | 150 (extrapolated) | vss | -1.564 | -1.149 | 1.149 | 0.5782 | -1.47e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 150 (extrapolated) | c2p | 0.1409 | 0.003952 | 0.004787 | 0.000296 | 3.44e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 150 (extrapolated) | c2p_en | 1.209 | 0.04079 | 0.0408 | 0.03343 | 8.93e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 150 (extrapolated) | iovdd | 5.842 | 4.061 | 4.061 | 14.95 | 8.61e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 150 (extrapolated) | iovss | -0.3196 | -0.1994 | 0.2014 | 0.04394 | -4e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 150 (extrapolated) | pad | -4.901 | -2.776 | 2.806 | 9.391 | -6.89e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 150 (extrapolated) | vdd | 0.4901 | 0.01856 | 0.03655 | 0.01288 | -2.21e-18 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1 | 150 (extrapolated) | vss | -1.518 | -1.148 | 1.148 | 0.5901 | -1.32e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 150 (extrapolated) | c2p | 0.1409 | 0.003953 | 0.004787 | 0.000296 | 3.73e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 150 (extrapolated) | c2p_en | 1.209 | 0.04079 | 0.0408 | 0.03343 | 9.69e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 150 (extrapolated) | iovdd | 6.53 | 4.918 | 4.919 | 20.81 | 0.000116 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 150 (extrapolated) | iovss | -0.2883 | -0.1994 | 0.201 | 0.03996 | -4.34e-06 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 150 (extrapolated) | pad | -5.67 | -3.634 | 3.664 | 14.3 | -9.79e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 150 (extrapolated) | vdd | 0.4901 | 0.01856 | 0.03655 | 0.01288 | -2.39e-18 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02546 | 1.26 | 150 (extrapolated) | vss | -1.518 | -1.148 | 1.148 | 0.5773 | -1.43e-05 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | c2p | 0.1406 | 0.003946 | 0.004733 | 0.0002848 | 3.34e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | c2p_en | 1.164 | 0.04079 | 0.0408 | 0.03163 | 8.67e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p1 | 0.02759 | 1 | 150 (extrapolated) | iovdd | 5.842 | 4.061 | 4.061 | 14.95 | 8.35e-05 |
@@ -2290,20 +1906,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 25 | pad | 9.411 | 3.636 | 3.653 | 25.21 | 0.000203 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 25 | vdd | -0.6818 | 0.02916 | 0.05351 | 0.01744 | -1.79e-14 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 25 | vss | -1.259 | -0.1469 | 0.1469 | 0.03912 | 7.33e-13 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 25 | c2p | 0.0801 | -0.00447 | 0.005839 | 0.0002178 | -1.8e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 25 | c2p_en | 1.238 | 0.03187 | 0.03317 | 0.03142 | -4.07e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 25 | iovdd | 1.23 | 0.7519 | 0.7525 | 0.6194 | 2.39e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 25 | iovss | -9.594 | -3.439 | 3.441 | 23.48 | -0.000176 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 25 | pad | 8.375 | 2.778 | 2.795 | 17.03 | 0.000152 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 25 | vdd | -0.6351 | 0.02909 | 0.05327 | 0.01691 | -1.76e-14 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 25 | vss | -1.221 | -0.1468 | 0.1468 | 0.03859 | 7.19e-13 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 25 | c2p | 0.0801 | -0.004472 | 0.005841 | 0.0002178 | -1.83e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 25 | c2p_en | 1.238 | 0.03187 | 0.03318 | 0.03142 | -4.14e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 25 | iovdd | 1.088 | 0.7519 | 0.7525 | 0.5691 | 2.43e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 25 | iovss | -10.48 | -4.297 | 4.299 | 32.54 | -0.000227 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 25 | pad | 9.411 | 3.636 | 3.653 | 25.21 | 0.000203 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 25 | vdd | -0.6351 | 0.0291 | 0.05327 | 0.01691 | -1.78e-14 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 25 | vss | -1.221 | -0.1468 | 0.1468 | 0.03859 | 7.31e-13 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 25 | c2p | 0.08275 | -0.004477 | 0.005805 | 0.0002102 | -1.79e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 25 | c2p_en | 1.184 | 0.03188 | 0.03324 | 0.02948 | -4.06e-22 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 25 | iovdd | 1.23 | 0.7519 | 0.7525 | 0.6194 | 2.38e-05 |
@@ -2346,20 +1948,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 85 | pad | 8.05 | 3.636 | 3.652 | 21.42 | 0.000209 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 85 | vdd | -0.6723 | 0.03002 | 0.05408 | 0.01724 | -2.55e-14 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 85 | vss | -1.211 | -0.1477 | 0.1477 | 0.03694 | 1.04e-12 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 85 | c2p | 0.07571 | -0.00455 | 0.005831 | 0.000205 | -5.02e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 85 | c2p_en | 1.196 | 0.03178 | 0.03313 | 0.0312 | -2.52e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 85 | iovdd | 1.088 | 0.7577 | 0.7583 | 0.5524 | 2.39e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 85 | iovss | -8.234 | -3.445 | 3.446 | 20.1 | -0.000176 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 85 | pad | 7.159 | 2.778 | 2.793 | 14.46 | 0.000152 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 85 | vdd | -0.6262 | 0.02995 | 0.05382 | 0.01671 | -2.44e-14 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 85 | vss | -1.172 | -0.1476 | 0.1476 | 0.03641 | 9.92e-13 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 85 | c2p | 0.07571 | -0.004553 | 0.005833 | 0.000205 | -5.25e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 85 | c2p_en | 1.196 | 0.03178 | 0.03314 | 0.0312 | -2.63e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 85 | iovdd | 0.9636 | 0.7577 | 0.7583 | 0.5062 | 2.5e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 85 | iovss | -8.989 | -4.303 | 4.304 | 27.81 | -0.000233 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 85 | pad | 8.05 | 3.636 | 3.652 | 21.42 | 0.000208 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 85 | vdd | -0.6262 | 0.02996 | 0.05382 | 0.01671 | -2.54e-14 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 85 | vss | -1.172 | -0.1476 | 0.1476 | 0.03641 | 1.04e-12 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 85 | c2p | 0.07611 | -0.004556 | 0.005773 | 0.0001974 | -5.01e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 85 | c2p_en | 1.148 | 0.03178 | 0.03313 | 0.02925 | -2.51e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 85 | iovdd | 1.088 | 0.7577 | 0.7583 | 0.5524 | 2.39e-05 |
@@ -2402,20 +1990,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | pad | 7.297 | 3.635 | 3.65 | 19.34 | 0.000214 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | vdd | -0.6666 | 0.03078 | 0.0547 | 0.01731 | -3.16e-14 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 125 | vss | -1.179 | -0.1477 | 0.1477 | 0.03583 | 1.81e-12 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 125 | c2p | -0.07219 | -0.004605 | 0.00585 | 0.0001979 | -5.33e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 125 | c2p_en | 1.17 | 0.03175 | 0.03311 | 0.0311 | -1.36e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 125 | iovdd | 1.006 | 0.7598 | 0.7604 | 0.5131 | 2.38e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 125 | iovss | -7.479 | -3.448 | 3.449 | 18.23 | -0.000176 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 125 | pad | 6.488 | 2.778 | 2.792 | 13.05 | 0.000152 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 125 | vdd | -0.621 | 0.0307 | 0.05443 | 0.01678 | -2.94e-14 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 125 | vss | -1.141 | -0.1476 | 0.1476 | 0.03529 | 1.68e-12 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 125 | c2p | -0.07219 | -0.004607 | 0.005853 | 0.0001979 | -5.73e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 125 | c2p_en | 1.17 | 0.03175 | 0.03312 | 0.0311 | -1.46e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 125 | iovdd | 0.8924 | 0.7598 | 0.7604 | 0.4695 | 2.56e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 125 | iovss | -8.162 | -4.305 | 4.307 | 25.19 | -0.000239 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 125 | pad | 7.297 | 3.635 | 3.65 | 19.34 | 0.000213 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 125 | vdd | -0.621 | 0.03071 | 0.05444 | 0.01678 | -3.15e-14 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 125 | vss | -1.141 | -0.1476 | 0.1476 | 0.0353 | 1.81e-12 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 125 | c2p | 0.07136 | -0.00461 | 0.005763 | 0.0001904 | -5.32e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 125 | c2p_en | 1.124 | 0.03175 | 0.03312 | 0.02914 | -1.36e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 125 | iovdd | 1.006 | 0.7598 | 0.7604 | 0.5131 | 2.38e-05 |
@@ -2458,20 +2032,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 150 (extrapolated) | pad | 6.88 | 3.635 | 3.649 | 18.2 | 0.000218 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 150 (extrapolated) | vdd | -0.6632 | 0.03133 | 0.05518 | 0.01743 | -3.59e-14 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02 | 1.26 | 150 (extrapolated) | vss | -1.161 | -0.1475 | 0.1475 | 0.03528 | 3.37e-12 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | c2p | -0.07165 | -0.004637 | 0.005854 | 0.0001941 | -6.03e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | c2p_en | 1.156 | 0.03175 | 0.03309 | 0.03106 | -8.99e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | iovdd | 0.9594 | 0.7603 | 0.7608 | 0.4903 | 2.41e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | iovss | -7.06 | -3.448 | 3.45 | 17.19 | -0.000178 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | pad | 6.117 | 2.777 | 2.791 | 12.28 | 0.000154 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | vdd | -0.6178 | 0.03125 | 0.0549 | 0.0169 | -3.32e-14 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | vss | -1.123 | -0.1475 | 0.1475 | 0.03475 | 3.12e-12 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | c2p | -0.07165 | -0.00464 | 0.005857 | 0.0001941 | -6.5e-21 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | c2p_en | 1.156 | 0.03175 | 0.0331 | 0.03106 | -9.69e-22 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | iovdd | 0.852 | 0.7603 | 0.7608 | 0.4482 | 2.6e-05 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | iovss | -7.702 | -4.306 | 4.308 | 23.74 | -0.000243 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | pad | 6.88 | 3.635 | 3.649 | 18.2 | 0.000217 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | vdd | -0.6178 | 0.03126 | 0.05491 | 0.0169 | -3.58e-14 |
-| sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | vss | -1.123 | -0.1475 | 0.1475 | 0.03476 | 3.36e-12 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 150 (extrapolated) | c2p | 0.06855 | -0.004641 | 0.005773 | 0.0001866 | -6.01e-21 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 150 (extrapolated) | c2p_en | 1.11 | 0.03174 | 0.0331 | 0.02909 | -8.97e-22 |
 | sg13g2_IOPadTriOut16mA.01c2p_en.c2p0 | 0.02349 | 1 | 150 (extrapolated) | iovdd | 0.9594 | 0.7603 | 0.7608 | 0.4903 | 2.4e-05 |
@@ -2514,23 +2074,9 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 25 | pad | -0.1114 | -0.09143 | 0.09243 | 0.006036 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 25 | vdd | 1.734 | 0.06521 | 0.06525 | 0.05631 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 25 | vss | 0.7396 | -0.09886 | 0.1216 | 0.03154 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 25 | c2p | -0.1414 | -0.002927 | 0.003661 | 0.0002377 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 25 | c2p_en | -1.327 | -0.04097 | 0.041 | 0.03691 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 25 | iovdd | 0.173 | 0.1596 | 0.1602 | 0.01661 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 25 | iovss | -0.005225 | -0.004457 | 0.004493 | 1.287e-05 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 25 | pad | -0.1036 | -0.07745 | 0.07829 | 0.004497 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 25 | vdd | 1.685 | 0.06505 | 0.06509 | 0.05533 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 25 | vss | 0.6897 | -0.09884 | 0.1213 | 0.03084 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 25 | c2p | -0.1414 | -0.002927 | 0.003661 | 0.0002377 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 25 | c2p_en | -1.327 | -0.04097 | 0.041 | 0.03691 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 25 | iovdd | 0.1812 | 0.173 | 0.1736 | 0.01895 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 25 | iovss | -0.004343 | -0.004022 | 0.004055 | 1.02e-05 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 25 | pad | -0.1114 | -0.09143 | 0.09243 | 0.006036 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 25 | vdd | 1.685 | 0.06505 | 0.06509 | 0.05533 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 25 | vss | 0.6897 | -0.09873 | 0.1212 | 0.03083 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 25 | c2p | -0.138 | -0.00293 | 0.003612 | 0.0002293 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 25 | c2p_en | -1.271 | -0.04097 | 0.041 | 0.0347 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 25 | iovdd | 0.173 | 0.1596 | 0.1602 | 0.0166 | 0 |
+| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 25 | iovdd | 0.173 | 0.1596 | 0.1602 | 0.01661 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 25 | iovss | -0.005225 | -0.004458 | 0.004493 | 1.287e-05 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 25 | pad | -0.1037 | -0.07745 | 0.07829 | 0.004497 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 25 | vdd | 1.645 | 0.06494 | 0.06497 | 0.05437 | 0 |
@@ -2570,20 +2116,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 85 | pad | -0.08499 | -0.09 | 0.09098 | 0.00487 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 85 | vdd | 1.691 | 0.06547 | 0.0655 | 0.05515 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 85 | vss | 0.7238 | -0.0987 | 0.121 | 0.02962 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 85 | c2p | -0.1397 | -0.002907 | 0.003664 | 0.0002309 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 85 | c2p_en | -1.304 | -0.04094 | 0.04097 | 0.03681 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 85 | iovdd | 0.1501 | 0.1574 | 0.158 | 0.01399 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 85 | iovss | -0.004107 | -0.004409 | 0.004446 | 1.075e-05 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 85 | pad | -0.07749 | -0.07578 | 0.07662 | 0.003543 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 85 | vdd | 1.642 | 0.06531 | 0.06534 | 0.05418 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 85 | vss | 0.6744 | -0.09868 | 0.1207 | 0.02893 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 85 | c2p | -0.1397 | -0.002907 | 0.003664 | 0.0002309 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 85 | c2p_en | -1.304 | -0.04094 | 0.04097 | 0.03681 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 85 | iovdd | 0.1576 | 0.1711 | 0.1717 | 0.01606 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 85 | iovss | -0.003441 | -0.004003 | 0.004037 | 8.697e-06 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 85 | pad | -0.08499 | -0.09 | 0.09098 | 0.00487 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 85 | vdd | 1.642 | 0.06531 | 0.06534 | 0.05418 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 85 | vss | 0.6744 | -0.09858 | 0.1206 | 0.02893 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 85 | c2p | -0.136 | -0.00291 | 0.003619 | 0.0002221 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 85 | c2p_en | -1.25 | -0.04093 | 0.04096 | 0.0346 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 85 | iovdd | 0.1501 | 0.1574 | 0.158 | 0.01399 | 0 |
@@ -2626,20 +2158,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 125 | pad | -0.0779 | -0.08852 | 0.0895 | 0.004188 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 125 | vdd | 1.674 | 0.06579 | 0.06582 | 0.05498 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 125 | vss | 0.7112 | -0.0982 | 0.1201 | 0.02861 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 125 | c2p | -0.1397 | -0.002897 | 0.003669 | 0.0002286 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 125 | c2p_en | -1.293 | -0.04096 | 0.04099 | 0.03692 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 125 | iovdd | 0.1387 | 0.1549 | 0.1555 | 0.01253 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 125 | iovss | -0.003396 | -0.004318 | 0.004356 | 9.271e-06 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 125 | pad | -0.06284 | -0.07417 | 0.07501 | 0.002989 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 125 | vdd | 1.625 | 0.06565 | 0.06567 | 0.05401 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 125 | vss | 0.6626 | -0.09818 | 0.1198 | 0.02793 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 125 | c2p | -0.1397 | -0.002897 | 0.003669 | 0.0002286 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 125 | c2p_en | -1.293 | -0.04096 | 0.04099 | 0.03692 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 125 | iovdd | 0.1459 | 0.1688 | 0.1694 | 0.01444 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 125 | iovss | -0.002882 | -0.00394 | 0.003975 | 7.628e-06 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 125 | pad | -0.0779 | -0.08852 | 0.0895 | 0.004188 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 125 | vdd | 1.625 | 0.06565 | 0.06567 | 0.05401 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 125 | vss | 0.6626 | -0.09808 | 0.1197 | 0.02792 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 125 | c2p | -0.1357 | -0.002901 | 0.003629 | 0.0002195 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 125 | c2p_en | -1.241 | -0.04095 | 0.04097 | 0.03469 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 125 | iovdd | 0.1387 | 0.1549 | 0.1555 | 0.01253 | 0 |
@@ -2682,20 +2200,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | pad | -0.07408 | -0.08728 | 0.08826 | 0.003794 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | vdd | 1.667 | 0.06606 | 0.06608 | 0.05509 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02 | 1.26 | 150 (extrapolated) | vss | 0.7025 | -0.09784 | 0.1194 | 0.02808 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | c2p | -0.1399 | -0.002899 | 0.00368 | 0.0002278 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | c2p_en | -1.288 | -0.04099 | 0.04102 | 0.03704 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | iovdd | 0.1329 | 0.1529 | 0.1535 | 0.01173 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | iovss | -0.002969 | -0.004219 | 0.004259 | 8.306e-06 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | pad | -0.05974 | -0.07286 | 0.0737 | 0.002672 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | vdd | 1.618 | 0.06593 | 0.06595 | 0.05412 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1 | 150 (extrapolated) | vss | 0.6546 | -0.09781 | 0.1191 | 0.0274 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | c2p | -0.1399 | -0.002899 | 0.00368 | 0.0002278 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | c2p_en | -1.288 | -0.04099 | 0.04102 | 0.03704 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | iovdd | 0.1399 | 0.1668 | 0.1674 | 0.01354 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | iovss | -0.002775 | -0.003863 | 0.0039 | 6.918e-06 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | pad | -0.07408 | -0.08728 | 0.08826 | 0.003794 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | vdd | 1.618 | 0.06593 | 0.06595 | 0.05412 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02167 | 1.26 | 150 (extrapolated) | vss | 0.6546 | -0.09772 | 0.119 | 0.0274 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 150 (extrapolated) | c2p | -0.1358 | -0.002903 | 0.003641 | 0.0002185 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 150 (extrapolated) | c2p_en | -1.237 | -0.04098 | 0.041 | 0.0348 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p1 | 0.02349 | 1 | 150 (extrapolated) | iovdd | 0.1329 | 0.1529 | 0.1535 | 0.01173 | 0 |
@@ -2738,20 +2242,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 25 | pad | 0.2193 | 0.05826 | 0.06065 | 0.006857 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 25 | vdd | 1.374 | 0.06432 | 0.06433 | 0.04285 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 25 | vss | -0.8536 | -0.4419 | 0.4579 | 0.2448 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 25 | c2p | 0.0985 | 0.003591 | 0.004711 | 0.0003229 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 25 | c2p_en | -1.181 | -0.03293 | 0.03293 | 0.02873 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 25 | iovdd | 0.125 | 0.08431 | 0.08521 | 0.006997 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 25 | iovss | 0.6173 | 0.2719 | 0.277 | 0.1227 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 25 | pad | 0.21 | 0.05062 | 0.0531 | 0.005557 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 25 | vdd | 1.313 | 0.06426 | 0.06427 | 0.04195 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 25 | vss | -0.8506 | -0.4417 | 0.4576 | 0.2443 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 25 | c2p | 0.0985 | 0.003591 | 0.004711 | 0.0003229 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 25 | c2p_en | -1.181 | -0.03293 | 0.03293 | 0.02873 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 25 | iovdd | 0.1248 | 0.08376 | 0.08466 | 0.00695 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 25 | iovss | 0.6014 | 0.2649 | 0.2698 | 0.1166 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 25 | pad | 0.2192 | 0.05826 | 0.06064 | 0.006857 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 25 | vdd | 1.313 | 0.06426 | 0.06427 | 0.04195 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 25 | vss | -0.8506 | -0.4418 | 0.4577 | 0.2444 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 25 | c2p | 0.09852 | 0.003588 | 0.00467 | 0.0003131 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 25 | c2p_en | -1.112 | -0.03293 | 0.03293 | 0.02683 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 25 | iovdd | 0.125 | 0.08431 | 0.0852 | 0.006997 | 0 |
@@ -2794,20 +2284,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 85 | pad | 0.1717 | 0.06005 | 0.06225 | 0.005936 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 85 | vdd | 1.343 | 0.06454 | 0.06455 | 0.04196 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 85 | vss | -0.8174 | -0.4457 | 0.4616 | 0.2174 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 85 | c2p | 0.09189 | 0.003568 | 0.004652 | 0.0003008 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 85 | c2p_en | -1.165 | -0.03293 | 0.03293 | 0.02871 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 85 | iovdd | 0.1128 | 0.08732 | 0.08818 | 0.00646 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 85 | iovss | 0.5362 | 0.2711 | 0.2759 | 0.1056 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 85 | pad | 0.1627 | 0.05203 | 0.05431 | 0.004717 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 85 | vdd | 1.283 | 0.06448 | 0.06448 | 0.04108 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 85 | vss | -0.818 | -0.4456 | 0.4613 | 0.2169 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 85 | c2p | 0.09189 | 0.003568 | 0.004652 | 0.0003008 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 85 | c2p_en | -1.165 | -0.03293 | 0.03293 | 0.02871 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 85 | iovdd | 0.1127 | 0.08676 | 0.08762 | 0.006416 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 85 | iovss | 0.5216 | 0.2637 | 0.2684 | 0.09999 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 85 | pad | 0.1718 | 0.06005 | 0.06224 | 0.005936 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 85 | vdd | 1.283 | 0.06448 | 0.06448 | 0.04108 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 85 | vss | -0.818 | -0.4457 | 0.4614 | 0.217 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 85 | c2p | 0.09188 | 0.003565 | 0.004604 | 0.0002912 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 85 | c2p_en | -1.099 | -0.03292 | 0.03292 | 0.0268 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 85 | iovdd | 0.1128 | 0.08732 | 0.08817 | 0.00646 | 0 |
@@ -2850,20 +2326,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 125 | pad | 0.1453 | 0.06084 | 0.06291 | 0.005339 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 125 | vdd | 1.329 | 0.06485 | 0.06486 | 0.0417 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 125 | vss | -0.7922 | -0.4492 | 0.4649 | 0.2015 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 125 | c2p | 0.08783 | 0.003555 | 0.004608 | 0.0002857 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 125 | c2p_en | -1.157 | -0.03296 | 0.03297 | 0.02881 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 125 | iovdd | 0.1063 | 0.08968 | 0.09054 | 0.00621 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 125 | iovss | 0.4883 | 0.2713 | 0.276 | 0.09571 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 125 | pad | 0.1365 | 0.05263 | 0.05476 | 0.00419 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 125 | vdd | 1.269 | 0.06478 | 0.06479 | 0.04082 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 125 | vss | -0.7945 | -0.449 | 0.4646 | 0.201 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 125 | c2p | 0.08783 | 0.003555 | 0.004608 | 0.0002857 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 125 | c2p_en | -1.157 | -0.03296 | 0.03297 | 0.02881 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 125 | iovdd | 0.1062 | 0.08912 | 0.08997 | 0.006168 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 125 | iovss | 0.4746 | 0.2638 | 0.2682 | 0.0905 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 125 | pad | 0.1453 | 0.06084 | 0.06291 | 0.005339 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 125 | vdd | 1.269 | 0.06478 | 0.06479 | 0.04082 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 125 | vss | -0.7945 | -0.4491 | 0.4647 | 0.2011 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 125 | c2p | 0.08779 | 0.003553 | 0.004557 | 0.0002761 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 125 | c2p_en | -1.092 | -0.03295 | 0.03296 | 0.02689 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 125 | iovdd | 0.1063 | 0.08968 | 0.09051 | 0.006209 | 0 |
@@ -2906,20 +2368,6 @@ Every pin of every event, since the limits apply to conductors.
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 150 (extrapolated) | pad | 0.1309 | 0.06118 | 0.06318 | 0.004978 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 150 (extrapolated) | vdd | 1.322 | 0.06512 | 0.06513 | 0.04167 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02 | 1.26 | 150 (extrapolated) | vss | -0.7775 | -0.4517 | 0.4674 | 0.1925 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | c2p | 0.08545 | 0.003552 | 0.004582 | 0.0002763 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | c2p_en | -1.153 | -0.03299 | 0.033 | 0.0289 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | iovdd | 0.1029 | 0.09137 | 0.09222 | 0.006098 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | iovss | 0.4607 | 0.2718 | 0.2763 | 0.09016 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | pad | 0.1221 | 0.05286 | 0.05491 | 0.003876 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | vdd | 1.262 | 0.06505 | 0.06506 | 0.04079 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1 | 150 (extrapolated) | vss | -0.7804 | -0.4516 | 0.4671 | 0.192 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | c2p | 0.08545 | 0.003552 | 0.004582 | 0.0002763 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | c2p_en | -1.153 | -0.03298 | 0.03301 | 0.0289 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | iovdd | 0.1027 | 0.09081 | 0.09166 | 0.006058 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | iovss | 0.4476 | 0.2641 | 0.2684 | 0.08518 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | pad | 0.1308 | 0.06118 | 0.06318 | 0.004978 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | vdd | 1.262 | 0.06505 | 0.06506 | 0.04079 | 0 |
-| sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02167 | 1.26 | 150 (extrapolated) | vss | -0.7804 | -0.4517 | 0.4672 | 0.1921 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 150 (extrapolated) | c2p | 0.08538 | 0.00355 | 0.004527 | 0.0002668 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 150 (extrapolated) | c2p_en | -1.089 | -0.03297 | 0.03299 | 0.02698 | 0 |
 | sg13g2_IOPadTriOut16mA.10c2p_en.c2p0 | 0.02349 | 1 | 150 (extrapolated) | iovdd | 0.1029 | 0.09137 | 0.0922 | 0.006098 | 0 |

@@ -140,8 +140,6 @@ Cycle ((01 c2p -> 01 pad -> 10 c2p -> 10 pad) && c2p_en) at 105 C:
 |---|---|---|---|---|
 | 0.02 | 1 | 507.1 | 1.014 | iovdd level-shifter rail: between the rail and the transistors (Via1) |
 | 0.02 | 1.26 | 507.1 | 1.014 | iovdd level-shifter rail: between the rail and the transistors (Via1) |
-| 0.02167 | 1 | 507.1 | 1.014 | iovdd level-shifter rail: between the rail and the transistors (Via1) |
-| 0.02167 | 1.26 | 507.1 | 1.014 | iovdd level-shifter rail: between the rail and the transistors (Via1) |
 | 0.02349 | 1 | 507.1 | 1.014 | iovdd level-shifter rail: between the rail and the transistors (Via1) |
 | 0.02349 | 1.26 | 507.1 | 1.014 | iovdd level-shifter rail: between the rail and the transistors (Via1) |
 | 0.02759 | 1 | 507.1 | 1.014 | iovdd level-shifter rail: between the rail and the transistors (Via1) |
