@@ -25,6 +25,14 @@ def at_frequency(charge, abs_charge, sq, frequency):
     return frequency * charge, frequency * abs_charge, math.sqrt(frequency * sq)
 
 
+def compared_sources(vector):
+    """Each source that the playback compares and the event grid's refinement judges, as (name, pin, figures): each
+    path on its own pin with peak, charge and squared-current integral, and each pin with peak, charge, charge
+    magnitude and squared-current integral."""
+    found = [(f"path_{path}", vectors.PATHS[path].pin, ("peak", "charge", "sq")) for path in vector.paths()]
+    return found + [(f"pin_{pin}", pin, ("peak", "charge", "abs_charge", "sq")) for pin in em.sources(vector)]
+
+
 def interpolated_figures(vector, record):
     """The figures of an event that a reader of the ALF or Liberty file interpolates linearly, as the playback
     compares them: each path's peak, charge and squared-current integral on its own pin, and each pin's peak,
@@ -33,10 +41,8 @@ def interpolated_figures(vector, record):
     name = f"{vector.name} at slew {record.get('slew')} ns, load {record.get('load')} pF, {record.get('temp')} C"
     if record.get("method", "failed") == "failed":
         raise CurrentError(f"{name} failed: {record.get('failure') or 'no recipe completed'}")
-    wanted = [(f"path_{path}", vectors.PATHS[path].pin, ("peak", "charge", "sq")) for path in vector.paths()]
-    wanted += [(f"pin_{pin}", pin, ("peak", "charge", "abs_charge", "sq")) for pin in em.sources(vector)]
     found = {}
-    for source, pin, figures in wanted:
+    for source, pin, figures in compared_sources(vector):
         for figure in figures:
             value = record.get(f"{pin}.{figure}")
             if value is None or not math.isfinite(float(value)):

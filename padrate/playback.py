@@ -8,10 +8,9 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import (alf, characterize, frequency, kit, limits, models, netlist, ngspice, spec, store, tables, unseen,
-               vectors)
+from . import (alf, characterize, currents, frequency, kit, limits, models, netlist, ngspice, spec, store, tables,
+               unseen, vectors)
 from . import library as library_module
-from .decks import em
 
 # Points at which a vector outside the cycles runs: the first ones, off the grid in every axis
 OTHER_POINTS = 3
@@ -108,10 +107,7 @@ def compare_event(vector, record, model_vector, point, reference_mhz, limits_of,
     """Rows of one event: each path on its own pin with peak, charge and squared-current integral, each pin with
     peak, charge, charge magnitude and squared-current integral, and the vector's own frequency limit."""
     rows, limit = [], bounds()
-    sources = [(f"path_{path}", vectors.PATHS[path].pin, ("peak", "charge", "sq")) for path in vector.paths()
-               if f"{vectors.PATHS[path].pin}.peak" in record]
-    sources += [(f"pin_{pin}", pin, ("peak", "charge", "abs_charge", "sq")) for pin in em.sources(vector)
-                if f"{pin}.peak" in record]
+    sources = [source for source in currents.compared_sources(vector) if f"{source[1]}.peak" in record]
     for name, pin, figures in sources:
         written = written_figures(model_vector, name, pin, point, reference_mhz, units)
         for figure in figures:
